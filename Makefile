@@ -1,0 +1,76 @@
+# BOGLE build
+
+SHELL := /bin/bash
+export OPENBLAS_NUM_THREADS := 1
+CORNER ?= tt
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all setup build netlist logic test test-python test-rtl signoff loop loop-two-run  wires2 plots clean
+
+# Main job: the whole transistor loop at tt
+all: loop
+
+setup:
+	@bash tools/setup.sh
+
+KIT_CELLS := BUFx2_ASAP7_75t_R INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R AND2x2_ASAP7_75t_R
+
+build: netlist logic
+
+netlist: $(NETLISTS) build/kit/.done
+
+# Kit cells from the CDL view, with estimated wire loads
+build/kit/.done: tools/kit_cells.py
+	python3 tools/kit_cells.py build/kit $(KIT_CELLS)
+	@touch $@
+
+# Netlist one leaf; xschem needs a .xschem folder in HOME and an in-memory undo
+build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	@echo "netlist $*"
+	@HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
+	  -o $(@D) -N $(@F) $< > $@.log 2>&1
+	@grep -q '^\.ends' $@ || { echo "netlist of $* is cut off"; exit 1; }
+
+logic: build/logic/loop_logic.so
+
+build/logic/loop_logic.so: $(wildcard rtl/*.sv) benches/loop/loop_logic.sv benches/loop/build_logic.sh
+	@mkdir -p $(@D)
+	bash benches/loop/build_logic.sh $(@D)
+
+loop: setup netlist
+	signoff sim signoff/bogle.toml loop --corner $(CORNER)
+
+# Tests: Python measurements, logic, then the whole sign-off
+test: setup build test-python test-rtl signoff
+
+test-python:
+	python3 -m pytest -v tests
+
+test-rtl:
+	bash tests/rtl/run.sh
+
+signoff: netlist
+	signoff run signoff/bogle.toml
+
+# Longer runs, recorded by hand
+wires2: setup netlist
+	signoff run signoff/bogle.toml -D wires=2
+
+# Plots from the last ring run at tt and the last full loop run
+RING_RUN ?= build/signoff/bogle.sim.ring/spec/ring/tt
+LOOP_RUN ?= build/signoff/bogle.sim.loop/spec/loop/tt/full
+plots: setup
+	python3 benches/ring/plot_tuning.py $(RING_RUN)/ring_tuning.csv --out doc/plots/tuning_tt.png \
+	  --title "Ring tuning curves at tt (ring bench, schematic)"
+	python3 benches/loop/plot_lock.py $(LOOP_RUN)/loop.dat doc/plots/lock_tt.png \
+	  --title "Lock at 4.0 GHz, tt (full transistor loop run, schematic)"
+
+# Settling run on stand-ins and ten transistor cycles, in place of the whole loop
+loop-two-run: setup netlist
+	BOGLE_LOOP=two-run signoff sim signoff/bogle.toml loop --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+"""Multi-modulus divider bench"""
+
+import os
+import resource
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import count  # noqa: E402
+
+ROOT = Path.cwd()
+HEADER = Path(os.environ["SIGNOFF_HEADER"])
+NETLIST = Path(os.environ["SIGNOFF_NETLIST"])
+WORK = Path(os.environ["SIGNOFF_DIR"])
+VDD = float(os.environ["SIGNOFF_VDD"])
+PROCESS = os.environ.get("SIGNOFF_PROCESS", "tt")
+
+# 1.2 times the ring's highest frequency at each process
+TOGGLE_GHZ = {"ss": 7.0, "tt": 8.4, "ff": 10.0}[PROCESS]
+NOMINAL_GHZ = 5.76
+POWER_GHZ = 4.0
+
+# every modulus once, crossing the extension boundary on most steps
+SWEEP = [15, 4, 14, 5, 13, 6, 12, 7, 11, 8, 10, 9]
+WARM_UP = [15, 15]
+TAIL = [12]
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def state_file(path, moduli):
+    """d_state table that steps to the next modulus on every rising fdiv edge.
+
+    The outputs drive kit inverters, so each bit is written inverted."""
+    lines = ["* modulus sequence"]
+    for index, modulus in enumerate(moduli):
+        following = (index + 1) % len(moduli)
+        bits = " ".join("0s" if (modulus >> bit) & 1 else "1s" for bit in (3, 2, 1, 0))
+        lines.append(f"{index} {bits} 0 -> {following}")
+        lines.append(f"{index} {bits} 1 -> {following}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def start_state(vdd):
+    """Hold every flop in a known state for the operating point.
+
+    Without this the solver meets the flops half-switched, where each cell is a ring of three
+    stages, and the operating point does not converge."""
+    nodes = {"fdiv": 0, "xdut.clk2": 0, "xdut.modin1": vdd, "xdut.xext.fdivn": vdd,
+             "xdut.xext.rclk": 0, "xdut.xext.ext": 0, "xdut.xext.extn": vdd}
+    for bit in range(3):
+        nodes[f"xdut.p{bit}"] = 0
+        nodes[f"xdut.xext.p{bit}n"] = vdd
+    for cell in range(3):
+        nodes[f"xdut.fout{cell}"] = 0
+        nodes[f"xdut.modout{cell}"] = 0
+        nodes[f"xdut.xcell{cell}.b"] = 0
+        for flop in "abm":
+            nodes[f"xdut.xcell{cell}.{flop}n"] = vdd
+            nodes[f"xdut.xcell{cell}.{flop}y"] = vdd
+    return "\n".join(f".ic v({node})={value}" for node, value in nodes.items())
+
+
+def deck(name, frequency_ghz, moduli, stop):
+    period = 1e-9 / frequency_ghz
+    vdd = VDD
+    table = WORK / f"{name}.states"
+    state_file(table, moduli)
+    return f"""mmd bench {name}
+.include {HEADER}
+.include {NETLIST}
+.include {ROOT / 'spice' / 'mmd.spice'}
+* A 10 GOhm shunt on every node lets the operating point converge at -40 C, where the
+* off-state flops leave nodes with almost no conductance. It draws 70 pA a node.
+.options method=trap rshunt=1e10
+
+* Steps are held to 2.5 ps because at ff_cold longer ones end in "timestep too small".
+
+vdd vdd 0 {{vdd}}
+vdrive drive 0 {{vdd}}
+
+* input clock through two kit inverters
+vclock clock0 0 pulse(0 {{vdd}} 50p 18p 18p {period / 2 - 18e-12:.4e} {period:.4e})
+xclock1 0 drive clock0 clock1 INVx2_ASAP7_75t_R
+xclock2 0 drive clock1 fin INVx2_ASAP7_75t_R
+
+* modulus logic stand-in, stepped by fdiv like the real fdiv-domain registers
+abridge [fdiv zero] [fdiv_d zero_d] sense
+.model sense adc_bridge(in_low={0.4 * vdd:.4f} in_high={0.6 * vdd:.4f} rise_delay=5p fall_delay=5p)
+vzero zero 0 0
+asequence [zero_d] fdiv_d zero_d [set3 set2 set1 set0] sequence
+.model sequence d_state(clk_delay=15p reset_delay=15p state_file="{table}" reset_state=0)
+adrive [set3 set2 set1 set0] [setv3 setv2 setv1 setv0] drive_model
+.model drive_model dac_bridge(out_low=0 out_high={vdd} t_rise=18p t_fall=18p)
+xmod3 0 drive setv3 mod3 INVx2_ASAP7_75t_R
+xmod2 0 drive setv2 mod2 INVx2_ASAP7_75t_R
+xmod1 0 drive setv1 mod1 INVx2_ASAP7_75t_R
+xmod0 0 drive setv0 mod0 INVx2_ASAP7_75t_R
+
+xdut fin mod3 mod2 mod1 mod0 fdiv vdd 0 mmd
+
+* PFD input and head of the logic clock tree
+xload1 0 drive fdiv load1 INVx2_ASAP7_75t_R
+xload2 0 drive fdiv load2 INVx2_ASAP7_75t_R
+
+{start_state(vdd)}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p {stop:.4e} 0 2.5p
+wrdata {name}.txt v(fin) v(fdiv) i(vdd)
+.endc
+.end
+"""
+
+
+def simulate(name, frequency_ghz, moduli):
+    """Run one transient over the whole sequence and return its waveform."""
+    period = 1e-9 / frequency_ghz
+    stop = (sum(moduli) + 8) * period
+    (WORK / f"{name}.sp").write_text(deck(name, frequency_ghz, moduli, stop))
+    begun = clock.time()
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=WORK, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (WORK / f"{name}.log").write_text(text)
+    spent = clock.time() - begun
+    if result.returncode != 0 or "aborted" in text or "failed" in text or "Error:" in text:
+        raise RuntimeError(f"ngspice failed on {name}, see {name}.log")
+    table = count.read_table(WORK / f"{name}.txt")
+    if table["time"][-1] < stop * 0.999:
+        raise RuntimeError(f"{name} stopped at {table['time'][-1]:.3e} s of {stop:.3e} s")
+    log(f"{name}: {frequency_ghz:.2f} GHz, {len(table['time'])} points, {spent:.0f} s")
+    return table
+
+
+def sweep(name, frequency_ghz):
+    """Every modulus once at one input frequency."""
+    moduli = WARM_UP + SWEEP + TAIL
+    table = simulate(name, frequency_ghz, moduli)
+    try:
+        result = count.check_division(table, VDD, moduli[: len(WARM_UP) + len(SWEEP)], skip=len(WARM_UP))
+    except count.WaveformError as error:
+        # a divider that stops or loses cycles is a failed point, not a broken bench
+        log(f"{name}: no usable output ({error})")
+        return {"right": {modulus: False for modulus in SWEEP}, "min_pulse": 0.0}
+    wrong = [modulus for modulus, good in result["right"].items() if not good]
+    judged = result["counts"][len(WARM_UP): len(WARM_UP) + len(SWEEP)]
+    log(f"{name}: counts {judged}, presented {SWEEP}, wrong {wrong or 'none'}, "
+        f"narrowest pulse {result['min_pulse'] * 1e12:.0f} ps")
+    return result
+
+
+def main():
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / ".spiceinit").write_text(
+        "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
+    begun = clock.time()
+
+    # every modulus at the nominal rate and at the toggle target
+    nominal = sweep("nominal", NOMINAL_GHZ)
+    toggle = sweep("toggle", TOGGLE_GHZ)
+    moduli_ok = sum(1 for modulus in range(4, 16)
+                    if nominal["right"].get(modulus) and toggle["right"].get(modulus))
+
+    # short search from the toggle target, one halving step at the end
+    if all(toggle["right"].values()):
+        passed, failed, trial = TOGGLE_GHZ, None, round(TOGGLE_GHZ * 1.3, 2)
+    else:
+        passed, failed, trial = None, TOGGLE_GHZ, round(TOGGLE_GHZ * 0.75, 2)
+    if all(sweep(f"search_{trial:.2f}", trial)["right"].values()):
+        passed = max(passed or 0.0, trial)
+    else:
+        failed = trial
+    if passed and failed:
+        middle = round((passed + failed) / 2, 2)
+        if all(sweep(f"search_{middle:.2f}", middle)["right"].values()):
+            passed = middle
+
+    # power and delay at the 4.0 GHz bin with modulus 10
+    moduli = [10] * 9
+    table = simulate("power", POWER_GHZ, moduli)
+    result = count.check_division(table, VDD, moduli[:8], skip=2)
+    if not all(result["right"].values()):
+        raise RuntimeError(f"modulus 10 divides wrong at {POWER_GHZ} GHz: {result['counts']}")
+    power = count.average_power(table, VDD, result["output_edges"])
+    delay = count.delay_to_output(result["input_edges"], result["output_edges"], 1e-9 / POWER_GHZ)
+
+    print(f"moduli_ok = {moduli_ok}")
+    print(f"fmax_ghz = {passed or 0.0:.2f}")
+    print(f"power_uw = {power * 1e6:.1f}")
+    print(f"delay_ps = {delay * 1e12:.1f}")
+    print(f"pulse_ps = {min(nominal['min_pulse'], toggle['min_pulse']) * 1e12:.0f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"bench took {clock.time() - begun:.0f} s, ngspice CPU {children.ru_utime + children.ru_stime:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, count.WaveformError) as error:
+        log(f"mmd bench failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+"""PFD, charge pump, loop filter and bias bench"""
+
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pump_measure as measure  # noqa: E402
+
+PERIOD = 2.5e-9
+FIRST_EDGE = 1.0e-9
+EDGE = 16e-12
+PHASE_ERROR = 20e-12
+CYCLES = 16
+STOP = FIRST_EDGE + CYCLES * PERIOD + 1e-9
+SWEEP = (0.15, 0.5, 0.05)
+TARGET = 84e-6
+START = 1e-9
+START_STOP = 10e-9
+BUFFER = "BUFx2_ASAP7_75t_R"
+TRIMS = ("trim4", "trim3", "trim2", "trim1", "trim0")
+MISMATCH_CODES = (0, 13, 31)
+
+
+def say(text):
+    print(f"pump bench: {text}", file=sys.stderr, flush=True)
+
+
+def driver(net, source):
+    return [f"v{net}_in {net}_in 0 {source}", f"xdrive_{net} 0 vdd {net}_in {net} {BUFFER}"]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+
+
+def clock_edges(vdd, offsets):
+    points = [(0.0, 0.0)]
+    for cycle, offset in enumerate(offsets):
+        rise = FIRST_EDGE + cycle * PERIOD + offset
+        fall = rise + PERIOD / 2
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    return pwl(points)
+
+
+def deck_head(title, header, netlist, vdd):
+    # The kit buffers stall the transient at femtosecond steps with the default abstol of 1 pA.
+    return [f"* {title}", f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}", "vsupply vdd vdda 0",
+            ".options method=trap abstol=1e-11"]
+
+
+def static_deck(header, netlist, vdd):
+    lines = deck_head("pump static currents", header, netlist, vdd)
+    # Raise the DC iteration limits and shunt every node with 1 TOhm, because the kit buffers'
+    # operating point fails to converge at ff_cold otherwise. The shunts leak 0.7 pA a node.
+    lines += [".options itl1=500 itl2=500 rshunt=1e12"]
+    for net in ("up", "upb", "dn", "dnb", "hold", *TRIMS):
+        lines += driver(net, "dc 0")
+    lines += driver("en", f"dc {vdd}")
+    lines += driver("preset", "dc 0")
+    lines += [
+        "xpump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 ibias vcp vdda 0 chargepump",
+        "xbias en preset vctrl ibias vdda 0 bias",
+        "xfilter vcp vctrl 0 loopfilter",
+        "vforce vcp 0 0.35",
+        ".control",
+        "set wr_vecnames",
+        "set wr_singlescale",
+    ]
+
+    # Sweep the two low trim bits inside each run, so a direction takes eight runs for all 32 codes.
+    def case(name, up, down, hold, high_bits, sweep):
+        levels = {"up": up, "upb": 1 - up, "dn": down, "dnb": 1 - down, "hold": hold}
+        levels.update({bit: (high_bits >> (2 - index)) & 1 for index, bit in enumerate(TRIMS[:3])})
+        body = [f"alter v{net}_in dc = {level * vdd}" for net, level in levels.items()]
+        body += [sweep, f"wrdata {name}.txt i(vforce)", "destroy all"]
+        return body
+
+    codes = f"dc vtrim0_in 0 {vdd} {vdd} vtrim1_in 0 {vdd} {vdd}"
+    for high_bits in range(8):
+        lines += case(f"up_codes{high_bits}", 1, 0, 0, high_bits, codes)
+        lines += case(f"down_codes{high_bits}", 0, 1, 0, high_bits, codes)
+    vcp_sweep = f"dc vforce {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}"
+    for code in MISMATCH_CODES:
+        lines += [f"alter vtrim1_in dc = {((code >> 1) & 1) * vdd}", f"alter vtrim0_in dc = {(code & 1) * vdd}"]
+        lines += case(f"up{code}", 1, 0, 0, code >> 2, vcp_sweep)
+        lines += case(f"down{code}", 0, 1, 0, code >> 2, vcp_sweep)
+    lines += ["alter vtrim1_in dc = 0", f"alter vtrim0_in dc = {vdd}"]
+    lines += case("hold_up", 1, 0, 1, 13 >> 2, vcp_sweep)
+    lines += case("hold_down", 0, 1, 1, 13 >> 2, vcp_sweep)
+    lines += ["echo static sweeps done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def startup_deck(header, netlist, vdd):
+    lines = deck_head("bias start-up", header, netlist, vdd)
+    lines += driver("en", pwl([(0, 0), (START, 0), (START + EDGE, vdd)]))
+    for net in ("up", "dn", "hold", "preset"):
+        lines += driver(net, "dc 0")
+    for net in ("upb", "dnb"):
+        lines += driver(net, f"dc {vdd}")
+    for index, bit in enumerate(TRIMS):
+        lines += driver(bit, f"dc {((13 >> (4 - index)) & 1) * vdd}")
+    lines += [
+        "xbias en preset vctrl bias_out vdda 0 bias",
+        "vbias bias_out ibias 0",
+        "xpump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 ibias vcp vdda 0 chargepump",
+        "xfilter vcp vctrl 0 loopfilter",
+        "vforce vcp 0 0.35",
+        ".control",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        # Power up from zero, because the DC solver cannot settle the disabled bias at ff_cold.
+        f"tran 1p {START_STOP:.4e} 0 5p uic",
+        "wrdata startup.txt i(vbias)",
+        "let stop_reached = time[length(time) - 1]",
+        "print stop_reached",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def divider_offsets():
+    return [0.0] * 6 + [PHASE_ERROR] * 5 + [-PHASE_ERROR] * 5
+
+
+def transient_deck(header, netlist, vdd):
+    lines = deck_head("pump transient", header, netlist, vdd)
+    lines += driver("ref", clock_edges(vdd, [0.0] * CYCLES))
+    lines += driver("fdiv", clock_edges(vdd, divider_offsets()))
+    lines += driver("en", f"dc {vdd}")
+    lines += driver("preset", pwl([(0, vdd), (0.3e-9, vdd), (0.3e-9 + EDGE, 0)]))
+    lines += driver("hold", "dc 0")
+    for index, bit in enumerate(TRIMS):
+        lines += driver(bit, f"dc {((13 >> (4 - index)) & 1) * vdd}")
+    lines += [
+        "xpfd ref fdiv up upb dn dnb vdda 0 pfd",
+        "xpump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 ibias vcp vdda 0 chargepump",
+        "vmeter vcp filter_in 0",
+        "xfilter filter_in vctrl 0 loopfilter",
+        "xbias en preset vctrl ibias vdda 0 bias",
+        ".control",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "op",
+        "wrdata preset.txt v(vctrl)",
+        "destroy all",
+        f"tran 1p {STOP:.4e} 0 2p",
+        "wrdata wave.txt v(up) v(dn) i(vmeter) i(vsupply)",
+        "let stop_reached = time[length(time) - 1]",
+        "print stop_reached",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text, stop=None):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise measure.MeasureError(f"ngspice exited with {done.returncode} on {name}")
+    measure.check_log(log, stop)
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+
+
+def cycle_window(first, last):
+    return (FIRST_EDGE + first * PERIOD - PERIOD / 2, FIRST_EDGE + last * PERIOD + PERIOD / 2)
+
+
+def main():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    (folder / ".spiceinit").write_text("osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
+    figures = {}
+
+    # static pump currents
+    say(f"static sweeps at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}")
+    cpu = simulate(folder, "static", static_deck(header, netlist, vdd))
+    up, down = [], []
+    for high_bits in range(8):
+        up += measure.read_table(folder / f"up_codes{high_bits}.txt")["i(vforce)"]
+        down += measure.read_table(folder / f"down_codes{high_bits}.txt")["i(vforce)"]
+    if len(up) != 32 or len(down) != 32:
+        raise measure.MeasureError("the code sweeps did not give 32 codes")
+    icp = [(source - sink) / 2 for source, sink in zip(up, down)]
+    figures["iu_ua"] = icp[13] / 23 * 1e6
+    figures["dac_slope_ua"] = measure.unit_current(icp) * 1e6
+    figures["icp_ua"] = icp[13] * 1e6
+    figures["icp_min_ua"] = icp[0] * 1e6
+    figures["icp_max_ua"] = icp[31] * 1e6
+    figures["step_max_pct"] = measure.largest_step(icp)[0]
+    figures["trim_84"] = measure.nearest_code(icp, TARGET)
+    mismatch = {}
+    for code in MISMATCH_CODES:
+        sweep_up = measure.read_table(folder / f"up{code}.txt")
+        sweep_down = measure.read_table(folder / f"down{code}.txt")
+        sinks = [-value for value in sweep_down["i(vforce)"]]
+        mismatch[code] = measure.worst_mismatch(sweep_up["v-sweep"], sweep_up["i(vforce)"], sinks, 0.15, 0.5)
+    figures["mismatch_pct"] = mismatch[13][0]
+    figures["mismatch_vcp_v"] = mismatch[13][1]
+    figures["mismatch_trim0_pct"] = mismatch[0][0]
+    figures["mismatch_trim31_pct"] = mismatch[31][0]
+    leak = [abs(value) for name in ("hold_up", "hold_down") for value in measure.read_table(folder / f"{name}.txt")["i(vforce)"]]
+    figures["hold_leak_na"] = max(leak) * 1e9
+    say(f"static sweeps took {cpu:.1f} s")
+
+    # PFD, pump and filter in transient
+    say("transient with 0, +20 and -20 ps phase error")
+    cpu_transient = simulate(folder, "transient", transient_deck(header, netlist, vdd), STOP)
+    figures["vpreset_v"] = measure.read_table(folder / "preset.txt")["v(vctrl)"][0]
+    wave = measure.read_table(folder / "wave.txt")
+    moment = wave["time"]
+    settled = cycle_window(2, 5)
+    widths = measure.overlap_widths(moment, wave["v(up)"], wave["v(dn)"], vdd / 2)
+    both = [min(up_level, down_level) for up_level, down_level in zip(wave["v(up)"], wave["v(dn)"])]
+    starts = measure.crossings(moment, both, vdd / 2)
+    zero_widths = [width for width, start in zip(widths, starts) if settled[0] <= start <= settled[1]]
+    if not zero_widths:
+        raise measure.MeasureError("no reset pulse in the settled cycles")
+    figures["reset_ps"] = sum(zero_widths) / len(zero_widths) * 1e12
+    # Skip the first cycle because the starve bias of the PFD is still settling from power-up.
+    running = [width for width, start in zip(widths, starts) if start >= settled[0]]
+    figures["reset_max_ps"] = max(running) * 1e12
+    figures["reset_min_ps"] = min(running) * 1e12
+    lead = measure.mean_over(moment, wave["i(vmeter)"], *cycle_window(8, 10))
+    lag = measure.mean_over(moment, wave["i(vmeter)"], *cycle_window(13, 15))
+    still = measure.mean_over(moment, wave["i(vmeter)"], *settled)
+    figures["kpd_ua"] = measure.phase_gain(lead, lag, PHASE_ERROR, PERIOD) * 1e6
+    figures["icp_pulse_ua"] = (lead - lag) * PERIOD / (2 * PHASE_ERROR) * 1e6
+    figures["offset_ps"] = still * PERIOD / icp[13] * 1e12
+    figures["power_uw"] = measure.mean_over(moment, wave["i(vsupply)"], *settled) * vdd * 1e6
+    say(f"transient took {cpu_transient:.1f} s")
+
+    # bias start-up from en
+    say("bias start-up")
+    cpu_startup = simulate(folder, "startup", startup_deck(header, netlist, vdd), START_STOP)
+    start = measure.read_table(folder / "startup.txt")
+    # Average the last nanosecond because trapezoidal steps ring on this capacitive node.
+    final = measure.mean_over(start["time"], start["i(vbias)"], START_STOP - 1e-9, START_STOP)
+    if final <= 0:
+        raise measure.MeasureError("the bias did not start")
+    after = [(moment, current) for moment, current in zip(start["time"], start["i(vbias)"]) if moment >= START]
+    rising = measure.crossings([moment for moment, _ in after], [current for _, current in after], 0.9 * final, rising=True)
+    if not rising:
+        raise measure.MeasureError("the bias current never reached 90% of its final value")
+    figures["startup_ns"] = (rising[0] - START) * 1e9
+    figures["ibias_ua"] = final * 1e6
+    figures["ibias_disabled_na"] = abs(measure.mean_over(start["time"], start["i(vbias)"], START - 0.3e-9, START)) * 1e9
+    figures["cpu_s"] = cpu + cpu_transient + cpu_startup
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, KeyError, OSError) as error:
+        say(f"failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,153 @@
+"""Subsampler measurements"""
+
+import numpy as np
+
+WIDTH = 8
+RUN = 4
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def load_table(path, names):
+    """Read an ngspice wrdata file (single scale, vector names) into arrays."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: no time column in the header")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: missing vectors {', '.join(missing)}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: garbled row: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 2:
+        raise MeasureError(f"{path}: table has no usable rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    table = {"time": data[:, 0]}
+    for name in names:
+        table[name] = data[:, header.index(name)]
+    return table
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which signal crosses level in one direction, linearly interpolated."""
+    above = signal >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = signal[index], signal[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def ideal_word(time, phases, when):
+    """Word that an ideal sampler behind inverting isolation reads at one instant.
+
+    Bit i is set when phase i is below phase i+4.
+    """
+    if len(phases) != WIDTH:
+        raise MeasureError(f"expected {WIDTH} phases, got {len(phases)}")
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"instant {when:.4g} s is outside the record")
+    level = [np.interp(when, time, phase) for phase in phases]
+    word = 0
+    for bit in range(WIDTH):
+        if level[bit] < level[(bit + RUN) % WIDTH]:
+            word |= 1 << bit
+    return word
+
+
+def read_word(time, outputs, when, vdd):
+    """Word on the flop outputs at one instant; a level between 30% and 70% of vdd fails."""
+    if len(outputs) != WIDTH:
+        raise MeasureError(f"expected {WIDTH} outputs, got {len(outputs)}")
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"instant {when:.4g} s is outside the record")
+    word = 0
+    for bit, output in enumerate(outputs):
+        level = np.interp(when, time, output) / vdd
+        if 0.3 < level < 0.7:
+            raise MeasureError(f"q{bit} unresolved at {when * 1e9:.4f} ns ({level:.2f} of vdd)")
+        if level >= 0.7:
+            word |= 1 << bit
+    return word
+
+
+def is_thermometer(word):
+    """True for a rotating run of four ones in eight bits."""
+    run = (1 << RUN) - 1
+    mask = (1 << WIDTH) - 1
+    for shift in range(WIDTH):
+        if word == ((run << shift) | (run >> (WIDTH - shift))) & mask:
+            return True
+    return False
+
+
+def word_text(word):
+    return format(word, f"0{WIDTH}b")
+
+
+def peak_disturbance(time, signal, reference, events, window):
+    """Largest difference between a net and its undisturbed replica after each event."""
+    if len(events) == 0:
+        raise MeasureError("no events to measure disturbance at")
+    peak = 0.0
+    for event in events:
+        start, stop = event + window[0], event + window[1]
+        if start < time[0] or stop > time[-1]:
+            raise MeasureError(f"window at {event * 1e9:.4f} ns leaves the record")
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside):
+            raise MeasureError(f"no samples in the window at {event * 1e9:.4f} ns")
+        peak = max(peak, float(np.max(np.abs(signal[inside] - reference[inside]))))
+    return peak
+
+
+def edge_shift(time, signal, reference, level, start, stop):
+    """Largest time shift between the level crossings of a net and of its replica."""
+    shifts = []
+    for rising in (True, False):
+        edges = between(crossings(time, signal, level, rising), start, stop)
+        replica = between(crossings(time, reference, level, rising), start, stop)
+        if len(edges) != len(replica) or len(edges) == 0:
+            raise MeasureError(f"{len(edges)} edges against {len(replica)} on the replica")
+        shifts.append(np.max(np.abs(edges - replica)))
+    return float(max(shifts))
+
+
+def between(times, start, stop):
+    return times[(times >= start) & (times <= stop)]
+
+
+def average_power(time, current, vdd, start, stop):
+    """Mean power drawn from a supply between two instants."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("power interval is outside the record")
+    grid = np.linspace(start, stop, 20001)
+    drawn = np.interp(grid, time, current)
+    return vdd * float(np.trapezoid(drawn, grid)) / (stop - start)
+
+
+def clock_to_q(time, outputs, edges, vdd, limit):
+    """Delays from each clock edge to every output that changes within limit seconds."""
+    level = vdd / 2
+    delays = []
+    for output in outputs:
+        changes = np.sort(np.concatenate([crossings(time, output, level, True),
+                                          crossings(time, output, level, False)]))
+        for edge in edges:
+            after = changes[(changes > edge) & (changes <= edge + limit)]
+            if len(after):
+                delays.append(after[0] - edge)
+    return np.array(delays)

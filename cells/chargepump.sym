@@ -1,0 +1,51 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"}
+V {}
+S {}
+E {}
+B 4 -60 -20 60 220 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=up dir=in}
+L 4 -80 0 -60 0 {}
+T {up} -55 -5 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=upb dir=in}
+L 4 -80 20 -60 20 {}
+T {upb} -55 15 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=dn dir=in}
+L 4 -80 40 -60 40 {}
+T {dn} -55 35 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=dnb dir=in}
+L 4 -80 60 -60 60 {}
+T {dnb} -55 55 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=hold dir=in}
+L 4 -80 80 -60 80 {}
+T {hold} -55 75 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=trim4 dir=in}
+L 4 -80 100 -60 100 {}
+T {trim4} -55 95 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=trim3 dir=in}
+L 4 -80 120 -60 120 {}
+T {trim3} -55 115 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=trim2 dir=in}
+L 4 -80 140 -60 140 {}
+T {trim2} -55 135 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=trim1 dir=in}
+L 4 -80 160 -60 160 {}
+T {trim1} -55 155 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=trim0 dir=in}
+L 4 -80 180 -60 180 {}
+T {trim0} -55 175 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=ibias dir=in}
+L 4 -80 200 -60 200 {}
+T {ibias} -55 195 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=vcp dir=out}
+L 4 60 0 80 0 {}
+T {vcp} 55 -5 0 1 0.15 0.15 {}
+B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
+L 4 0 -40 0 -20 {}
+B 5 -2.5 237.5 2.5 242.5 {name=vss dir=inout}
+L 4 0 220 0 240 {}
+T {@symname} -40 200 0 0 0.2 0.2 {}
+T {@name} -40 -35 0 0 0.2 0.2 {}

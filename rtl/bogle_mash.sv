@@ -1,0 +1,67 @@
+// MASH 1-1-1 modulator
+
+module bogle_mash #(
+  parameter logic [3:0] RESET_MODULUS = 4'd10
+) (
+  input  logic        fdiv,
+  input  logic        rst_n,
+  input  logic        enable,
+  input  logic [3:0]  integer_part,
+  input  logic [15:0] fraction,
+  output logic [3:0]  mod
+);
+
+  logic [1:0]  reset_sync;
+  logic        fdiv_rst_n;
+  logic [15:0] accumulator1, accumulator2, accumulator3;
+  logic [16:0] sum1, sum2, sum3;
+  logic        carry2_delayed, carry3_delayed, carry3_delayed2;
+  logic signed [3:0] mash_output;
+
+  // Release reset on fdiv
+  always_ff @(posedge fdiv or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign fdiv_rst_n = reset_sync[1];
+
+  // Chain the three accumulators within one cycle
+  assign sum1 = {1'b0, accumulator1} + {1'b0, fraction};
+  assign sum2 = {1'b0, accumulator2} + {1'b0, sum1[15:0]};
+  assign sum3 = {1'b0, accumulator3} + {1'b0, sum2[15:0]};
+
+  // Cancel the first two quantisation errors
+  assign mash_output = $signed({3'b000, sum1[16]})
+                     + $signed({3'b000, sum2[16]}) - $signed({3'b000, carry2_delayed})
+                     + $signed({3'b000, sum3[16]}) - $signed({2'b00, carry3_delayed, 1'b0})
+                     + $signed({3'b000, carry3_delayed2});
+
+  // Clear the accumulators in integer mode, so fractional mode always starts from zero
+  always_ff @(posedge fdiv or negedge fdiv_rst_n)
+    if (!fdiv_rst_n) begin
+      accumulator1    <= '0;
+      accumulator2    <= '0;
+      accumulator3    <= '0;
+      carry2_delayed  <= 1'b0;
+      carry3_delayed  <= 1'b0;
+      carry3_delayed2 <= 1'b0;
+      mod             <= RESET_MODULUS;
+    end else if (!enable) begin
+      accumulator1    <= '0;
+      accumulator2    <= '0;
+      accumulator3    <= '0;
+      carry2_delayed  <= 1'b0;
+      carry3_delayed  <= 1'b0;
+      carry3_delayed2 <= 1'b0;
+      mod             <= integer_part;
+    end else begin
+      accumulator1    <= sum1[15:0];
+      accumulator2    <= sum2[15:0];
+      accumulator3    <= sum3[15:0];
+      carry2_delayed  <= sum2[16];
+      carry3_delayed  <= sum3[16];
+      carry3_delayed2 <= carry3_delayed;
+      mod             <= integer_part + mash_output;
+    end
+
+endmodule

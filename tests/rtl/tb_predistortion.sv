@@ -1,0 +1,149 @@
+// Predistortion testbench
+`timescale 1ps/1ps
+
+module tb_predistortion;
+
+  localparam logic [19:0] LOWER_LIMIT = 20'h80000;
+  localparam logic [19:0] UPPER_LIMIT = 20'hBFD70;
+
+  logic        fdiv = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        bypass = 1'b0;
+  logic [19:0] setpoint = 20'hA0000;
+  logic [19:0] modulator_input;
+
+  bogle_predistortion dut (
+    .fdiv(fdiv),
+    .rst_n(rst_n),
+    .bypass(bypass),
+    .setpoint(setpoint),
+    .modulator_input(modulator_input)
+  );
+
+  always #1250 fdiv = ~fdiv;
+
+  task automatic report(input bit ok, input string name, input string detail);
+    $display("%s %s %s", ok ? "PASS" : "FAIL", name, detail);
+  endtask
+
+  task automatic settle(input logic [19:0] value, input int cycles);
+    @(negedge fdiv);
+    setpoint = value;
+    repeat (cycles) @(posedge fdiv);
+  endtask
+
+  // Step the set-point and follow the output
+  task automatic check_step(input string name, input logic [19:0] start, input logic [19:0] target);
+    int    step;
+    int    deviation;
+    int    peak;
+    int    peak_cycle;
+    int    final_error;
+    real   ratio;
+    bit    ok;
+    bypass = 1'b0;
+    settle(start, 3000);
+    step = int'(target) - int'(start);
+    peak = 0;
+    peak_cycle = 0;
+    @(negedge fdiv);
+    setpoint = target;
+    for (int cycle = 0; cycle < 3000; cycle++) begin
+      @(posedge fdiv);
+      #10;
+      deviation = int'(modulator_input) - int'(start);
+      if ((step > 0 && deviation > peak) || (step < 0 && deviation < peak)) begin
+        peak = deviation;
+        peak_cycle = cycle;
+      end
+    end
+    final_error = int'(modulator_input) - int'(target);
+    ratio = real'(peak) / real'(step);
+    ok = ratio > 1.8 && ratio < 2.4 && final_error == 0;
+    report(ok, name, $sformatf("peak %.3f times the step at cycle %0d, final error %0d LSB",
+                               ratio, peak_cycle, final_error));
+  endtask
+
+  // Step toward a limit and check that the output is held
+  task automatic check_clamp(input string name, input logic [19:0] start, input logic [19:0] target,
+                             input logic [19:0] limit);
+    logic [19:0] lowest;
+    logic [19:0] highest;
+    bit          reached;
+    bit          ok;
+    string       state;
+    bypass = 1'b0;
+    settle(start, 3000);
+    lowest = 20'hFFFFF;
+    highest = 20'h00000;
+    reached = 1'b0;
+    @(negedge fdiv);
+    setpoint = target;
+    repeat (3000) begin
+      @(posedge fdiv);
+      #10;
+      if (modulator_input < lowest) lowest = modulator_input;
+      if (modulator_input > highest) highest = modulator_input;
+      if (modulator_input == limit) reached = 1'b1;
+    end
+    state = reached ? "reached" : "not reached";
+    ok = reached && lowest >= LOWER_LIMIT && highest <= UPPER_LIMIT && modulator_input == target;
+    report(ok, name, $sformatf("output %05h to %05h, limit %05h %s, final %05h",
+                               lowest, highest, limit, state, modulator_input));
+  endtask
+
+  // Pass every value unchanged in bypass
+  task automatic check_bypass();
+    logic [19:0] values [8] = '{20'hA0000, 20'hA1000, 20'hC0000, 20'h80000, 20'hBFD70,
+                                20'h8FFFF, 20'h12345, 20'hFFFFF};
+    int          errors;
+    bypass = 1'b1;
+    errors = 0;
+    foreach (values[i]) begin
+      @(negedge fdiv);
+      setpoint = values[i];
+      #10;
+      if (modulator_input !== setpoint) errors++;
+      repeat (3) begin
+        @(posedge fdiv);
+        #10;
+        if (modulator_input !== setpoint) errors++;
+      end
+    end
+    report(errors == 0, "predistortion_bypass_exact",
+           $sformatf("%0d mismatches over %0d set-points", errors, $size(values)));
+  endtask
+
+  // Leave bypass without a transient
+  task automatic check_bypass_exit();
+    int changes;
+    bypass = 1'b1;
+    settle(20'hA8000, 10);
+    @(negedge fdiv);
+    bypass = 1'b0;
+    changes = 0;
+    repeat (600) begin
+      @(posedge fdiv);
+      #10;
+      if (modulator_input !== 20'hA8000) changes++;
+    end
+    report(changes == 0, "predistortion_bypass_exit",
+           $sformatf("%0d cycles away from the set-point after bypass was released", changes));
+  endtask
+
+  initial begin
+    $display("tb_predistortion: set-point filter cases");
+    rst_n = 1'b0;
+    #3000;
+    rst_n = 1'b1;
+    check_step("predistortion_step_up", 20'hA0000, 20'hA1000);
+    check_step("predistortion_step_down", 20'hA1000, 20'hA0000);
+    check_step("predistortion_hop", 20'hA0000, 20'hA2000);
+    check_clamp("predistortion_clamp_high", 20'hB8000, 20'hBE666, UPPER_LIMIT);
+    check_clamp("predistortion_clamp_low", 20'h88000, 20'h81000, LOWER_LIMIT);
+    check_bypass();
+    check_bypass_exit();
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,363 @@
+"""Loop measurement tests."""
+
+import importlib.util
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+TOOL = ROOT / "benches" / "loop" / "measure.py"
+CASES = ROOT / "tests" / "cases" / "loop"
+
+spec = importlib.util.spec_from_file_location("measure", TOOL)
+measure = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(measure)
+
+VDD = 0.7
+FREF = 400e6
+T_REF = 1 / FREF
+EDGE = 20e-12
+
+
+def grid(stop, seed=1):
+    """Time points from 0 to stop with random steps of 1 to 5 ps."""
+    steps = np.random.default_rng(seed).uniform(1e-12, 5e-12, int(stop / 1e-12))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= stop]
+
+
+def clock(t, rises, high):
+    """Trapezoid clock whose rising edges cross vdd/2 exactly at rises."""
+    rises = np.asarray(rises)
+    corners = np.stack([rises - EDGE / 2, rises + EDGE / 2, rises + high - EDGE / 2, rises + high + EDGE / 2], axis=1)
+    levels = np.tile([0.0, VDD, VDD, 0.0], (rises.size, 1))
+    return np.interp(t, corners.ravel(), levels.ravel(), left=0.0, right=0.0)
+
+
+def loop_signals(cycles=25, ppm=0.0, phase=0.0, offsets=None, out_rises=None, seed=1):
+    """Reference, divider (30% duty) and output clocks of a loop near lock."""
+    t = grid(cycles * T_REF + 0.3e-9, seed)
+    ref_rises = 0.1e-9 + np.arange(cycles + 1) * T_REF
+    div_rises = ref_rises + phase + (0.0 if offsets is None else offsets)
+    if out_rises is None:
+        out_period = 1 / (10 * FREF * (1 + ppm * 1e-6))
+        out_rises = 0.05e-9 + np.arange(int(t[-1] / out_period) + 1) * out_period
+    return (t, clock(t, ref_rises, T_REF / 2), clock(t, div_rises, 0.3 * T_REF),
+            clock(t, out_rises, 0.1e-9))
+
+
+def write_wrdata(path, t, columns):
+    """Write columns in ngspice's wrdata form with wr_singlescale and wr_vecnames."""
+    names = "".join(f" {name:<15}" for name in ["time", *columns])
+    np.savetxt(path, np.column_stack([t, *columns.values()]), fmt=" %.8e", delimiter=" ", header=names, comments="")
+
+
+def run_tool(*args):
+    return subprocess.run([sys.executable, str(TOOL), *map(str, args)], capture_output=True, text=True)
+
+
+def figures(stdout):
+    return {name: float(value) for name, value in (line.split(" = ") for line in stdout.splitlines())}
+
+
+def run_ngspice(deck, folder):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert "abort" not in log.lower(), log
+
+
+# crossings
+
+def test_crossings_rising_and_falling_edges():
+    t = np.arange(6.0)
+    v = np.array([0.0, 1.0, 1.0, 1.0, 0.5, 0.0])
+    assert measure.crossings(t, v, 0.25, "rise") == pytest.approx([0.25])
+    assert measure.crossings(t, v, 0.25, "fall") == pytest.approx([4.5])
+
+
+def test_crossings_follow_a_level_array():
+    t = np.arange(4.0)
+    v = np.array([0.0, 1.0, 1.0, 0.0])
+    level = np.array([0.5, 0.5, 0.8, 0.8])
+    assert measure.crossings(t, v, level, "fall") == pytest.approx([2.2])
+
+
+def test_crossings_reject_unknown_edge():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "up")
+
+
+# lock, known answers
+
+@pytest.mark.parametrize("ppm, phase", [(37.0, 3e-12), (-37.0, -3e-12)])
+def test_lock_known_frequency_and_phase(ppm, phase):
+    result = measure.lock(*loop_signals(ppm=ppm, phase=phase), VDD)
+    assert result.locked == 1
+    assert result.freq_error_ppm == pytest.approx(ppm, abs=0.5)
+    assert result.phase_errors_ps == pytest.approx(np.full(20, phase * 1e12), abs=0.01)
+    assert result.phase_wander_ps < 0.01
+    assert result.stop - result.start == pytest.approx(20 * T_REF, rel=1e-9)
+
+
+def test_lock_reads_supply_waveform_as_threshold():
+    t, ref, div, out = loop_signals(ppm=20.0, phase=4e-12)
+    result = measure.lock(t, ref, div, out, np.full(t.size, VDD))
+    assert result.freq_error_ppm == pytest.approx(20.0, abs=0.5)
+    assert result.phase_errors_ps == pytest.approx(np.full(20, 4.0), abs=0.01)
+
+
+@pytest.mark.parametrize("ppm, locked", [(90.0, 1), (-90.0, 1), (110.0, 0), (-110.0, 0), (300.0, 0), (-300.0, 0)])
+def test_lock_frequency_limit(ppm, locked):
+    result = measure.lock(*loop_signals(ppm=ppm, phase=2e-12), VDD)
+    assert result.freq_error_ppm == pytest.approx(ppm, abs=0.5)
+    assert result.locked == locked
+
+
+@pytest.mark.parametrize("early, late, wander, locked", [
+    (9e-12, -6e-12, 15.0, 0),
+    (-6e-12, 9e-12, 15.0, 0),
+    (-4e-12, -15e-12, 15.0, 0),
+    (-15e-12, -4e-12, 15.0, 0),
+    (5e-12, -3e-12, 8.0, 1),
+    (-3e-12, 5e-12, 8.0, 1),
+])
+def test_lock_phase_wander_in_both_orders(early, late, wander, locked):
+    offsets = np.zeros(26)
+    offsets[10] = early
+    offsets[20] = late
+    result = measure.lock(*loop_signals(phase=2e-12, offsets=offsets), VDD)
+    assert result.phase_wander_ps == pytest.approx(wander, abs=0.01)
+    assert result.locked == locked
+
+
+def test_lock_judges_only_the_last_cycles():
+    offsets = np.zeros(41)
+    offsets[5] = 30e-12
+    settled = measure.lock(*loop_signals(cycles=40, offsets=offsets), VDD)
+    assert settled.locked == 1
+    assert settled.phase_wander_ps < 0.01
+
+    offsets[5] = 0.0
+    offsets[35] = 30e-12
+    drifting = measure.lock(*loop_signals(cycles=40, offsets=offsets), VDD)
+    assert drifting.locked == 0
+    assert drifting.phase_wander_ps == pytest.approx(30.0, abs=0.01)
+
+
+def test_lock_counts_frequency_over_the_window_only():
+    fast, slow = 1 / (4e9 * (1 + 500e-6)), 1 / (4e9 * (1 + 30e-6))
+    early = 0.05e-9 + np.arange(150) * fast
+    late = early[-1] + np.arange(1, 400) * slow
+    result = measure.lock(*loop_signals(cycles=40, out_rises=np.concatenate((early, late))), VDD)
+    assert result.freq_error_ppm == pytest.approx(30.0, abs=0.5)
+
+
+# lock, bad records
+
+def test_lock_fails_on_short_record():
+    with pytest.raises(measure.MeasureError, match="reference cycles"):
+        measure.lock(*loop_signals(cycles=15), VDD)
+
+
+def test_lock_fails_on_missing_output_edge():
+    period = 1 / 4e9
+    rises = 0.05e-9 + np.arange(250) * period
+    with pytest.raises(measure.MeasureError, match="out"):
+        measure.lock(*loop_signals(out_rises=np.delete(rises, 200)), VDD)
+
+
+def test_lock_fails_when_the_ring_stops():
+    rises = 0.05e-9 + np.arange(200) * (1 / 4e9)
+    with pytest.raises(measure.MeasureError, match="out"):
+        measure.lock(*loop_signals(out_rises=rises), VDD)
+
+
+def test_lock_fails_on_missing_divider_edge():
+    t, ref, div, out = loop_signals()
+    edge = 0.1e-9 + 20 * T_REF
+    div[(t > edge - T_REF / 4) & (t < edge + T_REF / 2)] = 0.0
+    with pytest.raises(measure.MeasureError, match="div"):
+        measure.lock(t, ref, div, out, VDD)
+
+
+def test_lock_fails_on_extra_output_edge():
+    t, ref, div, out = loop_signals()
+    glitch = (t > 40e-9) & (t < 40.02e-9)
+    out[glitch] = VDD - out[glitch]
+    with pytest.raises(measure.MeasureError, match="out"):
+        measure.lock(t, ref, div, out, VDD)
+
+
+# power
+
+def test_power_sign_and_value():
+    t = grid(10e-9)
+    assert measure.power(t, np.full(t.size, -1e-3), VDD, 1e-9, 9e-9) == pytest.approx(0.7)
+    assert measure.power(t, np.full(t.size, 1e-3), VDD, 1e-9, 9e-9) == pytest.approx(-0.7)
+
+
+def test_power_integrates_uneven_steps():
+    t = np.concatenate((np.linspace(0, 10e-9, 1001), np.linspace(11e-9, 20e-9, 10)))
+    current = -1e-3 * (1 + t / 20e-9)
+    supply = np.full(t.size, VDD)
+    assert measure.power(t, current, supply, 5e-9, 15e-9) == pytest.approx(0.7 * 1.5, rel=1e-9)
+    assert measure.power(t, current, supply, 0.0, 20e-9) == pytest.approx(0.7 * 1.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("t0, t1", [(-1e-9, 5e-9), (5e-9, 21e-9), (8e-9, 4e-9)])
+def test_power_fails_outside_the_record(t0, t1):
+    t = np.linspace(0, 20e-9, 101)
+    with pytest.raises(measure.MeasureError, match="window"):
+        measure.power(t, np.full(t.size, -1e-3), VDD, t0, t1)
+
+
+# step response and model agreement
+
+def test_step_response_removes_static_offset():
+    ref = 0.1e-9 + np.arange(30) * T_REF
+    step_time = ref[10] - 0.1e-9
+    ref[10:] += 50e-12
+    settle = 50e-12 * (1 - 0.8 ** np.arange(20))
+    div = 0.1e-9 + np.arange(30) * T_REF + 2e-12
+    div[10:] += settle
+    response = measure.step_response(ref, div, step_time)
+    assert response == pytest.approx(settle * 1e12 - 50.0, abs=1e-6)
+    assert response[0] == pytest.approx(-50.0, abs=1e-6)
+
+
+def test_step_response_needs_edges_on_both_sides():
+    ref = 0.1e-9 + np.arange(10) * T_REF
+    with pytest.raises(measure.MeasureError, match="before"):
+        measure.step_response(ref, ref, 0.0)
+    with pytest.raises(measure.MeasureError, match="after"):
+        measure.step_response(ref, ref, 1e-6)
+
+
+def test_model_error_in_both_orders():
+    model = [0.0, -10.0, -5.0, 0.0]
+    transistor = [0.0, -8.0, -5.0, 1.0]
+    assert measure.model_error_pct(model, transistor) == pytest.approx(20.0)
+    assert measure.model_error_pct(transistor, model) == pytest.approx(25.0)
+    assert measure.model_error_pct(model[::-1], transistor[::-1]) == pytest.approx(20.0)
+
+
+def test_model_error_peak_of_either_sign():
+    assert measure.model_error_pct([2.0, -8.0], [2.0, -7.0]) == pytest.approx(12.5)
+    assert measure.model_error_pct([-2.0, 8.0], [-2.0, 7.0]) == pytest.approx(12.5)
+
+
+def test_model_error_over_common_cycles():
+    assert measure.model_error_pct([-10.0, -4.0], [-9.0, -4.0, 30.0]) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("a, b", [([], [1.0]), ([0.0, 0.0], [1.0, 1.0])])
+def test_model_error_fails_without_a_peak(a, b):
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct(a, b)
+
+
+# load
+
+def test_load_reads_named_columns():
+    t, (div, ref) = measure.load(CASES / "valid.txt", ["fdiv", "V(FREF)"])
+    assert t == pytest.approx([0.0, 1e-12, 2e-12])
+    assert ref == pytest.approx([0.0, 0.35, 0.7])
+    assert div == pytest.approx([0.0, 0.1, 0.2])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing.txt", "No such file"),
+    ("empty.txt", "empty"),
+    ("text_in_number.txt", "not a number"),
+    ("not_finite.txt", "not finite"),
+    ("short_line.txt", "fields"),
+    ("no_names.txt", "wr_vecnames"),
+    ("paired_scale.txt", "wr_singlescale"),
+    ("time_backwards.txt", "increase"),
+    ("time_repeated.txt", "increase"),
+    ("one_point.txt", "at least 2"),
+])
+def test_load_rejects_bad_files(case, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.load(CASES / case, ["fref"])
+
+
+def test_load_rejects_missing_column():
+    with pytest.raises(measure.MeasureError, match="no vector v\\(clk\\)"):
+        measure.load(CASES / "valid.txt", ["fref", "v(clk)"])
+
+
+# command line
+
+def test_command_line_prints_figures(tmp_path):
+    t, ref, div, out = loop_signals(ppm=-45.0, phase=3e-12)
+    current = np.full(t.size, -2e-3)
+    path = tmp_path / "loop.txt"
+    write_wrdata(path, t, {"v(fref)": ref, "v(fdiv)": div, "v(clk)": out, "v(vdd)": np.full(t.size, VDD),
+                           "i(vdd)": current})
+
+    result = run_tool("lock", path, "--ref", "fref", "--div", "fdiv", "--out", "clk", "--vdd", "vdd",
+                      "--supply", "i(vdd)")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["locked", "freq_error_ppm", "phase_wander_ps", "power_mw"]
+    assert values["locked"] == 1
+    assert values["freq_error_ppm"] == pytest.approx(-45.0, abs=0.5)
+    assert values["phase_wander_ps"] == pytest.approx(0.0, abs=0.01)
+    assert values["power_mw"] == pytest.approx(1.4, abs=1e-4)
+
+    result = run_tool("lock", path, "--ref", "fref", "--div", "fdiv", "--out", "clk", "--vdd", "vdd",
+                      "--supply", "i(vdd)", "--vdd-volts", "0.665")
+    assert figures(result.stdout)["power_mw"] == pytest.approx(1.33, abs=1e-4)
+
+
+def test_command_line_without_supply(tmp_path):
+    t, ref, div, out = loop_signals(ppm=300.0)
+    path = tmp_path / "loop.txt"
+    write_wrdata(path, t, {"v(fref)": ref, "v(fdiv)": div, "v(clk)": out, "v(vdd)": np.full(t.size, VDD)})
+    result = run_tool("lock", path, "--ref", "fref", "--div", "fdiv", "--out", "clk", "--vdd", "vdd")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["locked", "freq_error_ppm", "phase_wander_ps"]
+    assert values["locked"] == 0
+
+
+@pytest.mark.parametrize("args", [
+    ["lock", CASES / "missing.txt", "--ref", "fref", "--div", "fdiv", "--out", "fref", "--vdd", "fref"],
+    ["lock", CASES / "text_in_number.txt", "--ref", "fref", "--div", "fdiv", "--out", "fref", "--vdd", "fref"],
+    ["lock", CASES / "valid.txt", "--ref", "fref", "--div", "fdiv", "--out", "clk", "--vdd", "fref"],
+    ["lock", CASES / "valid.txt", "--ref", "fref", "--div", "fdiv", "--out", "fref", "--vdd", "fref"],
+    ["lock", CASES / "valid.txt", "--ref", "fref", "--div", "fdiv", "--out", "fref"],
+    ["lock", CASES / "valid.txt", "--ref", "fref", "--div", "fdiv", "--out", "fref", "--vdd", "fref",
+     "--vdd-volts", "0.7"],
+    ["lock", CASES / "valid.txt", "--ref", "fref", "--div", "fdiv", "--out", "fref", "--vdd", "fref",
+     "--cycles", "0"],
+    ["phase", CASES / "valid.txt"],
+])
+def test_command_line_fails_on_bad_input(args):
+    result = run_tool(*args)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "error" in result.stderr
+
+
+def test_command_line_on_ngspice_output(tmp_path):
+    run_ngspice(CASES / "clocks.cir", tmp_path)
+    path = tmp_path / "clocks.txt"
+    t, (ref, div, out, vdd) = measure.load(path, ["fref", "fdiv", "clk", "vdd"])
+    assert measure.lock(t, ref, div, out, vdd).phase_errors_ps == pytest.approx(np.full(20, 3.0), abs=0.01)
+
+    result = run_tool("lock", path, "--ref", "fref", "--div", "fdiv", "--out", "clk", "--vdd", "vdd",
+                      "--supply", "i(vdd)")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["locked"] == 1
+    assert values["freq_error_ppm"] == pytest.approx(40.0, abs=0.5)
+    assert values["power_mw"] == pytest.approx(0.49, abs=1e-4)

@@ -1,0 +1,163 @@
+"""Ring tuning figures"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "ring"
+sys.path.insert(0, str(ROOT / "benches" / "ring"))
+
+import run_ring  # noqa: E402
+import tuning  # noqa: E402
+
+
+def known():
+    return tuning.read_table(CASES / "tuning_known.csv")
+
+
+def test_known_table():
+    figures = tuning.summarize(known(), 0.15, 0.5, 4.0, 3.2, 4.8)
+    print("known table:", figures)
+    assert figures["fmin_ghz"] == pytest.approx(2.70)
+    assert figures["fmax_ghz"] == pytest.approx(5.60)
+    # Band 0 starts above 4.8 GHz and band 9 ends below 3.2 GHz, so their worse overlaps do not count
+    assert figures["overlap_pct"] == pytest.approx(100 * 0.10 / 3.60, rel=1e-6)
+    assert figures["overlap_bands"] == (5, 6)
+    assert figures["band_4g"] == 4
+    assert figures["kv_ghz_per_v"] == pytest.approx(0.45 / 0.35, rel=1e-4)
+    assert figures["vctrl_4g"] == pytest.approx(0.15 + 0.15 * 0.35 / 0.45, abs=1e-4)
+    assert figures["reach_up_pct"] == pytest.approx(7.5, rel=1e-6)
+    assert figures["reach_down_pct"] == pytest.approx(3.75, rel=1e-6)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_overlap_worst_in_either_order(worst_first):
+    if worst_first:
+        ranges, pair, expected = {0: (4.0, 4.4), 1: (3.7, 4.08), 2: (3.4, 3.85)}, (0, 1), 2.0
+    else:
+        ranges, pair, expected = {0: (4.0, 4.4), 1: (3.7, 4.2), 2: (3.4, 3.77)}, (1, 2), 100 * 0.07 / 3.7
+    overlap, found = tuning.smallest_overlap(ranges, 0.0, 99.0)
+    print("pair", found, "overlap", overlap)
+    assert found == pair
+    assert overlap == pytest.approx(expected, rel=1e-9)
+
+
+def test_overlap_gap_is_negative():
+    overlap, pair = tuning.smallest_overlap({0: (4.0, 4.4), 1: (3.5, 3.9)}, 3.2, 4.8)
+    assert pair == (0, 1)
+    assert overlap == pytest.approx(-2.5)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_band_choice_in_either_order(order):
+    centred, edge = (3.80, 4.20), (3.98, 4.40)
+    ranges = {order[0]: centred, order[1]: edge}
+    assert tuning.choose_band(ranges, 4.0) == order[0]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_limits_in_either_order(order):
+    pairs = [(3.0, 3.3), (4.0, 5.1), (3.5, 3.9)]
+    ranges = {band: pairs[index] for index, band in enumerate(order)}
+    assert tuning.frequency_limits(ranges) == (3.0, 5.1)
+
+
+def test_falling_curve_gives_negative_gain():
+    vctrl, slope = tuning.lock_point([(0.15, 4.3), (0.5, 3.6)], 4.0)
+    assert slope == pytest.approx(-2.0)
+    assert vctrl == pytest.approx(0.30)
+
+
+def test_no_band_reaches_target():
+    with pytest.raises(tuning.TuningError):
+        tuning.choose_band({0: (4.1, 4.5), 1: (3.5, 3.9)}, 4.0)
+
+
+def test_single_used_band_cannot_give_overlap():
+    with pytest.raises(tuning.TuningError):
+        tuning.smallest_overlap({0: (3.0, 5.0), 1: (2.0, 2.5)}, 3.2, 4.8)
+
+
+@pytest.mark.parametrize("name", ["tuning_garbled.csv", "tuning_no_frequency.csv", "tuning_missing_end.csv"])
+def test_bad_table_fails(name):
+    with pytest.raises(tuning.TuningError):
+        points = tuning.read_table(CASES / name)
+        tuning.summarize(points, 0.15, 0.5, 4.0, 3.2, 4.8)
+
+
+def test_missing_table_fails():
+    with pytest.raises(OSError):
+        tuning.read_table(CASES / "no_such_table.csv")
+
+
+def test_table_round_trip(tmp_path):
+    points = known()
+    tuning.write_table(tmp_path / "copy.csv", points)
+    for copied, original in zip(sorted(tuning.read_table(tmp_path / "copy.csv")), sorted(points)):
+        assert copied == pytest.approx(original, rel=1e-5)
+
+
+def good_log():
+    return ("begin 0\npoint 0 3 0.15 1.0e-9 1.75e-9 2.5e-10 2.5e-10 -1.0e-3 -5.0e-5 0.149 1.1e-9 1.1625e-9 1.35e-9 2.7e-09 2.7e-09\n"
+            "begin 1\npoint 1 3 0.5 1.0e-9 1.6e-9 2.0e-10 2.0e-10 -1.1e-3 -5.5e-5 0.499 1.1e-9 1.15e-9 1.3e-9 2.5e-09 2.5e-09\n")
+
+
+def test_log_parse():
+    results, retry = run_ring.parse(good_log(), [(3, 0.15), (3, 0.5)], "test")
+    assert retry == []
+    assert results[0][0] == pytest.approx(4.0)
+    assert results[1][0] == pytest.approx(5.0)
+    assert results[1][1] == pytest.approx(1.1e-3)
+    assert results[0][4] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda log: log.replace("2.0e-10 2.0e-10", "2.0e-10 2.2e-10"),
+    lambda log: log.replace("point 1 3 0.5 1.0e-9 1.6e-9", "point 1 3 0.5 1.0e-9 0"),
+    lambda log: log.replace("2.5e-09 2.5e-09", "1.0e-09 2.5e-09"),
+])
+def test_unsettled_point_is_retried(damage):
+    results, retry = run_ring.parse(damage(good_log()), [(3, 0.15), (3, 0.5)], "test")
+    assert retry == [1]
+    assert list(results) == [0]
+
+
+@pytest.mark.parametrize("damage", [
+    lambda log: log.replace("point 1 ", "point 7 "),
+    lambda log: log.replace("-1.1e-3", "garbled"),
+    lambda log: log.replace("1.15e-9 1.3e-9", "1.15e-9 1.5e-9"),
+])
+def test_damaged_log_fails(damage):
+    with pytest.raises(SystemExit) as stop:
+        run_ring.parse(damage(good_log()), [(3, 0.15), (3, 0.5)], "test")
+    assert stop.value.code not in (0, None)
+
+
+def test_crashed_simulator_fails(tmp_path, monkeypatch):
+    class Done:
+        returncode = 1
+        stdout = "ERROR: fatal error in ngspice, exit(1)\n"
+
+    monkeypatch.setattr(run_ring.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(SystemExit) as stop:
+        run_ring.simulate(tmp_path, "test", "* deck\n")
+    assert stop.value.code not in (0, None)
+
+
+def test_point_that_aborts_twice_fails(tmp_path, monkeypatch):
+    short = good_log().replace("2.5e-09 2.5e-09", "1.0e-09 2.5e-09").replace("2.7e-09 2.7e-09", "1.0e-09 2.7e-09")
+    monkeypatch.setattr(run_ring, "simulate", lambda *args: short)
+    with pytest.raises(SystemExit) as stop:
+        run_ring.sweep(tmp_path, "test", "header", "netlist", ROOT, 0.7, [(3, 0.15), (3, 0.5)], 4.0)
+    assert stop.value.code not in (0, None)
+
+
+def test_aborted_transient_is_left_to_the_retry(tmp_path, monkeypatch):
+    class Done:
+        returncode = 1
+        stdout = good_log() + "doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n"
+
+    monkeypatch.setattr(run_ring.subprocess, "run", lambda *args, **kwargs: Done())
+    assert run_ring.simulate(tmp_path, "test", "* deck\n") == Done.stdout

@@ -1,0 +1,67 @@
+# Multi-modulus divider
+
+The divider (`mmd` in `spice/mmd.spice`) is a chain of three `tspc23` divide-by-2/3 cells with the extension logic `mmd_ext`. Cell 0 is clocked by the ring, cell 1 by the output of cell 0, and cell 2 by the output of cell 1 through a clock gate in `mmd_ext`. Each cell divides its clock by 2, and by 3 once per output cycle when its program bit is set. With `mod3` high the output cycle is 8 + 4 `mod2` + 2 `mod1` + `mod0` input periods, which covers 8 to 15.
+
+With `mod3` low the chain is shortened to two cells. The end-of-cycle input of cell 1 is held high and the clock of cell 2 is held low, so the cycle is 4 + 2 `mod1` + `mod0` periods. `mod2` is then 1 for every modulus from 4 to 7, and moduli below 4 are not supported. Cell 2 is parked rather than left running because a free-running cell 2 would come back in a random phase, and the first long cycle after a short one would then be 4 or 8 periods short. Parked with its clock low, it keeps the state it had at the end of the last long cycle, which is the state that a long cycle starts from.
+
+## Timing
+
+The modulus is sampled by four registers in `mmd_ext`. They are clocked from the same node as the output driver, so the sampling instant is the rising edge of `fdiv`. The modulus present at rising edge k of `fdiv` sets the interval from edge k to edge k+1.
+
+The logic must change `mod[3:0]` just after a rising edge of `fdiv`. The new value is then sampled at the next rising edge, a full output cycle later, and sets the whole cycle after that. In the bench the modulus changes about 30 ps after the edge (measured at ss_hot), so the hold time of the registers is covered down to that figure. A modulus that arrives late in the cycle, near the setup time of the registers, is not exercised.
+
+The swallow decisions of a cycle are made 2 to 5 input periods after its opening edge, which is why the registers are needed: a modulus that changed within that window would otherwise be taken by some cells and not by others.
+
+`fdiv` is the end-of-cycle output of cell 1. It is high for one period of the clock of cell 1, that is 2 or 3 input periods (at least 200 ps at 10 GHz).
+
+## Cells
+
+Every flop is a TSPC flop made pseudo-static with weak keepers. At 105 C the leakage of the PDK (about 0.5 nA a fin) empties a dynamic node within a few hundred picoseconds, while cell 2 and the registers hold a state for several nanoseconds.
+
+| Port of `mmd` | Direction | Function |
+|---|---|---|
+| fin | in | ring clock |
+| mod3, mod2, mod1, mod0 | in | modulus, binary, 4 to 15 |
+| fdiv | out | divided clock, rising edge once per output cycle |
+| vdd, vss | supply | |
+
+| Port of `tspc23` | Direction | Function |
+|---|---|---|
+| fin | in | clock of the cell |
+| modin | in | end-of-cycle input from the next cell (tied high in the last cell) |
+| p | in | program bit, divide by 3 once per cycle when high |
+| fout | out | divided clock to the next cell |
+| modout | out | end-of-cycle output to the previous cell |
+| vdd, vss | supply | |
+
+| Port of `mmd_ext` | Direction | Function |
+|---|---|---|
+| fout1 | in | output of cell 1, the clock of cell 2 before the gate |
+| modout1 | in | end-of-cycle output of cell 1, source of `fdiv` |
+| modout2 | in | end-of-cycle output of cell 2 |
+| mod3, mod2, mod1, mod0 | in | modulus from the logic |
+| clk2 | out | gated clock of cell 2 |
+| modin1 | out | end-of-cycle input of cell 1, `modout2` or not `mod3` |
+| p2, p1, p0 | out | registered program bits of cells 2, 1 and 0 |
+| fdiv | out | divider output |
+| vdd, vss | supply | |
+
+The cells hold 61 (`tspc23`) and 86 (`mmd_ext`) devices, 269 in the whole divider.
+
+## Bench
+
+`run.py` is a signoff command bench. It needs the cells `tspc23`, `mmd_ext` and `INVx2_ASAP7_75t_R`, and includes `spice/mmd.spice` from the project root. The input clock comes from a pulse source with 18 ps edges through two kit inverters, and `fdiv` is loaded with two kit inverters (the PFD input and the head of the clock tree of the logic). A d_state machine clocked by `fdiv` stands in for the fdiv-domain registers of the logic and drives each modulus bit through a kit inverter. Kit inverters are used in place of BUFx2 because ngspice stalls on the BUFx2 netlist of the PDK when its output is low (about 25 Newton iterations a time point).
+
+Each run presents the moduli 15, 4, 14, 5, 13, 6, 12, 7, 11, 8, 10 and 9, one per output cycle, and counts the input edges in every interval. A modulus divides right when its interval holds exactly that many input edges, and `fdiv` swings fully and stays high for at least 100 ps. The sequence crosses the extension boundary on most steps, so every run also checks that a change lands whole on the next cycle. The bench runs the sequence at 5.76 GHz and at the toggle target of the process (7.0 GHz at ss, 8.4 GHz at tt and 10.0 GHz at ff). It then tries 1.3 times the target and halves the step once to find `fmax_ghz`.
+
+| Figure | Meaning |
+|---|---|
+| moduli_ok | moduli from 4 to 15 that divide right at 5.76 GHz and at the toggle target |
+| fmax_ghz | highest input frequency of the search at which every modulus divides right |
+| power_uw | supply power of the divider at 4.0 GHz and modulus 10, over whole output cycles |
+| delay_ps | delay from the input edge that ends a cycle to the rising edge of `fdiv`, at 4.0 GHz |
+| pulse_ps | narrowest `fdiv` pulse at 5.76 GHz and at the toggle target |
+
+The operating point needs a known start state (`.ic` on every flop) and a 10 GOhm shunt on every node at ff_cold. Steps are held to 2.5 ps, because longer ones end in "timestep too small" at ff_cold.
+
+You can run one corner while you work with `signoff sim CONFIG mmd --corner tt`, where CONFIG lists the bench and its three cells. The counting code is tested with `python3 -m pytest tests/test_mmd_count.py`. Its test waveforms are written by `tests/cases/mmd/make_cases.py`.
