@@ -34,7 +34,7 @@ First review
      - With the pump at (16 + trim) x 3.6 uA the search ends at code 0 at ss_hot, and peaking after trim reaches 1.52 dB at ff_cold.
      - serious
      - Loop filter R1 4 kOhm, C1 80 pF, C2 1.5 pF, R3 8 kOhm, C3 0.5 pF. Pump (10 + trim) x 3.6 uA. Kv spread budget 1.8:1.
-     - ``cells/chargepump.sch`` and ``cells/loopfilter.sch``. The ``loop`` bench prints the trim codes needed at N = 8, 10 and 12. Bandwidth and peaking: ``bogle:spec:bandwidth`` (pending).
+     - ``cells/chargepump.sch`` and ``cells/loopfilter.sch``. The ``trim`` bench rows hold the codes needed at N = 8, 10 and 12 within 2 to 29. Bandwidth and peaking: ``bogle:spec:bandwidth`` (pending).
    * - 5
      - A calibration step of 0.25 makes modulus 16 at N = 12 and modulus 4 at N = 8, and the loop needs 2.9% of varactor reach where it has 0.9%.
      - serious
@@ -54,7 +54,7 @@ First review
      - Started untrimmed, the transistor loop still shows 165 ppm at 250 ns, and at 1 ps steps a run takes 35 to 105 minutes.
      - serious
      - The loop starts from the band, vctrl and trim that the block benches of the same corner predict, with 50 ps of phase error. CPU time is measured at tt.
-     - The ``loop`` bench prints ``cpu_s`` and the preset it used.
+     - The ``loop`` bench prints ``cpu_s`` and the preset it used. The whole loop took 4176 s of CPU at tt and 3469 s at ss_hot, over the 30 minutes that call for the two-run form, and that form does not yet hold its frequency (``loop-two-run`` in ``signoff/pending``), so CI runs the whole loop.
    * - 9
      - With 2-fin first stages in the output buffer the untrimmed quadrature skew is about 4 ps at 3 sigma at ss_hot.
      - moderate
@@ -77,7 +77,7 @@ Second review
      - Band search needs vctrl held at a preset with the loop open, but no block could switch the pump off or connect a preset. At modulus 15 the pump drives vctrl to the rail and the search picks a wrong band.
      - serious
      - The charge pump has a ``hold`` input that turns both currents off, and the bias cell connects its preset voltage to vctrl through a switch of its own while ``preset`` is high.
-     - The ``pump`` bench prints ``hold_leak_na`` and ``vpreset_v`` at every corner. The loop bench starts with the pump held and releases it. Sequencer: ``bogle_sequencer`` (pending).
+     - Rows ``pump_hold_leak`` (at most 50 nA) and ``vctrl_preset`` (0.15 to 0.5 V) of the ``pump`` bench at every corner. The loop bench holds the pump for its first 5 ns and releases it. Sequencer: ``bogle_sequencer`` (pending).
    * - 11
      - NINT and NFRAC are separate registers. A hop from 9.95 to 10.05 launched by the first write sends the loop to 10.95 or 9.05.
      - serious
@@ -86,5 +86,5 @@ Second review
    * - 12
      - Loop gain goes as frequency in a capacitively tuned ring, so N = 8 needs 1.25 times the pump current of N = 10, and a corner that needs code 23 or more at 4.0 GHz saturates at 3.2 GHz.
      - serious
-     - The code check of 2 to 29 is applied at N = 8, 10 and 12 at every corner.
-     - The ``loop`` bench prints ``trim_n8``, ``trim_n10`` and ``trim_n12`` from the ring and pump benches of its corner.
+     - The code check of 2 to 29 is applied at N = 8, 10 and 12 at every corner. The codes found (11 to 18 at N = 8) leave room, so no coarse pump range is added.
+     - Rows ``trim_range_n8``, ``trim_range_n10`` and ``trim_range_n12`` of the ``trim`` bench at every corner. The crossings are not run yet (``crossings`` in ``signoff/pending``).

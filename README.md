@@ -24,10 +24,10 @@ Every figure below is from the schematic, since nothing is drawn yet. The block 
 | Highest frequency (GHz) | at least 4.8 | 6.95 | 5.09 | 9.41 | ring bench |
 | Smallest band overlap (%) | at least 3 | 5.44 | 5.44 | 5.82 | ring bench |
 | Kv at 4.0 GHz (GHz/V) | | 1.75 | 1.60 | 1.22 | ring bench |
-| Lock at 4.0 GHz | 1 | 1 | pending | pending | loop bench, whole transistor loop |
-| Frequency error over the lock window (ppm) | within 100 | -54.6 | | | loop bench, whole transistor loop |
-| PFD phase wander over the lock window (ps) | at most 10 | 2.74 | | | loop bench, whole transistor loop |
-| Analog power in lock (mW) | at most 20 | 2.29 | | | loop bench, whole transistor loop |
+| Lock at 4.0 GHz | 1 | 1 | 1 | no operating point | loop bench, whole transistor loop |
+| Frequency error over the lock window (ppm) | within 100 | -43.3 | -30.8 | | loop bench, whole transistor loop |
+| PFD phase wander over the lock window (ps) | at most 10 | 2.10 | 1.72 | | loop bench, whole transistor loop |
+| Analog power in lock (mW) | at most 20 | 2.28 | 1.53 | | loop bench, whole transistor loop |
 | Pump trim for 10 MHz at N = 8, 10, 12 | 2 to 29 | 11, 6, 4 | 11, 8, 8 | 18, 12, 8 | trim bench (ring and pump benches) |
 | Pump current at trim 13 (uA) | | 81.6 | 78.6 | 86.4 | pump bench |
 | Up and down mismatch (%) | at most 5 | 0.50 | 2.65 | 0.18 | pump bench |
@@ -37,13 +37,13 @@ Every figure below is from the schematic, since nothing is drawn yet. The block 
 | Divider moduli right, of 4 to 15 | 12 | 12 | 12 | 12 | mmd bench |
 | Subsampler positions right, of 16 | 16 | 16 | 16 | 16 | subsampler bench |
 
-The lock figures at tt come from one run of the loop bench script with the tt header and netlist that signoff writes, taking the ring and pump figures of an earlier tt run of those benches. Every analog block was on transistors and the logic ran in Verilator, and the loop started 50 ps off in phase from the band, trim and vctrl that those benches give. The run used 3071 s of CPU, so the loop bench runs for about an hour at each corner. After the lock window the run steps the modulus by 1/16 through the MASH, and the logic decodes the subsampled ring phase, which moves by 3 eighths of a ring cycle within the 24 reference cycles recorded.
+The lock figures come from the loop bench in one whole `signoff run` of a clean clone. At each corner every analog block was on transistors and the logic ran in Verilator, and the loop started 50 ps off in phase from the band, trim and vctrl that the ring and pump benches of the same corner give. The loop bench used 4176 s of CPU at tt and 3469 s at ss_hot, so it runs for about an hour at each corner. At ff_cold the whole loop finds no operating point yet, so lock at every corner stays open. After the lock window the run steps the modulus by 1/16 through the MASH, and the logic decodes the subsampled ring phase, which moves by 3 eighths of a ring cycle within the 24 reference cycles recorded.
 
 ![Ring tuning curves at tt](doc/plots/tuning_tt.png)
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The tuning curves come from the ring bench at tt and the lock transient from the whole transistor loop at tt, both on the schematic. `make plots` draws them again from the last runs.
+The tuning curves come from the ring bench at tt and the lock transient from the whole transistor loop at tt of the same `signoff run`, both on the schematic. `make plots` draws them again from the last runs.
 
 ## Set-up and use
 

@@ -4,6 +4,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 ## Loop bench and co-simulation
 
+The loop was first closed with every analog block a stand-in from `tests/behavioural`, and locked at tt with -35 ppm and 1.2 ps of wander. It was then closed with the transistor PFD, pump, filter and bias around stand-ins for the ring, output buffer, divider and subsampler, where it missed lock by 3 ppm (103 ppm, 6.7 ps at 250 ns), and then on transistors throughout. The blocks were not swapped one at a time. What broke on the way is below.
+
 ### Two co-simulated libraries crash ngspice
 A loop with the logic in Verilator and a stand-in divider in a second Verilator library (or in Icarus) ended in a segmentation fault at the first time step. Each library on its own ran. The stand-ins now use XSPICE gates and flip-flops, so every run loads exactly one `d_cosim` library, the loop logic.
 
@@ -33,6 +35,12 @@ The first stand-in loop started at 0.35 V, where its ring ran at 3.967 GHz. C1 (
 
 ### Preset from the ring bench missed by 0.4%
 The ring bench integrates with finer steps than the loop deck, so at the vctrl that the bench gave for 4.0 GHz the transistor ring in the loop ran at 3.982 GHz, and the fitted stand-in ring at 3.967 GHz. Each loop run now begins with short probe runs with the pump held, which measure the ring and move the preset by the offset over Kv until the ring is within 50 ppm of 4.0 GHz.
+
+### The two-run form did not hold its frequency
+The settling run of the two-run form first counted the stand-in divider inside the logic library. Its edges then moved with the simulator's time step, about 5 ps, and the PFD phase error wandered by 6.7 ps with 103 ppm of frequency error after 250 ns. With the transistor divider in its place, the fitted stand-in ring changed frequency by up to 2000 ppm from one probe run to the next, because its integration error at a 5 ps step follows the step pattern that the divider sets. CI therefore runs the whole transistor loop at every corner, and `make loop-two-run` keeps the two-run form for further work.
+
+### Slow tail after the preset
+In the first whole run at tt, with the preset at the probe's 4.0 GHz point, the transistor loop still settled to a vctrl 5 mV lower and kept a PFD phase error near -50 ps. The loop met the lock criteria at 200 ns (-94 ppm, 4.4 ps) and at 250 ns (-55 ppm, 2.7 ps), but not at 140 to 180 ns. A steady current into vctrl, most likely gate leakage of the 4000 fins of varactor, is the suspected cause and is listed in `signoff/pending`.
 
 ## Ring and output buffer
 
@@ -72,6 +80,31 @@ The first check assumed that the flops sample at the fref pin. They decide about
 
 ### Kickback lost in interpolation
 Comparing each ring period with the one before had a 4.8 mV interpolation floor, as large as the signal. The bench now compares the sampled phases with an unclocked replica of the same nets, which brings the floor to 5 uV.
+
+## Pump
+
+### Kit buffers stalled the pump transients
+With the extracted BUFx2 cells the pump bench's transients crawled at femtosecond steps under the default abstol of 1 pA. Every pump deck sets `abstol=1e-11`.
+
+### PFD operating point gave NaN
+The dynamic state node of each PFD flip-flop floats while its clock is low. A 1-fin keeper holds it.
+
+### Pump mismatch of 7% at vcp 0.15 V
+The replica amplifier's slvt PMOS pair went into triode, so the replica sat 28 mV off vcp. An lvt NMOS pair, an rvt PMOS pair and two-gate mirror loads bring the worst mismatch to 2.65% at ss_hot.
+
+### Reset pulse outside 25 to 40 ps
+With plain gates the reset path's delay differs 1.8:1 between ss_hot and ff_cold. An all-slvt reset path with a NAND starved at 0.28 vdd gives 28 to 38 ps over the corners, and a NAND built in two halves with swapped input order makes the width independent of which edge came last.
+
+### Static sweeps failed to converge at ff_cold
+The pump bench's DC sweeps stopped with "timestep too small" at ff_cold, first with the extracted kit buffers and again with their CDL transistors. The static deck raises `itl1` and `itl2` to 500 and shunts every node with 1 TOhm.
+
+### Start-up deck at ff_cold
+With `en` low the bias cell found no operating point at ff_cold. The start-up deck powers up from zero with `uic` and asserts `en` at 1 ns.
+
+## Tests
+
+### Measurement modules of one name
+Three benches each had a module `measure.py`, and pytest, which imports every test in one process, gave all three tests the first one, so 56 tests failed. The pump and subsampler modules are now `pump_measure.py` and `sampler_measure.py`.
 
 ## Logic
 
