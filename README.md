@@ -16,7 +16,7 @@ BOGLE is a fractional-N clock PLL for the clock and strobe timing of an LPDDR-cl
 
 ## Results
 
-Every figure below is from the schematic, since nothing is drawn yet. The block figures were made by the project's benches through `signoff sim` at each corner, the same benches that `signoff run` runs. The model rows and the logic rows are not built yet and stand in `signoff/pending`.
+Every figure below is from the schematic, since nothing is drawn yet. Every figure in the table comes from one whole `signoff run` of a clean clone, the run that CI makes. The model rows and the logic rows are not built yet and stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|

@@ -42,6 +42,9 @@ The settling run of the two-run form first counted the stand-in divider inside t
 ### Slow tail after the preset
 In the first whole run at tt, with the preset at the probe's 4.0 GHz point, the transistor loop still settled to a vctrl 5 mV lower and kept a PFD phase error near -50 ps. The loop met the lock criteria at 200 ns (-94 ppm, 4.4 ps) and at 250 ns (-55 ppm, 2.7 ps), but not at 140 to 180 ns. A steady current into vctrl, most likely gate leakage of the 4000 fins of varactor, is the suspected cause and is listed in `signoff/pending`.
 
+### No operating point for the whole loop at ff_cold
+At ff_cold the whole transistor loop stops at its first time point with "timestep too small", before any transient. The divider bench met the same fault with its flip-flops half-switched and fixed it by setting every flop with `.ic`, but the loop deck sets only vctrl, vcp and two ring phases. This is not fixed yet, and lock at every corner stays in `signoff/pending`.
+
 ## Ring and output buffer
 
 ### Kit cells in the ring bench
