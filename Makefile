@@ -7,9 +7,9 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup build netlist logic test test-python test-rtl signoff loop loop-two-run  wires2 plots clean
+.PHONY: all setup build netlist logic test test-python test-rtl signoff loop loop-two-run loop-full model logic-bench wires2 plots clean
 
-# Main job: the whole transistor loop at tt
+# Main job: the loop bench at tt (settling run, then ten cycles on transistors)
 all: loop
 
 setup:
@@ -43,6 +43,13 @@ build/logic/loop_logic.so: $(wildcard rtl/*.sv) benches/loop/loop_logic.sv bench
 loop: setup netlist
 	signoff sim signoff/bogle.toml loop --corner $(CORNER)
 
+# Model bench at one corner, and the logic bench around the model
+model: setup netlist
+	signoff sim signoff/bogle.toml model --corner $(CORNER)
+
+logic-bench: setup
+	signoff sim signoff/bogle.toml logic
+
 # Tests: Python measurements, logic, then the whole sign-off
 test: setup build test-python test-rtl signoff
 
@@ -68,9 +75,12 @@ plots: setup
 	python3 benches/loop/plot_lock.py $(LOOP_RUN)/loop.dat doc/plots/lock_tt.png \
 	  --title "Lock at 4.0 GHz, tt (full transistor loop run, schematic)"
 
-# Settling run on stand-ins and ten transistor cycles, in place of the whole loop
-loop-two-run: setup netlist
-	BOGLE_LOOP=two-run signoff sim signoff/bogle.toml loop --corner $(CORNER)
+# The loop bench is the two-run form: settling run on a fitted ring and divider, then transistors
+loop-two-run: loop
+
+# Whole transistor loop from the same preset through the slow tail, recorded by hand, not in CI
+loop-full: setup netlist
+	BOGLE_LOOP=full signoff sim signoff/bogle.toml loop --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -79,13 +79,13 @@ C {lab_pin.sym} 1620 290 0 0 {name=l43 lab=en_n}
 C {lab_pin.sym} 1580 260 0 0 {name=l44 lab=en}
 C {lab_pin.sym} 1620 230 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1620 260 0 0 {name=l46 lab=vdd}
-T {2 fins, minimum inverter} 1640 300 0 0 0.2 0.2 {}
+T {2 fins, enable inverter} 1640 300 0 0 0.2 0.2 {}
 C {devices/asap7_nfet.sym} 0 520 0 0 {name=NE2 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 20 490 0 0 {name=l47 lab=en_n}
 C {lab_pin.sym} -20 520 0 0 {name=l48 lab=en}
 C {lab_pin.sym} 20 550 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 20 520 0 0 {name=l50 lab=vss}
-T {2 fins, minimum inverter} 40 560 0 0 0.2 0.2 {}
+T {2 fins, enable inverter} 40 560 0 0 0.2 0.2 {}
 C {devices/asap7_pfet.sym} 320 520 0 0 {name=NE3 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 340 550 0 0 {name=l51 lab=bias_p}
 C {lab_pin.sym} 300 520 0 0 {name=l52 lab=en}
@@ -103,19 +103,19 @@ C {lab_pin.sym} 980 550 0 0 {name=l59 lab=kick_top}
 C {lab_pin.sym} 940 520 0 0 {name=l60 lab=en_n}
 C {lab_pin.sym} 980 490 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 980 520 0 0 {name=l62 lab=vdd}
-T {1 fin, first of three weak pull-ups} 1000 560 0 0 0.2 0.2 {}
+T {1 fin, top gate of a three-gate weak pull-up} 1000 560 0 0 0.2 0.2 {}
 C {devices/asap7_pfet.sym} 1280 520 0 0 {name=NS2 model=pmos_rvt nfin=1}
 C {lab_pin.sym} 1300 550 0 0 {name=l63 lab=kick_low}
 C {lab_pin.sym} 1260 520 0 0 {name=l64 lab=en_n}
 C {lab_pin.sym} 1300 490 0 0 {name=l65 lab=kick_top}
 C {lab_pin.sym} 1300 520 0 0 {name=l66 lab=vdd}
-T {1 fin, weak pull-up} 1320 560 0 0 0.2 0.2 {}
+T {1 fin, middle gate of the weak pull-up} 1320 560 0 0 0.2 0.2 {}
 C {devices/asap7_pfet.sym} 1600 520 0 0 {name=NS3 model=pmos_rvt nfin=1}
 C {lab_pin.sym} 1620 550 0 0 {name=l67 lab=kick}
 C {lab_pin.sym} 1580 520 0 0 {name=l68 lab=en_n}
 C {lab_pin.sym} 1620 490 0 0 {name=l69 lab=kick_low}
 C {lab_pin.sym} 1620 520 0 0 {name=l70 lab=vdd}
-T {1 fin, weak pull-up} 1640 560 0 0 0.2 0.2 {}
+T {1 fin, bottom gate of the weak pull-up} 1640 560 0 0 0.2 0.2 {}
 C {devices/asap7_nfet.sym} 0 780 0 0 {name=NS4 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 20 750 0 0 {name=l71 lab=kick}
 C {lab_pin.sym} -20 780 0 0 {name=l72 lab=bias_n}
@@ -139,13 +139,13 @@ C {lab_pin.sym} 980 810 0 0 {name=l83 lab=preset_n}
 C {lab_pin.sym} 940 780 0 0 {name=l84 lab=preset}
 C {lab_pin.sym} 980 750 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 980 780 0 0 {name=l86 lab=vdd}
-T {2 fins, minimum inverter} 1000 820 0 0 0.2 0.2 {}
+T {2 fins, preset inverter} 1000 820 0 0 0.2 0.2 {}
 C {devices/asap7_nfet.sym} 1280 780 0 0 {name=NV2 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 1300 750 0 0 {name=l87 lab=preset_n}
 C {lab_pin.sym} 1260 780 0 0 {name=l88 lab=preset}
 C {lab_pin.sym} 1300 810 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 1300 780 0 0 {name=l90 lab=vss}
-T {2 fins, minimum inverter} 1320 820 0 0 0.2 0.2 {}
+T {2 fins, preset inverter} 1320 820 0 0 0.2 0.2 {}
 C {devices/asap7_pfet.sym} 1600 780 0 0 {name=NV3 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 1620 810 0 0 {name=l91 lab=divider_top}
 C {lab_pin.sym} 1580 780 0 0 {name=l92 lab=preset_n}

@@ -35,7 +35,7 @@ C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=source_gate}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 660 30 0 0 {name=l11 lab=fixed_top}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
-T {always on, matches the trim switches} 680 40 0 0 0.2 0.2 {}
+T {10 fins, always on, matches the trim switches} 680 40 0 0 0.2 0.2 {}
 C {devices/asap7_nfet.sym} 960 0 0 0 {name=NDfixed2 model=nmos_lvt nfin=10}
 C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=fixed_top}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=ibias}
@@ -53,13 +53,13 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=source_gate}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=trim0}
 C {lab_pin.sym} 1620 30 0 0 {name=l23 lab=bit0_top}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 lab=vss}
-T {1 fins, switch of trim weight 1} 1640 40 0 0 0.2 0.2 {}
+T {1 fin, switch of trim weight 1} 1640 40 0 0 0.2 0.2 {}
 C {devices/asap7_nfet.sym} 0 260 0 0 {name=NDbit02 model=nmos_lvt nfin=1}
 C {lab_pin.sym} 20 230 0 0 {name=l25 lab=bit0_top}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=ibias}
 C {lab_pin.sym} 20 290 0 0 {name=l27 lab=bit0_mid}
 C {lab_pin.sym} 20 260 0 0 {name=l28 lab=vss}
-T {1 fins, 1 quarter units of the DAC} 40 300 0 0 0.2 0.2 {}
+T {1 fin, one quarter unit of the DAC} 40 300 0 0 0.2 0.2 {}
 C {devices/asap7_nfet.sym} 320 260 0 0 {name=NDbit03 model=nmos_lvt nfin=1}
 C {lab_pin.sym} 340 230 0 0 {name=l29 lab=bit0_mid}
 C {lab_pin.sym} 300 260 0 0 {name=l30 lab=ibias}
@@ -239,19 +239,19 @@ C {lab_pin.sym} 20 1530 0 0 {name=l145 lab=amp_mirror_p}
 C {lab_pin.sym} -20 1560 0 0 {name=l146 lab=replica}
 C {lab_pin.sym} 20 1590 0 0 {name=l147 lab=amp_tail_n}
 C {lab_pin.sym} 20 1560 0 0 {name=l148 lab=vss}
-T {2 fins slvt, works down to a replica of 0.25 V} 40 1600 0 0 0.2 0.2 {}
+T {2 fins lvt, works down to a replica of 0.25 V} 40 1600 0 0 0.2 0.2 {}
 C {devices/asap7_nfet.sym} 320 1560 0 0 {name=NA2 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 340 1530 0 0 {name=l149 lab=amp_out}
 C {lab_pin.sym} 300 1560 0 0 {name=l150 lab=vcp}
 C {lab_pin.sym} 340 1590 0 0 {name=l151 lab=amp_tail_n}
 C {lab_pin.sym} 340 1560 0 0 {name=l152 lab=vss}
-T {2 fins slvt, works down to a vcp of 0.25 V} 360 1600 0 0 0.2 0.2 {}
+T {2 fins lvt, works down to a vcp of 0.25 V} 360 1600 0 0 0.2 0.2 {}
 C {devices/asap7_nfet.sym} 640 1560 0 0 {name=NA3 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 660 1530 0 0 {name=l153 lab=amp_tail_n}
 C {lab_pin.sym} 620 1560 0 0 {name=l154 lab=ibias}
 C {lab_pin.sym} 660 1590 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 660 1560 0 0 {name=l156 lab=vss}
-T {2 fins, half of ibias for the pair} 680 1600 0 0 0.2 0.2 {}
+T {2 fins on one gate, about 0.9 ibias for the pair} 680 1600 0 0 0.2 0.2 {}
 C {devices/asap7_pfet.sym} 960 1560 0 0 {name=NA4 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 980 1590 0 0 {name=l157 lab=amp_mirror_p}
 C {lab_pin.sym} 940 1560 0 0 {name=l158 lab=amp_mirror_p}
@@ -281,13 +281,13 @@ C {lab_pin.sym} 340 1850 0 0 {name=l173 lab=amp_mirror_n}
 C {lab_pin.sym} 300 1820 0 0 {name=l174 lab=replica}
 C {lab_pin.sym} 340 1790 0 0 {name=l175 lab=amp_tail_p}
 C {lab_pin.sym} 340 1820 0 0 {name=l176 lab=vdd}
-T {2 fins slvt, works up to a replica of 0.45 V} 360 1860 0 0 0.2 0.2 {}
+T {4 fins rvt, works up to a replica of 0.45 V} 360 1860 0 0 0.2 0.2 {}
 C {devices/asap7_pfet.sym} 640 1820 0 0 {name=NA7 model=pmos_rvt nfin=4}
 C {lab_pin.sym} 660 1850 0 0 {name=l177 lab=amp_out}
 C {lab_pin.sym} 620 1820 0 0 {name=l178 lab=vcp}
 C {lab_pin.sym} 660 1790 0 0 {name=l179 lab=amp_tail_p}
 C {lab_pin.sym} 660 1820 0 0 {name=l180 lab=vdd}
-T {2 fins slvt, works up to a vcp of 0.45 V} 680 1860 0 0 0.2 0.2 {}
+T {4 fins rvt, works up to a vcp of 0.45 V} 680 1860 0 0 0.2 0.2 {}
 C {devices/asap7_pfet.sym} 960 1820 0 0 {name=NA8 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 980 1850 0 0 {name=l181 lab=amp_tail_p}
 C {lab_pin.sym} 940 1820 0 0 {name=l182 lab=source_gate}
@@ -327,13 +327,13 @@ C {lab_pin.sym} 980 2110 0 0 {name=l203 lab=hold_n}
 C {lab_pin.sym} 940 2080 0 0 {name=l204 lab=hold}
 C {lab_pin.sym} 980 2050 0 0 {name=l205 lab=vdd}
 C {lab_pin.sym} 980 2080 0 0 {name=l206 lab=vdd}
-T {2 fins, minimum inverter} 1000 2120 0 0 0.2 0.2 {}
+T {2 fins, hold inverter} 1000 2120 0 0 0.2 0.2 {}
 C {devices/asap7_nfet.sym} 1280 2080 0 0 {name=NH2 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 1300 2050 0 0 {name=l207 lab=hold_n}
 C {lab_pin.sym} 1260 2080 0 0 {name=l208 lab=hold}
 C {lab_pin.sym} 1300 2110 0 0 {name=l209 lab=vss}
 C {lab_pin.sym} 1300 2080 0 0 {name=l210 lab=vss}
-T {2 fins, minimum inverter} 1320 2120 0 0 0.2 0.2 {}
+T {2 fins, hold inverter} 1320 2120 0 0 0.2 0.2 {}
 C {devices/asap7_nfet.sym} 1600 2080 0 0 {name=NH3 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 1620 2050 0 0 {name=l211 lab=up_gate}
 C {lab_pin.sym} 1580 2080 0 0 {name=l212 lab=hold_n}

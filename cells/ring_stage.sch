@@ -12,30 +12,30 @@ T {12 fins, about 0.3 of the main, holds the sides in antiphase} 640 -90 0 0 0.2
 T {12 fins, latch pull-down, weak against the main} 640 10 0 0 0.2 0.2 {}
 T {12 fins, latch pull-up of the other side} 940 -90 0 0 0.2 0.2 {}
 T {12 fins, latch pull-down of the other side} 940 10 0 0 0.2 0.2 {}
-T {500 fins, varactor, inverts over the top of the swing as vctrl falls} 40 210 0 0 0.2 0.2 {}
-T {500 fins, varactor of the other side} 340 210 0 0 0.2 0.2 {}
-T {band0, binary weight 1} 1320 -190 0 0 0.2 0.2 {}
+T {440 fins, varactor, inverts over the top of the swing as vctrl falls} 40 210 0 0 0.2 0.2 {}
+T {440 fins, varactor of the other side} 340 210 0 0 0.2 0.2 {}
+T {64 fins, band0 MOS capacitor, binary weight 1, slvt so it inverts over most of the swing} 1320 -190 0 0 0.2 0.2 {}
 T {2 fins, scaled with its cap, rvt so the off node can swing below ground without conducting} 1320 -90 0 0 0.2 0.2 {}
-T {band0, binary weight 1} 1320 210 0 0 0.2 0.2 {}
+T {64 fins, band0 MOS capacitor, binary weight 1, slvt so it inverts over most of the swing} 1320 210 0 0 0.2 0.2 {}
 T {2 fins, scaled with its cap, rvt so the off node can swing below ground without conducting} 1320 310 0 0 0.2 0.2 {}
-T {band1, binary weight 2} 1620 -190 0 0 0.2 0.2 {}
+T {128 fins, band1 MOS capacitor, binary weight 2, slvt so it inverts over most of the swing} 1620 -190 0 0 0.2 0.2 {}
 T {4 fins, scaled with its cap, rvt so the off node can swing below ground without conducting} 1620 -90 0 0 0.2 0.2 {}
-T {band1, binary weight 2} 1620 210 0 0 0.2 0.2 {}
+T {128 fins, band1 MOS capacitor, binary weight 2, slvt so it inverts over most of the swing} 1620 210 0 0 0.2 0.2 {}
 T {4 fins, scaled with its cap, rvt so the off node can swing below ground without conducting} 1620 310 0 0 0.2 0.2 {}
-T {band2, binary weight 4} 1920 -190 0 0 0.2 0.2 {}
+T {256 fins, band2 MOS capacitor, binary weight 4, slvt so it inverts over most of the swing} 1920 -190 0 0 0.2 0.2 {}
 T {8 fins, scaled with its cap, rvt so the off node can swing below ground without conducting} 1920 -90 0 0 0.2 0.2 {}
-T {band2, binary weight 4} 1920 210 0 0 0.2 0.2 {}
+T {256 fins, band2 MOS capacitor, binary weight 4, slvt so it inverts over most of the swing} 1920 210 0 0 0.2 0.2 {}
 T {8 fins, scaled with its cap, rvt so the off node can swing below ground without conducting} 1920 310 0 0 0.2 0.2 {}
-T {band3, binary weight 8} 2220 -190 0 0 0.2 0.2 {}
+T {512 fins, band3 MOS capacitor, binary weight 8, slvt so it inverts over most of the swing} 2220 -190 0 0 0.2 0.2 {}
 T {16 fins, scaled with its cap, rvt so the off node can swing below ground without conducting} 2220 -90 0 0 0.2 0.2 {}
-T {band3, binary weight 8} 2220 210 0 0 0.2 0.2 {}
+T {512 fins, band3 MOS capacitor, binary weight 8, slvt so it inverts over most of the swing} 2220 210 0 0 0.2 0.2 {}
 T {16 fins, scaled with its cap, rvt so the off node can swing below ground without conducting} 2220 310 0 0 0.2 0.2 {}
-T {band4, binary weight 16} 2520 -190 0 0 0.2 0.2 {}
+T {1024 fins, band4 MOS capacitor, binary weight 16, slvt so it inverts over most of the swing} 2520 -190 0 0 0.2 0.2 {}
 T {32 fins, scaled with its cap, rvt so the off node can swing below ground without conducting} 2520 -90 0 0 0.2 0.2 {}
-T {band4, binary weight 16} 2520 210 0 0 0.2 0.2 {}
+T {1024 fins, band4 MOS capacitor, binary weight 16, slvt so it inverts over most of the swing} 2520 210 0 0 0.2 0.2 {}
 T {32 fins, scaled with its cap, rvt so the off node can swing below ground without conducting} 2520 310 0 0 0.2 0.2 {}
-T {fixed load, sets the fastest band} -280 410 0 0 0.2 0.2 {}
-T {fixed load, sets the fastest band} -180 410 0 0 0.2 0.2 {}
+T {640 fins, fixed MOS load, sets the fastest band} -280 410 0 0 0.2 0.2 {}
+T {640 fins, fixed MOS load of the other side} -180 460 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -640 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -680 0 0 {name=p3 lab=outp}
@@ -88,102 +88,126 @@ C {lab_pin.sym} 920 -30 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 880 0 0 0 {name=l30 lab=outn}
 C {lab_pin.sym} 920 30 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 920 0 0 0 {name=l32 lab=vss}
-C {devices/asap7_nfet.sym} 0 200 0 0 {name=N9 model=nmos_slvt nfin=500}
+C {devices/asap7_nfet.sym} 0 200 0 0 {name=N9 model=nmos_slvt nfin=440}
 C {lab_pin.sym} 20 170 0 0 {name=l33 lab=vctrl}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=outp}
 C {lab_pin.sym} 20 230 0 0 {name=l35 lab=vctrl}
 C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vctrl}
-C {devices/asap7_nfet.sym} 300 200 0 0 {name=N10 model=nmos_slvt nfin=500}
+C {devices/asap7_nfet.sym} 300 200 0 0 {name=N10 model=nmos_slvt nfin=440}
 C {lab_pin.sym} 320 170 0 0 {name=l37 lab=vctrl}
 C {lab_pin.sym} 280 200 0 0 {name=l38 lab=outn}
 C {lab_pin.sym} 320 230 0 0 {name=l39 lab=vctrl}
 C {lab_pin.sym} 320 200 0 0 {name=l40 lab=vctrl}
-C {capa.sym} 1300 -200 0 0 {name=C10 value="4.3f" m=1}
-C {lab_pin.sym} 1300 -230 0 0 {name=l41 lab=outp}
+C {devices/asap7_nfet.sym} 1280 -200 0 0 {name=N21 model=nmos_slvt nfin=64}
+C {lab_pin.sym} 1260 -200 0 0 {name=l41 lab=outp}
 C {lab_pin.sym} 1300 -170 0 0 {name=l42 lab=swp0}
+C {lab_pin.sym} 1300 -230 0 0 {name=l200 lab=swp0}
+C {lab_pin.sym} 1300 -200 0 0 {name=l201 lab=swp0}
 C {devices/asap7_nfet.sym} 1280 -100 0 0 {name=N11 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 1300 -130 0 0 {name=l43 lab=swp0}
 C {lab_pin.sym} 1260 -100 0 0 {name=l44 lab=band0}
 C {lab_pin.sym} 1300 -70 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 1300 -100 0 0 {name=l46 lab=vss}
-C {capa.sym} 1300 200 0 0 {name=C11 value="4.3f" m=1}
-C {lab_pin.sym} 1300 170 0 0 {name=l47 lab=outn}
+C {devices/asap7_nfet.sym} 1280 200 0 0 {name=N22 model=nmos_slvt nfin=64}
+C {lab_pin.sym} 1260 200 0 0 {name=l47 lab=outn}
 C {lab_pin.sym} 1300 230 0 0 {name=l48 lab=swn0}
+C {lab_pin.sym} 1300 170 0 0 {name=l202 lab=swn0}
+C {lab_pin.sym} 1300 200 0 0 {name=l203 lab=swn0}
 C {devices/asap7_nfet.sym} 1280 300 0 0 {name=N12 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 1300 270 0 0 {name=l49 lab=swn0}
 C {lab_pin.sym} 1260 300 0 0 {name=l50 lab=band0}
 C {lab_pin.sym} 1300 330 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1300 300 0 0 {name=l52 lab=vss}
-C {capa.sym} 1600 -200 0 0 {name=C12 value="8.6f" m=1}
-C {lab_pin.sym} 1600 -230 0 0 {name=l53 lab=outp}
+C {devices/asap7_nfet.sym} 1580 -200 0 0 {name=N23 model=nmos_slvt nfin=128}
+C {lab_pin.sym} 1560 -200 0 0 {name=l53 lab=outp}
 C {lab_pin.sym} 1600 -170 0 0 {name=l54 lab=swp1}
+C {lab_pin.sym} 1600 -230 0 0 {name=l204 lab=swp1}
+C {lab_pin.sym} 1600 -200 0 0 {name=l205 lab=swp1}
 C {devices/asap7_nfet.sym} 1580 -100 0 0 {name=N13 model=nmos_rvt nfin=4}
 C {lab_pin.sym} 1600 -130 0 0 {name=l55 lab=swp1}
 C {lab_pin.sym} 1560 -100 0 0 {name=l56 lab=band1}
 C {lab_pin.sym} 1600 -70 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 1600 -100 0 0 {name=l58 lab=vss}
-C {capa.sym} 1600 200 0 0 {name=C13 value="8.6f" m=1}
-C {lab_pin.sym} 1600 170 0 0 {name=l59 lab=outn}
+C {devices/asap7_nfet.sym} 1580 200 0 0 {name=N24 model=nmos_slvt nfin=128}
+C {lab_pin.sym} 1560 200 0 0 {name=l59 lab=outn}
 C {lab_pin.sym} 1600 230 0 0 {name=l60 lab=swn1}
+C {lab_pin.sym} 1600 170 0 0 {name=l206 lab=swn1}
+C {lab_pin.sym} 1600 200 0 0 {name=l207 lab=swn1}
 C {devices/asap7_nfet.sym} 1580 300 0 0 {name=N14 model=nmos_rvt nfin=4}
 C {lab_pin.sym} 1600 270 0 0 {name=l61 lab=swn1}
 C {lab_pin.sym} 1560 300 0 0 {name=l62 lab=band1}
 C {lab_pin.sym} 1600 330 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1600 300 0 0 {name=l64 lab=vss}
-C {capa.sym} 1900 -200 0 0 {name=C14 value="17.2f" m=1}
-C {lab_pin.sym} 1900 -230 0 0 {name=l65 lab=outp}
+C {devices/asap7_nfet.sym} 1880 -200 0 0 {name=N25 model=nmos_slvt nfin=256}
+C {lab_pin.sym} 1860 -200 0 0 {name=l65 lab=outp}
 C {lab_pin.sym} 1900 -170 0 0 {name=l66 lab=swp2}
+C {lab_pin.sym} 1900 -230 0 0 {name=l208 lab=swp2}
+C {lab_pin.sym} 1900 -200 0 0 {name=l209 lab=swp2}
 C {devices/asap7_nfet.sym} 1880 -100 0 0 {name=N15 model=nmos_rvt nfin=8}
 C {lab_pin.sym} 1900 -130 0 0 {name=l67 lab=swp2}
 C {lab_pin.sym} 1860 -100 0 0 {name=l68 lab=band2}
 C {lab_pin.sym} 1900 -70 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 1900 -100 0 0 {name=l70 lab=vss}
-C {capa.sym} 1900 200 0 0 {name=C15 value="17.2f" m=1}
-C {lab_pin.sym} 1900 170 0 0 {name=l71 lab=outn}
+C {devices/asap7_nfet.sym} 1880 200 0 0 {name=N26 model=nmos_slvt nfin=256}
+C {lab_pin.sym} 1860 200 0 0 {name=l71 lab=outn}
 C {lab_pin.sym} 1900 230 0 0 {name=l72 lab=swn2}
+C {lab_pin.sym} 1900 170 0 0 {name=l210 lab=swn2}
+C {lab_pin.sym} 1900 200 0 0 {name=l211 lab=swn2}
 C {devices/asap7_nfet.sym} 1880 300 0 0 {name=N16 model=nmos_rvt nfin=8}
 C {lab_pin.sym} 1900 270 0 0 {name=l73 lab=swn2}
 C {lab_pin.sym} 1860 300 0 0 {name=l74 lab=band2}
 C {lab_pin.sym} 1900 330 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 1900 300 0 0 {name=l76 lab=vss}
-C {capa.sym} 2200 -200 0 0 {name=C16 value="34.4f" m=1}
-C {lab_pin.sym} 2200 -230 0 0 {name=l77 lab=outp}
+C {devices/asap7_nfet.sym} 2180 -200 0 0 {name=N27 model=nmos_slvt nfin=512}
+C {lab_pin.sym} 2160 -200 0 0 {name=l77 lab=outp}
 C {lab_pin.sym} 2200 -170 0 0 {name=l78 lab=swp3}
+C {lab_pin.sym} 2200 -230 0 0 {name=l212 lab=swp3}
+C {lab_pin.sym} 2200 -200 0 0 {name=l213 lab=swp3}
 C {devices/asap7_nfet.sym} 2180 -100 0 0 {name=N17 model=nmos_rvt nfin=16}
 C {lab_pin.sym} 2200 -130 0 0 {name=l79 lab=swp3}
 C {lab_pin.sym} 2160 -100 0 0 {name=l80 lab=band3}
 C {lab_pin.sym} 2200 -70 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 2200 -100 0 0 {name=l82 lab=vss}
-C {capa.sym} 2200 200 0 0 {name=C17 value="34.4f" m=1}
-C {lab_pin.sym} 2200 170 0 0 {name=l83 lab=outn}
+C {devices/asap7_nfet.sym} 2180 200 0 0 {name=N28 model=nmos_slvt nfin=512}
+C {lab_pin.sym} 2160 200 0 0 {name=l83 lab=outn}
 C {lab_pin.sym} 2200 230 0 0 {name=l84 lab=swn3}
+C {lab_pin.sym} 2200 170 0 0 {name=l214 lab=swn3}
+C {lab_pin.sym} 2200 200 0 0 {name=l215 lab=swn3}
 C {devices/asap7_nfet.sym} 2180 300 0 0 {name=N18 model=nmos_rvt nfin=16}
 C {lab_pin.sym} 2200 270 0 0 {name=l85 lab=swn3}
 C {lab_pin.sym} 2160 300 0 0 {name=l86 lab=band3}
 C {lab_pin.sym} 2200 330 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 2200 300 0 0 {name=l88 lab=vss}
-C {capa.sym} 2500 -200 0 0 {name=C18 value="68.8f" m=1}
-C {lab_pin.sym} 2500 -230 0 0 {name=l89 lab=outp}
+C {devices/asap7_nfet.sym} 2480 -200 0 0 {name=N29 model=nmos_slvt nfin=1024}
+C {lab_pin.sym} 2460 -200 0 0 {name=l89 lab=outp}
 C {lab_pin.sym} 2500 -170 0 0 {name=l90 lab=swp4}
+C {lab_pin.sym} 2500 -230 0 0 {name=l216 lab=swp4}
+C {lab_pin.sym} 2500 -200 0 0 {name=l217 lab=swp4}
 C {devices/asap7_nfet.sym} 2480 -100 0 0 {name=N19 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 2500 -130 0 0 {name=l91 lab=swp4}
 C {lab_pin.sym} 2460 -100 0 0 {name=l92 lab=band4}
 C {lab_pin.sym} 2500 -70 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 2500 -100 0 0 {name=l94 lab=vss}
-C {capa.sym} 2500 200 0 0 {name=C19 value="68.8f" m=1}
-C {lab_pin.sym} 2500 170 0 0 {name=l95 lab=outn}
+C {devices/asap7_nfet.sym} 2480 200 0 0 {name=N30 model=nmos_slvt nfin=1024}
+C {lab_pin.sym} 2460 200 0 0 {name=l95 lab=outn}
 C {lab_pin.sym} 2500 230 0 0 {name=l96 lab=swn4}
+C {lab_pin.sym} 2500 170 0 0 {name=l218 lab=swn4}
+C {lab_pin.sym} 2500 200 0 0 {name=l219 lab=swn4}
 C {devices/asap7_nfet.sym} 2480 300 0 0 {name=N20 model=nmos_rvt nfin=32}
 C {lab_pin.sym} 2500 270 0 0 {name=l97 lab=swn4}
 C {lab_pin.sym} 2460 300 0 0 {name=l98 lab=band4}
 C {lab_pin.sym} 2500 330 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 2500 300 0 0 {name=l100 lab=vss}
-C {capa.sym} -300 400 0 0 {name=C1 value="26f" m=1}
-C {lab_pin.sym} -300 370 0 0 {name=l101 lab=outp}
+C {devices/asap7_nfet.sym} -320 400 0 0 {name=N31 model=nmos_slvt nfin=640}
+C {lab_pin.sym} -340 400 0 0 {name=l101 lab=outp}
 C {lab_pin.sym} -300 430 0 0 {name=l102 lab=vss}
-C {capa.sym} -200 400 0 0 {name=C2 value="26f" m=1}
-C {lab_pin.sym} -200 370 0 0 {name=l103 lab=outn}
+C {lab_pin.sym} -300 370 0 0 {name=l220 lab=vss}
+C {lab_pin.sym} -300 400 0 0 {name=l221 lab=vss}
+C {devices/asap7_nfet.sym} -220 400 0 0 {name=N32 model=nmos_slvt nfin=640}
+C {lab_pin.sym} -240 400 0 0 {name=l103 lab=outn}
 C {lab_pin.sym} -200 430 0 0 {name=l104 lab=vss}
+C {lab_pin.sym} -200 370 0 0 {name=l222 lab=vss}
+C {lab_pin.sym} -200 400 0 0 {name=l223 lab=vss}
 C {capa.sym} -600 800 0 0 {name=C100 value="\{0.15f*wires\}" m=1}
 C {lab_pin.sym} -600 770 0 0 {name=l105 lab=inp}
 C {lab_pin.sym} -600 830 0 0 {name=l106 lab=vss}

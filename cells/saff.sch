@@ -9,7 +9,7 @@ C {lab_pin.sym} 20 370 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} -20 400 0 0 {name=l2 lab=ck}
 C {lab_pin.sym} 20 430 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l4 lab=vss}
-T {3 fins, tail sets the decision time, clock to q under 120 ps at ss_hot} -60 445 0 0 0.15 0.15 {}
+T {3 fins, tail sets the decision time, clock to q under 150 ps at ss_hot} -60 445 0 0 0.15 0.15 {}
 C {devices/asap7_nfet.sym} -200 250 0 0 {name=N2 model=nmos_rvt nfin=2}
 C {lab_pin.sym} -180 220 0 0 {name=l5 lab=drain_d}
 C {lab_pin.sym} -220 250 0 0 {name=l6 lab=d}

@@ -19,42 +19,42 @@ First review
      - In lock the fdiv and fref edges coincide, so a step request handed from fref to fdiv lands in one of two cycles. One cycle of onset error turns the fref/40 bin by 9 degrees, and the trim lands at 7.5 or 13.3 MHz.
      - serious
      - The step request is launched from a register on the falling edge of fref, so the fdiv register sees it 1.25 ns from its own edge. Calibration also takes the onset from the first cycle in which the decoded phase moves.
-     - Launch register in ``benches/loop/loop_logic.sv``, exercised by the ``loop`` bench step. Onset search and the 9-position sweep: ``bogle_calibration`` (pending).
+     - Logic-bench cases ``cal_fdiv_offset_0`` to ``_8`` (fdiv against fref at nine offsets over one reference period, fitted gain and zero within 2%), and ``tb_calibration`` with set-point latencies of 3 and 9 cycles.
    * - 2
      - A 128-cycle record cuts off the pole-zero tail at +20% R and C, so the gain reads 0.631 at ss_hot and the hop takes 128 ns.
      - serious
      - 512 cycles a step, with gain and zero fitted by least squares against the model over the same window.
-     - ``bogle:spec:bandwidth`` and ``bogle_calibration`` (pending).
+     - Model bench: fitted and true gain and zero at every corner (``gain_fitted_mhz``, ``gain_true_mhz``, ``zero_fitted_khz``, ``zero_true_khz``), and the bandwidth and hop rows at ss_hot.
    * - 3
      - The 3-bit phase has no noise in simulation, so repeated steps repeat one quantisation error and averaging does not help.
      - serious
      - The lock phase is moved by known sub-LSB offsets (a one-cycle modulus offset of 1/64) between eight up and down pairs.
-     - ``bogle_calibration`` (pending).
+     - Logic-bench cases ``cal_lock_phase_0`` to ``_7`` (static lock phase at eight positions within one phase step, fitted gain and zero within 2%).
    * - 4
      - With the pump at (16 + trim) x 3.6 uA the search ends at code 0 at ss_hot, and peaking after trim reaches 1.52 dB at ff_cold.
      - serious
      - Loop filter R1 4 kOhm, C1 80 pF, C2 1.5 pF, R3 8 kOhm, C3 0.5 pF. Pump (10 + trim) x 3.6 uA. Kv spread budget 1.8:1.
-     - ``cells/chargepump.sch`` and ``cells/loopfilter.sch``. The ``trim`` bench rows hold the codes needed at N = 8, 10 and 12 within 2 to 29. Bandwidth and peaking: ``bogle:spec:bandwidth`` (pending).
+     - ``cells/chargepump.sch`` and ``cells/loopfilter.sch``. Rows ``trim_range_n8``, ``trim_range_n10`` and ``trim_range_n12`` (trim chosen by the calibration in the model at every corner), ``bandwidth`` and ``peaking`` of the model bench, and its ``cal_fail_flagged`` with the pump DAC saturated.
    * - 5
      - A calibration step of 0.25 makes modulus 16 at N = 12 and modulus 4 at N = 8, and the loop needs 2.9% of varactor reach where it has 0.9%.
      - serious
      - A step of 1/16 toward the middle of the range, N = 12 calibrated at 11.9375. Varactor range of one band step plus 4%.
-     - The ``ring`` bench prints ``reach_up_pct`` and ``reach_down_pct``. Modulator range cases: ``bogle:spec:logic_bench`` (pending).
+     - The ``ring`` bench prints ``reach_up_pct`` and ``reach_down_pct``. Logic-bench cases ``cal_range_n8_0``, ``cal_range_n11_99`` and ``cal_range_n12`` with the modulus and modulator-input assertions of the model on, and ``tb_calibration`` at N = 8, 11.99 and 12.
    * - 6
      - Nothing carries the divider count from fdiv to fref. A sampled fdiv aliases at modulus 15, so band search picks a wrong band, and at 400 MHz lock is never declared.
      - serious
      - A free-running fdiv counter passed to fref in Gray code through a two-flop synchroniser. The fdiv domain is reset asynchronously and released synchronously.
-     - ``rtl/bogle_divider_count.sv`` with its cases in ``tests/rtl`` (fdiv at 0.67, 1.0, 1.05 and 1.17 times fref, and stopped).
+     - ``rtl/bogle_divider_count.sv`` with its cases in ``tests/rtl``, logic-bench cases ``divider_count_0_67``, ``_1_00``, ``_1_05``, ``_1_17`` and ``_stopped``, and the ``reset`` bench with fdiv held.
    * - 7
      - MASH noise alone leaves 83 to 124 ppm rms on a 16-cycle frequency reading, against the 100 ppm hop limit.
      - serious
      - Upper loop poles that hold about 35 ppm rms on a 16-cycle gate. The hop is judged on the mean over 16 MASH start states, on a 40 ns gate.
-     - ``bogle:spec:hop`` (pending).
+     - Model bench: ``hop_ns`` (mean of 16 MASH start states on a 40 ns gate) and ``hop_single_ns`` at every corner, and the logic-bench case ``hop_predistortion``.
    * - 8
      - Started untrimmed, the transistor loop still shows 165 ppm at 250 ns, and at 1 ps steps a run takes 35 to 105 minutes.
      - serious
      - The loop starts from the band, vctrl and trim that the block benches of the same corner predict, with 50 ps of phase error. CPU time is measured at tt.
-     - The ``loop`` bench prints ``cpu_s`` and the preset it used. The whole loop took 4176 s of CPU at tt and 3469 s at ss_hot, over the 30 minutes that call for the two-run form, and that form does not yet hold its frequency (``loop-two-run`` in ``signoff/pending``), so CI runs the whole loop.
+     - The ``loop`` bench prints ``cpu_s`` and the preset it used. The whole loop took 4176 s of CPU at tt and 3469 s at ss_hot, over the 30 minutes that call for the two-run form, so CI runs the two-run form at every corner and ``make loop-full`` keeps the whole loop.
    * - 9
      - With 2-fin first stages in the output buffer the untrimmed quadrature skew is about 4 ps at 3 sigma at ss_hot.
      - moderate
@@ -77,14 +77,79 @@ Second review
      - Band search needs vctrl held at a preset with the loop open, but no block could switch the pump off or connect a preset. At modulus 15 the pump drives vctrl to the rail and the search picks a wrong band.
      - serious
      - The charge pump has a ``hold`` input that turns both currents off, and the bias cell connects its preset voltage to vctrl through a switch of its own while ``preset`` is high.
-     - Rows ``pump_hold_leak`` (at most 50 nA) and ``vctrl_preset`` (0.15 to 0.5 V) of the ``pump`` bench at every corner. The loop bench holds the pump for its first 5 ns and releases it. Sequencer: ``bogle_sequencer`` (pending).
+     - Rows ``pump_hold_leak`` (at most 50 nA) and ``vctrl_preset`` (0.15 to 0.5 V) of the ``pump`` bench at every corner. ``bogle_sequencer`` holds the pump and connects the preset through band search (``tb_sequencer``, and the logic-bench cold starts, which check that the pump was held through band search).
    * - 11
      - NINT and NFRAC are separate registers. A hop from 9.95 to 10.05 launched by the first write sends the loop to 10.95 or 9.05.
      - serious
      - NINT is held in a staging register, and both fields go to the modulator as one set-point request when NFRAC is written.
-     - ``bogle_registers`` (pending), with a logic case hopping from 9.95 to 10.05 and back.
+     - ``rtl/bogle_registers.sv`` with ``tb_registers``, and the logic-bench case ``hop_across_integer`` (9.95 to 10.05 and back), which the planted fault ``tests/faults/logic_nint_unstaged.patch`` fails.
    * - 12
      - Loop gain goes as frequency in a capacitively tuned ring, so N = 8 needs 1.25 times the pump current of N = 10, and a corner that needs code 23 or more at 4.0 GHz saturates at 3.2 GHz.
      - serious
      - The code check of 2 to 29 is applied at N = 8, 10 and 12 at every corner. The codes found (11 to 18 at N = 8) leave room, so no coarse pump range is added.
-     - Rows ``trim_range_n8``, ``trim_range_n10`` and ``trim_range_n12`` of the ``trim`` bench at every corner. The crossings are not run yet (``crossings`` in ``signoff/pending``).
+     - Rows ``trim_range_n8``, ``trim_range_n10`` and ``trim_range_n12`` of the model bench at every corner. The crossings are not run yet (``crossings`` in ``signoff/pending``).
+
+Review after the first loop
+---------------------------
+
+The first transistor loop was read as a design review, and the changed plan was checked by hand models. The findings below are numbered on from the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The ring's band capacitors and fixed loads ignored ``cscale``. Scaled, fmax at ss_hot falls to about 4.64 GHz and fmin at ff_cold rises to about 3.53 GHz, so both range rows fail where they were shown met.
+     - serious
+     - Every ideal R and C of every cell is scaled by ``rscale`` or ``cscale``, and the ring was redesigned for the spread.
+     - Rows ``range_low``, ``range_high`` and ``band_overlap`` of the ``ring`` bench at every corner.
+   * - 14
+     - The preset was retuned by probe runs to within 50 ppm, and a ring 49 ppm off with no feedback passes 100 ppm and 10 ps over 20 cycles.
+     - serious
+     - The preset comes from the block benches of the same run, never retuned, and the loop starts at least 1000 ppm from 4.0 GHz.
+     - ``tests/test_loop_measure.py`` (a free-running ring at that offset must come out unlocked), and the settling run of the ``loop`` bench at every corner, which prints its start offset.
+   * - 15
+     - At 250 ns the phase error still crept by 0.1 ps a cycle along the R1 C1 tail of 320 ns, and the static error was blamed on varactor leakage.
+     - moderate
+     - The model reproduces the tail, the settling run runs until the lock criteria hold, and the DC current into vctrl is measured by the ring bench.
+     - Model bench (``creep_ps_per_cycle`` and ``creep_ppm`` at 250 ns), and the settling run of the ``loop`` bench.
+   * - 16
+     - The ring was measured with light loads, and each frequency was filed under the set vctrl while the node lagged by 10 to 15 mV.
+     - moderate
+     - The ring bench loads the phases with the subsampler's kit inverters and flops and ``clk_i`` with the divider, and tabulates the vctrl measured over the counted cycles.
+     - ``ring`` bench.
+   * - 17
+     - The pump trim came from a formula with the nominal 84 uA and 1.2 GHz/V and no ``rscale``, so the codes were 20% off at ss_hot and ff_cold.
+     - moderate
+     - The trim-range rows come from the calibration in the model fitted at each corner. The loop bench's start trim is computed from the measured pump table, the measured Kv and the corner's R1.
+     - Rows ``trim_range_n8``, ``trim_range_n10`` and ``trim_range_n12`` of the model bench at every corner.
+   * - 18
+     - The whole transistor deck had no operating point at ff_cold (singular matrix at a dynamic node of the divider, then timestep too small).
+     - serious
+     - The transistor run starts in lock from ``.ic`` values of the settling run, with ``uic`` and a short lead-in.
+     - Ten-cycle transistor run of the ``loop`` bench at ff_cold.
+   * - 19
+     - A ten-cycle comparison of model and transistors is swamped by a static phase offset or a residual frequency error of either.
+     - serious
+     - The model starts from the transistor run's own pre-step phase error and frequency, the changes from the pre-step value are compared, and the step is 100 to 200 ps.
+     - ``model_error_pct`` of the ``loop`` bench at every corner.
+   * - 20
+     - Scored against the step, ten cycles pass a loop gain off by 0.6 or 1.45 times, since 0.46 of the step remains at the tenth cycle.
+     - moderate
+     - The largest difference is divided by the model's own correction at the last cycle.
+     - ``tests/test_model_loop.py`` and ``tests/test_loop_measure.py``, in which a loop gain moved by 30% must exceed the 20% limit.
+   * - 21
+     - An event-driven model at 1 ps precision rounds a 123.457 ps half period to 123 ps, 3700 ppm against a hop criterion of 100 ppm.
+     - moderate
+     - Time precision of 1 fs, with every edge placed from the integrated ring phase.
+     - ``tests/test_model_frequency.py``: a constant vctrl gives the fitted frequency within 1 ppm on every divider period.
+   * - 22
+     - The block benches were judged on easier cases than the loop uses: a 10 GHz toggle target against 11.3 GHz at ff_cold, 15 ps square edges into the subsampler, and pump mismatch at code 13 alone.
+     - minor
+     - The divider's target is 1.2 times the fastest ring band measured in the same run, the subsampler is driven by the ring's own phases, and the mismatch is judged over the codes used.
+     - ``mmd``, ``subsampler`` and ``pump`` benches at every corner.

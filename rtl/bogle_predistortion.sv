@@ -1,24 +1,22 @@
 // Set-point predistortion filter
 
 module bogle_predistortion
-  import bogle_predistortion_pkg::*;
-#(
-  parameter int S0_C0_VALUE = S0_C0,
-  parameter int S0_C1_VALUE = S0_C1,
-  parameter int S0_C2_VALUE = S0_C2,
-  parameter int S0_A1_VALUE = S0_A1,
-  parameter int S0_A2_VALUE = S0_A2,
-  parameter int S1_C0_VALUE = S1_C0,
-  parameter int S1_C1_VALUE = S1_C1,
-  parameter int S1_C2_VALUE = S1_C2,
-  parameter int S1_A1_VALUE = S1_A1,
-  parameter int S1_A2_VALUE = S1_A2
-) (
-  input  logic        fdiv,
-  input  logic        rst_n,
-  input  logic        bypass,
-  input  logic [19:0] setpoint,
-  output logic [19:0] modulator_input
+  import bogle_predistortion_pkg::DATA_FRACTION_BITS, bogle_predistortion_pkg::COEFFICIENT_WIDTH;
+  import bogle_predistortion_pkg::COEFFICIENT_FRACTION_BITS, bogle_predistortion_pkg::LOADED_BITS;
+  import bogle_predistortion_pkg::PAIR_A1, bogle_predistortion_pkg::PAIR_A2;
+  import bogle_predistortion_pkg::FIELD_PAIR_C0, bogle_predistortion_pkg::FIELD_PAIR_C1;
+  import bogle_predistortion_pkg::FIELD_SLOW_C0, bogle_predistortion_pkg::FIELD_SLOW_C1;
+  import bogle_predistortion_pkg::FIELD_SLOW_A1, bogle_predistortion_pkg::FIELD_SLOW_A2;
+  import bogle_predistortion_pkg::NOMINAL_SET;
+(
+  input  logic                         fdiv,
+  input  logic                         rst_n,
+  input  logic                         bypass,
+  // An instance without a calibration may leave both unconnected and keeps the nominal set
+  input  logic                         load = 1'b0,
+  input  logic [LOADED_BITS-1:0]       coefficients = NOMINAL_SET,
+  input  logic [19:0]                  setpoint,
+  output logic [19:0]                  modulator_input
 );
 
   localparam int WIDTH = 36;
@@ -30,9 +28,12 @@ module bogle_predistortion
   logic       fdiv_rst_n;
   logic       primed;
   logic       track;
-  logic signed [WIDTH-1:0] filter_in, lowpass_out, filter_out;
+  logic signed [WIDTH-1:0] filter_in, pair_out, filter_out;
   logic signed [WIDTH-1:0] rounded;
   logic [19:0] clamped, filtered;
+  logic [LOADED_BITS-1:0] loaded;
+  logic signed [COEFFICIENT_WIDTH-1:0] pair_c0, pair_c1, pair_c2;
+  logic signed [COEFFICIENT_WIDTH-1:0] slow_c0, slow_c1, slow_c2, slow_a1, slow_a2;
 
   // Release reset on fdiv
   always_ff @(posedge fdiv or negedge rst_n)
@@ -46,27 +47,40 @@ module bogle_predistortion
     if (!fdiv_rst_n) primed <= 1'b0;
     else             primed <= 1'b1;
 
+  // Take the calibrated set on load
+  always_ff @(posedge fdiv or negedge fdiv_rst_n)
+    if (!fdiv_rst_n) loaded <= NOMINAL_SET;
+    else if (load)   loaded <= coefficients;
+
+  assign pair_c0 = loaded[FIELD_PAIR_C0 * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH];
+  assign pair_c1 = loaded[FIELD_PAIR_C1 * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH];
+  assign pair_c2 = -(pair_c0 + pair_c1);
+  assign slow_c0 = loaded[FIELD_SLOW_C0 * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH];
+  assign slow_c1 = loaded[FIELD_SLOW_C1 * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH];
+  assign slow_c2 = -(slow_c0 + slow_c1);
+  assign slow_a1 = loaded[FIELD_SLOW_A1 * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH];
+  assign slow_a2 = loaded[FIELD_SLOW_A2 * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH];
+
   assign track = bypass || !primed;
   assign filter_in = WIDTH'({setpoint, {GUARD_BITS{1'b0}}});
 
   bogle_predistortion_section #(
     .WIDTH(WIDTH), .COEFFICIENT_WIDTH(COEFFICIENT_WIDTH),
-    .FRACTION_BITS(COEFFICIENT_FRACTION_BITS),
-    .C0(S0_C0_VALUE), .C1(S0_C1_VALUE), .C2(S0_C2_VALUE),
-    .A1(S0_A1_VALUE), .A2(S0_A2_VALUE)
-  ) lowpass (
+    .FRACTION_BITS(COEFFICIENT_FRACTION_BITS)
+  ) pair_section (
     .clk(fdiv), .rst_n(fdiv_rst_n), .track(track),
-    .x(filter_in), .y(lowpass_out)
+    .c0(pair_c0), .c1(pair_c1), .c2(pair_c2),
+    .a1(COEFFICIENT_WIDTH'(PAIR_A1)), .a2(COEFFICIENT_WIDTH'(PAIR_A2)),
+    .x(filter_in), .y(pair_out)
   );
 
   bogle_predistortion_section #(
     .WIDTH(WIDTH), .COEFFICIENT_WIDTH(COEFFICIENT_WIDTH),
-    .FRACTION_BITS(COEFFICIENT_FRACTION_BITS),
-    .C0(S1_C0_VALUE), .C1(S1_C1_VALUE), .C2(S1_C2_VALUE),
-    .A1(S1_A1_VALUE), .A2(S1_A2_VALUE)
-  ) loop_inverse (
+    .FRACTION_BITS(COEFFICIENT_FRACTION_BITS)
+  ) slow_section (
     .clk(fdiv), .rst_n(fdiv_rst_n), .track(track),
-    .x(lowpass_out), .y(filter_out)
+    .c0(slow_c0), .c1(slow_c1), .c2(slow_c2), .a1(slow_a1), .a2(slow_a2),
+    .x(pair_out), .y(filter_out)
   );
 
   // Round to the modulator format and clamp
@@ -90,18 +104,18 @@ endmodule
 module bogle_predistortion_section #(
   parameter int WIDTH = 36,
   parameter int COEFFICIENT_WIDTH = 24,
-  parameter int FRACTION_BITS = 18,
-  parameter int C0 = 0,
-  parameter int C1 = 0,
-  parameter int C2 = 0,
-  parameter int A1 = 0,
-  parameter int A2 = 0
+  parameter int FRACTION_BITS = 18
 ) (
-  input  logic                    clk,
-  input  logic                    rst_n,
-  input  logic                    track,
-  input  logic signed [WIDTH-1:0] x,
-  output logic signed [WIDTH-1:0] y
+  input  logic                                clk,
+  input  logic                                rst_n,
+  input  logic                                track,
+  input  logic signed [COEFFICIENT_WIDTH-1:0] c0,
+  input  logic signed [COEFFICIENT_WIDTH-1:0] c1,
+  input  logic signed [COEFFICIENT_WIDTH-1:0] c2,
+  input  logic signed [COEFFICIENT_WIDTH-1:0] a1,
+  input  logic signed [COEFFICIENT_WIDTH-1:0] a2,
+  input  logic signed [WIDTH-1:0]             x,
+  output logic signed [WIDTH-1:0]             y
 );
 
   localparam int SUM_WIDTH = WIDTH + COEFFICIENT_WIDTH + 3;
@@ -109,11 +123,11 @@ module bogle_predistortion_section #(
   logic signed [WIDTH-1:0] x1, x2, w1, w2, w;
   logic signed [SUM_WIDTH-1:0] sum;
 
-  assign sum = SUM_WIDTH'(C0) * SUM_WIDTH'(x)
-             + SUM_WIDTH'(C1) * SUM_WIDTH'(x1)
-             + SUM_WIDTH'(C2) * SUM_WIDTH'(x2)
-             - SUM_WIDTH'(A1) * SUM_WIDTH'(w1)
-             - SUM_WIDTH'(A2) * SUM_WIDTH'(w2);
+  assign sum = SUM_WIDTH'(c0) * SUM_WIDTH'(x)
+             + SUM_WIDTH'(c1) * SUM_WIDTH'(x1)
+             + SUM_WIDTH'(c2) * SUM_WIDTH'(x2)
+             - SUM_WIDTH'(a1) * SUM_WIDTH'(w1)
+             - SUM_WIDTH'(a2) * SUM_WIDTH'(w2);
 
   assign w = WIDTH'((sum + SUM_WIDTH'(1 << (FRACTION_BITS - 1))) >>> FRACTION_BITS);
 

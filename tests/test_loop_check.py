@@ -1,4 +1,4 @@
-# Tests of the transistor check run's figures
+# Tests of the transistor run's step check
 
 import pathlib
 import sys
@@ -11,7 +11,10 @@ import measure  # noqa: E402
 
 VDD = 0.7
 FREF = 400e6
-RELEASE = 5e-9
+PERIOD = 1 / FREF
+BEFORE = 4
+CYCLES = 10
+DIVIDER_DELAY = 30e-12
 
 
 def square(t, edges, width):
@@ -22,64 +25,122 @@ def square(t, edges, width):
     return VDD * wave
 
 
-def record(errors_ps=None, ring_ghz=4.0, vctrl_slope=1.0, skip=None, stop=33e-9):
+def record(step_ps=150.0, pull=0.9, ppm=0.0, pre_error_ps=-20.0, vctrl_slope=-1.0, drop_ring=None, extra_div=None,
+           uneven=0.0):
+    """Reference stepped at edge BEFORE, and a divider whose error decays back by `pull` a cycle."""
+    edges = np.arange(BEFORE + CYCLES + 1)
+    ref_edges = 1.0e-9 + edges * PERIOD + np.where(edges >= BEFORE, step_ps * 1e-12, 0.0)
+    drift = -ppm * 1e-6 * PERIOD * 1e12
+    errors = pre_error_ps + drift * (edges - (BEFORE - 1))
+    errors -= np.where(edges >= BEFORE, step_ps * pull ** np.clip(edges - BEFORE, 0, None), 0.0)
+    div_edges = ref_edges + errors * 1e-12
+    div_edges = np.concatenate(([div_edges[0] - PERIOD], div_edges, [div_edges[-1] + PERIOD]))
+
+    # Ten ring edges in each divider cycle, the last one DIVIDER_DELAY ahead of the divider edge
+    # With uneven, the first ring period of each divider cycle is stretched by that fraction and the
+    # second shortened by as much.
+    spacing = np.arange(1, 11) + uneven * np.array([1.0] + [0.0] * 9)
+    ring_edges = np.concatenate([first - DIVIDER_DELAY + spacing * (second - first) / 10
+                                 for first, second in zip(div_edges, div_edges[1:])])
+    if drop_ring is not None:
+        ring_edges = np.delete(ring_edges, drop_ring)
+    if extra_div is not None:
+        div_edges = np.sort(np.append(div_edges, extra_div))
+
+    stop = ref_edges[-1] + PERIOD
     t = np.arange(0, stop, 1e-12)
-    ref_edges = 1.2e-9 + np.arange(0, 12.9) / FREF
-    if errors_ps is None:
-        errors_ps = np.linspace(20, 5, ref_edges.size)
-    div_edges = ref_edges + np.asarray(errors_ps) * 1e-12
-    if skip is not None:
-        div_edges = np.delete(div_edges, skip)
-    out_edges = 0.11e-9 + np.arange(0, stop * ring_ghz * 1e9) / (ring_ghz * 1e9)
-    ref = square(t, ref_edges, 1.25e-9)
-    div = square(t, div_edges, 0.5e-9)
-    out = square(t, out_edges, 0.5 / (ring_ghz * 1e9))
-    vctrl = 0.3 + vctrl_slope * 1e-3 * t / 1e-9
-    return t, ref, div, out, vctrl
+    step_time = 1.0e-9 + (BEFORE - 0.5) * PERIOD
+    vctrl = 0.3 + np.where(t > step_time, vctrl_slope * 1e-3 * (t - step_time) / 1e-9, 0.0)
+    signals = (t, square(t, ref_edges, PERIOD / 2), square(t, div_edges, 0.3 * PERIOD),
+               square(t, ring_edges, PERIOD / 20), vctrl)
+    return signals, step_time, errors
 
 
-def test_clean_start_in_lock():
-    print("check: ten cycles, right count, reference leading and closing")
-    result = measure.check(*record(), VDD, RELEASE)
+def check(signals, step_time, step_ps=150.0):
+    return measure.step_check(*signals, VDD, step_time, step_ps, FREF, 10, CYCLES, BEFORE - 1)
+
+
+def test_clean_step():
+    print("check: 150 ps step, pulled back by 0.9 a cycle, vctrl falling")
+    signals, step_time, errors = record()
+    result = check(signals, step_time)
     assert (result.count_ok, result.sign_ok) == (1, 1)
-    assert (result.divider_edges, result.ring_edges) == (10, 100)
-    assert result.vctrl_rise_mv == pytest.approx(25.0, rel=1e-3)
-    assert result.errors_ps[0] == pytest.approx(np.linspace(20, 5, 13)[2], abs=0.05)
+    assert result.ring_counts == [10] * CYCLES
+    assert result.pre_error_ps == pytest.approx(-20.0, abs=0.05)
+    assert result.freq_offset_ppm == pytest.approx(0.0, abs=5)
+    assert result.changes_ps == pytest.approx(-150.0 * 0.9 ** np.arange(CYCLES + 1), abs=0.05)
+    assert result.vctrl_change_mv == pytest.approx(-(36.15 - 0.625 - 9.75), rel=0.001)
 
 
-def test_missing_divider_edge():
-    print("check: a divider edge missing in the window")
-    result = measure.check(*record(skip=6), VDD, RELEASE)
+def test_frequency_offset_before_the_step():
+    print("check: ring 2000 ppm fast before the step, divider drifting early")
+    signals, step_time, errors = record(ppm=2000.0)
+    result = check(signals, step_time)
+    assert result.freq_offset_ppm == pytest.approx(2000.0, rel=0.01)
+    assert result.pre_slope_ps == pytest.approx(-5.0, abs=0.05)
+    assert result.sign_ok == 1
+
+
+def test_uneven_ring_periods_leave_the_frequency_alone():
+    print("check: ring 300 ppm slow with uneven periods within each divider cycle")
+    signals, step_time, errors = record(ppm=-300.0, uneven=0.3)
+    result = check(signals, step_time)
+    assert result.freq_offset_ppm == pytest.approx(-300.0, abs=3)
+
+
+def test_missing_ring_edge_before_the_step():
+    print("check: a ring edge missing two cycles before the step")
+    signals, step_time, errors = record(drop_ring=10 * (BEFORE - 1) + 4)
+    with pytest.raises(measure.MeasureError, match="before the step"):
+        check(signals, step_time)
+
+
+def test_missing_ring_edge():
+    print("check: one ring edge missing after the step")
+    signals, step_time, _ = record(drop_ring=90)
+    result = check(signals, step_time)
     assert result.count_ok == 0
-    assert result.divider_edges == 9
+    assert sorted(result.ring_counts)[0] == 9
 
 
-def test_ring_off_by_a_tenth_and_by_two():
-    print("check: ring at 3.6 GHz and at 8 GHz")
-    assert measure.check(*record(ring_ghz=3.6), VDD, RELEASE).count_ok == 0
-    result = measure.check(*record(ring_ghz=8.0), VDD, RELEASE)
-    assert (result.count_ok, result.ring_edges) == (0, 200)
+def test_extra_divider_edge():
+    print("check: a divider edge too many")
+    signals, step_time, _ = record(extra_div=1.0e-9 + (BEFORE + 5.5) * PERIOD)
+    with pytest.raises(measure.MeasureError, match="div"):
+        check(signals, step_time)
 
 
-def test_wrong_sign_of_vctrl():
-    print("check: vctrl falling while the reference leads")
-    result = measure.check(*record(vctrl_slope=-1.0), VDD, RELEASE)
-    assert (result.count_ok, result.sign_ok) == (1, 0)
+def test_error_running_away():
+    print("check: the error grows after the step")
+    signals, step_time, _ = record(pull=1.05)
+    assert check(signals, step_time).sign_ok == 0
 
 
-def test_error_growing():
-    print("check: phase error growing")
-    assert measure.check(*record(errors_ps=np.linspace(5, 20, 13)), VDD, RELEASE).sign_ok == 0
+def test_vctrl_wrong_way():
+    print("check: vctrl rises while the divider is early")
+    signals, step_time, _ = record(vctrl_slope=1.0)
+    assert check(signals, step_time).sign_ok == 0
 
 
-def test_reference_lagging():
-    print("check: divider early, vctrl must fall")
-    early = np.linspace(-20, -5, 13)
-    assert measure.check(*record(errors_ps=early, vctrl_slope=-1.0), VDD, RELEASE).sign_ok == 1
-    assert measure.check(*record(errors_ps=early, vctrl_slope=1.0), VDD, RELEASE).sign_ok == 0
+def test_negative_step():
+    print("check: reference 150 ps early, vctrl must rise")
+    signals, step_time, _ = record(step_ps=-150.0, vctrl_slope=1.0)
+    result = check(signals, step_time, -150.0)
+    assert (result.count_ok, result.sign_ok) == (1, 1)
+    assert result.changes_ps[0] == pytest.approx(150.0, abs=0.05)
+    signals, step_time, _ = record(step_ps=-150.0, vctrl_slope=-1.0)
+    assert check(signals, step_time, -150.0).sign_ok == 0
 
 
 def test_short_record_fails():
-    print("check: record ends before ten cycles")
-    with pytest.raises(measure.MeasureError):
-        measure.check(*record(stop=20e-9), VDD, RELEASE)
+    print("check: the record ends before ten cycles after the step")
+    (t, ref, div, out, vctrl), step_time, _ = record()
+    keep = t < 1.0e-9 + (BEFORE + 8) * PERIOD
+    with pytest.raises(measure.MeasureError, match="after the step"):
+        check((t[keep], ref[keep], div[keep], out[keep], vctrl[keep]), step_time)
+
+
+def test_zero_step_fails():
+    signals, step_time, _ = record()
+    with pytest.raises(measure.MeasureError, match="0 ps"):
+        check(signals, step_time, 0.0)

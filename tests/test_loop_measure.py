@@ -218,49 +218,159 @@ def test_power_fails_outside_the_record(t0, t1):
         measure.power(t, np.full(t.size, -1e-3), VDD, t0, t1)
 
 
-# step response and model agreement
+# free-running ring against the lock criteria
 
-def test_step_response_removes_static_offset():
-    ref = 0.1e-9 + np.arange(30) * T_REF
-    step_time = ref[10] - 0.1e-9
-    ref[10:] += 50e-12
-    settle = 50e-12 * (1 - 0.8 ** np.arange(20))
-    div = 0.1e-9 + np.arange(30) * T_REF + 2e-12
-    div[10:] += settle
-    response = measure.step_response(ref, div, step_time)
-    assert response == pytest.approx(settle * 1e12 - 50.0, abs=1e-6)
-    assert response[0] == pytest.approx(-50.0, abs=1e-6)
-
-
-def test_step_response_needs_edges_on_both_sides():
-    ref = 0.1e-9 + np.arange(10) * T_REF
-    with pytest.raises(measure.MeasureError, match="before"):
-        measure.step_response(ref, ref, 0.0)
-    with pytest.raises(measure.MeasureError, match="after"):
-        measure.step_response(ref, ref, 1e-6)
+def free_running(ppm, cycles=25, phase=50e-12, seed=3):
+    """Reference and a ring with no feedback, its divider output every tenth ring edge."""
+    t = grid(cycles * T_REF + 0.3e-9, seed)
+    ref_rises = 0.1e-9 + np.arange(cycles + 1) * T_REF
+    ring_period = 1 / (10 * FREF * (1 + ppm * 1e-6))
+    ring_rises = 0.1e-9 + phase - 9 * ring_period + np.arange(int(t[-1] / ring_period) + 10) * ring_period
+    ring_rises = ring_rises[ring_rises > 0.02e-9]
+    first = int(np.argmin(np.abs(ring_rises - (0.1e-9 + phase))))
+    div_rises = ring_rises[first::10]
+    return (t, clock(t, ref_rises, T_REF / 2), clock(t, div_rises, 0.3 * T_REF), clock(t, ring_rises, 0.1e-9))
 
 
-def test_model_error_in_both_orders():
-    model = [0.0, -10.0, -5.0, 0.0]
-    transistor = [0.0, -8.0, -5.0, 1.0]
-    assert measure.model_error_pct(model, transistor) == pytest.approx(20.0)
-    assert measure.model_error_pct(transistor, model) == pytest.approx(25.0)
-    assert measure.model_error_pct(model[::-1], transistor[::-1]) == pytest.approx(20.0)
+@pytest.mark.parametrize("ppm", [-1500.0, 1500.0, -1000.0])
+def test_free_running_ring_at_the_start_offset_is_not_locked(ppm):
+    print(f"lock: ring {ppm:+.0f} ppm off with no feedback")
+    result = measure.lock(*free_running(ppm), VDD)
+    assert result.freq_error_ppm == pytest.approx(ppm, abs=1.0)
+    assert result.phase_wander_ps == pytest.approx(abs(ppm) * 1e-6 * T_REF * 1e12 * 19, rel=0.02)
+    assert result.locked == 0
 
 
-def test_model_error_peak_of_either_sign():
-    assert measure.model_error_pct([2.0, -8.0], [2.0, -7.0]) == pytest.approx(12.5)
-    assert measure.model_error_pct([-2.0, 8.0], [-2.0, 7.0]) == pytest.approx(12.5)
+def test_ring_at_the_target_is_locked():
+    print("lock: ring on 4.0 GHz, divider 50 ps late")
+    result = measure.lock(*free_running(0.0), VDD)
+    assert result.freq_error_ppm == pytest.approx(0.0, abs=1.0)
+    assert result.phase_errors_ps == pytest.approx(np.full(20, 50.0), abs=0.05)
+    assert result.locked == 1
 
 
-def test_model_error_over_common_cycles():
-    assert measure.model_error_pct([-10.0, -4.0], [-9.0, -4.0, 30.0]) == pytest.approx(10.0)
+def test_free_running_ring_close_to_the_target_passes():
+    print("lock: a ring 40 ppm off passes with no feedback, so the preset starts 1000 ppm away")
+    assert measure.lock(*free_running(40.0), VDD).locked == 1
 
 
-@pytest.mark.parametrize("a, b", [([], [1.0]), ([0.0, 0.0], [1.0, 1.0])])
-def test_model_error_fails_without_a_peak(a, b):
-    with pytest.raises(measure.MeasureError):
-        measure.model_error_pct(a, b)
+# settling tail
+
+def settling(errors_ps, ppm=0.0, seed=5):
+    cycles = len(errors_ps)
+    t = grid(cycles * T_REF + 0.3e-9, seed)
+    ref_rises = 0.1e-9 + np.arange(cycles + 1) * T_REF
+    div_rises = ref_rises + np.concatenate(([0.0], errors_ps)) * 1e-12
+    out_period = 1 / (10 * FREF * (1 + ppm * 1e-6))
+    out_rises = 0.05e-9 + np.arange(int(t[-1] / out_period) + 1) * out_period
+    return t, clock(t, ref_rises, T_REF / 2), clock(t, div_rises, 0.3 * T_REF), clock(t, out_rises, 0.1e-9)
+
+
+def test_tail_finds_where_lock_begins():
+    print("tail: 30 ps steps until cycle 40, then steady")
+    errors = np.where(np.arange(80) < 40, 30.0 * (np.arange(80) % 2), 5.0)
+    t, ref, div, out = settling(errors)
+    result = measure.tail(t, ref, div, out, VDD, 0.0)
+    assert result.errors_ps[1:] == pytest.approx(errors[:-1], abs=0.01)
+    assert result.lock_time == pytest.approx(0.1e-9 + 60 * T_REF, abs=1e-12)
+
+
+def test_tail_not_locked_at_the_end():
+    print("tail: a jump in the last window")
+    errors = np.zeros(60)
+    errors[-3] = 15.0
+    assert np.isnan(measure.tail(*settling(errors), VDD, 0.0).lock_time)
+    print("tail: steady phase but 300 ppm off")
+    assert np.isnan(measure.tail(*settling(np.zeros(60), ppm=300.0), VDD, 0.0).lock_time)
+
+
+def test_tail_fails_on_a_short_record():
+    with pytest.raises(measure.MeasureError, match="reference cycles"):
+        measure.tail(*settling(np.zeros(10)), VDD, 0.0)
+
+
+# model agreement
+
+def loop_step(gain=1.0, cycles=10, step=150e-12, dt=1e-12):
+    """PFD phase error (ps) at the stepped reference edge and after, for a charge-pump loop.
+
+    A tri-state PFD, the loop filter of the design (R1 C1, C2, R3 C3) and a ring of 1.2 GHz/V
+    at 4.0 GHz; gain scales the pump current.
+    """
+    period, n, f0, kv = 2.5e-9, 10, 4e9, 1.2e9
+    icp, r1, c1, c2, r3, c3 = 84e-6 * gain, 4e3, 80e-12, 1.5e-12, 8e3, 0.5e-12
+    refs = [(k + 1) * period + (step if k >= 1 else 0.0) for k in range(cycles + 3)]
+    vcp = zero = vctrl = 0.0
+    phase, up, down, edge, count, time = 0.0, 0, 0, 0, 1, 0.0
+    errors, divs = [], []
+    while len(errors) < cycles + 2:
+        frequency = f0 + kv * vctrl
+        phase += frequency * dt
+        time += dt
+        if edge < len(refs) and time >= refs[edge]:
+            up, edge = 1, edge + 1
+        if phase >= n * count:
+            divs.append(time - (phase - n * count) / frequency)
+            down, count = 1, count + 1
+        if up and down:
+            up = down = 0
+            errors.append(divs[-1] - refs[edge - 1])
+        current = icp * (up - down)
+        i1, i3 = (vcp - zero) / r1, (vcp - vctrl) / r3
+        vcp += (current - i1 - i3) / c2 * dt
+        zero += i1 / c1 * dt
+        vctrl += i3 / c3 * dt
+    return np.array(errors[1:cycles + 2]) * 1e12
+
+
+def test_model_error_known_answer():
+    print("model: largest difference 2 ps against a correction of 50 ps")
+    transistor = [-150.0, -140.0, -120.0, -100.0]
+    model = [-150.0, -138.0, -121.0, -100.0]
+    assert measure.model_error_pct(transistor, model) == pytest.approx(4.0)
+
+
+def test_model_error_divides_by_the_model_correction():
+    print("model: the same two responses in both orders")
+    first = [-150.0, -130.0, -110.0]
+    second = [-150.0, -140.0, -130.0]
+    assert measure.model_error_pct(first, second) == pytest.approx(20 / 20 * 100)
+    assert measure.model_error_pct(second, first) == pytest.approx(20 / 40 * 100)
+
+
+@pytest.mark.parametrize("where", [1, 3])
+def test_model_error_takes_the_worst_cycle(where):
+    print(f"model: the worst difference at cycle {where}")
+    model = np.array([-150.0, -120.0, -100.0, -90.0, -80.0])
+    transistor = model.copy()
+    transistor[where] += 7.0
+    transistor[4 - where] -= 3.0
+    assert measure.model_error_pct(transistor, model) == pytest.approx(10.0)
+
+
+def test_model_error_of_a_loop_gain_moved_by_30_percent():
+    print("model: loop gain of 1.3 and 0.7 against 1.0 over ten cycles")
+    nominal = loop_step()
+    assert nominal[0] == pytest.approx(-150.0, abs=1.0)
+    assert 0.3 < nominal[-1] / nominal[0] < 0.6
+    assert measure.model_error_pct(loop_step(1.3), nominal) > 20
+    assert measure.model_error_pct(loop_step(0.7), nominal) > 20
+    assert measure.model_error_pct(loop_step(1.05), nominal) < 10
+
+
+@pytest.mark.parametrize("transistor, model, message", [
+    ([], [], "cycles"),
+    ([-150.0], [-150.0], "cycles"),
+    ([-150.0, -100.0], [-150.0, -120.0, -100.0], "against"),
+    ([-150.0, float("nan")], [-150.0, -100.0], "finite"),
+    ([-150.0, -100.0], [-150.0, float("inf")], "finite"),
+    ([-150.0, "garbled"], [-150.0, -100.0], "not a number"),
+    ([[-150.0, -100.0]], [[-150.0, -100.0]], "flat"),
+    ([-150.0, -100.0], [-150.0, -150.0], "no correction"),
+])
+def test_model_error_rejects_bad_responses(transistor, model, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.model_error_pct(transistor, model)
 
 
 # load

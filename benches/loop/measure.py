@@ -195,83 +195,184 @@ def power(t, i_supply, vdd, t0, t1):
 
 
 @dataclass
-class Check:
+class StepCheck:
     count_ok: int
     sign_ok: int
-    divider_edges: int
-    ring_edges: int
-    vctrl_rise_mv: float
-    errors_ps: np.ndarray
+    ring_counts: list
+    pre_error_ps: float
+    pre_slope_ps: float
+    freq_offset_ppm: float
+    changes_ps: np.ndarray
+    vctrl_change_mv: float
     start: float
     stop: float
 
 
-def check(t, ref, div, out, vctrl, vdd, release, fref=400e6, n=10, cycles=10):
-    """Count and correction sign over the first `cycles` reference cycles after release.
+def step_check(t, ref, div, out, vctrl, vdd, step_time, step_ps, fref=400e6, n=10, cycles=10, before=3):
+    """Divider count and correction after a reference phase step.
 
-    The run starts in lock with a small phase error. A late divider edge must raise vctrl,
-    an early one lower it, and the error must shrink.
+    The reference edges from step_time on are later by step_ps (earlier for a negative step).
+    Every divider cycle after the step must hold exactly n ring edges, the PFD phase error
+    must move back toward its pre-step value, and vctrl must move the way the step calls for
+    against its own trend over the `before` cycles ahead of the step, which is the pump's
+    correction. The error's own pre-step trend is reported, not removed, because a loop that
+    is still pulling in bends it.
     """
     t = np.asarray(t, dtype=float)
     level = np.asarray(vdd, dtype=float) / 2
     period = 1 / fref
+    if step_ps == 0:
+        raise MeasureError("a step of 0 ps shows no correction")
 
-    # find the cycles
+    # find the edges around the step
     ref_edges = crossings(t, ref, level, "rise")
-    ref_edges = ref_edges[ref_edges > release][:cycles + 1]
+    ahead = ref_edges[ref_edges < step_time]
+    after = ref_edges[ref_edges >= step_time]
+    if ahead.size < before + 1:
+        raise MeasureError(f"{ahead.size} reference edges before the step, need {before + 1}")
+    if after.size < cycles + 1:
+        raise MeasureError(f"{after.size} reference edges after the step, need {cycles + 1}")
+    ahead, after = ahead[-(before + 1):], after[:cycles + 1]
+    if t[-1] < after[-1] + period / 2:
+        raise MeasureError("record ends within half a cycle of the last reference edge")
+    check_edges("ref", np.concatenate((ahead, after)), ahead[0], after[-1], period)
+    div_edges = check_edges("div", crossings(t, div, level, "rise"), ahead[0] - period / 2, after[-1] + period / 2,
+                            period)
+    out_edges = crossings(t, out, level, "rise")
+
+    # count ring edges in each divider cycle after the step
+    window = div_edges[(div_edges > after[0] - period / 2) & (div_edges < after[-1] + period / 2)]
+    ring_counts = [int(np.sum((out_edges >= first) & (out_edges < second)))
+                   for first, second in zip(window, window[1:])]
+    count_ok = int(len(ring_counts) == cycles and all(count == n for count in ring_counts))
+
+    # pre-step error, its trend and the ring frequency
+    # The divider loads the ring unevenly within its cycle, so the frequency is read over whole
+    # divider cycles, each of which must hold n ring edges.
+    errors_ahead = nearest_errors(ahead, div_edges) * 1e12
+    pre_error_ps = float(errors_ahead[-1])
+    pre_slope_ps = float(np.polyfit(np.arange(before + 1), errors_ahead, 1)[0])
+    divided = ahead + errors_ahead * 1e-12
+    counts = [int(np.sum((out_edges >= first) & (out_edges < second))) for first, second in zip(divided, divided[1:])]
+    if any(count != n for count in counts):
+        raise MeasureError(f"ring edges in the {before} divider cycles before the step: {counts}, not {n} each")
+    frequency = n * before / (divided[-1] - divided[0])
+    freq_offset_ppm = float((frequency / (n * fref) - 1) * 1e6)
+
+    # correction after the step
+    changes_ps = nearest_errors(after, div_edges) * 1e12 - pre_error_ps
+    pulled = changes_ps[-1] - changes_ps[0]
+    control = np.asarray(vctrl, dtype=float)
+    samples = np.interp(np.concatenate((ahead, after)) - period / 4, t, control)
+    drift = np.polyfit(np.arange(before + 1), samples[:before + 1], 1)[0]
+    vctrl_change_mv = float((samples[-1] - samples[before] - drift * cycles) * 1e3)
+    direction = math.copysign(1.0, step_ps)
+    sign_ok = int(direction * pulled > 0 and direction * vctrl_change_mv < 0)
+    return StepCheck(count_ok, sign_ok, ring_counts, pre_error_ps, pre_slope_ps, freq_offset_ppm, changes_ps,
+                     vctrl_change_mv, float(ahead[0]), float(after[-1]))
+
+
+@dataclass
+class RingProbe:
+    frequency: float
+    vctrl: float
+    offset_ppm: float
+    shift: float
+    cycles: int
+
+
+def ring_probe(t, div, out, vctrl, vdd, start, target, kv, n=10, fref=400e6, least=3):
+    """Ring frequency over whole divider cycles from start on, and the vctrl shift that puts it on target.
+
+    The divider loads the ring unevenly within its cycle, so the ring edges are counted between
+    the first and the last divider edge after start. The offset is the ring's at target vctrl,
+    from the measured frequency moved by kv (Hz/V) over what separates the mean vctrl from
+    target, and the shift is what moves the ring from that offset onto n x fref.
+    """
+    t = np.asarray(t, dtype=float)
+    level = np.asarray(vdd, dtype=float) / 2
+    if not kv > 0:
+        raise MeasureError(f"a tuning slope of {kv} Hz/V cannot place the ring")
+    div_edges = crossings(t, div, level, "rise")
+    div_edges = div_edges[div_edges >= start]
+    if div_edges.size < least + 1:
+        raise MeasureError(f"{max(div_edges.size - 1, 0)} whole divider cycles after {start * 1e9:.3f} ns,"
+                           f" need {least}")
+    first, last = div_edges[0], div_edges[-1]
+    check_edges("div", div_edges, first, last, 1 / fref)
+    out_edges = check_edges("out", crossings(t, out, level, "rise"), first, last, 1 / (n * fref))
+    counted = int(np.sum((out_edges >= first) & (out_edges < last)))
+    frequency = counted / (last - first)
+    inside = (t >= first) & (t <= last)
+    level_v = float(np.trapezoid(np.asarray(vctrl, dtype=float)[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    at_target = frequency + kv * (target - level_v)
+    offset_ppm = (at_target / (n * fref) - 1) * 1e6
+    return RingProbe(float(frequency), level_v, float(offset_ppm), float((n * fref - at_target) / kv),
+                     int(div_edges.size - 1))
+
+
+@dataclass
+class Tail:
+    times: np.ndarray
+    errors_ps: np.ndarray
+    lock_time: float
+
+
+def tail(t, ref, div, out, vdd, start, fref=400e6, n=10, cycles=20):
+    """PFD phase error at every reference edge after start, and the time from which lock holds.
+
+    Lock holds from the end of the first window of `cycles` reference cycles that meets the lock
+    criteria, where every later window meets them too; nan if the last one does not.
+    """
+    t = np.asarray(t, dtype=float)
+    level = np.asarray(vdd, dtype=float) / 2
+    ref_edges = crossings(t, ref, level, "rise")
+    ref_edges = ref_edges[(ref_edges > start) & (ref_edges <= t[-1] - 0.5 / fref)]
     if ref_edges.size < cycles + 1:
-        raise MeasureError(f"record holds {max(ref_edges.size - 1, 0)} reference cycles after release, need {cycles}")
+        raise MeasureError(f"record holds {max(ref_edges.size - 1, 0)} reference cycles after the start, need {cycles}")
     div_edges = crossings(t, div, level, "rise")
     out_edges = crossings(t, out, level, "rise")
-    if t[-1] < ref_edges[-1] + period / 2:
-        raise MeasureError("record ends within half a cycle of the last reference edge")
-
-    # count divider and ring edges, half a cycle later than the reference edges
-    start, stop = ref_edges[0] + period / 2, ref_edges[-1] + period / 2
-    divider_edges = int(np.sum((div_edges >= start) & (div_edges < stop)))
-    ring_edges = int(np.sum((out_edges >= start) & (out_edges < stop)))
-    count_ok = int(divider_edges == cycles and ring_edges == cycles * n)
-
-    # check the correction
     errors_ps = nearest_errors(ref_edges, div_edges) * 1e12
-    control = np.asarray(vctrl, dtype=float)
-    rise_mv = float((np.interp(ref_edges[-1], t, control) - np.interp(ref_edges[0], t, control)) * 1e3)
-    sign_ok = int(errors_ps[0] * rise_mv > 0 and abs(errors_ps[-1]) < abs(errors_ps[0]))
-    return Check(count_ok, sign_ok, divider_edges, ring_edges, rise_mv, errors_ps, float(ref_edges[0]),
-                 float(ref_edges[-1]))
+
+    # walk back from the end while every window is locked
+    lock_time = math.nan
+    for last in range(ref_edges.size - 1, cycles - 1, -1):
+        first = last - cycles
+        ring = out_edges[(out_edges >= ref_edges[first]) & (out_edges <= ref_edges[last])]
+        if ring.size < 2:
+            break
+        ppm = ((ring.size - 1) / (ring[-1] - ring[0]) / (n * fref) - 1) * 1e6
+        wander = np.ptp(errors_ps[first + 1:last + 1])
+        if abs(ppm) > LOCK_PPM or wander > LOCK_WANDER_PS:
+            break
+        lock_time = float(ref_edges[last])
+    return Tail(ref_edges, errors_ps, lock_time)
 
 
-def step_response(t_edges_ref, t_edges_div, t_step):
-    """PFD phase error in ps at each reference edge from t_step on.
+def model_error_pct(transistor, model):
+    """Largest difference of two step responses, in percent of the model's correction at the last cycle.
 
-    The error at the last reference edge before the step is subtracted so that
-    a static offset of the loop does not count as response.
+    Each response is the change of the PFD phase error from its pre-step value, one value a
+    reference cycle from the stepped edge on. The correction is the model's change from the
+    stepped edge to the last cycle.
     """
-    ref_edges = np.asarray(t_edges_ref, dtype=float)
-    errors = nearest_errors(ref_edges, t_edges_div) * 1e12
-    before = np.flatnonzero(ref_edges < t_step)
-    if before.size == 0:
-        raise MeasureError(f"no reference edge before the step at {t_step * 1e9:.3f} ns")
-    response = errors[ref_edges >= t_step] - errors[before[-1]]
-    if response.size == 0:
-        raise MeasureError(f"no reference edge after the step at {t_step * 1e9:.3f} ns")
-    return response
-
-
-def model_error_pct(a, b):
-    """Largest difference between responses a and b, in percent of the peak of a.
-
-    The responses are compared over the cycles they have in common.
-    """
-    a = np.asarray(a, dtype=float)
-    b = np.asarray(b, dtype=float)
-    length = min(a.size, b.size)
-    if length == 0:
-        raise MeasureError("empty step response")
-    peak = np.max(np.abs(a))
-    if peak == 0:
-        raise MeasureError("reference step response has no peak")
-    return float(np.max(np.abs(a[:length] - b[:length])) / peak * 100)
+    try:
+        a = np.asarray(transistor, dtype=float)
+        b = np.asarray(model, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("a step response holds something that is not a number") from None
+    if a.ndim != 1 or b.ndim != 1:
+        raise MeasureError("step responses must be flat lists of numbers")
+    if a.size != b.size:
+        raise MeasureError(f"{a.size} transistor cycles against {b.size} model cycles")
+    if a.size < 2:
+        raise MeasureError(f"step responses of {a.size} cycles, need 2 or more")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise MeasureError("a step response is not finite")
+    correction = b[-1] - b[0]
+    if abs(correction) < 1e-6 * max(np.max(np.abs(b)), 1e-12):
+        raise MeasureError("the model makes no correction by the last cycle")
+    return float(np.max(np.abs(a - b)) / abs(correction) * 100)
 
 
 def fixed(value, digits):

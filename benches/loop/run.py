@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 # Loop bench
 
+import csv
+import importlib.util
+import math
 import os
 import pathlib
 import re
@@ -17,24 +20,69 @@ import tuning  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 FREF = 400e6
+PERIOD = 1 / FREF
 NINT = 10
+TARGET_GHZ = 4.0
+START_PPM = 1500
+LEAST_START_PPM = 1000
 PHASE_ERROR = 50e-12
-CHECK_ERROR = 20e-12
-CHECK_CYCLES = 10
-HOLD_RELEASE = 5e-9
+STEP = 150e-12
+STEP_CYCLES = 10
+BEFORE_STEP = 3
 LOCK_CYCLES = 20
-STEP_CYCLES = 24
-PRESET_ATTEMPTS = 4
-PRESET_PPM = 50
-NOMINAL_ICP_UA = 84.0
-NOMINAL_KV = 1.2
-OPTIONS = os.environ.get("BOGLE_SPICE_OPTIONS", "method=gear klu")
+FIT_SPAN = 0.020
+FIT_POINTS = 3
+TABLE_SPAN = 0.060
+# Run lengths in R1 C1 of the corner; lock is judged over the last LOCK_CYCLES
+SETTLE_TIME_CONSTANTS = 2
+FULL_TIME_CONSTANTS = 3
+R1, C1 = 4e3, 80e-12
+NOMINAL_GAIN = 84e-6 * 1.2e9 * 4e3 / 10
+TRIM_CODES = range(32)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
-# Analog blocks that a behavioural stand-in can replace
-BLOCKS = ("pfd", "chargepump", "loopfilter", "bias", "ring", "outbuf", "mmd", "subsampler")
+# Trapezoidal integration on transistors: at 5 ps steps gear slows the ring by about 0.5%.
+# Gear in the settling run, whose ring is a phase integrator. Merging breakpoints closer than
+# 2 ps and a reltol of 1e-4 keep its step from collapsing in most PFD resets.
+OPTIONS = os.environ.get("BOGLE_SPICE_OPTIONS", "method=trap klu minbreak=1e-12")
+SETTLE_OPTIONS = os.environ.get("BOGLE_SETTLE_OPTIONS", "method=gear klu minbreak=2e-12 reltol=1e-4")
+
+# Lead-in: one reference pulse while the logic leaves reset, then the aligned edges
+RESET_RELEASE = 1e-9
+BIAS_ENABLE = 0.1e-9
+FIRST_PULSE = 1.5e-9
+EARLIEST_ALIGNED = 4.6e-9
+EARLIEST_WITHOUT_PULSE = 2.0e-9
+SETTLED_RING = (0.25e-9, 0.75e-9)
+PROBE_MV = 1.0
+PROBES = 3
+PROBE_FROM = 0.5e-9
+# Lead-in of a run started with uic, after which the ring has settled
+UIC_LEAD_IN = 20e-9
+EDGE = 20e-12
+RING_STEP = 5e-12
+SETTLE_STEPS = (30e-12, 20e-12, 12e-12)
+
+# Blocks that the settling run replaces, and the levels above the leaves
+STAND_INS = ("ring", "outbuf", "mmd", "subsampler")
 HIERARCHY = {"ring": "spice/ring.spice", "mmd": "spice/mmd.spice", "subsampler": "spice/subsampler.spice"}
-SETTLING_STAND_INS = ("ring", "outbuf", "subsampler")
+
+# Transistor blocks of the settling run whose state starts the transistor run
+STATE_BLOCKS = {"xpfd": "pfd", "xcp": "chargepump", "xbias": "bias"}
+STATE_NETS = ("up", "upb", "dn", "dnb", "ibias")
+TERMINALS = {"n": 4, "m": 4, "r": 2, "c": 2}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class StepCollapsed(BenchError):
+    pass
+
+
+class NoOperatingPoint(BenchError):
+    pass
 
 
 def say(text):
@@ -42,10 +90,11 @@ def say(text):
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_RSCALE",
+             "SIGNOFF_CSCALE")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        sys.exit(f"loop: not run by signoff, {', '.join(missing)} unset")
+        raise BenchError(f"not run by signoff, {', '.join(missing)} unset")
     return {name: os.environ[name] for name in names}
 
 
@@ -61,353 +110,847 @@ def figures(text):
     return found
 
 
-def block_bench(script, folder):
-    folder.mkdir(parents=True, exist_ok=True)
+# Block benches
 
-    # Reuse an earlier run's block bench while working on the loop alone
-    earlier = os.environ.get("BOGLE_REUSE_BENCHES")
-    if earlier:
-        source = pathlib.Path(earlier) / folder.name
-        for name in ("bench.log", "ring_tuning.csv"):
-            if (source / name).exists():
-                (folder / name).write_text((source / name).read_text())
-        say(f"block bench taken from {source}")
-        return figures((folder / "bench.log").read_text())
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, script], cwd=ROOT, env=env, capture_output=True, text=True)
-    (folder / "bench.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit(f"loop: {script} failed, see {folder}/bench.log")
-    return figures(result.stdout)
+def block_benches(work, commands, at_once=2):
+    # Run the block benches, two at a time, each in its own folder
+    found, waiting, running = {}, list(commands.items()), []
+    while waiting or running:
+        while waiting and len(running) < at_once:
+            name, command = waiting.pop(0)
+            folder = work / name
+            folder.mkdir(parents=True, exist_ok=True)
+            say(f"{name} bench: {' '.join(command[1:])} in {folder}")
+            log = open(folder / "bench.log", "w")
+            process = subprocess.Popen(command, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)), stdout=log,
+                                       stderr=subprocess.STDOUT, text=True)
+            running.append((name, process, log, folder))
+        name, process, log, folder = running.pop(0)
+        process.wait()
+        log.close()
+        if process.returncode != 0:
+            raise BenchError(f"the {name} bench failed (exit {process.returncode}), see {folder}/bench.log")
+        found[name] = figures((folder / "bench.log").read_text())
+    return found
 
 
-def trim_codes(ranges, band, kv_4g, unit_ua):
-    # Scale the pump for 10 MHz from the nominal loop at N = 8, 10 and 12
-    # Bandwidth goes as Icp x Kv / N, so the pump current for N at frequency f is the nominal
-    # current scaled by 1.2 GHz/V over Kv(f) and by N / 10. Away from 4.0 GHz only the band
-    # ends are simulated, so Kv there is the band's mean slope scaled by the ratio of local to
-    # mean slope found at 4.0 GHz.
+def read_pump_table(path, vcp):
+    """Pump current at each measured code, (code, up uA, down uA), at the table's vcp nearest to vcp."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    columns = ("code", "vcp", "i_up_ua", "i_dn_ua")
+    if not rows or any(column not in rows[0] for column in columns):
+        raise BenchError(f"{path}: expected the columns {', '.join(columns)}")
+    nearest = {}
+    for number, row in enumerate(rows, start=2):
+        try:
+            code, level, up, down = int(row["code"]), float(row["vcp"]), float(row["i_up_ua"]), float(row["i_dn_ua"])
+        except (TypeError, ValueError):
+            raise BenchError(f"{path}, line {number}: not a code, a voltage and two currents") from None
+        if not all(math.isfinite(value) for value in (level, up, down)) or up <= 0 or down <= 0:
+            raise BenchError(f"{path}, line {number}: currents must be positive numbers")
+        if code not in nearest or abs(level - vcp) < abs(nearest[code][0] - vcp):
+            nearest[code] = (level, up, down)
+    if len(nearest) < 2:
+        raise BenchError(f"{path}: the pump table needs two codes or more")
+    return [(code, up, down) for code, (_, up, down) in sorted(nearest.items())]
+
+
+def trim_for(pump_table, kv_ghz, rscale, modulus=NINT):
+    """Trim code that gives the nominal loop gain K = Icp Kv R1 / N, and the current it needs.
+
+    The nominal 10 MHz loop has 84 uA, 1.2 GHz/V, 4 kOhm and N = 10. The pump current is
+    taken as the mean of up and down, and is interpolated along a line through the measured
+    codes. The code is not clamped, so that a code out of range shows.
+    """
+    if kv_ghz <= 0 or rscale <= 0:
+        raise BenchError(f"Kv {kv_ghz} GHz/V and rscale {rscale} must be positive")
+    needed = NOMINAL_GAIN * modulus / (kv_ghz * 1e9 * R1 * rscale)
+    codes = np.array([code for code, _, _ in pump_table], dtype=float)
+    currents = np.array([(up + down) / 2 for _, up, down in pump_table]) * 1e-6
+    slope, offset = np.polyfit(codes, currents, 1)
+    if slope <= 0:
+        raise BenchError("the pump current does not rise with the trim code")
+    return int(round((needed - offset) / slope)), needed
+
+
+def band_slopes(ranges, band, kv_4g):
+    """Kv at 3.2, 4.0 and 4.8 GHz, by modulus, from the band ends of a full ring sweep.
+
+    Away from 4.0 GHz only the band ends are simulated, so Kv there is the band's mean slope
+    scaled by the ratio of local to mean slope found at 4.0 GHz.
+    """
     mean_4g = (ranges[band][1] - ranges[band][0]) / 0.35
-    codes = {}
+    slopes = {}
     for frequency, modulus in ((3.2, 8), (4.0, 10), (4.8, 12)):
-        if modulus == 10:
-            kv = kv_4g
+        if modulus == NINT:
+            slopes[modulus] = kv_4g
         else:
             chosen = tuning.choose_band(ranges, frequency)
-            kv = (ranges[chosen][1] - ranges[chosen][0]) / 0.35 * kv_4g / mean_4g
-        codes[modulus] = int(round(NOMINAL_ICP_UA * NOMINAL_KV / kv * modulus / 10 / unit_ua - 10))
-    return codes
+            slopes[modulus] = (ranges[chosen][1] - ranges[chosen][0]) / 0.35 * kv_4g / mean_4g
+    return slopes
 
 
-def preset(work):
-    # Run this corner's ring and pump benches
-    say("ring bench of this corner")
-    ring = block_bench("benches/ring/run_ring.py", work / "ring")
-    say("pump bench of this corner")
-    pump = block_bench("benches/pump/run.py", work / "pump")
-    for name in ("band_4g", "vctrl_4g", "kv_ghz_per_v"):
-        if name not in ring:
-            sys.exit(f"loop: ring bench printed no {name}")
-    if "iu_ua" not in pump:
-        sys.exit("loop: pump bench printed no iu_ua")
-    table = tuning.read_table(work / "ring" / "ring_tuning.csv")
-
-    ranges = tuning.band_ranges(table, 0.15, 0.5)
-    band = int(ring["band_4g"])
-    codes = trim_codes(ranges, band, ring["kv_ghz_per_v"], pump["iu_ua"])
-    return {"band": band, "vctrl": ring["vctrl_4g"], "trim": codes[10], "kv": ring["kv_ghz_per_v"],
-            "unit": pump["iu_ua"], "codes": codes, "table": table}
-
-
-def fitted_ring(work, table, band):
-    # Fit the band's tuning curve for the stand-in ring
-    points = [(vctrl, frequency) for code, vctrl, frequency in table if code == band]
-    if len(points) < 4:
-        sys.exit(f"loop: band {band} has {len(points)} tuning points, a cubic needs 4")
+def lock_curve(table, band, vctrl_4g):
+    """Quadratic (or straight line) fit of the band's tuning points within FIT_SPAN of vctrl_4g."""
+    points = sorted((vctrl, frequency) for code, vctrl, frequency in table
+                    if code == band and abs(vctrl - vctrl_4g) <= FIT_SPAN + 1e-9)
+    if len(points) < FIT_POINTS:
+        raise BenchError(f"band {band} has {len(points)} tuning points within {FIT_SPAN * 1e3:.0f} mV of"
+                         f" {vctrl_4g:.4f} V, the settling run's ring needs {FIT_POINTS}")
     vctrl, frequency = np.array(points).T
-    fit = np.polyfit(vctrl, frequency, 3)[::-1]
-    text = (ROOT / "tests/behavioural/ring.spice").read_text()
-    line = ".param fit0=3.58 fit1=1.2 fit2=0 fit3=0"
-    if line not in text:
-        sys.exit("loop: the stand-in ring has no fit parameters")
-    text = text.replace(line, ".param " + " ".join(f"fit{index}={value:.6e}" for index, value in enumerate(fit)))
-    (work / "stand_in" / "ring.spice").write_text(text)
-    worst = np.max(np.abs(np.polyval(fit[::-1], vctrl) - frequency) / frequency) * 1e6
-    say(f"stand-in ring fitted to band {band}, worst error {worst:.0f} ppm")
+    coefficients = np.polyfit(vctrl, frequency, min(2, len(points) - 1))
+    worst = float(np.max(np.abs(np.polyval(coefficients, vctrl) / frequency - 1)) * 1e6)
+    return coefficients, worst, (float(vctrl.min()), float(vctrl.max()))
 
+
+def start_vctrl(coefficients, vctrl_4g, kv_ghz):
+    """vctrl that leaves the fitted ring START_PPM below 4.0 GHz, and the predicted offset in ppm."""
+    goal = TARGET_GHZ * (1 - START_PPM * 1e-6)
+    vctrl = vctrl_4g
+    for _ in range(20):
+        error = np.polyval(coefficients, vctrl) - goal
+        slope = np.polyval(np.polyder(coefficients), vctrl) if len(coefficients) > 1 else kv_ghz
+        if slope <= 0:
+            raise BenchError("the fitted tuning curve does not rise with vctrl")
+        vctrl -= error / slope
+    offset = (np.polyval(coefficients, vctrl) / TARGET_GHZ - 1) * 1e6
+    return float(vctrl), float(offset)
+
+
+def measure_blocks(env, work):
+    # Short forms of the ring and pump benches of this corner
+    found = block_benches(work, {"ring": [sys.executable, "benches/ring/run_ring.py", "--short"],
+                                 "pump": [sys.executable, "benches/pump/run.py", "--short"],
+                                 "subsampler": [sys.executable, "benches/subsampler/run.py", "--short"]})
+    ring = found["ring"]
+    for name in ("band_4g", "vctrl_4g", "kv_ghz_per_v", "cvar_ff", "vctrl_leak_na"):
+        if name not in ring:
+            raise BenchError(f"the ring bench printed no {name}")
+    try:
+        table = tuning.read_table(work / "ring" / "ring_tuning.csv")
+    except (OSError, tuning.TuningError) as error:
+        raise BenchError(f"ring table: {error}") from None
+    pump_table = read_pump_table(work / "pump" / "pump_table.csv", ring["vctrl_4g"])
+    say("pump table: " + ", ".join(f"code {code} up {up:.2f} uA down {down:.2f} uA" for code, up, down in pump_table))
+    return {"band": int(ring["band_4g"]), "vctrl_4g": ring["vctrl_4g"], "kv": ring["kv_ghz_per_v"],
+            "cvar": ring["cvar_ff"] * 1e-15, "leak": ring["vctrl_leak_na"] * 1e-9, "table": table, "pump": pump_table,
+            "rscale": float(env["SIGNOFF_RSCALE"])}
+
+
+def preset(blocks):
+    # Band, trim and a vctrl preset off 4.0 GHz on purpose, never retuned
+    trim, needed = trim_for(blocks["pump"], blocks["kv"], blocks["rscale"])
+    say(f"trim {trim} for {needed * 1e6:.1f} uA: K = {NOMINAL_GAIN / 1e6:.2f} MHz with Kv {blocks['kv']:.3f} GHz/V"
+        f" and R1 {R1 * blocks['rscale'] / 1e3:.2f} kOhm")
+    if trim not in TRIM_CODES:
+        raise BenchError(f"trim code {trim} is out of range")
+    coefficients, worst, span = lock_curve(blocks["table"], blocks["band"], blocks["vctrl_4g"])
+    say(f"band {blocks['band']} fitted from {span[0]:.4f} to {span[1]:.4f} V, worst error {worst:.0f} ppm")
+    predicted = (np.polyval(coefficients, blocks["vctrl_4g"]) / TARGET_GHZ - 1) * 1e6
+    vctrl, offset = start_vctrl(coefficients, blocks["vctrl_4g"], blocks["kv"])
+    say(f"the ring bench puts 4.0 GHz at {blocks['vctrl_4g']:.4f} V ({predicted:+.0f} ppm on the fit),"
+        f" so the preset is moved to {vctrl:.4f} V")
+    say(f"predicted start offset {offset:+.0f} ppm")
+    if abs(offset) < LEAST_START_PPM:
+        raise BenchError(f"the preset is only {offset:+.0f} ppm from 4.0 GHz")
+    say(f"varactor load on vctrl {blocks['cvar'] * 1e15:.0f} fF, DC current out of vctrl {blocks['leak'] * 1e9:.2f} nA")
+    return {"band": blocks["band"], "trim": trim, "vctrl": vctrl, "offset_ppm": offset, "fit": coefficients,
+            "kv": blocks["kv"],
+            "vctrl_4g": blocks["vctrl_4g"], "cvar": blocks["cvar"], "leak": blocks["leak"]}
+
+
+# Decks
 
 def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
-def deck(env, work, library, settings, tstop, ref_delay, stand_in, hold_to, step_at):
-    vdd = float(env["SIGNOFF_VDD"])
-    lines = [f"* BOGLE loop at {env['SIGNOFF_CORNER']}", f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}"]
+def internal_nodes(text, subcircuit):
+    """Nodes of a subcircuit that are not its ports, in the order of first use.
 
-    # Pick transistors or stand-ins for each block
-    for block in BLOCKS:
-        if block in stand_in:
-            lines.append(f".include {work / 'stand_in' / (block + '.spice')}")
+    Only transistors, resistors and capacitors are read, which is all the blocks of the
+    transistor run's start state hold.
+    """
+    lines, body, found = [], None, []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == subcircuit:
+            body = set(word.lower() for word in words[2:])
+            continue
+        if body is None:
+            continue
+        if keyword.startswith(".ends"):
+            break
+        count = TERMINALS.get(keyword[0])
+        if count is None or keyword.startswith("."):
+            raise BenchError(f"subcircuit {subcircuit}: cannot read the start state through '{line.strip()}'")
+        if len(words) < count + 2:
+            raise BenchError(f"subcircuit {subcircuit}: '{line.strip()}' has too few terminals")
+        for node in (word.lower() for word in words[1:count + 1]):
+            if node not in body and node != "0" and node not in found:
+                found.append(node)
+    if body is None:
+        raise BenchError(f"the netlist holds no subcircuit {subcircuit}")
+    if not found:
+        raise BenchError(f"subcircuit {subcircuit} has no internal node")
+    return found
+
+
+def state_nodes(netlist):
+    # Nodes of the PFD, pump and bias, by their names in the loop deck
+    text = pathlib.Path(netlist).read_text()
+    nodes = [f"xpll.{net}" for net in STATE_NETS]
+    for instance, subcircuit in STATE_BLOCKS.items():
+        nodes += [f"xpll.{instance}.{node}" for node in internal_nodes(text, subcircuit)]
+    return nodes
+
+
+def node_lines(keyword, values, per_line=8):
+    items = [f"v({node})={value:.6g}" for node, value in values.items()]
+    return [f"{keyword} " + " ".join(items[index:index + per_line]) for index in range(0, len(items), per_line)]
+
+
+def ring_model(coefficients, vctrl_4g):
+    # Tabulate the fitted curve for d_osc, which interpolates between the points
+    vctrl = np.round(np.arange(vctrl_4g - TABLE_SPAN, vctrl_4g + TABLE_SPAN + 1e-9, 0.002), 6)
+    frequency = np.polyval(coefficients, vctrl) * 1e9
+    return (".model bhv_ring d_osc cntl_array=[" + " ".join(f"{value:.6f}" for value in vctrl) + "]\n"
+            "+ freq_array=[" + " ".join(f"{value:.6e}" for value in frequency) + "]\n"
+            "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12")
+
+
+def counter_states(path):
+    # Down counter of the stand-in divider, reloaded with mod - 1 at 0
+    lines = ["* stand-in divider: count, fdiv, mod[3:0] -> next count"]
+    for count in range(15):
+        level = "1s" if count <= 3 else "0s"
+        for modulus in range(16):
+            following = max(modulus, 4) - 1 if count == 0 else count - 1
+            pattern = " ".join(str(bit) for bit in bits(modulus, 4))
+            lines.append(f"{count} {level} {pattern} -> {following}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def divider_start(vdd):
+    # Known state of every divider flop, taken from the divider bench
+    nodes = {"fdiv": 0, "xpll.xmmd.clk2": 0, "xpll.xmmd.modin1": vdd, "xpll.xmmd.xext.fdivn": vdd,
+             "xpll.xmmd.xext.rclk": 0, "xpll.xmmd.xext.ext": 0, "xpll.xmmd.xext.extn": vdd}
+    for bit in range(3):
+        nodes[f"xpll.xmmd.p{bit}"] = 0
+        nodes[f"xpll.xmmd.xext.p{bit}n"] = vdd
+    for cell in range(3):
+        nodes[f"xpll.xmmd.fout{cell}"] = 0
+        nodes[f"xpll.xmmd.modout{cell}"] = 0
+        nodes[f"xpll.xmmd.xcell{cell}.b"] = 0
+        for flop in "abm":
+            nodes[f"xpll.xmmd.xcell{cell}.{flop}n"] = vdd
+            nodes[f"xpll.xmmd.xcell{cell}.{flop}y"] = vdd
+    return nodes
+
+
+def reference_source(vdd, pulses):
+    points = [(0.0, 0.0)]
+    for rise, width in pulses:
+        fall = rise + width
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise BenchError("reference edges overlap")
+    return "vref fref_src 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+
+
+def deck(env, work, library, settings, run):
+    """Loop deck for one run: kind is settle, probe_settle, check, probe_check or full."""
+    vdd = float(env["SIGNOFF_VDD"])
+    stand_in = run["kind"] in ("settle", "probe_settle")
+    netlist = work / "cells_kept.spice" if stand_in else env["SIGNOFF_NETLIST"]
+    lines = [f"* BOGLE loop, {run['kind']} run at {env['SIGNOFF_CORNER']}", f".include {env['SIGNOFF_HEADER']}",
+             f".include {netlist}"]
+
+    # Stand-ins or the levels above the leaves
+    for block in ("ring", "outbuf", "mmd", "subsampler"):
+        if stand_in:
+            lines.append(f".include {ROOT / 'tests' / 'behavioural' / (block + '.spice')}")
         elif block in HIERARCHY:
             lines.append(f".include {ROOT / HIERARCHY[block]}")
     if stand_in:
-        lines.append(f".include {work / 'stand_in' / 'models.spice'}")
+        lines += [f".param ring_cvar={settings['cvar']:.5e} ring_leak={settings['leak']:.5e}",
+                  f".include {ROOT / 'tests' / 'behavioural' / 'models.spice'}",
+                  ring_model(settings["fit"], settings["vctrl_4g"]),
+                  ".model bhv_counter d_state clk_delay=1e-12 reset_delay=1e-12"
+                  f" state_file=\"{work / 'counter.states'}\" reset_state=0"]
     lines.append(f".include {ROOT / 'spice/pll.spice'}")
 
     # Supplies: analog blocks alone on vdd
     lines += [f"vdd vdd 0 {vdd}", f"vddio vddio 0 {vdd}"]
 
     # Reference through a kit buffer
-    lines += [f"vref fref_src 0 pulse(0 {vdd} {ref_delay:.5e} 20p 20p {1 / FREF / 2 - 20e-12:.4e} {1 / FREF:.4e})",
-              "xbref 0 vddio fref_src fref BUFx2_ASAP7_75t_R"]
+    lines += [reference_source(vdd, run["pulses"]), "xbref 0 vddio fref_src fref BUFx2_ASAP7_75t_R"]
 
     # Register outputs behind 1 kOhm: band, trim, enables
     static = {f"band{index}": bit for index, bit in zip(range(4, -1, -1), bits(settings["band"], 5))}
     static.update({f"trim{index}": bit for index, bit in zip(range(4, -1, -1), bits(settings["trim"], 5))})
-    static.update({"bias_en": 1, "preset": 0})
+    static["preset"] = 0
     for name, bit in static.items():
         lines += [f"v{name} {name}_src 0 {vdd * bit}", f"r{name} {name}_src {name} 1k"]
-    if hold_to < tstop:
-        lines.append(f"vhold hold_src 0 pwl(0 {vdd} {hold_to:.4e} {vdd} {hold_to + 20e-12:.4e} 0)")
+
+    # Bias enabled in the operating point, or just after the start of a run from uic
+    uic = stand_in or run.get("uic", False)
+    if uic:
+        lines.append(f"vbias_en bias_en_src 0 pwl(0 0 {BIAS_ENABLE:.4e} 0 {BIAS_ENABLE + EDGE:.4e} {vdd})")
+    else:
+        lines.append(f"vbias_en bias_en_src 0 {vdd}")
+    lines.append("rbias_en bias_en_src bias_en 1k")
+    release = run["release"]
+    if release < run["stop"]:
+        lines.append(f"vhold hold_src 0 pwl(0 {vdd} {release:.4e} {vdd} {release + EDGE:.4e} 0)")
     else:
         lines.append(f"vhold hold_src 0 {vdd}")
     lines.append("xbhold 0 vddio hold_src hold BUFx2_ASAP7_75t_R")
 
     # Logic in Verilator, behind kit buffers both ways
-    step = f"pwl(0 0 {step_at:.4e} 0 {step_at + 20e-12:.4e} {vdd})" if 0 < step_at < tstop else "0"
-    lines += [f"vrst rst_src 0 pwl(0 0 1n 0 1.02n {vdd})", f"vstep step_src 0 {step}",
-              "xbfdiv 0 vddio fdiv fdiv_buf BUFx2_ASAP7_75t_R"]
-    for index in range(8):
-        lines.append(f"xbq{index} 0 vddio q{index} q{index}_buf BUFx2_ASAP7_75t_R")
-    sensed = ["step_src", "rst_src"] + [f"q{index}_buf" for index in range(7, -1, -1)] + ["fdiv_buf", "fref"]
-    driven = ["sub_en_l", "spare_l", "mod3_l", "mod2_l", "mod1_l", "mod0_l"]
-    lines.append("rspare spare_l 0 1meg")
-    lines += [f"alogic_in [{' '.join(sensed)}] [{' '.join('d_' + name for name in sensed)}] to_logic",
-              f"alogic [{' '.join('d_' + name for name in sensed)}] [{' '.join('d_' + name for name in driven)}] logic",
-              f"alogic_out [{' '.join('d_' + name for name in driven)}] [{' '.join(driven)}] from_logic",
+    # In the settling run the stand-in divider reads mod[3:0] as digital signals and the
+    # stand-in subsampler has no outputs, so those buffers are left out.
+    lines += [f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + EDGE:.4e} {vdd})", "vstep step_src 0 0"]
+    if stand_in:
+        sensed = ["step_src", "rst_src"] + ["step_src"] * 8 + ["fdiv", "fref"]
+        driven = ["sub_en_l", "spare_l", "mod3", "mod2", "mod1", "mod0"]
+        lines += ["rsub_en sub_en 0 1meg"]
+    else:
+        lines.append("xbfdiv 0 vddio fdiv fdiv_buf BUFx2_ASAP7_75t_R")
+        for index in range(8):
+            lines.append(f"xbq{index} 0 vddio q{index} q{index}_buf BUFx2_ASAP7_75t_R")
+        sensed = ["step_src", "rst_src"] + [f"q{index}_buf" for index in range(7, -1, -1)] + ["fdiv_buf", "fref"]
+        driven = ["sub_en_l", "spare_l", "mod3_l", "mod2_l", "mod1_l", "mod0_l"]
+        for name in ("sub_en", "mod3", "mod2", "mod1", "mod0"):
+            lines.append(f"xb{name} 0 vddio {name}_l {name} BUFx2_ASAP7_75t_R")
+    inputs = list(dict.fromkeys(sensed))
+    analog = [name for name in driven if not (stand_in and name.startswith("mod"))]
+    outputs = ["d_" + name if name in analog else name for name in driven]
+    lines += ["rspare spare_l 0 1meg",
+              f"alogic_in [{' '.join(inputs)}] [{' '.join('d_' + name for name in inputs)}] to_logic",
+              f"alogic [{' '.join('d_' + name for name in sensed)}] [{' '.join(outputs)}] logic",
+              f"alogic_out [{' '.join('d_' + name for name in analog)}] [{' '.join(analog)}] from_logic",
               f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
               f".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p",
               f".model logic d_cosim simulation=\"{library}\" delay=2p"]
-    for name in ("sub_en", "mod3", "mod2", "mod1", "mod0"):
-        lines.append(f"xb{name} 0 vddio {name}_l {name} BUFx2_ASAP7_75t_R")
 
     # Loop
     lines += ["xpll fref fdiv mod3 mod2 mod1 mod0 band4 band3 band2 band1 band0",
               "+ trim4 trim3 trim2 trim1 trim0 hold bias_en preset sub_en",
               "+ q0 q1 q2 q3 q4 q5 q6 q7 clk_i clk_q vctrl vdd 0 pll",
               "cload_q clk_q 0 1f"]
+    if stand_in:
+        # The stand-in ring clock is digital, so a bridge copies it for the record
+        lines += ["arecord [clk_i] [clk_record] from_logic", "rrecord clk_record 0 1meg"]
+        clock = "clk_record"
+    else:
+        clock = "clk_i"
 
-    # Start at the preset with the ring kicked
-    lines += [f".ic v(vctrl)={settings['vctrl']:.5f} v(xpll.vcp)={settings['vctrl']:.5f} v(xpll.ph0)=0 v(xpll.ph4)={vdd}"]
-    lines += [f".options {OPTIONS}", f".tran 5p {tstop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=9", "run", "wrdata loop.dat v(fref) v(fdiv) v(clk_i) v(vctrl) i(vdd)", "quit", ".endc", ".end"]
+    # Start state: the filter's charge, and the PFD's reset starve bias at its divider ratio
+    # The filter nodes take .ic, not .nodeset, because with the pump held vcp has no DC path and
+    # only a held value keeps the charge of C1 and C2.
+    start = {"vctrl": run["vctrl"], "xpll.vcp": run["vcp"], "xpll.xfilter.zero": run["zero"]}
+    if uic:
+        start["xpll.xpfd.starve_bias"] = 0.28 * vdd
+    if not stand_in:
+        for phase in range(8):
+            start[f"xpll.ph{phase}"] = vdd if (-phase / 8) % 1 < 0.5 else 0
+        start.update(divider_start(vdd))
+    lines += node_lines(".ic", start)
+
+    # Transistor runs solve an operating point with the .ic nodes held, guided by the PFD, pump
+    # and bias state at the end of the settling run. The settling run starts from the .ic values
+    # with every other node at 0 V, and so does a transistor run whose operating point fails.
+    # A 10 GOhm shunt on every node (70 pA a node) eases both starts.
+    if not uic and run.get("state"):
+        lines += node_lines(".nodeset", run["state"])
+    step = run.get("step", RING_STEP)
+    options = (SETTLE_OPTIONS if stand_in else OPTIONS) + " rshunt=1e10"
+    records = [f"wrdata loop.dat v(fref) v(fdiv) v({clock}) v(vctrl) v(xpll.vcp) v(xpll.xfilter.zero) i(vdd)"]
+    if run["kind"] == "settle":
+        records.append("wrdata state.dat " + " ".join(f"v({node})" for node in state_nodes(netlist)))
+    lines += [f".options {options}", f".tran {step:.1e} {run['stop']:.5e} 0 {step:.1e}" + (" uic" if uic else ""),
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run", *records,
+              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(work, name, text):
-    path = work / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
+def simulate(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+    (folder / f"{name}.sp").write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = result.stdout + result.stderr
-    (work / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"aborted|Error:|timestep too small", log):
-        sys.exit(f"loop: ngspice failed in {name}, see {work / (name + '.log')}")
+    (folder / f"{name}.log").write_text(log)
+    if re.search(r"timestep too small", log, re.I):
+        raise StepCollapsed(f"the time step collapsed in {name}, see {folder / (name + '.log')}")
+    if " uic" not in text and not re.search(r"Reference value", log):
+        raise NoOperatingPoint(f"no operating point in {name}, see {folder / (name + '.log')}")
+    if result.returncode != 0 or re.search(r"aborted|Error:", log, re.I):
+        raise BenchError(f"ngspice failed in {name}, see {folder / (name + '.log')}")
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    say(f"{folder.name}/{name} took {seconds:.0f} CPU s")
     return log
 
 
-def stand_ins(work, env, blocks):
-    # Copy the stand-ins and drop their transistor twins from the netlist
-    folder = work / "stand_in"
-    folder.mkdir(exist_ok=True)
-    source = ROOT / "tests" / "behavioural"
-    for block in blocks:
-        if block not in BLOCKS:
-            sys.exit(f"loop: no stand-in for {block}")
-        (folder / f"{block}.spice").write_text((source / f"{block}.spice").read_text())
-    (folder / "models.spice").write_text((source / "models.spice").read_text())
+def settling_simulate(env, work, library, settings, run, name="loop"):
+    """Settling run at the longest step that carries it through.
 
-    kept, skipping = [], False
-    for line in pathlib.Path(env["SIGNOFF_NETLIST"]).read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"] and words[1] in blocks:
-            skipping = True
-        if not skipping:
-            kept.append(line)
-        if skipping and words[:1] == [".ends"]:
-            skipping = False
-    netlist = work / "cells_kept.spice"
-    netlist.write_text("\n".join(kept) + "\n")
-    return dict(env, SIGNOFF_NETLIST=str(netlist))
+    In some PFD resets the step collapses to 1e-23 s, at one step size and not at the next,
+    so a collapsed run is simulated again from the start at the next shorter step.
+    """
+    for step in SETTLE_STEPS:
+        try:
+            return simulate(work / "settle", name, deck(env, work, library, settings, dict(run, step=step)))
+        except StepCollapsed as error:
+            say(f"{error} at {step * 1e12:.0f} ps steps")
+    raise BenchError(f"the settling run's time step collapsed at every step of {SETTLE_STEPS}")
 
+
+def names_in(folder):
+    with open(folder / "loop.dat") as handle:
+        header = handle.readline().split()
+    clock = "v(clk_record)" if "v(clk_record)" in [name.lower() for name in header] else "v(clk_i)"
+    return ["fref", "fdiv", clock, "vctrl", "xpll.vcp", "xpll.xfilter.zero", "i(vdd)"]
+
+
+def lead_in(env, work, library, settings, kind, start, target, delay=None, cycles=1):
+    """Reference edge times that line fdiv up with fref, from a probe with the pump held.
+
+    The probe runs the same deck with the reference idle, so it gives the divider's first
+    edges and the ring frequency over `cycles` more divider cycles. Without a known delay it
+    sends one reference pulse as well, which gives the kit buffer's delay on fref. The run
+    proper then adds a reference edge half a cycle ahead of the aligned ones; it clears the PFD
+    state that divider edges left behind while the reference was idle, so that the first
+    aligned edge pairs with its own divider edge.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    folder = work / kind
+    earliest = (EARLIEST_ALIGNED if delay is None else EARLIEST_WITHOUT_PULSE) + (UIC_LEAD_IN if start.get("uic") else 0)
+    pulses = [(FIRST_PULSE, PERIOD / 2)] if delay is None else []
+    run = dict(start, kind=f"probe_{kind}", pulses=pulses, release=1.0, stop=earliest + cycles * PERIOD + 0.4e-9)
+    if kind == "settle":
+        settling_simulate(env, work, library, settings, run, "probe")
+    else:
+        simulate(folder, "probe", deck(env, work, library, settings, run))
+    t, signals = record_signals(folder, vdd)
+    if delay is None:
+        edges = measure.crossings(t, signals["fref"], vdd / 2, "rise")
+        if edges.size != 1:
+            raise BenchError(f"the probe's reference gave {edges.size} edges, not 1")
+        delay = float(edges[0] - FIRST_PULSE)
+    divider = measure.crossings(t, signals["fdiv"], vdd / 2, "rise")
+    later = divider[divider > earliest]
+    if later.size == 0:
+        raise BenchError(f"the divider gave no edge between {earliest * 1e9:.1f} and {t[-1] * 1e9:.1f} ns in the probe")
+    say(f"{kind} probe: reference buffer {delay * 1e12:.1f} ps, divider edges at "
+        + " ".join(f"{edge * 1e9:.4f}" for edge in divider) + " ns")
+    window = t >= earliest
+    ring = measure.ring_probe(t, signals["fdiv"], signals["clock"], signals["vctrl"], vdd,
+                              max(PROBE_FROM, earliest - 2 * PERIOD), target, settings["kv"] * 1e9, NINT, FREF,
+                              least=cycles)
+    say(f"{kind} probe: ring {ring.frequency / 1e9:.6f} GHz over {ring.cycles} divider cycles at vctrl"
+        f" {ring.vctrl:.5f} V, {ring.offset_ppm:+.0f} ppm from 4.0 GHz at {target:.5f} V")
+    return float(later[0]), delay, float(np.mean(signals["vctrl"][window])), ring
+
+
+def running_start(env, work, library, settings, kind, start, target):
+    """Start values that put vctrl at target once the transistor ring runs.
+
+    As the ring starts, the varactors take charge from vctrl, which drops by about 10 mV within
+    a cycle and then creeps back through R3 for nanoseconds. A short run from target measures
+    the drop, and vctrl starts that much higher, so that the ring runs at target from its first
+    cycles, as it does in the chip, where the preset holds vctrl while the ring runs.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    folder = work / kind
+    run = dict(start, vctrl=target, kind=f"start_{kind}", pulses=[], release=1.0, stop=SETTLED_RING[1] + 0.05e-9)
+    simulate(folder, "start", deck(env, work, library, settings, run))
+    t, signals = record_signals(folder, vdd)
+    window = (t >= SETTLED_RING[0]) & (t <= SETTLED_RING[1])
+    drop = float(np.mean(signals["vctrl"][window]) - target)
+    say(f"{kind}: vctrl drops {drop * 1e3:+.2f} mV as the ring starts, so it starts at {(target - drop):.5f} V")
+    return dict(start, vctrl=target - drop)
+
+
+def lined_up_start(env, work, library, settings, kind, start, target, delay=None, tune=False):
+    """Lead-in probes, with vctrl's start moved until it runs within PROBE_MV of target.
+
+    The drop that running_start measures over the first cycles is not the whole of it, so each
+    probe reads vctrl again over its last cycle, and the start is moved by 1.5 times what is
+    left. Part of a move flows on into C2 through R3 within the lead-in, so a move of exactly
+    what is left leaves a third to a half of it.
+
+    With tune, the first probe runs three divider cycles longer and reads the ring frequency.
+    The transistor ring does not run exactly where the ring bench's table puts it, so the
+    filter's charge and vctrl's start then move together by the shift that puts the ring at
+    4.0 GHz, which starts the run in lock.
+    """
+    tuned = None
+    for attempt in range(PROBES + (1 if tune else 0)):
+        first = tune and attempt == 0
+        divider_edge, found_delay, running, ring = lead_in(env, work, library, settings, kind, start, target, delay,
+                                                           3 if first else 1)
+        left = running - target
+        say(f"{kind}: vctrl runs at {running:.5f} V in the probe's last cycle, {left * 1e3:+.2f} mV from {target:.5f} V")
+        if first:
+            tuned = ring
+            target += ring.shift
+            start = dict(start, vctrl=start["vctrl"] - 1.5 * left + ring.shift, vcp=start["vcp"] + ring.shift,
+                         zero=start["zero"] + ring.shift)
+            say(f"{kind}: filter moved by {ring.shift * 1e3:+.2f} mV to put the ring at 4.0 GHz, vctrl at {target:.5f} V")
+            continue
+        if abs(left) <= PROBE_MV * 1e-3 or attempt == PROBES - (0 if tune else 1):
+            return divider_edge, found_delay, start, tuned
+        start = dict(start, vctrl=start["vctrl"] - 1.5 * left)
+
+
+def transistor_start(env, work, library, settings, kind, start, target, delay=None, tune=False):
+    """Start values and lead-in of a transistor run, from an operating point where one is found.
+
+    Where the operating point fails, the run starts from the .ic values with uic instead,
+    and its lead-in is UIC_LEAD_IN longer, so that the ring has settled before the first
+    aligned reference edge.
+    """
+    for uic in (False, True):
+        try:
+            begun = running_start(env, work, library, settings, kind, dict(start, uic=uic), target)
+            return lined_up_start(env, work, library, settings, kind, begun, target, delay, tune)
+        except NoOperatingPoint as error:
+            if uic:
+                raise
+            say(f"{error}; the run starts from uic with a {UIC_LEAD_IN * 1e9:.0f} ns longer lead-in")
+
+
+def record_signals(folder, vdd):
+    t, columns = measure.load(folder / "loop.dat", names_in(folder))
+    names = ["fref", "fdiv", "clock", "vctrl", "vcp", "zero", "supply"]
+    return t, dict(zip(names, columns))
+
+
+def aligned_pulses(divider_edge, delay, error, cycles, step_at=None, lead_pulse=True):
+    # First aligned edge leaves the divider `error` late, after a short clearing pulse
+    first = divider_edge - error - delay
+    pulses = ([(FIRST_PULSE, PERIOD / 2)] if lead_pulse else []) + [(first - PERIOD / 2, PERIOD / 4)]
+    for cycle in range(cycles + 1):
+        shift = STEP if step_at is not None and cycle >= step_at else 0.0
+        pulses.append((first + cycle * PERIOD + shift, PERIOD / 2))
+    return pulses, first
+
+
+# Runs
+
+def settle(env, work, library, settings, transistors):
+    """Loop from the preset with a 50 ps phase error until the lock window at the end.
+
+    The run lasts SETTLE_TIME_CONSTANTS (FULL_TIME_CONSTANTS on transistors) times R1 C1 of
+    the corner, so that the slow tail of the pole-zero pair is seen to its end.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    kind = "full" if transistors else "settle"
+    tail_constant = R1 * float(env["SIGNOFF_RSCALE"]) * C1 * float(env["SIGNOFF_CSCALE"])
+    span = (FULL_TIME_CONSTANTS if transistors else SETTLE_TIME_CONSTANTS) * tail_constant
+    start = {"vctrl": settings["vctrl"], "vcp": settings["vctrl"], "zero": settings["vctrl"]}
+    if transistors:
+        divider_edge, delay, start, _ = transistor_start(env, work, library, settings, kind, start, settings["vctrl"])
+    else:
+        divider_edge, delay, _, _ = lead_in(env, work, library, settings, kind, start, settings["vctrl"])
+    cycles = int(math.ceil(span / PERIOD))
+    pulses, first = aligned_pulses(divider_edge, delay, PHASE_ERROR, cycles)
+    stop = pulses[-1][0] + delay + 0.6 * PERIOD
+    say(f"{kind} run: {cycles} reference cycles ({span * 1e9:.0f} ns, {span / tail_constant:.0f} x R1 C1)"
+        f" from {first * 1e9:.3f} ns, to {stop * 1e9:.0f} ns")
+    run = dict(start, kind=kind, pulses=pulses, release=first - PERIOD / 4, stop=stop)
+    if transistors:
+        simulate(work / kind, "loop", deck(env, work, library, settings, run))
+    else:
+        settling_simulate(env, work, library, settings, run)
+
+    t, signals = record_signals(work / kind, vdd)
+    result = measure.lock(t, signals["fref"], signals["fdiv"], signals["clock"], vdd, FREF, NINT, LOCK_CYCLES)
+    history = measure.tail(t, signals["fref"], signals["fdiv"], signals["clock"], vdd, first - PERIOD / 4, FREF,
+                           NINT, LOCK_CYCLES)
+    power = measure.power(t, signals["supply"], vdd, result.start, result.stop)
+
+    # Phase error along the tail, one reading every 50 cycles
+    for index in range(0, history.times.size, 50):
+        window = history.errors_ps[index:index + 20]
+        moment = float(np.interp(history.times[index], t, signals["vctrl"]))
+        say(f"{kind}: at {history.times[index] * 1e9:7.1f} ns PFD phase error {np.mean(window):+8.2f} ps"
+            f" (spread {np.ptp(window):6.2f} ps over 20 cycles), vctrl {moment:.5f} V")
+    moment = result.stop - PERIOD / 4
+    end = {"vctrl": float(np.interp(moment, t, signals["vctrl"])), "vcp": float(np.interp(moment, t, signals["vcp"])),
+           "zero": float(np.interp(moment, t, signals["zero"])), "error": float(np.mean(result.phase_errors_ps)) * 1e-12}
+
+    # PFD, pump and bias state a quarter cycle ahead of the last reference edge, with the PFD idle
+    if not transistors:
+        nodes = state_nodes(work / "cells_kept.spice")
+        times, columns = measure.load(work / kind / "state.dat", nodes)
+        end["state"] = {node: float(np.interp(moment, times, column)) for node, column in zip(nodes, columns)}
+    say(f"{kind}: lock window {result.start * 1e9:.1f} to {result.stop * 1e9:.1f} ns, {result.freq_error_ppm:+.2f} ppm,"
+        f" {result.phase_wander_ps:.3f} ps, mean PFD phase error {end['error'] * 1e12:+.2f} ps")
+    return {"lock": result, "history": history, "end": end, "power": power, "run_ns": (stop - first) * 1e9,
+            "first": first, "delay": delay}
+
+
+def check(env, work, library, settings, end, delay):
+    """Every block on transistors, started in lock, with a reference phase step at a known edge.
+
+    The reference buffer's delay is the settling run's, which has the same buffer and source.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    start = {"vctrl": end["vctrl"], "vcp": end["vcp"], "zero": end["zero"], "state": end["state"]}
+    divider_edge, delay, start, tuned = transistor_start(env, work, library, settings, "check", start, end["vctrl"],
+                                                         delay, tune=True)
+    pulses, first = aligned_pulses(divider_edge, delay, end["error"], BEFORE_STEP + STEP_CYCLES, BEFORE_STEP,
+                                   lead_pulse=False)
+    step_time = first + (BEFORE_STEP - 0.5) * PERIOD + delay
+    stop = pulses[-1][0] + delay + 0.6 * PERIOD
+    say(f"check run: from {first * 1e9:.3f} ns, {STEP * 1e12:.0f} ps reference step at edge {BEFORE_STEP}"
+        f" ({step_time * 1e9 + PERIOD * 0.5e9:.3f} ns), to {stop * 1e9:.2f} ns")
+    run = dict(start, kind="check", pulses=pulses, release=first - PERIOD / 4, stop=stop)
+    simulate(work / "check", "loop", deck(env, work, library, settings, run))
+
+    t, signals = record_signals(work / "check", vdd)
+    result = measure.step_check(t, signals["fref"], signals["fdiv"], signals["clock"], signals["vctrl"], vdd,
+                                step_time, STEP * 1e12, FREF, NINT, STEP_CYCLES, BEFORE_STEP - 1)
+    power = measure.power(t, signals["supply"], vdd, result.start, result.stop)
+    say(f"check: pre-step PFD phase error {result.pre_error_ps:+.2f} ps (trend {result.pre_slope_ps:+.3f} ps a cycle),"
+        f" ring {result.freq_offset_ppm:+.0f} ppm from 4.0 GHz")
+    say("check: change of PFD phase error from the step on (ps): "
+        + " ".join(f"{value:+.2f}" for value in result.changes_ps))
+    say(f"check: ring edges per divider cycle {result.ring_counts}, vctrl moved {result.vctrl_change_mv:+.3f} mV"
+        " against its trend")
+    return result, power, tuned, bool(start.get("uic"))
+
+
+# Model
+
+def fit_model(env, work):
+    # Fit the model to this run's block benches
+    script = ROOT / "model" / "fit.py"
+    if not script.is_file():
+        raise BenchError("model/fit.py is missing, so the model cannot be fitted")
+    params = work / "model.params"
+    command = [sys.executable, str(script), "--ring", str(work / "ring"), "--pump", str(work / "pump"),
+               "--subsampler", str(work / "subsampler"), "--rscale", env["SIGNOFF_RSCALE"], "--cscale",
+               env["SIGNOFF_CSCALE"], "--netlist", env["SIGNOFF_NETLIST"], "--output", str(params)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (work / "fit.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not params.is_file():
+        raise BenchError(f"model/fit.py failed (exit {result.returncode}), see {work / 'fit.log'}")
+    return params
+
+
+def load_model():
+    """The model bench as a module, or a failure that names what is missing."""
+    path = ROOT / "model" / "bench.py"
+    if not path.is_file():
+        raise BenchError("model/bench.py is missing, so no model response is compared")
+    sys.path.insert(0, str(path.parent))
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    for name in ("step_response", "fit"):
+        if not hasattr(module, name):
+            raise BenchError(f"model/bench.py has no {name}")
+    return module
+
+
+def model_error(env, work, settings, step):
+    """Model against the transistor run on the change of PFD phase error after the step.
+
+    The model starts from the transistor run's own pre-step phase error and ring frequency.
+    Its first value is the last cycle before the step, which is its own pre-step value.
+    """
+    params_path = fit_model(env, work)
+    model = load_model()
+    try:
+        params = model.fit.read_params(params_path)
+        response = model.step_response(params, settings["trim"], step.pre_error_ps, step.freq_offset_ppm,
+                                       STEP * 1e12, STEP_CYCLES + 1, work / "model", band=settings["band"],
+                                       modulus=NINT)
+    except Exception as error:
+        raise BenchError(f"the model's step response failed: {error}") from None
+    response = np.asarray(response, dtype=float)
+    if response.shape != (STEP_CYCLES + 2,):
+        raise BenchError(f"the model gave {response.size} values, not {STEP_CYCLES + 2}")
+    changes = response[1:] - response[0]
+    say("model: change of PFD phase error from the step on (ps): " + " ".join(f"{value:+.2f}" for value in changes))
+    return measure.model_error_pct(step.changes_ps, changes)
+
+
+# Modes
 
 def logic_library(work):
     folder = work / "logic"
-    folder.mkdir(exist_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
     build = subprocess.run(["bash", str(ROOT / "benches/loop/build_logic.sh"), str(folder)], cwd=ROOT,
                            capture_output=True, text=True)
     (folder / "build.log").write_text(build.stdout + build.stderr)
     library = build.stdout.strip().splitlines()[-1] if build.stdout.strip() else ""
     if build.returncode != 0 or not pathlib.Path(library).is_file():
-        sys.exit(f"loop: logic did not build, see {folder / 'build.log'}")
+        raise BenchError(f"the logic did not build, see {folder / 'build.log'}")
     say(f"logic built: {library}")
     return library
 
 
-def logged(folder, start):
-    rows = []
-    for line in (folder / "loop_logic.log").read_text().splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        if len(fields) != 5:
-            sys.exit(f"loop: garbled logic log line '{line}'")
-        if int(fields[0]) * 1e-12 >= start:
-            rows.append([int(fields[0]), int(fields[1]), int(fields[2]), int(fields[3], 16), int(fields[4])])
-    return rows
+def stand_in_netlist(env, work):
+    # Drop the transistor twins of the stand-ins from the netlist
+    kept, skipping = [], False
+    for line in pathlib.Path(env["SIGNOFF_NETLIST"]).read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"] and words[1] in STAND_INS:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and words[:1] == [".ends"]:
+            skipping = False
+    (work / "cells_kept.spice").write_text("\n".join(kept) + "\n")
+    counter_states(work / "counter.states")
 
 
-def align(env, work, library, settings, stand_in, error, name):
-    # Trim the vctrl preset to 4.0 GHz and find the divider phase, with the pump held
-    # The block bench and this deck integrate differently, so the ring is measured again here.
-    folder = work / name / "probe"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((work / ".spiceinit").read_text())
-    stop = HOLD_RELEASE + 3.2 / FREF
-    vdd = float(env["SIGNOFF_VDD"])
-    settings = dict(settings)
-    for attempt in range(PRESET_ATTEMPTS):
-        say(f"probe run at vctrl {settings['vctrl']:.5f} V in {folder}")
-        simulate(folder, "probe", deck(env, work, library, settings, stop, 1.0, stand_in, 1.0, 0))
-        t, (fdiv, out) = measure.load(folder / "loop.dat", ["fdiv", "clk_i"])
-        ring = measure.crossings(t, out, vdd / 2, "rise")
-        ring = ring[ring > 2e-9]
-        if ring.size < 20:
-            sys.exit("loop: the ring gave too few edges in the probe run")
-        frequency = (ring.size - 1) / (ring[-1] - ring[0])
-        offset = frequency / (NINT * FREF) - 1
-        say(f"ring at {frequency / 1e9:.5f} GHz, {offset * 1e6:+.0f} ppm")
-        if abs(offset) < PRESET_PPM * 1e-6:
-            break
-        settings["vctrl"] -= offset * NINT * FREF / (settings["kv"] * 1e9)
-    else:
-        sys.exit(f"loop: the preset stayed {offset * 1e6:+.0f} ppm off after {PRESET_ATTEMPTS} probe runs")
-
-    edges = [edge for edge in measure.crossings(t, fdiv, vdd / 2, "rise") if edge > HOLD_RELEASE + 0.3e-9]
-    if not edges:
-        sys.exit("loop: the divider gave no edge in the probe run")
-    delay = edges[0] - error
-    while delay > 0.2e-9 + 1 / FREF:
-        delay -= 1 / FREF
-    say(f"divider edge at {edges[0] * 1e9:.4f} ns, reference delay {delay * 1e9:.4f} ns")
-    return delay, settings
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
 
 
-def run_loop(env, work, library, settings, stand_in, settling, lock_end):
-    # Settle from the preset, hold lock, then step the modulus by 1/16
-    folder = work / ("settle" if settling else "full")
-    delay, settings = align(env, work, library, settings, stand_in, PHASE_ERROR, folder.name)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((work / ".spiceinit").read_text())
-    tstop = lock_end + STEP_CYCLES / FREF
-    say(f"{folder.name} run to {tstop * 1e9:.0f} ns")
-    simulate(folder, "loop", deck(env, work, library, settings, tstop, delay, stand_in, HOLD_RELEASE, lock_end))
-    t, (ref, div, out, vctrl, supply) = measure.load(folder / "loop.dat", ["fref", "fdiv", "clk_i", "vctrl", "i(vdd)"])
-    vdd = float(env["SIGNOFF_VDD"])
-    window = t <= lock_end
-    result = measure.lock(t[window], ref[window], div[window], out[window], vdd, FREF, NINT, LOCK_CYCLES)
-    power = measure.power(t, supply, vdd, result.start, result.stop)
-    rows = logged(folder, lock_end)
-    if len(rows) < 4:
-        sys.exit("loop: the logic logged no phase after the modulus step")
-    response = [row[2] - rows[0][2] for row in rows]
-    say(f"{folder.name}: PFD phase error over the lock window (ps): "
-        + " ".join(f"{value:.2f}" for value in result.phase_errors_ps))
-    say(f"{folder.name}: phase after the 1/16 modulus step (eighths of a ring cycle, one a reference cycle): "
-        + " ".join(map(str, response)))
-    return result, power, response, float(vctrl[window][-1]), settings["vctrl"]
+def run_trim(env, work):
+    # Trim codes for N = 8, 10 and 12 from the full ring sweep and the pump table
+    ring = block_benches(work, {"ring": [sys.executable, "benches/ring/run_ring.py"],
+                                "pump": [sys.executable, "benches/pump/run.py", "--short"]})["ring"]
+    pump = read_pump_table(work / "pump" / "pump_table.csv", ring["vctrl_4g"])
+    try:
+        table = tuning.read_table(work / "ring" / "ring_tuning.csv")
+        ranges = tuning.band_ranges(table, 0.15, 0.5)
+    except (OSError, tuning.TuningError) as error:
+        raise BenchError(f"ring table: {error}") from None
+    slopes = band_slopes(ranges, int(ring["band_4g"]), ring["kv_ghz_per_v"])
+    rscale = float(env["SIGNOFF_RSCALE"])
+    for modulus, kv in slopes.items():
+        code, needed = trim_for(pump, kv, rscale, modulus)
+        say(f"N = {modulus}: Kv {kv:.3f} GHz/V, {needed * 1e6:.1f} uA, code {code}")
+        print(f"trim_n{modulus} = {code}")
+    print(f"kv_ghz_per_v = {ring['kv_ghz_per_v']:.4f}")
 
 
-def run_check(env, work, library, settings):
-    # Ten reference cycles on transistors, started in lock with the reference early
-    delay, settings = align(env, work, library, settings, [], CHECK_ERROR, "check")
-    folder = work / "check"
-    (folder / ".spiceinit").write_text((work / ".spiceinit").read_text())
-    tstop = delay + (int((HOLD_RELEASE - delay) * FREF) + 1 + CHECK_CYCLES) / FREF + 0.6 / FREF
-    say(f"check run to {tstop * 1e9:.2f} ns")
-    simulate(folder, "loop", deck(env, work, library, settings, tstop, delay, [], HOLD_RELEASE, 0))
-    t, (ref, div, out, vctrl, supply) = measure.load(folder / "loop.dat", ["fref", "fdiv", "clk_i", "vctrl", "i(vdd)"])
-    vdd = float(env["SIGNOFF_VDD"])
-    result = measure.check(t, ref, div, out, vctrl, vdd, HOLD_RELEASE, FREF, NINT, CHECK_CYCLES)
-    power = measure.power(t, supply, vdd, result.start, result.stop)
-    say(f"check: PFD phase error per cycle (ps): {' '.join(f'{value:.2f}' for value in result.errors_ps)}")
-    say(f"check: {result.divider_edges} divider and {result.ring_edges} ring edges, vctrl moved {result.vctrl_rise_mv:+.3f} mV")
-    return result, power, settings["vctrl"]
+def run_model(env, work):
+    # Block benches, fit and model figures
+    measure_blocks(env, work)
+    params = fit_model(env, work)
+    script = ROOT / "model" / "bench.py"
+    if not script.is_file():
+        raise BenchError("model/bench.py is missing, so no model figure is printed")
+    result = subprocess.run([sys.executable, str(script), str(params), str(work / "model")], cwd=ROOT,
+                            capture_output=True, text=True)
+    (work / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"model/bench.py failed (exit {result.returncode}), see {work / 'model.log'}")
+    # The model's own cpu_s is counted in this bench's
+    for line in result.stdout.splitlines():
+        if figures(line) and "cpu_s" not in figures(line):
+            print(line)
 
 
-def main():
-    env = environment()
-    work = pathlib.Path(env["SIGNOFF_DIR"])
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text("set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
-    mode = os.environ.get("BOGLE_LOOP", "full")
-    if sys.argv[1:] == ["trim"]:
-        mode = "trim"
-    if mode not in ("two-run", "full", "trim"):
-        sys.exit(f"loop: BOGLE_LOOP is {mode}, not two-run or full")
-    lock_end = float(os.environ.get("BOGLE_LOCK_NS", "250")) * 1e-9
-    settings = preset(work)
-    say(f"preset: band {settings['band']}, vctrl {settings['vctrl']:.4f} V, trim {settings['trim']}"
-        f" (Kv {settings['kv']:.3f} GHz/V, pump unit {settings['unit']:.3f} uA)")
+def run_loop(env, work, settings, library):
+    # Settling run on the stand-in ring and divider
+    stand_in_netlist(env, work)
+    settled = settle(env, work, library, settings, transistors=False)
+    lock = settled["lock"]
+    say(f"settling run: {settled['run_ns']:.0f} ns long, lock criteria met from"
+        f" {settled['history'].lock_time * 1e9:.0f} ns to the end" if math.isfinite(settled["history"].lock_time)
+        else f"settling run: {settled['run_ns']:.0f} ns long, not locked at the end")
 
-    # Trim codes alone, from the block benches
-    if mode == "trim":
-        for modulus, code in settings["codes"].items():
-            print(f"trim_n{modulus} = {code}")
-        print(f"kv_ghz_per_v = {settings['kv']:.4f}")
-        print(f"unit_ua = {settings['unit']:.4f}")
-        return
+    # Transistor run from the settled state
+    step, power, tuned, from_uic = check(env, work, library, settings, settled["end"], settled["delay"])
+    locked = int(lock.locked and step.count_ok and step.sign_ok)
 
-    if mode == "full":
-        # One run, every block on transistors
-        library = logic_library(work)
-        lock, power, response, vctrl_lock, vctrl_start = run_loop(env, work, library, settings, [], False, lock_end)
-        locked = lock.locked
-        say("figures below come from the full transistor run")
-    else:
-        # Settling run with stand-in ring, output buffer and subsampler, the ring fitted to this corner
-        settling_env = stand_ins(work, env, SETTLING_STAND_INS)
-        fitted_ring(work, settings["table"], settings["band"])
-        library = logic_library(work)
-        lock, _, response, vctrl_lock, _ = run_loop(settling_env, work, library, settings, list(SETTLING_STAND_INS),
-                                                    True, lock_end)
-
-        # Ten cycles with every block on transistors
-        check, power, vctrl_start = run_check(env, work, library, settings)
-        locked = int(lock.locked and check.count_ok and check.sign_ok)
-        print(f"settle_locked = {lock.locked}")
-        print(f"check_count_ok = {check.count_ok}")
-        print(f"check_sign_ok = {check.sign_ok}")
-        print(f"check_divider_edges = {check.divider_edges}")
-        print(f"check_ring_edges = {check.ring_edges}")
-        print(f"check_vctrl_rise_mv = {check.vctrl_rise_mv:.4f}")
-        print(f"check_first_error_ps = {check.errors_ps[0]:.3f}")
-        print(f"check_last_error_ps = {check.errors_ps[-1]:.3f}")
-
-    # Report
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say("locked: settling run and transistor run together; freq_error_ppm and phase_wander_ps: settling run;"
+        " power_mw: transistor run")
+    print(f"settle_locked = {lock.locked}")
+    print(f"settle_run_ns = {settled['run_ns']:.1f}")
+    if math.isfinite(settled["history"].lock_time):
+        print(f"settle_lock_ns = {(settled['history'].lock_time - settled['first']) * 1e9:.1f}")
+    print(f"settle_error_ps = {settled['end']['error'] * 1e12:.3f}")
+    print(f"start_offset_ppm = {settings['offset_ppm']:.0f}")
     print(f"band = {settings['band']}")
     print(f"trim = {settings['trim']}")
-    print(f"vctrl_bench_v = {settings['vctrl']:.4f}")
-    print(f"vctrl_start_v = {vctrl_start:.4f}")
-    print(f"vctrl_lock_v = {vctrl_lock:.4f}")
+    print(f"check_count_ok = {step.count_ok}")
+    print(f"check_sign_ok = {step.sign_ok}")
+    print(f"check_pre_error_ps = {step.pre_error_ps:.3f}")
+    print(f"check_from_uic = {int(from_uic)}")
+    print(f"check_probe_offset_ppm = {tuned.offset_ppm:.1f}")
+    print(f"check_vctrl_shift_mv = {tuned.shift * 1e3:.3f}")
+    print(f"check_offset_ppm = {step.freq_offset_ppm:.1f}")
+    print(f"check_last_change_ps = {step.changes_ps[-1]:.3f}")
     print(f"locked = {locked}")
     print(f"freq_error_ppm = {lock.freq_error_ppm:.2f}")
     print(f"phase_wander_ps = {lock.phase_wander_ps:.3f}")
     print(f"power_mw = {power:.4f}")
-    print(f"step_phase_eighths = {response[-1]}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    sys.stdout.flush()
+
+    # Model against the transistor run
+    say("model_error_pct: transistor run against the model")
+    error = model_error(env, work, settings, step)
+    print(f"model_error_pct = {error:.2f}")
+
+
+def run_full(env, work, settings, library):
+    # Every block on transistors from the preset to the end of the tail
+    full = settle(env, work, library, settings, transistors=True)
+    lock = full["lock"]
+    say("figures below come from the whole transistor run")
+    print(f"full_run_ns = {full['run_ns']:.1f}")
+    print(f"start_offset_ppm = {settings['offset_ppm']:.0f}")
+    print(f"band = {settings['band']}")
+    print(f"trim = {settings['trim']}")
+    print(f"locked = {lock.locked}")
+    print(f"freq_error_ppm = {lock.freq_error_ppm:.2f}")
+    print(f"phase_wander_ps = {lock.phase_wander_ps:.3f}")
+    print(f"full_error_ps = {full['end']['error'] * 1e12:.3f}")
+    print(f"power_mw = {full['power']:.4f}")
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("BOGLE_LOOP", "loop")
+    if mode not in ("loop", "full", "trim", "model") or len(sys.argv) > 2:
+        raise BenchError(f"usage: run.py [loop|full|trim|model], not {' '.join(sys.argv[1:]) or mode}")
+    env = environment()
+    work = pathlib.Path(env["SIGNOFF_DIR"])
+    work.mkdir(parents=True, exist_ok=True)
+    say(f"{mode} at {env['SIGNOFF_CORNER']}")
+
+    if mode == "trim":
+        run_trim(env, work)
+    elif mode == "model":
+        run_model(env, work)
+    else:
+        settings = preset(measure_blocks(env, work))
+        library = logic_library(work)
+        if mode == "loop":
+            run_loop(env, work, settings, library)
+        else:
+            run_full(env, work, settings, library)
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (BenchError, measure.MeasureError, tuning.TuningError) as error:
+        sys.exit(f"loop: {error}")

@@ -200,3 +200,34 @@ def average_power(table, vdd, output_edges, current_name="i(vdd)", skip=2):
     if power <= 0:
         raise WaveformError("the supply takes power in, so the current is probed the wrong way")
     return power
+
+
+def ring_frequency(table, vdd, name="v(ph0)", settle=0.8e-9, tolerance=0.005):
+    """Frequency of a running oscillator from the rising edges after its start-up.
+
+    Edges in the first `settle` seconds are start-up and not used. The mean period
+    of the first half of the remaining edges must agree with that of the second half within
+    `tolerance`, or the oscillator is still moving and the figure is refused.
+    """
+    if name not in table:
+        raise WaveformError(f"{name} is not in the waveform")
+    time = table["time"]
+    begin = time[0] + settle
+    edges = [edge for edge in crossings(time, table[name], vdd) if edge >= begin]
+    if len(edges) < 5:
+        raise WaveformError(f"{len(edges)} rising edges after start-up, at least 5 needed")
+    periods = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    half = len(periods) // 2
+    first = sum(periods[:half]) / half
+    second = sum(periods[half:]) / (len(periods) - half)
+    if abs(second - first) > tolerance * second:
+        raise WaveformError(f"period moves from {first * 1e12:.2f} to {second * 1e12:.2f} ps, not settled")
+    return (len(periods)) / (edges[-1] - edges[0])
+
+
+def fastest(frequencies):
+    """Key and value of the highest frequency in a mapping."""
+    if not frequencies:
+        raise WaveformError("no frequencies to choose from")
+    key = max(frequencies, key=lambda item: frequencies[item])
+    return key, frequencies[key]

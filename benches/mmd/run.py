@@ -11,17 +11,33 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import count  # noqa: E402
 
-ROOT = Path.cwd()
-HEADER = Path(os.environ["SIGNOFF_HEADER"])
-NETLIST = Path(os.environ["SIGNOFF_NETLIST"])
-WORK = Path(os.environ["SIGNOFF_DIR"])
-VDD = float(os.environ["SIGNOFF_VDD"])
-PROCESS = os.environ.get("SIGNOFF_PROCESS", "tt")
 
-# 1.2 times the ring's highest frequency at each process
-TOGGLE_GHZ = {"ss": 7.0, "tt": 8.4, "ff": 10.0}[PROCESS]
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"mmd bench: ${name} is not set; run it through signoff")
+    return value
+
+
+ROOT = Path.cwd()
+HEADER = Path(environment("SIGNOFF_HEADER"))
+NETLIST = Path(environment("SIGNOFF_NETLIST"))
+WORK = Path(environment("SIGNOFF_DIR"))
+VDD = float(environment("SIGNOFF_VDD"))
+CORNER = environment("SIGNOFF_CORNER")
+PROCESS = environment("SIGNOFF_PROCESS")
+
+TOGGLE_MARGIN = 1.2
 NOMINAL_GHZ = 5.76
 POWER_GHZ = 4.0
+
+# ring probe at the fast end of vctrl, both ends of the band code
+RING_VCTRL = 0.5
+RING_BANDS = (0, 31)
+RING_STOP = 4.5e-9
+RING_HOLD = 0.8e-9
+RING_SETTLE = 1.0e-9
+RING_STEP = 1e-12
 
 # every modulus once, crossing the extension boundary on most steps
 SWEEP = [15, 4, 14, 5, 13, 6, 12, 7, 11, 8, 10, 9]
@@ -120,6 +136,61 @@ wrdata {name}.txt v(fin) v(fdiv) i(vdd)
 """
 
 
+def ring_deck(bands):
+    """Ring with the loop's loads, one run per band code at the fast end of vctrl."""
+    lines = ["mmd bench ring probe", f".include {HEADER}", f".include {NETLIST}",
+             f".include {ROOT / 'spice' / 'ring.spice'}", ".options method=trap",
+             "* A 10 GOhm shunt on every node lets the ring's operating point converge. It draws 70 pA a node.",
+             ".options rshunt=1e10", "",
+             "vdd vdd 0 {vdd}", "vload vload 0 {vdd}", "",
+             "* Band bits as static levels behind the output resistance of a kit BUFx2",
+             ".param " + " ".join(f"bit{bit}=0" for bit in range(5))]
+    for bit in range(5):
+        lines += [f"vband{bit} drive{bit} 0 dc {{bit{bit}*vdd}}", f"rband{bit} drive{bit} band{bit} 1k"]
+    lines += ["", "* vctrl behind the last loop-filter section",
+              f"vset set 0 dc {RING_VCTRL}", "rfilter set vctrl {8k*rscale}", "cfilter vctrl 0 {0.5p*cscale}",
+              "* The ring's varactors take charge from vctrl as the ring starts, which leaves vctrl some mV",
+              "* low for about 20 ns behind 8 kOhm. A switch holds vctrl at its set value until the ring runs.",
+              "sstart set vctrl start 0 start_switch",
+              f"vstart start 0 pwl(0 1 {RING_HOLD:g} 1 {RING_HOLD + 20e-12:g} 0)",
+              ".model start_switch sw(vt=0.5 vh=0 ron=10 roff=1e12)", "",
+              "xring vctrl band4 band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring",
+              "xbuf ph0 ph2 ph4 ph6 clk_i clk_q vload 0 outbuf", "",
+              "* Divider input on clk_i and its dummy on clk_q, subsampler isolation on every phase",
+              "xdivider 0 vload clk_i divider_in INVx2_ASAP7_75t_R",
+              "xdummy 0 vload clk_q dummy_in INVx2_ASAP7_75t_R"]
+    lines += [f"xisolate{phase} 0 vload ph{phase} isolated{phase} INVx1_ASAP7_75t_R" for phase in range(8)]
+    lines += ["", f".ic v(ph0)=0 v(ph4)={{vdd}} v(vctrl)={RING_VCTRL}", "",
+              ".control", "set wr_singlescale", "set wr_vecnames"]
+    for band in bands:
+        lines += [f"alterparam bit{bit} = {band >> bit & 1}" for bit in range(5)]
+        lines += ["reset", f"tran {RING_STEP:g} {RING_STOP:g} 0 {RING_STEP:g}",
+                  f"wrdata ring_band{band}.txt v(ph0)", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_fastest():
+    """Band code and frequency (GHz) of the fastest band at the fast end of vctrl."""
+    (WORK / "ring.sp").write_text(ring_deck(RING_BANDS))
+    begun = clock.time()
+    result = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=WORK, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (WORK / "ring.log").write_text(text)
+    if result.returncode != 0 or "aborted" in text or "Error:" in text or "too small" in text:
+        raise RuntimeError("ngspice failed on the ring probe, see ring.log")
+    frequencies = {}
+    for band in RING_BANDS:
+        table = count.read_table(WORK / f"ring_band{band}.txt")
+        if table["time"][-1] < RING_STOP * 0.999:
+            raise RuntimeError(f"ring band {band} stopped at {table['time'][-1]:.3e} s")
+        frequencies[band] = count.ring_frequency(table, VDD, settle=RING_SETTLE) / 1e9
+        log(f"ring: band {band} at vctrl {RING_VCTRL} V runs at {frequencies[band]:.3f} GHz")
+    band, frequency = count.fastest(frequencies)
+    log(f"ring: fastest band {band}, {frequency:.3f} GHz, probe took {clock.time() - begun:.0f} s")
+    return band, frequency
+
+
 def simulate(name, frequency_ghz, moduli):
     """Run one transient over the whole sequence and return its waveform."""
     period = 1e-9 / frequency_ghz
@@ -161,18 +232,24 @@ def main():
     (WORK / ".spiceinit").write_text(
         "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
     begun = clock.time()
+    log(f"mmd bench at {CORNER}, process {PROCESS}, vdd {VDD} V")
+
+    # toggle target from this corner's own ring
+    band, ring_ghz = ring_fastest()
+    toggle_ghz = round(TOGGLE_MARGIN * ring_ghz, 2)
+    log(f"toggle target {toggle_ghz:.2f} GHz, {TOGGLE_MARGIN} times band {band}")
 
     # every modulus at the nominal rate and at the toggle target
     nominal = sweep("nominal", NOMINAL_GHZ)
-    toggle = sweep("toggle", TOGGLE_GHZ)
+    toggle = sweep("toggle", toggle_ghz)
     moduli_ok = sum(1 for modulus in range(4, 16)
                     if nominal["right"].get(modulus) and toggle["right"].get(modulus))
 
     # short search from the toggle target, one halving step at the end
     if all(toggle["right"].values()):
-        passed, failed, trial = TOGGLE_GHZ, None, round(TOGGLE_GHZ * 1.3, 2)
+        passed, failed, trial = toggle_ghz, None, round(toggle_ghz * 1.3, 2)
     else:
-        passed, failed, trial = None, TOGGLE_GHZ, round(TOGGLE_GHZ * 0.75, 2)
+        passed, failed, trial = None, toggle_ghz, round(toggle_ghz * 0.75, 2)
     if all(sweep(f"search_{trial:.2f}", trial)["right"].values()):
         passed = max(passed or 0.0, trial)
     else:
@@ -191,13 +268,18 @@ def main():
     power = count.average_power(table, VDD, result["output_edges"])
     delay = count.delay_to_output(result["input_edges"], result["output_edges"], 1e-9 / POWER_GHZ)
 
+    print(f"ring_fmax_ghz = {ring_ghz:.4f}")
+    print(f"ring_band = {band}")
+    print(f"toggle_ghz = {toggle_ghz:.2f}")
     print(f"moduli_ok = {moduli_ok}")
     print(f"fmax_ghz = {passed or 0.0:.2f}")
     print(f"power_uw = {power * 1e6:.1f}")
     print(f"delay_ps = {delay * 1e12:.1f}")
     print(f"pulse_ps = {min(nominal['min_pulse'], toggle['min_pulse']) * 1e12:.0f}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"bench took {clock.time() - begun:.0f} s, ngspice CPU {children.ru_utime + children.ru_stime:.0f} s")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    log(f"bench took {clock.time() - begun:.0f} s")
 
 
 if __name__ == "__main__":

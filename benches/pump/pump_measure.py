@@ -147,3 +147,39 @@ def phase_gain(current_lead, current_lag, error, period):
     if error <= 0 or period <= 0:
         raise MeasureError("phase error and period must be positive")
     return (current_lead - current_lag) / (2 * 2 * math.pi * error / period)
+
+
+def proportional_unit(codes, currents, offset=10):
+    """Unit current of Icp = (offset + code) x Iu by least squares through the origin.
+
+    Returns the unit current and the largest deviation of a code from the fitted line, in percent.
+    """
+    if len(codes) != len(currents) or len(codes) < 2:
+        raise MeasureError("a unit-current fit needs two or more codes with one current each")
+    steps = [offset + code for code in codes]
+    if any(step <= 0 for step in steps) or any(current <= 0 for current in currents):
+        raise MeasureError("unit-current fit needs positive steps and currents")
+    unit = sum(step * current for step, current in zip(steps, currents)) / sum(step * step for step in steps)
+    worst = max(abs(current - step * unit) / (step * unit) * 100 for step, current in zip(steps, currents))
+    return unit, worst
+
+
+def worst_of(results):
+    """Key and value of the largest mismatch in a mapping of key to (percent, vcp)."""
+    if not results:
+        raise MeasureError("no mismatch results to choose from")
+    key = max(results, key=lambda item: results[item][0])
+    return key, results[key]
+
+
+def write_pump_table(path, rows):
+    """Pump table of (code, vcp, up current, down current) rows, currents in A, written in uA."""
+    if not rows:
+        raise MeasureError("no rows for the pump table")
+    lines = ["code,vcp,i_up_ua,i_dn_ua"]
+    for code, vcp, source, sink in sorted(rows):
+        if not all(math.isfinite(value) for value in (vcp, source, sink)):
+            raise MeasureError(f"code {code} at {vcp} V is not finite")
+        lines.append(f"{code},{vcp:.4f},{source * 1e6:.5f},{sink * 1e6:.5f}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """PFD, charge pump, loop filter and bias bench"""
 
+import argparse
 import os
 import resource
 import subprocess
@@ -15,14 +16,16 @@ FIRST_EDGE = 1.0e-9
 EDGE = 16e-12
 PHASE_ERROR = 20e-12
 CYCLES = 16
-STOP = FIRST_EDGE + CYCLES * PERIOD + 1e-9
 SWEEP = (0.15, 0.5, 0.05)
 TARGET = 84e-6
 START = 1e-9
 START_STOP = 10e-9
 BUFFER = "BUFx2_ASAP7_75t_R"
 TRIMS = ("trim4", "trim3", "trim2", "trim1", "trim0")
-MISMATCH_CODES = (0, 13, 31)
+ALLOWED_CODES = range(2, 30)
+SHORT_CODES = (4, 13, 22)
+SHORT_CYCLES = 6
+VCP_NOMINAL = 0.35
 
 
 def say(text):
@@ -52,7 +55,7 @@ def deck_head(title, header, netlist, vdd):
             ".options method=trap abstol=1e-11"]
 
 
-def static_deck(header, netlist, vdd):
+def static_deck(header, netlist, vdd, codes, vcp_sweep, full):
     lines = deck_head("pump static currents", header, netlist, vdd)
     # Raise the DC iteration limits and shunt every node with 1 TOhm, because the kit buffers'
     # operating point fails to converge at ff_cold otherwise. The shunts leak 0.7 pA a node.
@@ -65,32 +68,25 @@ def static_deck(header, netlist, vdd):
         "xpump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 ibias vcp vdda 0 chargepump",
         "xbias en preset vctrl ibias vdda 0 bias",
         "xfilter vcp vctrl 0 loopfilter",
-        "vforce vcp 0 0.35",
+        f"vforce vcp 0 {VCP_NOMINAL}",
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
     ]
 
-    # Sweep the two low trim bits inside each run, so a direction takes eight runs for all 32 codes.
-    def case(name, up, down, hold, high_bits, sweep):
+    def case(name, up, down, hold, code, sweep):
         levels = {"up": up, "upb": 1 - up, "dn": down, "dnb": 1 - down, "hold": hold}
-        levels.update({bit: (high_bits >> (2 - index)) & 1 for index, bit in enumerate(TRIMS[:3])})
+        levels.update({bit: (code >> (4 - index)) & 1 for index, bit in enumerate(TRIMS)})
         body = [f"alter v{net}_in dc = {level * vdd}" for net, level in levels.items()]
         body += [sweep, f"wrdata {name}.txt i(vforce)", "destroy all"]
         return body
 
-    codes = f"dc vtrim0_in 0 {vdd} {vdd} vtrim1_in 0 {vdd} {vdd}"
-    for high_bits in range(8):
-        lines += case(f"up_codes{high_bits}", 1, 0, 0, high_bits, codes)
-        lines += case(f"down_codes{high_bits}", 0, 1, 0, high_bits, codes)
-    vcp_sweep = f"dc vforce {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}"
-    for code in MISMATCH_CODES:
-        lines += [f"alter vtrim1_in dc = {((code >> 1) & 1) * vdd}", f"alter vtrim0_in dc = {(code & 1) * vdd}"]
-        lines += case(f"up{code}", 1, 0, 0, code >> 2, vcp_sweep)
-        lines += case(f"down{code}", 0, 1, 0, code >> 2, vcp_sweep)
-    lines += ["alter vtrim1_in dc = 0", f"alter vtrim0_in dc = {vdd}"]
-    lines += case("hold_up", 1, 0, 1, 13 >> 2, vcp_sweep)
-    lines += case("hold_down", 0, 1, 1, 13 >> 2, vcp_sweep)
+    for code in codes:
+        lines += case(f"up{code}", 1, 0, 0, code, vcp_sweep)
+        lines += case(f"down{code}", 0, 1, 0, code, vcp_sweep)
+    if full:
+        lines += case("hold_up", 1, 0, 1, 13, vcp_sweep)
+        lines += case("hold_down", 0, 1, 1, 13, vcp_sweep)
     lines += ["echo static sweeps done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -124,14 +120,18 @@ def startup_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def divider_offsets():
-    return [0.0] * 6 + [PHASE_ERROR] * 5 + [-PHASE_ERROR] * 5
+def divider_offsets(cycles):
+    return ([0.0] * 6 + [PHASE_ERROR] * 5 + [-PHASE_ERROR] * 5)[:cycles]
 
 
-def transient_deck(header, netlist, vdd):
+def stop_time(cycles):
+    return FIRST_EDGE + cycles * PERIOD + 1e-9
+
+
+def transient_deck(header, netlist, vdd, cycles):
     lines = deck_head("pump transient", header, netlist, vdd)
-    lines += driver("ref", clock_edges(vdd, [0.0] * CYCLES))
-    lines += driver("fdiv", clock_edges(vdd, divider_offsets()))
+    lines += driver("ref", clock_edges(vdd, [0.0] * cycles))
+    lines += driver("fdiv", clock_edges(vdd, divider_offsets(cycles)))
     lines += driver("en", f"dc {vdd}")
     lines += driver("preset", pwl([(0, vdd), (0.3e-9, vdd), (0.3e-9 + EDGE, 0)]))
     lines += driver("hold", "dc 0")
@@ -149,7 +149,7 @@ def transient_deck(header, netlist, vdd):
         "op",
         "wrdata preset.txt v(vctrl)",
         "destroy all",
-        f"tran 1p {STOP:.4e} 0 2p",
+        f"tran 1p {stop_time(cycles):.4e} 0 2p",
         "wrdata wave.txt v(up) v(dn) i(vmeter) i(vsupply)",
         "let stop_reached = time[length(time) - 1]",
         "print stop_reached",
@@ -176,47 +176,88 @@ def cycle_window(first, last):
     return (FIRST_EDGE + first * PERIOD - PERIOD / 2, FIRST_EDGE + last * PERIOD + PERIOD / 2)
 
 
-def main():
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    (folder / ".spiceinit").write_text("osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
-    figures = {}
+def static_currents(folder, header, netlist, vdd, short):
+    """Pump currents over the trim codes, written to pump_table.csv, with their figures."""
+    codes = SHORT_CODES if short else range(32)
+    if short:
+        sweep = f"dc vforce {VCP_NOMINAL} {VCP_NOMINAL} 0.05"
+    else:
+        sweep = f"dc vforce {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}"
+    say(f"static sweeps at {os.environ['SIGNOFF_CORNER']}, {len(codes)} codes")
+    cpu = simulate(folder, "static", static_deck(header, netlist, vdd, codes, sweep, not short))
+    figures, rows, mismatch, nominal = {}, [], {}, {}
 
-    # static pump currents
-    say(f"static sweeps at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}")
-    cpu = simulate(folder, "static", static_deck(header, netlist, vdd))
-    up, down = [], []
-    for high_bits in range(8):
-        up += measure.read_table(folder / f"up_codes{high_bits}.txt")["i(vforce)"]
-        down += measure.read_table(folder / f"down_codes{high_bits}.txt")["i(vforce)"]
-    if len(up) != 32 or len(down) != 32:
-        raise measure.MeasureError("the code sweeps did not give 32 codes")
-    icp = [(source - sink) / 2 for source, sink in zip(up, down)]
-    figures["iu_ua"] = icp[13] / 23 * 1e6
-    figures["dac_slope_ua"] = measure.unit_current(icp) * 1e6
+    # up and down currents of each code over vcp
+    for code in codes:
+        sweep_up = measure.read_table(folder / f"up{code}.txt")
+        sweep_down = measure.read_table(folder / f"down{code}.txt")
+        if sweep_up["v-sweep"] != sweep_down["v-sweep"]:
+            raise measure.MeasureError(f"up and down sweeps of code {code} differ in vcp")
+        sources = sweep_up["i(vforce)"]
+        sinks = [-value for value in sweep_down["i(vforce)"]]
+        rows += [(code, vcp, source, sink) for vcp, source, sink in zip(sweep_up["v-sweep"], sources, sinks)]
+        if short or code in ALLOWED_CODES:
+            mismatch[code] = measure.worst_mismatch(sweep_up["v-sweep"], sources, sinks, SWEEP[0], SWEEP[1])
+        at_nominal = [(source, sink) for vcp, source, sink in zip(sweep_up["v-sweep"], sources, sinks)
+                      if abs(vcp - VCP_NOMINAL) < 1e-6]
+        if len(at_nominal) != 1:
+            raise measure.MeasureError(f"code {code} has no point at vcp {VCP_NOMINAL} V")
+        nominal[code] = at_nominal[0]
+        if code in mismatch:
+            say(f"code {code}: {nominal[code][0] * 1e6:.2f} uA up, {nominal[code][1] * 1e6:.2f} uA down at "
+                f"{VCP_NOMINAL} V, worst mismatch {mismatch[code][0]:.2f}% at {mismatch[code][1]:.2f} V")
+    measure.write_pump_table(folder / "pump_table.csv", rows)
+
+    # unit current from Icp = (10 + code) x Iu over the codes judged
+    fitted = sorted(mismatch)
+    unit, residual = measure.proportional_unit(fitted, [sum(nominal[code]) / 2 for code in fitted])
+    figures["iu_ua"] = unit * 1e6
+    figures["iu_fit_error_pct"] = residual
+    worst_code, (worst, worst_vcp) = measure.worst_of(mismatch)
+    figures["mismatch_pct"] = worst
+    figures["mismatch_code"] = worst_code
+    figures["mismatch_vcp_v"] = worst_vcp
+    for code in SHORT_CODES:
+        figures[f"icp_up_code{code}_ua"] = nominal[code][0] * 1e6
+        figures[f"icp_dn_code{code}_ua"] = nominal[code][1] * 1e6
+    if short:
+        return figures, cpu
+
+    # DAC figures at vcp 0.35 V over all 32 codes
+    icp = [sum(nominal[code]) / 2 for code in range(32)]
     figures["icp_ua"] = icp[13] * 1e6
+    figures["dac_slope_ua"] = measure.unit_current(icp) * 1e6
     figures["icp_min_ua"] = icp[0] * 1e6
     figures["icp_max_ua"] = icp[31] * 1e6
     figures["step_max_pct"] = measure.largest_step(icp)[0]
     figures["trim_84"] = measure.nearest_code(icp, TARGET)
-    mismatch = {}
-    for code in MISMATCH_CODES:
-        sweep_up = measure.read_table(folder / f"up{code}.txt")
-        sweep_down = measure.read_table(folder / f"down{code}.txt")
-        sinks = [-value for value in sweep_down["i(vforce)"]]
-        mismatch[code] = measure.worst_mismatch(sweep_up["v-sweep"], sweep_up["i(vforce)"], sinks, 0.15, 0.5)
-    figures["mismatch_pct"] = mismatch[13][0]
-    figures["mismatch_vcp_v"] = mismatch[13][1]
-    figures["mismatch_trim0_pct"] = mismatch[0][0]
-    figures["mismatch_trim31_pct"] = mismatch[31][0]
     leak = [abs(value) for name in ("hold_up", "hold_down") for value in measure.read_table(folder / f"{name}.txt")["i(vforce)"]]
     figures["hold_leak_na"] = max(leak) * 1e9
+    return figures, cpu
+
+
+def main():
+    parser = argparse.ArgumentParser(description="PFD, charge pump, loop filter and bias bench")
+    parser.add_argument("--short", action="store_true", help="codes 4, 13 and 22 at vcp 0.35 V and the reset pulse")
+    short = parser.parse_args().short
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise measure.MeasureError(f"{', '.join(missing)} unset; run it through signoff")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
+
+    # static pump currents
+    figures, cpu = static_currents(folder, header, netlist, vdd, short)
     say(f"static sweeps took {cpu:.1f} s")
 
     # PFD, pump and filter in transient
-    say("transient with 0, +20 and -20 ps phase error")
-    cpu_transient = simulate(folder, "transient", transient_deck(header, netlist, vdd), STOP)
+    cycles = SHORT_CYCLES if short else CYCLES
+    say(f"transient over {cycles} reference cycles")
+    cpu_transient = simulate(folder, "transient", transient_deck(header, netlist, vdd, cycles), stop_time(cycles))
     figures["vpreset_v"] = measure.read_table(folder / "preset.txt")["v(vctrl)"][0]
     wave = measure.read_table(folder / "wave.txt")
     moment = wave["time"]
@@ -232,31 +273,35 @@ def main():
     running = [width for width, start in zip(widths, starts) if start >= settled[0]]
     figures["reset_max_ps"] = max(running) * 1e12
     figures["reset_min_ps"] = min(running) * 1e12
-    lead = measure.mean_over(moment, wave["i(vmeter)"], *cycle_window(8, 10))
-    lag = measure.mean_over(moment, wave["i(vmeter)"], *cycle_window(13, 15))
-    still = measure.mean_over(moment, wave["i(vmeter)"], *settled)
-    figures["kpd_ua"] = measure.phase_gain(lead, lag, PHASE_ERROR, PERIOD) * 1e6
-    figures["icp_pulse_ua"] = (lead - lag) * PERIOD / (2 * PHASE_ERROR) * 1e6
-    figures["offset_ps"] = still * PERIOD / icp[13] * 1e12
-    figures["power_uw"] = measure.mean_over(moment, wave["i(vsupply)"], *settled) * vdd * 1e6
     say(f"transient took {cpu_transient:.1f} s")
+    cpu_startup = 0.0
+    if not short:
+        icp = figures["icp_ua"] * 1e-6
+        lead = measure.mean_over(moment, wave["i(vmeter)"], *cycle_window(8, 10))
+        lag = measure.mean_over(moment, wave["i(vmeter)"], *cycle_window(13, 15))
+        still = measure.mean_over(moment, wave["i(vmeter)"], *settled)
+        figures["kpd_ua"] = measure.phase_gain(lead, lag, PHASE_ERROR, PERIOD) * 1e6
+        figures["icp_pulse_ua"] = (lead - lag) * PERIOD / (2 * PHASE_ERROR) * 1e6
+        figures["offset_ps"] = still * PERIOD / icp * 1e12
+        figures["power_uw"] = measure.mean_over(moment, wave["i(vsupply)"], *settled) * vdd * 1e6
 
-    # bias start-up from en
-    say("bias start-up")
-    cpu_startup = simulate(folder, "startup", startup_deck(header, netlist, vdd), START_STOP)
-    start = measure.read_table(folder / "startup.txt")
-    # Average the last nanosecond because trapezoidal steps ring on this capacitive node.
-    final = measure.mean_over(start["time"], start["i(vbias)"], START_STOP - 1e-9, START_STOP)
-    if final <= 0:
-        raise measure.MeasureError("the bias did not start")
-    after = [(moment, current) for moment, current in zip(start["time"], start["i(vbias)"]) if moment >= START]
-    rising = measure.crossings([moment for moment, _ in after], [current for _, current in after], 0.9 * final, rising=True)
-    if not rising:
-        raise measure.MeasureError("the bias current never reached 90% of its final value")
-    figures["startup_ns"] = (rising[0] - START) * 1e9
-    figures["ibias_ua"] = final * 1e6
-    figures["ibias_disabled_na"] = abs(measure.mean_over(start["time"], start["i(vbias)"], START - 0.3e-9, START)) * 1e9
-    figures["cpu_s"] = cpu + cpu_transient + cpu_startup
+        # bias start-up from en
+        say("bias start-up")
+        cpu_startup = simulate(folder, "startup", startup_deck(header, netlist, vdd), START_STOP)
+        start = measure.read_table(folder / "startup.txt")
+        # Average the last nanosecond because trapezoidal steps ring on this capacitive node.
+        final = measure.mean_over(start["time"], start["i(vbias)"], START_STOP - 1e-9, START_STOP)
+        if final <= 0:
+            raise measure.MeasureError("the bias did not start")
+        after = [(moment, current) for moment, current in zip(start["time"], start["i(vbias)"]) if moment >= START]
+        rising = measure.crossings([moment for moment, _ in after], [current for _, current in after], 0.9 * final, rising=True)
+        if not rising:
+            raise measure.MeasureError("the bias current never reached 90% of its final value")
+        figures["startup_ns"] = (rising[0] - START) * 1e9
+        figures["ibias_ua"] = final * 1e6
+        figures["ibias_disabled_na"] = abs(measure.mean_over(start["time"], start["i(vbias)"], START - 0.3e-9, START)) * 1e9
+    figures["cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in
+                           (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

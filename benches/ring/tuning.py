@@ -4,6 +4,8 @@ import csv
 import math
 
 COLUMNS = ("band", "vctrl", "f_ghz")
+END_TOLERANCE = 0.02
+LAG_LIMIT = 0.06
 
 
 class TuningError(ValueError):
@@ -35,17 +37,37 @@ def write_table(path, points):
             writer.writerow([band, f"{vctrl:.4f}", f"{frequency:.5f}"])
 
 
-def band_ranges(points, vctrl_low, vctrl_high):
-    """Frequency at the slow and the fast end of vctrl, for each band."""
-    ends = {}
+def end_value(curve, end, tolerance):
+    """Frequency at vctrl = end from the two points of one band nearest to it, or None."""
+    nearest = sorted(curve, key=lambda point: abs(point[0] - end))
+    if not nearest or abs(nearest[0][0] - end) > tolerance:
+        return None
+    if abs(nearest[0][0] - end) < 1e-6:
+        return nearest[0][1]
+    if len(nearest) < 2 or abs(nearest[1][0] - nearest[0][0]) < 1e-6:
+        return None
+    (v1, f1), (v2, f2) = nearest[:2]
+    return f1 + (f2 - f1) * (end - v1) / (v2 - v1)
+
+
+def band_ranges(points, vctrl_low, vctrl_high, tolerance=END_TOLERANCE):
+    """Frequency at the slow and the fast end of vctrl, for each band.
+
+    Points are filed under their measured vctrl, which can differ from the set value by a few
+    millivolts, so each end is read on the line through the band's two points nearest to it."""
+    curves = {}
     for band, vctrl, frequency in points:
-        for index, end in enumerate((vctrl_low, vctrl_high)):
-            if abs(vctrl - end) < 1e-6:
-                ends.setdefault(band, [None, None])[index] = frequency
-    ranges = {band: tuple(pair) for band, pair in ends.items() if None not in pair}
-    missing = sorted(set(band for band, _, _ in points) - set(ranges))
+        curves.setdefault(band, []).append((vctrl, frequency))
+    ranges, missing = {}, []
+    for band, curve in sorted(curves.items()):
+        pair = tuple(end_value(curve, end, tolerance) for end in (vctrl_low, vctrl_high))
+        if None in pair:
+            missing.append(band)
+        else:
+            ranges[band] = pair
     if missing or not ranges:
-        raise TuningError(f"bands {missing} lack a point at vctrl {vctrl_low} or {vctrl_high} V")
+        raise TuningError(f"bands {missing} lack a point within {1e3 * tolerance:.0f} mV of vctrl "
+                          f"{vctrl_low} or {vctrl_high} V")
     return ranges
 
 
@@ -102,13 +124,88 @@ def lock_point(curve, target):
     raise TuningError(f"the curve does not cross {target} GHz")
 
 
-def summarize(points, vctrl_low, vctrl_high, target, low, high):
+def summarize(points, vctrl_low, vctrl_high, target, low, high, window=None):
+    """Range, overlap and lock-point figures; with window, Kv is fitted to the points within it."""
     ranges = band_ranges(points, vctrl_low, vctrl_high)
     fmin, fmax = frequency_limits(ranges)
     overlap, pair = smallest_overlap(ranges, low, high)
     band = choose_band(ranges, target)
     curve = [(vctrl, frequency) for code, vctrl, frequency in points if code == band]
-    vctrl, slope = lock_point(curve, target)
+    vctrl, slope = local_gain(curve, target, window) if window else lock_point(curve, target)
     up, down = reach(ranges[band], target)
     return {"fmin_ghz": fmin, "fmax_ghz": fmax, "overlap_pct": overlap, "overlap_bands": pair,
             "kv_ghz_per_v": slope, "reach_up_pct": up, "reach_down_pct": down, "band_4g": band, "vctrl_4g": vctrl}
+
+
+def measured_points(requested, results, lag_limit=LAG_LIMIT):
+    """(band, vctrl, f_ghz) with vctrl the mean measured over the timed cycles.
+
+    requested holds (band, set vctrl) and results maps its index to (f_ghz, measured vctrl)."""
+    points = []
+    for index, (band, setting) in enumerate(requested):
+        if index not in results:
+            raise TuningError(f"point {index} (band {band}, {setting} V) has no result")
+        frequency, measured = results[index]
+        if not (math.isfinite(frequency) and math.isfinite(measured)) or frequency <= 0:
+            raise TuningError(f"point {index} (band {band}, {setting} V): {frequency} GHz at {measured} V")
+        if abs(measured - setting) > lag_limit:
+            raise TuningError(f"point {index} (band {band}): vctrl measured {measured:.4f} V for {setting} V set")
+        points.append((band, measured, frequency))
+    return points
+
+
+def estimate_band(samples, target, bands=32):
+    """Band code, fractional, expected to run at target, from (band, f_ghz) samples at one vctrl.
+
+    The band capacitance is binary weighted, so the period is close to linear in the code. The code
+    is interpolated against the period through the two or three samples nearest to target."""
+    samples = sorted(set(samples))
+    if len(samples) < 2 or len({band for band, _ in samples}) < len(samples):
+        raise TuningError("the band estimate needs two samples or more at distinct bands")
+    if any(not math.isfinite(frequency) or frequency <= 0 for _, frequency in samples):
+        raise TuningError(f"band samples {samples} hold a frequency that is not a positive number")
+    nearest = sorted(samples, key=lambda sample: abs(1 / sample[1] - 1 / target))[:3]
+    periods = [1 / frequency for _, frequency in nearest]
+    if len(set(periods)) < len(periods):
+        raise TuningError(f"two of the bands {[band for band, _ in nearest]} run at the same frequency")
+    code = 0.0
+    for index, (band, _) in enumerate(nearest):
+        weight = 1.0
+        for other, period in enumerate(periods):
+            if other != index:
+                weight *= (1 / target - period) / (periods[index] - period)
+        code += band * weight
+    return min(bands - 1.0, max(0.0, code))
+
+
+def bracket(samples, target):
+    """Adjacent bands (faster, slower) whose samples at one vctrl enclose target, or None."""
+    found = dict(samples)
+    for band in sorted(found):
+        if band + 1 in found and found[band] >= target >= found[band + 1]:
+            return band, band + 1
+    return None
+
+
+def nearer_band(bands, frequencies, target):
+    """The band of bands whose frequency (a dict by band) lies nearer target."""
+    missing = [band for band in bands if band not in frequencies]
+    if missing or not bands:
+        raise TuningError(f"bands {missing or list(bands)} have no frequency to compare with {target} GHz")
+    return min(bands, key=lambda band: (abs(frequencies[band] - target), band))
+
+
+def local_gain(curve, target, window=0.02, least=3):
+    """vctrl for target and the least-squares slope (GHz/V) of the points within window of it."""
+    vctrl, _ = lock_point(curve, target)
+    near = [(v, f) for v, f in curve if abs(v - vctrl) <= window]
+    if len(near) < least:
+        raise TuningError(f"{len(near)} points within {1e3 * window:.0f} mV of the {target} GHz point "
+                          f"at {vctrl:.4f} V, {least} needed")
+    mean_v = sum(v for v, _ in near) / len(near)
+    mean_f = sum(f for _, f in near) / len(near)
+    spread = sum((v - mean_v) ** 2 for v, _ in near)
+    if spread <= 0:
+        raise TuningError("the points near the lock point share one vctrl")
+    slope = sum((v - mean_v) * (f - mean_f) for v, f in near) / spread
+    return mean_v + (target - mean_f) / slope, slope

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Subsampler testbench"""
 
+import argparse
 import os
 import re
 import resource
@@ -13,137 +14,185 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sampler_measure as measure  # noqa: E402
 
-RING = 250e-12
-STEP = RING / 8
+TARGET = 4.0e9
 REF = 2.5e-9
 SWEEP = 16
 HOLD = 2
 EDGE = 15e-12
-PHASE_START = 50e-12
-SETTLE = 0.3e-9
-PROBE = 0.35e-9
+HOLD_VCTRL = 0.5e-9
+START = 0.7e-9
+PROBE_EDGE = 2.1e-9
+PROBE_STOP = 2.3e-9
+SLOW_EXTRA = 1.5e-9
+DECISION_EDGE = 0.8e-9
 RESOLUTION = 0.5e-12
+SHORT_RESOLUTION = 3e-12
 READ = 0.4e-9
 TIME_STEP = 2e-12
+VCTRL_LOW, VCTRL_MID, VCTRL_HIGH = 0.15, 0.325, 0.5
+BAND_ENDS = (0, 31)
+SEARCH_LIMIT = 6
 WINDOW = (-10e-12, 150e-12)
 
 ROOT = Path.cwd()
-WORK = Path(os.environ["SIGNOFF_DIR"])
-HEADER = Path(os.environ["SIGNOFF_HEADER"])
-NETLIST = Path(os.environ["SIGNOFF_NETLIST"])
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 PHASES = [f"v(ph{bit})" for bit in range(8)]
 OUTPUTS = [f"v(q{bit})" for bit in range(8)]
-VECTORS = PHASES + OUTPUTS + ["v(fref)", "v(en)", "v(replica0)", "i(vsub)"]
+VECTORS = PHASES + OUTPUTS + ["v(fref)", "v(en)", "i(vsub)"]
+RING_VECTORS = PHASES + ["v(fref)"]
 
 
-def supply():
-    match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", HEADER.read_text(), re.MULTILINE)
-    if not match:
-        sys.exit(f"no vdd parameter in {HEADER}")
-    return float(match.group(1))
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"subsampler bench: ${name} is not set; run it through signoff")
+    return value
 
 
-VDD = supply()
+WORK = Path(environment("SIGNOFF_DIR"))
+HEADER = Path(environment("SIGNOFF_HEADER"))
+NETLIST = Path(environment("SIGNOFF_NETLIST"))
+CORNER = environment("SIGNOFF_CORNER")
+VDD = float(environment("SIGNOFF_VDD"))
 
 
 def pwl_clock(rises, high):
-    """Points of a clock that rises at each time in rises and stays high for high seconds."""
+    """Source of a clock that rises at each time in rises and stays high for high seconds."""
+    if not rises:
+        return "dc 0"
     points = [(0.0, 0.0)]
     for rise in rises:
         for time, level in ((rise - EDGE / 2, 0.0), (rise + EDGE / 2, VDD),
                             (rise + high - EDGE / 2, VDD), (rise + high + EDGE / 2, 0.0)):
             points.append((time, level))
-    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
+    return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
 
 
 def pwl_enable(falls):
+    if not falls:
+        return f"dc {VDD}"
     points = [(0.0, VDD)]
     for fall in falls:
         points += [(fall - EDGE / 2, VDD), (fall + EDGE / 2, 0.0)]
-    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
+    return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
 
 
-def deck(name, rises, enable_falls, stop):
+def ring_lines(prefix, band, vctrl, supply):
+    """Ring with its loop loads, band bits behind the output resistance of a kit BUFx2."""
+    phases = " ".join(f"{prefix}ph{bit}" for bit in range(8))
+    lines = []
+    for bit in range(5):
+        lines += [f"v{prefix}band{bit} {prefix}drive{bit} 0 dc {((band >> bit) & 1) * VDD:g}",
+                  f"r{prefix}band{bit} {prefix}drive{bit} {prefix}band{bit} 1k"]
+    lines += [f"v{prefix}set {prefix}set 0 dc {vctrl}",
+              f"r{prefix}filter {prefix}set {prefix}vctrl {{8k*rscale}}",
+              f"s{prefix}start {prefix}set {prefix}vctrl start 0 start_switch",
+              f"c{prefix}filter {prefix}vctrl 0 {{0.5p*cscale}}",
+              f"x{prefix}ring {prefix}vctrl " + " ".join(f"{prefix}band{bit}" for bit in (4, 3, 2, 1, 0))
+              + f" {phases} {supply} 0 ring",
+              f"x{prefix}buf {prefix}ph0 {prefix}ph2 {prefix}ph4 {prefix}ph6 {prefix}clk_i {prefix}clk_q {supply} 0 outbuf",
+              f"x{prefix}divider 0 {supply} {prefix}clk_i {prefix}divider_in INVx1_ASAP7_75t_R",
+              f"x{prefix}dummy 0 {supply} {prefix}clk_q {prefix}dummy_in INVx1_ASAP7_75t_R"]
+    return lines
+
+
+def vectors(flops, replica):
+    return (VECTORS if flops else RING_VECTORS) + (["v(rph0)"] if replica else [])
+
+
+def deck(name, band, vctrl, rises, enable_falls, stop, flops=True, clear=False, replica=False):
     lines = [f"* subsampler {name}",
              f".include {HEADER}",
              f".include {NETLIST}",
+             f".include {ROOT / 'spice' / 'ring.spice'}",
              f".include {ROOT / 'spice' / 'subsampler.spice'}",
              ".options method=trap",
              "* The kit cells carry milliohm parasitic resistors, and with the default abstol",
              "* every time point takes over ten Newton iterations.",
              ".options abstol=1e-10",
+             "* A 10 GOhm shunt on every node lets the ring's operating point converge. It draws 70 pA a node.",
+             ".options rshunt=1e10",
              "",
              "vdd vdd 0 {vdd}",
              "vsub vdd vdd_sub 0",
-             ""]
+             "",
+             "* The ring's varactors take charge from vctrl as the ring starts, which leaves vctrl 8 mV",
+             "* low for some 20 ns behind 8 kOhm. A switch holds vctrl at its set value until the ring runs.",
+             f"vstart start 0 pwl(0 1 {HOLD_VCTRL:g} 1 {HOLD_VCTRL + 20e-12:g} 0)",
+             ".model start_switch sw(vt=0.5 vh=0 ron=10 roff=1e12)",
+             "",
+             "* ring, kit inverters standing in for the divider input and its dummy on the strobe"]
+    lines += ring_lines("", band, vctrl, "vdd")
 
-    # ring phases, each from an inverting kit driver
-    for bit in range(8):
-        delay = PHASE_START + bit * STEP - EDGE / 2
-        lines.append(f"vphase{bit} source{bit} 0 pulse({{vdd}} 0 {delay:.6e} {EDGE:g} {EDGE:g} "
-                     f"{RING / 2 - EDGE:.6e} {RING:.6e})")
-        lines.append(f"xdriver{bit} 0 vdd source{bit} ph{bit} INVx1_ASAP7_75t_R")
-        lines.append(f"cph{bit} ph{bit} 0 {{0.5f*wires}}")
+    # Replica ring with an unclocked subsampler, the undisturbed phase that kickback is taken against
+    if replica:
+        lines += ["", *ring_lines("r", band, vctrl, "vdd"),
+                  "xreplica " + " ".join(f"rph{bit}" for bit in range(8)) + " 0 0 "
+                  + " ".join(f"rq{bit}" for bit in range(8)) + " vdd 0 subsampler"]
+    lines.append("")
 
-    # reference and enable
-    lines += ["",
-              f"vref ref_source 0 pwl({pwl_clock(rises, REF / 2)})",
+    # reference and enable through kit buffers
+    lines += [f"vref ref_source 0 {pwl_clock(rises, REF / 2)}",
               "xrefbuffer 0 vdd ref_source fref BUFx2_ASAP7_75t_R",
-              f"venable enable_source 0 pwl({pwl_enable(enable_falls)})",
+              f"venable enable_source 0 {pwl_enable(enable_falls)}",
               "xenablebuffer 0 vdd enable_source en BUFx2_ASAP7_75t_R",
               ""]
+    # The ring search leaves out the flops, which load only the isolation inverters.
+    if flops:
+        lines.append("xdut " + " ".join(f"ph{bit}" for bit in range(8)) + " fref en "
+                     + " ".join(f"q{bit}" for bit in range(8)) + " vdd_sub 0 subsampler")
+        lines += [f"xload{bit} 0 vdd q{bit} load{bit} INVx1_ASAP7_75t_R" for bit in range(8)]
+    else:
+        lines += [f"xiso{bit} 0 vdd_sub ph{bit} iso{bit} INVx1_ASAP7_75t_R" for bit in range(8)]
+        lines.append("xgate 0 vdd_sub en fref clock AND2x2_ASAP7_75t_R")
 
-    lines.append("xdut " + " ".join(f"ph{bit}" for bit in range(8)) + " fref en "
-                 + " ".join(f"q{bit}" for bit in range(8)) + " vdd_sub 0 subsampler")
-
-    # Replica of phases 0 and 4 with the same isolation and flop loads, never clocked.
-    # Its phase 0 is the undisturbed waveform that the kickback is taken against.
-    for bit in (0, 4):
-        lines += [f"xreplicadriver{bit} 0 vdd source{bit} replica{bit} INVx1_ASAP7_75t_R",
-                  f"creplica{bit} replica{bit} 0 {{0.5f*wires}}",
-                  f"xreplicaiso{bit} 0 vdd replica{bit} replicaiso{bit} INVx1_ASAP7_75t_R"]
-    lines += ["xreplicaflop0 replicaiso0 replicaiso4 0 replicaq0 replicaqb0 vdd 0 saff",
-              "xreplicaflop4 replicaiso4 replicaiso0 0 replicaq4 replicaqb4 vdd 0 saff"]
-
-    # A kit inverter stands in for the D pin of the synchroniser flop on each output.
-    for bit in range(8):
-        lines.append(f"xload{bit} 0 vdd q{bit} load{bit} INVx1_ASAP7_75t_R")
-
-    lines += ["",
+    # Single-edge runs start with every q low, so the first decision moves the bits that read high.
+    start = ["v(ph0)=0", f"v(ph4)={VDD}", f"v(vctrl)={vctrl}"]
+    if replica:
+        start += ["v(rph0)=0", f"v(rph4)={VDD}", f"v(rvctrl)={vctrl}"]
+    if clear:
+        start += [f"v(q{bit})=0" for bit in range(8)] + [f"v(xdut.qb{bit})={VDD}" for bit in range(8)]
+    lines += ["", ".ic " + " ".join(start),
               f".tran {TIME_STEP:g} {stop:.6e} 0 {TIME_STEP:g}",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=12",
               "run",
-              f"wrdata {name}.txt " + " ".join(VECTORS),
+              f"wrdata {name}.txt " + " ".join(vectors(flops, replica)),
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, rises, enable_falls, stop):
+def simulate(name, band, vctrl, rises, enable_falls, stop, flops=True, clear=False, replica=False):
     path = WORK / f"{name}.sp"
-    path.write_text(deck(name, rises, enable_falls, stop))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    path.write_text(deck(name, band, vctrl, rises, enable_falls, stop, flops, clear, replica))
+    before = cpu_seconds()
     with open(WORK / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=WORK, stdout=log,
                                 stderr=subprocess.STDOUT)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    seconds = cpu_seconds() - before
     text = (WORK / f"{name}.log").read_text(errors="replace")
 
-    # ngspice can exit 0 after an aborted transient, so read the log and the last time point
+    # ngspice can exit 0 after an aborted transient, so read the log and the last time point.
+    # A singular matrix warning alone is not a failure, because gmin stepping recovers the ring's
+    # operating point from it, and a run that stays singular stops short.
     problems = [line for line in text.splitlines()
-                if re.search(r"aborted|error|singular|too small", line, re.IGNORECASE)]
+                if re.search(r"aborted|error|too small", line, re.IGNORECASE)]
     if result.returncode or problems:
         sys.exit(f"{name}: ngspice failed (exit {result.returncode}) {problems[:3]}")
-    table = measure.load_table(WORK / f"{name}.txt", VECTORS)
+    table = measure.load_table(WORK / f"{name}.txt", vectors(flops, replica))
     if table["time"][-1] < stop - TIME_STEP:
         sys.exit(f"{name}: run ended at {table['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     print(f"{name}: {stop * 1e9:.1f} ns simulated in {seconds:.1f} s of CPU", flush=True)
     return table
+
+
+def cpu_seconds():
+    return sum(usage.ru_utime + usage.ru_stime for usage in
+               (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def pair_crossings(table, bit):
@@ -164,53 +213,88 @@ def words(table, edges):
             for edge in edges]
 
 
-def kickback(table, rises):
-    """Peak difference between phase 0 and its replica after rising and falling reference edges."""
-    falls = measure.crossings(table["time"], table["v(fref)"], VDD / 2, rising=False)
-    falls = falls[(falls > rises[0]) & (falls < rises[-1] + REF)]
-    events = np.concatenate([rises, falls])
-    events = events[events + WINDOW[1] < table["time"][-1]]
-    return measure.peak_disturbance(table["time"], table["v(ph0)"], table["v(replica0)"], events,
-                                    WINDOW)
+class Ring:
+    """The ring at one band and vctrl, measured in a run with one late reference edge."""
+
+    def __init__(self, band, vctrl, slow=False, flops=False):
+        self.band, self.vctrl = band, vctrl
+        name = f"ring_band{band}_{vctrl * 1e3:.0f}mv{'_flops' if flops else ''}"
+        extra = SLOW_EXTRA if slow else 0.0
+        source_rise = PROBE_EDGE + extra
+        table = simulate(name, band, vctrl, [source_rise], [], PROBE_STOP + extra, flops=flops)
+        rises = pair_crossings(table, 0)
+        self.period = measure.ring_period(rises, START, source_rise)
+        self.frequency = 1 / self.period
+        self.crossing = rises[(rises > START) & (rises < source_rise)][0]
+        self.delay = reference_edges(table, 1, name)[0] - source_rise
+        print(f"{name}: {self.frequency / 1e9:.4f} GHz, reference buffer delay "
+              f"{self.delay * 1e12:.2f} ps", flush=True)
+
+    def crossing_after(self, time):
+        """A rising crossing of phase 0 through phase 4 at or after time, from the probe's period."""
+        cycles = max(0, int(np.ceil((time - self.crossing) / self.period)))
+        return self.crossing + cycles * self.period
 
 
-# Find the buffer delay and where phase 0 crosses phase 4
-def calibrate():
-    source_rise = 0.6e-9
-    table = simulate("calibrate", [source_rise], [], 0.9e-9)
-    delay = reference_edges(table, 1, "calibrate")[0] - source_rise
-    crossing = pair_crossings(table, 0)
-    crossing = crossing[crossing > PROBE][0] - RING
-    print(f"reference buffer delay {delay * 1e12:.2f} ps, phase 0 crosses phase 4 at "
-          f"{crossing * 1e12:.2f} ps", flush=True)
-    return delay, crossing
+# Find a band and vctrl that put the ring near 4.0 GHz
+def find_ring(short):
+    rings = {band: Ring(band, VCTRL_MID, slow=True) for band in BAND_ENDS}
+    for _ in range(SEARCH_LIMIT):
+        band = measure.next_band({code: ring.frequency for code, ring in rings.items()}, TARGET)
+        if band in rings:
+            break
+        rings[band] = Ring(band, VCTRL_MID)
+    ring = min(rings.values(), key=lambda item: abs(item.frequency - TARGET))
+    if short:
+        return ring
+
+    # Move vctrl along the band's slope, then measure there
+    other = VCTRL_HIGH if (ring.frequency < TARGET) else VCTRL_LOW
+    second = Ring(ring.band, other)
+    slope = (second.frequency - ring.frequency) / (other - ring.vctrl)
+    if slope <= 0:
+        sys.exit(f"ring: frequency falls with vctrl in band {ring.band}")
+    vctrl = float(np.clip(ring.vctrl + (TARGET - ring.frequency) / slope, VCTRL_LOW, VCTRL_HIGH))
+    print(f"ring: band {ring.band}, slope {slope / 1e9:.3f} GHz/V, vctrl {vctrl:.4f} V", flush=True)
+
+    # The flops' load on the isolation inverters moves the ring by about 0.02%, which adds up
+    # to some 8 ps over the sweep, so the ring that places the sweep carries them.
+    return Ring(ring.band, round(vctrl, 4), flops=True)
 
 
 # One reference edge at an offset from a phase 0 crossing
-def probe(delay, crossing, offset, name):
-    port = crossing
-    while port < PROBE:
-        port += RING
-    table = simulate(name, [port + offset - delay], [], port + offset + READ + 0.1e-9)
+def probe(ring, offset, name, replica=False):
+    port = ring.crossing_after(DECISION_EDGE)
+    table = simulate(name, ring.band, ring.vctrl, [port + offset - ring.delay], [],
+                     port + offset + READ + 0.05e-9, clear=True, replica=replica)
     edge = reference_edges(table, 1, name)[0]
     nearest = pair_crossings(table, 0)
     actual = edge - nearest[np.argmin(np.abs(nearest - edge))]
     word = words(table, [edge])[0]
-    peak = kickback(table, [edge])
+    delays = measure.clock_to_q(table["time"], [table[output] for output in OUTPUTS], [edge], VDD, REF / 2)
 
     # phase 0 has just risen through phase 4, so after the decision q0 is low and q4 high
     late = {0: not word & 1, 4: bool(word >> 4 & 1)}
     print(f"{name}: offset {actual * 1e12:.2f} ps, word {measure.word_text(word)}, bit 0 "
           f"{'after' if late[0] else 'before'}, bit 4 {'after' if late[4] else 'before'}, "
-          f"kickback {peak * 1e3:.3f} mV", flush=True)
-    return actual, late, peak
+          f"{len(delays)} outputs moved", flush=True)
+    kick = None
+    if replica:
+        kick = (measure.peak_disturbance(table["time"], table["v(ph0)"], table["v(rph0)"], [edge], WINDOW),
+                measure.edge_shift(table["time"], table["v(ph0)"], table["v(rph0)"], VDD / 2, edge,
+                                   table["time"][-1]))
+        print(f"{name}: ph0 differs from the replica by up to {kick[0] * 1e3:.3f} mV, its edges move "
+              f"up to {kick[1] * 1e15:.1f} fs", flush=True)
+    return actual, late, delays, kick
 
 
 # Bisect the decision points of flops 0 and 4
-def decision(delay, crossing):
+def decision(ring, resolution, replica):
+    step = ring.period / 8
     bounds = {0: [None, None], 4: [None, None]}
-    peak = 0.0
     runs = 0
+    moved = []
+    kicks = []
 
     def record(offset, late):
         for bit, after in late.items():
@@ -221,64 +305,78 @@ def decision(delay, crossing):
                 bounds[bit][0] = offset
 
     # An edge at offset x samples the phases at x plus the sampling delay, so the flops
-    # switch at a negative offset.
-    for offset in (-2 * STEP, 0.0):
-        actual, late, disturbance = probe(delay, crossing, offset, f"decision{runs}")
+    # switch at a negative offset. The two brackets lie well clear of it, time the outputs
+    # and, beside a replica ring, give the kickback.
+    for offset in (-2 * step, 0.0):
+        actual, late, delays, kick = probe(ring, offset, f"decision{runs}", replica)
         runs += 1
-        peak = max(peak, disturbance)
+        moved += list(delays)
+        kicks.append(kick)
         record(actual, late)
     if any(low is None or high is None for low, high in bounds.values()):
-        sys.exit(f"decision: a flop does not switch between {-2 * STEP * 1e12:.2f} and 0 ps")
+        sys.exit(f"decision: a flop does not switch between {-2 * step * 1e12:.2f} and 0 ps")
+    if not moved:
+        sys.exit("decision: no output moved after a bracketing edge")
 
     while runs < 10:
         bit = max(bounds, key=lambda key: bounds[key][1] - bounds[key][0])
         low, high = bounds[bit]
-        if high - low <= RESOLUTION:
+        if high - low <= resolution:
             break
-        actual, late, disturbance = probe(delay, crossing, (low + high) / 2, f"decision{runs}")
+        actual, late, _, _ = probe(ring, (low + high) / 2, f"decision{runs}")
         runs += 1
-        peak = max(peak, disturbance)
         record(actual, late)
 
     centres = [(low + high) / 2 for low, high in bounds.values()]
-    sampling = -float(np.mean(centres))
-    aperture = max(max(high for _, high in bounds.values()) + sampling,
-                   -sampling - min(low for low, _ in bounds.values()))
+    offset = -float(np.mean(centres))
+    aperture = max(max(high for _, high in bounds.values()) + offset,
+                   -offset - min(low for low, _ in bounds.values()))
     print("decision: " + ", ".join(f"flop {bit} between {low * 1e12:.2f} and {high * 1e12:.2f} ps"
                                    for bit, (low, high) in bounds.items()), flush=True)
-    return sampling, aperture, peak
+    figures = {"offset_ps": offset * 1e12, "aperture_ps": aperture * 1e12,
+               "decision_delay_ps": float(np.mean(moved)) * 1e12}
+    if replica:
+        figures["kickback_mv"] = max(kick[0] for kick in kicks) * 1e3
+        figures["kickback_shift_fs"] = max(kick[1] for kick in kicks) * 1e15
+    return offset, figures
 
 
 # Step the reference edge through one ring period, then hold with en low
-def sweep(delay, crossing, sampling):
-    period = REF + STEP / 2
-    first = crossing - sampling + STEP / 4
-    while first < SETTLE + period:
-        first += RING
+def sweep(ring, offset, name="sweep"):
+    step = ring.period / 8
+    period = 10 * ring.period + step / 2
+    first = ring.crossing_after(START + period) - offset + step / 4
     ports = [first + (index - 1) * period for index in range(SWEEP + HOLD + 1)]
     enable_fall = ports[SWEEP] + 0.75 * REF
     stop = ports[-1] + READ + 0.1e-9
-    table = simulate("sweep", [port - delay for port in ports], [enable_fall], stop)
+    table = simulate(name, ring.band, ring.vctrl, [port - ring.delay for port in ports],
+                     [enable_fall], stop)
 
-    edges = reference_edges(table, len(ports), "sweep")
+    edges = reference_edges(table, len(ports), name)
     sampled = edges[1:SWEEP + 1]
     held = edges[SWEEP + 1:]
 
-    # margin of every sampling instant to the nearest phase crossing
+    # where each sampling instant falls in the ring cycle
+    rises = pair_crossings(table, 0)
+    positions = measure.cycle_positions(rises, sampled + offset)
     every = np.concatenate([pair_crossings(table, bit) for bit in range(8)])
-    margin = min(np.min(np.abs(every - edge - sampling)) for edge in sampled)
-    print(f"sweep: nearest phase crossing {margin * 1e12:.2f} ps from a sampling instant",
-          flush=True)
+    margin = min(np.min(np.abs(every - edge - offset)) for edge in sampled)
+    during = rises[(rises > sampled[0]) & (rises < sampled[-1])]
+    period_during = float(np.mean(np.diff(during)))
+    print(f"{name}: ring at {1e-9 / period_during:.4f} GHz, nearest phase crossing "
+          f"{margin * 1e12:.2f} ps from a sampling instant", flush=True)
 
-    # codes against an ideal sampler delayed by the measured sampling delay
+    # codes against an ideal sampler shifted by the measured offset
     read = words(table, sampled)
-    good = 0
-    for step, (got, edge) in enumerate(zip(read, sampled)):
-        want = measure.ideal_word(table["time"], [table[name] for name in PHASES], edge + sampling)
-        right = got == want and measure.is_thermometer(got)
-        good += int(right)
-        print(f"step {step:2d}: read {measure.word_text(got)} expected {measure.word_text(want)} "
-              f"{'pass' if right else 'FAIL'}", flush=True)
+    right = []
+    for index, (got, edge) in enumerate(zip(read, sampled)):
+        want = measure.ideal_word(table["time"], [table[name] for name in PHASES], edge + offset)
+        good = got == want and measure.is_thermometer(got)
+        right.append(good)
+        print(f"step {index:2d}: {positions[index] * 16:5.2f} sixteenths, read {measure.word_text(got)} "
+              f"expected {measure.word_text(want)} {'pass' if good else 'FAIL'}", flush=True)
+    codes_ok = measure.distinct_right(positions, right, SWEEP)
+    covered = measure.distinct_right(positions, [True] * len(positions), SWEEP)
 
     # hold with en low
     kept = words(table, held)
@@ -286,48 +384,56 @@ def sweep(delay, crossing, sampling):
     print(f"hold: {measure.word_text(read[-1])} before, "
           + " ".join(measure.word_text(word) for word in kept) + " on gated edges", flush=True)
 
-    peak = kickback(table, sampled)
-    shift = measure.edge_shift(table["time"], table["v(ph0)"], table["v(replica0)"], VDD / 2,
-                               sampled[0], sampled[-1] + REF / 2)
-    print(f"sweep: kickback {peak * 1e3:.3f} mV, phase 0 edges move up to {shift * 1e15:.1f} fs",
-          flush=True)
-
     # power with en high and low
     power_on = measure.average_power(table["time"], table["i(vsub)"], VDD, sampled[0], sampled[-1])
     power_off = measure.average_power(table["time"], table["i(vsub)"], VDD, held[0], held[-1])
 
     # clock to q
-    delays = measure.clock_to_q(table["time"], [table[name] for name in OUTPUTS], sampled, VDD,
-                                REF / 2)
+    delays = measure.clock_to_q(table["time"], [table[name] for name in OUTPUTS], sampled, VDD, REF / 2)
     if len(delays) == 0:
         sys.exit("sweep: no output changed after a reference edge")
     print(f"clock to q: {len(delays)} changes, {np.min(delays) * 1e12:.2f} to "
           f"{np.max(delays) * 1e12:.2f} ps", flush=True)
 
-    return {"codes_ok": good, "hold_ok": int(hold), "kickback": peak,
-            "power_uw": power_on * 1e6, "power_off_uw": power_off * 1e6,
-            "clk_to_q_ps": float(np.max(delays)) * 1e12}
+    return covered, period_during, rises, {"codes_ok": codes_ok, "hold_ok": int(hold), "power_uw": power_on * 1e6,
+            "power_off_uw": power_off * 1e6, "clk_to_q_ps": float(np.max(delays)) * 1e12,
+            "sampling_margin_ps": margin * 1e12}
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Subsampler testbench")
+    parser.add_argument("--short", action="store_true", help="decision delay and offset only")
+    short = parser.parse_args().short
     WORK.mkdir(parents=True, exist_ok=True)
     (WORK / ".spiceinit").write_text(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n"
                                      "set num_threads=1\n")
-    print(f"subsampler bench at vdd {VDD:g} V in {WORK}", flush=True)
+    print(f"subsampler bench{' (short)' if short else ''} at {CORNER}, vdd {VDD:g} V in {WORK}", flush=True)
     try:
-        delay, crossing = calibrate()
-        sampling, aperture, peak = decision(delay, crossing)
-        figures = sweep(delay, crossing, sampling)
+        ring = find_ring(short)
+        offset, figures = decision(ring, SHORT_RESOLUTION if short else RESOLUTION, not short)
+        if not short:
+            covered, period, rises, found = sweep(ring, offset)
+            runs = 1
+
+            # The ring drifts by a few hundredths of a percent as its floating band nodes settle, and
+            # over 160 cycles that can crowd two steps into one sixteenth. Run again at the sweep's own period.
+            if covered < SWEEP:
+                print(f"sweep: steps cover {covered} sixteenths, run again at {1e-9 / period:.4f} GHz", flush=True)
+                ring.crossing = rises[rises >= START + 10 * period][0]
+                ring.period = period
+                covered, period, rises, found = sweep(ring, offset, "sweep_again")
+                runs = 2
+            figures |= found
+            figures["sweep_runs"] = runs
     except measure.MeasureError as error:
         sys.exit(f"measurement failed: {error}")
-    figures["sampling_delay_ps"] = sampling * 1e12
-    figures["aperture_ps"] = aperture * 1e12
-    figures["kickback_mv"] = max(figures["kickback"], peak) * 1e3
+    figures["ring_ghz"] = ring.frequency / 1e9
+    figures["ring_band"] = ring.band
+    figures["ring_vctrl_v"] = ring.vctrl
+    figures["cpu_s"] = cpu_seconds()
 
-    for name in ("codes_ok", "hold_ok", "sampling_delay_ps", "aperture_ps", "kickback_mv",
-                 "power_uw", "power_off_uw", "clk_to_q_ps"):
-        value = figures[name]
-        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.5g}")
 
 
 if __name__ == "__main__":

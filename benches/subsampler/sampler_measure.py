@@ -151,3 +151,64 @@ def clock_to_q(time, outputs, edges, vdd, limit):
             if len(after):
                 delays.append(after[0] - edge)
     return np.array(delays)
+
+
+def ring_period(rises, start, stop, tolerance=0.005):
+    """Mean period from the rising crossings between start and stop.
+
+    The mean period of the first half must agree with that of the second half within tolerance,
+    or the ring has not settled and the figure is refused.
+    """
+    rises = np.asarray(rises, dtype=float)
+    inside = rises[(rises > start) & (rises < stop)]
+    if len(inside) < 5:
+        raise MeasureError(f"{len(inside)} ring cycles between {start * 1e9:.2f} and {stop * 1e9:.2f} ns, "
+                           "at least 5 edges needed")
+    periods = np.diff(inside)
+    half = len(periods) // 2
+    first, second = np.mean(periods[:half]), np.mean(periods[half:])
+    if abs(second - first) > tolerance * second:
+        raise MeasureError(f"ring period moves from {first * 1e12:.2f} to {second * 1e12:.2f} ps")
+    return float((inside[-1] - inside[0]) / (len(inside) - 1))
+
+
+def next_band(frequencies, target):
+    """Band code to try next for target, from the frequencies measured so far (by band code).
+
+    The period is taken as linear in the band code between the two nearest measured codes that
+    bracket the target, as it is for a binary capacitor bank. When no pair brackets it, the
+    measured code nearest in frequency is returned.
+    """
+    if len(frequencies) < 2:
+        raise MeasureError("a band search needs two measured bands")
+    if any(not np.isfinite(value) or value <= 0 for value in frequencies.values()):
+        raise MeasureError("band frequencies must be positive")
+    codes = sorted(frequencies)
+    period = 1 / target
+    for low, high in zip(codes, codes[1:]):
+        first, second = 1 / frequencies[low], 1 / frequencies[high]
+        if min(first, second) <= period <= max(first, second) and first != second:
+            guess = low + (period - first) / (second - first) * (high - low)
+            return int(min(max(round(guess), low), high))
+    return min(codes, key=lambda code: abs(frequencies[code] - target))
+
+
+def cycle_positions(rises, instants):
+    """Position of each instant within its ring cycle, 0 to 1 from the rising crossing before it."""
+    rises = np.asarray(rises, dtype=float)
+    positions = []
+    for instant in np.atleast_1d(instants):
+        index = np.searchsorted(rises, instant, side="right")
+        if index == 0 or index == len(rises):
+            raise MeasureError(f"instant {instant * 1e9:.4f} ns has no ring cycle around it")
+        positions.append((instant - rises[index - 1]) / (rises[index] - rises[index - 1]))
+    return np.array(positions)
+
+
+def distinct_right(positions, right, bins):
+    """Number of the equal parts of a cycle that hold a sampling position with the right word."""
+    if len(positions) != len(right):
+        raise MeasureError("positions and results differ in length")
+    if np.any((np.asarray(positions) < 0) | (np.asarray(positions) >= 1)):
+        raise MeasureError("a position lies outside its cycle")
+    return len({int(position * bins) for position, good in zip(positions, right) if good})

@@ -1,12 +1,9 @@
 * Stand-in mmd
 
-* Divides by 10 whatever the modulus inputs say, so the stand-in loop runs in integer mode only.
+* Counts ring edges down from mod - 1 to 0 and reads mod[3:0] at 0, late in the cycle like the
+* transistor divider. fdiv is high in counts 3 to 0, so it rises on the ring edge into count 3.
+* fin and mod[3:0] are digital: the ring and the logic drive them without bridges.
 .subckt mmd fin mod3 mod2 mod1 mod0 fdiv vdd vss
-ain [fin] [dfin] bhv_in
-acount dfin dfdiv bhv_divide
+acount [mod3 mod2 mod1 mod0] fin null [dfdiv] bhv_counter
 aout [dfdiv] [fdiv] bhv_out
-rmod3 mod3 vss 1meg
-rmod2 mod2 vss 1meg
-rmod1 mod1 vss 1meg
-rmod0 mod0 vss 1meg
 .ends

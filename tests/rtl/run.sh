@@ -9,10 +9,23 @@ mkdir -p "$build"
 
 rtl=(
   "$root/rtl/gen/bogle_predistortion_pkg.sv"
+  "$root/rtl/bogle_calibration_pkg.sv"
   "$root/rtl/bogle_predistortion.sv"
   "$root/rtl/bogle_mash.sv"
   "$root/rtl/bogle_phase_decoder.sv"
   "$root/rtl/bogle_divider_count.sv"
+  "$root/rtl/bogle_registers.sv"
+  "$root/rtl/bogle_sequencer.sv"
+  "$root/rtl/bogle_band_search.sv"
+  "$root/rtl/bogle_lock_detect.sv"
+)
+
+# Logic top with the calibration beneath it
+top=(
+  "$root/rtl/gen/bogle_calibration_tables_pkg.sv"
+  "$root/rtl/bogle_calibration_divider.sv"
+  "$root/rtl/bogle_calibration.sv"
+  "$root/rtl/bogle_digital.sv"
 )
 
 passed=0
@@ -95,17 +108,58 @@ else
   failed=$((failed + 1))
 fi
 
+# Regenerate the calibration tables and compare with the committed package
+echo "== calibration tables"
+if python3 "$root/rtl/gen/calibration_tables.py" --output "$build/bogle_calibration_tables_pkg.sv" \
+    && cmp -s "$build/bogle_calibration_tables_pkg.sv" "$root/rtl/gen/bogle_calibration_tables_pkg.sv"; then
+  echo "PASS calibration_tables_current"
+  passed=$((passed + 1))
+else
+  echo "FAIL calibration_tables_current (rerun rtl/gen/calibration_tables.py)"
+  failed=$((failed + 1))
+fi
+
 echo "== lint (Verilator -Wall)"
 lint bogle_mash "$root/rtl/bogle_mash.sv"
 lint bogle_predistortion "$root/rtl/gen/bogle_predistortion_pkg.sv" "$root/rtl/bogle_predistortion.sv"
 lint bogle_phase_decoder "$root/rtl/bogle_phase_decoder.sv"
 lint bogle_divider_count "$root/rtl/bogle_divider_count.sv"
+lint bogle_registers "$root/rtl/bogle_registers.sv"
+lint bogle_sequencer "$root/rtl/bogle_sequencer.sv"
+lint bogle_band_search "$root/rtl/bogle_band_search.sv"
+lint bogle_lock_detect "$root/rtl/bogle_lock_detect.sv"
+lint bogle_calibration "$root/rtl/gen/bogle_predistortion_pkg.sv" "$root/rtl/bogle_calibration_pkg.sv" \
+  "$root/rtl/gen/bogle_calibration_tables_pkg.sv" "$root/rtl/bogle_calibration_divider.sv" \
+  "$root/rtl/bogle_calibration.sv"
+lint bogle_digital "${rtl[@]}" "${top[@]}"
 
 run_verilator tb_mash
 run_verilator tb_predistortion
 run_verilator tb_phase_decoder
 run_verilator tb_divider_count
 run_icarus tb_reset "$root/benches/loop/loop_logic.sv"
+run_verilator tb_registers
+run_verilator tb_sequencer
+run_verilator tb_band_search
+run_verilator tb_lock_detect
+run_icarus tb_digital "${top[@]}"
+
+# Calibration against the sampled loop of each case in tests/cases/calibration
+echo "== tb_calibration (Verilator)"
+calibration_dir="$build/tb_calibration"
+rm -rf "$calibration_dir"
+if verilator --binary --timing --build-jobs 1 --timescale 1ps/1ps -Wno-fatal --top-module tb_calibration \
+    -Mdir "$calibration_dir" "${rtl[@]}" "$root/rtl/gen/bogle_calibration_tables_pkg.sv" \
+    "$root/rtl/bogle_calibration_divider.sv" "$root/rtl/bogle_calibration.sv" "$here/tb_calibration.sv" \
+    > "$build/tb_calibration.build.log" 2>&1; then
+  "$calibration_dir/Vtb_calibration" +cases="$root/tests/cases/calibration/cases.txt" 2>&1 \
+    | tee "$build/tb_calibration.log"
+  tally tb_calibration "$build/tb_calibration.log" "${PIPESTATUS[0]}"
+else
+  tail -n 20 "$build/tb_calibration.build.log"
+  echo "FAIL tb_calibration did not build"
+  failed=$((failed + 1))
+fi
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -3,12 +3,16 @@
 
 module tb_predistortion;
 
+  import bogle_calibration_pkg::*;
+
   localparam logic [19:0] LOWER_LIMIT = 20'h80000;
   localparam logic [19:0] UPPER_LIMIT = 20'hBFD70;
 
   logic        fdiv = 1'b0;
   logic        rst_n = 1'b1;
   logic        bypass = 1'b0;
+  logic        load = 1'b0;
+  logic [COEFFICIENT_BITS-1:0] coefficients = NOMINAL_COEFFICIENTS;
   logic [19:0] setpoint = 20'hA0000;
   logic [19:0] modulator_input;
 
@@ -16,6 +20,8 @@ module tb_predistortion;
     .fdiv(fdiv),
     .rst_n(rst_n),
     .bypass(bypass),
+    .load(load),
+    .coefficients(coefficients),
     .setpoint(setpoint),
     .modulator_input(modulator_input)
   );
@@ -33,7 +39,8 @@ module tb_predistortion;
   endtask
 
   // Step the set-point and follow the output
-  task automatic check_step(input string name, input logic [19:0] start, input logic [19:0] target);
+  task automatic check_step(input string name, input logic [19:0] start, input logic [19:0] target,
+                            input real lowest_ratio = 2.8, input real highest_ratio = 3.4);
     int    step;
     int    deviation;
     int    peak;
@@ -59,7 +66,7 @@ module tb_predistortion;
     end
     final_error = int'(modulator_input) - int'(target);
     ratio = real'(peak) / real'(step);
-    ok = ratio > 1.8 && ratio < 2.4 && final_error == 0;
+    ok = ratio > lowest_ratio && ratio < highest_ratio && final_error == 0;
     report(ok, name, $sformatf("peak %.3f times the step at cycle %0d, final error %0d LSB",
                                ratio, peak_cycle, final_error));
   endtask
@@ -131,6 +138,26 @@ module tb_predistortion;
            $sformatf("%0d cycles away from the set-point after bypass was released", changes));
   endtask
 
+  // Nominal set with its numerators set equal to its denominators
+  function automatic logic [COEFFICIENT_BITS-1:0] identity_set();
+    logic [COEFFICIENT_BITS-1:0] value;
+    value = '0;
+    value[FIELD_SLOW_A1 * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH] = coefficient_field(NOMINAL_COEFFICIENTS, FIELD_SLOW_A1);
+    value[FIELD_SLOW_A2 * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH] = coefficient_field(NOMINAL_COEFFICIENTS, FIELD_SLOW_A2);
+    return value;
+  endfunction
+
+  // Load a coefficient set while bypassed
+  task automatic load_set(input logic [COEFFICIENT_BITS-1:0] value);
+    bypass = 1'b1;
+    @(negedge fdiv);
+    coefficients = value;
+    load = 1'b1;
+    @(negedge fdiv);
+    load = 1'b0;
+    coefficients = '0;
+  endtask
+
   initial begin
     $display("tb_predistortion: set-point filter cases");
     rst_n = 1'b0;
@@ -141,6 +168,11 @@ module tb_predistortion;
     check_step("predistortion_hop", 20'hA0000, 20'hA2000);
     check_clamp("predistortion_clamp_high", 20'hB8000, 20'hBE666, UPPER_LIMIT);
     check_clamp("predistortion_clamp_low", 20'h88000, 20'h81000, LOWER_LIMIT);
+    // A loaded set with every C field at zero passes the set-point unchanged
+    load_set(identity_set());
+    check_step("predistortion_loaded_identity", 20'hA0000, 20'hA1000, 0.999, 1.001);
+    load_set(NOMINAL_COEFFICIENTS);
+    check_step("predistortion_reloaded_nominal", 20'hA0000, 20'hA1000);
     check_bypass();
     check_bypass_exit();
     $finish;

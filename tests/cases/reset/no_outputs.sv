@@ -1,0 +1,7 @@
+// Top without outputs
+
+module empty_top (
+  input  logic clock
+);
+
+endmodule

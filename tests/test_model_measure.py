@@ -1,0 +1,197 @@
+"""Model bench measurements on signals with known answers"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import bench  # noqa: E402
+
+PERIOD_S = 2.5e-9
+FREQUENCIES = np.geomspace(0.2e6, 100e6, 600)
+
+
+def second_order_step(natural_hz, damping, cycles=2048, step_ps=10.0):
+    """Output delay of a second-order low-pass to a reference delay step, from the last
+    sample before the step."""
+    omega = 2 * math.pi * natural_hz
+    damped = omega * math.sqrt(1 - damping ** 2)
+    time = np.arange(cycles) * PERIOD_S
+    response = 1 - np.exp(-damping * omega * time) * (np.cos(damped * time)
+                                                      + damping / math.sqrt(1 - damping ** 2) * np.sin(damped * time))
+    return np.concatenate([[0.0], step_ps * response])
+
+
+def test_butterworth_bandwidth():
+    print("second-order response, damping 0.707, 8 MHz")
+    response = bench.loop_response(second_order_step(8e6, 1 / math.sqrt(2)), 10.0, FREQUENCIES)
+    bandwidth, peaking = bench.bandwidth_peaking(FREQUENCIES, response)
+    print(f"bandwidth {bandwidth:.3f} MHz, peaking {peaking:.3f} dB")
+    assert bandwidth == pytest.approx(8.0, rel=0.02)
+    assert peaking < 0.1
+
+
+def test_peaked_bandwidth():
+    print("second-order response, damping 0.5, 6 MHz")
+    response = bench.loop_response(second_order_step(6e6, 0.5), 10.0, FREQUENCIES)
+    bandwidth, peaking = bench.bandwidth_peaking(FREQUENCIES, response)
+    expected = 6.0 * math.sqrt(1 - 2 * 0.25 + math.sqrt(4 * 0.0625 - 4 * 0.25 + 2))
+    print(f"bandwidth {bandwidth:.3f} MHz against {expected:.3f}, peaking {peaking:.3f} dB against 1.249")
+    assert bandwidth == pytest.approx(expected, rel=0.02)
+    assert peaking == pytest.approx(-20 * math.log10(2 * 0.5 * math.sqrt(0.75)), abs=0.1)
+
+
+def test_negative_step():
+    print("the same response to a step of -10 ps")
+    response = bench.loop_response(-second_order_step(6e6, 0.5), -10.0, FREQUENCIES)
+    bandwidth, _ = bench.bandwidth_peaking(FREQUENCIES, response)
+    assert bandwidth == pytest.approx(7.632, rel=0.02)
+
+
+def test_response_of_wrong_sign_fails():
+    print("output moving against the step")
+    with pytest.raises(bench.BenchError):
+        bench.loop_response(-second_order_step(6e6, 0.5), 10.0, FREQUENCIES)
+
+
+def test_unsettled_response_fails():
+    print("record cut off before the response settles")
+    with pytest.raises(bench.BenchError):
+        bench.loop_response(second_order_step(0.3e6, 0.3, cycles=256), 10.0, FREQUENCIES)
+
+
+def test_garbled_response_fails():
+    print("a sample that is not a number, a short record, a zero step")
+    samples = second_order_step(6e6, 0.5)
+    samples[100] = math.nan
+    with pytest.raises(bench.BenchError):
+        bench.loop_response(samples, 10.0, FREQUENCIES)
+    with pytest.raises(bench.BenchError):
+        bench.loop_response(second_order_step(6e6, 0.5)[:20], 10.0, FREQUENCIES)
+    with pytest.raises(bench.BenchError):
+        bench.loop_response(second_order_step(6e6, 0.5), 0.0, FREQUENCIES)
+
+
+def exponential_hop(time_constant_ns, start_hz=4.00e9, final_hz=4.05e9, cycles=400, lead=16):
+    """Reference edge times and ring phase of a frequency settling exponentially from the
+    request at edge lead."""
+    times = (np.arange(cycles) - lead) * PERIOD_S
+    tau = time_constant_ns * 1e-9
+    after = np.maximum(times, 0)
+    phase = np.where(times < 0, start_hz * times,
+                     final_hz * after + (start_hz - final_hz) * tau * (1 - np.exp(-after / tau)))
+    return (times + 1e-6) * 1e12, phase, 1e-6 * 1e12
+
+
+def expected_settling(time_constant_ns, start_hz=4.00e9, final_hz=4.05e9):
+    """Centre of the last 40 ns gate reading outside 100 ppm for an exponential."""
+    half = 20.0 / time_constant_ns
+    gain = math.sinh(half) / half
+    return time_constant_ns * math.log(abs(start_hz - final_hz) / final_hz * gain / 1e-4)
+
+
+def test_exponential_settling():
+    print("frequency settling with a 25 ns time constant")
+    times, phase, request = exponential_hop(25.0)
+    centre, frequency = bench.gate_readings(times, phase, request)
+    settling = bench.settling_ns(centre, frequency, 4.05e9)
+    expected = expected_settling(25.0)
+    print(f"settles in {settling:.2f} ns, expected {expected:.2f} ns less one gate step")
+    assert expected - 2.5 - 1e-6 <= settling <= expected + 1e-6
+
+
+def test_hop_picks_the_worst_run_in_both_orders():
+    print("two runs of 20 and 30 ns time constant, in both orders")
+    runs = {}
+    for tau in (20.0, 30.0):
+        times, phase, request = exponential_hop(tau)
+        runs[tau] = bench.gate_readings(times, phase, request)
+    for order in ((20.0, 30.0), (30.0, 20.0)):
+        mean_ns, single_ns, _ = bench.hop_figures([runs[tau] for tau in order], 4.05e9)
+        print(f"order {order}: mean {mean_ns:.2f} ns, worst single {single_ns:.2f} ns")
+        assert single_ns == pytest.approx(bench.settling_ns(*runs[30.0], 4.05e9))
+        assert single_ns >= expected_settling(30.0) - 2.5
+        assert expected_settling(20.0) - 2.5 < mean_ns < expected_settling(30.0)
+
+
+def test_unsettled_hop_fails():
+    print("a hop still 300 ppm off at the end of its record")
+    times, phase, request = exponential_hop(25.0, final_hz=4.05e9)
+    centre, frequency = bench.gate_readings(times, phase, request)
+    with pytest.raises(bench.BenchError):
+        bench.settling_ns(centre, frequency, 4.05e9 * (1 + 300e-6))
+
+
+def test_garbled_hop_fails():
+    print("edge times out of order, and too few edges")
+    times, phase, request = exponential_hop(25.0)
+    times[50], times[51] = times[51], times[50]
+    with pytest.raises(bench.BenchError):
+        bench.gate_readings(times, phase, request)
+    with pytest.raises(bench.BenchError):
+        bench.gate_readings(times[:10], phase[:10], request)
+    with pytest.raises(bench.BenchError):
+        bench.hop_figures([], 4.05e9)
+
+
+def phase_modulated(tones, carrier_hz=4.0e9, cycles=4096):
+    """Output delay (ps) with sinusoidal tones of the given (frequency, amplitude ps)."""
+    time = np.arange(cycles) * PERIOD_S
+    return sum(amplitude * np.sin(2 * math.pi * frequency * time + 0.3) for frequency, amplitude in tones) \
+        + 3.0 + 1e-4 * np.arange(cycles)
+
+
+def sideband_dbc(amplitude_ps, carrier_hz=4.0e9):
+    return 20 * math.log10(2 * math.pi * carrier_hz * amplitude_ps * 1e-12 / 2)
+
+
+def test_known_sideband():
+    print("0.2 ps of phase modulation at 3.3 MHz on 4.0 GHz")
+    level, offset = bench.worst_spur(phase_modulated([(3.3e6, 0.2)]), 4.0e9)
+    print(f"{level:.2f} dBc at {offset / 1e6:.3f} MHz, expected {sideband_dbc(0.2):.2f} dBc")
+    assert level == pytest.approx(sideband_dbc(0.2), abs=0.1)
+    assert offset == pytest.approx(3.3e6, abs=0.2e6)
+
+
+def test_worst_sideband_in_both_orders():
+    print("tones of 0.05 and 0.4 ps, in both orders")
+    for tones in ([(2.0e6, 0.05), (17.0e6, 0.4)], [(2.0e6, 0.4), (17.0e6, 0.05)]):
+        level, offset = bench.worst_spur(phase_modulated(tones), 4.0e9)
+        larger = max(tones, key=lambda tone: tone[1])
+        print(f"tones {tones}: {level:.2f} dBc at {offset / 1e6:.3f} MHz")
+        assert level == pytest.approx(sideband_dbc(0.4), abs=0.1)
+        assert offset == pytest.approx(larger[0], abs=0.2e6)
+
+
+def test_garbled_spectrum_fails():
+    print("a sample that is not a number, and a short record")
+    samples = phase_modulated([(3.3e6, 0.2)])
+    samples[7] = math.inf
+    with pytest.raises(bench.BenchError):
+        bench.worst_spur(samples, 4.0e9)
+    with pytest.raises(bench.BenchError):
+        bench.worst_spur(samples[:100], 4.0e9)
+
+
+def test_model_error_against_the_own_correction():
+    print("a step of -150 ps, the measured correction 1.3 times the model's")
+    model = [50.0, -100.0, -80.0, -60.0, -45.0, -40.0]
+    measured = [44.0, -106.0] + [-106.0 + 1.3 * (value + 100.0) for value in model[2:]]
+    error = bench.model_error_pct(measured, model)
+    print(f"error {error:.2f}%, expected 30%")
+    assert error == pytest.approx(30.0)
+    assert bench.model_error_pct(model, model) == pytest.approx(0.0)
+    assert bench.model_error_pct(model, measured) == pytest.approx(0.3 * 60 / 78 * 100)
+
+
+def test_model_error_garbled_fails():
+    print("unequal lengths, a value that is not a number, no correction")
+    with pytest.raises(bench.BenchError):
+        bench.model_error_pct([1.0, 2.0, 3.0], [1.0, 2.0])
+    with pytest.raises(bench.BenchError):
+        bench.model_error_pct([1.0, math.nan, 3.0], [1.0, 2.0, 3.0])
+    with pytest.raises(bench.BenchError):
+        bench.model_error_pct([1.0, 2.0, 3.0], [1.0, 5.0, 5.0])

@@ -40,10 +40,37 @@ The ring bench integrates with finer steps than the loop deck, so at the vctrl t
 The settling run of the two-run form first counted the stand-in divider inside the logic library. Its edges then moved with the simulator's time step, about 5 ps, and the PFD phase error wandered by 6.7 ps with 103 ppm of frequency error after 250 ns. With the transistor divider in its place, the fitted stand-in ring changed frequency by up to 2000 ppm from one probe run to the next, because its integration error at a 5 ps step follows the step pattern that the divider sets. CI therefore runs the whole transistor loop at every corner, and `make loop-two-run` keeps the two-run form for further work.
 
 ### Slow tail after the preset
-In the first whole run at tt, with the preset at the probe's 4.0 GHz point, the transistor loop still settled to a vctrl 5 mV lower and kept a PFD phase error near -50 ps. The loop met the lock criteria at 200 ns (-94 ppm, 4.4 ps) and at 250 ns (-55 ppm, 2.7 ps), but not at 140 to 180 ns. A steady current into vctrl, most likely gate leakage of the 4000 fins of varactor, is the suspected cause and is listed in `signoff/pending`.
+In the first whole run at tt, with the preset at the probe's 4.0 GHz point, the transistor loop still settled to a vctrl 5 mV lower and kept a PFD phase error near -50 ps. The loop met the lock criteria at 200 ns (-94 ppm, 4.4 ps) and at 250 ns (-55 ppm, 2.7 ps), but not at 140 to 180 ns. A steady current into vctrl, most likely gate leakage of the varactors, was first suspected. The settling run of the two-run form later showed the same creep of about -0.09 ps a cycle at 250 ns with no DC current and no varactor load on vctrl at all, and a static error of -18 ps from 750 ns on, so the creep is the R1 C1 tail and the static error comes from the PFD and pump. The model shows the same tail.
 
 ### No operating point for the whole loop at ff_cold
-At ff_cold the whole transistor loop stops at its first time point with "timestep too small", before any transient. The divider bench met the same fault with its flip-flops half-switched and fixed it by setting every flop with `.ic`, but the loop deck sets only vctrl, vcp and two ring phases. This is not fixed yet, and lock at every corner stays in `signoff/pending`.
+At ff_cold the whole transistor loop stops at its first time point with "timestep too small", before any transient. The divider bench met the same fault with its flip-flops half-switched and fixed it by setting every flop with `.ic`, but the loop deck sets only vctrl, vcp and two ring phases. The ten-cycle transistor run of the two-run form now starts from the settling run's state (below).
+
+### Gear integration slowed the transistor ring
+At 5 ps steps gear integration ran the transistor ring about 0.5% slower than trapezoidal integration in the same probe run (-8400 against -3600 ppm), which accounts for much of the first loop's 0.4% preset miss. Transistor runs now use trapezoidal integration.
+
+### vctrl dropped when the transistor ring started
+The ring's varactors pulled vctrl down by 11 mV within one cycle from an operating point, and by 62 mV (ss_hot) and 109 mV (ff_cold) from a `uic` start, after which vctrl crept back through R3. A short start run and two probe corrections now set the transistor run's vctrl start.
+
+### Settling-run step collapse at a PFD reset
+The settling run sometimes drove its time step to 1e-23 s at a PFD reset, at one maximum step and not another. Gear integration, a 2 ps minimum break and a ladder of maximum steps (30, 20 and 12 ps) carry it through.
+
+### Divider edge left the PFD's down latch set
+The first aligned divider edge of a transistor run arrived while the reference was idle and left the down latch set, so later edges paired wrongly. A short clearing pulse half a cycle ahead of the first aligned edge fixes it.
+
+### Stand-in ring without a load on vctrl
+The d_osc stand-in first had no capacitance and no current on vctrl, so the settling run did not see the varactor's load. The measured capacitance and DC current of the ring bench are now added to it.
+
+### Repeated time values in the waveform file
+With `numdgt=9` ngspice wrote equal time values for close points, which the measurement code rejects. The decks use `numdgt=12`.
+
+### Transistor run from a uic start did not show the step
+Started from `uic`, because the pump and bias found no operating point at ss_hot, the transistor ring kept drifting for tens of nanoseconds, and the 150 ps step's correction was lost in the drift (locked = 0, model error 101% at tt). Started from an operating point at tt, the same run gave the right count and sign. The transistor run now starts from an operating point at every corner: `.ic` on vctrl, vcp, the filter's zero node, the ring phases and every divider flop, `.nodeset` on the 73 internal nodes of the PFD, pump and bias from the end of the settling run, and the bias enabled inside the operating point. ngspice's gmin stepping then finds it at ss_hot too.
+
+### Transistor ring slower than the ring bench's table
+In the loop the transistor ring ran 698, 842 and 1255 ppm (tt, ss_hot, ff_cold) below where the ring bench's table places it at the same vctrl, most likely because the bench reads a few cycles right after start-up while the nodes of switched-off band capacitors still float. The transistor run probes its ring over three whole divider cycles with the pump held and moves vctrl's start and the filter's charge by the shift that puts it at 4.0 GHz. The settling run's preset is not retuned.
+
+### Biased pre-step frequency handed to the model
+The ring runs unevenly inside a divider cycle (about +/-130 ppm in a three-cycle pattern), so a frequency read from ring edge to ring edge was biased (-118 against -27 ppm at tt) and gave the model a wrong start. The pre-step frequency is read over whole divider cycles.
 
 ## Ring and output buffer
 
@@ -58,6 +85,12 @@ One operating point settled with vctrl at 0.05 V and gave a false 4.18 GHz. Each
 
 ### A note read as a failure
 ngspice's "gmin stepping failed" note was read as a failed point. Failures are now found from each point's own result line.
+
+### Operating point of the redesigned ring
+The redesigned ring found no operating point in a deck without the flops ("timestep too small" at node band0). Both ring decks of the divider and subsampler benches carry `rshunt=1e10`.
+
+### Start-up drift of vctrl
+As the ring starts, its varactors pull vctrl about 8 mV low, and through 8 kOhm it takes some 20 ns to recover, so short probes read the ring slow. The probes hold vctrl at its set value for the first 0.5 to 0.8 ns. A further drift of about 0.03% remains from the floating nodes of band capacitors that are switched off; the subsampler bench runs its sweep once more at the measured period when it finds two steps in one sixteenth.
 
 ## Divider
 
@@ -104,6 +137,9 @@ The pump bench's DC sweeps stopped with "timestep too small" at ff_cold, first w
 ### Start-up deck at ff_cold
 With `en` low the bias cell found no operating point at ff_cold. The start-up deck powers up from zero with `uic` and asserts `en` at 1 ns.
 
+### Pump mismatch over the codes in use at ss_hot
+Judged over every code from 2 to 29 instead of code 13 alone, the up and down mismatch reaches 13.1% at ss_hot (code 29, vcp 0.15 V) and 5.4% at code 18. The down sink (NN1 with the NN3 and NN4 stack) runs out of headroom at vcp 0.15 V above about 90 uA. It is not mended yet and stands in `signoff/pending`. The pump current also falls from 83 to 59 uA between vcp 0.15 and 0.5 V at ss_hot (code 13), which the model takes from the pump table.
+
 ## Tests
 
 ### Measurement modules of one name
@@ -119,3 +155,68 @@ Inverting the full fourth-order loop gave a step peak of 3.0 times the step. The
 
 ### vlnggen read Verilator's options and misnamed the library
 ngspice took Verilator's options as its own, and vlnggen names its library `.so` when the sources end in `.sv`. The build script calls `ngspice -- vlnggen` and renames the library.
+
+### Calibration failure taken as its end
+The calibration raises fail while it is still busy, and at the end raises done together with fail. The sequencer waits for busy to fall with done or fail before it goes to ready or to the failure state.
+
+### Verilator testbench of the top saw no reset
+Two-state Verilator without `--x-initial-edge` gave the fdiv reset synchroniser no reset edge, so band search ended at band 0. The top's testbench runs in Icarus, and the model is built with `--x-initial-edge`.
+
+### Icarus limits
+Icarus accepts neither `inside` nor unpacked array parameters. The sequencer uses explicit comparisons, and the calibration's tables are generated as a function with a case statement.
+
+### Modulator input 12.0 at the end of an N = 12 calibration
+The falling-edge launch register loaded the calibration's idle set-point of 12.0 two fdiv cycles before the synchronised select dropped the calibration route. It now loads only while the calibration measures and keeps its last value otherwise.
+
+### Phase step at ready in integer mode
+The calibration route kept the MASH running through the fit of about 300,000 reference cycles, and switching it off at ready stepped the output by about one ring cycle (+1100 ppm over 100 cycles). The route now ends when the calibration stops measuring, before the fit.
+
+### Constant offset of the first sample
+The quantisation of a record's first sample stood as a constant offset over the whole record and gave about 3% error in the zero. The least-squares fit removes the mean.
+
+### Tails of the previous pair
+The tail of the previous step pair and the dither transient biased the zero by about 0.6%. One unrecorded pair runs first, and the fit's model simulates a preceding pair.
+
+### Latency moved without a refit
+Choosing the latency by comparing residuals without a refit picked one a cycle late at half the nominal gain and 0.69 times the nominal zero, and the zero came out 6% high. The fit is repeated at the latency and one cycle either side, and the best is kept.
+
+### Shift of an unsigned expression
+An arithmetic shift of an unsigned expression gave 2042 instead of -5.8 in the fit's model, and the fit ran into its limits. A signed cast fixes it.
+
+### Dither lost at a zero fraction
+With a zero fraction the MASH accumulators stand still, so the one-cycle 1/64 dither never moved the lock phase, and the zero came out -14% to +17% over the lock positions. Integer N is calibrated 1/128 off the target, toward the middle of the range.
+
+### Zero read 3 to 5% high
+The calibration's loop model left out the varactor capacitance on vctrl, which adds to C3. The tables now take C3 plus 250 fF of varactor.
+
+### Gain about 2% off after trim
+The pump gives about 38.7 + 3.24 x trim uA at tt, not a current in proportion to 10 + trim, so the gain predicted for the chosen trim was off. The calibration measures and fits once more at the chosen trim, which adds 67,216 reference cycles.
+
+### Hop of 170 to 190 ns with exact gain and zero
+The predistortion inverted a continuous second-order loop, while C2 and R3 with C3 and the varactor make the fast closed-loop pair complex, which left a 3000 ppm overshoot at 60 to 80 ns. The predistortion now places its zeros on the closed-loop poles of the sampled loop, and the mean hop settles in 70 ns in the logic bench. The predistorted step now peaks at 3.1 times the step.
+
+## Model
+
+### Bypass start not in steady state
+A 50 ps pre-step error held by its balancing current drifted 1.3 ps in ten cycles when the filter started at rest. The model starts from the periodic steady state.
+
+### Step response spoiled by settling after calibration
+A 10 ps step showed 0.39 ps of drift left from calibration. The step response has a lead-in of 2048 cycles and a check that the output is settled before the step.
+
+### Cubic through bunched points turned over
+At ff_cold one band's cubic peaked at 0.35 V and fell to 4.45 GHz at 0.5 V, and the 4.8 GHz loop ran away. The fit lowers the degree until the curve rises over 0.15 to 0.5 V.
+
+### Wait for ready shorter than calibration
+A wait of 400,000 reference cycles was too short at ss_hot. The model and logic benches wait 1,100,000 cycles, above the sequencer's time-out of 1,048,576.
+
+### Offset and delay of the subsampler summed
+The model first added the subsampler's decision offset and delay, and took the vctrl current with the wrong sign. Both follow the benches' own definitions now.
+
+### Modulus 0 at time zero
+In two-state Verilator the reset had no edge, so the divider model started at modulus 0. The model is built with `--x-initial-edge`.
+
+### Model slowed to a crawl with the loop open
+With the logic's fdiv stopped, the loop ran open and the pump model, which has no compliance limit, drove vctrl to -20 V. The cubic tuning curve there gave a frequency that the phase solver could not follow, and the case ran past its 15-minute guard. The ring model now holds its curve at the rails (0 to 0.8 V) and at 0.5 GHz or more.
+
+### Scenario failures voided every model row
+One scenario's failed check (vctrl outside the pump's range at N = 8, ff_cold) made the model bench exit non-zero, so no model row was measured at that corner. A scenario whose checks fail now leaves out only its own figures, and the bench still fails when the model itself stops. A calibration that reports failure leaves the loop locked at the trim it reached, and the bench measures that loop, so the planted loop-filter fault shows as peaking instead of a crash.

@@ -50,9 +50,11 @@ The cells hold 61 (`tspc23`) and 86 (`mmd_ext`) devices, 269 in the whole divide
 
 ## Bench
 
-`run.py` is a signoff command bench. It needs the cells `tspc23`, `mmd_ext` and `INVx2_ASAP7_75t_R`, and includes `spice/mmd.spice` from the project root. The input clock comes from a pulse source with 18 ps edges through two kit inverters, and `fdiv` is loaded with two kit inverters (the PFD input and the head of the clock tree of the logic). A d_state machine clocked by `fdiv` stands in for the fdiv-domain registers of the logic and drives each modulus bit through a kit inverter. Kit inverters are used in place of BUFx2 because ngspice stalls on the BUFx2 netlist of the PDK when its output is low (about 25 Newton iterations a time point).
+`run.py` is a signoff command bench. It needs the cells `tspc23`, `mmd_ext`, `INVx2_ASAP7_75t_R`, `ring_stage`, `outbuf` and `INVx1_ASAP7_75t_R`, and includes `spice/mmd.spice` and `spice/ring.spice` from the project root. It stops when `SIGNOFF_CORNER` or `SIGNOFF_PROCESS` is unset, because the toggle target must come from the corner under test. The input clock comes from a pulse source with 18 ps edges through two kit inverters, and `fdiv` is loaded with two kit inverters (the PFD input and the head of the clock tree of the logic). A d_state machine clocked by `fdiv` stands in for the fdiv-domain registers of the logic and drives each modulus bit through a kit inverter. Kit inverters are used in place of BUFx2 because ngspice stalls on the BUFx2 netlist of the PDK when its output is low (about 25 Newton iterations a time point).
 
-Each run presents the moduli 15, 4, 14, 5, 13, 6, 12, 7, 11, 8, 10 and 9, one per output cycle, and counts the input edges in every interval. A modulus divides right when its interval holds exactly that many input edges, and `fdiv` swings fully and stays high for at least 100 ps. The sequence crosses the extension boundary on most steps, so every run also checks that a change lands whole on the next cycle. The bench runs the sequence at 5.76 GHz and at the toggle target of the process (7.0 GHz at ss, 8.4 GHz at tt and 10.0 GHz at ff). It then tries 1.3 times the target and halves the step once to find `fmax_ghz`.
+The toggle target is 1.2 times the highest ring frequency of the same corner, which the bench measures first. The ring runs with its loads in the PLL (`outbuf` on ph0, ph2, ph4 and ph6, a kit INVx2 on `clk_i` and on `clk_q`, a kit INVx1 isolation inverter on every phase), vctrl at 0.5 V behind the last loop-filter section, and the band bits as static levels behind 1 kOhm. The varactors take charge from vctrl as the ring starts, which would leave vctrl some millivolts low for about 20 ns behind 8 kOhm, so a switch holds vctrl at 0.5 V for the first 0.8 ns. Band codes 0 and 31 are simulated for 4.5 ns each, the frequency is read from the rising edges of ph0 after the first 1 ns, and the faster of the two is the fastest band. No frequency or band direction is assumed, so the target follows any change to the ring.
+
+Each run presents the moduli 15, 4, 14, 5, 13, 6, 12, 7, 11, 8, 10 and 9, one per output cycle, and counts the input edges in every interval. A modulus divides right when its interval holds exactly that many input edges, and `fdiv` swings fully and stays high for at least 100 ps. The sequence crosses the extension boundary on most steps, so every run also checks that a change lands whole on the next cycle. The bench runs the sequence at 5.76 GHz and at the toggle target. It then tries 1.3 times the target, or 0.75 times it if the target failed, and halves the step once to find `fmax_ghz`.
 
 | Figure | Meaning |
 |---|---|
@@ -61,7 +63,27 @@ Each run presents the moduli 15, 4, 14, 5, 13, 6, 12, 7, 11, 8, 10 and 9, one pe
 | power_uw | supply power of the divider at 4.0 GHz and modulus 10, over whole output cycles |
 | delay_ps | delay from the input edge that ends a cycle to the rising edge of `fdiv`, at 4.0 GHz |
 | pulse_ps | narrowest `fdiv` pulse at 5.76 GHz and at the toggle target |
+| ring_fmax_ghz, ring_band | frequency and band code of the fastest ring band at vctrl 0.5 V |
+| toggle_ghz | toggle target, 1.2 times `ring_fmax_ghz` |
+| cpu_s | CPU time of the script and its ngspice runs |
 
 The operating point needs a known start state (`.ic` on every flop) and a 10 GOhm shunt on every node at ff_cold. Steps are held to 2.5 ps, because longer ones end in "timestep too small" at ff_cold.
 
-You can run one corner while you work with `signoff sim CONFIG mmd --corner tt`, where CONFIG lists the bench and its three cells. The counting code is tested with `python3 -m pytest tests/test_mmd_count.py`. Its test waveforms are written by `tests/cases/mmd/make_cases.py`.
+## Results
+
+Schematic, one run per corner of `signoff sim signoff/bogle.toml mmd`, with the ring of the same tree. CPU time is for the whole bench.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ring_fmax_ghz (band 0) | 6.39 | 5.08 | 7.77 |
+| toggle_ghz | 7.66 | 6.10 | 9.32 |
+| moduli_ok | 12 | 12 | 12 |
+| fmax_ghz | 9.96 | 7.93 | 12.12 |
+| power_uw | 26.4 | 22.9 | 31.2 |
+| delay_ps | 78.1 | 106.8 | 58.2 |
+| pulse_ps | 275 | 347 | 225 |
+| cpu_s | 365 | 478 | 486 |
+
+The first search step, 1.3 times the target, passed at every corner, so `fmax_ghz` is a lower bound. An earlier ring, whose band capacitors did not follow `cscale`, reached 9.40 GHz at ff_cold, and with it the divider also divided every modulus right at the target of 11.28 GHz and at 14.66 GHz.
+
+You can run one corner while you work with `signoff sim signoff/bogle.toml mmd --corner tt`. The counting code is tested with `python3 -m pytest tests/test_mmd_count.py tests/test_mmd_ring.py`. Its test waveforms are written by `tests/cases/mmd/make_cases.py`.

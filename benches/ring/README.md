@@ -1,6 +1,8 @@
 # Ring oscillator and output buffer
 
-The oscillator is a four-stage pseudo-differential ring (`ring` in `spice/ring.spice`) built from the leaf `ring_stage`. Each stage has two main inverters, a weaker cross-coupled pair that holds its two sides in antiphase, a 5-bit binary switched-capacitor bank on each output and an nfet varactor on each output. Stage 0 takes the outputs of stage 3 crossed, so the ring has one net inversion and runs at half a period per four stage delays. The ring is not starved. Coarse tuning is done by the bands and fine tuning by vctrl on the varactors, so the frequency rises with vctrl and falls as the band code rises.
+The oscillator is a four-stage pseudo-differential ring (`ring` in `spice/ring.spice`) built from the leaf `ring_stage`. Each stage has two main inverters, a weaker cross-coupled pair that holds its two sides in antiphase, a 5-bit binary bank of switched MOS capacitors on each output, a fixed MOS load on each output and an nfet varactor on each output. Stage 0 takes the outputs of stage 3 crossed, so the ring has one net inversion and runs at half a period per four stage delays. The ring is not starved. Coarse tuning is done by the bands and fine tuning by vctrl on the varactors, so the frequency rises with vctrl and falls as the band code rises.
+
+Every capacitor of the stage is a MOS device except the wire loads. A MOS capacitor follows the process corner, and it moves against the drive of the inverters: at mid-swing an slvt nfet gives 0.057 fF a fin at tt, 15% less at ss_hot and 24% more at ff_cold. The slow corner therefore sees less load and the fast corner more, which narrows the spread of the ring frequency between ff_cold and ss_hot to about 1.5:1 at a fixed band. Each bank capacitor is an slvt nfet with its gate on the phase node and its channel on a switch node, and an rvt switch grounds the switch node when the band bit is high.
 
 The leaf `outbuf` turns the taps ph0, ph4 and ph2, ph6 into the in-phase clock `clk_i` (in phase with ph0) and the quadrature strobe `clk_q` (in phase with ph2). Every tap drives one 8-fin inverter, and a weak cross-coupled pair between the two first-stage outputs of each chain aligns their crossings.
 
@@ -20,43 +22,72 @@ In `ring_stage`, outp is driven from inn and outn from inp, so outp follows inp 
 |---|---|---|
 | `ring_stage` | main inverters N1 to N4 | pmos_slvt and nmos_slvt, 40 fins |
 | | cross-coupled pair N5 to N8 | pmos_slvt and nmos_slvt, 12 fins |
-| | varactors N9, N10 (gate on the output, channel on vctrl) | nmos_slvt, 500 fins |
-| | band capacitors, each side | 4.3, 8.6, 17.2, 34.4 and 68.8 fF for band0 to band4 |
-| | band switches | nmos_rvt, 2, 4, 8, 16 and 32 fins |
-| | fixed load, each side | 26 fF |
+| | varactors N9, N10 (gate on the output, channel on vctrl) | nmos_slvt, 440 fins |
+| | band capacitors N21 to N30 (gate on the output, channel on the switch node) | nmos_slvt, 64, 128, 256, 512 and 1024 fins for band0 to band4 |
+| | band switches N11 to N20 | nmos_rvt, 2, 4, 8, 16 and 32 fins |
+| | fixed loads N31, N32 (gate on the output, channel on vss) | nmos_slvt, 640 fins |
 | `outbuf` | first stages | slvt, 8 fins |
 | | keepers | slvt, 2 fins |
 | | second stages | slvt, 8 fins |
 | | final stages | slvt, 16 fins |
 
-The slvt flavour is used in the ring because its delay varies least over the corners. The ring frequency at a fixed band and vctrl still differs by about 1.9:1 between ff_cold and ss_hot, and this is what sets the width of the band bank.
-
 ## Running the bench
 
-The bench is a signoff command bench. You run it at one or more corners from the project root, for example:
+The bench is a signoff command bench. You run it at one corner from the project root, for example:
 
 ```
-signoff sim CONFIG ring --corner tt,ss_hot,ff_cold -j 3
+signoff sim signoff/bogle.toml ring --corner tt
 ```
 
-where CONFIG lists `ring_stage` and `outbuf` as cells and a bench `ring` with `command = "python3 benches/ring/run_ring.py"` and `cell = ["ring_stage", "outbuf"]`. The script reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, includes `spice/ring.spice` from the project root and works in `$SIGNOFF_DIR`. It needs 5 to 7 minutes of one core for each corner.
+The script reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, includes `spice/ring.spice` and `spice/subsampler.spice` from the project root and works in `$SIGNOFF_DIR`. The netlist must hold `ring_stage`, `outbuf`, `saff`, `tspc23`, `INVx1_ASAP7_75t_R` and `AND2x2_ASAP7_75t_R`.
 
-The ring is loaded as in the PLL. The outbuf is placed on ph0, ph2, ph4 and ph6, with 1 fF on clk_i for the divider clock input and an equal dummy on clk_q. Each phase also drives a 2-fin subsampler isolation inverter. The band bits are static levels behind 1 kOhm, about the output resistance of a kit BUFx2, and vctrl is set through 8 kOhm and 0.5 pF, the last section of the loop filter, both scaled with the corner.
+The ring is loaded by the stages that follow it in the PLL, each on its own supply so that the ring current is read alone.
 
-Every band is simulated at vctrl 0.15 and 0.5 V, which is the range that the charge pump can hold at 0.665 V. The vctrl of the band chosen for 4.0 GHz is then stepped in 50 mV. Frequency is read from the third to the sixth rising edge of ph0. A point whose first and last period differ by more than 0.5%, or whose transient stopped early, is simulated again for longer and in finer steps. The script exits non-zero if a point fails twice or ngspice fails.
-
-The band chosen for 4.0 GHz is the one with the largest reach on its closer side. Kv is the slope of the 50 mV segment that crosses 4.0 GHz.
-
-| Figure | Meaning |
+| Net | Load |
 |---|---|
-| `fmin_ghz` | lowest frequency, slowest band at vctrl 0.15 V |
-| `fmax_ghz` | highest frequency, fastest band at vctrl 0.5 V |
-| `overlap_pct` | smallest overlap of adjacent bands that both reach into 3.2 to 4.8 GHz, in percent of the lower edge of the overlap |
-| `kv_ghz_per_v` | Kv at the 4.0 GHz point |
-| `reach_up_pct`, `reach_down_pct` | reach above and below 4.0 GHz in the chosen band |
-| `band_4g`, `vctrl_4g` | band code and vctrl for 4.0 GHz |
+| ph0 to ph7 | the whole subsampler (kit INVx1 isolation inverters, sense-amplifier flops and the kit AND2x2 clock gate) with `en` and `fref` low |
+| ph0, ph2, ph4, ph6 | `outbuf` |
+| clk_i | the first `tspc23` cell of the divider, dividing by two, with a kit INVx1 as the clock input of the second cell |
+| clk_q | a kit INVx1 as the receiver of the strobe |
+| band4 to band0 | static levels behind 1 kOhm, about the output resistance of a kit BUFx2 |
+| vctrl | 8 kOhm and 0.5 pF, the last section of the loop filter, both scaled with the corner |
 
-The script also writes `ring_tuning.csv` (band, vctrl, f_ghz) and logs the ring and buffer power and the clk_i to clk_q phase at the point nearest 4.0 GHz. You can plot the table with:
+The rest of the divider moved the ring frequency by 0.01% at tt and added 40% to the cost of each point, so the bench carries the first cell alone. The flops of the divider cell and the latches of the subsampler are given `.ic` values, because the dynamic nodes of the divider have no DC path.
+
+Each point is a transient from an operating point with ph0 low, ph4 high and vctrl at its set value. The 8 kOhm resistor is bypassed until shortly before the third rising edge of ph0, because the varactor charge in oscillation differs from that at the operating point and would otherwise leave vctrl 10 to 15 mV off its set value for several nanoseconds. Frequency is read from the third to the sixth rising edge of ph0, and the vctrl filed with it is the mean measured over those cycles. A point whose measured vctrl misses its set value by more than 5 mV is simulated once more with the set value moved by the miss, and both points are kept. This happens when the varactor current into vctrl does not cancel between the two sides of the stages, as with the planted fault, whose ripple leaves vctrl 25 to 40 mV off when the bypass opens. A point more than 60 mV off fails the bench, because it points to a wrong operating point. A point whose first and last period differ by more than 0.5%, or whose transient stopped early, is simulated again for longer and in finer steps, and the script exits non-zero if a point fails twice or ngspice fails.
+
+The end of a band at vctrl 0.15 or 0.5 V is read on the line through the two points of that band nearest to it, and the nearest must lie within 20 mV.
+
+### Full form
+
+The full form is the signoff bench. It reads band 0 at vctrl 0.5 V and band 31 at 0.15 V, which give `fmax_ghz` and `fmin_ghz`, and finds the bands near 3.2 and 4.8 GHz as the short form does, from bands 0, 16 and 31 at vctrl 0.3 V. It then reads both ends of every band from the one beyond 4.8 GHz to the one beyond 3.2 GHz, and widens that set until its first and last bands lie wholly outside 3.2 to 4.8 GHz. The bands are monotonic in the code, so every band past those is outside as well.
+
+The band chosen for 4.0 GHz is the one with the largest reach on its closer side. Its vctrl is then stepped in 50 mV, and three more points are placed 12 mV apart around the 4.0 GHz point. Kv is the least-squares slope of the points within 20 mV of the 4.0 GHz point.
+
+### Short form
+
+Other benches measure the ring in their own run with `python3 benches/ring/run_ring.py --short` and the same `SIGNOFF_*` environment. The short form reads bands 0, 16 and 31 at vctrl 0.3 V, interpolates the code for 3.2, 4.0 and 4.8 GHz against the period and reads the three bands nearest each estimate, which encloses every target between two adjacent bands. It reads both ends of the two bands that enclose 4.0 GHz and chooses between them as the full form does. For 3.2 and 4.8 GHz it takes the band that runs nearer the target at 0.3 V and reads the end beyond the target. Each neighbour of the 4.0 GHz band is read at 0.3 V and at the end that runs nearer 4.0 GHz. One point is then placed at each lock point as first estimated, and two more 8 mV either side of the lock point found with it, because the first estimate comes from three points on a compressive curve and can be 15 mV off. Kv at each target is the least-squares slope of the points within 20 mV of its lock point, and at least three are required. A last run holds vctrl at the 4.0 GHz point with an ideal source, which gives the DC current into vctrl at the operating point and the small-signal capacitance from a 20 mV ramp over 11 cycles.
+
+The band for 4.0 GHz can differ from the full form's where two bands hold 4.0 GHz with nearly equal reach.
+
+### Figures
+
+| Figure | Form | Meaning |
+|---|---|---|
+| `fmin_ghz` | full | lowest frequency, band 31 at vctrl 0.15 V |
+| `fmax_ghz` | full | highest frequency, band 0 at vctrl 0.5 V |
+| `overlap_pct` | full | smallest overlap of adjacent bands that both reach into 3.2 to 4.8 GHz, in percent of the lower edge of the overlap |
+| `band_4g`, `vctrl_4g` | both | band and measured vctrl for 4.0 GHz |
+| `kv_ghz_per_v` | both | Kv at the 4.0 GHz point |
+| `reach_up_pct`, `reach_down_pct` | both | reach above and below 4.0 GHz in the chosen band |
+| `band_3g2`, `vctrl_3g2`, `kv_3g2_ghz_per_v` | short | band, vctrl and local Kv for 3.2 GHz |
+| `band_4g8`, `vctrl_4g8`, `kv_4g8_ghz_per_v` | short | band, vctrl and local Kv for 4.8 GHz |
+| `vctrl_leak_na` | short | DC current that the ring draws out of vctrl at `vctrl_4g`, positive when it would pull vctrl down |
+| `cvar_ff` | short | small-signal capacitance of the ring on vctrl at `vctrl_4g` |
+| `ring_power_mw` | both | ring supply power at the point nearest 4.0 GHz |
+| `cpu_s` | both | CPU seconds of the script and its ngspice runs |
+
+The script writes `ring_tuning.csv` (band, vctrl, f_ghz, with vctrl as measured). In the full form every band of the table has a point at both ends of vctrl. The script also logs the buffer power and the clk_i to clk_q phase at the point nearest 4.0 GHz. You can plot the table with:
 
 ```
 python3 benches/ring/plot_tuning.py ring_tuning.csv --title tt
@@ -66,33 +97,45 @@ The plot needs matplotlib.
 
 ## Results
 
-The bench was run on the schematics at the three corners, with the wire loads at 1. Power and the clk_i to clk_q phase are taken at the fine point nearest 4.0 GHz.
+The bench was run on the schematics at the three corners, with the wire loads at 1. Power and the clk_i to clk_q phase are taken at the point nearest 4.0 GHz. The step is the rise of the fast end from one band to the next, and the range is the fast end over the slow end of one band, both over the bands that reach into 3.2 to 4.8 GHz.
 
-| Figure | tt | ss_hot | ff_cold |
+| Full form | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `fmin_ghz` | 2.177 | 1.571 | 3.003 |
-| `fmax_ghz` | 6.948 | 5.090 | 9.409 |
-| `overlap_pct` | 5.44 | 5.44 | 5.82 |
-| `kv_ghz_per_v` | 1.75 | 1.60 | 1.22 |
-| `reach_up_pct` | 7.01 | 4.87 | 4.28 |
-| `reach_down_pct` | 4.15 | 6.16 | 5.99 |
-| `band_4g` | 12 | 5 | 22 |
-| `vctrl_4g` (V) | 0.244 | 0.294 | 0.307 |
-| Bands reaching 3.2 to 4.8 GHz | 7 to 19 | 0 to 11 | 15 to 31 |
-| Largest band step in those bands (%) | 4.4 | 4.6 | 3.7 |
-| Ring power (mW) | 2.04 | 1.30 | 3.16 |
-| Buffer power (mW) | 0.063 | 0.054 | 0.079 |
-| clk_q after clk_i (degrees) | 89.8 | 90.3 | 90.2 |
-| ngspice CPU (s) | 351 | 309 | 371 |
+| `fmin_ghz` | 2.554 | 2.085 | 3.017 |
+| `fmax_ghz` | 6.374 | 5.067 | 7.757 |
+| `overlap_pct` | 4.30 | 4.65 | 4.29 |
+| `kv_ghz_per_v` | 1.10 | 1.38 | 1.25 |
+| `reach_up_pct` | 3.49 | 5.51 | 5.19 |
+| `reach_down_pct` | 4.66 | 3.44 | 3.09 |
+| `band_4g` | 14 | 6 | 20 |
+| `vctrl_4g` (V) | 0.297 | 0.245 | 0.242 |
+| Bands reaching 3.2 to 4.8 GHz | 6 to 23 | 0 to 15 | 13 to 31 |
+| Band step (%) | 2.43 to 3.63 | 2.72 to 3.57 | 2.18 to 3.50 |
+| Band range (%) | 6.67 to 10.64 | 7.32 to 10.33 | 6.41 to 10.53 |
+| Ring power (mW) | 1.98 | 1.25 | 3.10 |
+| Buffer power (mW) | 0.064 | 0.053 | 0.083 |
+| clk_q after clk_i (degrees) | 89.4 | 88.8 | 89.3 |
+| `cpu_s` | 1240 | 683 | 1064 |
 
-The specification's ring rows (range_low, range_high and band_overlap) are met at every corner. The largest band step stays below 5.5% and the varactor range exceeds the step by 6% or more in every band used. Kv at the 4.0 GHz point is 1.75 GHz/V at tt, above the 1.2 GHz/V that the loop was first planned with, and the spread over the corners is 1.43:1.
+The specification's ring rows (range_low, range_high and band_overlap) are met at every corner, with 5.7% of margin on fmin at ff_cold and 5.5% on fmax at ss_hot. Every band used has a range of at least its step plus 4%, and the reach on each side of the 4.0 GHz point is at least 3%. Kv at the 4.0 GHz point spreads 1.25:1 over the corners. The tt column comes from an earlier revision of the script, which ran each point for 8 periods of the previous point's frequency instead of 6, held the filter bypass for a cycle longer and took more runs to find the bands near 3.2 and 4.8 GHz. Its figures are read in the same way, and its `cpu_s` is higher for those reasons. All three runs came before the bench completed the bands that the band search reads at 0.3 V alone (bands 0, 16 and 31 where they lie outside the swept set), which adds two or three points to the table and, by construction, changes no figure.
+
+| Short form | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `band_4g`, `vctrl_4g` (V) | 14, 0.296 | 6, 0.244 | 20, 0.241 |
+| `kv_ghz_per_v` | 1.11 | 1.37 | 1.25 |
+| `band_3g2`, `vctrl_3g2` (V), `kv_3g2_ghz_per_v` | 22, 0.257, 0.82 | 14, 0.271, 0.88 | 30, 0.304, 0.67 |
+| `band_4g8`, `vctrl_4g8` (V), `kv_4g8_ghz_per_v` | 8, 0.320, 1.46 | 0, 0.263, 1.70 | 14, 0.285, 1.62 |
+| `reach_up_pct`, `reach_down_pct` | 3.52, 4.67 | 5.53, 3.43 | 5.19, 3.10 |
+| `vctrl_leak_na` | 0.40 | 0.08 | 0.22 |
+| `cvar_ff` | 125.7 | 119.1 | 165.7 |
+| `ring_power_mw` | 1.98 | 1.25 | 3.10 |
+| Points | 28 | 27 | 28 |
+| `cpu_s` | 425 | 338 | 553 |
+
+The short form takes 6 to 9 CPU-minutes a corner, above the 3 minutes that it was planned for, because every point carries the subsampler and divider loads. It chose the same band for 4.0 GHz as the full form at every corner, and its vctrl_4g and Kv agree with the full form's within 1 mV and 1.3%.
 
 ## Limitations
 
-The band capacitors are ideal and do not follow `cscale`. If they did, the spread between ff_cold and ss_hot would grow by the ratio of the capacitor corners and the bank would no longer cover the range.
+The DC current into vctrl is read at the operating point, with the ring held in one state, so half the varactors have their gate at vdd and half at ground. The current averaged over seven whole cycles of the running ring carries tens of nanoamperes of integration noise (-9 nA at tt and -54 nA at ss_hot in the runs above, against 0.4 and 0.08 nA held), so it is logged beside the held value but not printed as the figure.
 
-The isolation inverters are plain 2-fin inverters in the deck, and the band bits are driven through a resistor. The extracted kit cells (INVx1, BUFx2) were tried first. Their femtofarad internal nodes made ngspice abort with a time step too small at ff_cold and made each point about ten times slower. A 2-fin transistor buffer on the band bits also aborted at ff_cold.
-
-The varactor capacitance is compressive in vctrl, so Kv at the 4.0 GHz point (usually near vctrl 0.25 V) is above the average slope over the 0.15 to 0.5 V range.
-
-The mean vctrl at the ring sits 7 to 15 mV below its set value at 0.15 V, because of varactor gate leakage through the 8 kOhm section. The table is written against the set value.
+The varactor capacitance is compressive in vctrl, so Kv at the 4.0 GHz point is above the average slope of its band in the lower half of the vctrl range and below it in the upper half.

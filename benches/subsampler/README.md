@@ -45,51 +45,64 @@ All devices are regular threshold. The isolation inverters are kit cells with 3 
 
 ## Running the testbench
 
-The testbench is a signoff command bench. You list `saff`, INVx1_ASAP7_75t_R, BUFx2_ASAP7_75t_R and AND2x2_ASAP7_75t_R as cells of the bench, with `command = "python3 benches/subsampler/run.py"`, and run it from the project root:
+The testbench is a signoff command bench. Its cells are `saff`, `ring_stage`, `outbuf`, INVx1_ASAP7_75t_R, BUFx2_ASAP7_75t_R and AND2x2_ASAP7_75t_R, with `command = "python3 benches/subsampler/run.py"`. You run it from the project root:
 
 ```
-signoff sim CONFIG subsampler --corner tt
+signoff sim signoff/bogle.toml subsampler --corner tt
 ```
 
 The script writes its decks, logs and waveforms into `$SIGNOFF_DIR` and reports each step as it goes. It exits non-zero when ngspice fails, aborts or stops short of the end time, and when a measurement cannot be made.
 
-The eight phases are 4.0 GHz pulse sources with 15 ps edges, each buffered by a kit INVx1 and loaded with the ring's 0.5 fF wire load. fref and en come from pulse sources through kit BUFx2 cells. Each output drives a kit INVx1, which stands in for the D pin of the synchroniser flop. The subsampler has its own supply branch, so its power excludes the drivers. A replica of phases 0 and 4 drives an unclocked copy of the isolation inverters and flops, and the kickback is the difference between ph0 and this replica.
+The subsampler samples the real ring (`spice/ring.spice`), loaded as in the PLL: `outbuf` on ph0, ph2, ph4 and ph6, a kit INVx1 on `clk_i` and on `clk_q` for the divider input and its dummy, and the subsampler's own isolation inverters. The band bits are static levels behind 1 kOhm, and vctrl is set through 8 kOhm and 0.5 pF, the last section of the loop filter, both scaled with the corner. fref and en come from sources with 15 ps edges through kit BUFx2 cells. Each output drives a kit INVx1, which stands in for the D pin of the synchroniser flop. The subsampler has its own supply branch, so its power excludes the ring and the drivers.
 
-The testbench runs in three steps:
+The testbench runs in four steps:
 
-1. A short calibration run measures the delay of the reference buffer and the time at which ph0 crosses ph4.
-2. Single-edge runs bisect the fref offset at which flops 0 and 4 change their decision, to 0.5 ps. The mean of the two points is the sampling delay.
-3. A sweep run moves the fref edge through one ring period in 16 steps of 15.625 ps, placed midway between the decision points. The reference period is 2.5156 ns in this run, so each edge lands one step later in the ring cycle. After the sweep, en falls while fref is low and two more edges are applied.
+1. Ring search. Band codes 0 and 31 are run at vctrl 0.325 V, and further bands are tried by taking the period as linear in the band code, until the band nearest 4.0 GHz is found. vctrl is then moved along that band's slope to 4.0 GHz. The search runs leave out the flops, which load only the isolation inverters, and last 2.3 ns (3.8 ns for the two end codes, which can run near 1.5 GHz). The last run, at the chosen band and vctrl, carries the flops, because their load moves the ring by about 0.02%, which would add up to some 8 ps over the sweep. The period is read from the ph0 to ph4 crossings after 0.7 ns, and one late fref edge gives the delay of the reference buffer. The varactors take charge from vctrl as the ring starts, which would leave vctrl 8 mV low for some 20 ns behind 8 kOhm, so a switch holds vctrl at its set value for the first 0.5 ns of every run.
+2. Single-edge runs bisect the fref offset at which flops 0 and 4 change their decision, to 0.5 ps. These runs start with every q low, so that the first decision moves the outputs that read high. The first two runs place the edge a quarter period before and at the ph0 to ph4 crossing, well clear of the decision point. They time the outputs, and each carries a replica ring with an unclocked subsampler that starts from the same state, so that the kickback is the difference between ph0 and the replica's ph0.
+3. A sweep run moves the fref edge through one ring period in 16 steps of 1/16 period, placed midway between the decision points. The reference period is 10 ring periods plus 1/16 period, about 2.516 ns, so each edge lands one step later in the ring cycle. After the sweep, en falls while fref is low and two more edges are applied. The ring still speeds up by a few hundredths of a percent over the sweep as its floating band nodes settle, and over 160 ring cycles that can crowd two steps into one sixteenth of the period. When the steps do not cover all sixteen, the sweep is run once more with the ring period measured over the first sweep.
+
+With `--short` the script skips the vctrl step of the ring search, so the ring runs within a band step of 4.0 GHz, bisects to 3 ps without the replica and stops there. It prints `offset_ps`, `decision_delay_ps` and `cpu_s` for the model fit in less than two CPU-minutes.
 
 ## Figures
 
 | Figure | Definition |
 |---|---|
-| codes_ok | sweep steps (of 16) whose word is a rotating run of four ones and equals that of an ideal sampler delayed by the sampling delay |
+| codes_ok | sixteenths of the ring period that hold a sweep step whose word is a rotating run of four ones and equals that of an ideal sampler shifted by `offset_ps` |
 | hold_ok | 1 when the word stays unchanged over two fref edges with en low |
-| sampling_delay_ps | time from the fref edge at the subsampler port to the instant at which the flops decide, referred to the ring phases |
+| offset_ps | shift of the sampling instant from an ideal sampler clocked by the fref edge at the subsampler port, referred to the ring phases |
+| decision_delay_ps | mean delay from the fref edge at the port to a changing q, in the two single-edge runs clear of the decision points |
 | aperture_ps | smallest offset from the sampling instant at which flops 0 and 4 both decide right on both sides of a crossing |
-| kickback_mv | peak difference between ph0 and its replica within 150 ps after each rising and falling fref edge, over the sweep and the single-edge runs |
+| kickback_mv | peak difference between ph0 and the replica's ph0 within 150 ps after the fref edge of the two bracketing runs |
+| kickback_shift_fs | largest shift of a ph0 edge against the replica after that edge |
 | power_uw | mean power of the subsampler supply with en high, over 15 reference periods |
 | power_off_uw | mean power of the subsampler supply with en low, over one reference period |
 | clk_to_q_ps | largest delay from the fref port edge to a changing q in the sweep |
+| sampling_margin_ps | distance from a sampling instant of the sweep to the nearest phase crossing |
+| sweep_runs | 1, or 2 when the sweep was run again at its own ring period |
+| ring_ghz, ring_band, ring_vctrl_v | ring frequency, band and vctrl used |
+| cpu_s | CPU time of the script and its ngspice runs |
 
-A constant sampling delay does not disturb the loop-gain calibration, which works on phase differences. The aperture comes from the bisection alone, and the devices are noiseless and matched. It therefore shows only the systematic spread between the flops. Mismatch would widen it.
+The kick moves the phase of the ring, so `kickback_mv` includes the phase that the ring has lost by the time of the peak, and `kickback_shift_fs` is that phase as a time. A constant offset does not disturb the loop-gain calibration, which works on phase differences. The aperture comes from the bisection alone, and the devices are noiseless and matched. It therefore shows only the systematic spread between the flops. Mismatch would widen it.
 
 ## Results
 
-Schematic, one run per corner. CPU time is for the whole bench, on a shared machine.
+Schematic, one run per corner of `signoff sim signoff/bogle.toml subsampler`. CPU time is for the whole bench.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | codes_ok | 16 | 16 | 16 |
 | hold_ok | 1 | 1 | 1 |
-| sampling_delay_ps | 38.1 | 51.9 | 27.6 |
-| aperture_ps | 0.76 | 0.73 | 1.08 |
-| kickback_mv | 6.39 | 4.88 | 7.39 |
-| power_uw | 16.5 | 14.6 | 19.0 |
-| power_off_uw | 11.7 | 10.4 | 13.0 |
-| clk_to_q_ps | 83.5 | 118.9 | 58.7 |
-| CPU time (s) | 441 | 466 | 500 |
+| offset_ps | 35.8 | 49.9 | 26.6 |
+| decision_delay_ps | 71.9 | 97.1 | 52.0 |
+| aperture_ps | 0.73 | 0.74 | 0.74 |
+| kickback_mv | 0.047 | 0.035 | 0.065 |
+| kickback_shift_fs | 9.8 | 10.4 | 10.5 |
+| power_uw | 18.4 | 16.4 | 20.9 |
+| power_off_uw | 13.6 | 12.3 | 15.0 |
+| clk_to_q_ps | 89.8 | 145.9 | 67.0 |
+| sampling_margin_ps | 1.3 | 4.6 | 6.2 |
+| sweep_runs | 1 | 2 | 1 |
+| ring band, vctrl (V), GHz | 14, 0.297, 4.006 | 7, 0.339, 4.007 | 21, 0.334, 4.004 |
+| cpu_s | 449 | 800 | 554 |
 
-The kickback moves the edges of ph0 by at most 48 fs (ss_hot). Most of the power with en high, and all of it with en low, is drawn by the isolation inverters. The bisection stops after ten runs, and at ff_cold the decision points of flops 0 and 4 fell apart far enough that the aperture there is known only to about 1 ps.
+Driven by the ring through its isolation inverters, the flops decide about 2 ps earlier and up to 27 ps more slowly (clock to q at ss_hot) than with the 15 ps square edges of the first bench, because the differential input at the sampling instant is smaller. The kickback on the ring's own phase nets is a few tens of microvolts, far below the millivolts that a weak driver showed.

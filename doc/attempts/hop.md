@@ -1,0 +1,31 @@
+# Hop from 4.00 to 4.05 GHz
+
+The hop row asks for settling to 100 ppm of 4.05 GHz within 120 ns, read on the mean frequency of 16 MASH start states on a 40 ns gate. Every figure below comes from the model with the real logic.
+
+## Attempt 1: inverse of the dominant second-order loop
+
+The predistortion filter inverted a continuous second-order loop (gain and zero) and shaped the step with a 25 MHz third-order target. Its coefficients were those of the nominal loop until the calibration loaded the fitted ones.
+
+| Run | hop_ns | hop_single_ns | hop_nopd_ns |
+|---|---|---|---|
+| Model bench, tt, fitted to the block benches | 255 | 433 | 813 |
+| Model bench, ss_hot | 248 | 488 | 1003 |
+| Model bench, ff_cold | 385 | 1570 | 618 |
+| Logic bench `hop_predistortion`, typical figures | 190 | | |
+
+With the exact gain and zero the same filter still needed 170 ns in a linear check, because C2 and R3 with C3 and the varactor turn the fast closed-loop pair complex (about -5.6 +/- j6.7 MHz at tt), which leaves a 3000 ppm overshoot at 60 to 80 ns.
+
+## Attempt 2: zeros on the closed-loop poles of the sampled loop
+
+The first section of the filter now puts its zeros on the fast closed-loop pair of the sampled loop over the 25 MHz pole pair, and the second puts a zero on the slow closed-loop pole over the loop zero and a 25 MHz real pole. The six fields are loaded from tables over the fitted zero, with slopes against the fitted gain. The calibration also measures and fits a second time at the chosen trim, so the gain is that of the trim in use. The predistorted step now peaks at 3.1 times the step.
+
+| Run | hop_ns | hop_single_ns | hop_nopd_ns |
+|---|---|---|---|
+| Logic bench `hop_predistortion`, typical figures, varactor of 250 fF in the calibration's tables | 70 | 362.5 | |
+| Model bench, tt, fitted to the block benches of that run | 227.5 | 547.5 | 805 |
+
+At tt the fitted gain read 39.2 MHz against 37.6 MHz at the lock point and 38.7 MHz over the calibration's down step. The ring's tuning curve in the band used bends by about 14% in Kv over the 45 mV that the hop moves vctrl, so the loop that the predistortion was fitted to at 4.0 GHz is not the loop at 4.05 GHz.
+
+## Attempt 3: varactor constant from the ring bench
+
+The calibration's tables take the varactor load on vctrl as 250 fF, a typical estimate, while the ring's short bench measures 126 fF at tt (119 fF at ss_hot and 166 fF at ff_cold). With the tables regenerated for 126 fF the model bench at tt gave hop_ns 237.5 ns (hop_single_ns 592.5 ns, bandwidth 9.40 MHz), no better than with 250 fF, and the calibration's unit testbench then chose trim 10 where its reference expects 11 in one case. The tables were returned to 250 fF. The likely limit is the bend of the ring's tuning curve between 4.0 and 4.05 GHz (its fitted Kv falls by about 14% over the 45 mV of the hop at tt), which neither constant addresses. This was analysed from the fitted curve, not shown by a run with a straight curve.
