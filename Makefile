@@ -66,14 +66,13 @@ signoff: netlist
 wires2: setup netlist
 	signoff run signoff/bogle.toml -D wires=2
 
-# Plots from the last ring run at tt and the last full loop run
-RING_RUN ?= build/signoff/bogle.sim.ring/spec/ring/tt
-LOOP_RUN ?= build/signoff/bogle.sim.loop/spec/loop/tt/full
+# Plots from the last sign-off run's ring bench and settling run at tt
+RUN ?= build/signoff/bogle/spec
 plots: setup
-	python3 benches/ring/plot_tuning.py $(RING_RUN)/ring_tuning.csv --out doc/plots/tuning_tt.png \
-	  --title "Ring tuning curves at tt (ring bench, schematic)"
-	python3 benches/loop/plot_lock.py $(LOOP_RUN)/loop.dat doc/plots/lock_tt.png \
-	  --title "Lock at 4.0 GHz, tt (full transistor loop run, schematic)"
+	python3 benches/ring/plot_tuning.py $(RUN)/ring/tt/ring_tuning.csv --out doc/plots/tuning_tt.png \
+	  --title "Ring tuning at tt, sign-off run, schematic"
+	python3 benches/loop/plot_lock.py $(RUN)/loop/tt/settle/loop.dat doc/plots/lock_tt.png \
+	  --title "Settling run at tt, loop bench of the sign-off run"
 
 # The loop bench is the two-run form: settling run on a fitted ring and divider, then transistors
 loop-two-run: loop

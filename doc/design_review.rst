@@ -131,7 +131,7 @@ The first transistor loop was read as a design review, and the changed plan was 
    * - 18
      - The whole transistor deck had no operating point at ff_cold (singular matrix at a dynamic node of the divider, then timestep too small).
      - serious
-     - The transistor run starts in lock from ``.ic`` values of the settling run, with ``uic`` and a short lead-in.
+     - The transistor run starts in lock from the settling run's state: ``.ic`` on the filter nodes, the ring phases and every divider flop, and ``.nodeset`` on the PFD, pump and bias, so an operating point is found at every corner. A ``uic`` start with a longer lead-in stays as a fallback.
      - Ten-cycle transistor run of the ``loop`` bench at ff_cold.
    * - 19
      - A ten-cycle comparison of model and transistors is swamped by a static phase offset or a residual frequency error of either.
