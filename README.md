@@ -16,7 +16,7 @@ BOGLE is a fractional-N clock PLL for the clock and strobe timing of an LPDDR-cl
 
 ## Results
 
-Every figure below comes from one whole `signoff run` in a clean clone of commit 2618e98 (the run that CI makes), and the last column names the bench and run inside it. Figures marked schematic are ngspice runs of the transistor netlists, since nothing analog is drawn. Figures marked model come from the real-number model with the real logic, fitted in the same bench to the short block benches of the same corner. The logic bench runs at tt only, on the tt short forms of one model bench run.
+Every figure below comes from one whole `signoff run` in a clean clone of commit 2618e98 (the run that CI makes, which ended SIGNOFF FAIL on the planted ring fault before that fault was added to `signoff/pending`), and the last column names the bench and run inside it. Figures marked schematic are ngspice runs of the transistor netlists, since nothing analog is drawn. Figures marked model come from the real-number model with the real logic, fitted in the same bench to the short block benches of the same corner. The logic bench runs at tt only, on the tt short forms of one model bench run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Every figure below comes from one whole `signoff run` in a clean clone of commit
 
 The loop bench runs in two parts at every corner. The settling run has a d_osc ring fitted to the ring bench's short form and a digital divider, with the transistor PFD, pump, filter and bias and the logic in Verilator. It starts from the band, trim and vctrl preset that the block benches of the same run predict, with vctrl moved 1500 ppm slow on purpose and a 50 ps phase error, and runs until the lock criteria hold. The second part runs every analog block on transistors from the settling run's state, steps the reference by 150 ps and checks the divider count and the sign of the correction, and the model is then started from that run's own pre-step error and frequency and compared cycle by cycle. `locked` needs both parts.
 
-Known misses are in `signoff/pending` with their reasons. The hop misses 120 ns at every corner, the trim for 10 MHz at N = 8 leaves the pump's range, and the pump mismatch reaches 13% at ss_hot when judged over every code. The logic bench lists 18 of its 33 cases as misses: the fitted gain reads 3.5 to 4.6% above the loop gain at the lock point on the tt figures, and the hop there takes about 240 ns. The whole sign-off took more than the 200 CPU-minutes of the plan (the benches alone used about 260 CPU-minutes, and the planted faults rerun three benches at every corner).
+Known misses are in `signoff/pending` with their reasons. The hop misses 120 ns at every corner, the trim for 10 MHz at N = 8 leaves the pump's range, and the pump mismatch reaches 13% at ss_hot when judged over every code. The logic bench lists 18 of its 33 cases as misses: the fitted gain reads 3.5 to 4.6% above the loop gain at the lock point on the tt figures, and the hop there takes about 240 ns. The planted ring fault is not counted as caught: under it the ring bench reads an overlap of -0.03% at ss_hot, but runs past its time-out at tt and stops at ff_cold, so it stands in `signoff/pending` as well. The whole sign-off took more than the 200 CPU-minutes of the plan (the benches alone used about 260 CPU-minutes, and the planted faults rerun three benches at every corner).
 
 The tuning curves below are from the ring bench at tt, and the transient from the settling run of the loop bench at tt (transistor PFD, pump, filter and bias, with the d_osc ring), both of the same sign-off run. The ring bench reads every band that reaches 3.2 to 4.8 GHz at both ends of vctrl and the 4.0 GHz band finely, and the bands beyond once. `make plots` draws them again from the last runs.
 

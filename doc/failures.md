@@ -92,6 +92,9 @@ The redesigned ring found no operating point in a deck without the flops ("times
 ### Start-up drift of vctrl
 As the ring starts, its varactors pull vctrl about 8 mV low, and through 8 kOhm it takes some 20 ns to recover, so short probes read the ring slow. The probes hold vctrl at its set value for the first 0.5 to 0.8 ns. A further drift of about 0.03% remains from the floating nodes of band capacitors that are switched off; the subsampler bench runs its sweep once more at the measured period when it finds two steps in one sixteenth.
 
+### Planted ring fault not caught in time
+With the outn varactor removed by the planted fault, the ring bench read an overlap of -0.03% at ss_hot, but at tt 31 points landed more than 5 mV off their vctrl and were run again until the bench passed its time-out, and at ff_cold the band estimate found too few distinct bands and stopped. A row that gives no value at some corner does not count as caught, so the fault stands in `signoff/pending` until the bench handles a one-sided varactor.
+
 ## Divider
 
 ### First long cycle after a short one came out short
