@@ -592,7 +592,7 @@ def lined_up_start(env, work, library, settings, kind, start, target, delay=None
 
     The drop that running_start measures over the first cycles is not the whole of it, so each
     probe reads vctrl again over its last cycle, and the start is moved by 1.5 times what is
-    left. Part of a move flows on into C2 through R3 within the lead-in, so a move of exactly
+    left. Part of a move flows on into C2 through R3 within that lead-in, so a move of exactly
     what is left leaves a third to a half of it.
 
     With tune, the first probe runs three divider cycles longer and reads the ring frequency.

@@ -204,7 +204,7 @@ The predistortion inverted a continuous second-order loop, while C2 and R3 with 
 A 50 ps pre-step error held by its balancing current drifted 1.3 ps in ten cycles when the filter started at rest. The model starts from the periodic steady state.
 
 ### Step response spoiled by settling after calibration
-A 10 ps step showed 0.39 ps of drift left from calibration. The step response has a lead-in of 2048 cycles and a check that the output is settled before the step.
+A 10 ps step showed 0.39 ps of drift left from calibration. The step response starts 2048 cycles ahead of the step and checks that the output has settled before it.
 
 ### Cubic through bunched points turned over
 At ff_cold one band's cubic peaked at 0.35 V and fell to 4.45 GHz at 0.5 V, and the 4.8 GHz loop ran away. The fit lowers the degree until the curve rises over 0.15 to 0.5 V.
