@@ -174,25 +174,25 @@ C {lab_pin.sym} 300 1040 0 0 {name=l102 lab=up}
 C {lab_pin.sym} 340 1010 0 0 {name=l103 lab=up_node}
 C {lab_pin.sym} 340 1040 0 0 {name=l104 lab=vdd}
 T {16 fins, dumps the up current while idle} 360 1080 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 640 1040 0 0 {name=NN1 model=nmos_lvt nfin=16}
+C {devices/asap7_nfet.sym} 640 1040 0 0 {name=NN1 model=nmos_lvt nfin=32}
 C {lab_pin.sym} 660 1010 0 0 {name=l105 lab=vcp}
 C {lab_pin.sym} 620 1040 0 0 {name=l106 lab=dn}
 C {lab_pin.sym} 660 1070 0 0 {name=l107 lab=down_node}
 C {lab_pin.sym} 660 1040 0 0 {name=l108 lab=vss}
-T {16 fins, down steering switch, small drop at 148 uA} 680 1080 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 960 1040 0 0 {name=NN2 model=nmos_lvt nfin=16}
+T {32 fins, down steering switch, 34 mV drop at 125 uA} 680 1080 0 0 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 960 1040 0 0 {name=NN2 model=nmos_lvt nfin=32}
 C {lab_pin.sym} 980 1010 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 940 1040 0 0 {name=l110 lab=dnb}
 C {lab_pin.sym} 980 1070 0 0 {name=l111 lab=down_node}
 C {lab_pin.sym} 980 1040 0 0 {name=l112 lab=vss}
-T {16 fins, feeds the down sink while idle} 1000 1080 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 1280 1040 0 0 {name=NN3 model=nmos_lvt nfin=32}
+T {32 fins like NN1, feeds the down sink while idle} 1000 1080 0 0 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 1280 1040 0 0 {name=NN3 model=nmos_lvt nfin=48}
 C {lab_pin.sym} 1300 1010 0 0 {name=l113 lab=down_node}
 C {lab_pin.sym} 1260 1040 0 0 {name=l114 lab=sink_gate}
 C {lab_pin.sym} 1300 1070 0 0 {name=l115 lab=down_mid}
 C {lab_pin.sym} 1300 1040 0 0 {name=l116 lab=vss}
-T {32 fins, down sink, four times the replica} 1320 1080 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 1600 1040 0 0 {name=NN4 model=nmos_lvt nfin=32}
+T {48 fins, down sink, four times the replica} 1320 1080 0 0 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 1600 1040 0 0 {name=NN4 model=nmos_lvt nfin=48}
 C {lab_pin.sym} 1620 1010 0 0 {name=l117 lab=down_mid}
 C {lab_pin.sym} 1580 1040 0 0 {name=l118 lab=sink_gate}
 C {lab_pin.sym} 1620 1070 0 0 {name=l119 lab=vss}
@@ -216,42 +216,42 @@ C {lab_pin.sym} 620 1300 0 0 {name=l130 lab=vss}
 C {lab_pin.sym} 660 1270 0 0 {name=l131 lab=replica_up}
 C {lab_pin.sym} 660 1300 0 0 {name=l132 lab=vdd}
 T {4 fins, always-on copy of the up switch} 680 1340 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 960 1300 0 0 {name=NQ4 model=nmos_lvt nfin=4}
+C {devices/asap7_nfet.sym} 960 1300 0 0 {name=NQ4 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 980 1270 0 0 {name=l133 lab=replica}
 C {lab_pin.sym} 940 1300 0 0 {name=l134 lab=vdd}
 C {lab_pin.sym} 980 1330 0 0 {name=l135 lab=replica_down}
 C {lab_pin.sym} 980 1300 0 0 {name=l136 lab=vss}
-T {4 fins, always-on copy of the down switch} 1000 1340 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 1280 1300 0 0 {name=NQ5 model=nmos_lvt nfin=8}
+T {8 fins, always-on copy of the down switch} 1000 1340 0 0 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 1280 1300 0 0 {name=NQ5 model=nmos_lvt nfin=12}
 C {lab_pin.sym} 1300 1270 0 0 {name=l137 lab=replica_down}
 C {lab_pin.sym} 1260 1300 0 0 {name=l138 lab=amp_out}
 C {lab_pin.sym} 1300 1330 0 0 {name=l139 lab=replica_down_mid}
 C {lab_pin.sym} 1300 1300 0 0 {name=l140 lab=vss}
-T {8 fins, replica sink at a quarter scale} 1320 1340 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 1600 1300 0 0 {name=NQ6 model=nmos_lvt nfin=8}
+T {12 fins, replica sink at a quarter scale} 1320 1340 0 0 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 1600 1300 0 0 {name=NQ6 model=nmos_lvt nfin=12}
 C {lab_pin.sym} 1620 1270 0 0 {name=l141 lab=replica_down_mid}
 C {lab_pin.sym} 1580 1300 0 0 {name=l142 lab=amp_out}
 C {lab_pin.sym} 1620 1330 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 1620 1300 0 0 {name=l144 lab=vss}
 T {second gate of the replica sink} 1640 1340 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 0 1560 0 0 {name=NA1 model=nmos_lvt nfin=2}
+C {devices/asap7_nfet.sym} 0 1560 0 0 {name=NA1 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 20 1530 0 0 {name=l145 lab=amp_mirror_p}
 C {lab_pin.sym} -20 1560 0 0 {name=l146 lab=replica}
 C {lab_pin.sym} 20 1590 0 0 {name=l147 lab=amp_tail_n}
 C {lab_pin.sym} 20 1560 0 0 {name=l148 lab=vss}
-T {2 fins lvt, works down to a replica of 0.25 V} 40 1600 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 320 1560 0 0 {name=NA2 model=nmos_lvt nfin=2}
+T {2 fins rvt, low tail leaves amp_out room at high vcp} 40 1600 0 0 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 320 1560 0 0 {name=NA2 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 340 1530 0 0 {name=l149 lab=amp_out}
 C {lab_pin.sym} 300 1560 0 0 {name=l150 lab=vcp}
 C {lab_pin.sym} 340 1590 0 0 {name=l151 lab=amp_tail_n}
 C {lab_pin.sym} 340 1560 0 0 {name=l152 lab=vss}
-T {2 fins lvt, works down to a vcp of 0.25 V} 360 1600 0 0 0.2 0.2 {}
+T {2 fins rvt, takes over from the PMOS pair near 0.35 V} 360 1600 0 0 0.2 0.2 {}
 C {devices/asap7_nfet.sym} 640 1560 0 0 {name=NA3 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 660 1530 0 0 {name=l153 lab=amp_tail_n}
 C {lab_pin.sym} 620 1560 0 0 {name=l154 lab=ibias}
 C {lab_pin.sym} 660 1590 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 660 1560 0 0 {name=l156 lab=vss}
-T {2 fins on one gate, about 0.9 ibias for the pair} 680 1600 0 0 0.2 0.2 {}
+T {2 fins on one gate, tail of the NMOS pair} 680 1600 0 0 0.2 0.2 {}
 C {devices/asap7_pfet.sym} 960 1560 0 0 {name=NA4 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 980 1590 0 0 {name=l157 lab=amp_mirror_p}
 C {lab_pin.sym} 940 1560 0 0 {name=l158 lab=amp_mirror_p}

@@ -38,7 +38,7 @@ First review
    * - 5
      - A calibration step of 0.25 makes modulus 16 at N = 12 and modulus 4 at N = 8, and the loop needs 2.9% of varactor reach where it has 0.9%.
      - serious
-     - A step of 1/16 toward the middle of the range, N = 12 calibrated at 11.9375. Varactor range of one band step plus 4%.
+     - A step of 1/16 toward the middle of the range, with its two levels half a step either side of the target (finding 23) and clamped to 8.0 to 11.99, so N = 12 is calibrated from 11.99. Varactor range of one band step plus 4%.
      - The ``ring`` bench prints ``reach_up_pct`` and ``reach_down_pct``. Logic-bench cases ``cal_range_n8_0``, ``cal_range_n11_99`` and ``cal_range_n12`` with the modulus and modulator-input assertions of the model on, and ``tb_calibration`` at N = 8, 11.99 and 12.
    * - 6
      - Nothing carries the divider count from fdiv to fref. A sampled fdiv aliases at modulus 15, so band search picks a wrong band, and at 400 MHz lock is never declared.
@@ -153,3 +153,43 @@ The first transistor loop was read as a design review, and the changed plan was 
      - minor
      - The divider's target is 1.2 times the fastest ring band measured in the same run, the subsampler is driven by the ring's own phases, and the mismatch is judged over the codes used.
      - ``mmd``, ``subsampler`` and ``pump`` benches at every corner.
+
+Review of the calibrated model at every corner
+----------------------------------------------
+
+The fitted model, the whole sign-off and its CPU time were read as a review once every block and the logic existed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A step from the target to one side reads the mean Kv over a bent tuning curve, so the fitted gain read 4 to 10% above the loop gain at the lock point at N = 10, and at ss_hot and ff_cold the model bench took the true gain in ``band_4g`` where band search had locked in a neighbour.
+     - moderate
+     - The step still goes toward the middle of the range, but starts half a step beyond the target, so its two levels straddle it. The true gain is taken in the band in use.
+     - ``tb_calibration`` with an ideal divider and through the MASH, the logic bench's ``cal_lock_phase`` and ``cal_fdiv_offset`` cases, and ``gain_fitted_mhz`` against ``gain_true_mhz`` of the model bench at every corner.
+   * - 24
+     - Judged over every trim code, the pump's down sink ran out of headroom at vcp 0.15 V at ss_hot, and the up and down currents differed by 13.1% at code 29.
+     - serious
+     - A 48-fin sink behind a 32-fin switch, the replica scaled to match, and an rvt input pair in the replica amplifier so that it keeps its tail low at vcp 0.5 V.
+     - Row ``pump_mismatch`` of the ``pump`` bench at every corner, over codes 2 to 29 and vcp 0.15 to 0.5 V.
+   * - 25
+     - Band search ends with the band nearest 3.2 GHz at the vctrl preset, where the tuning curves bend over, so at N = 8 the loop locks at 0.37 to 0.46 V with a Kv of 0.27 to 0.59 GHz/V and needs trim 31 or more.
+     - serious
+     - Not mended. A search that ends in the slowest band still faster than the target at the preset would lock on the steep part of the curve; at ff_cold even that band needs more than the pump gives.
+     - ``bogle:spec:trim_range_n8`` in ``signoff/pending``.
+   * - 26
+     - With a one-sided varactor the ring bench froze the vctrl ripple of the moment its hold opened as an offset of 17 to 40 mV, reran the points without end and never printed the overlap, so the planted fault was not counted as caught.
+     - moderate
+     - The hold decays over about two periods, a missed point is run again once only, the band search starts from the nearest measured points, and each ngspice run has a CPU limit.
+     - The planted fault ``ring_varactor_one_side`` (``band_overlap`` at every corner).
+   * - 27
+     - The whole sign-off took 81 minutes on 8 cores and 365 CPU-minutes, against 30 minutes and 200. A third of the time points of every ring run were rejected by ``chgtol=1e-16``, and the model and loop benches each ran the ring's short form and the subsampler.
+     - serious
+     - The ring runs at 1/100 of the period with the default ``chgtol``, the loop bench runs the ring's lock form and the pump alone, its settling run ends once the lock holds for 50 cycles, and the subsampler, divider and pump benches run shorter decks.
+     - ``cpu_s`` of every bench, and ``cpu-budget`` in ``signoff/pending`` until a whole run meets the plan.

@@ -35,6 +35,7 @@ SPUR_FRACTIONS = (0x0100, 0x0400, 0x1000, 0x2000)
 SPUR_CYCLES = 4096
 SPUR_SETTLE = 1024
 FAIL_IU_SCALE = 0.25
+UNREAD_SUBSAMPLER = {"offset_ps": 0.0, "decision_delay_ps": 1.0}
 MODEL_SOURCES = ("bogle_model_config.sv", "bogle_model_filter.sv", "bogle_model_ring.sv",
                  "bogle_model_pump.sv", "bogle_model_divider.sv", "bogle_model_subsampler.sv",
                  "bogle_model.sv")
@@ -160,9 +161,9 @@ def write_config(path, config):
 
 # Build and run
 
-def logic_sources():
+def logic_sources(choice=None):
     """The real logic once rtl/bogle_digital.sv exists, else the stand-in top."""
-    choice = os.environ.get("BOGLE_MODEL_LOGIC", "auto")
+    choice = choice or os.environ.get("BOGLE_MODEL_LOGIC", "auto")
     real = (ROOT / "rtl" / "bogle_digital.sv").exists() if choice == "auto" else choice == "real"
     packages = package_order(sorted((ROOT / "rtl").glob("**/*_pkg.sv")))
     if real:
@@ -186,9 +187,9 @@ def package_order(paths):
     return ordered
 
 
-def build(folder):
+def build(folder, logic=None):
     folder = Path(folder).resolve()
-    kind, sources = logic_sources()
+    kind, sources = logic_sources(logic)
     binary = folder / "obj" / "Vbogle_model"
     defines = []
     if kind == "real":
@@ -444,16 +445,16 @@ def model_error_pct(measured, modelled):
 
 # Scenarios
 
-def true_loop(params, trim, modulus=10.0, secant_n=None):
+def true_loop(params, trim, modulus=10.0, secant=None):
     """K = Icp Kv R1 / N (Hz) and fz (Hz) of the fitted blocks at a trim, with Kv the slope at
-    the lock point, or the mean slope from there to the lock point of secant_n."""
+    the lock point, or the mean slope between the lock points of the two moduli in secant."""
     band = int(params["band_4g"])
     coefficients = band_curves(params)[band]
     vctrl = fit.lock_vctrl(coefficients, modulus * FREF_HZ / 1e9)
     kv = fit.slope(coefficients, vctrl) * 1e9
-    if secant_n is not None:
-        other = fit.lock_vctrl(coefficients, secant_n * FREF_HZ / 1e9)
-        kv = (modulus - secant_n) * FREF_HZ / (vctrl - other)
+    if secant is not None:
+        low, high = (fit.lock_vctrl(coefficients, n * FREF_HZ / 1e9) for n in secant)
+        kv = (secant[1] - secant[0]) * FREF_HZ / (high - low)
     up, down = pump_ua(params, trim, vctrl)
     icp = 0.5 * (up + down) * 1e-6
     return icp * kv * params["r1_ohm"] / modulus, 1 / (2 * math.pi * params["r1_ohm"] * params["c1_f"]), vctrl
@@ -604,8 +605,11 @@ def model_bench(params_path, folder):
                         + response_commands() + hop_commands(True, control) + hop_commands(False, control)
                         + spur_commands(control))
         status = status_of(run)
-        gain, zero, _ = true_loop(params, status["trim"])
-        step_gain, _, _ = true_loop(params, status["trim"], secant_n=10 - 1 / 16)
+
+        # Take Kv in the band that band search chose, which can be a neighbour of band_4g
+        in_use = dict(params, band_4g=status["band"])
+        gain, zero, _ = true_loop(in_use, status["trim"])
+        step_gain, _, _ = true_loop(in_use, status["trim"], secant=(10 - 1 / 32, 10 + 1 / 32))
         figures.update({"trim": status["trim"], "trim_n10": status["trim"], "gain_true_mhz": gain / 1e6,
                         "gain_true_step_mhz": step_gain / 1e6, "zero_true_khz": zero / 1e3,
                         "gain_fitted_mhz": status["gain"] / 256, "zero_fitted_khz": status["zero"] / 16})
@@ -749,8 +753,14 @@ def step_response(params, trim, pre_error_ps, offset_ppm, step_ps, cycles, folde
     frequency offset, with a DC current into vctrl that holds that error. The first value is
     the error of the last cycle before the step, then one value for each of cycles cycles."""
     folder = Path(folder)
+
+    # Build without the real logic, which this run bypasses
     if binary is None:
-        _, binary = build(folder)
+        _, binary = build(folder, "stand-in")
+
+    # Nothing reads the subsampler's word without the logic, so a loop-only fit that has no
+    # subsampler figures samples at the reference edge
+    params = dict(UNREAD_SUBSAMPLER, **params)
     band = int(params["band_4g"]) if band is None else band
     coefficients = band_curves(params)[band]
     vctrl = fit.lock_vctrl(coefficients, modulus * FREF_HZ / 1e9 * (1 + offset_ppm * 1e-6))

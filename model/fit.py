@@ -20,6 +20,8 @@ PUMP_CODES = (4, 13, 22)
 
 RING_FIGURES = ("band_4g", "vctrl_4g", "kv_ghz_per_v", "band_3g2", "kv_3g2_ghz_per_v", "band_4g8",
                 "kv_4g8_ghz_per_v", "vctrl_leak_na", "cvar_ff")
+LOCK_FIGURES = ("band_4g", "vctrl_4g", "kv_ghz_per_v", "vctrl_leak_na", "cvar_ff")
+LOCK_POINTS = (("band_4g", "kv_ghz_per_v"), ("band_3g2", "kv_3g2_ghz_per_v"), ("band_4g8", "kv_4g8_ghz_per_v"))
 PUMP_FIGURES = ("iu_ua", "mismatch_pct", "reset_ps", "vpreset_v")
 SUBSAMPLER_FIGURES = ("decision_delay_ps", "offset_ps")
 
@@ -82,9 +84,12 @@ def read_csv(path, columns):
     return np.array(table)
 
 
-def fit_ring(figures, table):
-    """Cubic tuning curve of every band in the table, about CENTER_V."""
-    require(figures, RING_FIGURES, "the ring bench")
+def fit_ring(figures, table, lock_only=False):
+    """Cubic tuning curve of every band in the table, about CENTER_V.
+
+    With lock_only, the ring bench ran its lock form, which reads the 4.0 GHz band and its
+    neighbours alone, so the 3.2 and 4.8 GHz figures are neither needed nor written."""
+    require(figures, LOCK_FIGURES if lock_only else RING_FIGURES, "the ring bench")
     params = {}
     if np.any(table[:, 2] <= 0) or np.any(table[:, 0] != np.round(table[:, 0])):
         raise FitError("the tuning table has a band code that is not an integer or a frequency that is not positive")
@@ -112,8 +117,7 @@ def fit_ring(figures, table):
     bands = sorted(counts)
 
     # Check the bands of the lock points and their slopes
-    for name, kv_name in (("band_4g", "kv_ghz_per_v"), ("band_3g2", "kv_3g2_ghz_per_v"),
-                          ("band_4g8", "kv_4g8_ghz_per_v")):
+    for name, kv_name in LOCK_POINTS[:1] if lock_only else LOCK_POINTS:
         code = int(figures[name])
         if code != figures[name] or not 0 <= code <= 31:
             raise FitError(f"{name} = {figures[name]} is not a band code")
@@ -134,8 +138,9 @@ def fit_ring(figures, table):
     say(f"4.0 GHz at {vctrl:.4f} V in band {code}, Kv {kv:.4f} GHz/V (bench {figures['kv_ghz_per_v']:.4f})")
 
     params.update({"ring_center_v": CENTER_V, "band_4g": code, "vctrl_4g": vctrl, "kv_ghz_per_v": kv,
-                   "band_3g2": int(figures["band_3g2"]), "band_4g8": int(figures["band_4g8"]),
                    "vctrl_leak_na": figures["vctrl_leak_na"], "cvar_ff": figures["cvar_ff"]})
+    if not lock_only:
+        params.update({"band_3g2": int(figures["band_3g2"]), "band_4g8": int(figures["band_4g8"])})
     if figures["cvar_ff"] < 0:
         raise FitError(f"cvar_ff = {figures['cvar_ff']} is negative")
     return params
@@ -304,18 +309,22 @@ def filter_passives(netlist, rscale, cscale):
     return found
 
 
-def fit(ring_folder, pump_folder, subsampler_folder, rscale, cscale, netlist=None):
+def fit(ring_folder, pump_folder, subsampler_folder, rscale, cscale, netlist=None, lock_only=False):
+    """Parameters from the bench folders. A loop-only fit (lock_only, no subsampler folder) is
+    for runs without the logic, which read neither the subsampler nor bands far from 4.0 GHz."""
+    if subsampler_folder is None and not lock_only:
+        raise FitError("the model with the logic needs the subsampler bench")
     ring_figures = read_figures(Path(ring_folder) / "bench.log")
     ring_table = read_csv(Path(ring_folder) / "ring_tuning.csv", ("band", "vctrl", "f_ghz"))
     pump_figures = read_figures(Path(pump_folder) / "bench.log")
     pump_table = read_csv(Path(pump_folder) / "pump_table.csv", ("code", "vcp", "i_up_ua", "i_dn_ua"))
-    subsampler_figures = read_figures(Path(subsampler_folder) / "bench.log")
     params = passives(rscale, cscale)
     if netlist is not None:
         params.update(filter_passives(netlist, rscale, cscale))
-    params.update(fit_ring(ring_figures, ring_table))
+    params.update(fit_ring(ring_figures, ring_table, lock_only))
     params.update(fit_pump(pump_figures, pump_table))
-    params.update(fit_subsampler(subsampler_figures))
+    if subsampler_folder is not None:
+        params.update(fit_subsampler(read_figures(Path(subsampler_folder) / "bench.log")))
     return params
 
 
@@ -350,7 +359,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ring", required=True, help="ring bench folder (bench.log, ring_tuning.csv)")
     parser.add_argument("--pump", required=True, help="pump bench folder (bench.log, pump_table.csv)")
-    parser.add_argument("--subsampler", required=True, help="subsampler bench folder (bench.log)")
+    parser.add_argument("--subsampler", help="subsampler bench folder (bench.log), left out with --lock-only")
+    parser.add_argument("--lock-only", action="store_true",
+                        help="a fit for runs without the logic: the ring bench's lock form and no subsampler")
     parser.add_argument("--rscale", type=float, help="default $SIGNOFF_RSCALE")
     parser.add_argument("--cscale", type=float, help="default $SIGNOFF_CSCALE")
     parser.add_argument("--netlist", help="netlist holding the loopfilter subcircuit, whose R and C the model takes")
@@ -358,7 +369,7 @@ def main():
     args = parser.parse_args()
     try:
         params = fit(args.ring, args.pump, args.subsampler, corner_scale(args.rscale, "SIGNOFF_RSCALE"),
-                     corner_scale(args.cscale, "SIGNOFF_CSCALE"), args.netlist)
+                     corner_scale(args.cscale, "SIGNOFF_CSCALE"), args.netlist, args.lock_only)
     except FitError as error:
         sys.exit(f"fit: {error}")
     write_params(args.output, params)

@@ -40,6 +40,7 @@ module bogle_calibration
   localparam logic signed [23:0] RECORD_HALF = 24'sd1 <<< 15;
   localparam logic signed [23:0] ONE_EIGHTH = 24'sd1 <<< 16;
   localparam logic [19:0] INTEGER_OFFSET = 20'h00200;
+  localparam logic [19:0] HALF_STEP = 20'h00800;
   localparam logic [19:0] LEVEL_LOW = 20'h80000;
   localparam logic [19:0] LEVEL_HIGH = 20'hBFD70;
   localparam int ONSET_LIMIT = 60;
@@ -73,6 +74,7 @@ module bogle_calibration
   logic signed [15:0] record_sum [RECORD];
   logic [8:0]  record_index;
   logic        recording, record_down;
+  logic signed [31:0] settle_drift;
 
   // Fit state
   logic [31:0] gain, zero;
@@ -200,9 +202,25 @@ module bogle_calibration
   end
 
   // Set-point of the calibration
-  logic [19:0] requested;
+  logic [19:0] requested, upper_level, lower_level, start_level, start_base;
   logic [21:0] level_sum;
   assign requested = {nint, nfrac};
+
+  // Place the two levels half a step either side of the target where the range allows, so the
+  // step reads the tuning slope at the target and not its mean over a whole step to one side.
+  // At the ends of the range the levels start at the end. Integer mode N = 12 runs at 11.99.
+  assign upper_level = requested > LEVEL_HIGH - HALF_STEP ? LEVEL_HIGH : requested + HALF_STEP;
+  assign lower_level = requested < LEVEL_LOW + HALF_STEP ? LEVEL_LOW : requested - HALF_STEP;
+  assign start_level = nint >= 4'd12 ? LEVEL_HIGH : nint >= 4'd10 ? upper_level : lower_level;
+
+  // Keep the modulator running at a level with a zero fraction, 1/128 toward the middle of the
+  // range. With a zero fraction the accumulators stand still, so the one-cycle dither would stay
+  // inside them and the lock phase would never move.
+  always_comb begin
+    start_base = start_level;
+    if (start_level[15:0] == 16'd0)
+      start_base = nint >= 4'd10 ? start_level - INTEGER_OFFSET : start_level + INTEGER_OFFSET;
+  end
   assign level_sum = direction_down ? {1'b0, base, 1'b0} - 22'h01000 : {1'b0, base, 1'b0} + 22'h01000;
 
   // Model step in two stages, so each cycle holds one multiplier level
@@ -325,6 +343,14 @@ module bogle_calibration
 
   logic signed [23:0] record_phase_next, record_value;
   assign record_phase_next = record_phase + phase_increment;
+
+  // Remove the drift that the settling time saw from the phase that the onset is taken from
+  // A ring that does not follow the divider drifts by its frequency error, and a drift toward
+  // the step would pass for a response. The drift cancels between the records of a pair.
+  logic signed [31:0] drift_rate, drift_sum, onset_phase;
+  assign drift_rate = settle_drift >>> $clog2(SETTLE / 2);
+  assign drift_sum = drift_rate * $signed({23'd0, record_index + 9'd1});
+  assign onset_phase = 32'(record_phase_next) - drift_sum;
   assign record_value = ((record_down == direction_down) ? record_phase_next : -record_phase_next)
                         - 24'(record_index + 9'd1) * RECORD_HALF;
 
@@ -365,6 +391,7 @@ module bogle_calibration
       record_index <= '0;
       recording <= 1'b0;
       record_down <= 1'b0;
+      settle_drift <= '0;
       gain <= 32'(NOMINAL_GAIN);
       zero <= 32'(NOMINAL_ZERO);
       latency <= '0;
@@ -414,22 +441,10 @@ module bogle_calibration
       unique case (state)
         IDLE, FINISHED:
           if (start) begin
-            // Calibrate N = 12 at 11.9375, stepped down, and report it at 12
-            if (nint >= 4'd12) begin
-              base <= 20'hBF000;
-              target_n <= 20'hC0000;
-              direction_down <= 1'b1;
-            end else begin
-              base <= requested > LEVEL_HIGH ? LEVEL_HIGH : requested < LEVEL_LOW ? LEVEL_LOW : requested;
-              target_n <= requested;
-              direction_down <= nint >= 4'd10;
-
-              // Keep the modulator running at an integer N, 1/128 toward the middle of the range
-              // With a zero fraction the accumulators stand still, so the one-cycle dither would
-              // stay inside them and the lock phase would never move.
-              if (nfrac == 16'd0)
-                base <= nint >= 4'd10 ? requested - INTEGER_OFFSET : requested + INTEGER_OFFSET;
-            end
+            // Step down from N of 10 or more and up below, and report N = 12 at 12
+            base <= start_base;
+            target_n <= nint >= 4'd12 ? 20'hC0000 : requested;
+            direction_down <= nint >= 4'd10;
             trim <= trim_start;
             trim_reference <= trim_start;
             second_pass <= 1'b0;
@@ -442,6 +457,8 @@ module bogle_calibration
             pair <= '0;
             onset <= '1;
             onset_found <= 1'b0;
+            record_down <= 1'b0;
+            settle_drift <= '0;
             state <= SETTLING;
           end
 
@@ -449,6 +466,9 @@ module bogle_calibration
           base_fraction <= base[15:0];
           phase_previous <= phase;
           cycle <= cycle + 1'b1;
+
+          // Sum the phase against the base level over the second half of the settling time
+          if (cycle >= 11'(SETTLE / 2)) settle_drift <= settle_drift + 32'(phase_increment);
           if (cycle == 11'(SETTLE - 1)) begin
             cycle <= '0;
             state <= MEASURING;
@@ -482,7 +502,7 @@ module bogle_calibration
 
             // Onset: the first cycle that the decoded phase moves by a whole eighth
             if (!record_down && !onset_found
-                && ((direction_down ? -record_phase_next : record_phase_next) >= ONE_EIGHTH)) begin
+                && ((direction_down ? -onset_phase : onset_phase) >= 32'(ONE_EIGHTH))) begin
               onset_found <= 1'b1;
               if (10'(record_index) + 10'd1 < onset) onset <= 10'(record_index) + 10'd1;
             end
@@ -786,6 +806,8 @@ module bogle_calibration
             pair <= '0;
             onset <= '1;
             onset_found <= 1'b0;
+            record_down <= 1'b0;
+            settle_drift <= '0;
             state <= SETTLING;
           end else if (!waiting) begin
             waiting <= 1'b1;

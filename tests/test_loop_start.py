@@ -171,8 +171,8 @@ def test_transistor_run_from_uic_enables_the_bias_after_the_start(tmp_path):
     assert any(line.startswith("vbias_en bias_en_src 0 pwl(") for line in lines)
 
 
-def test_model_fit_reads_the_netlist_filter(tmp_path, monkeypatch):
-    print("model: the fit is given the corner's netlist, whose loop filter it takes")
+def fit_commands(tmp_path, monkeypatch):
+    # Record the fit's command lines in place of running it
     calls = []
 
     def fake_run(command, **kwargs):
@@ -181,8 +181,128 @@ def test_model_fit_reads_the_netlist_filter(tmp_path, monkeypatch):
         return run.subprocess.CompletedProcess(command, 0, "", "")
 
     monkeypatch.setattr(run.subprocess, "run", fake_run)
+    return calls
+
+
+def test_model_fit_reads_the_netlist_filter(tmp_path, monkeypatch):
+    print("model: the fit is given the corner's netlist, whose loop filter it takes")
+    calls = fit_commands(tmp_path, monkeypatch)
     env = {"SIGNOFF_RSCALE": "1.2", "SIGNOFF_CSCALE": "1.2", "SIGNOFF_NETLIST": "/corner/cells.spice"}
     run.fit_model(env, tmp_path)
     command = calls[0]
     assert command[command.index("--netlist") + 1] == "/corner/cells.spice"
     assert command[command.index("--rscale") + 1] == "1.2"
+
+
+def test_loop_fit_takes_the_lock_form_without_the_subsampler(tmp_path, monkeypatch):
+    print("loop: the model comparison is fitted without the subsampler and the far ring bands")
+    calls = fit_commands(tmp_path, monkeypatch)
+    env = {"SIGNOFF_RSCALE": "1.0", "SIGNOFF_CSCALE": "1.0", "SIGNOFF_NETLIST": "/corner/cells.spice"}
+    run.fit_model(env, tmp_path, loop_only=True)
+    run.fit_model(env, tmp_path)
+    assert "--lock-only" in calls[0] and "--subsampler" not in calls[0]
+    assert "--lock-only" not in calls[1] and "--subsampler" in calls[1]
+
+
+RC_DECK = """* RC charged by a ramp
+vin in 0 pwl(0 0 3n 3)
+r1 in out 1k
+c1 out 0 1p
+.tran 10p 3n
+.control
+set wr_singlescale
+set wr_vecnames
+.endc
+.end
+"""
+
+
+def test_paused_run_ends_at_the_first_accepted_pause(tmp_path):
+    print("paused ngspice run: pauses at 1, 2 and 3 ns, accepted at 2 ns")
+    asked = []
+
+    def done():
+        t, (out,) = measure.load(tmp_path / "loop.dat", ["out"])
+        asked.append(t[-1])
+        return t[-1] >= 2e-9
+
+    ended = run.paused_simulate(tmp_path, "rc", RC_DECK, [1e-9, 2e-9, 3e-9], ["wrdata loop.dat v(out)"], done,
+                                ["wrdata end.dat v(in)"])
+    assert ended == 2e-9
+    assert len(asked) == 2 and 1e-9 <= asked[0] < 1.1e-9 and 2e-9 <= asked[1] < 2.1e-9
+    t, (level,) = measure.load(tmp_path / "end.dat", ["in"])
+    assert 2e-9 <= t[-1] < 2.1e-9 and level[-1] == pytest.approx(t[-1] * 1e9, rel=1e-6)
+
+
+def test_paused_run_ends_at_the_last_pause(tmp_path):
+    print("paused ngspice run: no pause accepted, so it runs to its end")
+    ended = run.paused_simulate(tmp_path, "rc", RC_DECK, [1e-9, 3e-9], ["wrdata loop.dat v(out)"], lambda: False,
+                                [])
+    t, _ = measure.load(tmp_path / "loop.dat", ["out"])
+    assert ended == 3e-9 and t[-1] == pytest.approx(3e-9)
+
+
+def test_paused_run_that_stops_short_fails(tmp_path):
+    print("paused ngspice run: a pause beyond the end of the run is never reached")
+    with pytest.raises(run.BenchError, match="ngspice failed"):
+        run.paused_simulate(tmp_path, "rc", RC_DECK, [1e-9, 4e-9], ["wrdata loop.dat v(out)"], lambda: False, [])
+
+
+def test_paused_run_of_a_broken_deck_fails(tmp_path):
+    print("paused ngspice run: a deck with an unknown model")
+    with pytest.raises(run.BenchError):
+        run.paused_simulate(tmp_path, "rc", RC_DECK.replace("c1 out 0 1p", "m1 out in 0 0 nokit"), [1e-9, 3e-9],
+                            ["wrdata loop.dat v(out)"], lambda: False, [])
+
+
+def settling_record(folder, ppm, cycles=30):
+    # Reference, divider and ring of a ring running ppm off 4.0 GHz with no feedback
+    t = np.arange(0, cycles * PERIOD + 0.3e-9, 2e-12)
+    references = 0.1e-9 + np.arange(cycles + 1) * PERIOD
+    ring_period = 1 / (10 * FREF * (1 + ppm * 1e-6))
+    ring = 0.1e-9 + 50e-12 + np.arange(int(t[-1] / ring_period)) * ring_period
+    columns = [clock(t, references, PERIOD / 2), clock(t, ring[::10], 0.3 * PERIOD), clock(t, ring, ring_period / 2)]
+    columns += [np.full_like(t, 0.3)] * 3 + [np.full_like(t, -3e-3)]
+    names = ["time", "v(fref)", "v(fdiv)", "v(clk_record)", "v(vctrl)", "v(xpll.vcp)", "v(xpll.xfilter.zero)", "i(vdd)"]
+    folder.mkdir(parents=True, exist_ok=True)
+    np.savetxt(folder / "loop.dat", np.column_stack([t, *columns]), fmt="%.12e", header=" ".join(names), comments="")
+
+
+@pytest.mark.parametrize("ppm, locked", [(-1500.0, False), (1500.0, False), (0.0, True), (60.0, True)])
+def test_settling_run_ends_only_in_lock(tmp_path, ppm, locked):
+    print(f"settling run paused with its ring {ppm:+.0f} ppm off and no feedback")
+    settling_record(tmp_path, ppm)
+    assert run.settled(tmp_path, VDD, 0.1e-9) is locked
+
+
+def test_settling_run_goes_on_while_the_record_is_short(tmp_path):
+    print("settling run paused before its lock window is full")
+    settling_record(tmp_path, 0.0, cycles=12)
+    assert run.settled(tmp_path, VDD, 0.1e-9) is False
+
+
+def test_block_benches_start_the_next_as_soon_as_one_ends(tmp_path, monkeypatch):
+    print("block benches: a slow, a quick and a third bench, two at a time")
+    monkeypatch.setattr(run, "ROOT", tmp_path)
+    stamp = "import time, sys; open(sys.argv[1], 'w').write(repr(time.time())); print('value = 1')"
+    commands = {"slow": [run.sys.executable, "-c", "import time; time.sleep(2); print('value = 2')"],
+                "quick": [run.sys.executable, "-c", "print('value = 3')"],
+                "third": [run.sys.executable, "-c", stamp, str(tmp_path / "third.started")]}
+    begun = run.time.time()
+    found = run.block_benches(tmp_path, commands)
+    assert found == {"slow": {"value": 2.0}, "quick": {"value": 3.0}, "third": {"value": 1.0}}
+    assert float((tmp_path / "third.started").read_text()) - begun < 1.5
+
+
+def test_block_bench_that_fails_stops_the_bench(tmp_path, monkeypatch):
+    print("block benches: one exits 1")
+    monkeypatch.setattr(run, "ROOT", tmp_path)
+    with pytest.raises(run.BenchError, match="the broken bench failed"):
+        run.block_benches(tmp_path, {"broken": [run.sys.executable, "-c", "raise SystemExit(1)"]})
+
+
+def test_settling_run_ends_after_four_locked_checks_in_a_row():
+    print("settling run: checks not locked, locked twice, not locked, locked four times")
+    checks = []
+    assert [run.held(checks, locked) for locked in (False, True, True, False, True, True, True, True)] == \
+        [False, False, False, False, False, False, False, True]

@@ -71,3 +71,18 @@ def test_missing_phase_fails():
 def test_no_band_fails():
     with pytest.raises(count.WaveformError):
         count.fastest({})
+
+
+# fine step for the fastest band
+
+STEPS = {0: 1e-12, 31: 2e-12}
+
+
+@pytest.mark.parametrize("frequencies, again", [({0: 9.4, 31: 3.2}, None), ({0: 3.2, 31: 9.4}, 31)])
+def test_fastest_band_on_the_coarse_step_runs_again(frequencies, again):
+    assert count.needs_fine_run(frequencies, STEPS, 1e-12) == again
+
+
+def test_band_without_a_step_fails():
+    with pytest.raises(count.WaveformError):
+        count.needs_fine_run({0: 3.2, 7: 9.4}, STEPS, 1e-12)

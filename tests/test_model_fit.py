@@ -89,6 +89,48 @@ def test_missing_input_fails(tmp_path, missing):
         fit_case(folder)
 
 
+def lock_form_case(tmp_path):
+    # The tt case as the ring bench's lock form prints it, without the 3.2 and 4.8 GHz figures
+    folder = tmp_path / "case"
+    shutil.copytree(CASES / "tt", folder)
+    log = folder / "ring" / "bench.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True)
+                           if not any(key in line for key in ("3g2", "4g8"))))
+    return folder
+
+
+def test_loop_only_fit_of_the_lock_form(tmp_path):
+    print("lock form of the ring bench and no subsampler, fitted for a run without the logic")
+    folder = lock_form_case(tmp_path)
+    params = fit.fit(folder / "ring", folder / "pump", None, 1.0, 1.0, lock_only=True)
+    full = fit_case(CASES / "tt")
+    assert "band_3g2" not in params and "band_4g8" not in params and "decision_delay_ps" not in params
+    for name in ("kv_ghz_per_v", "vctrl_4g", "ring_band22_c1", "pump_up_a1_ua", "cvar_ff"):
+        assert params[name] == pytest.approx(full[name], rel=1e-12)
+
+
+def test_lock_form_fails_the_full_fit(tmp_path):
+    print("lock form of the ring bench given to the fit of the model bench")
+    folder = lock_form_case(tmp_path)
+    with pytest.raises(fit.FitError, match="band_3g2"):
+        fit_case(folder)
+
+
+def test_full_fit_needs_the_subsampler():
+    print("fit for the model with the logic and no subsampler folder")
+    with pytest.raises(fit.FitError, match="subsampler"):
+        fit.fit(CASES / "tt" / "ring", CASES / "tt" / "pump", None, 1.0, 1.0)
+
+
+def test_loop_only_fit_still_needs_the_lock_figures(tmp_path):
+    print("lock form without kv_ghz_per_v")
+    folder = lock_form_case(tmp_path)
+    log = folder / "ring" / "bench.log"
+    log.write_text(log.read_text().replace("kv_ghz_per_v", "kv_unknown"))
+    with pytest.raises(fit.FitError, match="kv_ghz_per_v"):
+        fit.fit(folder / "ring", folder / "pump", None, 1.0, 1.0, lock_only=True)
+
+
 def test_command_line_needs_the_corner_scales(tmp_path, monkeypatch):
     print("command line with no rscale given and none in the environment")
     monkeypatch.delenv("SIGNOFF_RSCALE", raising=False)

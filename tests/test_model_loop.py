@@ -73,6 +73,19 @@ def test_pre_step_error_is_held(model, tmp_path):
     assert np.max(np.abs(np.array(errors) - 20.0)) < 0.05
 
 
+def test_step_needs_no_subsampler(model, tmp_path):
+    print("phase step of 150 ps from a fit with and without the subsampler and the far bands")
+    binary, params = model
+    loop_only = {name: value for name, value in params.items()
+                 if name not in ("offset_ps", "decision_delay_ps", "band_3g2", "band_4g8")}
+    assert params["decision_delay_ps"] != bench.UNREAD_SUBSAMPLER["decision_delay_ps"]
+    whole = bench.step_response(params, 6, -3.0, 20.0, 150.0, 10, tmp_path / "whole", binary=binary)
+    alone = bench.step_response(loop_only, 6, -3.0, 20.0, 150.0, 10, tmp_path / "alone", binary=binary)
+    print("whole " + " ".join(f"{value:.3f}" for value in whole))
+    print("alone " + " ".join(f"{value:.3f}" for value in alone))
+    assert alone == pytest.approx(whole, abs=1e-3)
+
+
 def test_moved_loop_gain_is_seen(model, tmp_path):
     print("phase step of 150 ps, loop gain moved by 30%")
     binary, params = model

@@ -92,6 +92,37 @@ def test_mean_over_rejects_window_outside():
         measure.mean_over([0.0, 1.0], [1.0, 1.0], 0.5, 1.5)
 
 
+# static sweep files
+
+def test_read_sweep_puts_a_downward_sweep_in_rising_vcp():
+    sweep = measure.read_sweep(CASES / "sweep_downward.txt")
+    assert sweep["v-sweep"] == pytest.approx([0.15, 0.3, 0.5])
+    assert sweep["i(vforce)"] == pytest.approx([88e-6, 86e-6, 80e-6])
+
+
+def test_read_sweep_keeps_an_upward_sweep():
+    sweep = measure.read_sweep(CASES / "sweep_up.txt")
+    assert sweep["v-sweep"][:2] == pytest.approx([0.1, 0.15])
+    assert sweep["i(vforce)"][:2] == pytest.approx([88e-6, 86e-6])
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "missing.txt", "pulses.txt"])
+def test_read_sweep_rejects_bad_input(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_sweep(CASES / name)
+
+
+def test_finished_sweep_counts_rows():
+    assert measure.finished_sweep(CASES / "sweep_downward.txt", 3)
+    assert not measure.finished_sweep(CASES / "sweep_downward.txt", 8)
+    assert not measure.finished_sweep(CASES / "sweep_up.txt", 3)
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "short_row.txt", "missing.txt", "pulses.txt"])
+def test_finished_sweep_is_false_for_bad_input(name):
+    assert not measure.finished_sweep(CASES / name, 3)
+
+
 # pump currents
 
 def sweeps():

@@ -113,7 +113,7 @@ class FakeBench:
     def __init__(self):
         self.points, self.settings, self.runs = [], {}, 0
 
-    def run(self, requested, guess_ghz):
+    def run(self, requested):
         self.runs += 1
         measured = [(band, round(vctrl - 0.002, 4), model(band, vctrl - 0.002)) for band, vctrl in requested]
         for point, (_, vctrl) in zip(measured, requested):
@@ -128,7 +128,7 @@ class FakeBench:
 
 def test_search_finds_the_bracketing_bands():
     bench = FakeBench()
-    bench.run([(0, run_ring.VCTRL_MIDDLE), (31, run_ring.VCTRL_MIDDLE)], 3.0)
+    bench.run([(0, run_ring.VCTRL_MIDDLE), (31, run_ring.VCTRL_MIDDLE)])
     found = run_ring.locate(bench, (4.0, 3.2, 4.8))
     print("brackets", found, "after", bench.runs, "runs")
     for target, (fast, slow) in found.items():
@@ -140,19 +140,21 @@ def test_search_finds_the_bracketing_bands():
 
 def test_search_without_a_band_for_the_target_fails():
     bench = FakeBench()
-    bench.run([(0, run_ring.VCTRL_MIDDLE), (31, run_ring.VCTRL_MIDDLE)], 3.0)
+    bench.run([(0, run_ring.VCTRL_MIDDLE), (31, run_ring.VCTRL_MIDDLE)])
     with pytest.raises(tuning.TuningError):
         run_ring.locate(bench, (9.0,))
 
 
 def test_lock_points_land_within_the_window():
     bench = FakeBench()
-    bench.run([(10, 0.15), (10, 0.3), (10, 0.5)], 3.0)
-    bench.run(run_ring.lock_settings(bench, 10, 4.0), 3.0)
+    bench.run([(10, 0.15), (10, 0.5)])
+    run_ring.lock_points(bench, {4.0: 10})
     vctrl, slope = tuning.local_gain(bench.curve(10), 4.0, run_ring.WINDOW)
-    print("lock", vctrl, slope)
-    assert vctrl == pytest.approx(0.3, abs=1e-6)
+    print("lock", vctrl, slope, bench.curve(10))
+    assert vctrl == pytest.approx(0.3, abs=1e-5)
     assert slope == pytest.approx(1.5 * 6.0 / 4.0 / 1.5, rel=1e-6)
+    # The first estimate expects a bowed curve and lands 55 mV low on this straight one
+    assert len(bench.curve(10)) <= 6 and bench.runs <= 4
 
 
 # Local gain
@@ -224,13 +226,13 @@ def test_band_estimate_follows_a_curved_bank(reverse):
 
 def test_point_that_misses_its_vctrl_is_run_again(tmp_path, monkeypatch):
     # Every point lands 35 mV low, as with a ring whose varactors sit on one side
-    def sweep(folder, name, header, netlist, root, vdd, points, guess):
+    def sweep(folder, name, header, netlist, root, vdd, points, guesses):
         return {index: (model(band, vctrl - 0.035), 1e-3, 1e-4, vctrl - 0.035, 0.25)
                 for index, (band, vctrl) in enumerate(points)}
 
     monkeypatch.setattr(run_ring, "sweep", sweep)
     bench = run_ring.Bench(tmp_path, "header", "netlist", ROOT, 0.7)
-    measured = bench.run([(5, 0.15), (5, 0.5)], 4.0)
+    measured = bench.run([(5, 0.15), (5, 0.5)])
     print("measured", measured)
     assert bench.runs == 2
     assert sorted(round(vctrl, 4) for _, vctrl, _ in measured) == [0.115, 0.15, 0.465, 0.5]
@@ -239,7 +241,7 @@ def test_point_that_misses_its_vctrl_is_run_again(tmp_path, monkeypatch):
     assert ranges[5][1] == pytest.approx(model(5, 0.5), rel=1e-9)
 
 
-def fake_sweep(folder, name, header, netlist, root, vdd, points, guess):
+def fake_sweep(folder, name, header, netlist, root, vdd, points, guesses):
     return {index: (model(band, vctrl - 0.001), 1e-3, 1e-4, vctrl - 0.001, 0.25)
             for index, (band, vctrl) in enumerate(points)}
 
@@ -277,3 +279,168 @@ def test_short_form_on_a_known_ring(tmp_path, monkeypatch, capsys):
     near = [v for band, v, _ in bench.points if band == 10 and abs(v - 0.3) <= 0.02]
     assert len(near) >= 3
     assert len(bench.points) <= 32
+
+
+# Points near a vctrl and guesses
+@pytest.mark.parametrize("reverse", [False, True])
+def test_value_near_interpolates_between_enclosing_points(reverse):
+    curve = [(0.29, 3.9), (0.31, 4.1), (0.5, 5.0)]
+    if reverse:
+        curve.reverse()
+    assert tuning.value_near(curve, 0.3, 0.06) == pytest.approx(4.0)
+    assert tuning.value_near(curve, 0.28, 0.06) == pytest.approx(3.9)
+    assert tuning.value_near(curve, 0.2, 0.06) is None
+    assert tuning.value_near([], 0.3, 0.06) is None
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_estimate_from_one_band(reverse):
+    curve = [(0.15, 3.7), (0.5, 4.4)]
+    if reverse:
+        curve.reverse()
+    frequency, uncertainty = tuning.estimate_at(curve, 0.3)
+    assert frequency == pytest.approx(4.0)
+    assert uncertainty == pytest.approx(0.03)
+    # 50 mV beyond the last point adds 1%
+    frequency, uncertainty = tuning.estimate_at(curve, 0.55)
+    assert frequency == pytest.approx(4.5)
+    assert uncertainty == pytest.approx(0.04)
+    frequency, uncertainty = tuning.estimate_at([(0.3, 4.0)], 0.5)
+    assert frequency == pytest.approx(4.2)
+    assert uncertainty == pytest.approx(0.06)
+    assert tuning.estimate_at([], 0.3) is None
+
+
+def test_guess_follows_the_measured_bands(tmp_path):
+    bench = run_ring.Bench(tmp_path, "header", "netlist", ROOT, 0.7)
+    assert bench.predict(16, 0.3)[1] == run_ring.MARGIN_LIMIT
+    bench.points = [(band, vctrl, model(band, vctrl)) for band in (0, 16, 31) for vctrl in (0.15, 0.5)]
+    for band, vctrl in ((16, 0.3), (8, 0.5), (20, 0.15), (24, 0.3)):
+        frequency, uncertainty = bench.predict(band, vctrl)
+        print(band, vctrl, frequency, model(band, vctrl), uncertainty)
+        assert frequency == pytest.approx(model(band, vctrl), rel=uncertainty)
+        assert uncertainty < 0.15
+    # One band measured: the typical shape of the bank, with 1% a code of doubt
+    bench.points = [(16, 0.3, model(16, 0.3))]
+    frequency, uncertainty = bench.predict(0, 0.3)
+    assert frequency == pytest.approx(model(16, 0.3) * (1 + 0.0425 * 16))
+    assert uncertainty == pytest.approx(0.03 + 0.16)
+
+
+def compressive(band, vctrl, range_pct=8.0):
+    """Binary bank, 5% a code, with a varactor that saturates towards the top of vctrl."""
+    shape = (1 - math.exp(-(vctrl - 0.1) / 0.12)) / (1 - math.exp(-0.4 / 0.12))
+    return 6.4 / (1 + 0.05 * band) * (1 + range_pct / 100 * shape)
+
+
+def compressive_sweep(range_pct, lag=0.0):
+    def sweep(folder, name, header, netlist, root, vdd, points, guesses):
+        return {index: (compressive(band, vctrl - lag, range_pct), 1e-3, 1e-4, vctrl - lag, 0.25)
+                for index, (band, vctrl) in enumerate(points)}
+    return sweep
+
+
+def printed_figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def model_overlap(range_pct):
+    ranges = {band: (compressive(band, 0.15, range_pct), compressive(band, 0.5, range_pct)) for band in range(32)}
+    return tuning.smallest_overlap(ranges, 3.2, 4.8)[0]
+
+
+def test_full_form_reports_a_gap_between_bands(tmp_path, monkeypatch, capsys):
+    # A varactor range of 2% against a band step of 2.5 to 3.7%, as with one side of each stage lost,
+    # leaves 4.0 GHz in a gap, which the overlap shows
+    monkeypatch.setattr(run_ring, "sweep", compressive_sweep(3.0, lag=0.002))
+    bench = run_ring.Bench(tmp_path, "header", "netlist", ROOT, 0.7)
+    run_ring.full(bench, 0.7)
+    output = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    print(output)
+    assert set(printed) == {"fmin_ghz", "fmax_ghz", "overlap_pct"}
+    assert "no band reaches 4.0 GHz" in output
+    # Ends are read 2 mV beyond the points on a line to the far end, about 0.03% off on this curve
+    assert float(printed["overlap_pct"]) == pytest.approx(model_overlap(3.0), abs=0.05)
+    assert float(printed["overlap_pct"]) < -0.5
+    assert float(printed["fmax_ghz"]) == pytest.approx(compressive(0, 0.5, 3.0), rel=1e-3)
+    assert bench.runs <= 8
+
+
+def test_full_form_on_a_ring_with_a_narrow_varactor(tmp_path, monkeypatch, capsys):
+    # A range of 6.5% leaves small overlaps and a steep, curved tuning curve at 4.0 GHz
+    monkeypatch.setattr(run_ring, "sweep", compressive_sweep(6.5, lag=0.002))
+    bench = run_ring.Bench(tmp_path, "header", "netlist", ROOT, 0.7)
+    run_ring.full(bench, 0.7)
+    printed = printed_figures(capsys)
+    print(printed, bench.runs, "runs")
+    assert float(printed["overlap_pct"]) == pytest.approx(model_overlap(6.5), abs=0.08)
+    assert 0 < float(printed["overlap_pct"]) < 1
+    band, vctrl = int(printed["band_4g"]), float(printed["vctrl_4g"])
+    assert compressive(band, vctrl, 6.5) == pytest.approx(4.0, rel=3e-4)
+    assert len([v for code, v, _ in bench.points if code == band and abs(v - vctrl) <= 0.02]) >= 3
+    assert bench.runs <= 10
+
+
+def test_full_form_on_a_compressive_ring(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(run_ring, "sweep", compressive_sweep(8.0))
+    bench = run_ring.Bench(tmp_path, "header", "netlist", ROOT, 0.7)
+    run_ring.full(bench, 0.7)
+    printed = printed_figures(capsys)
+    assert float(printed["overlap_pct"]) == pytest.approx(model_overlap(8.0), abs=1e-3)
+    assert float(printed["fmin_ghz"]) == pytest.approx(compressive(31, 0.15), abs=1e-4)
+    table = tuning.read_table(tmp_path / "ring_tuning.csv")
+    bands = sorted({band for band, _, _ in table})
+    ranges = tuning.band_ranges(table, 0.15, 0.5)
+    # The swept bands run from the last wholly above 4.8 GHz to the first wholly below 3.2 GHz
+    swept = [band for band in bands if band not in (0, 16, 31)]
+    assert min(ranges[swept[0]]) > 4.8 >= min(ranges[swept[0] + 1])
+    assert max(ranges[swept[-1]]) < 3.2 <= max(ranges[swept[-1] - 1])
+    print(len(table), "points")
+    assert len(table) <= 2 * len(bands) + 8
+
+
+def test_lock_form_on_a_known_ring(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(run_ring, "sweep", fake_sweep)
+    monkeypatch.setattr(run_ring, "simulate", lambda *args: (CASES / "control_known.log").read_text())
+    bench = run_ring.Bench(tmp_path, "header", "netlist", ROOT, 0.7)
+    run_ring.lock(bench, 0.7)
+    printed = printed_figures(capsys)
+    print(printed, len(bench.points), "points")
+    assert set(printed) == {"band_4g", "vctrl_4g", "kv_ghz_per_v", "reach_up_pct", "reach_down_pct",
+                            "vctrl_leak_na", "cvar_ff", "ring_power_mw"}
+    assert int(printed["band_4g"]) == 10
+    assert float(printed["vctrl_4g"]) == pytest.approx(0.3, abs=1e-4)
+    assert float(printed["kv_ghz_per_v"]) == pytest.approx(1.5, rel=1e-3)
+    assert float(printed["reach_up_pct"]) == pytest.approx(100 * (model(10, 0.5) / 4.0 - 1), rel=1e-6)
+    table = tuning.read_table(tmp_path / "ring_tuning.csv")
+    curve = [(vctrl, frequency) for band, vctrl, frequency in table if band == 10]
+    assert len([v for v, _ in curve if abs(v - 0.3) <= 0.02]) >= 3
+    assert tuning.band_ranges([(10, v, f) for v, f in curve], 0.15, 0.5)
+    assert len(bench.points) <= 14
+
+
+def test_lock_form_matches_the_short_form(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(run_ring, "sweep", compressive_sweep(8.0))
+    monkeypatch.setattr(run_ring, "simulate", lambda *args: (CASES / "control_known.log").read_text())
+    figures = []
+    for form in (run_ring.short, run_ring.lock):
+        (tmp_path / form.__name__).mkdir()
+        form(run_ring.Bench(tmp_path / form.__name__, "header", "netlist", ROOT, 0.7), 0.7)
+        figures.append(printed_figures(capsys))
+    for name, value in figures[1].items():
+        print(name, value, figures[0][name])
+        assert float(value) == pytest.approx(float(figures[0][name]), rel=2e-3, abs=1e-3)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_first_estimate_follows_the_bow_of_a_band(reverse):
+    # Ends of band 14 at tt, whose 4.0 GHz point lies at 0.2925 V; a straight line puts it at 0.346 V
+    ends = [(0.1499, 3.8143), (0.4999, 4.1452)]
+    if reverse:
+        ends.reverse()
+    assert tuning.first_estimate(ends, 4.0) == pytest.approx(0.2938, abs=5e-4)
+    assert tuning.lock_point(ends, 4.0)[0] == pytest.approx(0.3463, abs=5e-4)
+    # Short segments and falling curves are read on the straight line
+    assert tuning.first_estimate([(0.15, 3.8), (0.3, 4.0), (0.5, 4.2)], 3.9) == pytest.approx(0.225)
+    assert tuning.first_estimate([(0.15, 4.2), (0.5, 3.8)], 4.0) == pytest.approx(0.325)

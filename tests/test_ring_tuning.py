@@ -100,8 +100,8 @@ def test_table_round_trip(tmp_path):
 
 
 def good_log():
-    return ("begin 0\npoint 0 3 0.15 1.0e-9 1.75e-9 2.5e-10 2.5e-10 -1.0e-3 -5.0e-5 0.149 1.1e-9 1.1625e-9 1.35e-9 2.7e-09 2.7e-09\n"
-            "begin 1\npoint 1 3 0.5 1.0e-9 1.6e-9 2.0e-10 2.0e-10 -1.1e-3 -5.5e-5 0.499 1.1e-9 1.15e-9 1.3e-9 2.5e-09 2.5e-09\n")
+    return ("begin 0\npoint 0 3 0.15 1.0e-9 1.5e-9 2.5e-10 2.5e-10 -1.0e-3 -5.0e-5 0.149 1.1e-9 1.1625e-9 1.35e-9 2.7e-09 2.7e-09\n"
+            "begin 1\npoint 1 3 0.5 1.0e-9 1.4e-9 2.0e-10 2.0e-10 -1.1e-3 -5.5e-5 0.499 1.1e-9 1.15e-9 1.3e-9 2.5e-09 2.5e-09\n")
 
 
 def test_log_parse():
@@ -115,7 +115,7 @@ def test_log_parse():
 
 @pytest.mark.parametrize("damage", [
     lambda log: log.replace("2.0e-10 2.0e-10", "2.0e-10 2.2e-10"),
-    lambda log: log.replace("point 1 3 0.5 1.0e-9 1.6e-9", "point 1 3 0.5 1.0e-9 0"),
+    lambda log: log.replace("point 1 3 0.5 1.0e-9 1.4e-9", "point 1 3 0.5 1.0e-9 0"),
     lambda log: log.replace("2.5e-09 2.5e-09", "1.0e-09 2.5e-09"),
 ])
 def test_unsettled_point_is_retried(damage):
@@ -150,8 +150,56 @@ def test_point_that_aborts_twice_fails(tmp_path, monkeypatch):
     short = good_log().replace("2.5e-09 2.5e-09", "1.0e-09 2.5e-09").replace("2.7e-09 2.7e-09", "1.0e-09 2.7e-09")
     monkeypatch.setattr(run_ring, "simulate", lambda *args: short)
     with pytest.raises(SystemExit) as stop:
-        run_ring.sweep(tmp_path, "test", "header", "netlist", ROOT, 0.7, [(3, 0.15), (3, 0.5)], 4.0)
+        run_ring.sweep(tmp_path, "test", "header", "netlist", ROOT, 0.7, [(3, 0.15), (3, 0.5)], [(4.0, 0.05)] * 2)
     assert stop.value.code not in (0, None)
+
+
+def test_point_faster_than_its_guess_is_run_again_in_finer_steps(tmp_path, monkeypatch):
+    # Point 1 runs at 5.0 GHz against a guess of 4.0 GHz +/- 5%, so its steps were 20% too coarse
+    decks = []
+
+    def simulate(folder, name, text, points=1):
+        decks.append((name, text))
+        return good_log() if len(decks) == 1 else good_log().split("begin 1")[1].replace("point 1 ", "point 0 ")
+
+    monkeypatch.setattr(run_ring, "simulate", simulate)
+    found = run_ring.sweep(tmp_path, "test", "header", "netlist", ROOT, 0.7, [(3, 0.15), (3, 0.5)],
+                           [(4.0, 0.05)] * 2)
+    print([name for name, _ in decks])
+    assert [name for name, _ in decks] == ["test", "test_finer"]
+    assert "alterparam vctrl_set = 0.5" in decks[1][1] and "vctrl_set = 0.15" not in decks[1][1]
+    # The second deck steps at 1/100 of 1/(5.0 GHz * 1.05)
+    assert "tran 1.9048e-12" in decks[1][1]
+    assert found[1][0] == pytest.approx(5.0)
+
+
+def test_point_timing_follows_the_guess():
+    step, stop, release, decay = run_ring.timing(4.0, 0.1)
+    # 100 steps a period of the fastest ring allowed, and rise 4 of the slowest inside the run
+    assert step == pytest.approx(0.25e-9 / 110)
+    assert stop == pytest.approx(3.2 * 0.25e-9 / 0.9)
+    assert stop > (run_ring.LAST_RISE - 0.93) * 0.25e-9 / 0.9
+    assert (release, decay) == pytest.approx((0.125e-9, 0.125e-9))
+
+
+def test_deck_holds_every_point_with_its_own_timing():
+    text = run_ring.deck("header", "netlist", ROOT, 0.7, [(3, 0.15), (20, 0.5)], [(5.0, 0.03), (3.0, 0.2)])
+    assert text.count("reset") == 2
+    assert "tran 1.9417e-12" in text and "tran 2.7778e-12" in text
+    assert "alterparam bit2 = 1" in text and "alterparam bit4 = 1" in text
+    assert "exp(-max(time - {release}, 0) / {decay})" in text
+    assert "chgtol" not in text
+
+
+def test_stuck_simulator_stops_the_bench(tmp_path, monkeypatch):
+    class Done:
+        returncode = -24
+        stdout = "begin 0\n"
+
+    monkeypatch.setattr(run_ring.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(SystemExit) as stop:
+        run_ring.simulate(tmp_path, "test", "* deck\n", 3)
+    assert "signal 24" in str(stop.value.code)
 
 
 def test_aborted_transient_is_left_to_the_retry(tmp_path, monkeypatch):

@@ -107,3 +107,123 @@ def test_positions_bunched_in_half_a_cycle_count_once_each():
 def test_bad_positions_fail(positions, right):
     with pytest.raises(measure.MeasureError):
         measure.distinct_right(positions, right, 16)
+
+
+# crossing grid
+
+def test_crossing_after_a_later_time():
+    assert measure.crossing_after(1e-9, PERIOD, 1.3e-9) == pytest.approx(1.5e-9, abs=1e-18)
+
+
+def test_crossing_after_runs_backwards():
+    assert measure.crossing_after(1e-9, PERIOD, 0.6e-9) == pytest.approx(0.75e-9, abs=1e-18)
+
+
+def test_crossing_at_the_time_itself():
+    assert measure.crossing_after(1e-9, PERIOD, 1.5e-9) == pytest.approx(1.5e-9, abs=1e-18)
+
+
+def test_crossing_grid_needs_a_period():
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_after(1e-9, 0.0, 2e-9)
+
+
+# sweep schedule
+
+CROSSING = 2e-9
+OFFSET = 36e-12
+REFERENCE = 10 * PERIOD + PERIOD / 16
+
+
+def schedule(period=PERIOD, offset=OFFSET, reference=REFERENCE):
+    return measure.sweep_schedule(CROSSING, period, offset, 16, 4, reference, 2)
+
+
+def test_sweep_instants_fall_in_the_middle_of_each_sixteenth():
+    edges, _, _ = schedule()
+    rises = CROSSING + PERIOD * np.arange(-10, 200)
+    positions = measure.cycle_positions(rises, edges[1:17] + OFFSET)
+    assert positions * 16 == pytest.approx(np.arange(16) + 0.5, abs=1e-6)
+    assert measure.distinct_right(positions, [True] * 16, 16) == 16
+
+
+def test_sweep_spacing_and_held_edges():
+    edges, _, _ = schedule()
+    print("sweep schedule: edges", np.round(edges * 1e9, 4))
+    assert len(edges) == 19
+    assert np.diff(edges[:17]) == pytest.approx(np.full(16, 4 * PERIOD + PERIOD / 16), rel=1e-12)
+    assert np.diff(edges[16:]) == pytest.approx([REFERENCE, REFERENCE], rel=1e-12)
+
+
+def test_sweep_clock_falls_before_each_next_edge_and_en_falls_while_it_is_low():
+    edges, highs, enable_fall = schedule()
+    assert np.all(edges[:-1] + highs[:-1] < edges[1:])
+    assert highs[16:] == pytest.approx([REFERENCE / 2] * 3)
+    assert edges[16] + highs[16] < enable_fall < edges[17]
+
+
+def test_offset_with_the_wrong_sign_moves_the_instants():
+    edges, _, _ = schedule(offset=-OFFSET)
+    rises = CROSSING + PERIOD * np.arange(-10, 200)
+    positions = measure.cycle_positions(rises, edges[1:17] + OFFSET) * 16
+    assert np.max(np.abs(positions - np.arange(16) - 0.5)) > 0.1
+
+
+def test_a_ring_slower_than_the_schedule_drifts_out_of_its_sixteenths():
+    # a schedule built for a period 0.2% short falls about 2 sixteenths behind by the last step
+    edges, _, _ = schedule(period=PERIOD * 0.998)
+    rises = CROSSING + PERIOD * np.arange(-10, 200)
+    positions = measure.cycle_positions(rises, edges[1:17] + OFFSET)
+    assert measure.distinct_right(positions, [True] * 16, 16) < 16
+
+
+@pytest.mark.parametrize("reference", [4 * PERIOD, 4 * PERIOD + PERIOD / 16])
+def test_reference_no_longer_than_the_sweep_spacing_fails(reference):
+    with pytest.raises(measure.MeasureError):
+        schedule(reference=reference)
+
+
+# decision bisection
+
+def test_bisection_halves_the_widest_bracket_in_either_order():
+    for bounds in ({0: [-62e-12, 0.0], 4: [-40e-12, -30e-12]}, {4: [-40e-12, -30e-12], 0: [-62e-12, 0.0]}):
+        assert measure.next_decision_offset(bounds, 3e-12, []) == pytest.approx(-31e-12)
+
+
+def test_guesses_inside_a_bracket_come_first():
+    bounds = {0: [-62e-12, 0.0], 4: [-62e-12, 0.0]}
+    guesses = [-37e-12, -35e-12]
+    assert measure.next_decision_offset(bounds, 3e-12, guesses) == pytest.approx(-37e-12)
+    assert guesses == [-35e-12]
+
+
+def test_guess_outside_every_open_bracket_is_passed_over():
+    bounds = {0: [-35e-12, -30e-12], 4: [-40e-12, -38.5e-12]}
+    guesses = [-39e-12, -20e-12]
+    # -39 ps lies only in the bracket of flop 4, which is already within resolution
+    assert measure.next_decision_offset(bounds, 3e-12, guesses) == pytest.approx(-32.5e-12)
+    assert guesses == []
+
+
+def test_guesses_that_straddle_both_points_close_the_bisection():
+    bounds = {0: [-62e-12, 0.0], 4: [-62e-12, 0.0]}
+    guesses = [-37.5e-12, -35e-12]
+    points = {0: -36.7e-12, 4: -35.8e-12}
+    runs = 0
+    while (offset := measure.next_decision_offset(bounds, 3e-12, guesses)) is not None:
+        runs += 1
+        for bit, point in points.items():
+            bounds[bit][1 if offset > point else 0] = offset
+    print(f"decision bisection: {runs} runs after the brackets, bounds {bounds}")
+    assert runs == 2
+    assert all(low < points[bit] < high for bit, (low, high) in bounds.items())
+
+
+def test_bisection_ends_within_resolution():
+    assert measure.next_decision_offset({0: [-37e-12, -36.6e-12], 4: [-36e-12, -35.7e-12]}, 0.5e-12, [-36e-12]) is None
+
+
+@pytest.mark.parametrize("bounds", [{}, {0: [None, 0.0]}, {0: [-30e-12, -40e-12]}])
+def test_open_or_crossed_brackets_fail(bounds):
+    with pytest.raises(measure.MeasureError):
+        measure.next_decision_offset(bounds, 3e-12, [])

@@ -82,9 +82,12 @@ def build(folder):
     modulator_check = bool(re.search(r"logic\s+\[19:0\]\s+modulator_input", text)
                            and re.search(r"logic\s+mash_enable", text))
     objects = folder / "obj"
+
+    # Compile at -O2: the 33 runs take about 16% less time than at -O1, which outweighs the
+    # 20 s longer build
     command = ["verilator", "--binary", "--timing", "-O3", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint",
                "-Wno-style", "-Wno-ZERODLY", "--x-initial-edge", "--timescale", "1ps/1fs", "--top-module",
-               "bogle_model", "-Mdir", str(objects), "-CFLAGS", "-O1"]
+               "bogle_model", "-Mdir", str(objects), "-CFLAGS", "-O2"]
     command += ["-DBOGLE_MODULATOR_VISIBLE"] if modulator_check else []
     command += [str(path) for path in sources] + [str(ROOT / "model" / name) for name in model_bench.MODEL_SOURCES]
     command += [str(PROBE)]

@@ -10,6 +10,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -34,7 +35,12 @@ FIT_SPAN = 0.020
 FIT_POINTS = 3
 TABLE_SPAN = 0.060
 # Run lengths in R1 C1 of the corner; lock is judged over the last LOCK_CYCLES
+# The settling run is checked every CHECK_CYCLES and ends early once LOCKED_CHECKS checks in a row
+# meet the lock criteria. Two checks can pass just inside the frequency limit while the loop still
+# pulls in (84 ppm at ff_cold), so the lock must hold for 50 cycles.
 SETTLE_TIME_CONSTANTS = 2
+CHECK_CYCLES = 10
+LOCKED_CHECKS = 4
 FULL_TIME_CONSTANTS = 3
 R1, C1 = 4e3, 80e-12
 NOMINAL_GAIN = 84e-6 * 1.2e9 * 4e3 / 10
@@ -42,10 +48,9 @@ TRIM_CODES = range(32)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # Trapezoidal integration on transistors: at 5 ps steps gear slows the ring by about 0.5%.
-# Gear in the settling run, whose ring is a phase integrator. Merging breakpoints closer than
-# 2 ps and a reltol of 1e-4 keep its step from collapsing in most PFD resets.
+# Gear in the settling run, whose ring is a phase integrator, with a reltol of 1e-4.
 OPTIONS = os.environ.get("BOGLE_SPICE_OPTIONS", "method=trap klu minbreak=1e-12")
-SETTLE_OPTIONS = os.environ.get("BOGLE_SETTLE_OPTIONS", "method=gear klu minbreak=2e-12 reltol=1e-4")
+SETTLE_OPTIONS = os.environ.get("BOGLE_SETTLE_OPTIONS", "method=gear klu reltol=1e-4")
 
 # Lead-in: one reference pulse while the logic leaves reset, then the aligned edges
 RESET_RELEASE = 1e-9
@@ -56,12 +61,17 @@ EARLIEST_WITHOUT_PULSE = 2.0e-9
 SETTLED_RING = (0.25e-9, 0.75e-9)
 PROBE_MV = 1.0
 PROBES = 3
+TUNE_CYCLES = 2
 PROBE_FROM = 0.5e-9
 # Lead-in of a run started with uic, after which the ring has settled
 UIC_LEAD_IN = 20e-9
 EDGE = 20e-12
 RING_STEP = 5e-12
-SETTLE_STEPS = (30e-12, 20e-12, 12e-12)
+# Maximum steps and options of the settling run, tried in turn where the step collapses
+# At 50 ps the stand-in ring's edges lie within 0.2 ps of a 20 ps run after 100 ns. The step
+# collapses at one setting and not at another, and merging breakpoints closer than 2 ps,
+# which once carried every corner, made it collapse at ff_cold at 20 and 30 ps.
+SETTLE_STEPS = ((50e-12, ""), (20e-12, "minbreak=2e-12"), (12e-12, "minbreak=2e-12"))
 
 # Blocks that the settling run replaces, and the levels above the leaves
 STAND_INS = ("ring", "outbuf", "mmd", "subsampler")
@@ -112,8 +122,9 @@ def figures(text):
 
 # Block benches
 
-def block_benches(work, commands, at_once=2):
-    # Run the block benches, two at a time, each in its own folder
+def block_benches(work, commands, at_once=None):
+    # Run the block benches, BOGLE_BLOCK_JOBS (two) at a time, each in its own folder
+    at_once = at_once or int(os.environ.get("BOGLE_BLOCK_JOBS", "2"))
     found, waiting, running = {}, list(commands.items()), []
     while waiting or running:
         while waiting and len(running) < at_once:
@@ -125,8 +136,13 @@ def block_benches(work, commands, at_once=2):
             process = subprocess.Popen(command, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)), stdout=log,
                                        stderr=subprocess.STDOUT, text=True)
             running.append((name, process, log, folder))
-        name, process, log, folder = running.pop(0)
-        process.wait()
+
+        # Take whichever bench ends first, so that the next one starts at once
+        while all(process.poll() is None for _, process, _, _ in running):
+            time.sleep(0.5)
+        ended = next(entry for entry in running if entry[1].poll() is not None)
+        running.remove(ended)
+        name, process, log, folder = ended
         log.close()
         if process.returncode != 0:
             raise BenchError(f"the {name} bench failed (exit {process.returncode}), see {folder}/bench.log")
@@ -221,12 +237,22 @@ def start_vctrl(coefficients, vctrl_4g, kv_ghz):
     return float(vctrl), float(offset)
 
 
-def measure_blocks(env, work):
-    # Short forms of the ring and pump benches of this corner
-    found = block_benches(work, {"ring": [sys.executable, "benches/ring/run_ring.py", "--short"],
-                                 "pump": [sys.executable, "benches/pump/run.py", "--short"],
-                                 "subsampler": [sys.executable, "benches/subsampler/run.py", "--short"]})
-    ring = found["ring"]
+def ring_form(loop_only):
+    """The ring bench's lock form for the loop, where the ring bench has one, else its short form."""
+    if loop_only and '"--lock"' in (ROOT / "benches" / "ring" / "run_ring.py").read_text():
+        return "--lock"
+    return "--short"
+
+
+def measure_blocks(env, work, loop_only=False):
+    # Short forms of the block benches of this corner
+    # The loop and its model comparison run without the logic, so they need neither the
+    # subsampler nor the ring bands for 3.2 and 4.8 GHz.
+    commands = {"ring": [sys.executable, "benches/ring/run_ring.py", ring_form(loop_only)],
+                "pump": [sys.executable, "benches/pump/run.py", "--short"]}
+    if not loop_only:
+        commands["subsampler"] = [sys.executable, "benches/subsampler/run.py", "--short"]
+    ring = block_benches(work, commands)["ring"]
     for name in ("band_4g", "vctrl_4g", "kv_ghz_per_v", "cvar_ff", "vctrl_leak_na"):
         if name not in ring:
             raise BenchError(f"the ring bench printed no {name}")
@@ -454,9 +480,6 @@ def deck(env, work, library, settings, run):
     if stand_in:
         # The stand-in ring clock is digital, so a bridge copies it for the record
         lines += ["arecord [clk_i] [clk_record] from_logic", "rrecord clk_record 0 1meg"]
-        clock = "clk_record"
-    else:
-        clock = "clk_i"
 
     # Start state: the filter's charge, and the PFD's reset starve bias at its divider ratio
     # The filter nodes take .ic, not .nodeset, because with the pump held vcp has no DC path and
@@ -477,14 +500,27 @@ def deck(env, work, library, settings, run):
     if not uic and run.get("state"):
         lines += node_lines(".nodeset", run["state"])
     step = run.get("step", RING_STEP)
-    options = (SETTLE_OPTIONS if stand_in else OPTIONS) + " rshunt=1e10"
-    records = [f"wrdata loop.dat v(fref) v(fdiv) v({clock}) v(vctrl) v(xpll.vcp) v(xpll.xfilter.zero) i(vdd)"]
-    if run["kind"] == "settle":
-        records.append("wrdata state.dat " + " ".join(f"v({node})" for node in state_nodes(netlist)))
+    options = " ".join(filter(None, (SETTLE_OPTIONS if stand_in else OPTIONS, run.get("options"), "rshunt=1e10")))
     lines += [f".options {options}", f".tran {step:.1e} {run['stop']:.5e} 0 {step:.1e}" + (" uic" if uic else ""),
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run", *records,
-              "quit", ".endc", ".end"]
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+
+    # A paused run gets its run, record and quit commands through the pipe
+    if not run.get("paused"):
+        lines += ["run", *records(run["kind"], netlist), "quit"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def records(kind, netlist):
+    clock = "clk_record" if kind in ("settle", "probe_settle") else "clk_i"
+    found = [f"wrdata loop.dat v(fref) v(fdiv) v({clock}) v(vctrl) v(xpll.vcp) v(xpll.xfilter.zero) i(vdd)"]
+    if kind == "settle":
+        found.append(state_record(netlist))
+    return found
+
+
+def state_record(netlist):
+    return "wrdata state.dat " + " ".join(f"v({node})" for node in state_nodes(netlist))
 
 
 def simulate(folder, name, text):
@@ -507,18 +543,96 @@ def simulate(folder, name, text):
     return log
 
 
-def settling_simulate(env, work, library, settings, run, name="loop"):
-    """Settling run at the longest step that carries it through.
+def paused_simulate(folder, name, text, pauses, recorded, done, closing):
+    """One ngspice run in pipe mode that pauses at each time of pauses and writes its record.
 
-    In some PFD resets the step collapses to 1e-23 s, at one step size and not at the next,
-    so a collapsed run is simulated again from the start at the next shorter step.
+    The run ends at the first pause at which done() holds, or at the last pause, and then
+    writes the closing records too. It returns the time of the pause at which it ended.
     """
-    for step in SETTLE_STEPS:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+    (folder / f"{name}.sp").write_text(text)
+    marker, record = folder / f"{name}.paused", folder / "loop.dat"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ended, reached = None, -1.0
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE, stdout=log,
+                                   stderr=subprocess.STDOUT, text=True)
+
+        def send(commands):
+            try:
+                process.stdin.write("\n".join(commands) + "\n")
+                process.stdin.flush()
+            except BrokenPipeError:
+                pass
+
         try:
-            return simulate(work / "settle", name, deck(env, work, library, settings, dict(run, step=step)))
+            for index, moment in enumerate(pauses):
+                # Run on to the pause and write the record
+                marker.unlink(missing_ok=True)
+                resume = ["delete all", f"stop when time > {moment:.6e}", "resume"]
+                send((resume if index else [f"stop when time > {moment:.6e}", "run"]) + recorded
+                     + [f"shell touch {marker.name}"])
+                while not marker.exists() and process.poll() is None:
+                    time.sleep(0.2)
+
+                # A run that stopped short of the pause has failed
+                reached = last_time(record) if marker.exists() else -1.0
+                if reached < moment * (1 - 1e-9):
+                    break
+                if done() or index == len(pauses) - 1:
+                    ended = moment
+                    break
+            send((closing if ended is not None else []) + ["quit"])
+            process.wait(timeout=600)
+        except subprocess.TimeoutExpired:
+            ended = None
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = (folder / f"{name}.log").read_text()
+    if re.search(r"timestep too small", text, re.I):
+        raise StepCollapsed(f"the time step collapsed in {name} at {reached * 1e9:.1f} ns, see"
+                            f" {folder / (name + '.log')}")
+    if ended is None or process.returncode != 0 or re.search(r"aborted|Error:", text, re.I):
+        raise BenchError(f"ngspice failed in {name}, see {folder / (name + '.log')}")
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    say(f"{folder.name}/{name} took {seconds:.0f} CPU s, to {ended * 1e9:.1f} ns")
+    return ended
+
+
+def last_time(path):
+    try:
+        with open(path, "rb") as handle:
+            handle.seek(max(0, path.stat().st_size - 4096))
+            return float(handle.read().split(b"\n")[-2].split()[0])
+    except (OSError, IndexError, ValueError):
+        return -1.0
+
+
+def settling_simulate(env, work, library, settings, run, name="loop", pauses=None, done=None):
+    """Settling run at the first step and options of SETTLE_STEPS that carry it through.
+
+    In some PFD resets the step collapses to 1e-23 s, at one setting and not at the next, so a
+    collapsed run is simulated again from the start at the next. With pauses, the run pauses
+    at each to ask done() whether it can end there.
+    """
+    for step, options in SETTLE_STEPS:
+        attempt = dict(run, step=step, options=options)
+        try:
+            if pauses is None:
+                simulate(work / "settle", name, deck(env, work, library, settings, attempt))
+                return run["stop"]
+            text = deck(env, work, library, settings, dict(attempt, paused=True))
+            netlist = work / "cells_kept.spice"
+            return paused_simulate(work / "settle", name, text, pauses, records("settle", netlist)[:1], done,
+                                   [state_record(netlist)])
         except StepCollapsed as error:
-            say(f"{error} at {step * 1e12:.0f} ps steps")
-    raise BenchError(f"the settling run's time step collapsed at every step of {SETTLE_STEPS}")
+            say(f"{error} at {step * 1e12:.0f} ps steps {options}".rstrip())
+    raise BenchError("the settling run's time step collapsed at every step of "
+                     + ", ".join(f"{step * 1e12:.0f} ps {options}".rstrip() for step, options in SETTLE_STEPS))
 
 
 def names_in(folder):
@@ -595,27 +709,29 @@ def lined_up_start(env, work, library, settings, kind, start, target, delay=None
     left. Part of a move flows on into C2 through R3 within that lead-in, so a move of exactly
     what is left leaves a third to a half of it.
 
-    With tune, the first probe runs three divider cycles longer and reads the ring frequency.
+    With tune, a single probe reads the ring frequency over TUNE_CYCLES divider cycles.
     The transistor ring does not run exactly where the ring bench's table puts it, so the
     filter's charge and vctrl's start then move together by the shift that puts the ring at
-    4.0 GHz, which starts the run in lock.
+    4.0 GHz, which starts the run in lock. The divider edges of the shifted ring come earlier
+    in proportion to the offset taken out, which places them within a picosecond, so no second
+    probe is run.
     """
-    tuned = None
-    for attempt in range(PROBES + (1 if tune else 0)):
-        first = tune and attempt == 0
+    if tune:
         divider_edge, found_delay, running, ring = lead_in(env, work, library, settings, kind, start, target, delay,
-                                                           3 if first else 1)
+                                                           TUNE_CYCLES)
         left = running - target
         say(f"{kind}: vctrl runs at {running:.5f} V in the probe's last cycle, {left * 1e3:+.2f} mV from {target:.5f} V")
-        if first:
-            tuned = ring
-            target += ring.shift
-            start = dict(start, vctrl=start["vctrl"] - 1.5 * left + ring.shift, vcp=start["vcp"] + ring.shift,
-                         zero=start["zero"] + ring.shift)
-            say(f"{kind}: filter moved by {ring.shift * 1e3:+.2f} mV to put the ring at 4.0 GHz, vctrl at {target:.5f} V")
-            continue
-        if abs(left) <= PROBE_MV * 1e-3 or attempt == PROBES - (0 if tune else 1):
-            return divider_edge, found_delay, start, tuned
+        start = dict(start, vctrl=start["vctrl"] - 1.5 * left + ring.shift, vcp=start["vcp"] + ring.shift,
+                     zero=start["zero"] + ring.shift)
+        say(f"{kind}: filter moved by {ring.shift * 1e3:+.2f} mV to put the ring at 4.0 GHz,"
+            f" vctrl at {target + ring.shift:.5f} V")
+        return divider_edge * (1 + ring.offset_ppm * 1e-6), found_delay, start, ring
+    for attempt in range(PROBES):
+        divider_edge, found_delay, running, _ = lead_in(env, work, library, settings, kind, start, target, delay)
+        left = running - target
+        say(f"{kind}: vctrl runs at {running:.5f} V in the probe's last cycle, {left * 1e3:+.2f} mV from {target:.5f} V")
+        if abs(left) <= PROBE_MV * 1e-3 or attempt == PROBES - 1:
+            return divider_edge, found_delay, start, None
         start = dict(start, vctrl=start["vctrl"] - 1.5 * left)
 
 
@@ -657,8 +773,10 @@ def aligned_pulses(divider_edge, delay, error, cycles, step_at=None, lead_pulse=
 def settle(env, work, library, settings, transistors):
     """Loop from the preset with a 50 ps phase error until the lock window at the end.
 
-    The run lasts SETTLE_TIME_CONSTANTS (FULL_TIME_CONSTANTS on transistors) times R1 C1 of
-    the corner, so that the slow tail of the pole-zero pair is seen to its end.
+    The run on transistors lasts FULL_TIME_CONSTANTS times R1 C1 of the corner, so that the
+    slow tail of the pole-zero pair is seen to its end. The settling run is judged every
+    CHECK_CYCLES reference cycles and ends once LOCKED_CHECKS checks in a row find the lock
+    criteria met over their last LOCK_CYCLES, or after SETTLE_TIME_CONSTANTS times R1 C1.
     """
     vdd = float(env["SIGNOFF_VDD"])
     kind = "full" if transistors else "settle"
@@ -672,13 +790,18 @@ def settle(env, work, library, settings, transistors):
     cycles = int(math.ceil(span / PERIOD))
     pulses, first = aligned_pulses(divider_edge, delay, PHASE_ERROR, cycles)
     stop = pulses[-1][0] + delay + 0.6 * PERIOD
-    say(f"{kind} run: {cycles} reference cycles ({span * 1e9:.0f} ns, {span / tail_constant:.0f} x R1 C1)"
+    say(f"{kind} run: {'' if transistors else 'at most '}{cycles} reference cycles ({span * 1e9:.0f} ns,"
+        f" {span / tail_constant:.0f} x R1 C1)"
         f" from {first * 1e9:.3f} ns, to {stop * 1e9:.0f} ns")
     run = dict(start, kind=kind, pulses=pulses, release=first - PERIOD / 4, stop=stop)
     if transistors:
         simulate(work / kind, "loop", deck(env, work, library, settings, run))
     else:
-        settling_simulate(env, work, library, settings, run)
+        pauses = [first + cycle * PERIOD + delay + 0.6 * PERIOD
+                  for cycle in range(LOCK_CYCLES + CHECK_CYCLES, cycles, CHECK_CYCLES)] + [stop]
+        checks = []
+        stop = settling_simulate(env, work, library, settings, run, pauses=pauses,
+                                 done=lambda: held(checks, settled(work / kind, vdd, first)))
 
     t, signals = record_signals(work / kind, vdd)
     result = measure.lock(t, signals["fref"], signals["fdiv"], signals["clock"], vdd, FREF, NINT, LOCK_CYCLES)
@@ -705,6 +828,26 @@ def settle(env, work, library, settings, transistors):
         f" {result.phase_wander_ps:.3f} ps, mean PFD phase error {end['error'] * 1e12:+.2f} ps")
     return {"lock": result, "history": history, "end": end, "power": power, "run_ns": (stop - first) * 1e9,
             "first": first, "delay": delay}
+
+
+def settled(folder, vdd, first):
+    # Lock criteria over the last LOCK_CYCLES of a paused settling run
+    t, signals = record_signals(folder, vdd)
+    try:
+        result = measure.lock(t, signals["fref"], signals["fdiv"], signals["clock"], vdd, FREF, NINT, LOCK_CYCLES)
+    except measure.MeasureError as error:
+        say(f"settle: at {t[-1] * 1e9:.1f} ns {error}")
+        return False
+    say(f"settle: at {t[-1] * 1e9:.1f} ns ({(t[-1] - first) / PERIOD:.0f} cycles) {result.freq_error_ppm:+.2f} ppm,"
+        f" {result.phase_wander_ps:.3f} ps over the last {LOCK_CYCLES} cycles, "
+        + ("locked" if result.locked else "not locked"))
+    return bool(result.locked)
+
+
+def held(checks, locked):
+    # Whether the last LOCKED_CHECKS checks, this one included, found lock
+    checks.append(locked)
+    return checks[-LOCKED_CHECKS:] == [True] * LOCKED_CHECKS
 
 
 def check(env, work, library, settings, end, delay):
@@ -740,15 +883,16 @@ def check(env, work, library, settings, end, delay):
 
 # Model
 
-def fit_model(env, work):
+def fit_model(env, work, loop_only=False):
     # Fit the model to this run's block benches
     script = ROOT / "model" / "fit.py"
     if not script.is_file():
         raise BenchError("model/fit.py is missing, so the model cannot be fitted")
     params = work / "model.params"
     command = [sys.executable, str(script), "--ring", str(work / "ring"), "--pump", str(work / "pump"),
-               "--subsampler", str(work / "subsampler"), "--rscale", env["SIGNOFF_RSCALE"], "--cscale",
-               env["SIGNOFF_CSCALE"], "--netlist", env["SIGNOFF_NETLIST"], "--output", str(params)]
+               "--rscale", env["SIGNOFF_RSCALE"], "--cscale", env["SIGNOFF_CSCALE"], "--netlist",
+               env["SIGNOFF_NETLIST"], "--output", str(params)]
+    command += ["--lock-only"] if loop_only else ["--subsampler", str(work / "subsampler")]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (work / "fit.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not params.is_file():
@@ -777,7 +921,7 @@ def model_error(env, work, settings, step):
     The model starts from the transistor run's own pre-step phase error and ring frequency.
     Its first value is the last cycle before the step, which is its own pre-step value.
     """
-    params_path = fit_model(env, work)
+    params_path = fit_model(env, work, loop_only=True)
     model = load_model()
     try:
         params = model.fit.read_params(params_path)
@@ -940,7 +1084,7 @@ def main():
     elif mode == "model":
         run_model(env, work)
     else:
-        settings = preset(measure_blocks(env, work))
+        settings = preset(measure_blocks(env, work, loop_only=mode == "loop"))
         library = logic_library(work)
         if mode == "loop":
             run_loop(env, work, settings, library)

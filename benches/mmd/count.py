@@ -231,3 +231,11 @@ def fastest(frequencies):
         raise WaveformError("no frequencies to choose from")
     key = max(frequencies, key=lambda item: frequencies[item])
     return key, frequencies[key]
+
+
+def needs_fine_run(frequencies, steps, fine_step):
+    """The fastest band when it was run on a coarser step than fine_step, else None."""
+    band, _ = fastest(frequencies)
+    if band not in steps:
+        raise WaveformError(f"band {band} has no time step")
+    return band if steps[band] > fine_step else None

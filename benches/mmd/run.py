@@ -34,15 +34,21 @@ POWER_GHZ = 4.0
 # ring probe at the fast end of vctrl, both ends of the band code
 RING_VCTRL = 0.5
 RING_BANDS = (0, 31)
-RING_STOP = 4.5e-9
+RING_STOP = 3.5e-9
 RING_HOLD = 0.8e-9
 RING_SETTLE = 1.0e-9
 RING_STEP = 1e-12
+RING_COARSE_STEP = 4e-12
+
+# divider steps, the fine one for a run that stops on the coarse one
+STEP = 5e-12
+FINE_STEP = 2.5e-12
 
 # every modulus once, crossing the extension boundary on most steps
 SWEEP = [15, 4, 14, 5, 13, 6, 12, 7, 11, 8, 10, 9]
-WARM_UP = [15, 15]
-TAIL = [12]
+WARM_UP = [15, 4]
+TAIL = [4]
+POWER_CYCLES = 5
 
 
 def log(message):
@@ -82,8 +88,7 @@ def start_state(vdd):
     return "\n".join(f".ic v({node})={value}" for node, value in nodes.items())
 
 
-def deck(name, frequency_ghz, moduli, stop):
-    period = 1e-9 / frequency_ghz
+def deck(name, frequency_ghz, moduli, stop, step):
     vdd = VDD
     table = WORK / f"{name}.states"
     state_file(table, moduli)
@@ -94,14 +99,17 @@ def deck(name, frequency_ghz, moduli, stop):
 * A 10 GOhm shunt on every node lets the operating point converge at -40 C, where the
 * off-state flops leave nodes with almost no conductance. It draws 70 pA a node.
 .options method=trap rshunt=1e10
-
-* Steps are held to 2.5 ps because at ff_cold longer ones end in "timestep too small".
+* Plain Newton always meets a singular matrix on the devices' thermal nodes, so the
+* operating point goes straight to gmin stepping.
+.options noopiter
 
 vdd vdd 0 {{vdd}}
 vdrive drive 0 {{vdd}}
 
-* input clock through two kit inverters
-vclock clock0 0 pulse(0 {{vdd}} 50p 18p 18p {period / 2 - 18e-12:.4e} {period:.4e})
+* Input clock, a sine squared by two kit inverters
+* A pulse source puts four breakpoints in every period, which cost a quarter more time
+* points for the same fin edges.
+vclock clock0 0 sin({{vdd/2}} {{vdd/2}} {frequency_ghz * 1e9:.6e} 0 0 -90)
 xclock1 0 drive clock0 clock1 INVx2_ASAP7_75t_R
 xclock2 0 drive clock1 fin INVx2_ASAP7_75t_R
 
@@ -129,7 +137,7 @@ xload2 0 drive fdiv load2 INVx2_ASAP7_75t_R
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p {stop:.4e} 0 2.5p
+tran 5p {stop:.4e} 0 {step:.3g}
 wrdata {name}.txt v(fin) v(fdiv) i(vdd)
 .endc
 .end
@@ -137,11 +145,16 @@ wrdata {name}.txt v(fin) v(fdiv) i(vdd)
 
 
 def ring_deck(bands):
-    """Ring with the loop's loads, one run per band code at the fast end of vctrl."""
+    """Ring with the loop's loads, one run per band code at the fast end of vctrl.
+
+    bands maps each band code to the time step of its run."""
     lines = ["mmd bench ring probe", f".include {HEADER}", f".include {NETLIST}",
              f".include {ROOT / 'spice' / 'ring.spice'}", ".options method=trap",
              "* A 10 GOhm shunt on every node lets the ring's operating point converge. It draws 70 pA a node.",
-             ".options rshunt=1e10", "",
+             ".options rshunt=1e10",
+             "* Plain Newton always meets a singular matrix on the devices' thermal nodes, so the",
+             "* operating point goes straight to gmin stepping.",
+             ".options noopiter", "",
              "vdd vdd 0 {vdd}", "vload vload 0 {vdd}", "",
              "* Band bits as static levels behind the output resistance of a kit BUFx2",
              ".param " + " ".join(f"bit{bit}=0" for bit in range(5))]
@@ -162,30 +175,44 @@ def ring_deck(bands):
     lines += [f"xisolate{phase} 0 vload ph{phase} isolated{phase} INVx1_ASAP7_75t_R" for phase in range(8)]
     lines += ["", f".ic v(ph0)=0 v(ph4)={{vdd}} v(vctrl)={RING_VCTRL}", "",
               ".control", "set wr_singlescale", "set wr_vecnames"]
-    for band in bands:
+    for band, step in bands.items():
         lines += [f"alterparam bit{bit} = {band >> bit & 1}" for bit in range(5)]
-        lines += ["reset", f"tran {RING_STEP:g} {RING_STOP:g} 0 {RING_STEP:g}",
+        lines += ["reset", f"tran {step:g} {RING_STOP:g} 0 {step:g}",
                   f"wrdata ring_band{band}.txt v(ph0)", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ring_fastest():
-    """Band code and frequency (GHz) of the fastest band at the fast end of vctrl."""
-    (WORK / "ring.sp").write_text(ring_deck(RING_BANDS))
-    begun = clock.time()
-    result = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=WORK, capture_output=True, text=True)
+def ring_probe(name, bands):
+    """Frequencies (GHz) of the bands in one ngspice run, each at its own time step."""
+    (WORK / f"{name}.sp").write_text(ring_deck(bands))
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=WORK, capture_output=True, text=True)
     text = result.stdout + result.stderr
-    (WORK / "ring.log").write_text(text)
+    (WORK / f"{name}.log").write_text(text)
     if result.returncode != 0 or "aborted" in text or "Error:" in text or "too small" in text:
-        raise RuntimeError("ngspice failed on the ring probe, see ring.log")
+        raise RuntimeError(f"ngspice failed on the ring probe, see {name}.log")
     frequencies = {}
-    for band in RING_BANDS:
+    for band, step in bands.items():
         table = count.read_table(WORK / f"ring_band{band}.txt")
         if table["time"][-1] < RING_STOP * 0.999:
             raise RuntimeError(f"ring band {band} stopped at {table['time'][-1]:.3e} s")
         frequencies[band] = count.ring_frequency(table, VDD, settle=RING_SETTLE) / 1e9
-        log(f"ring: band {band} at vctrl {RING_VCTRL} V runs at {frequencies[band]:.3f} GHz")
+        log(f"ring: band {band} at vctrl {RING_VCTRL} V runs at {frequencies[band]:.3f} GHz"
+            f" ({step * 1e12:g} ps steps)")
+    return frequencies
+
+
+def ring_fastest():
+    """Band code and frequency (GHz) of the fastest band at the fast end of vctrl."""
+    begun = clock.time()
+
+    # Only the fastest band needs the fine step. Band 0 gets it first, and any other band that
+    # turns out faster on the coarse step is run again on the fine one.
+    steps = {band: RING_STEP if band == RING_BANDS[0] else RING_COARSE_STEP for band in RING_BANDS}
+    frequencies = ring_probe("ring", steps)
+    again = count.needs_fine_run(frequencies, steps, RING_STEP)
+    if again is not None:
+        frequencies[again] = ring_probe("ring_fine", {again: RING_STEP})[again]
     band, frequency = count.fastest(frequencies)
     log(f"ring: fastest band {band}, {frequency:.3f} GHz, probe took {clock.time() - begun:.0f} s")
     return band, frequency
@@ -195,13 +222,19 @@ def simulate(name, frequency_ghz, moduli):
     """Run one transient over the whole sequence and return its waveform."""
     period = 1e-9 / frequency_ghz
     stop = (sum(moduli) + 8) * period
-    (WORK / f"{name}.sp").write_text(deck(name, frequency_ghz, moduli, stop))
     begun = clock.time()
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=WORK, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (WORK / f"{name}.log").write_text(text)
+
+    # Run again on the fine step when the coarse one ends in "timestep too small"
+    for step in (STEP, FINE_STEP):
+        (WORK / f"{name}.sp").write_text(deck(name, frequency_ghz, moduli, stop, step))
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=WORK, capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        (WORK / f"{name}.log").write_text(text)
+        if "too small" not in text or step == FINE_STEP:
+            break
+        log(f"{name}: timestep too small on {step * 1e12:g} ps steps, run again on {FINE_STEP * 1e12:g} ps")
     spent = clock.time() - begun
-    if result.returncode != 0 or "aborted" in text or "failed" in text or "Error:" in text:
+    if result.returncode != 0 or "aborted" in text or "failed" in text or "Error:" in text or "too small" in text:
         raise RuntimeError(f"ngspice failed on {name}, see {name}.log")
     table = count.read_table(WORK / f"{name}.txt")
     if table["time"][-1] < stop * 0.999:
@@ -260,9 +293,9 @@ def main():
             passed = middle
 
     # power and delay at the 4.0 GHz bin with modulus 10
-    moduli = [10] * 9
+    moduli = [10] * POWER_CYCLES
     table = simulate("power", POWER_GHZ, moduli)
-    result = count.check_division(table, VDD, moduli[:8], skip=2)
+    result = count.check_division(table, VDD, moduli[:-1], skip=2)
     if not all(result["right"].values()):
         raise RuntimeError(f"modulus 10 divides wrong at {POWER_GHZ} GHz: {result['counts']}")
     power = count.average_power(table, VDD, result["output_edges"])

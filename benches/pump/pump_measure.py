@@ -33,6 +33,23 @@ def read_table(path):
     return columns
 
 
+def read_sweep(path):
+    """Static sweep of i(vforce) with its rows in rising vcp, whichever way it was swept."""
+    table = read_table(path)
+    if "v-sweep" not in table or "i(vforce)" not in table:
+        raise MeasureError(f"{path} holds no v-sweep and i(vforce) columns")
+    rows = sorted(zip(table["v-sweep"], table["i(vforce)"]))
+    return {"v-sweep": [vcp for vcp, _ in rows], "i(vforce)": [current for _, current in rows]}
+
+
+def finished_sweep(path, points):
+    """True if path holds a readable sweep of exactly points rows."""
+    try:
+        return len(read_table(path)["v-sweep"]) == points
+    except (MeasureError, KeyError):
+        return False
+
+
 def check_log(text, stop_time=None):
     """Raise if an ngspice log shows an aborted or failed run, or a transient that stopped early."""
     for pattern in (r"simulation\(s\) aborted", r"Timestep too small", r"(?m)^\s*Error\b", r"(?m)=\s*failed\s*$"):

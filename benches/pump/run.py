@@ -55,7 +55,25 @@ def deck_head(title, header, netlist, vdd):
             ".options method=trap abstol=1e-11"]
 
 
-def static_deck(header, netlist, vdd, codes, vcp_sweep, full):
+def static_cases(codes, full):
+    """Static cases as (name, input levels), levels in units of vdd."""
+    cases = []
+
+    def case(name, up, down, hold, code):
+        levels = {"up": up, "upb": 1 - up, "dn": down, "dnb": 1 - down, "hold": hold}
+        levels.update({bit: (code >> (4 - index)) & 1 for index, bit in enumerate(TRIMS)})
+        cases.append((name, levels))
+
+    for code in codes:
+        case(f"up{code}", 1, 0, 0, code)
+        case(f"down{code}", 0, 1, 0, code)
+    if full:
+        case("hold_up", 1, 0, 1, 13)
+        case("hold_down", 0, 1, 1, 13)
+    return cases
+
+
+def static_deck(header, netlist, vdd, cases, vcp_sweep, fresh):
     lines = deck_head("pump static currents", header, netlist, vdd)
     # Raise the DC iteration limits and shunt every node with 1 TOhm, because the kit buffers'
     # operating point fails to converge at ff_cold otherwise. The shunts leak 0.7 pA a node.
@@ -73,20 +91,12 @@ def static_deck(header, netlist, vdd, codes, vcp_sweep, full):
         "set wr_vecnames",
         "set wr_singlescale",
     ]
-
-    def case(name, up, down, hold, code, sweep):
-        levels = {"up": up, "upb": 1 - up, "dn": down, "dnb": 1 - down, "hold": hold}
-        levels.update({bit: (code >> (4 - index)) & 1 for index, bit in enumerate(TRIMS)})
-        body = [f"alter v{net}_in dc = {level * vdd}" for net, level in levels.items()]
-        body += [sweep, f"wrdata {name}.txt i(vforce)", "destroy all"]
-        return body
-
-    for code in codes:
-        lines += case(f"up{code}", 1, 0, 0, code, vcp_sweep)
-        lines += case(f"down{code}", 0, 1, 0, code, vcp_sweep)
-    if full:
-        lines += case("hold_up", 1, 0, 1, 13, vcp_sweep)
-        lines += case("hold_down", 0, 1, 1, 13, vcp_sweep)
+    for name, levels in cases:
+        # Start every case of a second pass from nothing, so that none depends on the case before.
+        if fresh:
+            lines.append("reset")
+        lines += [f"alter v{net}_in dc = {level * vdd}" for net, level in levels.items()]
+        lines += [vcp_sweep, f"wrdata {name}.txt i(vforce)", "destroy all"]
     lines += ["echo static sweeps done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -159,7 +169,7 @@ def transient_deck(header, netlist, vdd, cycles):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, text, stop=None):
+def simulate(folder, name, text, stop=None, checked=True):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -168,8 +178,34 @@ def simulate(folder, name, text, stop=None):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise measure.MeasureError(f"ngspice exited with {done.returncode} on {name}")
-    measure.check_log(log, stop)
+    if checked:
+        measure.check_log(log, stop)
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+
+
+def unfinished(folder, cases, sweep):
+    """Cases whose sweep file is missing, garbled or short."""
+    points = round((sweep[1] - sweep[0]) / sweep[2]) + 1
+    return [(name, levels) for name, levels in cases if not measure.finished_sweep(folder / f"{name}.txt", points)]
+
+
+def static_sweeps(folder, header, netlist, vdd, cases, sweep):
+    """Sweep every case down from the top of vcp, and sweep the cases that failed once more upward."""
+    for name, _ in cases:
+        (folder / f"{name}.txt").unlink(missing_ok=True)
+    # Start at the top of vcp, because at ff_cold a few cases find no operating point at 0.15 V.
+    downward = f"dc vforce {sweep[1]} {sweep[0]} {-sweep[2]}"
+    # Leave the first log unchecked, because a case that fails there is found by its file and run again.
+    cpu = simulate(folder, "static", static_deck(header, netlist, vdd, cases, downward, False), checked=False)
+    failed = unfinished(folder, cases, sweep)
+    if failed:
+        say(f"no operating point for {', '.join(name for name, _ in failed)}; sweeping them again upward")
+        upward = f"dc vforce {sweep[0]} {sweep[1]} {sweep[2]}"
+        cpu += simulate(folder, "static_again", static_deck(header, netlist, vdd, failed, upward, True))
+        failed = unfinished(folder, failed, sweep)
+        if failed:
+            raise measure.MeasureError(f"no static sweep for {', '.join(name for name, _ in failed)}")
+    return cpu
 
 
 def cycle_window(first, last):
@@ -179,18 +215,15 @@ def cycle_window(first, last):
 def static_currents(folder, header, netlist, vdd, short):
     """Pump currents over the trim codes, written to pump_table.csv, with their figures."""
     codes = SHORT_CODES if short else range(32)
-    if short:
-        sweep = f"dc vforce {VCP_NOMINAL} {VCP_NOMINAL} 0.05"
-    else:
-        sweep = f"dc vforce {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}"
+    sweep = (VCP_NOMINAL, VCP_NOMINAL, 0.05) if short else SWEEP
     say(f"static sweeps at {os.environ['SIGNOFF_CORNER']}, {len(codes)} codes")
-    cpu = simulate(folder, "static", static_deck(header, netlist, vdd, codes, sweep, not short))
+    cpu = static_sweeps(folder, header, netlist, vdd, static_cases(codes, not short), sweep)
     figures, rows, mismatch, nominal = {}, [], {}, {}
 
     # up and down currents of each code over vcp
     for code in codes:
-        sweep_up = measure.read_table(folder / f"up{code}.txt")
-        sweep_down = measure.read_table(folder / f"down{code}.txt")
+        sweep_up = measure.read_sweep(folder / f"up{code}.txt")
+        sweep_down = measure.read_sweep(folder / f"down{code}.txt")
         if sweep_up["v-sweep"] != sweep_down["v-sweep"]:
             raise measure.MeasureError(f"up and down sweeps of code {code} differ in vcp")
         sources = sweep_up["i(vforce)"]
@@ -231,7 +264,7 @@ def static_currents(folder, header, netlist, vdd, short):
     figures["icp_max_ua"] = icp[31] * 1e6
     figures["step_max_pct"] = measure.largest_step(icp)[0]
     figures["trim_84"] = measure.nearest_code(icp, TARGET)
-    leak = [abs(value) for name in ("hold_up", "hold_down") for value in measure.read_table(folder / f"{name}.txt")["i(vforce)"]]
+    leak = [abs(value) for name in ("hold_up", "hold_down") for value in measure.read_sweep(folder / f"{name}.txt")["i(vforce)"]]
     figures["hold_leak_na"] = max(leak) * 1e9
     return figures, cpu
 

@@ -2,6 +2,7 @@
 """Ring tuning bench"""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -16,15 +17,37 @@ import tuning  # noqa: E402
 VCTRL_LOW, VCTRL_HIGH, VCTRL_MIDDLE = 0.15, 0.5, 0.3
 TARGET_GHZ, LOW_GHZ, HIGH_GHZ = 4.0, 3.2, 4.8
 BANDS = 32
-FINE_STEP = 0.05
-NEAR_STEP = 0.012
-SHORT_STEP = 0.008
+LOCK_STEP = 0.008
+LOCK_ROUNDS = 3
 WINDOW = 0.02
 AIM = 0.005
-STEPS_PER_CYCLE = 50
 SETTLED = 0.005
 FOLLOWS = 0.02
 OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+
+# Time steps and timed edges
+# Trapezoidal integration reads the ring slow by about the square of the step, 0.05 to 0.07% at 100
+# steps a period and 0.22% at 50 against a converged run. A chgtol of 1e-16 rejects a third of the time
+# points and costs more than a finer step of the same accuracy, so the default is kept.
+STEPS_PER_CYCLE = 100
+FIRST_RISE, LAST_RISE = 2, 4
+RETRY_RISES = (5, 7)
+PERIODS = LAST_RISE - FIRST_RISE
+RELEASE, DECAY = 0.5, 0.5
+HOLD_SIEMENS = 0.02
+MARGIN_LIMIT = 0.25
+COARSE = 1.1
+CPU_PER_POINT, CPU_PER_RUN = 60, 60
+
+# Operating point by source stepping
+# Newton alone does not converge from the start values, and dynamic gmin stepping takes about 190
+# iterations, a seventh of a point, where source stepping takes 70 and finds the same solution. A
+# point whose operating point fails is run again with the default gmin stepping.
+OPTIONS = "method=trap rshunt=1e10 klu"
+SWEEP_OPTIONS = OPTIONS + " gminsteps=-1"
+
+# Control-input run: cycles held, ramp in periods, and cycles timed on the ramp
+CONTROL_STILL, CONTROL_RAMP, CONTROL_RAMPED = (2, 6), (6, 12), (8, 12)
 
 
 def say(message):
@@ -79,49 +102,59 @@ def loads(root, vdd, band=0):
     return lines
 
 
-def deck(header, netlist, root, vdd, points, first_guess_ghz, first_rise=3, periods=6, steps=STEPS_PER_CYCLE):
-    """One session that simulates every (band, vctrl) point in turn."""
+def timing(guess_ghz, margin, rises=(FIRST_RISE, LAST_RISE), steps=STEPS_PER_CYCLE):
+    """Maximum step, stop time, release time and release decay (s) for a point expected at guess_ghz.
+
+    The step is sized for the fastest ring and the stop time for the slowest that the margin allows.
+    Rising edge k of ph0 comes about k - 0.93 periods after the start."""
+    period = 1e-9 / guess_ghz
+    return (period / (steps * (1 + margin)), (rises[1] - 0.8) * period / (1 - margin), RELEASE * period,
+            DECAY * period)
+
+
+def deck(header, netlist, root, vdd, points, guesses, rises=(FIRST_RISE, LAST_RISE), steps=STEPS_PER_CYCLE,
+         options=SWEEP_OPTIONS):
+    """One session that simulates every (band, vctrl) point in turn, each with its (f_ghz, margin) guess."""
     lines = ["* ring tuning sweep", f".include {header}", f".include {netlist}",
-             ".options method=trap chgtol=1e-16 rshunt=1e10 klu", *loads(root, vdd), "",
+             f".options {options}", *loads(root, vdd), "",
              "* Control voltage behind the last loop-filter section",
-             f".param vctrl_set={VCTRL_LOW} settle=0.5n",
+             f".param vctrl_set={VCTRL_LOW} release=0.1n decay=0.1n",
              "vset set 0 dc {vctrl_set}", "rfilter set vctrl {8k*rscale}", "cfilter vctrl 0 {0.5p*cscale}", "",
-             "* Bypass the filter resistor while the ring starts",
-             "* The varactor charge in oscillation differs from that at the operating point, and through",
-             "* 8 kOhm it would leave vctrl 10 to 15 mV off its set value for several nanoseconds.",
-             "sbypass set vctrl bypass 0 bypass_switch", ".model bypass_switch sw(vt=0.5 vh=0 ron=50 roff=1e12)",
-             "vbypass bypass 0 pwl(0 1 {settle} 1 {settle+5p} 0)", "",
+             "* Hold vctrl while the ring starts, then let go over about two periods",
+             "* A hold that opens at once keeps the varactor ripple of that instant as an offset, up to 40 mV",
+             "* where the varactor current does not cancel between the two sides of the stages.",
+             f"bhold set vctrl i = v(set, vctrl) * {HOLD_SIEMENS:g} * exp(-max(time - {{release}}, 0) / {{decay}})", "",
              "* Start the ring and hold vctrl at its set value in the operating point",
              "* Without v(vctrl) the operating point can settle with vctrl near 0 V at ss_hot.",
              ".ic v(ph0)=0 v(ph4)={vdd} v(vctrl)={vctrl_set}", "",
-             ".control", f"set fest = {first_guess_ghz * 1e9:g}"]
+             ".control"]
     half = vdd / 2
-    rises = range(first_rise, first_rise + 4)
-    for index, (band, vctrl) in enumerate(points):
+    timed = range(rises[0], rises[1] + 1)
+    for index, ((band, vctrl), (guess_ghz, margin)) in enumerate(zip(points, guesses)):
+        step, stop, release, decay = timing(guess_ghz, margin, rises, steps)
         lines.append(f"echo \"begin {index}\"")
         for bit in range(5):
             lines.append(f"alterparam bit{bit} = {band >> bit & 1}")
-        lines += [f"alterparam vctrl_set = {vctrl}", "reset",
+        lines += [f"alterparam vctrl_set = {vctrl}", f"alterparam release = {release:.4e}",
+                  f"alterparam decay = {decay:.4e}", "reset",
 
-                  # A point far slower than the one before gets a second, three times longer run
-                  "let tries = 0", "while tries < 2",
-                  f"let tstop = {periods}/$fest", f"let tmax = 1/$fest/{steps}",
-                  f"let tsettle = {first_rise - 1.4}/$fest", "alterparam settle = $&tsettle", "reset",
-                  "tran $&tmax $&tstop 0 $&tmax",
-                  *(f"let t{rise} = 0" for rise in rises),
-                  *(f"meas tran t{rise} when v(ph0)={half} rise={rise}" for rise in rises),
-                  f"let ta = t{rises[0]}", f"let tb = t{rises[-1]}",
+                  # A ring slower than its guess gets a second, twice longer run
+                  f"let tstop = {stop:.4e}", "let tries = 0", "while tries < 2",
+                  f"tran {step:.4e} $&tstop 0 {step:.4e}",
+                  *(f"let t{rise} = 0" for rise in timed),
+                  *(f"meas tran t{rise} when v(ph0)={half} rise={rise}" for rise in timed),
+                  f"let ta = t{rises[0]}", f"let tb = t{rises[1]}",
                   "if tb > ta", "break", "end",
-                  "let fslow = $fest/3", "set fest = \"$&fslow\"", "let tries = tries + 1", "end",
+                  "let tstop = 2 * tstop", "let tries = tries + 1", "end",
                   "let ci = 0", "let cq = 0", "let cj = 0",
-                  f"meas tran ci when v(clk_i)={half} rise={rises[1]}", f"meas tran cq when v(clk_q)={half} rise={rises[1]}",
-                  f"meas tran cj when v(clk_i)={half} rise={rises[2]}",
+                  f"meas tran ci when v(clk_i)={half} rise={rises[0]}",
+                  f"meas tran cq when v(clk_q)={half} rise={rises[0]}",
+                  f"meas tran cj when v(clk_i)={half} rise={rises[0] + 1}",
                   "let iring = 0", "let ibuf = 0", "let vmean = 0",
                   "if tb > ta",
                   "meas tran iring avg i(vdd) from=$&ta to=$&tb", "meas tran ibuf avg i(vbuf) from=$&ta to=$&tb",
-                  "meas tran vmean avg v(vctrl) from=$&ta to=$&tb",
-                  "let fnext = 0.9*3/(tb-ta)", "set fest = \"$&fnext\"", "end",
-                  f"let first = t{rises[1]}-t{rises[0]}", f"let last = t{rises[3]}-t{rises[2]}",
+                  "meas tran vmean avg v(vctrl) from=$&ta to=$&tb", "end",
+                  f"let first = t{rises[0] + 1}-t{rises[0]}", f"let last = t{rises[1]}-t{rises[1] - 1}",
                   "let tend = time[length(time)-1]",
                   f"echo \"point {index} {band} {vctrl} $&ta $&tb $&first $&last $&iring $&ibuf $&vmean $&ci $&cq $&cj $&tend $&tstop\"",
                   "destroy all"]
@@ -136,31 +169,47 @@ def control_deck(header, netlist, root, vdd, band, vctrl, frequency_ghz, step_mv
     the average over a few cycles carries about 20 nA of integration noise from the 90 uA that the
     varactors exchange with vctrl every cycle. The ramp adds C dV/dt, which is read from whole cycles."""
     period = 1 / (frequency_ghz * 1e9)
-    ramp_start, ramp_stop = 10 * period, 21 * period
+    ramp_start, ramp_stop = CONTROL_RAMP[0] * period, CONTROL_RAMP[1] * period
     slope = step_mv * 1e-3 / (ramp_stop - ramp_start)
+    still, ramped = CONTROL_STILL, CONTROL_RAMPED
     lines = ["* ring control input", f".include {header}", f".include {netlist}",
-             ".options method=trap chgtol=1e-16 rshunt=1e10 klu", *loads(root, vdd, band), "",
+             f".options {OPTIONS}", *loads(root, vdd, band), "",
              f"vcontrol vctrl 0 pwl(0 {vctrl:.5f} {ramp_start:.5e} {vctrl:.5f} {ramp_stop:.5e} "
              f"{vctrl + step_mv * 1e-3:.5f})",
              ".ic v(ph0)=0 v(ph4)={vdd}", "",
              ".control", f"tran {period / STEPS_PER_CYCLE:.4e} {ramp_stop:.5e} 0 {period / STEPS_PER_CYCLE:.4e}"]
     half = vdd / 2
-    lines += [*(f"meas tran t{rise} when v(ph0)={half} rise={rise}" for rise in (3, 10, 12, 20)),
-              "meas tran istill avg i(vcontrol) from=$&t3 to=$&t10",
-              "meas tran iramp avg i(vcontrol) from=$&t12 to=$&t20",
+    rises = (*still, *ramped)
+    lines += [*(f"meas tran t{rise} when v(ph0)={half} rise={rise}" for rise in rises),
+              f"meas tran istill avg i(vcontrol) from=$&t{still[0]} to=$&t{still[1]}",
+              f"meas tran iramp avg i(vcontrol) from=$&t{ramped[0]} to=$&t{ramped[1]}",
               "let ihold = i(vcontrol)[0]",
               "let tend = time[length(time)-1]",
-              f"echo \"control $&t3 $&t10 $&t12 $&t20 $&istill $&iramp {slope:.6e} $&ihold $&tend {ramp_stop:.5e}\"",
+              "echo \"control " + " ".join(f"$&t{rise}" for rise in rises)
+              + f" $&istill $&iramp {slope:.6e} $&ihold $&tend {ramp_stop:.5e}\"",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, points=1):
+    """Run one deck under a CPU limit of its own, so that a stuck run stops the bench instead of hanging it."""
     path = folder / f"{name}.spice"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True)
+    limit = CPU_PER_RUN + CPU_PER_POINT * points
+
+    def limited():
+        resource.setrlimit(resource.RLIMIT_CPU, (limit, limit + 5))
+
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, preexec_fn=limited, timeout=8 * limit)
+    except subprocess.TimeoutExpired as expired:
+        (folder / f"{name}.log").write_text(expired.stdout or "")
+        sys.exit(f"ring bench: {name} ran past {8 * limit} s, see {folder / name}.log")
     (folder / f"{name}.log").write_text(done.stdout)
+    if done.returncode < 0:
+        sys.exit(f"ring bench: ngspice stopped by signal {-done.returncode} on {name} (CPU limit {limit} s), "
+                 f"see {folder / name}.log")
 
     # ngspice exits 1 after an aborted transient, which parse() finds and sweep() runs again
     aborted = re.search(r"(?i)simulation\(s\) aborted", done.stdout)
@@ -189,7 +238,7 @@ def parse(log, points, name):
         if abs(next_clock - clock - last) > FOLLOWS * last:
             sys.exit(f"ring bench: {name} point {index} {point}: clk_i does not follow the ring")
         quadrature = ((strobe - clock) / last) % 1
-        results[index] = (3e-9 / (stop - start), -ring_current, -buffer_current, vmean, quadrature)
+        results[index] = (PERIODS * 1e-9 / (stop - start), -ring_current, -buffer_current, vmean, quadrature)
     return results, retry
 
 
@@ -205,21 +254,41 @@ def parse_control(log, name):
     return -hold, (still - ramp) / slope, -still
 
 
-def sweep(folder, name, header, netlist, root, vdd, points, first_guess_ghz):
-    """Simulate points, then once more, longer and in finer steps, those that aborted or did not settle."""
-    log = simulate(folder, name, deck(header, netlist, root, vdd, points, first_guess_ghz))
+def sweep(folder, name, header, netlist, root, vdd, points, guesses):
+    """Simulate points, then once more those that aborted, had not settled or ran much faster than guessed.
+
+    A point that had not settled or aborted is run again later in the transient and in finer steps. A
+    point that ran faster than its guess allowed had too few steps a period, so it is run again with its
+    measured frequency as the guess."""
+    log = simulate(folder, name, deck(header, netlist, root, vdd, points, guesses), len(points))
     results, retry = parse(log, points, name)
+    coarse = [index for index, value in results.items()
+              if value[0] > COARSE * guesses[index][0] * (1 + guesses[index][1])]
     if retry:
+        say(f"{name}: {len(retry)} points stopped early or had not settled, run again later and in finer steps")
         again = [points[index] for index in retry]
-        say(f"{name}: {len(retry)} points stopped early or had not settled, run again longer")
-        slowest = min((value[0] for value in results.values()), default=first_guess_ghz)
-        log = simulate(folder, f"{name}_again", deck(header, netlist, root, vdd, again, 0.7 * slowest, 10, 16,
-                                                           2 * STEPS_PER_CYCLE))
+        log = simulate(folder, f"{name}_again", deck(header, netlist, root, vdd, again,
+                                                     [(guesses[index][0], MARGIN_LIMIT) for index in retry],
+                                                     RETRY_RISES, 2 * STEPS_PER_CYCLE, OPTIONS), len(again))
         extra, still = parse(log, again, f"{name}_again")
         if still:
             sys.exit(f"ring bench: {name}: points {[again[index] for index in still]} aborted or never settled twice")
         results |= {retry[index]: value for index, value in extra.items()}
+    if coarse:
+        say(f"{name}: {len(coarse)} points ran faster than their guess allowed, run again in finer steps")
+        again = [points[index] for index in coarse]
+        log = simulate(folder, f"{name}_finer", deck(header, netlist, root, vdd, again,
+                                                     [(results[index][0], 0.05) for index in coarse]), len(again))
+        extra, still = parse(log, again, f"{name}_finer")
+        if still:
+            sys.exit(f"ring bench: {name}: points {[again[index] for index in still]} did not settle when run again")
+        results |= {coarse[index]: value for index, value in extra.items()}
     return results
+
+
+def generic_guess(band, vctrl):
+    """Frequency of a typical ring, for points with no measured neighbour; corners spread it by about 25%."""
+    return 6.4 / (1 + 0.0425 * band) * (1 + 0.25 * (vctrl - VCTRL_MIDDLE))
 
 
 class Bench:
@@ -229,26 +298,31 @@ class Bench:
         self.folder, self.header, self.netlist, self.root, self.vdd = folder, header, netlist, root, vdd
         self.points, self.details, self.settings, self.runs = [], {}, {}, 0
 
-    def run(self, requested, guess_ghz):
-        """Simulate points from fast to slow, the first one sized for guess_ghz.
+    def run(self, requested):
+        """Simulate points, each sized from the points measured before it.
 
         A point whose measured vctrl misses its set value by more than AIM is simulated once more
-        with the set value moved by the miss, and both are kept."""
+        with the set value moved by the miss, and both are kept. The second point is never run again,
+        and no figure needs it, because every figure is read from the points nearest its vctrl."""
         requested = sorted({(band, round(vctrl, 4)) for band, vctrl in requested},
                            key=lambda point: (point[0], -point[1]))
-        measured = self.simulate(requested, guess_ghz)
-        again = [(band, vctrl - (point[1] - vctrl)) for (band, vctrl), point in zip(requested, measured)
+        if not requested:
+            return []
+        measured = self.simulate(requested)
+        again = [(band, round(vctrl - (point[1] - vctrl), 4)) for (band, vctrl), point in zip(requested, measured)
                  if abs(point[1] - vctrl) > AIM]
         if again:
             say(f"{len(again)} points missed their vctrl by more than {1e3 * AIM:.0f} mV, "
-                "run again with the miss added")
-            measured += self.simulate(again, guess_ghz)
+                "run once more with the miss added")
+            measured += self.simulate(again)
         return measured
 
-    def simulate(self, requested, guess_ghz):
+    def simulate(self, requested):
         self.runs += 1
-        found = sweep(self.folder, f"run{self.runs}", self.header, self.netlist, self.root, self.vdd, requested,
-                      guess_ghz)
+        name, before = f"run{self.runs}", resource_seconds()
+        guesses = [self.predict(band, vctrl) for band, vctrl in requested]
+        found = sweep(self.folder, name, self.header, self.netlist, self.root, self.vdd, requested, guesses)
+        say(f"{name}: {len(requested)} points in {resource_seconds() - before:.1f} CPU s")
         measured = tuning.measured_points(requested, {index: (value[0], value[3]) for index, value in found.items()})
         for index, point in enumerate(measured):
             self.details[point] = found[index]
@@ -257,12 +331,38 @@ class Bench:
         tuning.write_table(self.folder / "ring_tuning.csv", self.points)
         return measured
 
+    def predict(self, band, vctrl):
+        """Expected frequency (GHz) of a point and its relative uncertainty.
+
+        The band's own points give it where there are any. Otherwise the period is interpolated in
+        the code between the nearest bands that have points, since it is close to linear in the code."""
+        own = tuning.estimate_at(self.curve(band), vctrl)
+        if own:
+            return own[0], min(MARGIN_LIMIT, own[1])
+        known = {code: tuning.estimate_at(self.curve(code), vctrl) for code in {point[0] for point in self.points}}
+        if not known:
+            return generic_guess(band, vctrl), MARGIN_LIMIT
+        nearest = sorted(known, key=lambda code: (abs(code - band), code))[:2]
+        if len(nearest) == 1:
+            code = nearest[0]
+            frequency = known[code][0] * generic_guess(band, vctrl) / generic_guess(code, vctrl)
+            return frequency, min(MARGIN_LIMIT, known[code][1] + 0.01 * abs(code - band))
+        (first, (f1, u1)), (second, (f2, u2)) = [(code, known[code]) for code in nearest]
+        period = 1 / f1 + (1 / f2 - 1 / f1) * (band - first) / (second - first)
+        distance = min(abs(band - first), abs(band - second))
+        outside = not min(first, second) < band < max(first, second)
+        uncertainty = max(u1, u2) + (0.02 if outside else 0.01) * distance
+        if period <= 0:
+            return generic_guess(band, vctrl), MARGIN_LIMIT
+        return 1 / period, min(MARGIN_LIMIT, uncertainty)
+
     def middle(self):
-        """Frequency by band at the point nearest the middle vctrl, within AIM of it."""
+        """Frequency by band at the middle vctrl, from the points nearest it."""
         found = {}
-        for band, vctrl, frequency in sorted(self.points, key=lambda point: -abs(point[1] - VCTRL_MIDDLE)):
-            if abs(vctrl - VCTRL_MIDDLE) <= AIM:
-                found[band] = frequency
+        for band in {point[0] for point in self.points}:
+            value = tuning.value_near(self.curve(band), VCTRL_MIDDLE, tuning.LAG_LIMIT)
+            if value is not None:
+                found[band] = value
         return found
 
     def curve(self, band):
@@ -274,10 +374,38 @@ class Bench:
         return vctrl - (nearest[1] - self.settings[nearest])
 
 
-def lock_settings(bench, band, target, offsets=(-NEAR_STEP, 0.0, NEAR_STEP)):
+def lock_settings(bench, band, target, offsets, first=False):
     """Set values for points spread around the target's vctrl in one band."""
-    vctrl, _ = tuning.lock_point(bench.curve(band), target)
+    vctrl = (tuning.first_estimate if first else lambda *args: tuning.lock_point(*args)[0])(bench.curve(band), target)
     return [(band, min(VCTRL_HIGH, max(VCTRL_LOW, bench.setting(band, vctrl + offset)))) for offset in offsets]
+
+
+def lock_points(bench, chosen, extra=()):
+    """Three points or more within WINDOW of each target's lock point, in its chosen band.
+
+    chosen maps each target to its band. One point goes at the first estimate, which can come from
+    the ends of a compressive curve and lie 15 mV off (30 mV with a one-sided varactor). Each later
+    round finds the lock point on the curve with the new points in it and adds what is missing of
+    LOCK_STEP below it, LOCK_STEP above it and the lock point itself. Points in extra go with the
+    first round."""
+    bench.run([point for target, band in chosen.items() for point in lock_settings(bench, band, target, (0.0,), True)]
+              + list(extra))
+    for _ in range(LOCK_ROUNDS):
+        wanted = []
+        for target, band in chosen.items():
+            vctrl, _ = tuning.lock_point(bench.curve(band), target)
+            missing = 3 - len(window_points(bench, band, target))
+            offsets = [offset for offset in (-LOCK_STEP, LOCK_STEP, 0.0)
+                       if tuning.value_near(bench.curve(band), vctrl + offset, LOCK_STEP / 2) is None]
+            wanted += lock_settings(bench, band, target, offsets[:max(0, missing)])
+        if not wanted:
+            return
+        bench.run(wanted)
+
+
+def window_points(bench, band, target):
+    vctrl, _ = tuning.lock_point(bench.curve(band), target)
+    return [point for point in bench.curve(band) if abs(point[0] - vctrl) <= WINDOW]
 
 
 def report_power(bench, band, vdd):
@@ -289,21 +417,21 @@ def report_power(bench, band, vdd):
 
 
 def full(bench, vdd):
-    # Read the range ends and find the bands near 3.2 and 4.8 GHz
-    bench.run([(0, VCTRL_HIGH), (0, VCTRL_MIDDLE), (BANDS // 2, VCTRL_MIDDLE), (BANDS - 1, VCTRL_MIDDLE),
-               (BANDS - 1, VCTRL_LOW)], TARGET_GHZ)
-    brackets = locate(bench, (HIGH_GHZ, LOW_GHZ))
+    # Read both ends of bands 0, 16 and 31, which give the range and the first band estimates
+    # Band 16 goes first, so that the others are sized from it and not from the wide corner spread.
+    bench.run([(BANDS // 2, VCTRL_LOW), (BANDS // 2, VCTRL_HIGH)])
+    bench.run([(band, vctrl) for band in (0, BANDS - 1) for vctrl in (VCTRL_LOW, VCTRL_HIGH)])
 
-    # Read both ends of every band from one beyond 4.8 GHz to one beyond 3.2 GHz
-    # The bands are monotonic in the code, so once a band lies wholly outside 3.2 to 4.8 GHz
-    # every band past it does too and needs no simulation.
-    first, last = max(0, brackets[HIGH_GHZ][0] - 1), min(BANDS - 1, brackets[LOW_GHZ][1] + 1)
+    # Read both ends of every band from the last one wholly above 4.8 GHz to the first one wholly below
+    # 3.2 GHz, first as estimated from the period against the code, then widened until it holds
+    # The bands are monotonic in the code, so every band past those lies outside as well.
+    first, last = edge_bands(bench)
     while True:
         wanted = [(band, vctrl) for band in range(first, last + 1) for vctrl in (VCTRL_HIGH, VCTRL_LOW)
-                  if all(abs(v - vctrl) > tuning.END_TOLERANCE for v, _ in bench.curve(band))]
+                  if tuning.end_value(bench.curve(band), vctrl, tuning.END_TOLERANCE) is None]
         if wanted:
             say(f"{len(wanted)} points over bands {first} to {last}")
-            bench.run(wanted, 0.9 * HIGH_GHZ)
+            bench.run(wanted)
         ranges = tuning.band_ranges([point for point in bench.points if first <= point[0] <= last],
                                     VCTRL_LOW, VCTRL_HIGH)
         wider = (first - 1 if first > 0 and min(ranges[first]) <= HIGH_GHZ else first,
@@ -312,21 +440,14 @@ def full(bench, vdd):
             break
         first, last = wider
 
-    # Complete the bands read only during the search, so that every band of the table has both ends
-    partial = [(band, vctrl) for band in sorted({point[0] for point in bench.points})
-               for vctrl in (VCTRL_HIGH, VCTRL_LOW)
-               if tuning.end_value(bench.curve(band), vctrl, tuning.END_TOLERANCE) is None]
-    if partial:
-        bench.run(partial, 0.9 * HIGH_GHZ)
-
     # Report the range before the band choice, which can fail on its own
     fmin = tuning.end_value(bench.curve(BANDS - 1), VCTRL_LOW, tuning.END_TOLERANCE)
     fmax = tuning.end_value(bench.curve(0), VCTRL_HIGH, tuning.END_TOLERANCE)
     if fmin is None or fmax is None:
         raise tuning.TuningError("the slowest or the fastest band lacks a point at its end of vctrl")
-    overlap, pair = tuning.smallest_overlap(ranges, LOW_GHZ, HIGH_GHZ)
     print(f"fmin_ghz = {fmin:.4f}")
     print(f"fmax_ghz = {fmax:.4f}")
+    overlap, pair = tuning.smallest_overlap(ranges, LOW_GHZ, HIGH_GHZ)
     print(f"overlap_pct = {overlap:.3f}")
     say(f"smallest overlap between bands {pair[0]} and {pair[1]}")
     used = tuning.used_bands(ranges, LOW_GHZ, HIGH_GHZ)
@@ -335,17 +456,18 @@ def full(bench, vdd):
     say(f"bands {used[0]} to {used[-1]} reach {LOW_GHZ} to {HIGH_GHZ} GHz, band step {min(steps):.2f} to "
         f"{max(steps):.2f}%, band range {min(widths):.2f} to {max(widths):.2f}%")
 
-    # Sweep vctrl in the band chosen for the lock point, then closely around it
-    band = tuning.choose_band(ranges, TARGET_GHZ)
-    count = round((VCTRL_HIGH - VCTRL_LOW) / FINE_STEP)
-    fine = [(band, VCTRL_LOW + FINE_STEP * step) for step in range(1, count)]
-    fine = [point for point in fine if all(abs(v - point[1]) > AIM for v, _ in bench.curve(band))]
-    say(f"band {band} holds {TARGET_GHZ} GHz, {len(fine)} more points")
-    bench.run(fine, 0.9 * max(ranges[band]))
-    bench.run(lock_settings(bench, band, TARGET_GHZ), 0.9 * max(ranges[band]))
-
-    curve = bench.curve(band)
-    vctrl, slope = tuning.local_gain(curve, TARGET_GHZ, WINDOW)
+    # Place the lock points in the band chosen for 4.0 GHz
+    # A gap at 4.0 GHz leaves no lock point, and the overlap printed above already fails for it.
+    try:
+        band = tuning.choose_band(ranges, TARGET_GHZ)
+    except tuning.TuningError:
+        if overlap >= 0 and fmin <= TARGET_GHZ <= fmax:
+            raise
+        say(f"no band reaches {TARGET_GHZ} GHz, so the figures of its lock point are not printed")
+        return
+    say(f"band {band} holds {TARGET_GHZ} GHz")
+    lock_points(bench, {TARGET_GHZ: band})
+    vctrl, slope = tuning.local_gain(bench.curve(band), TARGET_GHZ, WINDOW)
     up, down = tuning.reach(ranges[band], TARGET_GHZ)
     print(f"kv_ghz_per_v = {slope:.4f}")
     print(f"reach_up_pct = {up:.4f}")
@@ -355,13 +477,24 @@ def full(bench, vdd):
     report_power(bench, band, vdd)
 
 
+def edge_bands(bench):
+    """Estimated last band wholly above HIGH_GHZ and first band wholly below LOW_GHZ."""
+    slow = [(band, tuning.end_value(bench.curve(band), VCTRL_LOW, tuning.END_TOLERANCE)) for band in (0, 16, 31)]
+    fast = [(band, tuning.end_value(bench.curve(band), VCTRL_HIGH, tuning.END_TOLERANCE)) for band in (0, 16, 31)]
+    if any(value is None for _, value in slow + fast):
+        raise tuning.TuningError("bands 0, 16 and 31 lack a point at an end of vctrl")
+    first = math.floor(tuning.estimate_band(slow, HIGH_GHZ, BANDS))
+    last = math.ceil(tuning.estimate_band(fast, LOW_GHZ, BANDS))
+    return first, max(first, last)
+
+
 def locate(bench, targets):
     """Adjacent bands whose points at the middle vctrl enclose each target.
 
-    The code is interpolated against the period between the points measured so far, and the three
-    bands nearest the estimate are simulated, until every target is enclosed."""
+    The code is interpolated against the period between the points measured so far, and the two
+    bands either side of the estimate are simulated, until every target is enclosed."""
     brackets = {}
-    for attempt in range(4):
+    for attempt in range(6):
         samples = sorted(bench.middle().items())
         wanted = set()
         for target in targets:
@@ -372,79 +505,96 @@ def locate(bench, targets):
             code = tuning.estimate_band(samples, target, BANDS)
             if code in (0, BANDS - 1) and dict(samples).get(int(code)) is not None:
                 raise tuning.TuningError(f"no band reaches {target} GHz at vctrl {VCTRL_MIDDLE} V")
-            lower = max(0, min(BANDS - 3, int(code - 0.5)))
-            wanted |= {lower, lower + 1, lower + 2} - {band for band, _ in samples}
+            lower = max(0, min(BANDS - 2, math.floor(code)))
+            wanted |= {lower, lower + 1} - {band for band, _ in samples}
         if len(brackets) == len(targets):
             return brackets
         if not wanted:
             break
-        bench.run([(code, VCTRL_MIDDLE) for code in wanted], 0.9 * max(targets))
+        bench.run([(code, VCTRL_MIDDLE) for code in wanted])
     raise tuning.TuningError(f"the band search did not enclose {sorted(set(targets) - set(brackets))} GHz")
 
 
-def short(bench, vdd):
-    # Find the bands near each target from a few points at the middle vctrl
-    bench.run([(0, VCTRL_MIDDLE), (BANDS // 2, VCTRL_MIDDLE), (BANDS - 1, VCTRL_MIDDLE)], TARGET_GHZ)
-    targets = (TARGET_GHZ, LOW_GHZ, HIGH_GHZ)
+def search(bench, targets):
+    """Bands that enclose each target at the middle vctrl, and the 4.0 GHz band chosen from both ends of its pair."""
+    bench.run([(BANDS // 2, VCTRL_MIDDLE)])
+    bench.run([(0, VCTRL_MIDDLE), (BANDS - 1, VCTRL_MIDDLE)])
     brackets = locate(bench, targets)
     say("bands enclosing " + ", ".join(f"{target} GHz: {pair}" for target, pair in brackets.items()))
-
-    # Read both ends of the two 4.0 GHz candidates, and the end beyond 3.2 and 4.8 GHz in the band
-    # that runs nearer each of them at the middle vctrl
     middle = bench.middle()
     chosen = {target: tuning.nearer_band(brackets[target], middle, target) for target in targets[1:]}
     ends = [(band, vctrl) for band in brackets[TARGET_GHZ] for vctrl in (VCTRL_LOW, VCTRL_HIGH)]
     ends += [(chosen[target], VCTRL_LOW if middle[chosen[target]] > target else VCTRL_HIGH) for target in targets[1:]]
-    bench.run(ends, 0.9 * HIGH_GHZ)
+    bench.run(ends)
+    candidates = {band: band_range(bench, band) for band in brackets[TARGET_GHZ]}
+    chosen[TARGET_GHZ] = tuning.choose_band(candidates, TARGET_GHZ)
+    return chosen
 
-    # Choose the 4.0 GHz band as the full form does
-    candidates = {band: tuning.band_ranges([point for point in bench.points if point[0] == band],
-                                           VCTRL_LOW, VCTRL_HIGH)[band] for band in brackets[TARGET_GHZ]}
-    band = chosen[TARGET_GHZ] = tuning.choose_band(candidates, TARGET_GHZ)
 
-    # Place one point at each first lock estimate and fill in both neighbours of the 4.0 GHz band
-    # at the middle vctrl and at the end that runs nearer 4.0 GHz
-    extra = [point for target in targets for point in lock_settings(bench, chosen[target], target, (0.0,))]
-    for neighbour, near_end in ((band - 1, VCTRL_LOW), (band + 1, VCTRL_HIGH)):
-        if 0 <= neighbour < BANDS:
-            extra += [(neighbour, vctrl) for vctrl in (VCTRL_MIDDLE, near_end)
-                      if all(abs(v - vctrl) > AIM for v, _ in bench.curve(neighbour))]
-    bench.run(extra, 0.9 * HIGH_GHZ)
+def band_range(bench, band):
+    return tuning.band_ranges([point for point in bench.points if point[0] == band], VCTRL_LOW, VCTRL_HIGH)[band]
 
-    # Add two points either side of each lock point
-    # The first estimate comes from three points on a compressive curve and can be 15 mV off, so the
-    # second pair is placed from the curve with that point in it.
-    bench.run([point for target in targets for point in lock_settings(bench, chosen[target], target,
-                                                                      (-SHORT_STEP, SHORT_STEP))], 0.9 * HIGH_GHZ)
 
-    figures = {}
-    for target, key in ((TARGET_GHZ, "4g"), (LOW_GHZ, "3g2"), (HIGH_GHZ, "4g8")):
-        vctrl, slope = tuning.local_gain(bench.curve(chosen[target]), target, WINDOW)
-        figures[key] = (chosen[target], vctrl, slope)
-    up, down = tuning.reach(tuning.band_ranges([point for point in bench.points if point[0] == band],
-                                               VCTRL_LOW, VCTRL_HIGH)[band], TARGET_GHZ)
-    vctrl_4g = figures["4g"][1]
-
+def control(bench, vdd, band, vctrl_4g):
     # Read the DC current and capacitance on vctrl at the 4.0 GHz point
-    name = "control"
+    name, before = "control", resource_seconds()
     log = simulate(bench.folder, name, control_deck(bench.header, bench.netlist, bench.root, vdd, band, vctrl_4g,
-                                                    TARGET_GHZ))
+                                                    TARGET_GHZ), 5)
     leak, capacitance, average = parse_control(log, name)
-    say(f"vctrl draws {leak * 1e9:.3f} nA with the ring held and {average * 1e9:.1f} nA averaged over 7 cycles")
+    say(f"control: {resource_seconds() - before:.1f} CPU s")
+    say(f"vctrl draws {leak * 1e9:.3f} nA with the ring held and {average * 1e9:.1f} nA averaged over "
+        f"{CONTROL_STILL[1] - CONTROL_STILL[0]} cycles")
+    return leak, capacitance
 
+
+def print_lock(bench, vdd, band, vctrl_4g, slope, leak, capacitance):
+    up, down = tuning.reach(band_range(bench, band), TARGET_GHZ)
     print(f"band_4g = {band}")
     print(f"vctrl_4g = {vctrl_4g:.4f}")
-    print(f"kv_ghz_per_v = {figures['4g'][2]:.4f}")
-    for key in ("3g2", "4g8"):
-        print(f"band_{key} = {figures[key][0]}")
-        print(f"vctrl_{key} = {figures[key][1]:.4f}")
-        print(f"kv_{key}_ghz_per_v = {figures[key][2]:.4f}")
+    print(f"kv_ghz_per_v = {slope:.4f}")
     print(f"reach_up_pct = {up:.4f}")
     print(f"reach_down_pct = {down:.4f}")
     print(f"vctrl_leak_na = {leak * 1e9:.3f}")
     print(f"cvar_ff = {capacitance * 1e15:.2f}")
     say("vctrl_leak_na is the DC current that the ring draws out of vctrl, positive when it would pull vctrl down")
     report_power(bench, band, vdd)
+
+
+def short(bench, vdd):
+    # Find the bands for 3.2, 4.0 and 4.8 GHz and read the ends that bound them
+    targets = (TARGET_GHZ, LOW_GHZ, HIGH_GHZ)
+    chosen = search(bench, targets)
+    band = chosen[TARGET_GHZ]
+
+    # Read both neighbours of the 4.0 GHz band at the middle vctrl and at the end that runs nearer 4.0 GHz,
+    # then the lock points of every target
+    extra = []
+    for neighbour, near_end in ((band - 1, VCTRL_LOW), (band + 1, VCTRL_HIGH)):
+        if 0 <= neighbour < BANDS:
+            extra += [(neighbour, vctrl) for vctrl in (VCTRL_MIDDLE, near_end)
+                      if tuning.value_near(bench.curve(neighbour), vctrl, AIM) is None]
+    lock_points(bench, chosen, extra)
+
+    figures = {}
+    for target, key in ((TARGET_GHZ, "4g"), (LOW_GHZ, "3g2"), (HIGH_GHZ, "4g8")):
+        vctrl, slope = tuning.local_gain(bench.curve(chosen[target]), target, WINDOW)
+        figures[key] = (chosen[target], vctrl, slope)
+    leak, capacitance = control(bench, vdd, band, figures["4g"][1])
+    for key in ("3g2", "4g8"):
+        print(f"band_{key} = {figures[key][0]}")
+        print(f"vctrl_{key} = {figures[key][1]:.4f}")
+        print(f"kv_{key}_ghz_per_v = {figures[key][2]:.4f}")
+    print_lock(bench, vdd, band, figures["4g"][1], figures["4g"][2], leak, capacitance)
+
+
+def lock(bench, vdd):
+    # Find the band for 4.0 GHz, read both ends of it and its neighbour, then the lock points
+    chosen = search(bench, (TARGET_GHZ,))
+    band = chosen[TARGET_GHZ]
+    lock_points(bench, chosen)
+    vctrl, slope = tuning.local_gain(bench.curve(band), TARGET_GHZ, WINDOW)
+    leak, capacitance = control(bench, vdd, band, vctrl)
+    print_lock(bench, vdd, band, vctrl, slope, leak, capacitance)
 
 
 def resource_seconds():
@@ -454,8 +604,10 @@ def resource_seconds():
 
 def main():
     parser = argparse.ArgumentParser(description="Ring tuning bench, run through signoff.")
-    parser.add_argument("--short", action="store_true",
-                        help="only the bands for 3.2, 4.0 and 4.8 GHz and the 4.0 GHz neighbours")
+    form = parser.add_mutually_exclusive_group()
+    form.add_argument("--short", action="store_true",
+                      help="only the bands for 3.2, 4.0 and 4.8 GHz and the 4.0 GHz neighbours")
+    form.add_argument("--lock", action="store_true", help="only the band and lock point for 4.0 GHz")
     arguments = parser.parse_args()
 
     folder = Path(environment("SIGNOFF_DIR"))
@@ -465,11 +617,12 @@ def main():
     if not (root / "spice" / "ring.spice").exists():
         sys.exit("ring bench: start it from the project root")
     (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
-    say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {vdd} V, {'short' if arguments.short else 'full'} form")
+    name = "short" if arguments.short else "lock" if arguments.lock else "full"
+    say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {vdd} V, {name} form")
 
     bench = Bench(folder, header, netlist, root, vdd)
-    (short if arguments.short else full)(bench, vdd)
-    say(f"table of {len(bench.points)} points in {folder / 'ring_tuning.csv'}")
+    {"short": short, "lock": lock, "full": full}[name](bench, vdd)
+    say(f"table of {len(bench.points)} points in {bench.runs} runs in {folder / 'ring_tuning.csv'}")
     print(f"cpu_s = {time.process_time() + resource_seconds():.1f}")
 
 

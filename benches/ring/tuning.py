@@ -6,6 +6,7 @@ import math
 COLUMNS = ("band", "vctrl", "f_ghz")
 END_TOLERANCE = 0.02
 LAG_LIMIT = 0.06
+BOW, SPAN_BOWED = 0.65, 0.3
 
 
 class TuningError(ValueError):
@@ -48,6 +49,36 @@ def end_value(curve, end, tolerance):
         return None
     (v1, f1), (v2, f2) = nearest[:2]
     return f1 + (f2 - f1) * (end - v1) / (v2 - v1)
+
+
+def value_near(curve, vctrl, tolerance):
+    """Frequency at vctrl from one band's points within tolerance of it, or None.
+
+    Between two points that enclose vctrl it is interpolated, otherwise the nearest point stands for it."""
+    near = [point for point in curve if abs(point[0] - vctrl) <= tolerance]
+    if not near:
+        return None
+    below = max((point for point in near if point[0] <= vctrl), default=None)
+    above = min((point for point in near if point[0] >= vctrl), default=None)
+    if below and above and above[0] - below[0] > 1e-6:
+        return below[1] + (above[1] - below[1]) * (vctrl - below[0]) / (above[0] - below[0])
+    return min(near, key=lambda point: abs(point[0] - vctrl))[1]
+
+
+def estimate_at(curve, vctrl):
+    """Frequency expected at vctrl from one band's points, and its relative uncertainty, or None.
+
+    Two points give a line; a single point is moved by a typical slope of 25% a volt."""
+    nearest = sorted(curve, key=lambda point: abs(point[0] - vctrl))
+    if not nearest:
+        return None
+    v1, f1 = nearest[0]
+    second = next((point for point in nearest[1:] if abs(point[0] - v1) > 1e-6), None)
+    if second is None:
+        return f1 * (1 + 0.25 * (vctrl - v1)), 0.03 + 0.15 * abs(vctrl - v1)
+    v2, f2 = second
+    beyond = max(0.0, min(v1, v2) - vctrl, vctrl - max(v1, v2))
+    return f1 + (f2 - f1) * (vctrl - v1) / (v2 - v1), 0.03 + 0.2 * beyond
 
 
 def band_ranges(points, vctrl_low, vctrl_high, tolerance=END_TOLERANCE):
@@ -122,6 +153,21 @@ def lock_point(curve, target):
             slope = (f2 - f1) / (v2 - v1)
             return v1 + (target - f1) / slope, slope
     raise TuningError(f"the curve does not cross {target} GHz")
+
+
+def first_estimate(curve, target, bow=BOW):
+    """vctrl expected for target, for placing a first point.
+
+    Across a segment of SPAN_BOWED or more, in practice the two ends of a band, the compressive
+    varactor is followed as f rising with the bow power of vctrl, which at tt puts the estimate
+    within a few millivolts where a straight line lands 50 mV high."""
+    vctrl, slope = lock_point(curve, target)
+    below = max((point for point in curve if point[0] <= vctrl), default=None)
+    above = min((point for point in curve if point[0] >= vctrl), default=None)
+    if below is None or above is None or above[0] - below[0] < SPAN_BOWED or slope <= 0:
+        return vctrl
+    share = (target - below[1]) / (above[1] - below[1])
+    return below[0] + (above[0] - below[0]) * share ** (1 / bow)
 
 
 def summarize(points, vctrl_low, vctrl_high, target, low, high, window=None):

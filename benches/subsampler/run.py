@@ -17,18 +17,21 @@ import sampler_measure as measure  # noqa: E402
 TARGET = 4.0e9
 REF = 2.5e-9
 SWEEP = 16
+SWEEP_CYCLES = 4
 HOLD = 2
 EDGE = 15e-12
 HOLD_VCTRL = 0.5e-9
 START = 0.7e-9
 PROBE_EDGE = 2.1e-9
 PROBE_STOP = 2.3e-9
-SLOW_EXTRA = 1.5e-9
-DECISION_EDGE = 0.8e-9
+SLOW_EXTRA = 1.2e-9
+DECISION_EDGE = 0.6e-9
 RESOLUTION = 0.5e-12
 SHORT_RESOLUTION = 3e-12
 READ = 0.4e-9
-TIME_STEP = 2e-12
+DECISION_SHARE = 0.51
+GUESS_SPAN = 2.5e-12
+TIME_STEP = 4e-12
 VCTRL_LOW, VCTRL_MID, VCTRL_HIGH = 0.15, 0.325, 0.5
 BAND_ENDS = (0, 31)
 SEARCH_LIMIT = 6
@@ -57,12 +60,14 @@ CORNER = environment("SIGNOFF_CORNER")
 VDD = float(environment("SIGNOFF_VDD"))
 
 
-def pwl_clock(rises, high):
-    """Source of a clock that rises at each time in rises and stays high for high seconds."""
+def pwl_clock(rises, highs):
+    """Source of a clock that rises at each time in rises and stays high for the matching time in highs."""
     if not rises:
         return "dc 0"
+    if len(highs) != len(rises):
+        raise ValueError("a clock needs one high time for every rising edge")
     points = [(0.0, 0.0)]
-    for rise in rises:
+    for rise, high in zip(rises, highs):
         for time, level in ((rise - EDGE / 2, 0.0), (rise + EDGE / 2, VDD),
                             (rise + high - EDGE / 2, VDD), (rise + high + EDGE / 2, 0.0)):
             points.append((time, level))
@@ -101,7 +106,8 @@ def vectors(flops, replica):
     return (VECTORS if flops else RING_VECTORS) + (["v(rph0)"] if replica else [])
 
 
-def deck(name, band, vctrl, rises, enable_falls, stop, flops=True, clear=False, replica=False):
+def deck(name, band, vctrl, rises, enable_falls, stop, flops=True, clear=False, replica=False, highs=None,
+         source_stepping=True):
     lines = [f"* subsampler {name}",
              f".include {HEADER}",
              f".include {NETLIST}",
@@ -113,6 +119,11 @@ def deck(name, band, vctrl, rises, enable_falls, stop, flops=True, clear=False, 
              ".options abstol=1e-10",
              "* A 10 GOhm shunt on every node lets the ring's operating point converge. It draws 70 pA a node.",
              ".options rshunt=1e10",
+             "* Plain Newton always meets a singular matrix on the devices' thermal nodes, so the",
+             "* operating point skips it.",
+             ".options noopiter",
+             *(["* Source stepping reaches the same point in a third of the iterations of gmin stepping.",
+                ".options gminsteps=-1"] if source_stepping else []),
              "",
              "vdd vdd 0 {vdd}",
              "vsub vdd vdd_sub 0",
@@ -133,7 +144,7 @@ def deck(name, band, vctrl, rises, enable_falls, stop, flops=True, clear=False, 
     lines.append("")
 
     # reference and enable through kit buffers
-    lines += [f"vref ref_source 0 {pwl_clock(rises, REF / 2)}",
+    lines += [f"vref ref_source 0 {pwl_clock(rises, highs or [REF / 2] * len(rises))}",
               "xrefbuffer 0 vdd ref_source fref BUFx2_ASAP7_75t_R",
               f"venable enable_source 0 {pwl_enable(enable_falls)}",
               "xenablebuffer 0 vdd enable_source en BUFx2_ASAP7_75t_R",
@@ -166,21 +177,32 @@ def deck(name, band, vctrl, rises, enable_falls, stop, flops=True, clear=False, 
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, band, vctrl, rises, enable_falls, stop, flops=True, clear=False, replica=False):
+def simulate(name, band, vctrl, rises, enable_falls, stop, flops=True, clear=False, replica=False, highs=None):
     path = WORK / f"{name}.sp"
-    path.write_text(deck(name, band, vctrl, rises, enable_falls, stop, flops, clear, replica))
     before = cpu_seconds()
-    with open(WORK / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=WORK, stdout=log,
-                                stderr=subprocess.STDOUT)
-    seconds = cpu_seconds() - before
-    text = (WORK / f"{name}.log").read_text(errors="replace")
 
-    # ngspice can exit 0 after an aborted transient, so read the log and the last time point.
-    # A singular matrix warning alone is not a failure, because gmin stepping recovers the ring's
-    # operating point from it, and a run that stays singular stops short.
-    problems = [line for line in text.splitlines()
-                if re.search(r"aborted|error|too small", line, re.IGNORECASE)]
+    # Source stepping fails at ff_cold on latches that no .ic holds (the flops of an uncleared run
+    # and the replica's), so those runs take gmin stepping. Any other run that fails after source
+    # stepping is run again with gmin stepping.
+    held = (not flops or clear) and not replica
+    for source_stepping in ((True, False) if held else (False,)):
+        path.write_text(deck(name, band, vctrl, rises, enable_falls, stop, flops, clear, replica, highs,
+                             source_stepping))
+        with open(WORK / f"{name}.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=WORK, stdout=log,
+                                    stderr=subprocess.STDOUT)
+        text = (WORK / f"{name}.log").read_text(errors="replace")
+
+        # ngspice can exit 0 after an aborted transient, so read the log and the last time point.
+        # A singular matrix warning alone is not a failure, because the stepping recovers the ring's
+        # operating point from it, and a run that stays singular stops short.
+        problems = [line for line in text.splitlines()
+                    if re.search(r"aborted|error|too small", line, re.IGNORECASE)]
+        if not (result.returncode or problems) or not source_stepping:
+            break
+        print(f"{name}: ngspice failed after source stepping {problems[:1]}, run again with gmin stepping",
+              flush=True)
+    seconds = cpu_seconds() - before
     if result.returncode or problems:
         sys.exit(f"{name}: ngspice failed (exit {result.returncode}) {problems[:3]}")
     table = measure.load_table(WORK / f"{name}.txt", vectors(flops, replica))
@@ -214,43 +236,54 @@ def words(table, edges):
 
 
 class Ring:
-    """The ring at one band and vctrl, measured in a run with one late reference edge."""
+    """The ring at one band and vctrl.
 
-    def __init__(self, band, vctrl, slow=False, flops=False):
+    Without a known reference buffer delay the run ends with one late reference edge, which
+    gives that delay. The buffer's load is the same in every run, so later runs take it over."""
+
+    def __init__(self, band, vctrl, slow=False, flops=False, delay=None):
         self.band, self.vctrl = band, vctrl
         name = f"ring_band{band}_{vctrl * 1e3:.0f}mv{'_flops' if flops else ''}"
         extra = SLOW_EXTRA if slow else 0.0
         source_rise = PROBE_EDGE + extra
-        table = simulate(name, band, vctrl, [source_rise], [], PROBE_STOP + extra, flops=flops)
+        if delay is None:
+            table = simulate(name, band, vctrl, [source_rise], [], PROBE_STOP + extra, flops=flops)
+        else:
+            table = simulate(name, band, vctrl, [], [], source_rise + TIME_STEP, flops=flops)
         rises = pair_crossings(table, 0)
         self.period = measure.ring_period(rises, START, source_rise)
         self.frequency = 1 / self.period
         self.crossing = rises[(rises > START) & (rises < source_rise)][0]
-        self.delay = reference_edges(table, 1, name)[0] - source_rise
+        self.delay = reference_edges(table, 1, name)[0] - source_rise if delay is None else delay
         print(f"{name}: {self.frequency / 1e9:.4f} GHz, reference buffer delay "
-              f"{self.delay * 1e12:.2f} ps", flush=True)
+              f"{self.delay * 1e12:.2f} ps{' (measured)' if delay is None else ''}", flush=True)
 
     def crossing_after(self, time):
-        """A rising crossing of phase 0 through phase 4 at or after time, from the probe's period."""
-        cycles = max(0, int(np.ceil((time - self.crossing) / self.period)))
-        return self.crossing + cycles * self.period
+        """A rising crossing of phase 0 through phase 4 at or after time, from the probe's period.
+
+        Before the probe's first measured crossing the period is carried backwards, which holds
+        once the ring has run for about two cycles."""
+        return measure.crossing_after(self.crossing, self.period, time)
 
 
 # Find a band and vctrl that put the ring near 4.0 GHz
 def find_ring(short):
-    rings = {band: Ring(band, VCTRL_MID, slow=True) for band in BAND_ENDS}
+    first = Ring(BAND_ENDS[0], VCTRL_MID, slow=True)
+    rings = {first.band: first}
+    for band in BAND_ENDS[1:]:
+        rings[band] = Ring(band, VCTRL_MID, slow=True, delay=first.delay)
     for _ in range(SEARCH_LIMIT):
         band = measure.next_band({code: ring.frequency for code, ring in rings.items()}, TARGET)
         if band in rings:
             break
-        rings[band] = Ring(band, VCTRL_MID)
+        rings[band] = Ring(band, VCTRL_MID, delay=first.delay)
     ring = min(rings.values(), key=lambda item: abs(item.frequency - TARGET))
     if short:
         return ring
 
     # Move vctrl along the band's slope, then measure there
     other = VCTRL_HIGH if (ring.frequency < TARGET) else VCTRL_LOW
-    second = Ring(ring.band, other)
+    second = Ring(ring.band, other, delay=first.delay)
     slope = (second.frequency - ring.frequency) / (other - ring.vctrl)
     if slope <= 0:
         sys.exit(f"ring: frequency falls with vctrl in band {ring.band}")
@@ -258,8 +291,8 @@ def find_ring(short):
     print(f"ring: band {ring.band}, slope {slope / 1e9:.3f} GHz/V, vctrl {vctrl:.4f} V", flush=True)
 
     # The flops' load on the isolation inverters moves the ring by about 0.02%, which adds up
-    # to some 8 ps over the sweep, so the ring that places the sweep carries them.
-    return Ring(ring.band, round(vctrl, 4), flops=True)
+    # to some 4 ps over the sweep, so the ring that places the sweep carries them.
+    return Ring(ring.band, round(vctrl, 4), flops=True, delay=first.delay)
 
 
 # One reference edge at an offset from a phase 0 crossing
@@ -318,12 +351,19 @@ def decision(ring, resolution, replica):
     if not moved:
         sys.exit("decision: no output moved after a bracketing edge")
 
+    # The sampling instant lies 0.50 to 0.52 of the output delay after the edge at every corner, so
+    # the next two runs go either side of the offset that this gives. A guess that misses still
+    # narrows a bracket.
+    guess = -DECISION_SHARE * float(np.mean(moved))
+    guesses = [guess - GUESS_SPAN / 2, guess + GUESS_SPAN / 2]
     while runs < 10:
-        bit = max(bounds, key=lambda key: bounds[key][1] - bounds[key][0])
-        low, high = bounds[bit]
-        if high - low <= resolution:
+        try:
+            offset = measure.next_decision_offset(bounds, resolution, guesses)
+        except measure.MeasureError as error:
+            sys.exit(f"decision: {error}")
+        if offset is None:
             break
-        actual, late, _, _ = probe(ring, (low + high) / 2, f"decision{runs}")
+        actual, late, _, _ = probe(ring, offset, f"decision{runs}")
         runs += 1
         record(actual, late)
 
@@ -343,14 +383,16 @@ def decision(ring, resolution, replica):
 
 # Step the reference edge through one ring period, then hold with en low
 def sweep(ring, offset, name="sweep"):
-    step = ring.period / 8
-    period = 10 * ring.period + step / 2
-    first = ring.crossing_after(START + period) - offset + step / 4
-    ports = [first + (index - 1) * period for index in range(SWEEP + HOLD + 1)]
-    enable_fall = ports[SWEEP] + 0.75 * REF
+    # The sweep edges come SWEEP_CYCLES ring periods plus one sixteenth apart, about 2.5 times the
+    # reference rate, which shortens the run and still leaves the flops 500 ps to precharge. The
+    # held edges follow at the reference period, so the power figures are those at 400 MHz.
+    spacing = SWEEP_CYCLES * ring.period + ring.period / SWEEP
+    reference = 10 * ring.period + ring.period / SWEEP
+    ports, highs, enable_fall = measure.sweep_schedule(ring.crossing_after(START + spacing), ring.period, offset,
+                                                       SWEEP, SWEEP_CYCLES, reference, HOLD)
     stop = ports[-1] + READ + 0.1e-9
     table = simulate(name, ring.band, ring.vctrl, [port - ring.delay for port in ports],
-                     [enable_fall], stop)
+                     [enable_fall], stop, highs=list(highs))
 
     edges = reference_edges(table, len(ports), name)
     sampled = edges[1:SWEEP + 1]
@@ -384,12 +426,12 @@ def sweep(ring, offset, name="sweep"):
     print(f"hold: {measure.word_text(read[-1])} before, "
           + " ".join(measure.word_text(word) for word in kept) + " on gated edges", flush=True)
 
-    # power with en high and low
-    power_on = measure.average_power(table["time"], table["i(vsub)"], VDD, sampled[0], sampled[-1])
+    # power over one reference period with en high and one with en low
+    power_on = measure.average_power(table["time"], table["i(vsub)"], VDD, sampled[-1], held[0])
     power_off = measure.average_power(table["time"], table["i(vsub)"], VDD, held[0], held[-1])
 
     # clock to q
-    delays = measure.clock_to_q(table["time"], [table[name] for name in OUTPUTS], sampled, VDD, REF / 2)
+    delays = measure.clock_to_q(table["time"], [table[name] for name in OUTPUTS], sampled, VDD, spacing / 2)
     if len(delays) == 0:
         sys.exit("sweep: no output changed after a reference edge")
     print(f"clock to q: {len(delays)} changes, {np.min(delays) * 1e12:.2f} to "
@@ -416,10 +458,10 @@ def main():
             runs = 1
 
             # The ring drifts by a few hundredths of a percent as its floating band nodes settle, and
-            # over 160 cycles that can crowd two steps into one sixteenth. Run again at the sweep's own period.
+            # over 64 cycles that can crowd two steps into one sixteenth. Run again at the sweep's own period.
             if covered < SWEEP:
                 print(f"sweep: steps cover {covered} sixteenths, run again at {1e-9 / period:.4f} GHz", flush=True)
-                ring.crossing = rises[rises >= START + 10 * period][0]
+                ring.crossing = rises[rises >= START + SWEEP_CYCLES * period][0]
                 ring.period = period
                 covered, period, rises, found = sweep(ring, offset, "sweep_again")
                 runs = 2

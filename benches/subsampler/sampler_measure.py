@@ -212,3 +212,57 @@ def distinct_right(positions, right, bins):
     if np.any((np.asarray(positions) < 0) | (np.asarray(positions) >= 1)):
         raise MeasureError("a position lies outside its cycle")
     return len({int(position * bins) for position, good in zip(positions, right) if good})
+
+
+def crossing_after(crossing, period, time):
+    """The first crossing at or after time on a grid of one period through crossing.
+
+    The grid runs backwards as well, so a time before crossing gives an earlier crossing."""
+    if not period > 0:
+        raise MeasureError("the ring period must be positive")
+    return crossing + int(np.ceil((time - crossing) / period - 1e-9)) * period
+
+
+def sweep_schedule(crossing, period, offset, steps, cycles, reference, held):
+    """Reference edges for a sweep through one ring cycle and a hold with en low.
+
+    crossing is a crossing of the phase pair that the sampling instants are referred to, and
+    offset is the shift of the sampling instant from the edge. One warm-up edge and `steps`
+    sweep edges come `cycles` ring periods plus 1/steps of a period apart, so that the sampling
+    instants fall in the middle of each 1/steps of the cycle. The last sweep edge and `held`
+    more edges follow `reference` seconds apart. Returns the edges, the high time of each,
+    and the time at which en falls, a quarter reference period before the first held edge.
+    """
+    if steps < 2 or cycles < 1 or held < 1 or not period > 0:
+        raise MeasureError("a sweep needs two steps, one ring cycle between edges and a held edge")
+    share = period / steps
+    spacing = cycles * period + share
+    if reference <= spacing:
+        raise MeasureError("the reference period must be longer than the sweep spacing")
+    first = crossing - offset + share / 2
+    edges = [first + (index - 1) * spacing for index in range(steps + 1)]
+    edges += [edges[-1] + count * reference for count in range(1, held + 1)]
+    highs = [spacing / 2] * steps + [reference / 2] * (held + 1)
+    enable_fall = edges[steps] + 0.75 * reference
+    return np.array(edges), np.array(highs), enable_fall
+
+
+def next_decision_offset(bounds, resolution, guesses):
+    """Next edge offset for a bisection of the decision points in bounds (flop: [low, high]).
+
+    The first guess that still lies inside a bracket wider than resolution comes first, and
+    guesses are used up as they are taken or passed over. Otherwise the widest bracket is
+    halved. Returns None once every bracket is within resolution.
+    """
+    brackets = list(bounds.values())
+    if not brackets or any(low is None or high is None or low > high for low, high in brackets):
+        raise MeasureError("every flop needs a decision point bracketed from both sides")
+    wide = [(low, high) for low, high in brackets if high - low > resolution]
+    if not wide:
+        return None
+    while guesses:
+        guess = guesses.pop(0)
+        if any(low < guess < high for low, high in wide):
+            return guess
+    low, high = max(wide, key=lambda pair: pair[1] - pair[0])
+    return (low + high) / 2

@@ -28,8 +28,8 @@ top=(
   "$root/rtl/bogle_digital.sv"
 )
 
-passed=0
-failed=0
+jobs=${RTL_JOBS:-$(nproc)}
+order=()
 
 # Count the PASS and FAIL lines of one testbench as they are printed
 tally() {
@@ -37,12 +37,20 @@ tally() {
   local p f
   p=$(grep -c '^PASS ' "$log")
   f=$(grep -c '^FAIL ' "$log")
-  passed=$((passed + p))
-  failed=$((failed + f))
   if [ "$status" -ne 0 ] || [ $((p + f)) -eq 0 ]; then
     echo "FAIL $name exited with status $status after $((p + f)) cases"
-    failed=$((failed + 1))
   fi
+}
+
+# Start one check in the background, its output kept apart until the end
+start() {
+  local name=$1
+  shift
+  while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do
+    wait -n || true
+  done
+  order+=("$name")
+  "$@" > "$build/$name.out" 2>&1 &
 }
 
 # Lint one module with every warning on
@@ -52,11 +60,9 @@ lint() {
   if verilator --lint-only -Wall -Wno-DECLFILENAME --top-module "$module" "$@" \
       > "$build/lint_$module.log" 2>&1; then
     echo "PASS lint_$module"
-    passed=$((passed + 1))
   else
     grep -E '^%(Warning|Error)' "$build/lint_$module.log" | head -n 10
     echo "FAIL lint_$module"
-    failed=$((failed + 1))
   fi
 }
 
@@ -71,11 +77,11 @@ run_verilator() {
       -Mdir "$dir" "${rtl[@]}" "$here/$name.sv" > "$build/$name.build.log" 2>&1; then
     tail -n 20 "$build/$name.build.log"
     echo "FAIL $name did not build"
-    failed=$((failed + 1))
     return
   fi
-  (cd "$build" && "$dir/V$name") 2>&1 | tee "$build/$name.log"
-  status=${PIPESTATUS[0]}
+  (cd "$build" && "$dir/V$name") > "$build/$name.log" 2>&1
+  status=$?
+  cat "$build/$name.log"
   tally "$name" "$build/$name.log" "$status"
 }
 
@@ -89,77 +95,103 @@ run_icarus() {
       > "$build/$name.build.log" 2>&1; then
     tail -n 20 "$build/$name.build.log"
     echo "FAIL $name did not build"
-    failed=$((failed + 1))
     return
   fi
-  (cd "$build" && vvp -n "$build/$name.vvp") 2>&1 | tee "$build/$name.log"
-  status=${PIPESTATUS[0]}
+  (cd "$build" && vvp -n "$build/$name.vvp") > "$build/$name.log" 2>&1
+  status=$?
+  cat "$build/$name.log"
   tally "$name" "$build/$name.log" "$status"
 }
 
-# Regenerate the coefficients and compare with the committed package
-echo "== predistortion coefficients"
-if python3 "$root/rtl/gen/predistortion_coefficients.py" --output "$build/bogle_predistortion_pkg.sv" \
-    && cmp -s "$build/bogle_predistortion_pkg.sv" "$root/rtl/gen/bogle_predistortion_pkg.sv"; then
-  echo "PASS predistortion_coefficients_current"
-  passed=$((passed + 1))
-else
-  echo "FAIL predistortion_coefficients_current (rerun rtl/gen/predistortion_coefficients.py)"
-  failed=$((failed + 1))
-fi
+# Regenerate a generated package and compare it with the committed one
+current() {
+  local name=$1 generator=$2 package=$3
+  echo "== $name"
+  if python3 "$root/rtl/gen/$generator" --output "$build/$package" \
+      && cmp -s "$build/$package" "$root/rtl/gen/$package"; then
+    echo "PASS ${name}_current"
+  else
+    echo "FAIL ${name}_current (rerun rtl/gen/$generator)"
+  fi
+}
 
-# Regenerate the calibration tables and compare with the committed package
-echo "== calibration tables"
-if python3 "$root/rtl/gen/calibration_tables.py" --output "$build/bogle_calibration_tables_pkg.sv" \
-    && cmp -s "$build/bogle_calibration_tables_pkg.sv" "$root/rtl/gen/bogle_calibration_tables_pkg.sv"; then
-  echo "PASS calibration_tables_current"
-  passed=$((passed + 1))
-else
-  echo "FAIL calibration_tables_current (rerun rtl/gen/calibration_tables.py)"
-  failed=$((failed + 1))
-fi
+# Lint every module with every warning on
+lint_all() {
+  echo "== lint (Verilator -Wall)"
+  lint bogle_mash "$root/rtl/bogle_mash.sv"
+  lint bogle_predistortion "$root/rtl/gen/bogle_predistortion_pkg.sv" "$root/rtl/bogle_predistortion.sv"
+  lint bogle_phase_decoder "$root/rtl/bogle_phase_decoder.sv"
+  lint bogle_divider_count "$root/rtl/bogle_divider_count.sv"
+  lint bogle_registers "$root/rtl/bogle_registers.sv"
+  lint bogle_sequencer "$root/rtl/bogle_sequencer.sv"
+  lint bogle_band_search "$root/rtl/bogle_band_search.sv"
+  lint bogle_lock_detect "$root/rtl/bogle_lock_detect.sv"
+  lint bogle_calibration "$root/rtl/gen/bogle_predistortion_pkg.sv" "$root/rtl/bogle_calibration_pkg.sv" \
+    "$root/rtl/gen/bogle_calibration_tables_pkg.sv" "$root/rtl/bogle_calibration_divider.sv" \
+    "$root/rtl/bogle_calibration.sv"
+  lint bogle_digital "${rtl[@]}" "${top[@]}"
+}
 
-echo "== lint (Verilator -Wall)"
-lint bogle_mash "$root/rtl/bogle_mash.sv"
-lint bogle_predistortion "$root/rtl/gen/bogle_predistortion_pkg.sv" "$root/rtl/bogle_predistortion.sv"
-lint bogle_phase_decoder "$root/rtl/bogle_phase_decoder.sv"
-lint bogle_divider_count "$root/rtl/bogle_divider_count.sv"
-lint bogle_registers "$root/rtl/bogle_registers.sv"
-lint bogle_sequencer "$root/rtl/bogle_sequencer.sv"
-lint bogle_band_search "$root/rtl/bogle_band_search.sv"
-lint bogle_lock_detect "$root/rtl/bogle_lock_detect.sv"
-lint bogle_calibration "$root/rtl/gen/bogle_predistortion_pkg.sv" "$root/rtl/bogle_calibration_pkg.sv" \
-  "$root/rtl/gen/bogle_calibration_tables_pkg.sv" "$root/rtl/bogle_calibration_divider.sv" \
-  "$root/rtl/bogle_calibration.sv"
-lint bogle_digital "${rtl[@]}" "${top[@]}"
+# Calibration against the sampled loop of each case in tests/cases/calibration, with an ideal divider
+# and through the MASH
+calibration() {
+  echo "== tb_calibration (Verilator)"
+  local dir="$build/tb_calibration"
+  local status
+  rm -rf "$dir"
+  if verilator --binary --timing --build-jobs 1 --timescale 1ps/1ps -Wno-fatal --top-module tb_calibration \
+      -Mdir "$dir" "${rtl[@]}" "$root/rtl/gen/bogle_calibration_tables_pkg.sv" \
+      "$root/rtl/bogle_calibration_divider.sv" "$root/rtl/bogle_calibration.sv" "$here/tb_calibration.sv" \
+      > "$build/tb_calibration.build.log" 2>&1; then
+    "$dir/Vtb_calibration" +cases="$root/tests/cases/calibration/cases.txt" > "$build/tb_calibration.log" 2>&1
+    status=$?
+    cat "$build/tb_calibration.log"
+    tally tb_calibration "$build/tb_calibration.log" "$status"
 
-run_verilator tb_mash
-run_verilator tb_predistortion
-run_verilator tb_phase_decoder
-run_verilator tb_divider_count
-run_icarus tb_reset "$root/benches/loop/loop_logic.sv"
-run_verilator tb_registers
-run_verilator tb_sequencer
-run_verilator tb_band_search
-run_verilator tb_lock_detect
-run_icarus tb_digital "${top[@]}"
+    # Again with the divider driven through the MASH
+    "$dir/Vtb_calibration" +cases="$root/tests/cases/calibration/cases.txt" +mash \
+      > "$build/tb_calibration_mash.log" 2>&1
+    status=$?
+    cat "$build/tb_calibration_mash.log"
+    tally tb_calibration_mash "$build/tb_calibration_mash.log" "$status"
+  else
+    tail -n 20 "$build/tb_calibration.build.log"
+    echo "FAIL tb_calibration did not build"
+  fi
+}
 
-# Calibration against the sampled loop of each case in tests/cases/calibration
-echo "== tb_calibration (Verilator)"
-calibration_dir="$build/tb_calibration"
-rm -rf "$calibration_dir"
-if verilator --binary --timing --build-jobs 1 --timescale 1ps/1ps -Wno-fatal --top-module tb_calibration \
-    -Mdir "$calibration_dir" "${rtl[@]}" "$root/rtl/gen/bogle_calibration_tables_pkg.sv" \
-    "$root/rtl/bogle_calibration_divider.sv" "$root/rtl/bogle_calibration.sv" "$here/tb_calibration.sv" \
-    > "$build/tb_calibration.build.log" 2>&1; then
-  "$calibration_dir/Vtb_calibration" +cases="$root/tests/cases/calibration/cases.txt" 2>&1 \
-    | tee "$build/tb_calibration.log"
-  tally tb_calibration "$build/tb_calibration.log" "${PIPESTATUS[0]}"
-else
-  tail -n 20 "$build/tb_calibration.build.log"
-  echo "FAIL tb_calibration did not build"
-  failed=$((failed + 1))
-fi
+# Start the longest first
+echo "Running the RTL checks, $jobs at a time"
+start tb_calibration calibration
+start coefficients current predistortion_coefficients predistortion_coefficients.py bogle_predistortion_pkg.sv
+start tables current calibration_tables calibration_tables.py bogle_calibration_tables_pkg.sv
+start lint lint_all
+start tb_mash run_verilator tb_mash
+start tb_predistortion run_verilator tb_predistortion
+start tb_phase_decoder run_verilator tb_phase_decoder
+start tb_divider_count run_verilator tb_divider_count
+start tb_reset run_icarus tb_reset "$root/benches/loop/loop_logic.sv"
+start tb_registers run_verilator tb_registers
+start tb_sequencer run_verilator tb_sequencer
+start tb_band_search run_verilator tb_band_search
+start tb_lock_detect run_verilator tb_lock_detect
+start tb_digital run_icarus tb_digital "${top[@]}"
+wait
+
+# Print each check's output in order and count its verdicts
+passed=0
+failed=0
+for name in "${order[@]}"; do
+  out="$build/$name.out"
+  if [ ! -s "$out" ]; then
+    echo "FAIL $name printed nothing"
+    failed=$((failed + 1))
+    continue
+  fi
+  cat "$out"
+  passed=$((passed + $(grep -c '^PASS ' "$out")))
+  failed=$((failed + $(grep -c '^FAIL ' "$out")))
+done
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -322,7 +322,7 @@ module tb_digital;
            "calibration_step_reaches_fdiv",
            $sformatf("calibration set-point %05h to %05h in the fdiv domain", lowest_step, highest_step));
 
-    // Calibration in integer mode at N = 12, which steps at 11.9375 with the MASH on
+    // Calibration in integer mode at N = 12, which steps down from 11.99 with the MASH on
     write_register(3'h0, 16'h000C);
     write_register(3'h1, 16'h000C);
     write_register(3'h2, 16'h0000);

@@ -16,6 +16,9 @@ import calibration_tables  # noqa: E402
 
 NOMINAL_GAIN = reference.NOMINAL_GAIN_HZ
 NOMINAL_ZERO = reference.NOMINAL_ZERO_HZ
+# Ends of the modulator input, 8.0 and 11.99, in units of 1/65536
+LEVEL_LOW = 0x80000
+LEVEL_HIGH = 0xBFD70
 
 # Name, N, trim at start, set-point latency, lock phase (ring cycles), gain and zero scale
 CASES = [
@@ -78,16 +81,21 @@ def main():
         target = float(nint) + nfrac / 65536
         gain = NOMINAL_GAIN * gain_scale
         zero = NOMINAL_ZERO * zero_scale
-        # The loop runs at the middle of the base and step levels while it is measured
+        # The loop runs at the middle of the base and step levels while it is measured. The
+        # levels lie half a step either side of the target, or start at the end of the range
+        # (8.0, 11.99) where that would leave it, and a level with a zero fraction moves 1/128
+        # toward the middle, in units of 1/65536 as in the logic.
         toward_middle = 1 if nint < 10 else -1
+        requested = nint * 65536 + nfrac
         if integer_mode:
-            base = 11.9375
-        elif nfrac == 0:
-            # The calibration keeps the modulator running, 1/128 toward the middle
-            base = target + toward_middle / 128
+            base = LEVEL_HIGH
+        elif toward_middle < 0:
+            base = LEVEL_HIGH if requested > LEVEL_HIGH - 2048 else requested + 2048
         else:
-            base = target
-        middle = base + toward_middle / 32
+            base = LEVEL_LOW if requested < LEVEL_LOW + 2048 else requested - 2048
+        if base % 65536 == 0:
+            base += toward_middle * 512
+        middle = base / 65536 + toward_middle / 32
         measured_gain = gain * target / middle
         if gain_scale == 0.0:
             # A ring that never follows the divider must fail and keep its trim

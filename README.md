@@ -53,7 +53,7 @@ Every figure below comes from one whole `signoff run` in a clean clone of commit
 | Logic cases, unlisted failures, listed misses | at least 8, 0 | 33, 0, 18 |  |  | logic bench, model |
 | Unknown output bits after reset, share checked (%) | 0, 100 | 0, 100 |  |  | reset bench, Icarus |
 
-The loop bench runs in two parts at every corner. The settling run has a d_osc ring fitted to the ring bench's short form and a digital divider, with the transistor PFD, pump, filter and bias and the logic in Verilator. It starts from the band, trim and vctrl preset that the block benches of the same run predict, with vctrl moved 1500 ppm slow on purpose and a 50 ps phase error, and runs until the lock criteria hold. The second part runs every analog block on transistors from the settling run's state, steps the reference by 150 ps and checks the divider count and the sign of the correction, and the model is then started from that run's own pre-step error and frequency and compared cycle by cycle. `locked` needs both parts.
+The loop bench runs in two parts at every corner. It first measures the ring's lock form (the 4.0 GHz band alone) and the pump in its own run. The settling run has a d_osc ring fitted to that ring table and a digital divider, with the transistor PFD, pump, filter and bias and the logic in Verilator. It starts from the band, trim and vctrl preset that those block benches predict, with vctrl moved 1500 ppm slow on purpose and a 50 ps phase error, and runs until the lock criteria have held for 50 cycles (four checks in a row, 10 cycles apart), or for two R1 C1 at most. The second part runs every analog block on transistors from the settling run's state, steps the reference by 150 ps and checks the divider count and the sign of the correction, and the model is then started from that run's own pre-step error and frequency and compared cycle by cycle. `locked` needs both parts.
 
 Known misses are in `signoff/pending` with their reasons. The hop misses 120 ns at every corner, the trim for 10 MHz at N = 8 leaves the pump's range, and the pump mismatch reaches 13% at ss_hot when judged over every code. The logic bench lists 18 of its 33 cases as misses: the fitted gain reads 3.5 to 4.6% above the loop gain at the lock point on the tt figures, and the hop there takes about 240 ns. The planted ring fault is not counted as caught: under it the ring bench reads an overlap of -0.03% at ss_hot, but runs past its time-out at tt and stops at ff_cold, so it stands in `signoff/pending` as well. The whole sign-off took more than the 200 CPU-minutes of the plan (the benches alone used about 260 CPU-minutes, and the planted faults rerun three benches at every corner).
 

@@ -54,6 +54,12 @@ The ring's varactors pulled vctrl down by 11 mV within one cycle from an operati
 ### Settling-run step collapse at a PFD reset
 The settling run sometimes drove its time step to 1e-23 s at a PFD reset, at one maximum step and not another. Gear integration, a 2 ps minimum break and a ladder of maximum steps (30, 20 and 12 ps) carry it through.
 
+### Settling-run step collapse with the break merge
+At ff_cold the settling run collapsed its step with the 2 ps break merge at 22.8 ns with a 20 ps maximum step and at 112.8 ns with 30 ps, and ngspice gave no cause. Without the merge it ran 200 ns at ff_cold at both 50 and 30 ps. The ladder now starts at 50 ps without the merge, then 20 and 12 ps with it.
+
+### Settling run ended on a passing check inside the pull-in
+Ended at the second of two passing checks 10 cycles apart, the settling run stopped at ff_cold with +84 ppm over its lock window while the loop was still pulling in, and at ss_hot one check passed at -27 ppm and the next failed at +100 ppm. The run now ends once four checks in a row pass, so the lock holds for 50 cycles.
+
 ### Divider edge left the PFD's down latch set
 The first aligned divider edge of a transistor run arrived while the reference was idle and left the down latch set, so later edges paired wrongly. A short clearing pulse half a cycle ahead of the first aligned edge fixes it.
 
@@ -67,7 +73,7 @@ With `numdgt=9` ngspice wrote equal time values for close points, which the meas
 Started from `uic`, because the pump and bias found no operating point at ss_hot, the transistor ring kept drifting for tens of nanoseconds, and the 150 ps step's correction was lost in the drift (locked = 0, model error 101% at tt). Started from an operating point at tt, the same run gave the right count and sign. The transistor run now starts from an operating point at every corner: `.ic` on vctrl, vcp, the filter's zero node, the ring phases and every divider flop, `.nodeset` on the 73 internal nodes of the PFD, pump and bias from the end of the settling run, and the bias enabled inside the operating point. ngspice's gmin stepping then finds it at ss_hot too.
 
 ### Transistor ring slower than the ring bench's table
-In the loop the transistor ring ran 698, 842 and 1255 ppm (tt, ss_hot, ff_cold) below where the ring bench's table places it at the same vctrl, most likely because the bench reads a few cycles right after start-up while the nodes of switched-off band capacitors still float. The transistor run probes its ring over three whole divider cycles with the pump held and moves vctrl's start and the filter's charge by the shift that puts it at 4.0 GHz. The settling run's preset is not retuned.
+In the loop the transistor ring ran 698, 842 and 1255 ppm (tt, ss_hot, ff_cold) below where the ring bench's table places it at the same vctrl. It was first put down to the floating nodes of switched-off band capacitors, and later found to be the time step (see the ring's notes below). The transistor run probes its ring over three whole divider cycles with the pump held and moves vctrl's start and the filter's charge by the shift that puts it at 4.0 GHz. The settling run's preset is not retuned.
 
 ### Biased pre-step frequency handed to the model
 The ring runs unevenly inside a divider cycle (about +/-130 ppm in a three-cycle pattern), so a frequency read from ring edge to ring edge was biased (-118 against -27 ppm at tt) and gave the model a wrong start. The pre-step frequency is read over whole divider cycles.
@@ -93,7 +99,13 @@ The redesigned ring found no operating point in a deck without the flops ("times
 As the ring starts, its varactors pull vctrl about 8 mV low, and through 8 kOhm it takes some 20 ns to recover, so short probes read the ring slow. The probes hold vctrl at its set value for the first 0.5 to 0.8 ns. A further drift of about 0.03% remains from the floating nodes of band capacitors that are switched off; the subsampler bench runs its sweep once more at the measured period when it finds two steps in one sixteenth.
 
 ### Planted ring fault not caught in time
-With the outn varactor removed by the planted fault, the ring bench read an overlap of -0.03% at ss_hot, but at tt 31 points landed more than 5 mV off their vctrl and were run again until the bench passed its time-out, and at ff_cold the band estimate found too few distinct bands and stopped. A row that gives no value at some corner does not count as caught, so the fault stands in `signoff/pending` until the bench handles a one-sided varactor.
+With the outn varactor removed by the planted fault, the ring bench read an overlap of -0.03% at ss_hot, but at tt 31 points landed more than 5 mV off their vctrl and were run again until the bench passed its time-out, and at ff_cold the band estimate found too few distinct bands and stopped. A row that gives no value at some corner does not count as caught. The cause was the one-step release of the vctrl hold: with one varactor a stage, vctrl carries about 25 mV of ripple at the ring frequency, and the release froze the ripple of that instant as an offset of 17 to 40 mV, different at every run. The hold now decays over about two periods, a missed point is run again once only, the band search works from the nearest measured points, and every ngspice run has a CPU limit. Under the fault the bench now misses band_overlap at every corner.
+
+### Ring table read slow by the time step
+The transistor ring in the loop ran 700 to 1250 ppm below the ring bench's table, first put down to the floating band-capacitor nodes. A tt point run for 28 periods drifted less than 80 ppm, while trapezoidal integration reads the ring slow by about the square of the step: 0.15% in the bench's old setting (1/50 of the period with chgtol 1e-16) and 0.22% at the loop's 5 ps, which accounts for the whole offset. The bench now takes 1/100 of the period with the default chgtol (0.05 to 0.07% slow, at about half the cost), and the loop's probe still corrects its own start.
+
+### First lock point far off
+A straight line between the ends of a compressive band put the first lock point 40 to 70 mV from 4.0 GHz, so the points for Kv took several rounds. The first estimate now follows the band's bow and lands 1 to 15 mV off.
 
 ## Divider
 
@@ -141,7 +153,10 @@ The pump bench's DC sweeps stopped with "timestep too small" at ff_cold, first w
 With `en` low the bias cell found no operating point at ff_cold. The start-up deck powers up from zero with `uic` and asserts `en` at 1 ns.
 
 ### Pump mismatch over the codes in use at ss_hot
-Judged over every code from 2 to 29 instead of code 13 alone, the up and down mismatch reaches 13.1% at ss_hot (code 29, vcp 0.15 V) and 5.4% at code 18. The down sink (NN1 with the NN3 and NN4 stack) runs out of headroom at vcp 0.15 V above about 90 uA. It is not mended yet and stands in `signoff/pending`. The pump current also falls from 83 to 59 uA between vcp 0.15 and 0.5 V at ss_hot (code 13), which the model takes from the pump table.
+Judged over every code from 2 to 29 instead of code 13 alone, the up and down mismatch reached 13.1% at ss_hot (code 29, vcp 0.15 V). The down sink, two stacked 32-fin lvt devices behind a 16-fin switch, needed a gate voltage of 0.441 V, above the roughly 0.44 V that the replica amplifier can deliver at vcp 0.15 V, so the replica sat 28 mV above vcp and the sink had 91 mV across it against saturation voltages of 0.17 to 0.19 V. The sink is now 48 fins behind a 32-fin switch (34 mV drop, 0.373 V gate), with the replica scaled to match. The wider sink moved the fault to vcp 0.5 V, where the amplifier's lvt NMOS pair ran in triode, so that pair is now rvt. The pump bench gives 0.55%, 1.83% and 0.23% at tt, ss_hot and ff_cold with the same current per code. The PFD's static offset in the pump transient rose from 7 to 8 ps to 10 to 11 ps, most likely from the larger capacitance on the down switch node. The pump current also falls from 83 to 59 uA between vcp 0.15 and 0.5 V at ss_hot (code 13), which the model takes from the pump table.
+
+### Static pump sweeps without an operating point at ff_cold
+With the wider sink, two of the 66 static cases found no operating point at vcp 0.15 V at ff_cold, from the previous case's state and from a fresh start alike. Every case is now swept down from 0.5 V, where it converges, and a case that still fails is swept again upward from a fresh start before the bench fails.
 
 ## Tests
 
@@ -187,10 +202,16 @@ Choosing the latency by comparing residuals without a refit picked one a cycle l
 An arithmetic shift of an unsigned expression gave 2042 instead of -5.8 in the fit's model, and the fit ran into its limits. A signed cast fixes it.
 
 ### Dither lost at a zero fraction
-With a zero fraction the MASH accumulators stand still, so the one-cycle 1/64 dither never moved the lock phase, and the zero came out -14% to +17% over the lock positions. Integer N is calibrated 1/128 off the target, toward the middle of the range.
+With a zero fraction the MASH accumulators stand still, so the one-cycle 1/64 dither never moved the lock phase, and the zero came out -14% to +17% over the lock positions. A calibration level with a zero fraction is moved 1/128 toward the middle of the range.
 
 ### Zero read 3 to 5% high
 The calibration's loop model left out the varactor capacitance on vctrl, which adds to C3. The tables now take C3 plus 250 fF of varactor.
+
+### Fitted gain read to one side of the lock point
+The step ran from the target toward the middle of the range, so the fit saw the mean Kv over a whole step of a bent tuning curve and read the gain 4 to 10% high at N = 10. The step now starts half a step beyond the target, so its two levels straddle it, and the gain reads within 1% at N = 10.
+
+### A drifting phase passed for a response
+A ring that does not follow the divider drifts by its frequency error, and a drift toward the step passed for the loop's response, so the no-response case moved the trim to 31. The calibration now measures the drift over the second half of its settling time and removes it before it looks for the onset. Failing at once on any drift was tried first and failed two checks of `tb_digital`, whose simple loop drifts 79 to 252 eighths.
 
 ### Gain about 2% off after trim
 The pump gives about 38.7 + 3.24 x trim uA at tt, not a current in proportion to 10 + trim, so the gain predicted for the chosen trim was off. The calibration measures and fits once more at the chosen trim, which adds 67,216 reference cycles.
@@ -223,3 +244,6 @@ With the logic's fdiv stopped, the loop ran open and the pump model, which has n
 
 ### Scenario failures voided every model row
 One scenario's failed check (vctrl outside the pump's range at N = 8, ff_cold) made the model bench exit non-zero, so no model row was measured at that corner. A scenario whose checks fail now leaves out only its own figures, and the bench still fails when the model itself stops. A calibration that reports failure leaves the loop locked at the trim it reached, and the bench measures that loop, so the planted loop-filter fault shows as peaking instead of a crash.
+
+### True gain taken in the wrong band
+The model bench took the loop gain that the calibration should find from the Kv of `band_4g`, while band search locked in band 7 at ss_hot and band 21 at ff_cold, so the fitted gain looked 28% low there. The true gain is now taken in the band in use.

@@ -23,6 +23,8 @@ The model is the logic of BOGLE (`rtl/bogle_digital.sv`) wrapped in real-number 
 python3 model/fit.py --ring RING --pump PUMP --subsampler SUBSAMPLER --output params.txt
 ```
 
+The loop bench fits the model for its comparison with the transistor run from the ring's lock form and the pump alone, with `--lock-only` in place of `--subsampler`. That fit holds the 4.0 GHz band and its lock point only, and it serves the step response, which runs without the logic and reads no subsampler word.
+
 Each folder holds that bench's printed figures in `bench.log`, with `ring_tuning.csv` in the ring folder and `pump_table.csv` in the pump folder. The corner's `rscale` and `cscale` come from `$SIGNOFF_RSCALE` and `$SIGNOFF_CSCALE` unless you give `--rscale` and `--cscale`. A missing file, a missing figure or a figure that is not a number stops the fit, and so does a fitted Kv more than 25% from the ring bench's own, or a code step of the pump more than 20% from `iu_ua`.
 
 | Parameters | Source |
@@ -52,8 +54,8 @@ The script builds the model in `WORK/obj` against `rtl/bogle_digital.sv` when th
 | `bw_untrimmed_mhz`, `peaking_untrimmed_db`, `trim_untrimmed` | The same with CTRL.calibrate cleared, at the reset trim |
 | `trim`, `trim_n10`, `trim_n8`, `trim_n12` | Trim in use after calibration at N = 10, 8 and 12 |
 | `gain_fitted_mhz`, `zero_fitted_khz` | CAL_GAIN / 256 and CAL_ZERO / 16 |
-| `gain_true_mhz`, `zero_true_khz` | K = Icp Kv R1 / N at the chosen trim and the 4.0 GHz vctrl, and 1 / (2 pi R1 C1), from the parameters |
-| `gain_true_step_mhz` | The same K with Kv the mean slope over the calibration step from N = 10 to 9.9375, which the calibration sees on a curved tuning curve |
+| `gain_true_mhz`, `zero_true_khz` | K = Icp Kv R1 / N at the chosen trim and the 4.0 GHz vctrl of the band in use, and 1 / (2 pi R1 C1), from the parameters |
+| `gain_true_step_mhz` | The same K with Kv the mean slope over the calibration step from N = 10 + 1/32 to 10 - 1/32, which the calibration sees on a curved tuning curve |
 | `hop_ns`, `hop_single_ns` | Sixteen hops from 10 + j/65536 (j = 1 to 16, so each starts from its own MASH state) to 10.125 through NINT and NFRAC writes, predistortion on. Frequency is read on sliding 16-cycle gates at their centres. `hop_ns` is the time from the request to the last reading of the mean over the 16 hops that lies outside 100 ppm of 4.05 GHz, and `hop_single_ns` the worst single hop. |
 | `hop_nopd_ns` | The same sixteen hops with predistortion off |
 | `frac_spur_dbc` | Largest sideband of the output phase over 4096 cycles at N = 10 + 1/256, 1/64, 1/16 and 1/8, with a flat-top window. Every line counts, so the figure is an upper bound on the worst spur. `frac_spur_n` and `frac_spur_offset_mhz` say where it was found. |
@@ -80,4 +82,4 @@ The pump model has no compliance limit, so vctrl and vcp are only logged during 
 
 ## Phase step for the loop bench
 
-`step_response(params, trim, pre_error_ps, offset_ppm, step_ps, cycles, folder)` runs the loop without the logic at N = 10 in band `band_4g`. It starts at the transistor run's own pre-step PFD error and frequency offset: a DC current into vctrl is chosen that holds that error, and the filter starts in the periodic steady state of that error with its mean vctrl at the offset frequency. The reference is delayed by `step_ps` at a known edge. The function returns the PFD error (divider edge minus reference edge, in ps) of the last cycle before the step and of each of the `cycles` cycles from the step's own cycle on. `model_error_pct(measured, modelled)` compares two such lists: the largest difference of the change from the pre-step value, in percent of the model's correction at the last cycle (its change there less its change in the step's cycle).
+`step_response(params, trim, pre_error_ps, offset_ppm, step_ps, cycles, folder)` runs the loop without the logic at N = 10 in band `band_4g`, built with the stand-in in place of `bogle_digital`, which it bypasses. It starts at the transistor run's own pre-step PFD error and frequency offset: a DC current into vctrl is chosen that holds that error, and the filter starts in the periodic steady state of that error with its mean vctrl at the offset frequency. The reference is delayed by `step_ps` at a known edge. The function returns the PFD error (divider edge minus reference edge, in ps) of the last cycle before the step and of each of the `cycles` cycles from the step's own cycle on. `model_error_pct(measured, modelled)` compares two such lists: the largest difference of the change from the pre-step value, in percent of the model's correction at the last cycle (its change there less its change in the step's cycle).

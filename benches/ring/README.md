@@ -54,19 +54,23 @@ The ring is loaded by the stages that follow it in the PLL, each on its own supp
 
 The rest of the divider moved the ring frequency by 0.01% at tt and added 40% to the cost of each point, so the bench carries the first cell alone. The flops of the divider cell and the latches of the subsampler are given `.ic` values, because the dynamic nodes of the divider have no DC path.
 
-Each point is a transient from an operating point with ph0 low, ph4 high and vctrl at its set value. The 8 kOhm resistor is bypassed until shortly before the third rising edge of ph0, because the varactor charge in oscillation differs from that at the operating point and would otherwise leave vctrl 10 to 15 mV off its set value for several nanoseconds. Frequency is read from the third to the sixth rising edge of ph0, and the vctrl filed with it is the mean measured over those cycles. A point whose measured vctrl misses its set value by more than 5 mV is simulated once more with the set value moved by the miss, and both points are kept. This happens when the varactor current into vctrl does not cancel between the two sides of the stages, as with the planted fault, whose ripple leaves vctrl 25 to 40 mV off when the bypass opens. A point more than 60 mV off fails the bench, because it points to a wrong operating point. A point whose first and last period differ by more than 0.5%, or whose transient stopped early, is simulated again for longer and in finer steps, and the script exits non-zero if a point fails twice or ngspice fails.
+Each point is a transient from an operating point with ph0 low, ph4 high and vctrl at its set value, found by source stepping (gmin stepping where that fails). A conductance of 20 mS holds vctrl at its set value while the ring starts and decays with a time constant of half a period from half a period on. A hold that opens at once would keep the varactor ripple of that instant as an offset, up to 40 mV where the varactor current does not cancel between the two sides of the stages, as under the planted fault. Frequency is read from the second to the fourth rising edge of ph0, and the vctrl filed with it is the mean measured over those cycles. The maximum step is 1/100 of the period expected from the points already measured, which reads the ring 0.05 to 0.07% slow against a converged run. The stop time covers the slowest ring that the expectation allows, and a point that runs much faster than expected is run again in finer steps.
+
+A point whose measured vctrl misses its set value by more than 5 mV is simulated once more with the set value moved by the miss, and both points are kept. The second point is never run again, since every figure is read from the points nearest its vctrl. A point whose first and last timed periods differ by more than 0.5%, or whose transient stopped early, is simulated again later in the transient and in finer steps, and the script exits non-zero if a point fails twice. Every ngspice run has a CPU limit of 60 s plus 60 s a point, so that a stuck run stops the bench instead of hanging it.
 
 The end of a band at vctrl 0.15 or 0.5 V is read on the line through the two points of that band nearest to it, and the nearest must lie within 20 mV.
 
 ### Full form
 
-The full form is the signoff bench. It reads band 0 at vctrl 0.5 V and band 31 at 0.15 V, which give `fmax_ghz` and `fmin_ghz`, and finds the bands near 3.2 and 4.8 GHz as the short form does, from bands 0, 16 and 31 at vctrl 0.3 V. It then reads both ends of every band from the one beyond 4.8 GHz to the one beyond 3.2 GHz, and widens that set until its first and last bands lie wholly outside 3.2 to 4.8 GHz. The bands are monotonic in the code, so every band past those is outside as well.
+The full form is the signoff bench. It reads both ends of bands 16, 0 and 31, which give `fmax_ghz` and `fmin_ghz` and a first estimate of the code against the period. It then reads both ends of every band from the last one wholly above 4.8 GHz to the first one wholly below 3.2 GHz, and widens that set until its first and last bands lie wholly outside 3.2 to 4.8 GHz. The bands are monotonic in the code, so every band past those is outside as well.
 
-The band chosen for 4.0 GHz is the one with the largest reach on its closer side. Its vctrl is then stepped in 50 mV, and three more points are placed 12 mV apart around the 4.0 GHz point. Kv is the least-squares slope of the points within 20 mV of the 4.0 GHz point.
+The band chosen for 4.0 GHz is the one with the largest reach on its closer side. Points are placed in it until three lie within 20 mV of the 4.0 GHz point, at the point and 8 mV either side of it. The first estimate follows the bow of the band between its ends, and each later round finds the point on the curve with the new points in it. Kv is the least-squares slope of the points within 20 mV of the 4.0 GHz point.
 
-### Short form
+### Short and lock forms
 
-Other benches measure the ring in their own run with `python3 benches/ring/run_ring.py --short` and the same `SIGNOFF_*` environment. The short form reads bands 0, 16 and 31 at vctrl 0.3 V, interpolates the code for 3.2, 4.0 and 4.8 GHz against the period and reads the three bands nearest each estimate, which encloses every target between two adjacent bands. It reads both ends of the two bands that enclose 4.0 GHz and chooses between them as the full form does. For 3.2 and 4.8 GHz it takes the band that runs nearer the target at 0.3 V and reads the end beyond the target. Each neighbour of the 4.0 GHz band is read at 0.3 V and at the end that runs nearer 4.0 GHz. One point is then placed at each lock point as first estimated, and two more 8 mV either side of the lock point found with it, because the first estimate comes from three points on a compressive curve and can be 15 mV off. Kv at each target is the least-squares slope of the points within 20 mV of its lock point, and at least three are required. A last run holds vctrl at the 4.0 GHz point with an ideal source, which gives the DC current into vctrl at the operating point and the small-signal capacitance from a 20 mV ramp over 11 cycles.
+Other benches measure the ring in their own run with `python3 benches/ring/run_ring.py --short` or `--lock` and the same `SIGNOFF_*` environment. The short form reads bands 16, 0 and 31 at vctrl 0.3 V, interpolates the code for 3.2, 4.0 and 4.8 GHz against the period and reads the two bands nearest each estimate until every target lies between two adjacent bands. It reads both ends of the two bands that enclose 4.0 GHz and chooses between them as the full form does. For 3.2 and 4.8 GHz it takes the band that runs nearer the target at 0.3 V and reads the end beyond the target. Each neighbour of the 4.0 GHz band is read at 0.3 V and at the end that runs nearer 4.0 GHz. Lock points are then placed for each target as in the full form, and Kv at each target is the least-squares slope of the points within 20 mV of its lock point. A last run holds vctrl at the 4.0 GHz point with an ideal source, which gives the DC current into vctrl at the operating point and the small-signal capacitance from a 20 mV ramp over six cycles.
+
+The lock form does the same for 4.0 GHz alone, without the neighbours, and prints the 4.0 GHz figures of the short form. The loop bench uses it.
 
 The band for 4.0 GHz can differ from the full form's where two bands hold 4.0 GHz with nearly equal reach.
 
@@ -77,15 +81,15 @@ The band for 4.0 GHz can differ from the full form's where two bands hold 4.0 GH
 | `fmin_ghz` | full | lowest frequency, band 31 at vctrl 0.15 V |
 | `fmax_ghz` | full | highest frequency, band 0 at vctrl 0.5 V |
 | `overlap_pct` | full | smallest overlap of adjacent bands that both reach into 3.2 to 4.8 GHz, in percent of the lower edge of the overlap |
-| `band_4g`, `vctrl_4g` | both | band and measured vctrl for 4.0 GHz |
-| `kv_ghz_per_v` | both | Kv at the 4.0 GHz point |
-| `reach_up_pct`, `reach_down_pct` | both | reach above and below 4.0 GHz in the chosen band |
+| `band_4g`, `vctrl_4g` | all | band and measured vctrl for 4.0 GHz |
+| `kv_ghz_per_v` | all | Kv at the 4.0 GHz point |
+| `reach_up_pct`, `reach_down_pct` | all | reach above and below 4.0 GHz in the chosen band |
 | `band_3g2`, `vctrl_3g2`, `kv_3g2_ghz_per_v` | short | band, vctrl and local Kv for 3.2 GHz |
 | `band_4g8`, `vctrl_4g8`, `kv_4g8_ghz_per_v` | short | band, vctrl and local Kv for 4.8 GHz |
-| `vctrl_leak_na` | short | DC current that the ring draws out of vctrl at `vctrl_4g`, positive when it would pull vctrl down |
-| `cvar_ff` | short | small-signal capacitance of the ring on vctrl at `vctrl_4g` |
-| `ring_power_mw` | both | ring supply power at the point nearest 4.0 GHz |
-| `cpu_s` | both | CPU seconds of the script and its ngspice runs |
+| `vctrl_leak_na` | short, lock | DC current that the ring draws out of vctrl at `vctrl_4g`, positive when it would pull vctrl down |
+| `cvar_ff` | short, lock | small-signal capacitance of the ring on vctrl at `vctrl_4g` |
+| `ring_power_mw` | all | ring supply power at the point nearest 4.0 GHz |
+| `cpu_s` | all | CPU seconds of the script and its ngspice runs |
 
 The script writes `ring_tuning.csv` (band, vctrl, f_ghz, with vctrl as measured). In the full form every band of the table has a point at both ends of vctrl. The script also logs the buffer power and the clk_i to clk_q phase at the point nearest 4.0 GHz. You can plot the table with:
 
