@@ -2,6 +2,7 @@
 """Logic bench: the real logic closed around the real-number model"""
 
 import argparse
+import concurrent.futures
 import os
 import re
 import resource
@@ -24,6 +25,9 @@ TYPICAL = ROOT / "tests" / "cases" / "logic" / "typical"
 MISSES = HERE / "known_misses.txt"
 PROBE = HERE / "divider_count_probe.sv"
 RUN_TIMEOUT_S = 900
+
+# Cases run four at a time, each a single-threaded model run
+JOBS = int(os.environ.get("BOGLE_LOGIC_JOBS", "4"))
 
 
 class BenchError(RuntimeError):
@@ -192,18 +196,27 @@ def main():
             "not to a fresh bench run")
         loop = loop_of(params)
         binary, modulator_check = build(folder)
-        for index, case in enumerate(cases, start=1):
-            say(f"case {index} of {len(cases)}: {case.name}, {case.about}")
-            problems, summary = run_case(case, binary, params, loop, folder / "cases", modulator_check,
-                                         args.keep_logs)
-            if problems:
-                listed = case.name in misses
-                failures.append((case.name, listed))
-                note = f" (listed miss: {misses[case.name]})" if listed else ""
-                print(f"FAIL {case.name}: {'; '.join(problems)}{note}", flush=True)
-            else:
-                note = " (listed as a miss, which it no longer is)" if case.name in misses else ""
-                print(f"PASS {case.name}: {summary}{note}", flush=True)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
+            runs = [pool.submit(run_case, case, binary, params, loop, folder / "cases", modulator_check,
+                                args.keep_logs) for case in cases]
+
+            # Report in the order of the cases, each once it and those before it are done
+            for index, (case, run) in enumerate(zip(cases, runs), start=1):
+                say(f"case {index} of {len(cases)}: {case.name}, {case.about}")
+                try:
+                    problems, summary = run.result()
+                except (BenchError, model_bench.BenchError):
+                    for later in runs:
+                        later.cancel()
+                    raise
+                if problems:
+                    listed = case.name in misses
+                    failures.append((case.name, listed))
+                    note = f" (listed miss: {misses[case.name]})" if listed else ""
+                    print(f"FAIL {case.name}: {'; '.join(problems)}{note}", flush=True)
+                else:
+                    note = " (listed as a miss, which it no longer is)" if case.name in misses else ""
+                    print(f"PASS {case.name}: {summary}{note}", flush=True)
     except (BenchError, model_bench.BenchError) as error:
         sys.exit(f"logic bench: cannot run: {error}")
 

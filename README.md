@@ -16,52 +16,56 @@ BOGLE is a fractional-N clock PLL for the clock and strobe timing of an LPDDR-cl
 
 ## Results
 
-Every figure below comes from one whole `signoff run` in a clean clone of commit 2618e98 (the run that CI makes, which ended SIGNOFF FAIL on the planted ring fault before that fault was added to `signoff/pending`), and the last column names the bench and run inside it. Figures marked schematic are ngspice runs of the transistor netlists, since nothing analog is drawn. Figures marked model come from the real-number model with the real logic, fitted in the same bench to the short block benches of the same corner. The logic bench runs at tt only, on the tt short forms of one model bench run.
+Every figure below comes from one whole `signoff run` in a clean clone of commit 2cb2aa7 (the run that CI makes), and the last column names the bench and run inside it. Figures marked schematic are ngspice runs of the transistor netlists, since nothing analog is drawn. Figures marked model come from the real-number model with the real logic, fitted in the same bench to the short block benches of the same corner. The logic bench runs at tt only, on the tt short forms of one earlier model bench run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 3.2 | 2.55 | 2.09 | 3.02 | ring bench, schematic |
-| Highest frequency (GHz) | at least 4.8 | 6.37 | 5.07 | 7.76 | ring bench, schematic |
-| Smallest band overlap (%) | at least 3 | 4.30 | 4.65 | 4.29 | ring bench, schematic |
-| Kv at 4.0 GHz (GHz/V) |  | 1.10 | 1.38 | 1.25 | ring bench, schematic |
-| Reach above and below 4.0 GHz in its band (%) |  | 3.5, 4.7 | 5.5, 3.4 | 5.2, 3.1 | ring bench, schematic |
+| Lowest frequency (GHz) | at most 3.2 | 2.56 | 2.09 | 3.02 | ring bench, schematic |
+| Highest frequency (GHz) | at least 4.8 | 6.39 | 5.08 | 7.77 | ring bench, schematic |
+| Smallest band overlap (%) | at least 3 | 4.38 | 4.74 | 4.35 | ring bench, schematic |
+| Kv at 4.0 GHz (GHz/V) |  | 1.14 | 1.40 | 1.28 | ring bench, schematic |
+| Reach above and below 4.0 GHz in its band (%) |  | 3.6, 4.6 | 5.7, 3.4 | 5.3, 3.1 | ring bench, schematic |
 | Ring power at 4.0 GHz (mW) |  | 1.98 | 1.25 | 3.10 | ring bench, schematic |
-| Bandwidth after trim (MHz) | 9 to 11 | 9.40 | 9.26 | 9.08 | model bench, model |
-| Peaking after trim (dB) | at most 1.5 | 0.73 | 1.09 | 0.95 | model bench, model |
-| Bandwidth and peaking before trim (MHz, dB) | printed | 7.87, 0.79 | 7.46, 0.72 | 4.79, 1.42 | model bench, model |
-| Trim chosen at N = 8, 10, 12 | 2 to 29 | 31, 14, 12 | 31, 17, 12 | not measured, 27, 19 | model bench, model |
-| Fitted and true loop gain (MHz) | within 2% | 39.2, 37.6 | 40.8, 56.4 | 40.1, 54.4 | model bench, model |
-| Fitted and true zero (kHz) | within 2% | 495, 497 | 360, 345 | 768, 777 | model bench, model |
+| Bandwidth after trim (MHz) | 9 to 11 | 9.99 | 9.83 | 9.59 | model bench, model |
+| Peaking after trim (dB) | at most 1.5 | 0.73 | 1.29 | 0.93 | model bench, model |
+| Bandwidth and peaking before trim (MHz, dB) | printed | 8.06, 0.78 | 7.76, 0.74 | 4.91, 1.40 | model bench, model |
+| Trim chosen at N = 8, 10, 12 | 2 to 29 | 31, 15, 13 | 31, 18, 12 | 31, 28, 22 | model bench, model |
+| Fitted and true loop gain at N = 10 (MHz) | within 2% | 40.1, 40.0 | 41.1, 40.7 | 39.4, 39.3 | model bench, model |
+| Fitted and true zero (kHz) | within 2% | 499, 497 | 360, 345 | 774, 777 | model bench, model |
 | Calibration failure flagged with the pump DAC saturated | 1 | 1 | 1 | 1 | model bench, model |
-| Hop 4.00 to 4.05 GHz, predistortion on (ns) | at most 120 | 227.5 | 362.5 | 365.0 | model bench, model |
-| The same hop, worst single run and predistortion off (ns) | printed | 548, 805 | 568, 1005 | 1280, 620 | model bench, model |
-| Worst fractional spur (dBc) | at most -40 (stretch) | -51.3 | -52.0 | -48.2 | model bench, model |
+| Hop 4.00 to 4.05 GHz, predistortion on (ns) | at most 120 | 157.5 | 200.0 | 305.0 | model bench, model |
+| The same hop, worst single run and predistortion off (ns) | printed | 540, 785 | 468, 965 | 1910, 615 | model bench, model |
+| Worst fractional spur (dBc) | at most -40 (stretch) | -46.9 | -50.4 | -44.2 | model bench, model |
 | Lock at 4.0 GHz | 1 | 1 | 1 | 1 | loop bench, both runs, schematic |
-| Frequency error over the lock window (ppm) | within 100 | 13.5 | 11.0 | 27.8 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
-| PFD phase wander over the lock window (ps) | at most 10 | 0.68 | 0.56 | 1.24 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
-| Settling run length and lock time (ns) |  | 642, 88 | 924, 760 | 412, 160 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
+| Frequency error over the lock window (ppm) | within 100 | 75.7 | 38.0 | 73.2 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
+| PFD phase wander over the lock window (ps) | at most 10 | 3.62 | 2.06 | 3.29 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
+| Settling run length and lock time (ns) |  | 177, 100 | 277, 200 | 227, 148 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
 | Divider count and correction sign after a 150 ps step | 1, 1 | 1, 1 | 1, 1 | 1, 1 | loop bench, transistor run, schematic |
-| Model against transistors on the step (%) | at most 20 | 4.0 | 4.6 | 1.9 | loop bench, transistor run (schematic) against the model |
-| Analog power in lock (mW) | at most 20 | 2.28 | 1.47 | 3.46 | loop bench, transistor run, schematic |
-| Up and down mismatch over codes 2 to 29 (%) | at most 5 | 2.48 | 13.12 | 0.30 | pump bench, schematic |
+| Model against transistors on the step (%) | at most 20 | 7.1 | 10.7 | 5.3 | loop bench, transistor run (schematic) against the model |
+| Analog power in lock (mW) | at most 20 | 2.27 | 1.47 | 3.45 | loop bench, transistor run, schematic |
+| Up and down mismatch over codes 2 to 29 (%) | at most 5 | 0.55 | 1.83 | 0.23 | pump bench, schematic |
 | Pump unit current (uA) |  | 3.45 | 3.16 | 3.70 | pump bench, schematic |
-| PFD reset pulse (ps) | 25 to 40 | 32.2 | 38.0 | 28.1 | pump bench, schematic |
-| Pump current with hold high (nA) | at most 50 | 1.7 | 41.0 | 0.2 | pump bench, schematic |
+| PFD reset pulse (ps) | 25 to 40 | 31.5 | 37.1 | 27.6 | pump bench, schematic |
+| Pump current with hold high (nA) | at most 50 | 2.3 | 41.2 | 0.3 | pump bench, schematic |
 | vctrl preset (V) | 0.15 to 0.5 | 0.346 | 0.327 | 0.365 | pump bench, schematic |
-| Divider moduli right, of 4 to 15, and toggle target (GHz) | 12 | 12, 7.66 | 12, 6.1 | 12, 9.32 | mmd bench, schematic |
+| Divider moduli right, of 4 to 15, and toggle target (GHz) | 12 | 12, 7.66 | 12, 6.10 | 12, 9.32 | mmd bench, schematic |
 | Subsampler positions right, of 16 | 16 | 16 | 16 | 16 | subsampler bench, schematic |
-| Logic cases, unlisted failures, listed misses | at least 8, 0 | 33, 0, 18 |  |  | logic bench, model |
+| Logic cases, unlisted failures, listed misses | at least 8, 0 | 33, 0, 4 |  |  | logic bench, model |
 | Unknown output bits after reset, share checked (%) | 0, 100 | 0, 100 |  |  | reset bench, Icarus |
 
 The loop bench runs in two parts at every corner. It first measures the ring's lock form (the 4.0 GHz band alone) and the pump in its own run. The settling run has a d_osc ring fitted to that ring table and a digital divider, with the transistor PFD, pump, filter and bias and the logic in Verilator. It starts from the band, trim and vctrl preset that those block benches predict, with vctrl moved 1500 ppm slow on purpose and a 50 ps phase error, and runs until the lock criteria have held for 50 cycles (four checks in a row, 10 cycles apart), or for two R1 C1 at most. The second part runs every analog block on transistors from the settling run's state, steps the reference by 150 ps and checks the divider count and the sign of the correction, and the model is then started from that run's own pre-step error and frequency and compared cycle by cycle. `locked` needs both parts.
 
-Known misses are in `signoff/pending` with their reasons. The hop misses 120 ns at every corner, the trim for 10 MHz at N = 8 leaves the pump's range, and the pump mismatch reaches 13% at ss_hot when judged over every code. The logic bench lists 18 of its 33 cases as misses: the fitted gain reads 3.5 to 4.6% above the loop gain at the lock point on the tt figures, and the hop there takes about 240 ns. The planted ring fault is not counted as caught: under it the ring bench reads an overlap of -0.03% at ss_hot, but runs past its time-out at tt and stops at ff_cold, so it stands in `signoff/pending` as well. The whole sign-off took more than the 200 CPU-minutes of the plan (the benches alone used about 260 CPU-minutes, and the planted faults rerun three benches at every corner).
+The settling run ends as soon as the lock criteria have held for 50 cycles, so its lock window sits in the slow tail of the loop's pole-zero pair. From a start 1500 ppm off, that tail begins near 75 ppm (about the start offset times the ratio of the zero to the bandwidth, 0.05) and decays with R1 C1, which is why the frequency error over the window reads 38 to 76 ppm. The earlier form, which ran two R1 C1 at every corner, read 11 to 28 ppm at the same corners.
+
+Known misses are in `signoff/pending` with their reasons. The hop misses 120 ns at every corner. At N = 8 band search ends in a band where the loop locks high on its tuning curve, with a Kv of 0.27 to 0.59 GHz/V, and the calibration reaches the top trim and reports failure at every corner. The logic bench lists 4 of its 33 cases as misses: the hop there takes about 170 ns, and the fitted zero is 2.0 to 2.6% off at three of the nine fdiv offsets. The planted ring fault is caught at every corner. The whole `.ci/run` of that commit took 30.8 minutes on 8 cores and 163 CPU-minutes, faults included, against the plan's 30 minutes and 200 CPU-minutes. The faults' logic bench was the last job, and it now runs four cases at a time.
 
 The tuning curves below are from the ring bench at tt, and the transient from the settling run of the loop bench at tt (transistor PFD, pump, filter and bias, with the d_osc ring), both of the same sign-off run. The ring bench reads every band that reaches 3.2 to 4.8 GHz at both ends of vctrl and the 4.0 GHz band finely, and the bands beyond once. `make plots` draws them again from the last runs.
 
 ![Ring tuning curves at tt](doc/plots/tuning_tt.png)
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
+
+The whole transistor loop was run once at tt with `make loop-full`, on the commit before this one's pump and ring bench changes. It locked from 2346 ppm slow in 964 ns of simulated time, with +5.2 ppm and 0.18 ps over its last 20 cycles and a static PFD error of -10.4 ps (schematic, about two CPU-hours). The run and its plot are in `doc/loop_full.md`. ss_hot and ff_cold have not been run that way.
 
 ## Set-up and use
 
@@ -74,7 +78,7 @@ You need the machine image of this project (ngspice 45 with OSDI, xschem, Verila
 | `make loop CORNER=ss_hot` | The loop bench at another corner |
 | `make model CORNER=ff_cold` | The model bench at one corner: short block benches, fit, then the model with the real logic |
 | `make logic-bench` | The logic bench around the model |
-| `make loop-full CORNER=tt` | The whole transistor loop in one run, for several hours; not run by CI |
+| `make loop-full CORNER=tt` | The whole transistor loop in one run, about two CPU-hours a corner; not run by CI |
 | `make wires2` | Every row again with all wire loads doubled |
 | `make plots` | The PNG plots in `doc/plots` from fresh bench runs |
 

@@ -101,42 +101,43 @@ The plot needs matplotlib.
 
 ## Results
 
-The bench was run on the schematics at the three corners, with the wire loads at 1. Power and the clk_i to clk_q phase are taken at the point nearest 4.0 GHz. The step is the rise of the fast end from one band to the next, and the range is the fast end over the slow end of one band, both over the bands that reach into 3.2 to 4.8 GHz.
+The figures below come from the whole sign-off run of commit 2cb2aa7 on a clean clone: the full form from the ring bench, the short form from the model bench's own ring run, both on the schematics with the wire loads at 1. Power and the clk_i to clk_q phase are taken at the point nearest 4.0 GHz. The step is the rise of the fast end from one band to the next, and the range is the fast end over the slow end of one band, both over the bands that reach into 3.2 to 4.8 GHz.
 
 | Full form | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `fmin_ghz` | 2.554 | 2.085 | 3.017 |
-| `fmax_ghz` | 6.374 | 5.067 | 7.757 |
-| `overlap_pct` | 4.30 | 4.65 | 4.29 |
-| `kv_ghz_per_v` | 1.10 | 1.38 | 1.25 |
-| `reach_up_pct` | 3.49 | 5.51 | 5.19 |
-| `reach_down_pct` | 4.66 | 3.44 | 3.09 |
+| `fmin_ghz` | 2.555 | 2.087 | 3.018 |
+| `fmax_ghz` | 6.386 | 5.077 | 7.771 |
+| `overlap_pct` | 4.38 | 4.74 | 4.35 |
+| `kv_ghz_per_v` | 1.14 | 1.40 | 1.28 |
+| `reach_up_pct` | 3.63 | 5.69 | 5.28 |
+| `reach_down_pct` | 4.64 | 3.40 | 3.08 |
 | `band_4g` | 14 | 6 | 20 |
-| `vctrl_4g` (V) | 0.297 | 0.245 | 0.242 |
+| `vctrl_4g` (V) | 0.293 | 0.242 | 0.241 |
 | Bands reaching 3.2 to 4.8 GHz | 6 to 23 | 0 to 15 | 13 to 31 |
-| Band step (%) | 2.43 to 3.63 | 2.72 to 3.57 | 2.18 to 3.50 |
-| Band range (%) | 6.67 to 10.64 | 7.32 to 10.33 | 6.41 to 10.53 |
+| Band step (%) | 2.44 to 3.63 | 2.72 to 3.61 | 2.16 to 3.49 |
+| Band range (%) | 6.75 to 10.79 | 7.41 to 10.53 | 6.46 to 10.66 |
 | Ring power (mW) | 1.98 | 1.25 | 3.10 |
-| Buffer power (mW) | 0.064 | 0.053 | 0.083 |
-| clk_q after clk_i (degrees) | 89.4 | 88.8 | 89.3 |
-| `cpu_s` | 1240 | 683 | 1064 |
+| Buffer power (mW) | 0.063 | 0.053 | 0.083 |
+| clk_q after clk_i (degrees) | 89.0 | 89.2 | 89.1 |
+| Points | 47 | 40 | 48 |
+| `cpu_s` | 356 | 288 | 386 |
 
-The specification's ring rows (range_low, range_high and band_overlap) are met at every corner, with 5.7% of margin on fmin at ff_cold and 5.5% on fmax at ss_hot. Every band used has a range of at least its step plus 4%, and the reach on each side of the 4.0 GHz point is at least 3%. Kv at the 4.0 GHz point spreads 1.25:1 over the corners. The tt column comes from an earlier revision of the script, which ran each point for 8 periods of the previous point's frequency instead of 6, held the filter bypass for a cycle longer and took more runs to find the bands near 3.2 and 4.8 GHz. Its figures are read in the same way, and its `cpu_s` is higher for those reasons. All three runs came before the bench completed the bands that the band search reads at 0.3 V alone (bands 0, 16 and 31 where they lie outside the swept set), which adds two or three points to the table and, by construction, changes no figure.
+The specification's ring rows (range_low, range_high and band_overlap) are met at every corner, with 5.7% of margin on fmin at ff_cold and 5.8% on fmax at ss_hot. Every band used has a range of at least its step plus 4%, and the reach on each side of the 4.0 GHz point is at least 3%. Kv at the 4.0 GHz point spreads 1.23:1 over the corners.
 
 | Short form | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `band_4g`, `vctrl_4g` (V) | 14, 0.296 | 6, 0.244 | 20, 0.241 |
-| `kv_ghz_per_v` | 1.11 | 1.37 | 1.25 |
-| `band_3g2`, `vctrl_3g2` (V), `kv_3g2_ghz_per_v` | 22, 0.257, 0.82 | 14, 0.271, 0.88 | 30, 0.304, 0.67 |
-| `band_4g8`, `vctrl_4g8` (V), `kv_4g8_ghz_per_v` | 8, 0.320, 1.46 | 0, 0.263, 1.70 | 14, 0.285, 1.62 |
-| `reach_up_pct`, `reach_down_pct` | 3.52, 4.67 | 5.53, 3.43 | 5.19, 3.10 |
-| `vctrl_leak_na` | 0.40 | 0.08 | 0.22 |
-| `cvar_ff` | 125.7 | 119.1 | 165.7 |
+| `band_4g`, `vctrl_4g` (V) | 14, 0.293 | 6, 0.242 | 20, 0.241 |
+| `kv_ghz_per_v` | 1.14 | 1.40 | 1.28 |
+| `band_3g2`, `vctrl_3g2` (V), `kv_3g2_ghz_per_v` | 22, 0.255, 0.82 | 14, 0.267, 0.88 | 30, 0.302, 0.67 |
+| `band_4g8`, `vctrl_4g8` (V), `kv_4g8_ghz_per_v` | 8, 0.316, 1.49 | 1, 0.345, 1.35 | 14, 0.283, 1.62 |
+| `reach_up_pct`, `reach_down_pct` | 3.63, 4.64 | 5.69, 3.40 | 5.28, 3.08 |
+| `vctrl_leak_na` | 0.38 | 0.06 | 0.21 |
+| `cvar_ff` | 126.4 | 115.9 | 167.1 |
 | `ring_power_mw` | 1.98 | 1.25 | 3.10 |
-| Points | 28 | 27 | 28 |
-| `cpu_s` | 425 | 338 | 553 |
+| Points | 24 | 26 | 25 |
+| `cpu_s` | 205 | 206 | 231 |
 
-The short form takes 6 to 9 CPU-minutes a corner, above the 3 minutes that it was planned for, because every point carries the subsampler and divider loads. It chose the same band for 4.0 GHz as the full form at every corner, and its vctrl_4g and Kv agree with the full form's within 1 mV and 1.3%.
+The short form chose the same band for 4.0 GHz as the full form at every corner, and its vctrl_4g and Kv agree with the full form's within 1 mV and 0.3%. The `cpu_s` figures come from a machine that ran eight simulations at once, which adds about a quarter against an idle one. Under the planted fault (one varactor a stage) the same run read an overlap of 0.24%, -0.01% and 0.59% at tt, ss_hot and ff_cold.
 
 ## Limitations
 

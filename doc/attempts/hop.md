@@ -29,3 +29,16 @@ At tt the fitted gain read 39.2 MHz against 37.6 MHz at the lock point and 38.7 
 ## Attempt 3: varactor constant from the ring bench
 
 The calibration's tables take the varactor load on vctrl as 250 fF, a typical estimate, while the ring's short bench measures 126 fF at tt (119 fF at ss_hot and 166 fF at ff_cold). With the tables regenerated for 126 fF the model bench at tt gave hop_ns 237.5 ns (hop_single_ns 592.5 ns, bandwidth 9.40 MHz), no better than with 250 fF, and the calibration's unit testbench then chose trim 10 where its reference expects 11 in one case. The tables were returned to 250 fF. The likely limit is the bend of the ring's tuning curve between 4.0 and 4.05 GHz (its fitted Kv falls by about 14% over the 45 mV of the hop at tt), which neither constant addresses. This was analysed from the fitted curve, not shown by a run with a straight curve.
+
+## After the third attempt: the calibration's step straddles the target
+
+No fourth attempt was made at the hop itself. The calibration's two levels now lie half a step either side of the target, so the fitted gain reads within 1% of the loop gain at the lock point at N = 10, and the true gain is taken in the band in use. With that, the whole sign-off run of commit 2cb2aa7 (model bench, fitted to the block benches of that run) gave:
+
+| Corner | hop_ns | hop_single_ns | hop_nopd_ns |
+|---|---|---|---|
+| tt | 157.5 | 540 | 785 |
+| ss_hot | 200 | 467.5 | 965 |
+| ff_cold | 305 | 1910 | 615 |
+
+The row stays unmet at every corner. The bend of the tuning curve between 4.0 and 4.05 GHz, which a calibration at 4.0 GHz cannot see, is still the likely limit.
+

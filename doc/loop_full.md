@@ -1,0 +1,19 @@
+# Whole transistor loop
+
+`make loop-full CORNER=...` runs every analog block on transistors in one run, with the logic in Verilator, from the preset that the block benches of the same run predict. It takes about two hours of CPU a corner, so CI runs the two-run form of the loop bench instead, and the whole loop is recorded here.
+
+## Results
+
+| Corner | Start (ppm) | Run (ns) | locked | Frequency error (ppm) | Wander (ps) | Mean PFD error (ps) | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -2346 | 964 | 1 | +5.22 | 0.177 | -10.35 | 2.28 | 7070 |
+| ss_hot | not run | | | | | | | |
+| ff_cold | not run | | | | | | | |
+
+The tt row comes from one run of `signoff sim signoff/bogle.toml loop --corner tt` with `BOGLE_LOOP=full` on the tree of commit cb8c9b3, whose pump still had the narrow down sink and whose ring bench still read the ring 0.15% slow. The loop locks with the lock criteria over its last 20 reference cycles, and the figures are from the schematic. The start is the probe's reading of the transistor ring at the preset, which the block benches had placed 1500 ppm slow on purpose. Most of the other 846 ppm comes from the loop deck's 5 ps step, which reads the ring about 700 ppm slower than that commit's ring bench did.
+
+The PFD phase error falls from +56 ps to +15 ps in the first 130 ns, then follows the slow tail of the loop's pole-zero pair, through zero at about 380 ns, to a static error of -10.4 ps. That static error is of the size of the pump's static offset, which the pump bench of that commit read as 8.0 ps at tt. ss_hot and ff_cold were not run.
+
+![Whole transistor loop at tt](plots/lock_full_tt.png)
+
+The plot was drawn by `benches/loop/plot_lock.py` from that run's waveform.
