@@ -57,7 +57,7 @@ The loop bench runs in two parts at every corner. It first measures the ring's l
 
 The settling run ends as soon as the lock criteria have held for 50 cycles, so its lock window sits in the slow tail of the loop's pole-zero pair. From a start 1500 ppm off, that tail begins near 75 ppm (about the start offset times the ratio of the zero to the bandwidth, 0.05) and decays with R1 C1, which is why the frequency error over the window reads 38 to 76 ppm. The earlier form, which ran two R1 C1 at every corner, read 11 to 28 ppm at the same corners.
 
-Known misses are in `signoff/pending` with their reasons. The hop misses 120 ns at every corner. At N = 8 band search ends in a band where the loop locks high on its tuning curve, with a Kv of 0.27 to 0.59 GHz/V, and the calibration reaches the top trim and reports failure at every corner. The logic bench lists 4 of its 33 cases as misses: the hop there takes about 170 ns, and the fitted zero is 2.0 to 2.6% off at three of the nine fdiv offsets. The planted ring fault is caught at every corner. The whole `.ci/run` of that commit took 30.8 minutes on 8 cores and 163 CPU-minutes, faults included, against the plan's 30 minutes and 200 CPU-minutes. The faults' logic bench was the last job, and it now runs four cases at a time.
+Known misses are in `signoff/pending` with their reasons. The hop misses 120 ns at every corner. At N = 8 band search ends in a band where the loop locks high on its tuning curve, with a Kv of 0.27 to 0.59 GHz/V, and the calibration reaches the top trim and reports failure at every corner. The logic bench lists 4 of its 33 cases as misses: the hop there takes about 170 ns, and the fitted zero is 2.0 to 2.6% off at three of the nine fdiv offsets. The planted ring fault is caught at every corner. The whole `.ci/run` of the next commit (bfe1847, which runs the logic bench's cases four at a time and changes no figure) took 31.2 minutes on 8 cores and 157 CPU-minutes, faults included, against the plan's 30 minutes and 200 CPU-minutes.
 
 The tuning curves below are from the ring bench at tt, and the transient from the settling run of the loop bench at tt (transistor PFD, pump, filter and bias, with the d_osc ring), both of the same sign-off run. The ring bench reads every band that reaches 3.2 to 4.8 GHz at both ends of vctrl and the 4.0 GHz band finely, and the bands beyond once. `make plots` draws them again from the last runs.
 
