@@ -1,0 +1,107 @@
+"""Reference spur bench decks and offset tests"""
+
+import importlib.util
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("spur_run", ROOT / "benches" / "spur" / "run.py")
+run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run)
+
+ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": "work",
+       "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_RSCALE": "1.0",
+       "SIGNOFF_CSCALE": "1.0"}
+SETTINGS = {"vctrl": 0.2962, "trim": 22, "cvar": 125.68e-15, "draw": 0.399e-9}
+
+
+def rising_edges(line):
+    # Times at which a pwl source leaves 0 V
+    values = [float(word) for word in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    points = list(zip(values[0::2], values[1::2]))
+    return [t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 == 0 and v1 > 0]
+
+
+# static offset
+
+def test_balanced_pump_without_draw_needs_no_offset():
+    assert run.first_offset(84e-6, 84e-6, 30e-12, 0.0) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_draw_out_of_vctrl_needs_the_reference_ahead():
+    print("offset: 1 nA drawn from vctrl over 2.5 ns needs 2.5 aC, 29.8 fs of 84 uA, fdiv late")
+    assert run.first_offset(84e-6, 84e-6, 30e-12, 1e-9) == pytest.approx(2.5e-9 * 1e-9 / 84e-6, rel=1e-6)
+
+
+def test_stronger_sink_needs_a_longer_up_pulse():
+    offset = run.first_offset(84e-6, 84.84e-6, 30e-12, 0.0)
+    assert offset == pytest.approx(0.3e-12, rel=1e-6)
+    assert run.first_offset(84.84e-6, 84e-6, 30e-12, 0.0) < 0
+
+
+# decks
+
+def test_ripple_deck_places_fdiv_after_the_reference():
+    text = run.ripple_deck(ENV, SETTINGS, 0.75e-12)
+    reference = rising_edges(next(line for line in text.splitlines() if line.startswith("vref_in")))
+    divider = rising_edges(next(line for line in text.splitlines() if line.startswith("vfdiv_in")))
+    assert len(reference) == len(divider) == run.CYCLES + 1
+    assert all(abs(late - early - 0.75e-12) < 1e-17 for early, late in zip(reference, divider))
+    assert reference[1] - reference[0] == pytest.approx(2.5e-9)
+
+
+def test_ripple_deck_buffers_both_clocks_and_loads_vctrl():
+    text = run.ripple_deck(ENV, SETTINGS, 0.0)
+    assert "xbref 0 vdd ref_in ref BUFx2_ASAP7_75t_R" in text
+    assert "xbfdiv 0 vdd fdiv_in fdiv BUFx2_ASAP7_75t_R" in text
+    assert "xpfd ref fdiv up upb dn dnb vdd 0 pfd" in text
+    assert "cvaractor vctrl 0 1.25680e-13" in text
+    assert "ivaractor vctrl 0 dc 3.99000e-10" in text
+    assert ".ic v(filter_in)=0.29620 v(xfilter.zero)=0.29620 v(vctrl)=0.29620" in text
+
+
+def test_ripple_deck_sets_the_trim_bits():
+    text = run.ripple_deck(ENV, SETTINGS, 0.0)
+    levels = {name: float(value) for name, value in re.findall(r"^v(trim\d)_src \S+ 0 (\S+)$", text, re.M)}
+    assert levels == {"trim4": 0.7, "trim3": 0.0, "trim2": 0.7, "trim1": 0.7, "trim0": 0.0}
+
+
+def test_current_deck_reads_up_and_down_of_every_code():
+    text = run.current_deck(ENV, (4, 13, 22), 0.35)
+    assert "vforce vcp 0 0.35000" in text
+    assert text.count("dc vforce 0.35000 0.35000 0.01") == 6
+    for code in (4, 13, 22):
+        assert f"wrdata up{code}.txt i(vforce)" in text and f"wrdata down{code}.txt i(vforce)" in text
+
+
+def test_current_deck_sets_each_code_before_its_sweep():
+    lines = run.current_deck(ENV, (4, 22), 0.29).splitlines()
+    sweep = lines.index("wrdata up22.txt i(vforce)")
+    levels = {}
+    for line in lines[:sweep]:
+        match = re.match(r"alter v(trim\d)_src dc = (\S+)", line)
+        if match:
+            levels[match.group(1)] = float(match.group(2))
+    assert levels == {"trim4": 0.7, "trim3": 0.0, "trim2": 0.7, "trim1": 0.7, "trim0": 0.0}
+
+
+# environment
+
+def test_bench_outside_signoff_fails(tmp_path):
+    print("environment: the bench run without signoff's variables must exit non-zero")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "spur" / "run.py")], cwd=ROOT, capture_output=True,
+                          text=True, env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0
+    assert "unset" in done.stderr
+
+
+# balance
+
+def test_net_up_current_moves_fdiv_earlier():
+    print("balance: 100 nA net over 2.5 ns is 250 aC, 2.98 ps of 84 uA, so fdiv comes 2.98 ps earlier")
+    assert run.balanced_offset(0.0, 100e-9, 84e-6) == pytest.approx(-250e-18 / 84e-6, rel=1e-9)
+    assert run.balanced_offset(2e-12, -100e-9, 84e-6) == pytest.approx(2e-12 + 250e-18 / 84e-6, rel=1e-9)
