@@ -59,7 +59,7 @@ First review
      - With 2-fin first stages in the output buffer the untrimmed quadrature skew is about 4 ps at 3 sigma at ss_hot.
      - moderate
      - First stage of each buffer chain of 8 fins or more, with the four taps loaded alike.
-     - ``cells/outbuf.sch``. Skew bench: ``bogle:spec:quadrature_skew`` (pending).
+     - ``cells/outbuf.sch``. Row ``quadrature_skew`` of the ``skew`` bench at every corner (30 fixed seeds of threshold mismatch on every ring and buffer device), which a copy with 2-fin first stages fails at ss_hot (3.77 ps).
 
 Second review
 -------------
@@ -86,7 +86,7 @@ Second review
    * - 12
      - Loop gain goes as frequency in a capacitively tuned ring, so N = 8 needs 1.25 times the pump current of N = 10, and a corner that needs code 23 or more at 4.0 GHz saturates at 3.2 GHz.
      - serious
-     - The code check of 2 to 29 is applied at N = 8, 10 and 12 at every corner. The codes found (11 to 18 at N = 8) leave room, so no coarse pump range is added.
+     - The code check of 2 to 29 is applied at N = 8, 10 and 12 at every corner. The first trim bench found codes 11 to 18 at N = 8, so no coarse pump range was added. The calibrated model later needed 31 or more at N = 8, because of the band that band search chooses there (finding 25).
      - Rows ``trim_range_n8``, ``trim_range_n10`` and ``trim_range_n12`` of the model bench at every corner. The crossings are not run yet (``crossings`` in ``signoff/pending``).
 
 Review after the first loop

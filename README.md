@@ -16,7 +16,7 @@ BOGLE is a fractional-N clock PLL for the clock and strobe timing of an LPDDR-cl
 
 ## Results
 
-Every figure below comes from one whole `signoff run` in a clean clone of commit 2cb2aa7 (the run that CI makes), and the last column names the bench and run inside it. Figures marked schematic are ngspice runs of the transistor netlists, since nothing analog is drawn. Figures marked model come from the real-number model with the real logic, fitted in the same bench to the short block benches of the same corner. The logic bench runs at tt only, on the tt short forms of one earlier model bench run.
+Every figure below comes from one whole `signoff run` in a clean clone of commit 79e52bc (the run that CI makes), and the last column names the bench and run inside it. Figures marked schematic are ngspice runs of the transistor netlists, since nothing analog is drawn. Figures marked model come from the real-number model with the real logic, fitted in the same bench to the short block benches of the same corner. The logic bench runs at tt only, on the tt short forms of one earlier model bench run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -36,6 +36,9 @@ Every figure below comes from one whole `signoff run` in a clean clone of commit
 | Hop 4.00 to 4.05 GHz, predistortion on (ns) | at most 120 | 157.5 | 200.0 | 305.0 | model bench, model |
 | The same hop, worst single run and predistortion off (ns) | printed | 540, 785 | 468, 965 | 1910, 615 | model bench, model |
 | Worst fractional spur (dBc) | at most -40 (stretch) | -46.9 | -50.4 | -44.2 | model bench, model |
+| Reference spur at 4.0 GHz (dBc) | at most -35 | -132.3 | -136.6 | -116.5 | spur bench, schematic (varactor load only) |
+| Static PFD offset that balances the pump (ps) |  | -15.4 | -23.9 | -20.6 | spur bench, schematic |
+| Quadrature skew at 4.8 GHz, mean plus 3 sigma of 30 seeds (ps) | at most 3 | 1.72 | 1.81 | 1.61 | skew bench, schematic |
 | Lock at 4.0 GHz | 1 | 1 | 1 | 1 | loop bench, both runs, schematic |
 | Frequency error over the lock window (ppm) | within 100 | 75.7 | 38.0 | 73.2 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
 | PFD phase wander over the lock window (ps) | at most 10 | 3.62 | 2.06 | 3.29 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
@@ -57,7 +60,9 @@ The loop bench runs in two parts at every corner. It first measures the ring's l
 
 The settling run ends as soon as the lock criteria have held for 50 cycles, so its lock window sits in the slow tail of the loop's pole-zero pair. From a start 1500 ppm off, that tail begins near 75 ppm (about the start offset times the ratio of the zero to the bandwidth, 0.05) and decays with R1 C1, which is why the frequency error over the window reads 38 to 76 ppm. The earlier form, which ran two R1 C1 at every corner, read 11 to 28 ppm at the same corners.
 
-Known misses are in `signoff/pending` with their reasons. The hop misses 120 ns at every corner. At N = 8 band search ends in a band where the loop locks high on its tuning curve, with a Kv of 0.27 to 0.59 GHz/V, and the calibration reaches the top trim and reports failure at every corner. The logic bench lists 4 of its 33 cases as misses: the hop there takes about 170 ns, and the fitted zero is 2.0 to 2.6% off at three of the nine fdiv offsets. The planted ring fault is caught at every corner. The whole `.ci/run` of the next commit (bfe1847, which runs the logic bench's cases four at a time and changes no figure) took 31.2 minutes on 8 cores and 157 CPU-minutes, faults included, against the plan's 30 minutes and 200 CPU-minutes.
+The spur bench runs the PFD, pump, filter and bias on transistors at the loop's trim, with the varactors' capacitance and DC current on vctrl, and finds the static PFD offset at which the net current into the filter is zero. The ripple left there is 0.8 to 3 uV, far below the 12 mV at 400 MHz that -35 dBc would take. It leaves out the ring's own pull on vctrl at the ring frequency and the divider and subsampler loading (`spur-ring-load` in `signoff/pending`). The skew bench gives every device of the ring and the buffer its own threshold offset, 15 mV over the square root of its fins, for 30 fixed seeds.
+
+Known misses are in `signoff/pending` with their reasons. The hop misses 120 ns at every corner. At N = 8 band search ends in a band where the loop locks high on its tuning curve, with a Kv of 0.27 to 0.59 GHz/V, and the calibration reaches the top trim and reports failure at every corner. The logic bench lists 4 of its 33 cases as misses: the hop there takes about 170 ns, and the fitted zero is 2.0 to 2.6% off at three of the nine fdiv offsets. The planted ring fault is caught at every corner. The whole `.ci/run` of that commit took 35.4 minutes on 8 cores and 198 CPU-minutes, faults included, against the plan's 30 minutes and 200 CPU-minutes. Without the spur and skew benches (commit bfe1847) it took 31.2 minutes and 157 CPU-minutes.
 
 The tuning curves below are from the ring bench at tt, and the transient from the settling run of the loop bench at tt (transistor PFD, pump, filter and bias, with the d_osc ring), both of the same sign-off run. The ring bench reads every band that reaches 3.2 to 4.8 GHz at both ends of vctrl and the 4.0 GHz band finely, and the bands beyond once. `make plots` draws them again from the last runs.
 

@@ -247,3 +247,15 @@ One scenario's failed check (vctrl outside the pump's range at N = 8, ff_cold) m
 
 ### True gain taken in the wrong band
 The model bench took the loop gain that the calibration should find from the Kv of `band_4g`, while band search locked in band 7 at ss_hot and band 21 at ff_cold, so the fitted gain looked 28% low there. The true gain is now taken in the band in use.
+
+## Spur
+
+### First spur run never settled
+The static phase offset was first estimated from the static currents, which leave out the pump's switching charge of about 1.3 fC a cycle, so the first run sat at a net 526 nA into the filter and was still settling after 14 cycles. Two four-cycle probes now measure the net current into the filter, and the balance is found from them.
+
+### Spur runs too far from the balance
+A run 1 ps off the balance changed by 6.6% from one cycle to the next, because the offset builds up slowly across R1. The two runs now lie 0.1 ps either side of the balance and the ripple is interpolated to zero net current, and the last cycle must repeat the one before within 10% of its swing. With 5% the ss_hot run would have failed at 5.3%.
+
+### vctrl drift as the balance measure
+Over 14 cycles the drift of vctrl was six times too large to judge the balance at ss_hot, again because of the offset across R1. The balance is judged on the net current, and the drift is only printed.
+

@@ -49,7 +49,7 @@ Every ngspice log is checked for aborted runs, errors and a transient that stopp
 
 ## Results
 
-The figures below come from one `signoff sim` run of the bench at each corner, schematic.
+The figures below come from one `signoff sim` run of the bench at each corner, schematic, and the whole sign-off run of commit 79e52bc on a clean clone gave the same spur figures.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
