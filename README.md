@@ -70,7 +70,7 @@ The tuning curves below are from the ring bench at tt, and the transient from th
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The whole transistor loop was run once at tt with `make loop-full`, on the commit before this one's pump and ring bench changes. It locked from 2346 ppm slow in 964 ns of simulated time, with +5.2 ppm and 0.18 ps over its last 20 cycles and a static PFD error of -10.4 ps (schematic, about two CPU-hours). The run and its plot are in `doc/loop_full.md`. ss_hot and ff_cold have not been run that way.
+The whole transistor loop was run once at tt with `make loop-full`, on commit cb8c9b3, before the pump and ring bench changes. It locked from 2346 ppm slow in 964 ns of simulated time, with +5.2 ppm and 0.18 ps over its last 20 cycles and a static PFD error of -10.4 ps (schematic, about two CPU-hours). The run and its plot are in `doc/loop_full.md`. ss_hot and ff_cold have not been run that way.
 
 ## Set-up and use
 
