@@ -7,7 +7,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup build netlist logic test test-python test-rtl signoff loop loop-two-run loop-full model logic-bench wires2 plots clean
+.PHONY: all setup build netlist logic test test-python test-rtl signoff loop loop-two-run loop-full model logic-bench wires2 wires-table plots clean
 
 # Main job: the loop bench at tt (settling run, then ten cycles on transistors)
 all: loop
@@ -31,8 +31,9 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	@echo "netlist $*"
 	@HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
-	  -o $(@D) -N $(@F) $< > $@.log 2>&1
+	  -o $(@D) -N $(@F) -l $@.log $< > $@.out 2>&1 || { cat $@.out $@.log; exit 1; }
 	@grep -q '^\.ends' $@ || { echo "netlist of $* is cut off"; exit 1; }
+	@if grep -E '^(Error|Warning)' $@.log; then echo "netlist of $* has xschem errors"; rm -f $@; exit 1; fi
 
 logic: build/logic/loop_logic.so
 
@@ -50,8 +51,11 @@ model: setup netlist
 logic-bench: setup
 	signoff sim signoff/bogle.toml logic
 
-# Tests: Python measurements, logic, then the whole sign-off
-test: setup build test-python test-rtl signoff
+# Tests: Python measurements and logic beside the whole sign-off
+# The sign-off is CPU-bound for about twenty minutes, so the tests run in its first minutes rather than
+# before it; each target's output is printed whole when it ends.
+test: setup build
+	$(MAKE) --no-print-directory --output-sync=target -j3 test-python test-rtl signoff
 
 test-python:
 	python3 -m pytest -v tests
@@ -63,8 +67,20 @@ signoff: netlist
 	signoff run signoff/bogle.toml
 
 # Longer runs, recorded by hand
+# Every row again with all wire loads doubled; the rows alone, since the faults are judged as drawn.
+# Each sign-off run empties build/signoff/bogle, so the figures are kept in build/wires2.
 wires2: setup netlist
-	signoff run signoff/bogle.toml -D wires=2
+	signoff run signoff/bogle.toml -D wires=2 --only spec; status=$$?; \
+	  mkdir -p build/wires2 && cp build/signoff/bogle/spec/values.csv build/signoff/bogle/spec/table.md build/wires2/; \
+	  exit $$status
+
+# Datasheet table of both runs: NOMINAL is the values.csv of a run as drawn, the names say which runs
+NOMINAL ?= build/signoff/bogle/spec/values.csv
+NOMINAL_RUN ?= the last sign-off run
+DOUBLED_RUN ?= the last make wires2
+wires-table: setup
+	python3 tools/wires_table.py --nominal $(NOMINAL) --doubled build/wires2/values.csv \
+	  --nominal-run "$(NOMINAL_RUN)" --doubled-run "$(DOUBLED_RUN)" --datasheet doc/datasheet.md
 
 # Plots from the last sign-off run's ring bench and settling run at tt
 RUN ?= build/signoff/bogle/spec

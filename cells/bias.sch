@@ -4,237 +4,320 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -600 0 0 {name=p1 lab=en}
-C {ipin.sym} -400 -560 0 0 {name=p2 lab=preset}
-C {iopin.sym} -400 -520 0 0 {name=p3 lab=vctrl}
-C {opin.sym} -400 -480 0 0 {name=p4 lab=ibias}
-C {iopin.sym} -400 -440 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 -400 0 0 {name=p6 lab=vss}
-C {devices/asap7_nfet.sym} 0 0 0 0 {name=NM1 model=nmos_lvt nfin=2}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=bias_n}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=bias_n}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=diode_mid}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {2 fins, unit diode of the beta multiplier} 40 40 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 320 0 0 0 {name=NM2 model=nmos_lvt nfin=2}
-C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=diode_mid}
-C {lab_pin.sym} 300 0 0 0 {name=l6 lab=bias_n}
-C {lab_pin.sym} 340 30 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
-T {second gate of the unit diode} 360 40 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 640 0 0 0 {name=NM3 model=nmos_lvt nfin=16}
-C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=bias_p}
-C {lab_pin.sym} 620 0 0 0 {name=l10 lab=bias_n}
-C {lab_pin.sym} 660 30 0 0 {name=l11 lab=wide_mid}
-C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
-T {16 fins, eight times the unit diode} 680 40 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 960 0 0 0 {name=NM4 model=nmos_lvt nfin=16}
-C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=wide_mid}
-C {lab_pin.sym} 940 0 0 0 {name=l14 lab=bias_n}
-C {lab_pin.sym} 980 30 0 0 {name=l15 lab=degenerate}
-C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vss}
-T {second gate of the wide device} 1000 40 0 0 0.2 0.2 {}
-C {res.sym} 1280 0 0 0 {name=R1 value="\{25k*rscale\}" m=1}
-C {lab_pin.sym} 1280 -30 0 0 {name=l17 lab=degenerate}
-C {lab_pin.sym} 1280 30 0 0 {name=l18 lab=vss}
-T {sets the reference current} 1320 40 0 0 0.2 0.2 {}
-C {devices/asap7_pfet.sym} 1600 0 0 0 {name=NM5 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 1620 30 0 0 {name=l19 lab=load_mid}
-C {lab_pin.sym} 1580 0 0 0 {name=l20 lab=bias_p}
-C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 1620 0 0 0 {name=l22 lab=vdd}
-T {4 fins, diode of the PMOS mirror} 1640 40 0 0 0.2 0.2 {}
-C {devices/asap7_pfet.sym} 0 260 0 0 {name=NM6 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 20 290 0 0 {name=l23 lab=bias_p}
-C {lab_pin.sym} -20 260 0 0 {name=l24 lab=bias_p}
-C {lab_pin.sym} 20 230 0 0 {name=l25 lab=load_mid}
-C {lab_pin.sym} 20 260 0 0 {name=l26 lab=vdd}
-T {second gate of the mirror diode} 40 300 0 0 0.2 0.2 {}
-C {devices/asap7_pfet.sym} 320 260 0 0 {name=NM7 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 340 290 0 0 {name=l27 lab=feed_mid}
-C {lab_pin.sym} 300 260 0 0 {name=l28 lab=bias_p}
-C {lab_pin.sym} 340 230 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 340 260 0 0 {name=l30 lab=vdd}
-T {4 fins, feeds the unit diode 1:1} 360 300 0 0 0.2 0.2 {}
-C {devices/asap7_pfet.sym} 640 260 0 0 {name=NM8 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 660 290 0 0 {name=l31 lab=bias_n}
-C {lab_pin.sym} 620 260 0 0 {name=l32 lab=bias_p}
-C {lab_pin.sym} 660 230 0 0 {name=l33 lab=feed_mid}
-C {lab_pin.sym} 660 260 0 0 {name=l34 lab=vdd}
-T {second gate of the feed device} 680 300 0 0 0.2 0.2 {}
-C {devices/asap7_pfet.sym} 960 260 0 0 {name=NM9 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 980 290 0 0 {name=l35 lab=out_mid}
-C {lab_pin.sym} 940 260 0 0 {name=l36 lab=bias_p}
-C {lab_pin.sym} 980 230 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 980 260 0 0 {name=l38 lab=vdd}
-T {4 fins, ibias output 1:1} 1000 300 0 0 0.2 0.2 {}
-C {devices/asap7_pfet.sym} 1280 260 0 0 {name=NM10 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 1300 290 0 0 {name=l39 lab=ibias}
-C {lab_pin.sym} 1260 260 0 0 {name=l40 lab=bias_p}
-C {lab_pin.sym} 1300 230 0 0 {name=l41 lab=out_mid}
-C {lab_pin.sym} 1300 260 0 0 {name=l42 lab=vdd}
-T {second gate of the ibias output} 1320 300 0 0 0.2 0.2 {}
-C {devices/asap7_pfet.sym} 1600 260 0 0 {name=NE1 model=pmos_rvt nfin=2}
-C {lab_pin.sym} 1620 290 0 0 {name=l43 lab=en_n}
-C {lab_pin.sym} 1580 260 0 0 {name=l44 lab=en}
-C {lab_pin.sym} 1620 230 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 1620 260 0 0 {name=l46 lab=vdd}
-T {2 fins, enable inverter} 1640 300 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 0 520 0 0 {name=NE2 model=nmos_rvt nfin=2}
-C {lab_pin.sym} 20 490 0 0 {name=l47 lab=en_n}
-C {lab_pin.sym} -20 520 0 0 {name=l48 lab=en}
-C {lab_pin.sym} 20 550 0 0 {name=l49 lab=vss}
-C {lab_pin.sym} 20 520 0 0 {name=l50 lab=vss}
-T {2 fins, enable inverter} 40 560 0 0 0.2 0.2 {}
-C {devices/asap7_pfet.sym} 320 520 0 0 {name=NE3 model=pmos_lvt nfin=2}
-C {lab_pin.sym} 340 550 0 0 {name=l51 lab=bias_p}
-C {lab_pin.sym} 300 520 0 0 {name=l52 lab=en}
-C {lab_pin.sym} 340 490 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 340 520 0 0 {name=l54 lab=vdd}
-T {2 fins, holds the mirror off while disabled} 360 560 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 640 520 0 0 {name=NE4 model=nmos_lvt nfin=2}
-C {lab_pin.sym} 660 490 0 0 {name=l55 lab=bias_n}
-C {lab_pin.sym} 620 520 0 0 {name=l56 lab=en_n}
-C {lab_pin.sym} 660 550 0 0 {name=l57 lab=vss}
-C {lab_pin.sym} 660 520 0 0 {name=l58 lab=vss}
-T {2 fins, holds the diode off while disabled} 680 560 0 0 0.2 0.2 {}
-C {devices/asap7_pfet.sym} 960 520 0 0 {name=NS1 model=pmos_rvt nfin=1}
-C {lab_pin.sym} 980 550 0 0 {name=l59 lab=kick_top}
-C {lab_pin.sym} 940 520 0 0 {name=l60 lab=en_n}
-C {lab_pin.sym} 980 490 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} 980 520 0 0 {name=l62 lab=vdd}
-T {1 fin, top gate of a three-gate weak pull-up} 1000 560 0 0 0.2 0.2 {}
-C {devices/asap7_pfet.sym} 1280 520 0 0 {name=NS2 model=pmos_rvt nfin=1}
-C {lab_pin.sym} 1300 550 0 0 {name=l63 lab=kick_low}
-C {lab_pin.sym} 1260 520 0 0 {name=l64 lab=en_n}
-C {lab_pin.sym} 1300 490 0 0 {name=l65 lab=kick_top}
-C {lab_pin.sym} 1300 520 0 0 {name=l66 lab=vdd}
-T {1 fin, middle gate of the weak pull-up} 1320 560 0 0 0.2 0.2 {}
-C {devices/asap7_pfet.sym} 1600 520 0 0 {name=NS3 model=pmos_rvt nfin=1}
-C {lab_pin.sym} 1620 550 0 0 {name=l67 lab=kick}
-C {lab_pin.sym} 1580 520 0 0 {name=l68 lab=en_n}
-C {lab_pin.sym} 1620 490 0 0 {name=l69 lab=kick_low}
-C {lab_pin.sym} 1620 520 0 0 {name=l70 lab=vdd}
-T {1 fin, bottom gate of the weak pull-up} 1640 560 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 0 780 0 0 {name=NS4 model=nmos_lvt nfin=8}
-C {lab_pin.sym} 20 750 0 0 {name=l71 lab=kick}
-C {lab_pin.sym} -20 780 0 0 {name=l72 lab=bias_n}
-C {lab_pin.sym} 20 810 0 0 {name=l73 lab=vss}
-C {lab_pin.sym} 20 780 0 0 {name=l74 lab=vss}
-T {8 fins, overpowers the pull-ups once the bias runs} 40 820 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 320 780 0 0 {name=NS5 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 340 750 0 0 {name=l75 lab=kick}
-C {lab_pin.sym} 300 780 0 0 {name=l76 lab=en_n}
-C {lab_pin.sym} 340 810 0 0 {name=l77 lab=vss}
-C {lab_pin.sym} 340 780 0 0 {name=l78 lab=vss}
-T {1 fin, keeps the kick low while disabled} 360 820 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 640 780 0 0 {name=NS6 model=nmos_rvt nfin=2}
-C {lab_pin.sym} 660 750 0 0 {name=l79 lab=bias_p}
-C {lab_pin.sym} 620 780 0 0 {name=l80 lab=kick}
-C {lab_pin.sym} 660 810 0 0 {name=l81 lab=vss}
-C {lab_pin.sym} 660 780 0 0 {name=l82 lab=vss}
-T {2 fins, pulls the mirror on at start-up} 680 820 0 0 0.2 0.2 {}
-C {devices/asap7_pfet.sym} 960 780 0 0 {name=NV1 model=pmos_rvt nfin=2}
-C {lab_pin.sym} 980 810 0 0 {name=l83 lab=preset_n}
-C {lab_pin.sym} 940 780 0 0 {name=l84 lab=preset}
-C {lab_pin.sym} 980 750 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 980 780 0 0 {name=l86 lab=vdd}
-T {2 fins, preset inverter} 1000 820 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 1280 780 0 0 {name=NV2 model=nmos_rvt nfin=2}
-C {lab_pin.sym} 1300 750 0 0 {name=l87 lab=preset_n}
-C {lab_pin.sym} 1260 780 0 0 {name=l88 lab=preset}
-C {lab_pin.sym} 1300 810 0 0 {name=l89 lab=vss}
-C {lab_pin.sym} 1300 780 0 0 {name=l90 lab=vss}
-T {2 fins, preset inverter} 1320 820 0 0 0.2 0.2 {}
-C {devices/asap7_pfet.sym} 1600 780 0 0 {name=NV3 model=pmos_lvt nfin=8}
-C {lab_pin.sym} 1620 810 0 0 {name=l91 lab=divider_top}
-C {lab_pin.sym} 1580 780 0 0 {name=l92 lab=preset_n}
-C {lab_pin.sym} 1620 750 0 0 {name=l93 lab=vdd}
-C {lab_pin.sym} 1620 780 0 0 {name=l94 lab=vdd}
-T {8 fins, header, matches the footer drop} 1640 820 0 0 0.2 0.2 {}
-C {res.sym} 0 1040 0 0 {name=R2 value="\{10k*rscale\}" m=1}
-C {lab_pin.sym} 0 1010 0 0 {name=l95 lab=divider_top}
-C {lab_pin.sym} 0 1070 0 0 {name=l96 lab=preset_level}
-T {upper half of the preset divider} 40 1080 0 0 0.2 0.2 {}
-C {res.sym} 320 1040 0 0 {name=R3 value="\{10k*rscale\}" m=1}
-C {lab_pin.sym} 320 1010 0 0 {name=l97 lab=preset_level}
-C {lab_pin.sym} 320 1070 0 0 {name=l98 lab=divider_bottom}
-T {lower half of the preset divider} 360 1080 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 640 1040 0 0 {name=NV4 model=nmos_lvt nfin=8}
-C {lab_pin.sym} 660 1010 0 0 {name=l99 lab=divider_bottom}
-C {lab_pin.sym} 620 1040 0 0 {name=l100 lab=preset}
-C {lab_pin.sym} 660 1070 0 0 {name=l101 lab=vss}
-C {lab_pin.sym} 660 1040 0 0 {name=l102 lab=vss}
-T {8 fins, footer, divider draws nothing after release} 680 1080 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 960 1040 0 0 {name=NV5 model=nmos_lvt nfin=4}
-C {lab_pin.sym} 980 1010 0 0 {name=l103 lab=vctrl}
-C {lab_pin.sym} 940 1040 0 0 {name=l104 lab=preset}
-C {lab_pin.sym} 980 1070 0 0 {name=l105 lab=preset_level}
-C {lab_pin.sym} 980 1040 0 0 {name=l106 lab=vss}
-T {4 fins, preset switch} 1000 1080 0 0 0.2 0.2 {}
-C {devices/asap7_pfet.sym} 1280 1040 0 0 {name=NV6 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 1300 1070 0 0 {name=l107 lab=vctrl}
-C {lab_pin.sym} 1260 1040 0 0 {name=l108 lab=preset_n}
-C {lab_pin.sym} 1300 1010 0 0 {name=l109 lab=preset_level}
-C {lab_pin.sym} 1300 1040 0 0 {name=l110 lab=vdd}
-T {4 fins, preset switch} 1320 1080 0 0 0.2 0.2 {}
-C {capa.sym} 0 1400 0 0 {name=CW1 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 0 1370 0 0 {name=l111 lab=bias_n}
-C {lab_pin.sym} 0 1430 0 0 {name=l112 lab=vss}
-C {capa.sym} 120 1400 0 0 {name=CW2 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 120 1370 0 0 {name=l113 lab=diode_mid}
-C {lab_pin.sym} 120 1430 0 0 {name=l114 lab=vss}
-C {capa.sym} 240 1400 0 0 {name=CW3 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 240 1370 0 0 {name=l115 lab=bias_p}
-C {lab_pin.sym} 240 1430 0 0 {name=l116 lab=vss}
-C {capa.sym} 360 1400 0 0 {name=CW4 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 360 1370 0 0 {name=l117 lab=wide_mid}
-C {lab_pin.sym} 360 1430 0 0 {name=l118 lab=vss}
-C {capa.sym} 480 1400 0 0 {name=CW5 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 480 1370 0 0 {name=l119 lab=degenerate}
-C {lab_pin.sym} 480 1430 0 0 {name=l120 lab=vss}
-C {capa.sym} 600 1400 0 0 {name=CW6 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 600 1370 0 0 {name=l121 lab=load_mid}
-C {lab_pin.sym} 600 1430 0 0 {name=l122 lab=vss}
-C {capa.sym} 720 1400 0 0 {name=CW7 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 720 1370 0 0 {name=l123 lab=feed_mid}
-C {lab_pin.sym} 720 1430 0 0 {name=l124 lab=vss}
-C {capa.sym} 840 1400 0 0 {name=CW8 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 840 1370 0 0 {name=l125 lab=out_mid}
-C {lab_pin.sym} 840 1430 0 0 {name=l126 lab=vss}
-C {capa.sym} 960 1400 0 0 {name=CW9 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 960 1370 0 0 {name=l127 lab=ibias}
-C {lab_pin.sym} 960 1430 0 0 {name=l128 lab=vss}
-C {capa.sym} 1080 1400 0 0 {name=CW10 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 1080 1370 0 0 {name=l129 lab=en_n}
-C {lab_pin.sym} 1080 1430 0 0 {name=l130 lab=vss}
-C {capa.sym} 0 1540 0 0 {name=CW11 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 0 1510 0 0 {name=l131 lab=en}
-C {lab_pin.sym} 0 1570 0 0 {name=l132 lab=vss}
-C {capa.sym} 120 1540 0 0 {name=CW12 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 120 1510 0 0 {name=l133 lab=kick_top}
-C {lab_pin.sym} 120 1570 0 0 {name=l134 lab=vss}
-C {capa.sym} 240 1540 0 0 {name=CW13 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 240 1510 0 0 {name=l135 lab=kick_low}
-C {lab_pin.sym} 240 1570 0 0 {name=l136 lab=vss}
-C {capa.sym} 360 1540 0 0 {name=CW14 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 360 1510 0 0 {name=l137 lab=kick}
-C {lab_pin.sym} 360 1570 0 0 {name=l138 lab=vss}
-C {capa.sym} 480 1540 0 0 {name=CW15 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 480 1510 0 0 {name=l139 lab=preset_n}
-C {lab_pin.sym} 480 1570 0 0 {name=l140 lab=vss}
-C {capa.sym} 600 1540 0 0 {name=CW16 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 600 1510 0 0 {name=l141 lab=preset}
-C {lab_pin.sym} 600 1570 0 0 {name=l142 lab=vss}
-C {capa.sym} 720 1540 0 0 {name=CW17 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 720 1510 0 0 {name=l143 lab=divider_top}
-C {lab_pin.sym} 720 1570 0 0 {name=l144 lab=vss}
-C {capa.sym} 840 1540 0 0 {name=CW18 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 840 1510 0 0 {name=l145 lab=preset_level}
-C {lab_pin.sym} 840 1570 0 0 {name=l146 lab=vss}
-C {capa.sym} 960 1540 0 0 {name=CW19 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 960 1510 0 0 {name=l147 lab=divider_bottom}
-C {lab_pin.sym} 960 1570 0 0 {name=l148 lab=vss}
-C {capa.sym} 1080 1540 0 0 {name=CW20 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 1080 1510 0 0 {name=l149 lab=vctrl}
-C {lab_pin.sym} 1080 1570 0 0 {name=l150 lab=vss}
+C {ipin.sym} -240 260 0 0 {name=p1 lab=en}
+C {ipin.sym} -240 940 0 0 {name=p2 lab=preset}
+C {iopin.sym} 3280 760 0 0 {name=p3 lab=vctrl}
+C {opin.sym} 3280 300 0 0 {name=p4 lab=ibias}
+C {iopin.sym} -240 0 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -240 520 0 1 {name=p6 lab=vss}
+N -240 0 2900 0 {lab=vdd}
+N -240 520 2380 520 {lab=vss}
+C {devices/asap7_nfet.sym} 2200 360 0 1 {name=NM1 model=nmos_lvt nfin=2}
+T {2 fins, unit diode of
+the beta multiplier} 2100 350 0 1 0.2 0.2 {}
+C {lab_pin.sym} 2180 360 0 0 {name=l1 lab=vss}
+C {devices/asap7_nfet.sym} 2200 440 0 1 {name=NM2 model=nmos_lvt nfin=2}
+T {second gate of the
+unit diode} 2100 430 0 1 0.2 0.2 {}
+C {lab_pin.sym} 2180 440 0 0 {name=l2 lab=vss}
+C {devices/asap7_nfet.sym} 2360 300 0 0 {name=NM3 model=nmos_lvt nfin=16}
+T {16 fins, eight times
+the unit diode} 2460 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2380 300 0 1 {name=l3 lab=vss}
+C {devices/asap7_nfet.sym} 2360 380 0 0 {name=NM4 model=nmos_lvt nfin=16}
+T {second gate of the
+wide device} 2460 370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2380 380 0 1 {name=l4 lab=vss}
+C {res.sym} 2380 460 0 0 {name=R1 value="\{25k*rscale\}" m=1}
+T {sets the reference current} 2480 450 0 0 0.2 0.2 {}
+C {devices/asap7_pfet.sym} 2360 60 0 0 {name=NM5 model=pmos_lvt nfin=4}
+T {4 fins, diode of the
+PMOS mirror} 2460 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2380 60 0 1 {name=l5 lab=vdd}
+C {devices/asap7_pfet.sym} 2360 160 0 0 {name=NM6 model=pmos_lvt nfin=4}
+T {second gate of the
+mirror diode} 2460 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2380 160 0 1 {name=l6 lab=vdd}
+C {devices/asap7_pfet.sym} 2200 60 0 1 {name=NM7 model=pmos_lvt nfin=4}
+T {4 fins, feeds the
+unit diode 1:1} 2100 50 0 1 0.2 0.2 {}
+C {lab_pin.sym} 2180 60 0 0 {name=l7 lab=vdd}
+C {devices/asap7_pfet.sym} 2200 160 0 1 {name=NM8 model=pmos_lvt nfin=4}
+T {second gate of the
+feed device} 2100 150 0 1 0.2 0.2 {}
+C {lab_pin.sym} 2180 160 0 0 {name=l8 lab=vdd}
+C {devices/asap7_pfet.sym} 2880 60 0 0 {name=NM9 model=pmos_lvt nfin=4}
+T {4 fins, ibias output 1:1} 2980 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2900 60 0 1 {name=l9 lab=vdd}
+C {devices/asap7_pfet.sym} 2880 160 0 0 {name=NM10 model=pmos_lvt nfin=4}
+T {second gate of the
+ibias output} 2980 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2900 160 0 1 {name=l10 lab=vdd}
+N 2180 0 2180 30 {lab=vdd}
+N 2180 90 2180 110 {lab=feed_mid}
+N 2180 110 2180 130 {lab=feed_mid}
+N 2180 190 2180 260 {lab=bias_n}
+N 2180 260 2180 330 {lab=bias_n}
+N 2180 390 2180 400 {lab=diode_mid}
+N 2180 400 2180 410 {lab=diode_mid}
+N 2180 470 2180 520 {lab=vss}
+N 2180 110 1920 110 {lab=feed_mid}
+C {lab_wire.sym} 2100 110 0 0 {name=l11 lab=feed_mid}
+N 2180 260 1920 260 {lab=bias_n}
+C {lab_wire.sym} 2100 260 0 0 {name=l12 lab=bias_n}
+N 2180 400 1920 400 {lab=diode_mid}
+C {lab_wire.sym} 2100 400 0 0 {name=l13 lab=diode_mid}
+N 2220 60 2280 60 {lab=bias_p}
+N 2280 60 2340 60 {lab=bias_p}
+N 2220 160 2280 160 {lab=bias_p}
+N 2280 160 2340 160 {lab=bias_p}
+N 2280 60 2280 160 {lab=bias_p}
+N 2280 160 2280 230 {lab=bias_p}
+N 2280 230 2380 230 {lab=bias_p}
+N 2180 260 2280 260 {lab=bias_n}
+N 2280 260 2280 300 {lab=bias_n}
+N 2280 300 2280 360 {lab=bias_n}
+N 2280 360 2280 380 {lab=bias_n}
+N 2280 380 2280 440 {lab=bias_n}
+N 2220 360 2280 360 {lab=bias_n}
+N 2220 440 2280 440 {lab=bias_n}
+N 2280 300 2340 300 {lab=bias_n}
+N 2280 380 2340 380 {lab=bias_n}
+N 2380 0 2380 30 {lab=vdd}
+N 2380 90 2380 110 {lab=load_mid}
+N 2380 110 2380 130 {lab=load_mid}
+N 2380 190 2380 230 {lab=bias_p}
+N 2380 230 2380 270 {lab=bias_p}
+N 2380 330 2380 340 {lab=wide_mid}
+N 2380 340 2380 350 {lab=wide_mid}
+N 2380 410 2380 420 {lab=degenerate}
+N 2380 420 2380 430 {lab=degenerate}
+N 2380 490 2380 520 {lab=vss}
+N 2380 110 2640 110 {lab=load_mid}
+C {lab_wire.sym} 2620 110 0 0 {name=l14 lab=load_mid}
+N 2380 230 2640 230 {lab=bias_p}
+N 2640 230 2840 230 {lab=bias_p}
+C {lab_wire.sym} 2620 230 0 0 {name=l15 lab=bias_p}
+N 2380 340 2640 340 {lab=wide_mid}
+C {lab_wire.sym} 2620 340 0 0 {name=l16 lab=wide_mid}
+N 2380 420 2720 420 {lab=degenerate}
+C {lab_wire.sym} 2620 420 0 0 {name=l17 lab=degenerate}
+N 2900 0 2900 30 {lab=vdd}
+N 2900 90 2900 110 {lab=out_mid}
+N 2900 110 2900 130 {lab=out_mid}
+N 2900 190 2900 300 {lab=ibias}
+N 2840 60 2860 60 {lab=bias_p}
+N 2840 60 2840 160 {lab=bias_p}
+N 2840 160 2860 160 {lab=bias_p}
+N 2840 160 2840 230 {lab=bias_p}
+N 2900 110 3200 110 {lab=out_mid}
+C {lab_wire.sym} 3140 110 0 0 {name=l18 lab=out_mid}
+N 2900 300 3200 300 {lab=ibias}
+N 3200 300 3280 300 {lab=ibias}
+C {devices/asap7_pfet.sym} 0 60 0 0 {name=NE1 model=pmos_rvt nfin=2}
+T {2 fins, enable
+inverter} 100 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 60 0 1 {name=l19 lab=vdd}
+C {devices/asap7_nfet.sym} 0 460 0 0 {name=NE2 model=nmos_rvt nfin=2}
+T {2 fins, enable
+inverter} 100 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 460 0 1 {name=l20 lab=vss}
+C {devices/asap7_pfet.sym} 1100 60 0 0 {name=NE3 model=pmos_lvt nfin=2}
+T {2 fins, holds the mirror
+off while disabled} 1200 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1080 60 0 0 {name=l21 lab=en}
+C {lab_pin.sym} 1120 60 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 1120 120 0 1 {name=l23 lab=bias_p}
+C {devices/asap7_nfet.sym} 240 460 0 0 {name=NE4 model=nmos_lvt nfin=2}
+T {2 fins, holds the diode
+off while disabled} 340 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 460 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 260 380 0 1 {name=l25 lab=bias_n}
+N 20 0 20 30 {lab=vdd}
+N 20 90 20 260 {lab=en_n}
+N 20 260 20 430 {lab=en_n}
+N 20 490 20 520 {lab=vss}
+N -40 60 -20 60 {lab=en}
+N -40 60 -40 260 {lab=en}
+N -40 260 -40 460 {lab=en}
+N -40 460 -20 460 {lab=en}
+N -240 260 -120 260 {lab=en}
+N -120 260 -40 260 {lab=en}
+N 20 260 120 260 {lab=en_n}
+N 120 260 200 260 {lab=en_n}
+N 200 260 600 260 {lab=en_n}
+C {lab_wire.sym} 560 260 0 0 {name=l26 lab=en_n}
+N 200 260 200 460 {lab=en_n}
+N 200 460 220 460 {lab=en_n}
+N 260 380 260 430 {lab=bias_n}
+N 260 490 260 520 {lab=vss}
+N 1120 0 1120 30 {lab=vdd}
+N 1120 90 1120 120 {lab=bias_p}
+C {devices/asap7_pfet.sym} 660 60 0 0 {name=NS1 model=pmos_rvt nfin=1}
+T {1 fin, top gate of a
+three-gate weak pull-up} 760 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 60 0 1 {name=l27 lab=vdd}
+C {devices/asap7_pfet.sym} 660 160 0 0 {name=NS2 model=pmos_rvt nfin=1}
+T {1 fin, middle gate of
+the weak pull-up} 760 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 160 0 1 {name=l28 lab=vdd}
+C {devices/asap7_pfet.sym} 660 260 0 0 {name=NS3 model=pmos_rvt nfin=1}
+T {1 fin, bottom gate of
+the weak pull-up} 760 250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 260 0 1 {name=l29 lab=vdd}
+C {devices/asap7_nfet.sym} 1540 460 0 0 {name=NS4 model=nmos_lvt nfin=8}
+T {8 fins, overpowers the
+pull-ups once the bias runs} 1640 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 460 0 0 {name=l30 lab=bias_n}
+C {lab_pin.sym} 1560 460 0 1 {name=l31 lab=vss}
+C {devices/asap7_nfet.sym} 660 460 0 0 {name=NS5 model=nmos_rvt nfin=1}
+T {1 fin, keeps the kick
+low while disabled} 760 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 460 0 1 {name=l32 lab=vss}
+C {devices/asap7_nfet.sym} 1100 460 0 0 {name=NS6 model=nmos_rvt nfin=2}
+T {2 fins, pulls the mirror
+on at start-up} 1200 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 460 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 1120 400 0 1 {name=l34 lab=bias_p}
+N 680 0 680 30 {lab=vdd}
+N 680 90 680 110 {lab=kick_top}
+N 680 110 680 130 {lab=kick_top}
+N 680 190 680 210 {lab=kick_low}
+N 680 210 680 230 {lab=kick_low}
+N 680 290 680 360 {lab=kick}
+N 680 360 680 430 {lab=kick}
+N 680 490 680 520 {lab=vss}
+N 600 60 640 60 {lab=en_n}
+N 600 60 600 160 {lab=en_n}
+N 600 160 640 160 {lab=en_n}
+N 600 160 600 260 {lab=en_n}
+N 600 260 640 260 {lab=en_n}
+N 600 260 600 460 {lab=en_n}
+N 600 460 640 460 {lab=en_n}
+N 680 110 940 110 {lab=kick_top}
+C {lab_wire.sym} 920 110 0 0 {name=l35 lab=kick_top}
+N 680 210 940 210 {lab=kick_low}
+C {lab_wire.sym} 920 210 0 0 {name=l36 lab=kick_low}
+N 680 360 940 360 {lab=kick}
+N 940 360 1060 360 {lab=kick}
+N 1060 360 1560 360 {lab=kick}
+C {lab_wire.sym} 1040 360 0 0 {name=l37 lab=kick}
+N 1060 360 1060 460 {lab=kick}
+N 1060 460 1080 460 {lab=kick}
+N 1120 400 1120 430 {lab=bias_p}
+N 1120 490 1120 520 {lab=vss}
+N 1560 360 1560 430 {lab=kick}
+N 1560 490 1560 520 {lab=vss}
+C {lab_pin.sym} -240 680 0 0 {name=l38 lab=vdd}
+C {lab_pin.sym} -240 1180 0 0 {name=l39 lab=vss}
+N -240 680 680 680 {lab=vdd}
+N -240 1180 680 1180 {lab=vss}
+C {devices/asap7_pfet.sym} 0 740 0 0 {name=NV1 model=pmos_rvt nfin=2}
+T {2 fins, preset inverter} 100 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 740 0 1 {name=l40 lab=vdd}
+C {devices/asap7_nfet.sym} 0 1120 0 0 {name=NV2 model=nmos_rvt nfin=2}
+T {2 fins, preset inverter} 100 1110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1120 0 1 {name=l41 lab=vss}
+C {devices/asap7_pfet.sym} 660 740 0 0 {name=NV3 model=pmos_lvt nfin=8}
+T {8 fins, header, matches
+the footer drop} 760 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 740 0 1 {name=l42 lab=vdd}
+C {res.sym} 680 860 0 0 {name=R2 value="\{10k*rscale\}" m=1}
+T {upper half of the
+preset divider} 780 850 0 0 0.2 0.2 {}
+C {res.sym} 680 980 0 0 {name=R3 value="\{10k*rscale\}" m=1}
+T {lower half of the
+preset divider} 780 970 0 0 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 660 1100 0 0 {name=NV4 model=nmos_lvt nfin=8}
+T {8 fins, footer, divider
+draws nothing after release} 760 1090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 640 1100 0 0 {name=l43 lab=preset}
+C {lab_pin.sym} 680 1100 0 1 {name=l44 lab=vss}
+C {devices/asap7_nfet.sym} 1400 860 0 0 {name=NV5 model=nmos_lvt nfin=4}
+T {4 fins, preset switch} 1310 850 0 1 0.2 0.2 {}
+C {lab_pin.sym} 1380 860 0 0 {name=l45 lab=preset}
+C {lab_pin.sym} 1420 860 0 1 {name=l46 lab=vss}
+C {devices/asap7_pfet.sym} 1640 860 2 0 {name=NV6 model=pmos_lvt nfin=4}
+T {4 fins, preset switch} 1760 850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1660 860 0 1 {name=l47 lab=preset_n}
+C {lab_pin.sym} 1620 860 0 0 {name=l48 lab=vdd}
+N 20 680 20 710 {lab=vdd}
+N 20 770 20 900 {lab=preset_n}
+N 20 900 20 1090 {lab=preset_n}
+N 20 1150 20 1180 {lab=vss}
+N -40 740 -20 740 {lab=preset}
+N -40 740 -40 940 {lab=preset}
+N -40 940 -40 1120 {lab=preset}
+N -40 1120 -20 1120 {lab=preset}
+N -240 940 -120 940 {lab=preset}
+N -120 940 -40 940 {lab=preset}
+N 20 900 300 900 {lab=preset_n}
+N 300 900 580 900 {lab=preset_n}
+C {lab_wire.sym} 540 900 0 0 {name=l49 lab=preset_n}
+N 580 900 580 740 {lab=preset_n}
+N 580 740 640 740 {lab=preset_n}
+N 680 680 680 710 {lab=vdd}
+N 680 770 680 800 {lab=divider_top}
+N 680 800 680 830 {lab=divider_top}
+N 680 890 680 920 {lab=preset_level}
+N 680 920 680 950 {lab=preset_level}
+N 680 1010 680 1040 {lab=divider_bottom}
+N 680 1040 680 1070 {lab=divider_bottom}
+N 680 1130 680 1180 {lab=vss}
+N 680 800 940 800 {lab=divider_top}
+C {lab_wire.sym} 920 800 0 0 {name=l50 lab=divider_top}
+N 680 1040 940 1040 {lab=divider_bottom}
+C {lab_wire.sym} 920 1040 0 0 {name=l51 lab=divider_bottom}
+N 680 920 940 920 {lab=preset_level}
+N 940 920 1420 920 {lab=preset_level}
+N 1420 920 1620 920 {lab=preset_level}
+C {lab_wire.sym} 1260 920 0 0 {name=l52 lab=preset_level}
+N 1420 890 1420 920 {lab=preset_level}
+N 1620 890 1620 920 {lab=preset_level}
+N 1420 800 1420 830 {lab=vctrl}
+N 1620 800 1620 830 {lab=vctrl}
+N 1420 800 1520 800 {lab=vctrl}
+N 1520 800 1620 800 {lab=vctrl}
+N 1520 760 1520 800 {lab=vctrl}
+N 1520 760 1960 760 {lab=vctrl}
+N 1960 760 3280 760 {lab=vctrl}
+C {capa.sym} 1920 290 0 1 {name=CW1 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 1920 320 0 0 {name=l53 lab=vss}
+C {capa.sym} 1920 430 0 1 {name=CW2 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 1920 460 0 0 {name=l54 lab=vss}
+C {capa.sym} 2640 260 0 0 {name=CW3 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 2640 290 0 1 {name=l55 lab=vss}
+C {capa.sym} 2640 370 0 0 {name=CW4 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 2640 400 0 1 {name=l56 lab=vss}
+C {capa.sym} 2720 450 0 0 {name=CW5 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 2720 480 0 1 {name=l57 lab=vss}
+C {capa.sym} 2640 140 0 0 {name=CW6 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 2640 170 0 1 {name=l58 lab=vss}
+C {capa.sym} 1920 140 0 1 {name=CW7 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 1920 170 0 0 {name=l59 lab=vss}
+C {capa.sym} 3200 140 0 0 {name=CW8 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 3200 170 0 1 {name=l60 lab=vss}
+C {capa.sym} 3200 330 0 0 {name=CW9 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 3200 360 0 1 {name=l61 lab=vss}
+C {capa.sym} 120 290 0 0 {name=CW10 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 120 320 0 1 {name=l62 lab=vss}
+C {capa.sym} -120 290 0 0 {name=CW11 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} -120 320 0 1 {name=l63 lab=vss}
+C {capa.sym} 940 140 0 0 {name=CW12 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 940 170 0 1 {name=l64 lab=vss}
+C {capa.sym} 940 240 0 0 {name=CW13 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 940 270 0 1 {name=l65 lab=vss}
+C {capa.sym} 940 390 0 0 {name=CW14 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 940 420 0 1 {name=l66 lab=vss}
+C {capa.sym} 300 930 0 0 {name=CW15 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 300 960 0 1 {name=l67 lab=vss}
+C {capa.sym} -120 970 0 0 {name=CW16 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} -120 1000 0 1 {name=l68 lab=vss}
+C {capa.sym} 940 830 0 0 {name=CW17 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 940 860 0 1 {name=l69 lab=vss}
+C {capa.sym} 940 950 0 0 {name=CW18 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 940 980 0 1 {name=l70 lab=vss}
+C {capa.sym} 940 1070 0 0 {name=CW19 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 940 1100 0 1 {name=l71 lab=vss}
+C {capa.sym} 1960 790 0 0 {name=CW20 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 1960 820 0 1 {name=l72 lab=vss}

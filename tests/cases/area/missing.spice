@@ -1,0 +1,4 @@
+* A block whose cell is not defined
+.subckt top a vss
+x1 a vss nothing
+.ends

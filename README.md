@@ -89,7 +89,7 @@ You need the machine image of this project (ngspice 45 with OSDI, xschem, Verila
 
 The loop comes up by itself after reset. The sequencer enables the bias, holds the pump and connects the vctrl preset, searches the band at modulus 15, closes the loop, waits for lock, calibrates the loop gain and loads the predistortion, then raises `ready`. A set-point is written as NINT followed by NFRAC, and the NFRAC write sends both.
 
-Kit standard cells are simulated from the transistors of the kit's CDL view with the project's estimated wire loads (`tools/kit_cells.py`), because the extracted SPICE view stalls the solver. The leaf schematics were first laid out by script from their device lists and are kept and edited as schematics.
+Kit standard cells are simulated from the transistors of the kit's CDL view with the project's estimated wire loads (`tools/kit_cells.py`), because the extracted SPICE view stalls the solver. The leaf schematics are drawn in xschem with wires, signal flow from left to right and the supply rails at the top and the bottom of each row, and every device carries the reason for its size beside it.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints, with the reason for each entry.
 

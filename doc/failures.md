@@ -259,3 +259,14 @@ A run 1 ps off the balance changed by 6.6% from one cycle to the next, because t
 ### vctrl drift as the balance measure
 Over 14 cycles the drift of vctrl was six times too large to judge the balance at ss_hot, again because of the offset across R1. The balance is judged on the net current, and the drift is only printed.
 
+
+## Drawn schematics
+
+### Port order taken from the schematic
+The first netlist of the redrawn saff came out as `.subckt saff vdd vss d ck db qb q`, because xschem takes a subcircuit's pin order from the order of the port pins in the schematic and not from the symbol. The sorted comparison with the netlist before the redraw caught it, and the port pins are listed in the symbol's order again.
+
+### xschem warnings lost
+With `-q`, xschem writes its errors (a short, an undriven node, two names on one net) only to a log named with `-l`, so the netlist logs of the first Makefile were always empty and a drawing fault showed only as exit code 10, with no message. The netlist rule now keeps xschem's own log and fails on any error or warning in it.
+
+### A copy netlisted in place of the cell
+Netlisting a scratch copy by its bare file name netlists the cell of that name on the library path instead, so the comparison would pass whatever the copy held. Copies are netlisted by their full path, and the `sch_path` line of the netlist names the file that was read.
