@@ -82,13 +82,15 @@ wires-table: setup
 	python3 tools/wires_table.py --nominal $(NOMINAL) --doubled build/wires2/values.csv \
 	  --nominal-run "$(NOMINAL_RUN)" --doubled-run "$(DOUBLED_RUN)" --datasheet doc/datasheet.md
 
-# Plots from the last sign-off run's ring bench and settling run at tt
+# Plots from the last sign-off run's ring bench, settling run and noise bench at tt
 RUN ?= build/signoff/bogle/spec
 plots: setup
 	python3 benches/ring/plot_tuning.py $(RUN)/ring/tt/ring_tuning.csv --out doc/plots/tuning_tt.png \
 	  --title "Ring tuning at tt, sign-off run, schematic"
 	python3 benches/loop/plot_lock.py $(RUN)/loop/tt/settle/loop.dat doc/plots/lock_tt.png \
 	  --title "Settling run at tt, loop bench of the sign-off run"
+	python3 benches/noise/plot_noise.py $(RUN)/noise/tt/noise_spectrum.csv --out doc/plots/noise_tt.png \
+	  --title "Phase noise by source at tt, estimate from simulated device noise, noise bench of the sign-off run"
 
 # The loop bench is the two-run form: settling run on a fitted ring and divider, then transistors
 loop-two-run: loop

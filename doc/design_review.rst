@@ -193,3 +193,38 @@ The fitted model, the whole sign-off and its CPU time were read as a review once
      - serious
      - The ring runs at 1/100 of the period with the default ``chgtol``, the loop bench runs the ring's lock form and the pump alone, its settling run ends once the lock holds for 50 cycles, and the subsampler, divider and pump benches run shorter decks.
      - ``cpu_s`` of every bench, and ``cpu-budget`` in ``signoff/pending`` until a whole run meets the plan.
+
+Review of the noise budget and the drawn schematics
+---------------------------------------------------
+
+The noise bench, the redrawn leaf schematics and the wire loads were read as a review once the noise budget ran at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A kicked run and its reference run whose breakpoints differ move the ring's edges by 13 fs, 7% of the shift of a 1 fC kick, so the impulse sensitivity read from their difference would carry the time grid's error.
+     - moderate
+     - The reference run carries the same kick sources at zero current, so both runs share every breakpoint, and each kick's shift is read up to a tenth of a cycle before the next kick.
+     - ``isf_linearity_pct`` of the ``noise`` bench (a 2 fC kick against twice the 1 fC kick, within 10% or the bench fails), and the ISF tests on records of known shifts.
+   * - 29
+     - The jitter estimate leaves out the reference, the PFD, the divider and the output buffer, and weights the pump's noise by the reset pulse alone, where the static PFD offset of about 15 ps keeps one current on longer.
+     - minor
+     - Not mended. Doubling the pump's weight raises its share from about 5 to 10% of the integrated phase noise, and the plan budgets 0.3 ps for the divider and buffer, both far inside the 4 ps limit.
+     - ``noise-left-out`` in ``signoff/pending``.
+   * - 30
+     - Each ring phase net carries 0.5 fF of wire load from the ring level plus 0.15 fF on the driving stage's output, 0.15 fF on the next stage's input and, on ph0, ph2, ph4 and ph6, 0.15 fF in the output buffer, so the same wire is counted two to three times (0.8 to 0.95 fF against 0.5 fF).
+     - minor
+     - Kept, because it errs on the slow side and the netlists had to stay unchanged while the schematics were redrawn. The doubled-wire run shows what the extra load costs.
+     - The wire-load table of the datasheet (``make wires2``).
+   * - 31
+     - The leaf netlists were made with ``xschem -q``, which writes no warning to the console, so a short, an undriven node or a net with two names in a drawing failed only by exit code, and milder warnings were lost.
+     - moderate
+     - The netlist rule keeps xschem's own log and fails on any error or warning in it; every redrawn leaf was compared with its netlist before the redraw, sorted, line for line.
+     - ``make netlist`` in CI.

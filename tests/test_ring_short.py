@@ -138,6 +138,25 @@ def test_search_finds_the_bracketing_bands():
     assert bench.runs == 2
 
 
+def test_band_estimate_from_one_band_follows_the_typical_bank():
+    # 6.4 / (1 + 0.0425 n) runs at 4.0 GHz at n = 0.6 / 0.0425
+    assert run_ring.shape_estimate(16, 6.4 / 1.68, 4.0) == pytest.approx(0.6 / 0.0425)
+    assert run_ring.shape_estimate(16, 6.4 / 1.68, 9.0) == 0
+    assert run_ring.shape_estimate(16, 6.4 / 1.68, 1.0) == 31
+
+
+def test_search_from_one_band_finds_the_bracket():
+    # The model bank steps 5% a code, not the typical 4.25%, so the first estimate lands off
+    bench = FakeBench()
+    bench.run([(16, run_ring.VCTRL_MIDDLE)])
+    found = run_ring.locate(bench, (4.0,))
+    print("bracket", found, "points", bench.points)
+    fast, slow = found[4.0]
+    assert slow == fast + 1
+    assert model(fast, 0.298) >= 4.0 >= model(slow, 0.298)
+    assert len(bench.points) <= 4
+
+
 def test_search_without_a_band_for_the_target_fails():
     bench = FakeBench()
     bench.run([(0, run_ring.VCTRL_MIDDLE), (31, run_ring.VCTRL_MIDDLE)])
@@ -226,7 +245,7 @@ def test_band_estimate_follows_a_curved_bank(reverse):
 
 def test_point_that_misses_its_vctrl_is_run_again(tmp_path, monkeypatch):
     # Every point lands 35 mV low, as with a ring whose varactors sit on one side
-    def sweep(folder, name, header, netlist, root, vdd, points, guesses):
+    def sweep(folder, name, header, netlist, root, vdd, points, guesses, reading=None):
         return {index: (model(band, vctrl - 0.035), 1e-3, 1e-4, vctrl - 0.035, 0.25)
                 for index, (band, vctrl) in enumerate(points)}
 
@@ -241,7 +260,7 @@ def test_point_that_misses_its_vctrl_is_run_again(tmp_path, monkeypatch):
     assert ranges[5][1] == pytest.approx(model(5, 0.5), rel=1e-9)
 
 
-def fake_sweep(folder, name, header, netlist, root, vdd, points, guesses):
+def fake_sweep(folder, name, header, netlist, root, vdd, points, guesses, reading=None):
     return {index: (model(band, vctrl - 0.001), 1e-3, 1e-4, vctrl - 0.001, 0.25)
             for index, (band, vctrl) in enumerate(points)}
 
@@ -279,6 +298,21 @@ def test_short_form_on_a_known_ring(tmp_path, monkeypatch, capsys):
     near = [v for band, v, _ in bench.points if band == 10 and abs(v - 0.3) <= 0.02]
     assert len(near) >= 3
     assert len(bench.points) <= 32
+
+
+def test_lock_form_on_a_known_ring(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(run_ring, "sweep", fake_sweep)
+    monkeypatch.setattr(run_ring, "simulate", lambda *args: (CASES / "control_known.log").read_text())
+    bench = run_ring.Bench(tmp_path, "header", "netlist", ROOT, 0.7)
+    run_ring.lock(bench, 0.7)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    print(printed, sorted(bench.points))
+    assert int(printed["band_4g"]) == 10
+    assert float(printed["vctrl_4g"]) == pytest.approx(0.3, abs=1e-4)
+    assert float(printed["kv_ghz_per_v"]) == pytest.approx(1.5, rel=1e-3)
+    # Bands 0 and 31 serve only the 3.2 and 4.8 GHz estimates of the short form
+    assert not {band for band, _, _ in bench.points} & {0, 31}
+    assert len(bench.points) <= 12
 
 
 # Points near a vctrl and guesses
@@ -327,6 +361,29 @@ def test_guess_follows_the_measured_bands(tmp_path):
     assert uncertainty == pytest.approx(0.03 + 0.16)
 
 
+def test_guess_follows_a_bowed_bank(tmp_path):
+    # The period bows in the code: 1 / f = (1 + 0.04 n + 0.0004 n^2) / 6 ns
+    def bowed(band, vctrl):
+        return 6.0 / (1 + 0.04 * band + 0.0004 * band ** 2)
+
+    bench = run_ring.Bench(tmp_path, "header", "netlist", ROOT, 0.7)
+    bench.points = [(band, vctrl, bowed(band, vctrl)) for band in (0, 16, 31) for vctrl in (0.15, 0.5)]
+    for band in (5, 20):
+        frequency, uncertainty = bench.predict(band, 0.5)
+        print(band, frequency, bowed(band, 0.5), uncertainty)
+        assert frequency == pytest.approx(bowed(band, 0.5), rel=1e-9)
+        assert uncertainty < 0.06
+    # The short form's reading keeps the line through the nearest two
+    bench.reading = run_ring.TWO_PERIODS
+    frequency, _ = bench.predict(5, 0.5)
+    assert frequency == pytest.approx(1 / (11 / 16 / bowed(0, 0.5) + 5 / 16 / bowed(16, 0.5)), rel=1e-9)
+    bench.reading = run_ring.ONE_PERIOD
+    # Beyond the measured bands the line through the nearest two stands
+    bench.points = [(band, vctrl, bowed(band, vctrl)) for band in (0, 8, 16) for vctrl in (0.15, 0.5)]
+    frequency, _ = bench.predict(20, 0.5)
+    assert frequency == pytest.approx(1 / (1.5 / bowed(16, 0.5) - 0.5 / bowed(8, 0.5)), rel=1e-9)
+
+
 def compressive(band, vctrl, range_pct=8.0):
     """Binary bank, 5% a code, with a varactor that saturates towards the top of vctrl."""
     shape = (1 - math.exp(-(vctrl - 0.1) / 0.12)) / (1 - math.exp(-0.4 / 0.12))
@@ -334,7 +391,7 @@ def compressive(band, vctrl, range_pct=8.0):
 
 
 def compressive_sweep(range_pct, lag=0.0):
-    def sweep(folder, name, header, netlist, root, vdd, points, guesses):
+    def sweep(folder, name, header, netlist, root, vdd, points, guesses, reading=None):
         return {index: (compressive(band, vctrl - lag, range_pct), 1e-3, 1e-4, vctrl - lag, 0.25)
                 for index, (band, vctrl) in enumerate(points)}
     return sweep

@@ -100,8 +100,8 @@ def test_table_round_trip(tmp_path):
 
 
 def good_log():
-    return ("begin 0\npoint 0 3 0.15 1.0e-9 1.5e-9 2.5e-10 2.5e-10 -1.0e-3 -5.0e-5 0.149 1.1e-9 1.1625e-9 1.35e-9 2.7e-09 2.7e-09\n"
-            "begin 1\npoint 1 3 0.5 1.0e-9 1.4e-9 2.0e-10 2.0e-10 -1.1e-3 -5.5e-5 0.499 1.1e-9 1.15e-9 1.3e-9 2.5e-09 2.5e-09\n")
+    return ("begin 0\npoint 0 3 0.15 1.0e-9 1.25e-9 2.5e-10 2.5e-10 -1.0e-3 -5.0e-5 0.149 1.1e-9 1.1625e-9 1.35e-9 2.7e-09 2.7e-09\n"
+            "begin 1\npoint 1 3 0.5 1.0e-9 1.2e-9 2.0e-10 2.0e-10 -1.1e-3 -5.5e-5 0.499 1.1e-9 1.15e-9 1.3e-9 2.5e-09 2.5e-09\n")
 
 
 def test_log_parse():
@@ -115,7 +115,7 @@ def test_log_parse():
 
 @pytest.mark.parametrize("damage", [
     lambda log: log.replace("2.0e-10 2.0e-10", "2.0e-10 2.2e-10"),
-    lambda log: log.replace("point 1 3 0.5 1.0e-9 1.4e-9", "point 1 3 0.5 1.0e-9 0"),
+    lambda log: log.replace("point 1 3 0.5 1.0e-9 1.2e-9", "point 1 3 0.5 1.0e-9 0"),
     lambda log: log.replace("2.5e-09 2.5e-09", "1.0e-09 2.5e-09"),
 ])
 def test_unsettled_point_is_retried(damage):
@@ -175,10 +175,11 @@ def test_point_faster_than_its_guess_is_run_again_in_finer_steps(tmp_path, monke
 
 def test_point_timing_follows_the_guess():
     step, stop, release, decay = run_ring.timing(4.0, 0.1)
-    # 100 steps a period of the fastest ring allowed, and rise 4 of the slowest inside the run
+    # 100 steps a period of the fastest ring allowed, and rise 3 of clk_i inside the run for a ring
+    # slower by half the margin
     assert step == pytest.approx(0.25e-9 / 110)
-    assert stop == pytest.approx(3.2 * 0.25e-9 / 0.9)
-    assert stop > (run_ring.LAST_RISE - 0.93) * 0.25e-9 / 0.9
+    assert stop == pytest.approx(2.3 * 0.25e-9 / 0.95)
+    assert stop > (run_ring.LAST_RISE - 0.84) * 0.25e-9 * 1.05
     assert (release, decay) == pytest.approx((0.125e-9, 0.125e-9))
 
 
@@ -209,3 +210,20 @@ def test_aborted_transient_is_left_to_the_retry(tmp_path, monkeypatch):
 
     monkeypatch.setattr(run_ring.subprocess, "run", lambda *args, **kwargs: Done())
     assert run_ring.simulate(tmp_path, "test", "* deck\n") == Done.stdout
+
+
+def test_short_form_reading_keeps_two_periods_and_default_tolerances(tmp_path, monkeypatch):
+    decks = []
+
+    def simulate(folder, name, text, points=1):
+        decks.append(text)
+        return good_log().replace("1.0e-9 1.25e-9", "1.0e-9 1.5e-9").replace("1.0e-9 1.2e-9", "1.0e-9 1.4e-9")
+
+    monkeypatch.setattr(run_ring, "simulate", simulate)
+    found = run_ring.sweep(tmp_path, "test", "header", "netlist", ROOT, 0.7, [(3, 0.15), (3, 0.5)],
+                           [(4.0, 0.05), (5.0, 0.05)], run_ring.TWO_PERIODS)
+    # Rises 2 to 4 span two periods of 0.25 and 0.2 ns
+    assert found[0][0] == pytest.approx(4.0)
+    assert found[1][0] == pytest.approx(5.0)
+    assert "rise=4" in decks[0] and "abstol" not in decks[0]
+    assert "rise=4" not in run_ring.deck("header", "netlist", ROOT, 0.7, [(3, 0.15)], [(4.0, 0.05)])

@@ -130,6 +130,22 @@ def test_record_that_has_not_settled_fails():
         measure.run_figures(table, VDD, 3, 6, 0.2e-12, 0.005)
 
 
+def test_periods_are_judged_from_the_settling_edge():
+    # The first cycle runs 2% long, as a ring still starting, and clk_q follows every edge by a quarter cycle
+    edges = 50e-12 + np.concatenate([[0.0], np.cumsum([PERIOD, 1.02 * PERIOD] + [PERIOD] * 6)])
+    time = np.arange(0, edges[-1], 1e-12)
+    phase = np.interp(time, edges, np.arange(len(edges)))
+    table = {"time": time, "v(vctrl)": np.full(len(time), 0.3),
+             "v(clk_i)": VDD / 2 * (1 + np.sin(2 * np.pi * phase)),
+             "v(clk_q)": VDD / 2 * (1 + np.sin(2 * np.pi * (phase - 0.25)))}
+    frequency, skew, _, _ = measure.run_figures(table, VDD, 3, 4, 0.3e-12, 0.005, 2)
+    print("frequency", frequency, "skew", skew)
+    assert frequency == pytest.approx(1 / PERIOD, rel=1e-4)
+    assert skew == pytest.approx(0.0, abs=0.01e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.run_figures(table, VDD, 3, 4, 0.3e-12, 0.005, 1)
+
+
 @pytest.mark.parametrize("name", ["short.txt", "garbled.txt", "garbled_value.txt", "absent.txt"])
 def test_short_garbled_or_missing_record_fails(name):
     with pytest.raises(measure.MeasureError):

@@ -70,3 +70,14 @@ def test_enclosing_needs_adjacent_bands():
     assert run.enclosing({3: 5.0, 5: 4.6}) is None
     assert run.enclosing({3: 5.0, 4: 4.81, 5: 4.6}) == (4, 5)
     assert run.enclosing({3: 4.7, 4: 4.9}) is None
+
+
+def test_run_covers_the_strobe_after_the_last_edge():
+    # clk_q rises about 3.42 periods into a run timed to clk_i edge 4, and 2.42 for edge 3
+    period = 1 / 4.8e9
+    for edges in (run.SKEW_EDGES, run.SEARCH_EDGES):
+        step, stop = run.timing(4.8, 0.02, edges)
+        print(edges, step, stop)
+        assert step == pytest.approx(period / 102)
+        assert stop > (edges[1] - 0.58) * period / 0.98
+        assert stop < (edges[1] - 0.3) * period / 0.98

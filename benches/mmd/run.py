@@ -46,9 +46,13 @@ FINE_STEP = 2.5e-12
 
 # every modulus once, crossing the extension boundary on most steps
 SWEEP = [15, 4, 14, 5, 13, 6, 12, 7, 11, 8, 10, 9]
-WARM_UP = [15, 4]
+# The first cycle from the start state comes out short, so a long cycle must pass before the
+# short one that the first judged modulus follows. The shortest long modulus does.
+WARM_UP = [8, 4]
 TAIL = [4]
-POWER_CYCLES = 5
+POWER_CYCLES = 3
+# input periods beyond the presented cycles, enough for the delay to the last judged edge
+END_MARGIN = 5
 
 
 def log(message):
@@ -219,9 +223,11 @@ def ring_fastest():
 
 
 def simulate(name, frequency_ghz, moduli):
-    """Run one transient over the whole sequence and return its waveform."""
+    """Run one transient up to the edge that starts the last modulus and return its waveform.
+
+    The last modulus is never judged, so only the edge that opens it is simulated."""
     period = 1e-9 / frequency_ghz
-    stop = (sum(moduli) + 8) * period
+    stop = (sum(moduli[:-1]) + END_MARGIN) * period
     begun = clock.time()
 
     # Run again on the fine step when the coarse one ends in "timestep too small"
@@ -292,14 +298,15 @@ def main():
         if all(sweep(f"search_{middle:.2f}", middle)["right"].values()):
             passed = middle
 
-    # power and delay at the 4.0 GHz bin with modulus 10
+    # power and delay at the 4.0 GHz bin with modulus 10, over the second cycle
+    # The second cycle's power is within 0.05% of the mean of the cycles after it at every corner.
     moduli = [10] * POWER_CYCLES
     table = simulate("power", POWER_GHZ, moduli)
-    result = count.check_division(table, VDD, moduli[:-1], skip=2)
+    result = count.check_division(table, VDD, moduli[:-1], skip=1)
     if not all(result["right"].values()):
         raise RuntimeError(f"modulus 10 divides wrong at {POWER_GHZ} GHz: {result['counts']}")
-    power = count.average_power(table, VDD, result["output_edges"])
-    delay = count.delay_to_output(result["input_edges"], result["output_edges"], 1e-9 / POWER_GHZ)
+    power = count.average_power(table, VDD, result["output_edges"], skip=1)
+    delay = count.delay_to_output(result["input_edges"], result["output_edges"], 1e-9 / POWER_GHZ, skip=1)
 
     print(f"ring_fmax_ghz = {ring_ghz:.4f}")
     print(f"ring_band = {band}")

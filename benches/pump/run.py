@@ -24,8 +24,11 @@ BUFFER = "BUFx2_ASAP7_75t_R"
 TRIMS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 ALLOWED_CODES = range(2, 30)
 SHORT_CODES = (4, 13, 22)
-SHORT_CYCLES = 6
+SHORT_CYCLES = 5
 VCP_NOMINAL = 0.35
+# CPU seconds for the first case on source stepping, and for each later case
+SOURCE_PROBE_CPU = 5
+SOURCE_CASE_CPU = 3
 
 
 def say(text):
@@ -73,11 +76,19 @@ def static_cases(codes, full):
     return cases
 
 
-def static_deck(header, netlist, vdd, cases, vcp_sweep, fresh):
+def static_deck(header, netlist, vdd, cases, vcp_sweep, stepping):
+    """Static sweeps of the cases. stepping is "source" or "gmin", or "fresh" for gmin stepping
+    with plain Newton first and every case started from nothing."""
+    fresh = stepping == "fresh"
     lines = deck_head("pump static currents", header, netlist, vdd)
     # Raise the DC iteration limits and shunt every node with 1 TOhm, because the kit buffers'
     # operating point fails to converge at ff_cold otherwise. The shunts leak 0.7 pA a node.
     lines += [".options itl1=500 itl2=500 rshunt=1e12"]
+    # Plain Newton fails on these cases, so the first passes skip it.
+    if stepping == "source":
+        lines += [".options noopiter gminsteps=-1"]
+    elif stepping == "gmin":
+        lines += [".options noopiter"]
     for net in ("up", "upb", "dn", "dnb", "hold", *TRIMS):
         lines += driver(net, "dc 0")
     lines += driver("en", f"dc {vdd}")
@@ -135,7 +146,8 @@ def divider_offsets(cycles):
 
 
 def stop_time(cycles):
-    return FIRST_EDGE + cycles * PERIOD + 1e-9
+    # End a tenth of a period after the last window that a figure reads
+    return FIRST_EDGE + (cycles - 1) * PERIOD + 0.6 * PERIOD
 
 
 def transient_deck(header, netlist, vdd, cycles):
@@ -156,11 +168,8 @@ def transient_deck(header, netlist, vdd, cycles):
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
-        "op",
-        "wrdata preset.txt v(vctrl)",
-        "destroy all",
         f"tran 1p {stop_time(cycles):.4e} 0 2p",
-        "wrdata wave.txt v(up) v(dn) i(vmeter) i(vsupply)",
+        "wrdata wave.txt v(up) v(dn) i(vmeter) i(vsupply) v(vctrl)",
         "let stop_reached = time[length(time) - 1]",
         "print stop_reached",
         ".endc",
@@ -169,11 +178,16 @@ def transient_deck(header, netlist, vdd, cycles):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, text, stop=None, checked=True):
+def simulate(folder, name, text, stop=None, checked=True, cpu_limit=None):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+
+    def limit():
+        resource.setrlimit(resource.RLIMIT_CPU, (cpu_limit, cpu_limit))
+
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          preexec_fn=limit if cpu_limit else None)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
@@ -190,22 +204,40 @@ def unfinished(folder, cases, sweep):
 
 
 def static_sweeps(folder, header, netlist, vdd, cases, sweep):
-    """Sweep every case down from the top of vcp, and sweep the cases that failed once more upward."""
+    """Sweep every case down from the top of vcp, on source stepping where the first case shows that
+    it works, then on gmin stepping, and sweep the cases that still fail once more upward."""
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for name, _ in cases:
         (folder / f"{name}.txt").unlink(missing_ok=True)
     # Start at the top of vcp, because at ff_cold a few cases find no operating point at 0.15 V.
     downward = f"dc vforce {sweep[1]} {sweep[0]} {-sweep[2]}"
-    # Leave the first log unchecked, because a case that fails there is found by its file and run again.
-    cpu = simulate(folder, "static", static_deck(header, netlist, vdd, cases, downward, False), checked=False)
-    failed = unfinished(folder, cases, sweep)
+
+    # Source stepping takes less than half the time of gmin stepping at tt and ss_hot. At ff_cold
+    # it fails on every case and then spends tens of seconds in a transient operating point, so
+    # the first case tries it alone under a CPU limit, and the others follow only if it worked.
+    # Logs of these passes are left unchecked, because a case that fails is found by its file.
+    def attempt(name, subset, stepping, cpu_limit=None):
+        try:
+            simulate(folder, name, static_deck(header, netlist, vdd, subset, downward, stepping), checked=False,
+                     cpu_limit=cpu_limit)
+        except measure.MeasureError as error:
+            say(f"{name}: {error}")
+        return unfinished(folder, subset, sweep)
+
+    failed = attempt("static_probe", cases[:1], "source", SOURCE_PROBE_CPU) + cases[1:]
+    if len(failed) < len(cases) and failed:
+        failed = attempt("static_source", failed, "source", SOURCE_PROBE_CPU + SOURCE_CASE_CPU * len(failed))
+    if failed:
+        say(f"gmin stepping for {len(failed)} of {len(cases)} cases")
+        failed = attempt("static", failed, "gmin")
     if failed:
         say(f"no operating point for {', '.join(name for name, _ in failed)}; sweeping them again upward")
         upward = f"dc vforce {sweep[0]} {sweep[1]} {sweep[2]}"
-        cpu += simulate(folder, "static_again", static_deck(header, netlist, vdd, failed, upward, True))
+        simulate(folder, "static_again", static_deck(header, netlist, vdd, failed, upward, "fresh"))
         failed = unfinished(folder, failed, sweep)
         if failed:
             raise measure.MeasureError(f"no static sweep for {', '.join(name for name, _ in failed)}")
-    return cpu
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
 
 def cycle_window(first, last):
@@ -291,8 +323,9 @@ def main():
     cycles = SHORT_CYCLES if short else CYCLES
     say(f"transient over {cycles} reference cycles")
     cpu_transient = simulate(folder, "transient", transient_deck(header, netlist, vdd, cycles), stop_time(cycles))
-    figures["vpreset_v"] = measure.read_table(folder / "preset.txt")["v(vctrl)"][0]
+    # The transient starts from its operating point, so its first vctrl sample is the preset
     wave = measure.read_table(folder / "wave.txt")
+    figures["vpreset_v"] = wave["v(vctrl)"][0]
     moment = wave["time"]
     settled = cycle_window(2, 5)
     widths = measure.overlap_widths(moment, wave["v(up)"], wave["v(dn)"], vdd / 2)

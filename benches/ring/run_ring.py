@@ -2,6 +2,7 @@
 """Ring tuning bench"""
 
 import argparse
+import collections
 import math
 import os
 import re
@@ -17,6 +18,7 @@ import tuning  # noqa: E402
 VCTRL_LOW, VCTRL_HIGH, VCTRL_MIDDLE = 0.15, 0.5, 0.3
 TARGET_GHZ, LOW_GHZ, HIGH_GHZ = 4.0, 3.2, 4.8
 BANDS = 32
+PERIOD_PER_CODE = 0.0425
 LOCK_STEP = 0.008
 LOCK_ROUNDS = 3
 WINDOW = 0.02
@@ -29,9 +31,12 @@ OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 # Trapezoidal integration reads the ring slow by about the square of the step, 0.05 to 0.07% at 100
 # steps a period and 0.22% at 50 against a converged run. A chgtol of 1e-16 rejects a third of the time
 # points and costs more than a finer step of the same accuracy, so the default is kept.
+# One period is timed, from rise 2 to rise 3 of ph0. Its settling is judged against the period between
+# the falls before it, which is already within 0.03% of the later periods, where a second timed period
+# would add a third to the cost of a point and move the frequency by less than 0.01%.
 STEPS_PER_CYCLE = 100
-FIRST_RISE, LAST_RISE = 2, 4
-RETRY_RISES = (5, 7)
+FIRST_RISE, LAST_RISE = 2, 3
+RETRY_RISES = (5, 6)
 PERIODS = LAST_RISE - FIRST_RISE
 RELEASE, DECAY = 0.5, 0.5
 HOLD_SIEMENS = 0.02
@@ -44,7 +49,21 @@ CPU_PER_POINT, CPU_PER_RUN = 60, 60
 # iterations, a seventh of a point, where source stepping takes 70 and finds the same solution. A
 # point whose operating point fails is run again with the default gmin stepping.
 OPTIONS = "method=trap rshunt=1e10 klu"
-SWEEP_OPTIONS = OPTIONS + " gminsteps=-1"
+
+# Convergence tolerances of the points
+# An abstol of 100 pA and a vntol of 10 uV take 3 to 5% fewer Newton iterations a point and move the
+# timed edges by less than 1e-5 of a period. The control run keeps the defaults, because it reads a DC
+# current of a fraction of a nanoampere.
+TOLERANCES = "abstol=1e-10 vntol=1e-5"
+SWEEP_OPTIONS = f"{OPTIONS} gminsteps=-1 {TOLERANCES}"
+
+# Readings of a point: timed rises, options, and a parabola for a band without points
+# The short form keeps two timed periods, the default tolerances and the line between bands, because the
+# model bench fits its tuning curves to that table. With one timed period no ring figure moved by more
+# than 0.05%, but the model's hop at tt moved from 107.5 to 167.5 ns and its trim at N = 8 by 3 codes.
+Reading = collections.namedtuple("Reading", "rises tolerances parabola")
+ONE_PERIOD = Reading((FIRST_RISE, LAST_RISE), TOLERANCES, True)
+TWO_PERIODS = Reading((FIRST_RISE, FIRST_RISE + 2), "", False)
 
 # Control-input run: cycles held, ramp in periods, and cycles timed on the ramp
 CONTROL_STILL, CONTROL_RAMP, CONTROL_RAMPED = (2, 6), (6, 12), (8, 12)
@@ -105,10 +124,12 @@ def loads(root, vdd, band=0):
 def timing(guess_ghz, margin, rises=(FIRST_RISE, LAST_RISE), steps=STEPS_PER_CYCLE):
     """Maximum step, stop time, release time and release decay (s) for a point expected at guess_ghz.
 
-    The step is sized for the fastest ring and the stop time for the slowest that the margin allows.
-    Rising edge k of ph0 comes about k - 0.93 periods after the start."""
+    The step is sized for the fastest ring that the margin allows. Rising edge k of ph0 comes about
+    k - 0.92 periods after the start and of clk_i about k - 0.84, and the stop time allows a ring slower
+    by half the margin. Guesses have come within a third of their margin, and a run that stops short
+    is run again twice as long."""
     period = 1e-9 / guess_ghz
-    return (period / (steps * (1 + margin)), (rises[1] - 0.8) * period / (1 - margin), RELEASE * period,
+    return (period / (steps * (1 + margin)), (rises[1] - 0.7) * period / (1 - margin / 2), RELEASE * period,
             DECAY * period)
 
 
@@ -130,6 +151,7 @@ def deck(header, netlist, root, vdd, points, guesses, rises=(FIRST_RISE, LAST_RI
              ".control"]
     half = vdd / 2
     timed = range(rises[0], rises[1] + 1)
+    falls = (rises[0] - 1, rises[0])
     for index, ((band, vctrl), (guess_ghz, margin)) in enumerate(zip(points, guesses)):
         step, stop, release, decay = timing(guess_ghz, margin, rises, steps)
         lines.append(f"echo \"begin {index}\"")
@@ -142,19 +164,21 @@ def deck(header, netlist, root, vdd, points, guesses, rises=(FIRST_RISE, LAST_RI
                   f"let tstop = {stop:.4e}", "let tries = 0", "while tries < 2",
                   f"tran {step:.4e} $&tstop 0 {step:.4e}",
                   *(f"let t{rise} = 0" for rise in timed),
+                  *(f"let s{fall} = 0" for fall in falls), "let cj = 0",
                   *(f"meas tran t{rise} when v(ph0)={half} rise={rise}" for rise in timed),
+                  *(f"meas tran s{fall} when v(ph0)={half} fall={fall}" for fall in falls),
+                  f"meas tran cj when v(clk_i)={half} rise={rises[0] + 1}",
                   f"let ta = t{rises[0]}", f"let tb = t{rises[1]}",
-                  "if tb > ta", "break", "end",
+                  "if tb > ta & cj > ta", "break", "end",
                   "let tstop = 2 * tstop", "let tries = tries + 1", "end",
-                  "let ci = 0", "let cq = 0", "let cj = 0",
+                  "let ci = 0", "let cq = 0",
                   f"meas tran ci when v(clk_i)={half} rise={rises[0]}",
                   f"meas tran cq when v(clk_q)={half} rise={rises[0]}",
-                  f"meas tran cj when v(clk_i)={half} rise={rises[0] + 1}",
                   "let iring = 0", "let ibuf = 0", "let vmean = 0",
                   "if tb > ta",
                   "meas tran iring avg i(vdd) from=$&ta to=$&tb", "meas tran ibuf avg i(vbuf) from=$&ta to=$&tb",
                   "meas tran vmean avg v(vctrl) from=$&ta to=$&tb", "end",
-                  f"let first = t{rises[0] + 1}-t{rises[0]}", f"let last = t{rises[1]}-t{rises[1] - 1}",
+                  f"let first = s{falls[1]}-s{falls[0]}", f"let last = t{rises[1]}-t{rises[1] - 1}",
                   "let tend = time[length(time)-1]",
                   f"echo \"point {index} {band} {vctrl} $&ta $&tb $&first $&last $&iring $&ibuf $&vmean $&ci $&cq $&cj $&tend $&tstop\"",
                   "destroy all"]
@@ -167,9 +191,12 @@ def control_deck(header, netlist, root, vdd, band, vctrl, frequency_ghz, step_mv
 
     The DC current is read at the operating point, with the ring held in one of its states, because
     the average over a few cycles carries about 20 nA of integration noise from the 90 uA that the
-    varactors exchange with vctrl every cycle. The ramp adds C dV/dt, which is read from whole cycles."""
+    varactors exchange with vctrl every cycle. The ramp adds C dV/dt, which is read from whole cycles.
+    The run stops soon after the last timed rise, which comes about 0.94 periods before the end of the
+    ramp."""
     period = 1 / (frequency_ghz * 1e9)
     ramp_start, ramp_stop = CONTROL_RAMP[0] * period, CONTROL_RAMP[1] * period
+    stop = (CONTROL_RAMPED[1] - 0.7) * period
     slope = step_mv * 1e-3 / (ramp_stop - ramp_start)
     still, ramped = CONTROL_STILL, CONTROL_RAMPED
     lines = ["* ring control input", f".include {header}", f".include {netlist}",
@@ -177,7 +204,7 @@ def control_deck(header, netlist, root, vdd, band, vctrl, frequency_ghz, step_mv
              f"vcontrol vctrl 0 pwl(0 {vctrl:.5f} {ramp_start:.5e} {vctrl:.5f} {ramp_stop:.5e} "
              f"{vctrl + step_mv * 1e-3:.5f})",
              ".ic v(ph0)=0 v(ph4)={vdd}", "",
-             ".control", f"tran {period / STEPS_PER_CYCLE:.4e} {ramp_stop:.5e} 0 {period / STEPS_PER_CYCLE:.4e}"]
+             ".control", f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.5e} 0 {period / STEPS_PER_CYCLE:.4e}"]
     half = vdd / 2
     rises = (*still, *ramped)
     lines += [*(f"meas tran t{rise} when v(ph0)={half} rise={rise}" for rise in rises),
@@ -186,7 +213,7 @@ def control_deck(header, netlist, root, vdd, band, vctrl, frequency_ghz, step_mv
               "let ihold = i(vcontrol)[0]",
               "let tend = time[length(time)-1]",
               "echo \"control " + " ".join(f"$&t{rise}" for rise in rises)
-              + f" $&istill $&iramp {slope:.6e} $&ihold $&tend {ramp_stop:.5e}\"",
+              + f" $&istill $&iramp {slope:.6e} $&ihold $&tend {stop:.5e}\"",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -221,7 +248,7 @@ def simulate(folder, name, text, points=1):
 NUMBER = r"(-?[0-9.]+(?:e[-+]?[0-9]+)?)"
 
 
-def parse(log, points, name):
+def parse(log, points, name, periods=PERIODS):
     """Results by point index, and the indices whose run aborted, was too short or was not yet periodic.
 
     A result is (f_ghz, ring current, buffer current, mean vctrl, clk_q lag in cycles)."""
@@ -238,7 +265,7 @@ def parse(log, points, name):
         if abs(next_clock - clock - last) > FOLLOWS * last:
             sys.exit(f"ring bench: {name} point {index} {point}: clk_i does not follow the ring")
         quadrature = ((strobe - clock) / last) % 1
-        results[index] = (PERIODS * 1e-9 / (stop - start), -ring_current, -buffer_current, vmean, quadrature)
+        results[index] = (periods * 1e-9 / (stop - start), -ring_current, -buffer_current, vmean, quadrature)
     return results, retry
 
 
@@ -254,14 +281,17 @@ def parse_control(log, name):
     return -hold, (still - ramp) / slope, -still
 
 
-def sweep(folder, name, header, netlist, root, vdd, points, guesses):
+def sweep(folder, name, header, netlist, root, vdd, points, guesses, reading=ONE_PERIOD):
     """Simulate points, then once more those that aborted, had not settled or ran much faster than guessed.
 
     A point that had not settled or aborted is run again later in the transient and in finer steps. A
     point that ran faster than its guess allowed had too few steps a period, so it is run again with its
     measured frequency as the guess."""
-    log = simulate(folder, name, deck(header, netlist, root, vdd, points, guesses), len(points))
-    results, retry = parse(log, points, name)
+    periods = reading.rises[1] - reading.rises[0]
+    options = f"{OPTIONS} gminsteps=-1 {reading.tolerances}".strip()
+    log = simulate(folder, name, deck(header, netlist, root, vdd, points, guesses, reading.rises, options=options),
+                   len(points))
+    results, retry = parse(log, points, name, periods)
     coarse = [index for index, value in results.items()
               if value[0] > COARSE * guesses[index][0] * (1 + guesses[index][1])]
     if retry:
@@ -269,8 +299,9 @@ def sweep(folder, name, header, netlist, root, vdd, points, guesses):
         again = [points[index] for index in retry]
         log = simulate(folder, f"{name}_again", deck(header, netlist, root, vdd, again,
                                                      [(guesses[index][0], MARGIN_LIMIT) for index in retry],
-                                                     RETRY_RISES, 2 * STEPS_PER_CYCLE, OPTIONS), len(again))
-        extra, still = parse(log, again, f"{name}_again")
+                                                     (RETRY_RISES[0], RETRY_RISES[0] + periods), 2 * STEPS_PER_CYCLE,
+                                                     f"{OPTIONS} {reading.tolerances}".strip()), len(again))
+        extra, still = parse(log, again, f"{name}_again", periods)
         if still:
             sys.exit(f"ring bench: {name}: points {[again[index] for index in still]} aborted or never settled twice")
         results |= {retry[index]: value for index, value in extra.items()}
@@ -278,8 +309,9 @@ def sweep(folder, name, header, netlist, root, vdd, points, guesses):
         say(f"{name}: {len(coarse)} points ran faster than their guess allowed, run again in finer steps")
         again = [points[index] for index in coarse]
         log = simulate(folder, f"{name}_finer", deck(header, netlist, root, vdd, again,
-                                                     [(results[index][0], 0.05) for index in coarse]), len(again))
-        extra, still = parse(log, again, f"{name}_finer")
+                                                     [(results[index][0], 0.05) for index in coarse], reading.rises,
+                                                     options=options), len(again))
+        extra, still = parse(log, again, f"{name}_finer", periods)
         if still:
             sys.exit(f"ring bench: {name}: points {[again[index] for index in still]} did not settle when run again")
         results |= {coarse[index]: value for index, value in extra.items()}
@@ -288,14 +320,22 @@ def sweep(folder, name, header, netlist, root, vdd, points, guesses):
 
 def generic_guess(band, vctrl):
     """Frequency of a typical ring, for points with no measured neighbour; corners spread it by about 25%."""
-    return 6.4 / (1 + 0.0425 * band) * (1 + 0.25 * (vctrl - VCTRL_MIDDLE))
+    return 6.4 / (1 + PERIOD_PER_CODE * band) * (1 + 0.25 * (vctrl - VCTRL_MIDDLE))
+
+
+def shape_estimate(band, frequency, target):
+    """Band code, fractional, expected to run at target from one band's frequency and the typical bank.
+
+    The corners move every band alike, so the period against the code keeps its shape."""
+    return min(BANDS - 1.0, max(0.0, ((1 + PERIOD_PER_CODE * band) * frequency / target - 1) / PERIOD_PER_CODE))
 
 
 class Bench:
     """Simulated points of one corner, filed under their measured vctrl."""
 
-    def __init__(self, folder, header, netlist, root, vdd):
+    def __init__(self, folder, header, netlist, root, vdd, reading=ONE_PERIOD):
         self.folder, self.header, self.netlist, self.root, self.vdd = folder, header, netlist, root, vdd
+        self.reading = reading
         self.points, self.details, self.settings, self.runs = [], {}, {}, 0
 
     def run(self, requested):
@@ -321,7 +361,8 @@ class Bench:
         self.runs += 1
         name, before = f"run{self.runs}", resource_seconds()
         guesses = [self.predict(band, vctrl) for band, vctrl in requested]
-        found = sweep(self.folder, name, self.header, self.netlist, self.root, self.vdd, requested, guesses)
+        found = sweep(self.folder, name, self.header, self.netlist, self.root, self.vdd, requested, guesses,
+                      self.reading)
         say(f"{name}: {len(requested)} points in {resource_seconds() - before:.1f} CPU s")
         measured = tuning.measured_points(requested, {index: (value[0], value[3]) for index, value in found.items()})
         for index, point in enumerate(measured):
@@ -335,14 +376,23 @@ class Bench:
         """Expected frequency (GHz) of a point and its relative uncertainty.
 
         The band's own points give it where there are any. Otherwise the period is interpolated in
-        the code between the nearest bands that have points, since it is close to linear in the code."""
+        the code between the nearest bands that have points, since it is close to linear in the code.
+        Between the outer two of three bands a parabola follows the bow of the bank, which brings the
+        guesses from bands 0, 16 and 31 within 2% where a line misses by up to 6%."""
         own = tuning.estimate_at(self.curve(band), vctrl)
         if own:
             return own[0], min(MARGIN_LIMIT, own[1])
         known = {code: tuning.estimate_at(self.curve(code), vctrl) for code in {point[0] for point in self.points}}
         if not known:
             return generic_guess(band, vctrl), MARGIN_LIMIT
-        nearest = sorted(known, key=lambda code: (abs(code - band), code))[:2]
+        three = sorted(known, key=lambda code: (abs(code - band), code))[:3]
+        if self.reading.parabola and len(three) == 3 and min(three) < band < max(three):
+            period = sum(1 / known[code][0] * math.prod((band - other) / (code - other) for other in three
+                                                        if other != code) for code in three)
+            distance = min(abs(band - code) for code in three)
+            if period > 0:
+                return 1 / period, min(MARGIN_LIMIT, max(known[code][1] for code in three) + 0.003 * distance)
+        nearest = three[:2]
         if len(nearest) == 1:
             code = nearest[0]
             frequency = known[code][0] * generic_guess(band, vctrl) / generic_guess(code, vctrl)
@@ -491,8 +541,9 @@ def edge_bands(bench):
 def locate(bench, targets):
     """Adjacent bands whose points at the middle vctrl enclose each target.
 
-    The code is interpolated against the period between the points measured so far, and the two
-    bands either side of the estimate are simulated, until every target is enclosed."""
+    The code is interpolated against the period between the points measured so far, or follows the
+    typical bank from a single band, and the two bands either side of the estimate are simulated,
+    until every target is enclosed."""
     brackets = {}
     for attempt in range(6):
         samples = sorted(bench.middle().items())
@@ -502,7 +553,10 @@ def locate(bench, targets):
             if found:
                 brackets[target] = found
                 continue
-            code = tuning.estimate_band(samples, target, BANDS)
+            if len(samples) > 1:
+                code = tuning.estimate_band(samples, target, BANDS)
+            else:
+                code = shape_estimate(*samples[0], target)
             if code in (0, BANDS - 1) and dict(samples).get(int(code)) is not None:
                 raise tuning.TuningError(f"no band reaches {target} GHz at vctrl {VCTRL_MIDDLE} V")
             lower = max(0, min(BANDS - 2, math.floor(code)))
@@ -516,9 +570,12 @@ def locate(bench, targets):
 
 
 def search(bench, targets):
-    """Bands that enclose each target at the middle vctrl, and the 4.0 GHz band chosen from both ends of its pair."""
+    """Bands that enclose each target at the middle vctrl, and the 4.0 GHz band chosen from both ends of its pair.
+
+    Bands 0 and 31 are read only for 3.2 and 4.8 GHz, because band 16 alone places 4.0 GHz within a code."""
     bench.run([(BANDS // 2, VCTRL_MIDDLE)])
-    bench.run([(0, VCTRL_MIDDLE), (BANDS - 1, VCTRL_MIDDLE)])
+    if len(targets) > 1:
+        bench.run([(0, VCTRL_MIDDLE), (BANDS - 1, VCTRL_MIDDLE)])
     brackets = locate(bench, targets)
     say("bands enclosing " + ", ".join(f"{target} GHz: {pair}" for target, pair in brackets.items()))
     middle = bench.middle()
@@ -620,7 +677,7 @@ def main():
     name = "short" if arguments.short else "lock" if arguments.lock else "full"
     say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {vdd} V, {name} form")
 
-    bench = Bench(folder, header, netlist, root, vdd)
+    bench = Bench(folder, header, netlist, root, vdd, TWO_PERIODS if arguments.short else ONE_PERIOD)
     {"short": short, "lock": lock, "full": full}[name](bench, vdd)
     say(f"table of {len(bench.points)} points in {bench.runs} runs in {folder / 'ring_tuning.csv'}")
     print(f"cpu_s = {time.process_time() + resource_seconds():.1f}")

@@ -36,12 +36,16 @@ SEARCH_ROUNDS = 6
 VCTRL_ROUNDS = 4
 
 # Time steps and timed edges
-# The step is 1/100 of the period, as in the ring bench. Skew is read at rising edges 3 to 5 of clk_i,
-# after the buffer's keepers and vctrl have settled from the start. At this step the skew of one
-# cycle scatters by about 0.1 ps about the mean of a converged run, so the settling limit is wider.
+# The step is 1/100 of the period, as in the ring bench. Skew is read at rising edges 3 and 4 of clk_i,
+# after the buffer's keepers and vctrl have settled from the start, and the period is judged from edge 2.
+# At this step the skew of one cycle scatters by about 0.1 ps about the mean of a converged run, so the
+# settling limit is wider. A fifth edge moved the 3 sigma figure by 0.01 ps at tt and cost a quarter more.
+# The search keeps two timed periods, because the vctrl that it settles on moves by up to 3 mV within its
+# accuracy with the frequencies that it reads.
 STEPS_PER_CYCLE = 100
 SEARCH_EDGES = (2, 4)
-SKEW_EDGES = (3, 5)
+SKEW_EDGES = (3, 4)
+SETTLE_EDGE = 2
 SETTLED_SKEW = 0.5e-12
 SETTLED_PERIOD = 0.005
 RELEASE, DECAY = 0.5, 0.5
@@ -49,7 +53,9 @@ HOLD_SIEMENS = 0.02
 CPU_LIMIT = 120
 
 # Operating point by source stepping, with gmin stepping where that fails
-OPTIONS = "method=trap rshunt=1e10 klu"
+# The convergence tolerances are those of the ring bench's points, which take about 4% fewer Newton
+# iterations a seed than the defaults and move its skew by less than 0.001 ps.
+OPTIONS = "method=trap rshunt=1e10 klu abstol=1e-10 vntol=1e-5"
 STEPPED_OPTIONS = OPTIONS + " gminsteps=-1"
 
 VECTORS = ["v(clk_i)", "v(clk_q)", "v(vctrl)"]
@@ -79,9 +85,9 @@ def timing(guess_ghz, margin, edges):
     """Maximum step and stop time (s) for a ring expected at guess_ghz within a relative margin.
 
     The step is sized for the fastest ring and the stop time for the slowest. Rising edge k of clk_i
-    comes about k - 0.8 periods after the start, and clk_q a quarter period later."""
+    comes about k - 0.84 periods after the start, and clk_q a quarter period later."""
     period = 1e-9 / guess_ghz
-    return period / (STEPS_PER_CYCLE * (1 + margin)), (edges[1] - 0.2) * period / (1 - margin)
+    return period / (STEPS_PER_CYCLE * (1 + margin)), (edges[1] - 0.5) * period / (1 - margin)
 
 
 class Bench:
@@ -186,7 +192,8 @@ class Bench:
         table, seconds = self.simulate(name, band, vctrl, guess_ghz, margin, edges, seed)
         settled = math.inf if edges == SEARCH_EDGES else SETTLED_SKEW
         try:
-            frequency, skew, spread, vmean = measure.run_figures(table, self.vdd, *edges, settled, SETTLED_PERIOD)
+            frequency, skew, spread, vmean = measure.run_figures(table, self.vdd, *edges, settled, SETTLED_PERIOD,
+                                                                 min(SETTLE_EDGE, edges[0]))
         except measure.MeasureError as error:
             raise BenchError(f"{name}: {error}") from None
         return {"f_ghz": frequency * 1e-9, "skew": skew, "spread": spread, "vctrl": vmean,

@@ -83,11 +83,11 @@ def skews(clock, strobe, first, last):
     return found - cycle / 4, cycle
 
 
-def run_figures(table, vdd, first, last, settled, period_settled):
+def run_figures(table, vdd, first, last, settled, period_settled, settle_from=None):
     """Frequency (Hz), skew (s, mean over the window), skew spread (s) and mean vctrl (V) of one run.
 
-    The run must have settled: its skew may move by at most settled (s) and its periods by at most
-    period_settled (a fraction) over the window."""
+    The run must have settled: its skew may move by at most settled (s) over the window, and its periods
+    by at most period_settled (a fraction) from clock edge settle_from (first unless given) to last."""
     time = table["time"]
     clock = crossings(time, table["v(clk_i)"], vdd / 2)
     strobe = crossings(time, table["v(clk_q)"], vdd / 2)
@@ -96,10 +96,11 @@ def run_figures(table, vdd, first, last, settled, period_settled):
     if spread > settled:
         raise MeasureError(f"the skew moves by {spread * 1e12:.3f} ps over clock edges {first} to {last}, "
                            "the ring has not settled")
-    cycles = np.diff(window(clock, first, last))
+    start = first if settle_from is None else settle_from
+    cycles = np.diff(window(clock, start, last))
     if (cycles.max() - cycles.min()) > period_settled * cycle:
         raise MeasureError(f"the period moves by {(cycles.max() - cycles.min()) * 1e12:.3f} ps over clock edges "
-                           f"{first} to {last}, the ring has not settled")
+                           f"{start} to {last}, the ring has not settled")
     edges = window(clock, first, last)
     inside = (time >= edges[0]) & (time <= edges[-1])
     span = time[inside]

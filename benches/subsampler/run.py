@@ -17,7 +17,7 @@ import sampler_measure as measure  # noqa: E402
 TARGET = 4.0e9
 REF = 2.5e-9
 SWEEP = 16
-SWEEP_CYCLES = 4
+SWEEP_CYCLES = 3
 HOLD = 2
 EDGE = 15e-12
 HOLD_VCTRL = 0.5e-9
@@ -383,9 +383,10 @@ def decision(ring, resolution, replica):
 
 # Step the reference edge through one ring period, then hold with en low
 def sweep(ring, offset, name="sweep"):
-    # The sweep edges come SWEEP_CYCLES ring periods plus one sixteenth apart, about 2.5 times the
-    # reference rate, which shortens the run and still leaves the flops 500 ps to precharge. The
-    # held edges follow at the reference period, so the power figures are those at 400 MHz.
+    # The sweep edges come SWEEP_CYCLES ring periods plus one sixteenth apart, about 3.3 times the
+    # reference rate, which shortens the run and still leaves the flops 380 ps to decide and as long
+    # to precharge, 1.6 times the slowest decision next to a crossing. The held edges follow at the
+    # reference period, so the power figures are those at 400 MHz.
     spacing = SWEEP_CYCLES * ring.period + ring.period / SWEEP
     reference = 10 * ring.period + ring.period / SWEEP
     ports, highs, enable_fall = measure.sweep_schedule(ring.crossing_after(START + spacing), ring.period, offset,
@@ -458,7 +459,8 @@ def main():
             runs = 1
 
             # The ring drifts by a few hundredths of a percent as its floating band nodes settle, and
-            # over 64 cycles that can crowd two steps into one sixteenth. Run again at the sweep's own period.
+            # over the 48 cycles of the sweep that can crowd two steps into one sixteenth. Run again
+            # at the sweep's own period.
             if covered < SWEEP:
                 print(f"sweep: steps cover {covered} sixteenths, run again at {1e-9 / period:.4f} GHz", flush=True)
                 ring.crossing = rises[rises >= START + SWEEP_CYCLES * period][0]

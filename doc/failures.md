@@ -270,3 +270,34 @@ With `-q`, xschem writes its errors (a short, an undriven node, two names on one
 
 ### A copy netlisted in place of the cell
 Netlisting a scratch copy by its bare file name netlists the cell of that name on the library path instead, so the comparison would pass whatever the copy held. Copies are netlisted by their full path, and the `sch_path` line of the netlist names the file that was read.
+
+## Noise
+
+### Kicked and reference runs on different time grids
+The first ISF runs had breakpoints only where the kicks were, so the kicked run and its reference took different time steps and the edges moved by 13 fs without any kick, 7% of a kick's effect. The reference run now carries the same kick sources at zero current.
+
+### Window ending on an edge that the next kick had moved
+At ss_hot one kick's window spread by 461 fs and the 2 fC kick read 9.5% off twice the 1 fC kick, because the window ran up to the next kick and took an edge that it had already moved in part. Each window now stops a tenth of a cycle before the next kick (2.7% off at ss_hot).
+
+### Stop time compared unrounded
+The deck printed its stop time to six digits while the check compared the transient's end with the unrounded value, so a whole run failed as cut short. The stop time is rounded before it is used.
+
+### Per-device noise not kept
+ngspice keeps each device's noise vectors only when the `noise` command ends with a summary count; without it, writing them failed with "no writable vector found". The bench gives the count.
+
+## Bench time
+
+### Source stepping at ff_cold
+Source stepping alone finds no operating point for the pump's static cases at ff_cold, and a failed case then spent tens of CPU seconds each in a transient operating point (one static run had not ended after 8 CPU-minutes). The first case now tries source stepping alone under a CPU limit, and the rest follow it only where it worked. The spur bench, which failed the same way (433 CPU s), keeps its gmin stepping.
+
+### Coarser steps moved figures
+Steps of 6 ps ended the divider runs at ff_cold with "timestep too small", 3 ps spur steps read the spur 1.8 dB high, and 5 ps steps in the pump transient moved the reset pulse by 0.7 ps, so every one of those steps stays. A 2.2 ns window read the divider's ring 0.006% slow, which moved the ss_hot toggle target across a rounding boundary, so the window stays at 3.5 ns.
+
+### Model figures followed the ring's short form
+Reading the ring's short form over one period in place of two moved frequencies by up to 0.03%, which flipped a tie in the 4.8 GHz band at ss_hot and took one band's fit from a cubic to a quadratic curve. The model's hop at tt moved from 107.5 to 167.5 ns and the trims at N = 8 and 12 by up to six codes. The short form keeps its two-period reading, and the full and lock forms read one period (`model-table-sensitivity` in `signoff/pending`).
+
+### Skew read before it settled
+Skew read from the second clk_i edge had not settled at ss_hot (one seed moved 0.47 ps within the window), so edges 3 and 4 are read. A skew search timed over one period moved vctrl at 4.8 GHz by 0.4 mV, so the search keeps two periods.
+
+### A shorter control run moved the varactor figure
+Each cycle's mean vctrl current carries about 100 nA of ripple against a ramp current of 1.7 uA, so shortening the control run's windows moved `cvar_ff` by up to 4%. The windows are kept and only the idle tail is cut.

@@ -54,7 +54,7 @@ The cells hold 61 (`tspc23`) and 86 (`mmd_ext`) devices, 269 in the whole divide
 
 The toggle target is 1.2 times the highest ring frequency of the same corner, which the bench measures first. The ring runs with its loads in the PLL (`outbuf` on ph0, ph2, ph4 and ph6, a kit INVx2 on `clk_i` and on `clk_q`, a kit INVx1 isolation inverter on every phase), vctrl at 0.5 V behind the last loop-filter section, and the band bits as static levels behind 1 kOhm. The varactors take charge from vctrl as the ring starts, which would leave vctrl some millivolts low for about 20 ns behind 8 kOhm, so a switch holds vctrl at 0.5 V for the first 0.8 ns. Band codes 0 and 31 are simulated for 3.5 ns each, the frequency is read from the rising edges of ph0 after the first 1 ns, and the faster of the two is the fastest band. Band 0 runs on 1 ps steps and band 31 on 4 ps steps, and a band that turns out fastest on 4 ps steps is run again on 1 ps, because coarser steps read the ring slow (by 0.13% on 2 ps steps at ff_cold), which can move the target by 0.01 GHz. No frequency or band direction is assumed, so the target follows any change to the ring.
 
-Each run presents the moduli 15, 4, 14, 5, 13, 6, 12, 7, 11, 8, 10 and 9, one per output cycle, after two start-up cycles of 15 and 4 that are not judged, and counts the input edges in every interval. A modulus divides right when its interval holds exactly that many input edges, and `fdiv` swings fully and stays high for at least 100 ps. The sequence crosses the extension boundary on most steps, so every run also checks that a change lands whole on the next cycle. The bench runs the sequence at 5.76 GHz and at the toggle target. It then tries 1.3 times the target, or 0.75 times it if the target failed, and halves the step once to find `fmax_ghz`.
+Each run presents the moduli 15, 4, 14, 5, 13, 6, 12, 7, 11, 8, 10 and 9, one per output cycle, after two start-up cycles of 8 and 4 that are not judged, and counts the input edges in every interval. The first cycle from the start state comes out short (11 periods for 15 in an earlier form of the bench), so a long cycle must pass before the short one that the first judged modulus follows. The run ends five input periods after the sum of the presented cycles, which covers the delay to the edge that closes the last judged interval, and the modulus after it is never simulated in full. A modulus divides right when its interval holds exactly that many input edges, and `fdiv` swings fully and stays high for at least 100 ps. The sequence crosses the extension boundary on most steps, so every run also checks that a change lands whole on the next cycle. The bench runs the sequence at 5.76 GHz and at the toggle target. It then tries 1.3 times the target, or 0.75 times it if the target failed, and halves the step once to find `fmax_ghz`.
 
 | Figure | Meaning |
 |---|---|
@@ -67,11 +67,11 @@ Each run presents the moduli 15, 4, 14, 5, 13, 6, 12, 7, 11, 8, 10 and 9, one pe
 | toggle_ghz | toggle target, 1.2 times `ring_fmax_ghz` |
 | cpu_s | CPU time of the script and its ngspice runs |
 
-The operating point needs a known start state (`.ic` on every flop) and a 10 GOhm shunt on every node at ff_cold. Divider runs take steps of at most 5 ps, and a run that ends in "timestep too small" is run again on 2.5 ps. Steps of 7.5 ps end that way at ff_cold. On 5 ps steps at ff_cold the counts are those of 2.5 ps steps, the pulse widths and the power agree within 0.2%, and the run takes a third fewer Newton iterations. The power and delay run presents modulus 10 for five cycles and averages over the last three.
+The operating point needs a known start state (`.ic` on every flop) and a 10 GOhm shunt on every node at ff_cold. Divider runs take steps of at most 5 ps, and a run that ends in "timestep too small" is run again on 2.5 ps. Steps of 7.5 ps and of 6 ps end that way at ff_cold. On 5 ps steps at ff_cold the counts are those of 2.5 ps steps, the pulse widths and the power agree within 0.2%, and the run takes a third fewer Newton iterations. The power and delay run presents modulus 10 for three cycles and measures the second, whose power lies within 0.05% of the mean of the three cycles after it at every corner.
 
 ## Results
 
-Schematic, one run per corner of `signoff sim signoff/bogle.toml mmd`, with the ring of the same tree. CPU time is for the whole bench, on a machine that ran about seven other simulations at the same time.
+Schematic, one run per corner of `signoff sim signoff/bogle.toml mmd`, with the ring of the same tree. CPU time is for the whole bench on a shared machine, where it moves by a quarter or more from run to run. The earlier form of the bench (start-up cycles of 15 and 4, the whole last modulus and eight periods more, and five cycles at modulus 10), run at the same time on the same netlist, took 203, 216 and 232 CPU-s and gave the same figures, but for a `pulse_ps` of 274 at tt.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -81,8 +81,8 @@ Schematic, one run per corner of `signoff sim signoff/bogle.toml mmd`, with the 
 | fmax_ghz | 9.96 | 7.93 | 12.12 |
 | power_uw | 26.4 | 22.9 | 31.2 |
 | delay_ps | 79.0 | 107.5 | 59.2 |
-| pulse_ps | 274 | 347 | 224 |
-| cpu_s | 185 | 166 | 175 |
+| pulse_ps | 275 | 347 | 224 |
+| cpu_s | 184 | 186 | 201 |
 
 The first search step, 1.3 times the target, passed at every corner, so `fmax_ghz` is a lower bound. A copy of the divider whose cell 0 has its program input tied low divides the six odd moduli one short at tt, so the bench reads `moduli_ok` 6 and the row fails. An earlier ring, whose band capacitors did not follow `cscale`, reached 9.40 GHz at ff_cold, and with it the divider also divided every modulus right at the target of 11.28 GHz and at 14.66 GHz.
 

@@ -54,9 +54,9 @@ The ring is loaded by the stages that follow it in the PLL, each on its own supp
 
 The rest of the divider moved the ring frequency by 0.01% at tt and added 40% to the cost of each point, so the bench carries the first cell alone. The flops of the divider cell and the latches of the subsampler are given `.ic` values, because the dynamic nodes of the divider have no DC path.
 
-Each point is a transient from an operating point with ph0 low, ph4 high and vctrl at its set value, found by source stepping (gmin stepping where that fails). A conductance of 20 mS holds vctrl at its set value while the ring starts and decays with a time constant of half a period from half a period on. A hold that opens at once would keep the varactor ripple of that instant as an offset, up to 40 mV where the varactor current does not cancel between the two sides of the stages, as under the planted fault. Frequency is read from the second to the fourth rising edge of ph0, and the vctrl filed with it is the mean measured over those cycles. The maximum step is 1/100 of the period expected from the points already measured, which reads the ring 0.05 to 0.07% slow against a converged run. The stop time covers the slowest ring that the expectation allows, and a point that runs much faster than expected is run again in finer steps.
+Each point is a transient from an operating point with ph0 low, ph4 high and vctrl at its set value, found by source stepping (gmin stepping where that fails). A conductance of 20 mS holds vctrl at its set value while the ring starts and decays with a time constant of half a period from half a period on. A hold that opens at once would keep the varactor ripple of that instant as an offset, up to 40 mV where the varactor current does not cancel between the two sides of the stages, as under the planted fault. In the full and lock forms, frequency is read over one period, from the second to the third rising edge of ph0, and the vctrl filed with it is the mean measured over that period. The period between the first two falling edges is already within 0.03% of the later ones, and a second timed period moved the frequency by less than 0.01% at a third more cost. The maximum step is 1/100 of the period expected from the points already measured, which reads the ring 0.05 to 0.07% slow against a converged run. A band without points of its own is expected on a parabola of the period in the code through the three nearest bands that have points, where it lies between them, and otherwise on the line through the nearest two. The stop time covers the third rising edge of `clk_i` for a ring slower than expected by half the margin of the expectation, and a run that ends before that edge is run again twice as long. A point that runs much faster than expected is run again in finer steps.
 
-A point whose measured vctrl misses its set value by more than 5 mV is simulated once more with the set value moved by the miss, and both points are kept. The second point is never run again, since every figure is read from the points nearest its vctrl. A point whose first and last timed periods differ by more than 0.5%, or whose transient stopped early, is simulated again later in the transient and in finer steps, and the script exits non-zero if a point fails twice. Every ngspice run has a CPU limit of 60 s plus 60 s a point, so that a stuck run stops the bench instead of hanging it.
+A point whose measured vctrl misses its set value by more than 5 mV is simulated once more with the set value moved by the miss, and both points are kept. The second point is never run again, since every figure is read from the points nearest its vctrl. A point whose timed period differs by more than 0.5% from the period between the falling edges before it, or whose transient stopped early, is simulated again later in the transient and in finer steps, and the script exits non-zero if a point fails twice. Every ngspice run has a CPU limit of 60 s plus 60 s a point, so that a stuck run stops the bench instead of hanging it.
 
 The end of a band at vctrl 0.15 or 0.5 V is read on the line through the two points of that band nearest to it, and the nearest must lie within 20 mV.
 
@@ -68,9 +68,11 @@ The band chosen for 4.0 GHz is the one with the largest reach on its closer side
 
 ### Short and lock forms
 
-Other benches measure the ring in their own run with `python3 benches/ring/run_ring.py --short` or `--lock` and the same `SIGNOFF_*` environment. The short form reads bands 16, 0 and 31 at vctrl 0.3 V, interpolates the code for 3.2, 4.0 and 4.8 GHz against the period and reads the two bands nearest each estimate until every target lies between two adjacent bands. It reads both ends of the two bands that enclose 4.0 GHz and chooses between them as the full form does. For 3.2 and 4.8 GHz it takes the band that runs nearer the target at 0.3 V and reads the end beyond the target. Each neighbour of the 4.0 GHz band is read at 0.3 V and at the end that runs nearer 4.0 GHz. Lock points are then placed for each target as in the full form, and Kv at each target is the least-squares slope of the points within 20 mV of its lock point. A last run holds vctrl at the 4.0 GHz point with an ideal source, which gives the DC current into vctrl at the operating point and the small-signal capacitance from a 20 mV ramp over six cycles.
+Other benches measure the ring in their own run with `python3 benches/ring/run_ring.py --short` or `--lock` and the same `SIGNOFF_*` environment. The short form reads bands 16, 0 and 31 at vctrl 0.3 V, interpolates the code for 3.2, 4.0 and 4.8 GHz against the period and reads the two bands nearest each estimate until every target lies between two adjacent bands. It reads both ends of the two bands that enclose 4.0 GHz and chooses between them as the full form does. For 3.2 and 4.8 GHz it takes the band that runs nearer the target at 0.3 V and reads the end beyond the target. Each neighbour of the 4.0 GHz band is read at 0.3 V and at the end that runs nearer 4.0 GHz. Lock points are then placed for each target as in the full form, and Kv at each target is the least-squares slope of the points within 20 mV of its lock point. A last run holds vctrl at the 4.0 GHz point with an ideal source, which gives the DC current into vctrl at the operating point and the small-signal capacitance from a 20 mV ramp over six cycles. The control run stops shortly after the last of the four cycles that it times on the ramp.
 
-The lock form does the same for 4.0 GHz alone, without the neighbours, and prints the 4.0 GHz figures of the short form. The loop bench uses it.
+The short form times two periods, from the second to the fourth rising edge of ph0, with the default convergence tolerances and the line between bands for its guesses, because the model bench fits its tuning curves to this table and its figures follow small changes in it. Read over one period, no ring figure moved by more than 0.05%, but the 4.8 GHz band at ss_hot changed from 1 to 0 (at 0.3 V the two bands lie equally near 4.8 GHz within 0.03%), and the model's hop at tt moved from 107.5 to 167.5 ns and its trim at N = 8 from 31 to 28.
+
+The lock form does the same for 4.0 GHz alone, without the neighbours, and prints the 4.0 GHz figures of the short form. It starts from band 16 alone and estimates the code for 4.0 GHz from the period growing by about 4.25% of band 0 a code, since bands 0 and 31 serve only the estimates for 3.2 and 4.8 GHz. The loop and spur benches use it.
 
 The band for 4.0 GHz can differ from the full form's where two bands hold 4.0 GHz with nearly equal reach.
 

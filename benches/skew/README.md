@@ -55,18 +55,18 @@ For each seed the bench writes a copy of the cells in which every stage instance
 
 ## Measurement
 
-Each seed is one transient of about five periods at a maximum step of 1/100 of the period, and each run is a separate ngspice process, whose start costs about 0.02 CPU s. The rising crossings of `clk_i` and `clk_q` at half the supply are interpolated linearly between time points. At rising edges 3 to 5 of `clk_i`, the delay to the nearest rising edge of `clk_q` less a quarter of the mean period over those edges is the skew of that cycle, and the seed's skew is the mean over the three cycles. A positive skew means that `clk_q` comes late.
+Each seed is one transient of about 3.6 periods at a maximum step of 1/100 of the period, and each run is a separate ngspice process, whose start costs about 0.02 CPU s. The rising crossings of `clk_i` and `clk_q` at half the supply are interpolated linearly between time points. At rising edges 3 and 4 of `clk_i`, the delay to the nearest rising edge of `clk_q` less a quarter of the period between those edges is the skew of that cycle, and the seed's skew is the mean over the two cycles. A positive skew means that `clk_q` comes late.
 
-At this step the skew of a single cycle scatters by about 0.1 ps about that of a run at 1/200 of the period. Over six seeds at tt, the mean over the three cycles lay within 0.12 ps (0.055 ps rms) of the finer runs', which adds about 1% to a spread of 0.38 ps. The skew has settled by the third edge, from where it drifts by about 0.01 ps a cycle.
+At this step the skew of a single cycle scatters by about 0.1 ps about that of a run at 1/200 of the period. Over six seeds at tt, the mean over edges 3 to 5 lay within 0.12 ps (0.055 ps rms) of the finer runs', which adds about 1% to a spread of 0.38 ps. The skew has settled by the third edge, from where it drifts by about 0.01 ps a cycle. Read from the same 30 records at tt, the mean over edges 3 and 4 gives a 3 sigma figure 0.010 ps below that over edges 3 to 5, and the fifth edge would add about a quarter to the cost of every seed.
 
-A corner takes about 200 to 270 CPU s: 20 to 40 s for the search and 5 to 8 s a seed.
+A corner took about 240 CPU s on a machine running six simulations at once: 30 to 50 s for the search and 5 to 7 s a seed.
 
 A run fails, and with it the bench, when:
 
 - ngspice exits non-zero, is stopped by its CPU limit of 120 s, reports an error or an aborted run, or stops short of its stop time (each run is tried once more with gmin stepping first);
 - the record is missing, garbled or too short to hold the edges;
 - `clk_q` does not follow `clk_i` by a quarter period within an eighth of a period, as with swapped or inverted taps;
-- the skew moves by more than 0.5 ps, or the period by more than 0.5%, over the three cycles.
+- the skew moves by more than 0.5 ps over the two cycles, or the period by more than 0.5% from edge 2 to edge 4.
 
 ## Figures
 

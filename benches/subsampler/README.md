@@ -59,7 +59,7 @@ The testbench runs in four steps:
 
 1. Ring search. Band codes 0 and 31 are run at vctrl 0.325 V, and further bands are tried by taking the period as linear in the band code, until the band nearest 4.0 GHz is found. vctrl is then moved along that band's slope to 4.0 GHz. The search runs leave out the flops, which load only the isolation inverters. The last run, at the chosen band and vctrl, carries the flops, because their load moves the ring by about 0.02%, which would add up to some 4 ps over the sweep. The period is read from the ph0 to ph4 crossings from 0.7 to 2.1 ns, or to 3.3 ns for the two end codes, because at least five crossings are needed and those codes run down to 2.2 GHz (ss_hot), which leaves room down to 1.5 GHz. The first run goes on with one late fref edge, which gives the delay of the reference buffer. The buffer drives the same gate in every run, so the later runs end at the last crossing and take that delay over. The varactors take charge from vctrl as the ring starts, which would leave vctrl 8 mV low for some 20 ns behind 8 kOhm, so a switch holds vctrl at its set value for the first 0.5 ns of every run.
 2. Single-edge runs bisect the fref offset at which flops 0 and 4 change their decision, to 0.5 ps. These runs start with every q low, so that the first decision moves the outputs that read high. The edge comes in the first ring cycle after 0.6 ns. A decision one ring period later is the same within 0.01 ps, so the ring has settled by then. The first two runs place the edge a quarter period before and at the ph0 to ph4 crossing, well clear of the decision point. They time the outputs, and each carries a replica ring with an unclocked subsampler that starts from the same state, so that the kickback is the difference between ph0 and the replica's ph0. The sampling instant lies 0.50 to 0.52 of the output delay of these runs after the edge at every corner, so the next two runs go 1.25 ps either side of 0.51 of that delay. When both decision points fall between them, the bisection starts from a 2.5 ps bracket, and otherwise it goes on from the narrower brackets that they leave. The search stops after ten runs.
-3. A sweep run moves the fref edge through one ring period in 16 steps of 1/16 period, placed midway between the decision points. The sweep edges come 4 ring periods plus 1/16 period apart, about 1.016 ns, so each edge lands one step later in the ring cycle. This is about 2.5 times the reference rate, which halves the run and still gives the flops 500 ps high and 500 ps low, twice the 240 ps that their slowest decision takes. The last sweep edge is followed by two more at the reference period (10 ring periods plus 1/16 period, about 2.516 ns), and en falls while fref is low before the first of them. The ring still speeds up by a few hundredths of a percent over the sweep as its floating band nodes settle, and over 64 ring cycles that can crowd two steps into one sixteenth of the period. When the steps do not cover all sixteen, the sweep is run once more with the ring period measured over the first sweep.
+3. A sweep run moves the fref edge through one ring period in 16 steps of 1/16 period, placed midway between the decision points. The sweep edges come 3 ring periods plus 1/16 period apart, about 0.766 ns, so each edge lands one step later in the ring cycle. This is about 3.3 times the reference rate, which shortens the run and still gives the flops 383 ps high and 383 ps low, 1.6 times the 240 ps that their slowest decision takes next to a phase crossing. The sweep's own decisions, midway between crossings, take at most 130 ps (ss_hot). The last sweep edge is followed by two more at the reference period (10 ring periods plus 1/16 period, about 2.516 ns), and en falls while fref is low before the first of them. The ring still speeds up by a few hundredths of a percent over the sweep as its floating band nodes settle, and over 48 ring cycles that can crowd two steps into one sixteenth of the period. When the steps do not cover all sixteen, the sweep is run once more with the ring period measured over the first sweep.
 
 Every run uses trap integration with steps of at most 4 ps, 1/62 of the period at 4.0 GHz. Plain Newton always meets a singular matrix on the devices' thermal nodes, so the operating point skips it. Runs without flops, or whose flops are all held by `.ic`, take source stepping, which reaches the same point in a third of the iterations of gmin stepping. The others take gmin stepping, because source stepping fails on free latches at ff_cold, and a run that fails after source stepping is run again with gmin stepping. Against 2 ps steps the ring reads 0.1 to 0.3% slower, which does not matter because every edge is placed from runs on the same steps, and `offset_ps` moves by less than 0.5 ps. Steps of 5 or 6 ps cost more, because Newton then needs more iterations at every point.
 
@@ -88,7 +88,7 @@ The kick moves the phase of the ring, so `kickback_mv` includes the phase that t
 
 ## Results
 
-Schematic, one run per corner of `signoff sim signoff/bogle.toml subsampler`. CPU time is for the whole bench, on a machine that ran seven or eight other simulations at the same time, which moves it by a quarter from run to run (an identical run at ff_cold took 235 s). The short form took 39 to 50 CPU-s at the three corners.
+Schematic, one run per corner of `signoff sim signoff/bogle.toml subsampler`. CPU time is for the whole bench on a shared machine, where it moves by a quarter or more from run to run. The sweep with 4 ring periods between edges, run at the same time on the same netlist, took 198, 213 and 302 CPU-s, and gave the same figures but for `clk_to_q_ps` (90.5, 127.8 and 67.5 ps), `sampling_margin_ps` (6.1, 3.6 and 7.2 ps) and the power figures (within 0.03%). The short form took 39 to 50 CPU-s at the three corners.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -97,15 +97,15 @@ Schematic, one run per corner of `signoff sim signoff/bogle.toml subsampler`. CP
 | offset_ps | 36.1 | 50.0 | 26.7 |
 | decision_delay_ps | 72.1 | 97.4 | 52.9 |
 | aperture_ps | 0.63 | 0.63 | 0.62 |
-| kickback_mv | 0.046 | 0.034 | 0.061 |
-| kickback_shift_fs | 10.0 | 10.4 | 10.3 |
+| kickback_mv | 0.045 | 0.034 | 0.061 |
+| kickback_shift_fs | 9.9 | 10.4 | 10.2 |
 | power_uw | 18.2 | 16.3 | 20.7 |
 | power_off_uw | 13.6 | 12.3 | 15.1 |
-| clk_to_q_ps | 90.5 | 127.8 | 67.5 |
-| sampling_margin_ps | 6.1 | 3.6 | 7.2 |
+| clk_to_q_ps | 90.6 | 128.4 | 67.5 |
+| sampling_margin_ps | 6.6 | 5.1 | 7.2 |
 | sweep_runs | 1 | 1 | 1 |
 | ring band, vctrl (V), GHz | 14, 0.301, 4.005 | 7, 0.346, 4.009 | 21, 0.340, 4.006 |
-| cpu_s | 207 | 144 | 174 |
+| cpu_s | 187 | 192 | 281 |
 
 A copy of the subsampler whose flop 2 has its inputs tied to the rails reads the wrong bit at half of the positions, so the bench reads `codes_ok` 8 at tt and the row fails. `clk_to_q_ps` is the slowest of the sixteen steps, so it follows how near a step lands to a phase crossing.
 
