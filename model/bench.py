@@ -9,6 +9,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -570,14 +571,24 @@ def check_assertions(run):
 
 
 SCENARIO_NAMES = ("main", "untrimmed", "n8", "n12", "cal_fail", "creep")
+SCENARIO_JOBS = int(os.environ.get("BOGLE_SCENARIO_JOBS", "4"))
 
 
-def model_bench(params_path, folder):
+def built(folder):
+    """The model that an earlier build-only run left in folder, with the kind of its logic."""
+    folder = Path(folder).resolve()
+    binary = folder / "obj" / "Vbogle_model"
+    if not binary.exists():
+        raise BenchError(f"no model was built in {folder}, see {folder / 'build.log'}")
+    return logic_sources()[0], binary
+
+
+def model_bench(params_path, folder, prebuilt=False):
     """Run every scenario and return the model bench's figures and the problems met. A
     scenario that fails leaves its figures out and adds its problem."""
     params = fit.read_params(params_path)
     folder = Path(folder)
-    kind, binary = build(folder)
+    kind, binary = built(folder) if prebuilt else build(folder)
     control = CTRL_ENABLE | CTRL_PREDISTORTION | CTRL_CALIBRATE
     config = model_config(params)
     ready = [f"wait_ready {READY_TIMEOUT} {STATUS_CAL_FAIL}", "log 1"]
@@ -632,6 +643,12 @@ def model_bench(params_path, folder):
                         + setpoint_commands(modulus, 0) + ready + status_commands())
         figures[f"trim_n{modulus}"] = status_of(run)["trim"]
 
+    def trim_run_8():
+        trim_run(8)
+
+    def trim_run_12():
+        trim_run(12)
+
     # Pump DAC too weak for 10 MHz at trim 31
     def failure_run():
         run = run_model(binary, model_config(params, iu_scale=FAIL_IU_SCALE), start_commands(kind, params, control)
@@ -640,16 +657,24 @@ def model_bench(params_path, folder):
         check_assertions(run)
         figures["cal_fail_flagged"] = 1 if status_of(run)["status"] & STATUS_CAL_FAIL else 0
 
-    scenarios = [main_run, untrimmed_run, lambda: trim_run(8), lambda: trim_run(12), failure_run,
-                 lambda: figures.update(creep_run(binary, params, folder, figures.get("trim")))]
-    for scenario in scenarios:
-        try:
-            scenario()
-        except ModelStopped:
-            raise
-        except BenchError as error:
-            say(f"FAILED {error}")
-            problems.append(str(error))
+    def creep():
+        figures.update(creep_run(binary, params, folder, figures.get("trim")))
+
+    # Run the scenarios a few at a time; creep takes its trim from the main run, so it follows it
+    def chain(*steps):
+        for step in steps:
+            try:
+                step()
+            except ModelStopped:
+                raise
+            except BenchError as error:
+                say(f"FAILED {error}")
+                problems.append(str(error))
+
+    chains = [(main_run, creep), (trim_run_8,), (trim_run_12,), (failure_run, untrimmed_run)]
+    with ThreadPoolExecutor(max_workers=SCENARIO_JOBS) as pool:
+        for done in [pool.submit(chain, *steps) for steps in chains]:
+            done.result()
     return figures, problems
 
 
@@ -797,12 +822,22 @@ def creep_run(binary, params, folder, trim=None, error_ps=50.0):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("params", help="parameter file written by model/fit.py")
+    parser.add_argument("params", nargs="?", help="parameter file written by model/fit.py")
     parser.add_argument("folder", help="work folder")
+    parser.add_argument("--build-only", action="store_true", help="build the model in folder and stop")
+    parser.add_argument("--prebuilt", action="store_true", help="take the model that --build-only left in folder")
     args = parser.parse_args()
     start = time.process_time()
+    if args.build_only:
+        try:
+            build(args.folder)
+        except BenchError as error:
+            sys.exit(f"model bench: {error}")
+        return
+    if not args.params:
+        parser.error("the parameter file is needed unless --build-only is given")
     try:
-        figures, problems = model_bench(args.params, args.folder)
+        figures, problems = model_bench(args.params, args.folder, args.prebuilt)
     except (BenchError, fit.FitError) as error:
         sys.exit(f"model bench: {error}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -245,7 +245,7 @@ def test_band_estimate_follows_a_curved_bank(reverse):
 
 def test_point_that_misses_its_vctrl_is_run_again(tmp_path, monkeypatch):
     # Every point lands 35 mV low, as with a ring whose varactors sit on one side
-    def sweep(folder, name, header, netlist, root, vdd, points, guesses, reading=None):
+    def sweep(folder, name, header, netlist, root, vdd, points, guesses, reading=None, jobs=1):
         return {index: (model(band, vctrl - 0.035), 1e-3, 1e-4, vctrl - 0.035, 0.25)
                 for index, (band, vctrl) in enumerate(points)}
 
@@ -260,7 +260,7 @@ def test_point_that_misses_its_vctrl_is_run_again(tmp_path, monkeypatch):
     assert ranges[5][1] == pytest.approx(model(5, 0.5), rel=1e-9)
 
 
-def fake_sweep(folder, name, header, netlist, root, vdd, points, guesses, reading=None):
+def fake_sweep(folder, name, header, netlist, root, vdd, points, guesses, reading=None, jobs=1):
     return {index: (model(band, vctrl - 0.001), 1e-3, 1e-4, vctrl - 0.001, 0.25)
             for index, (band, vctrl) in enumerate(points)}
 
@@ -391,7 +391,7 @@ def compressive(band, vctrl, range_pct=8.0):
 
 
 def compressive_sweep(range_pct, lag=0.0):
-    def sweep(folder, name, header, netlist, root, vdd, points, guesses, reading=None):
+    def sweep(folder, name, header, netlist, root, vdd, points, guesses, reading=None, jobs=1):
         return {index: (compressive(band, vctrl - lag, range_pct), 1e-3, 1e-4, vctrl - lag, 0.25)
                 for index, (band, vctrl) in enumerate(points)}
     return sweep

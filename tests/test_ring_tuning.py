@@ -227,3 +227,44 @@ def test_short_form_reading_keeps_two_periods_and_default_tolerances(tmp_path, m
     assert found[1][0] == pytest.approx(5.0)
     assert "rise=4" in decks[0] and "abstol" not in decks[0]
     assert "rise=4" not in run_ring.deck("header", "netlist", ROOT, 0.7, [(3, 0.15)], [(4.0, 0.05)])
+
+
+def point_line(index, ghz, settled=True):
+    period = 1e-9 / ghz
+    first = period if settled else 1.2 * period
+    return (f"begin {index}\npoint {index} 3 0.3 1.0e-9 {1.0e-9 + period:.6e} {first:.6e} {period:.6e}"
+            f" -1.0e-3 -5.0e-5 0.3 1.1e-9 {1.1e-9 + period / 4:.6e} {1.1e-9 + period:.6e} 3e-09 3e-09\n")
+
+
+def test_long_run_is_split_and_merged_in_order(tmp_path, monkeypatch):
+    # Eight points at 4.0 to 4.7 GHz in two decks of four; the second deck's third point has not settled
+    decks = []
+
+    def simulate(folder, name, text, points=1):
+        decks.append((name, text.count("reset")))
+        if name == "testb":
+            return "".join(point_line(index, 4.4 + 0.1 * index, settled=index != 2) for index in range(4))
+        if name == "testa":
+            return "".join(point_line(index, 4.0 + 0.1 * index) for index in range(4))
+        return point_line(0, 4.6)
+
+    monkeypatch.setattr(run_ring, "simulate", simulate)
+    points = [(3, 0.3 + 0.01 * index) for index in range(8)]
+    found = run_ring.sweep(tmp_path, "test", "header", "netlist", ROOT, 0.7, points, [(4.3, 0.25)] * 8, jobs=2)
+    print(decks)
+    assert sorted(decks) == [("test_again", 1), ("testa", 4), ("testb", 4)]
+    assert sorted(found) == list(range(8))
+    assert [round(found[index][0], 3) for index in range(8)] == [4.0, 4.1, 4.2, 4.3, 4.4, 4.5, 4.6, 4.7]
+
+
+def test_short_run_stays_in_one_deck(tmp_path, monkeypatch):
+    decks = []
+
+    def simulate(folder, name, text, points=1):
+        decks.append(name)
+        return "".join(point_line(index, 4.0 + 0.1 * index) for index in range(3))
+
+    monkeypatch.setattr(run_ring, "simulate", simulate)
+    run_ring.sweep(tmp_path, "test", "header", "netlist", ROOT, 0.7, [(3, 0.3), (3, 0.31), (3, 0.32)],
+                   [(4.1, 0.25)] * 3, jobs=2)
+    assert decks == ["test"]

@@ -994,13 +994,24 @@ def run_trim(env, work):
 
 
 def run_model(env, work):
-    # Block benches, fit and model figures
-    measure_blocks(env, work)
-    params = fit_model(env, work)
+    # Build the model while the block benches run, since the build needs no figure of theirs
     script = ROOT / "model" / "bench.py"
     if not script.is_file():
         raise BenchError("model/bench.py is missing, so no model figure is printed")
-    result = subprocess.run([sys.executable, str(script), str(params), str(work / "model")], cwd=ROOT,
+    (work / "model").mkdir(parents=True, exist_ok=True)
+    with open(work / "model_build.log", "w") as log:
+        builder = subprocess.Popen([sys.executable, str(script), "--build-only", str(work / "model")], cwd=ROOT,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        try:
+            measure_blocks(env, work)
+        finally:
+            builder.wait()
+    if builder.returncode != 0:
+        raise BenchError(f"the model did not build (exit {builder.returncode}), see {work / 'model_build.log'}")
+
+    # Fit, then the model figures
+    params = fit_model(env, work)
+    result = subprocess.run([sys.executable, str(script), "--prebuilt", str(params), str(work / "model")], cwd=ROOT,
                             capture_output=True, text=True)
     (work / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:

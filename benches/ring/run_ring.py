@@ -2,6 +2,7 @@
 """Ring tuning bench"""
 
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import collections
 import math
 import os
@@ -43,6 +44,11 @@ HOLD_SIEMENS = 0.02
 MARGIN_LIMIT = 0.25
 COARSE = 1.1
 CPU_PER_POINT, CPU_PER_RUN = 60, 60
+
+# The full form's long runs go in two decks side by side, so the bench's wall time is about halved
+# where cores are free (the planted faults run two corners at a time); the short and lock forms run
+# inside other benches and keep one deck a run
+FULL_JOBS, SPLIT_POINTS = 2, 8
 
 # Operating point by source stepping
 # Newton alone does not converge from the start values, and dynamic gmin stepping takes about 190
@@ -281,7 +287,7 @@ def parse_control(log, name):
     return -hold, (still - ramp) / slope, -still
 
 
-def sweep(folder, name, header, netlist, root, vdd, points, guesses, reading=ONE_PERIOD):
+def sweep(folder, name, header, netlist, root, vdd, points, guesses, reading=ONE_PERIOD, jobs=1):
     """Simulate points, then once more those that aborted, had not settled or ran much faster than guessed.
 
     A point that had not settled or aborted is run again later in the transient and in finer steps. A
@@ -289,9 +295,25 @@ def sweep(folder, name, header, netlist, root, vdd, points, guesses, reading=ONE
     measured frequency as the guess."""
     periods = reading.rises[1] - reading.rises[0]
     options = f"{OPTIONS} gminsteps=-1 {reading.tolerances}".strip()
-    log = simulate(folder, name, deck(header, netlist, root, vdd, points, guesses, reading.rises, options=options),
-                   len(points))
-    results, retry = parse(log, points, name, periods)
+
+    # Split a long run into decks that run side by side; every point has its own reset, so its
+    # result does not depend on the deck it is in
+    parts = jobs if jobs > 1 and len(points) >= SPLIT_POINTS else 1
+    bounds = [len(points) * part // parts for part in range(parts + 1)]
+    names = [name] if parts == 1 else [f"{name}{chr(ord('a') + part)}" for part in range(parts)]
+
+    def part_run(part):
+        chosen = slice(bounds[part], bounds[part + 1])
+        log = simulate(folder, names[part], deck(header, netlist, root, vdd, points[chosen], guesses[chosen],
+                                                 reading.rises, options=options), len(points[chosen]))
+        return parse(log, points[chosen], names[part], periods)
+
+    with ThreadPoolExecutor(max_workers=parts) as pool:
+        found = list(pool.map(part_run, range(parts)))
+    results, retry = {}, []
+    for start, (part_results, part_retry) in zip(bounds, found):
+        results |= {start + index: value for index, value in part_results.items()}
+        retry += [start + index for index in part_retry]
     coarse = [index for index, value in results.items()
               if value[0] > COARSE * guesses[index][0] * (1 + guesses[index][1])]
     if retry:
@@ -335,7 +357,7 @@ class Bench:
 
     def __init__(self, folder, header, netlist, root, vdd, reading=ONE_PERIOD):
         self.folder, self.header, self.netlist, self.root, self.vdd = folder, header, netlist, root, vdd
-        self.reading = reading
+        self.reading, self.jobs = reading, 1
         self.points, self.details, self.settings, self.runs = [], {}, {}, 0
 
     def run(self, requested):
@@ -362,7 +384,7 @@ class Bench:
         name, before = f"run{self.runs}", resource_seconds()
         guesses = [self.predict(band, vctrl) for band, vctrl in requested]
         found = sweep(self.folder, name, self.header, self.netlist, self.root, self.vdd, requested, guesses,
-                      self.reading)
+                      self.reading, self.jobs)
         say(f"{name}: {len(requested)} points in {resource_seconds() - before:.1f} CPU s")
         measured = tuning.measured_points(requested, {index: (value[0], value[3]) for index, value in found.items()})
         for index, point in enumerate(measured):
@@ -678,6 +700,8 @@ def main():
     say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {vdd} V, {name} form")
 
     bench = Bench(folder, header, netlist, root, vdd, TWO_PERIODS if arguments.short else ONE_PERIOD)
+    if name == "full":
+        bench.jobs = FULL_JOBS
     {"short": short, "lock": lock, "full": full}[name](bench, vdd)
     say(f"table of {len(bench.points)} points in {bench.runs} runs in {folder / 'ring_tuning.csv'}")
     print(f"cpu_s = {time.process_time() + resource_seconds():.1f}")
