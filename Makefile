@@ -68,18 +68,25 @@ signoff: netlist
 
 # Longer runs, recorded by hand
 # Every row again with all wire loads doubled; the rows alone, since the faults are judged as drawn.
-# Each sign-off run empties build/signoff/bogle, so the figures are kept in build/wires2.
+# Each sign-off run empties build/signoff/bogle, so the figures and the benches' logs are kept in
+# build/wires2.
 wires2: setup netlist
 	signoff run signoff/bogle.toml -D wires=2 --only spec; status=$$?; \
-	  mkdir -p build/wires2 && cp build/signoff/bogle/spec/values.csv build/signoff/bogle/spec/table.md build/wires2/; \
+	  mkdir -p build/wires2 && cp build/signoff/bogle/spec/values.csv build/signoff/bogle/spec/table.md build/wires2/ && \
+	  rsync -a --include='*/' --include=command.log --exclude='*' build/signoff/bogle/spec/ build/wires2/spec/; \
 	  exit $$status
 
-# Datasheet table of both runs: NOMINAL is the values.csv of a run as drawn, the names say which runs
+# Datasheet table of both runs: NOMINAL and DOUBLED are the values.csv of a run as drawn and of make wires2,
+# and the names say which runs they were
 NOMINAL ?= build/signoff/bogle/spec/values.csv
+DOUBLED ?= build/wires2/values.csv
+NOMINAL_LOGS ?= $(dir $(NOMINAL))
+DOUBLED_LOGS ?= build/wires2/spec
 NOMINAL_RUN ?= the last sign-off run
 DOUBLED_RUN ?= the last make wires2
 wires-table: setup
-	python3 tools/wires_table.py --nominal $(NOMINAL) --doubled build/wires2/values.csv \
+	python3 tools/wires_table.py --nominal $(NOMINAL) --doubled $(DOUBLED) \
+	  --nominal-logs $(NOMINAL_LOGS) --doubled-logs $(DOUBLED_LOGS) \
 	  --nominal-run "$(NOMINAL_RUN)" --doubled-run "$(DOUBLED_RUN)" --datasheet doc/datasheet.md
 
 # Plots from the last sign-off run's ring bench, settling run and noise bench at tt

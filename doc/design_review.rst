@@ -228,3 +228,8 @@ The noise bench, the redrawn leaf schematics and the wire loads were read as a r
      - moderate
      - The netlist rule keeps xschem's own log and fails on any error or warning in it; every redrawn leaf was compared with its netlist before the redraw, sorted, line for line.
      - ``make netlist`` in CI.
+   * - 32
+     - With every wire load doubled, 4.8 GHz is out of reach at the preset at ss_hot, the calibration at ff_cold runs vctrl past the pump's compliance, and the PFD reset pulse at ss_hot exceeds 40 ps. Drawn wiring of about twice the estimate would break the loop at the slow and fast corners.
+     - serious
+     - Not mended. The fastest band needs more speed or band search must accept a lock point above the preset, the calibration's step needs headroom below 0.5 V, and the reset delay chain needs about 2 ps less delay.
+     - ``wires2`` in ``signoff/pending`` and the wire-load table of the datasheet.

@@ -51,6 +51,11 @@ def test_sources_and_rows_without_a_limit():
     assert table[("hop_single (stretch)", "tt")][6] == ""
 
 
+def test_row_that_no_run_measured_is_listed():
+    table = rows()
+    assert table[("route_violations", "tt")][1:] == ["flow", "<= 0", "", "tt", "not run", "", "not run", "", ""]
+
+
 @pytest.mark.parametrize("name", ["garbled_value.csv", "wrong_header.csv", "twice.csv", "short_line.csv",
                                   "missing.csv"])
 def test_bad_values_file_fails(name):
@@ -89,3 +94,22 @@ def test_datasheet_without_markers_fails(tmp_path):
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode != 0
     assert "markers" in result.stderr
+
+
+def test_rows_left_out_of_values_are_read_from_the_logs():
+    # values.csv drops the skew row because ss_hot gave no figure; the log of tt holds two lines
+    specs = wires_table.limits(CASES / "limits.toml")
+    doubled = wires_table.logged(CASES / "logs", specs, wires_table.values(CASES / "doubled_partial.csv"))
+    lines = wires_table.table(specs, wires_table.values(CASES / "nominal.csv"), doubled)
+    table = {(cells(line)[0], cells(line)[4]): cells(line) for line in lines[2:]}
+    assert table[("skew", "tt")][5:] == ["1.7", "1.3", "1.9", "1.1", "+0.2"]
+    assert table[("skew", "ss_hot")][5:] == ["2.5", "0.5", "failed", "", ""]
+    # jitter is judged at tt alone, so the ss_hot log is left out, and the row is in values.csv
+    assert ("jitter", "ss_hot") not in doubled
+    assert ("overlap", "tt") in doubled and doubled[("overlap", "tt")] == 2.5
+
+
+def test_garbled_log_figure_fails():
+    specs = wires_table.limits(CASES / "limits.toml")
+    with pytest.raises(wires_table.TableError):
+        wires_table.logged(CASES / "garbled", specs, wires_table.values(CASES / "doubled_partial.csv"))

@@ -60,6 +60,29 @@ def values(path):
     return figures
 
 
+def logged(folder, specs, figures):
+    """Figures that values.csv leaves out, read from each bench's own log in a run's spec folder.
+
+    The sign-off drops a row from values.csv when any of its corners gave no figure, so the corners
+    that did are read from the last 'name = number' line of spec/BENCH/CORNER/command.log. A corner
+    whose log exists but holds no such line is kept as failed (NaN)."""
+    found = dict(figures)
+    for name, spec in specs.items():
+        bench, _, figure = spec.get("figure", "").partition(".")
+        if not figure or any(row == name for row, _ in figures):
+            continue
+        for log in sorted(pathlib.Path(folder).glob(f"{bench}/*/command.log")):
+            if "corners" in spec and log.parent.name not in spec["corners"]:
+                continue
+            lines = [line.split("=", 1)[1].strip() for line in log.read_text().splitlines()
+                     if line.split("=", 1)[0].strip() == figure and "=" in line]
+            try:
+                found[(name, log.parent.name)] = float(lines[-1]) if lines else math.nan
+            except ValueError:
+                raise TableError(f"{log}: {figure} = {lines[-1]!r} is not a number") from None
+    return found
+
+
 def margin(spec, value):
     """Distance to the nearer limit in the row's unit, positive inside the limits; None without a limit."""
     sides = []
@@ -87,13 +110,15 @@ def source(spec):
 
 
 def number(value):
-    return "not run" if value is None else f"{value:.4g}"
+    if value is None:
+        return "not run"
+    return "failed" if math.isnan(value) else f"{value:.4g}"
 
 
 def table(specs, nominal, doubled):
     corners = ["tt", "ss_hot", "ff_cold"]
-    names = sorted({row for row, _ in nominal} | {row for row, _ in doubled},
-                   key=lambda name: list(specs).index(name) if name in specs else len(specs))
+    measured = {row for row, _ in nominal} | {row for row, _ in doubled}
+    names = list(specs) + sorted(measured - set(specs))
     lines = ["| Row | Source | Limit | Unit | Corner | Nominal | Margin | Doubled wires | Margin | Change |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for name in names:
@@ -102,17 +127,19 @@ def table(specs, nominal, doubled):
         spec = specs[name]
         wheres = sorted({where for row, where in list(nominal) + list(doubled) if row == name},
                         key=lambda where: corners.index(where) if where in corners else len(corners))
+        if not wheres:
+            # A row that neither run measured is listed once, unmeasured
+            wheres = [", ".join(spec.get("corners", corners))]
         for where in wheres:
             first, second = nominal.get((name, where)), doubled.get((name, where))
             cells = [name + (" (stretch)" if spec.get("stretch") else ""), source(spec), limit_text(spec),
                      spec.get("unit", ""),
                      where, number(first)]
-            cells.append(number(margin(spec, first)) if first is not None and margin(spec, first) is not None
-                         else "")
+            usable = [value is not None and not math.isnan(value) for value in (first, second)]
+            cells.append(number(margin(spec, first)) if usable[0] and margin(spec, first) is not None else "")
             cells.append(number(second))
-            cells.append(number(margin(spec, second)) if second is not None and margin(spec, second) is not None
-                         else "")
-            cells.append(f"{second - first:+.3g}" if first is not None and second is not None else "")
+            cells.append(number(margin(spec, second)) if usable[1] and margin(spec, second) is not None else "")
+            cells.append(f"{second - first:+.3g}" if all(usable) else "")
             lines.append("| " + " | ".join(cells) + " |")
     return lines
 
@@ -133,12 +160,20 @@ def main():
     parser.add_argument("--doubled", required=True, help="values.csv of the run with -D wires=2")
     parser.add_argument("--nominal-run", required=True, help="name of the run as drawn")
     parser.add_argument("--doubled-run", required=True, help="name of the run with doubled wires")
+    parser.add_argument("--nominal-logs", help="spec folder of the run as drawn, for rows that values.csv leaves out")
+    parser.add_argument("--doubled-logs", help="spec folder of the run with doubled wires, likewise")
     parser.add_argument("--config", nargs="+", default=["signoff/bogle.limits.toml", "signoff/bogle.toml"])
     parser.add_argument("--datasheet", help="document whose marked table is rewritten; else print")
     args = parser.parse_args()
     try:
         print(f"wire-load table: reading {args.nominal} and {args.doubled}", file=sys.stderr)
-        lines = table(limits(*args.config), values(args.nominal), values(args.doubled))
+        specs = limits(*args.config)
+        nominal, doubled = values(args.nominal), values(args.doubled)
+        if args.nominal_logs:
+            nominal = logged(args.nominal_logs, specs, nominal)
+        if args.doubled_logs:
+            doubled = logged(args.doubled_logs, specs, doubled)
+        lines = table(specs, nominal, doubled)
         caption = (f"Nominal figures from {args.nominal_run}, doubled wire loads from {args.doubled_run}. "
                    "A margin is the distance to the nearer limit in the row's unit, negative where it is missed.")
         if args.datasheet:

@@ -23,9 +23,16 @@ name = "jitter"
 figure = "noise.jitter_ps"
 max = 4
 unit = "ps"
+corners = ["tt"]
 
 [[spec]]
 name = "hop_single"
 figure = "model.hop_single_ns"
 stretch = true
 unit = "ns"
+
+[[spec]]
+name = "route_violations"
+figure = "flow.route_violations"
+max = 0
+corners = ["tt"]

@@ -16,37 +16,41 @@ BOGLE is a fractional-N clock PLL for the clock and strobe timing of an LPDDR-cl
 
 ## Results
 
-Every figure below comes from one whole `signoff run` in a clean clone of commit 79e52bc (the run that CI makes), and the last column names the bench and run inside it. Figures marked schematic are ngspice runs of the transistor netlists, since nothing analog is drawn. Figures marked model come from the real-number model with the real logic, fitted in the same bench to the short block benches of the same corner. The logic bench runs at tt only, on the tt short forms of one earlier model bench run.
+Every figure below comes from one whole `signoff run` in a clean clone of commit ccec9d2, and the last column names the bench and run inside it. The benches are deterministic, and the commits after it change no bench's figures. Figures marked schematic are ngspice runs of the transistor netlists, since nothing analog is drawn. Figures marked model come from the real-number model with the real logic, fitted in the same bench to the short block benches of the same corner. Figures marked estimate come from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The logic bench runs at tt only, on the tt short forms of one earlier model bench run. The datasheet (`doc/datasheet.md`) gives every row with its margin and its figure with all wire loads doubled.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Lowest frequency (GHz) | at most 3.2 | 2.56 | 2.09 | 3.02 | ring bench, schematic |
 | Highest frequency (GHz) | at least 4.8 | 6.39 | 5.08 | 7.77 | ring bench, schematic |
-| Smallest band overlap (%) | at least 3 | 4.38 | 4.74 | 4.35 | ring bench, schematic |
+| Smallest band overlap (%) | at least 3 | 4.38 | 4.75 | 4.35 | ring bench, schematic |
 | Kv at 4.0 GHz (GHz/V) |  | 1.14 | 1.40 | 1.28 | ring bench, schematic |
 | Reach above and below 4.0 GHz in its band (%) |  | 3.6, 4.6 | 5.7, 3.4 | 5.3, 3.1 | ring bench, schematic |
 | Ring power at 4.0 GHz (mW) |  | 1.98 | 1.25 | 3.10 | ring bench, schematic |
-| Bandwidth after trim (MHz) | 9 to 11 | 9.99 | 9.83 | 9.59 | model bench, model |
+| Jitter, 10 kHz to 200 MHz, integer mode at 4.0 GHz (ps rms) | at most 4 | 0.91 |  |  | noise bench, estimate |
+| Jitter in fractional mode, N = 10.125 (ps rms) | at most 15 (stretch) | 1.23 |  |  | noise bench, estimate |
+| Shares of ring, pump and bias, filter in integer mode (%) |  | 80, 5, 15 |  |  | noise bench, estimate |
+| Free-running ring and locked loop at 1 MHz offset (dBc/Hz) |  | -90.2, -105.9 |  |  | noise bench, estimate |
+| Bandwidth after trim (MHz) | 9 to 11 | 9.98 | 9.83 | 9.59 | model bench, model |
 | Peaking after trim (dB) | at most 1.5 | 0.73 | 1.29 | 0.93 | model bench, model |
 | Bandwidth and peaking before trim (MHz, dB) | printed | 8.06, 0.78 | 7.76, 0.74 | 4.91, 1.40 | model bench, model |
-| Trim chosen at N = 8, 10, 12 | 2 to 29 | 31, 15, 13 | 31, 18, 12 | 31, 28, 22 | model bench, model |
-| Fitted and true loop gain at N = 10 (MHz) | within 2% | 40.1, 40.0 | 41.1, 40.7 | 39.4, 39.3 | model bench, model |
-| Fitted and true zero (kHz) | within 2% | 499, 497 | 360, 345 | 774, 777 | model bench, model |
+| Trim chosen at N = 8, 10, 12 | 2 to 29 | 31, 15, 13 | 31, 18, 12 | 31, 28, 21 | model bench, model |
+| Fitted and true loop gain at N = 10 (MHz) | within 2% | 40.1, 39.9 | 41.1, 40.7 | 39.4, 39.3 | model bench, model |
+| Fitted and true zero (kHz) | within 2% | 498, 497 | 360, 345 | 774, 777 | model bench, model |
 | Calibration failure flagged with the pump DAC saturated | 1 | 1 | 1 | 1 | model bench, model |
-| Hop 4.00 to 4.05 GHz, predistortion on (ns) | at most 120 | 157.5 | 200.0 | 305.0 | model bench, model |
-| The same hop, worst single run and predistortion off (ns) | printed | 540, 785 | 468, 965 | 1910, 615 | model bench, model |
-| Worst fractional spur (dBc) | at most -40 (stretch) | -46.9 | -50.4 | -44.2 | model bench, model |
-| Reference spur at 4.0 GHz (dBc) | at most -35 | -132.3 | -136.6 | -116.5 | spur bench, schematic (varactor load only) |
-| Static PFD offset that balances the pump (ps) |  | -15.4 | -23.9 | -20.6 | spur bench, schematic |
-| Quadrature skew at 4.8 GHz, mean plus 3 sigma of 30 seeds (ps) | at most 3 | 1.72 | 1.81 | 1.61 | skew bench, schematic |
+| Hop 4.00 to 4.05 GHz, predistortion on (ns) | at most 120 | 107.5 | 200.0 | 305.0 | model bench, model |
+| The same hop, worst single run and predistortion off (ns) | printed | 648, 795 | 468, 965 | 1910, 615 | model bench, model |
+| Worst fractional spur (dBc) | at most -40 (stretch) | -51.0 | -50.4 | -44.2 | model bench, model |
+| Reference spur at 4.0 GHz (dBc) | at most -35 | -132.2 | -136.6 | -116.7 | spur bench, schematic (varactor load only) |
+| Static PFD offset that balances the pump (ps) |  | -15.4 | -23.8 | -20.7 | spur bench, schematic |
+| Quadrature skew at 4.8 GHz, mean plus 3 sigma of 30 seeds (ps) | at most 3 | 1.71 | 1.80 | 1.58 | skew bench, schematic |
 | Lock at 4.0 GHz | 1 | 1 | 1 | 1 | loop bench, both runs, schematic |
-| Frequency error over the lock window (ppm) | within 100 | 75.7 | 38.0 | 73.2 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
-| PFD phase wander over the lock window (ps) | at most 10 | 3.62 | 2.06 | 3.29 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
-| Settling run length and lock time (ns) |  | 177, 100 | 277, 200 | 227, 148 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
+| Frequency error over the lock window (ppm) | within 100 | 75.4 | 37.9 | 73.1 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
+| PFD phase wander over the lock window (ps) | at most 10 | 3.61 | 2.07 | 3.29 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
+| Settling run length and lock time (ns) |  | 177, 100 | 277, 200 | 227, 145 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
 | Divider count and correction sign after a 150 ps step | 1, 1 | 1, 1 | 1, 1 | 1, 1 | loop bench, transistor run, schematic |
-| Model against transistors on the step (%) | at most 20 | 7.1 | 10.7 | 5.3 | loop bench, transistor run (schematic) against the model |
+| Model against transistors on the step (%) | at most 20 | 7.7 | 11.1 | 5.2 | loop bench, transistor run (schematic) against the model |
 | Analog power in lock (mW) | at most 20 | 2.27 | 1.47 | 3.45 | loop bench, transistor run, schematic |
-| Up and down mismatch over codes 2 to 29 (%) | at most 5 | 0.55 | 1.83 | 0.23 | pump bench, schematic |
+| Up and down mismatch over codes 2 to 29 (%) | at most 5 | 0.55 | 1.84 | 0.23 | pump bench, schematic |
 | Pump unit current (uA) |  | 3.45 | 3.16 | 3.70 | pump bench, schematic |
 | PFD reset pulse (ps) | 25 to 40 | 31.5 | 37.1 | 27.6 | pump bench, schematic |
 | Pump current with hold high (nA) | at most 50 | 2.3 | 41.2 | 0.3 | pump bench, schematic |
@@ -58,19 +62,23 @@ Every figure below comes from one whole `signoff run` in a clean clone of commit
 
 The loop bench runs in two parts at every corner. It first measures the ring's lock form (the 4.0 GHz band alone) and the pump in its own run. The settling run has a d_osc ring fitted to that ring table and a digital divider, with the transistor PFD, pump, filter and bias and the logic in Verilator. It starts from the band, trim and vctrl preset that those block benches predict, with vctrl moved 1500 ppm slow on purpose and a 50 ps phase error, and runs until the lock criteria have held for 50 cycles (four checks in a row, 10 cycles apart), or for two R1 C1 at most. The second part runs every analog block on transistors from the settling run's state, steps the reference by 150 ps and checks the divider count and the sign of the correction, and the model is then started from that run's own pre-step error and frequency and compared cycle by cycle. `locked` needs both parts.
 
-The settling run ends as soon as the lock criteria have held for 50 cycles, so its lock window sits in the slow tail of the loop's pole-zero pair. From a start 1500 ppm off, that tail begins near 75 ppm (about the start offset times the ratio of the zero to the bandwidth, 0.05) and decays with R1 C1, which is why the frequency error over the window reads 38 to 76 ppm. The earlier form, which ran two R1 C1 at every corner, read 11 to 28 ppm at the same corners.
+The settling run ends as soon as the lock criteria have held for 50 cycles, so its lock window sits in the slow tail of the loop's pole-zero pair. From a start 1500 ppm off, that tail begins near 75 ppm (about the start offset times the ratio of the zero to the bandwidth, 0.05) and decays with R1 C1, which is why the frequency error over the window reads 38 to 75 ppm. The earlier form, which ran two R1 C1 at every corner, read 11 to 28 ppm at the same corners.
+
+The noise bench reads the ring's impulse sensitivity from 28 charge kicks of 1 fC in one transient at 4.0 GHz, against a reference run on the same time grid, and the device noise at 32 bias points of the cycle from `.noise`. The pump, bias and filter noise come from `.noise` as well, and every source goes through the loop at the corner's trim, with the MASH noise added in fractional mode. The reference is taken as noiseless, and the PFD, divider and output buffer are left out (`noise-left-out` in `signoff/pending`). The ring gives four fifths of the integrated phase noise in integer mode, mostly the flicker noise of its main inverters, and a loop with no feedback would give the free-running ring's 95 ps. The rows are judged at tt, and runs of the same bench at ss_hot and ff_cold gave 1.23 and 0.70 ps (`benches/noise/README.md`).
 
 The spur bench runs the PFD, pump, filter and bias on transistors at the loop's trim, with the varactors' capacitance and DC current on vctrl, and finds the static PFD offset at which the net current into the filter is zero. The ripple left there is 0.8 to 3 uV, far below the 12 mV at 400 MHz that -35 dBc would take. It leaves out the ring's own pull on vctrl at the ring frequency and the divider and subsampler loading (`spur-ring-load` in `signoff/pending`). The skew bench gives every device of the ring and the buffer its own threshold offset, 15 mV over the square root of its fins, for 30 fixed seeds.
 
-Known misses are in `signoff/pending` with their reasons. The hop misses 120 ns at every corner. At N = 8 band search ends in a band where the loop locks high on its tuning curve, with a Kv of 0.27 to 0.59 GHz/V, and the calibration reaches the top trim and reports failure at every corner. The logic bench lists 4 of its 33 cases as misses: the hop there takes about 170 ns, and the fitted zero is 2.0 to 2.6% off at three of the nine fdiv offsets. The planted ring fault is caught at every corner. The whole `.ci/run` of that commit took 35.4 minutes on 8 cores and 198 CPU-minutes, faults included, against the plan's 30 minutes and 200 CPU-minutes. Without the spur and skew benches (commit bfe1847) it took 31.2 minutes and 157 CPU-minutes.
+Known misses are in `signoff/pending` with their reasons. The hop misses 120 ns at ss_hot and ff_cold, and its figure at tt moves between 107.5 and 167.5 ns with changes of 0.03% in the ring table (`model-table-sensitivity`). At N = 8 band search ends in a band where the loop locks high on its tuning curve, with a Kv of 0.27 to 0.59 GHz/V, and the calibration reaches the top trim and reports failure at every corner. The logic bench lists 4 of its 33 cases as misses: the hop there takes about 170 ns, and the fitted zero is 2.0 to 2.6% off at three of the nine fdiv offsets. The planted ring and loop-filter faults are caught at every corner.
 
-The tuning curves below are from the ring bench at tt, and the transient from the settling run of the loop bench at tt (transistor PFD, pump, filter and bias, with the d_osc ring), both of the same sign-off run. The ring bench reads every band that reaches 3.2 to 4.8 GHz at both ends of vctrl and the 4.0 GHz band finely, and the bands beyond once. `make plots` draws them again from the last runs.
+The tuning curves below are from the ring bench at tt, the transient from the settling run of the loop bench at tt (transistor PFD, pump, filter and bias, with the d_osc ring), and the phase noise by source from the noise bench at tt (estimate), all of the same sign-off run. The ring bench reads every band that reaches 3.2 to 4.8 GHz at both ends of vctrl and the 4.0 GHz band finely, and the bands beyond once. `make plots` draws them again from the last runs.
 
 ![Ring tuning curves at tt](doc/plots/tuning_tt.png)
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The whole transistor loop was run once at tt with `make loop-full`, on commit cb8c9b3, before the pump and ring bench changes. It locked from 2346 ppm slow in 964 ns of simulated time, with +5.2 ppm and 0.18 ps over its last 20 cycles and a static PFD error of -10.4 ps (schematic, about two CPU-hours). The run and its plot are in `doc/loop_full.md`. ss_hot and ff_cold have not been run that way.
+![Phase noise by source at tt, estimate](doc/plots/noise_tt.png)
+
+The whole transistor loop was run with `make loop-full` at tt on commit cb8c9b3 and at ff_cold on commit 2e580aa. It locked at both, from 2346 and 3094 ppm slow, with +5.2 and -1.8 ppm and 0.18 and 0.79 ps over its last 20 cycles and static PFD errors of -10.4 and -15.8 ps (schematic, about two CPU-hours a corner). The runs and a plot are in `doc/loop_full.md`. ss_hot has not been run that way.
 
 ## Set-up and use
 
@@ -79,13 +87,14 @@ You need the machine image of this project (ngspice 45 with OSDI, xschem, Verila
 | Command | What it does |
 |---|---|
 | `make` | Netlists the leaf cells and runs the loop bench at the typical corner (settling run, then ten cycles on transistors), printing `locked` |
-| `make test` | Builds everything, runs the Python and logic tests, then `signoff run signoff/bogle.toml` |
+| `make test` | Builds everything, then runs the Python and logic tests beside `signoff run signoff/bogle.toml` |
 | `make loop CORNER=ss_hot` | The loop bench at another corner |
 | `make model CORNER=ff_cold` | The model bench at one corner: short block benches, fit, then the model with the real logic |
 | `make logic-bench` | The logic bench around the model |
 | `make loop-full CORNER=tt` | The whole transistor loop in one run, about two CPU-hours a corner; not run by CI |
-| `make wires2` | Every row again with all wire loads doubled |
-| `make plots` | The PNG plots in `doc/plots` from fresh bench runs |
+| `make wires2` | Every row again with all wire loads doubled, its figures kept in `build/wires2` |
+| `make wires-table NOMINAL=... NOMINAL_RUN=... DOUBLED_RUN=...` | The datasheet's table of both runs, with the margin to each limit |
+| `make plots RUN=...` | The PNG plots in `doc/plots` from the bench runs of a sign-off run |
 
 The loop comes up by itself after reset. The sequencer enables the bias, holds the pump and connects the vctrl preset, searches the band at modulus 15, closes the loop, waits for lock, calibrates the loop gain and loads the predistortion, then raises `ready`. A set-point is written as NINT followed by NFRAC, and the NFRAC write sends both.
 

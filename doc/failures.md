@@ -301,3 +301,14 @@ Skew read from the second clk_i edge had not settled at ss_hot (one seed moved 0
 
 ### A shorter control run moved the varactor figure
 Each cycle's mean vctrl current carries about 100 nA of ripple against a ramp current of 1.7 uA, so shortening the control run's windows moved `cvar_ff` by up to 4%. The windows are kept and only the idle tail is cut.
+
+## Doubled wire loads
+
+### 4.8 GHz out of reach at the preset at ss_hot
+With every wire load doubled the fastest band runs at 4.72 GHz at vctrl 0.3 V at ss_hot, and reaches 4.92 GHz only at the top of vctrl, so the skew bench and the ring's short form, which look for 4.8 GHz at the preset, stop. The phase nets already carry 0.8 to 0.95 fF of wire load each where the plan's estimate is 0.5 fF, and doubling it takes about 3% off the ring's top frequency. Not mended: the fastest band needs more speed, or band search must accept a lock point above the preset.
+
+### Calibration past the pump's compliance at ff_cold
+With doubled wire loads the model's calibration at N = 10 at ff_cold drove vctrl to 0.505 V, past the pump's 0.5 V range, and the main run stopped on its assertions. Not mended.
+
+### Reset pulse and subsampler at ss_hot
+The PFD's reset pulse grows by 4 ps to 41.2 ps at ss_hot with doubled wire loads, above the 40 ps limit, and one subsampler flop did not decide within -62 to 0 ps of its crossing. Not mended: the reset delay chain needs about 2 ps less delay, and the subsampler's decision window needs checking at the slower edges.

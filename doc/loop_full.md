@@ -8,11 +8,13 @@
 |---|---|---|---|---|---|---|---|---|
 | tt | -2346 | 964 | 1 | +5.22 | 0.177 | -10.35 | 2.28 | 7070 |
 | ss_hot | not run | | | | | | | |
-| ff_cold | not run | | | | | | | |
+| ff_cold | -3094 | 616 | 1 | -1.77 | 0.791 | -15.79 | 3.46 | 7011 |
 
 The tt row comes from one run of `signoff sim signoff/bogle.toml loop --corner tt` with `BOGLE_LOOP=full` on the tree of commit cb8c9b3, whose pump still had the narrow down sink and whose ring bench still read the ring 0.15% slow. The loop locks with the lock criteria over its last 20 reference cycles, and the figures are from the schematic. The start is the probe's reading of the transistor ring at the preset, which the block benches had placed 1500 ppm slow on purpose. Most of the other 846 ppm comes from the loop deck's 5 ps step, which reads the ring about 700 ppm slower than that commit's ring bench did.
 
-The PFD phase error falls from +56 ps to +15 ps in the first 130 ns, then follows the slow tail of the loop's pole-zero pair, through zero at about 380 ns, to a static error of -10.4 ps. That static error is of the size of the pump's static offset, which the pump bench of that commit read as 8.0 ps at tt. ss_hot and ff_cold were not run.
+The PFD phase error falls from +56 ps to +15 ps in the first 130 ns, then follows the slow tail of the loop's pole-zero pair, through zero at about 380 ns, to a static error of -10.4 ps. That static error is of the size of the pump's static offset, which the pump bench of that commit read as 8.0 ps at tt.
+
+The ff_cold row comes from one run of the same command at ff_cold on the tree of commit 2e580aa, with the wide down sink and the ring bench at 1/100 of the period. The probe read the transistor ring 3094 ppm slow at the preset, 1500 ppm on purpose and the rest from the loop deck's 5 ps step, and the loop ran three R1 C1 (616 ns). The PFD phase error fell from +60 ps through zero near 250 ns to a static error of -15.8 ps, close to the -20.6 ps that the spur bench finds balances the pump at ff_cold.
 
 ![Whole transistor loop at tt](plots/lock_full_tt.png)
 

@@ -1,0 +1,215 @@
+# BOGLE datasheet
+
+BOGLE is a fractional-N clock PLL for the clock and strobe timing of an LPDDR-class PHY on ASAP7. It makes 3.2 to 4.8 GHz in quadrature (clk_i and clk_q) from a 400 MHz reference at 0.7 V +/-5% and -40 to 105 C. The oscillator is a four-stage pseudo-differential ring with 32 capacitor bands. A charge pump with a 5-bit current trim drives a third-order passive loop filter, and a MASH 1-1-1 drives a multi-modulus divider. The loop sets its own gain: eight sense-amplifier flops sample the ring phases at the reference edge, the logic reads the loop's phase response to a known modulus step, fits the loop gain and the filter zero and trims the pump current until the closed-loop bandwidth is 10 MHz. The same fit loads a predistortion filter that shapes set-point hops.
+
+```
+ fref ──┬────────► pfd ──up/dn──► chargepump ──► loopfilter ──vctrl──► ring ──ph[7:0]──┬──► outbuf ──► clk_i, clk_q
+        │           ▲              ▲ trim[4:0], hold                    ▲ band[4:0]     │
+        │           └── fdiv ◄── mmd ◄── mod[3:0] ◄── MASH ◄── predistortion ◄── set-point
+        │                                                                              │
+        └────────► subsampler (8 sense-amplifier flops) ◄── ph[7:0] through inverters ──┘
+                        │ q[7:0]
+                        ▼
+     logic: sequencer, band search, calibration, lock detector, registers, MASH, predistortion
+     bias (beta multiplier) ──► chargepump, vctrl preset
+```
+
+## Pins
+
+The IP is the analog top `pll` (`spice/pll.spice`) and the logic `bogle_digital` (`rtl/bogle_digital.sv`). You connect the pins below. The nets between the two halves (mod, band, trim, hold, bias_en, preset, sub_en, q and fdiv) stay inside the IP.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| fref | input | 400 MHz | Reference clock, to the PFD, the subsampler and the logic |
+| rst_n | input | asynchronous | Reset of the logic, active low |
+| reg_write | input | fref | Register write strobe, one fref cycle |
+| reg_address[2:0] | input | fref | Register address |
+| reg_write_data[15:0] | input | fref | Register write data |
+| reg_read_data[15:0] | output | fref | Read data of reg_address, combinational |
+| ready | output | fref | High once the loop is locked and calibrated |
+| clk_i, clk_q | output | 3.2 to 4.8 GHz | Quadrature clock outputs, clk_q a quarter period after clk_i |
+| vctrl | analog | | Ring control voltage, for observation only |
+| vdd, vss | supply | | 0.7 V +/-5% |
+
+## Registers
+
+Every register is 16 bits wide and lives in the fref domain.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0x0 | CTRL | 0 enable, 1 fractional, 2 predistortion, 3 calibrate, 4 band_override, 5 trim_override | 0x000D |
+| 0x1 | NINT | 3:0 integer part of N, held to 8 to 12, staged until the next NFRAC write | 10 |
+| 0x2 | NFRAC | 15:0 fraction of N; the write sends NINT and NFRAC as one set-point | 0 |
+| 0x3 | BAND | 4:0 override value, 12:8 band in use (read only) | 16 |
+| 0x4 | TRIM | 4:0 override value and trim before calibration, 12:8 trim in use (read only) | 10 |
+| 0x5 | STATUS | 0 locked, 1 loss_of_lock, 2 band_done, 3 cal_done, 4 cal_fail, 5 timed_out, 6 fitted coefficients in use, 11:8 sequencer state | |
+| 0x6 | CAL_GAIN | 15:0 fitted loop gain K / 1 MHz, unsigned 8.8 (read only) | |
+| 0x7 | CAL_ZERO | 15:0 fitted filter zero / 1 kHz, unsigned 12.4 (read only) | |
+
+STATUS bits 1 and 5 are sticky and are cleared by writing 1 to them. The loop gain is defined as K = Icp Kv R1 / N, about 40 MHz after trim, and the zero as 1 / (2 pi R1 C1), about 500 kHz at the typical corner.
+
+| State | Sequencer |
+|---|---|
+| 0 | OFF, CTRL.enable low |
+| 1 | BIAS, bias enabled for 256 reference cycles |
+| 2 | PRESET, pump held and vctrl connected to the preset |
+| 3 | SEARCH, band search at modulus 15 |
+| 4 | TARGET, the target modulus loaded with the loop still open |
+| 5 | CLOSE, preset released and the pump enabled |
+| 6 | LOCK_WAIT, waiting for the lock detector |
+| 7 | CALIBRATE, loop gain measured and trimmed |
+| 8 | READY |
+| 9 | CAL_FAILED, calibration ended at a trim limit; the loop runs at the last trim |
+
+## Bring-up
+
+The loop comes up by itself after reset, with no register write, at N = 10 (4.0 GHz) in integer mode. You release rst_n with fref running. The sequencer enables the bias, holds the pump and connects vctrl to the preset, then searches the band. Each trial counts divider edges at modulus 15 over 1024 reference cycles, a 5-bit successive approximation picks the band, and the nearer of the two nearest bands is kept. The sequencer then loads the target modulus, releases the preset, enables the pump and waits for the lock detector, which needs four windows of 256 reference cycles within one count of the target.
+
+With CTRL.calibrate set, calibration follows lock. It steps the set-point by a known amount in fractional mode, records the decoded subsampler phase for 512 reference cycles on each side of the step, and averages eight up and down pairs whose lock phase is moved by 1/64 of a cycle between repeats. It fits K and the zero by least squares to the model's response over the same window, sets the trim that brings K to its target, fits again and loads the predistortion coefficients. The fitted values are in CAL_GAIN and CAL_ZERO. From reset to ready takes 382,988 reference cycles (0.96 ms) in the logic bench at every N. When the trim reaches its limit the sequencer stops in CAL_FAILED with STATUS.cal_fail set; the loop stays locked at the last trim, but its bandwidth is not trimmed.
+
+To change the frequency, you write NINT and then NFRAC. The NFRAC write sends both as one set-point. A hop within the band in use goes through the predistortion filter, which cancels the loop's own response so that the output settles faster than the loop bandwidth alone allows. A set-point outside the band makes the lock detector drop lock, and the sequencer searches the band again, waits for lock and calibrates again before `ready` returns. You can fix the band or the trim with CTRL.band_override and CTRL.trim_override and the BAND and TRIM registers.
+
+## Performance
+
+The table gives every row of the specification and of the project at every corner it is judged at, with its limit, where its figure comes from, and its margin, once with the wire loads as estimated and once with every wire load doubled (`make wires2`). Since nothing analog is drawn, the doubled loads stand in for the extraction that a drawn layout would give. A schematic figure is an ngspice run of the transistor netlists, a model figure comes from the real-number model with the real logic fitted to the block benches of the same run and corner, and an estimate comes from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Rows marked stretch are printed and gate nothing. The corners are tt (0.70 V, 25 C), ss_hot (0.665 V, 105 C, R and C at 1.2 times) and ff_cold (0.735 V, -40 C, R and C at 0.8 times).
+
+<!-- wire-load table: written by tools/wires_table.py from two sign-off runs; do not edit by hand -->
+Nominal figures from the sign-off run of commit ccec9d2 in a clean clone, doubled wire loads from make wires2 on commit e17f0f8 in a clean clone (rows only, faults not run). A margin is the distance to the nearer limit in the row's unit, negative where it is missed.
+
+| Row | Source | Limit | Unit | Corner | Nominal | Margin | Doubled wires | Margin | Change |
+|---|---|---|---|---|---|---|---|---|---|
+| range_low | schematic | <= 3.2 | GHz | tt | 2.555 | 0.6449 | 2.536 | 0.6639 | -0.019 |
+| range_low | schematic | <= 3.2 | GHz | ss_hot | 2.087 | 1.113 | 2.069 | 1.131 | -0.0177 |
+| range_low | schematic | <= 3.2 | GHz | ff_cold | 3.018 | 0.1821 | 2.999 | 0.201 | -0.0189 |
+| range_high | schematic | >= 4.8 | GHz | tt | 6.386 | 1.586 | 6.213 | 1.413 | -0.173 |
+| range_high | schematic | >= 4.8 | GHz | ss_hot | 5.076 | 0.2757 | 4.923 | 0.123 | -0.153 |
+| range_high | schematic | >= 4.8 | GHz | ff_cold | 7.771 | 2.971 | 7.589 | 2.789 | -0.182 |
+| band_overlap | schematic | >= 3 | % | tt | 4.377 | 1.377 | 4.321 | 1.321 | -0.056 |
+| band_overlap | schematic | >= 3 | % | ss_hot | 4.745 | 1.745 | 4.608 | 1.608 | -0.137 |
+| band_overlap | schematic | >= 3 | % | ff_cold | 4.349 | 1.349 | 4.317 | 1.317 | -0.032 |
+| reference_spur | schematic | <= -35 | dBc | tt | -132.2 | 97.23 | -139.7 | 104.7 | -7.43 |
+| reference_spur | schematic | <= -35 | dBc | ss_hot | -136.6 | 101.6 | -125.9 | 90.94 | +10.7 |
+| reference_spur | schematic | <= -35 | dBc | ff_cold | -116.7 | 81.68 | -140.5 | 105.5 | -23.8 |
+| quadrature_skew | schematic | <= 3 | ps | tt | 1.706 | 1.294 | 1.688 | 1.312 | -0.0175 |
+| quadrature_skew | schematic | <= 3 | ps | ss_hot | 1.802 | 1.198 | failed |  |  |
+| quadrature_skew | schematic | <= 3 | ps | ff_cold | 1.584 | 1.416 | 1.608 | 1.392 | +0.0238 |
+| jitter | estimate | <= 4 | ps | tt | 0.909 | 3.091 | 0.9276 | 3.072 | +0.0186 |
+| jitter_fractional (stretch) | estimate | <= 15 | ps | tt | 1.228 | 13.77 | 1.237 | 13.76 | +0.00896 |
+| bandwidth | model | >= 9, <= 11 | MHz | tt | 9.984 | 0.9838 | 9.703 | 0.7031 | -0.281 |
+| bandwidth | model | >= 9, <= 11 | MHz | ss_hot | 9.834 | 0.8337 | failed |  |  |
+| bandwidth | model | >= 9, <= 11 | MHz | ff_cold | 9.589 | 0.5886 | failed |  |  |
+| peaking | model | <= 1.5 | dB | tt | 0.7259 | 0.7741 | 0.7313 | 0.7687 | +0.0054 |
+| peaking | model | <= 1.5 | dB | ss_hot | 1.286 | 0.214 | failed |  |  |
+| peaking | model | <= 1.5 | dB | ff_cold | 0.926 | 0.574 | failed |  |  |
+| bandwidth_before_trim (stretch) | model | printed | MHz | tt | 8.059 |  | 5.482 |  | -2.58 |
+| bandwidth_before_trim (stretch) | model | printed | MHz | ss_hot | 7.76 |  | failed |  |  |
+| bandwidth_before_trim (stretch) | model | printed | MHz | ff_cold | 4.906 |  | 3.802 |  | -1.1 |
+| peaking_before_trim (stretch) | model | printed | dB | tt | 0.7764 |  | 0.9635 |  | +0.187 |
+| peaking_before_trim (stretch) | model | printed | dB | ss_hot | 0.745 |  | failed |  |  |
+| peaking_before_trim (stretch) | model | printed | dB | ff_cold | 1.397 |  | 1.663 |  | +0.266 |
+| calibration_failure | model | >= 1 |  | tt | 1 | 0 | 1 | 0 | +0 |
+| calibration_failure | model | >= 1 |  | ss_hot | 1 | 0 | failed |  |  |
+| calibration_failure | model | >= 1 |  | ff_cold | 1 | 0 | 1 | 0 | +0 |
+| hop | model | <= 120 | ns | tt | 107.5 | 12.5 | 340 | -220 | +232 |
+| hop | model | <= 120 | ns | ss_hot | 200 | -80 | failed |  |  |
+| hop | model | <= 120 | ns | ff_cold | 305 | -185 | failed |  |  |
+| hop_single_run (stretch) | model | printed | ns | tt | 647.5 |  | 500 |  | -148 |
+| hop_single_run (stretch) | model | printed | ns | ss_hot | 467.5 |  | failed |  |  |
+| hop_single_run (stretch) | model | printed | ns | ff_cold | 1910 |  | failed |  |  |
+| hop_without_predistortion (stretch) | model | printed | ns | tt | 795 |  | 825 |  | +30 |
+| hop_without_predistortion (stretch) | model | printed | ns | ss_hot | 965 |  | failed |  |  |
+| hop_without_predistortion (stretch) | model | printed | ns | ff_cold | 615 |  | failed |  |  |
+| fractional_spur (stretch) | model | <= -40 | dBc | tt | -50.96 | 10.96 | -50.43 | 10.43 | +0.525 |
+| fractional_spur (stretch) | model | <= -40 | dBc | ss_hot | -50.37 | 10.37 | failed |  |  |
+| fractional_spur (stretch) | model | <= -40 | dBc | ff_cold | -44.16 | 4.16 | failed |  |  |
+| lock_typical | schematic | >= 1 |  | tt | 1 | 0 | 1 | 0 | +0 |
+| lock | schematic | >= 1 |  | tt | 1 | 0 | 1 | 0 | +0 |
+| lock | schematic | >= 1 |  | ss_hot | 1 | 0 | 1 | 0 | +0 |
+| lock | schematic | >= 1 |  | ff_cold | 1 | 0 | 1 | 0 | +0 |
+| model_agreement | schematic | <= 20 | % | tt | 7.69 | 12.31 | 7.69 | 12.31 | +0 |
+| model_agreement | schematic | <= 20 | % | ss_hot | 11.11 | 8.89 | 11.7 | 8.3 | +0.59 |
+| model_agreement | schematic | <= 20 | % | ff_cold | 5.19 | 14.81 | 1.95 | 18.05 | -3.24 |
+| power | schematic | <= 20 | mW | tt | 2.27 | 17.73 | 2.26 | 17.74 | -0.0098 |
+| logic_bench | logic | <= 0 |  | tt | 0 | 0 | 0 | 0 | +0 |
+| logic_cases | logic | >= 8 |  | tt | 33 | 25 | 33 | 25 | +0 |
+| reset_known | logic | <= 0 |  | tt | 0 | 0 | 0 | 0 | +0 |
+| reset_coverage | logic | >= 100 | % | tt | 100 | 0 | 100 | 0 | +0 |
+| route_violations | flow | <= 0 |  | tt | not run |  | not run |  |  |
+| setup_slack | flow | >= 0 | ns | tt | not run |  | not run |  |  |
+| hold_slack | flow | >= 0 | ns | tt | not run |  | not run |  |  |
+| logic_power (stretch) | flow | printed | mW | tt | not run |  | not run |  |  |
+| logic_area (stretch) | flow | printed | um2 | tt | not run |  | not run |  |  |
+| pump_hold_leak | schematic | <= 50 | nA | tt | 2.342 | 47.66 | 2.342 | 47.66 | +0 |
+| pump_hold_leak | schematic | <= 50 | nA | ss_hot | 41.22 | 8.784 | 41.22 | 8.784 | +0 |
+| pump_hold_leak | schematic | <= 50 | nA | ff_cold | 0.3107 | 49.69 | 0.3107 | 49.69 | +0 |
+| vctrl_preset | schematic | >= 0.15, <= 0.5 | V | tt | 0.3461 | 0.1539 | 0.3461 | 0.1539 | +0 |
+| vctrl_preset | schematic | >= 0.15, <= 0.5 | V | ss_hot | 0.3267 | 0.1733 | 0.3267 | 0.1733 | +0 |
+| vctrl_preset | schematic | >= 0.15, <= 0.5 | V | ff_cold | 0.3647 | 0.1353 | 0.3647 | 0.1353 | +0 |
+| pump_mismatch | schematic | <= 5 | % | tt | 0.5493 | 4.451 | 0.5493 | 4.451 | +0 |
+| pump_mismatch | schematic | <= 5 | % | ss_hot | 1.835 | 3.165 | 1.835 | 3.165 | +0 |
+| pump_mismatch | schematic | <= 5 | % | ff_cold | 0.2265 | 4.774 | 0.2265 | 4.774 | +0 |
+| pfd_reset | schematic | >= 25, <= 40 | ps | tt | 31.55 | 6.547 | 34.68 | 5.317 | +3.14 |
+| pfd_reset | schematic | >= 25, <= 40 | ps | ss_hot | 37.14 | 2.858 | 41.19 | -1.186 | +4.04 |
+| pfd_reset | schematic | >= 25, <= 40 | ps | ff_cold | 27.57 | 2.568 | 29.87 | 4.87 | +2.3 |
+| divider_moduli | schematic | >= 12 |  | tt | 12 | 0 | 12 | 0 | +0 |
+| divider_moduli | schematic | >= 12 |  | ss_hot | 12 | 0 | 12 | 0 | +0 |
+| divider_moduli | schematic | >= 12 |  | ff_cold | 12 | 0 | 12 | 0 | +0 |
+| subsampler_codes | schematic | >= 16 |  | tt | 16 | 0 | 16 | 0 | +0 |
+| subsampler_codes | schematic | >= 16 |  | ss_hot | 16 | 0 | failed |  |  |
+| subsampler_codes | schematic | >= 16 |  | ff_cold | 16 | 0 | 16 | 0 | +0 |
+| trim_range_n8 | model | >= 2, <= 29 |  | tt | 31 | -2 | 27 | 2 | -4 |
+| trim_range_n8 | model | >= 2, <= 29 |  | ss_hot | 31 | -2 | failed |  |  |
+| trim_range_n8 | model | >= 2, <= 29 |  | ff_cold | 31 | -2 | 31 | -2 | +0 |
+| trim_range_n10 | model | >= 2, <= 29 |  | tt | 15 | 13 | 25 | 4 | +10 |
+| trim_range_n10 | model | >= 2, <= 29 |  | ss_hot | 18 | 11 | failed |  |  |
+| trim_range_n10 | model | >= 2, <= 29 |  | ff_cold | 28 | 1 | failed |  |  |
+| trim_range_n12 | model | >= 2, <= 29 |  | tt | 13 | 11 | 16 | 13 | +3 |
+| trim_range_n12 | model | >= 2, <= 29 |  | ss_hot | 12 | 10 | failed |  |  |
+| trim_range_n12 | model | >= 2, <= 29 |  | ff_cold | 21 | 8 | 17 | 12 | -4 |
+<!-- end of wire-load table -->
+
+With every wire load doubled, four things break, and each is listed in `signoff/pending` under `wires2`. At ss_hot no band reaches 4.8 GHz at vctrl 0.3 V any more (band 0 gives 4.72 GHz, and 4.92 GHz only at the top of vctrl), so the skew bench and the ring's short form in the model bench stop there. At ff_cold the calibration at N = 10 drives vctrl past the pump's 0.5 V compliance, so the model's main run reports no bandwidth, peaking, hop or trim. The PFD reset pulse grows to 41.2 ps at ss_hot against 40 ps, and one subsampler flop no longer decides within its window at ss_hot. At tt the loop still calibrates, but at trim 25 in place of 15, and the hop takes 340 ns. The ring's range, the spur, the jitter, lock at every corner and the model's agreement with the transistors hold with margin.
+
+## Area
+
+Nothing analog is drawn, so the analog area below is an estimate from the netlists by `tools/area_estimate.py` (run on the netlists of commit c7ee619). A device of n fins is taken as n + 2 fin pitches (27 nm) by two poly pitches (54 nm), doubled for wiring and wells, the loop-filter capacitors as MOS capacitors of 10 fF/um2, and the resistors at 2 um2 a kOhm, since ASAP7 has no resistor or capacitor device. Wire-load capacitors are left out.
+
+| Block | Devices | Fins | Capacitors (pF) | Resistors (kOhm) | Area, estimate (um2) |
+|---|---|---|---|---|---|
+| pfd | 35 | 149 | 0.02 | 700 | 1403 |
+| chargepump | 58 | 503 | 1.00 | | 104 |
+| loopfilter | | | 82.0 | 12 | 8224 |
+| bias | 26 | 110 | | 45 | 91 |
+| ring | 128 | 25,840 | | | 152 |
+| outbuf | 24 | 176 | | | 1 |
+| mmd | 269 | 505 | | | 6 |
+| subsampler | 174 | 318 | | | 4 |
+| analog in all | | | | | 9985 |
+
+The loop filter's 80 pF takes four fifths of the analog area. The PFD's starve-bias divider (504 and 196 kOhm) is the next largest item and could be replaced by a stack of diode-connected devices of a few um2. The logic's area comes from the OpenROAD flow, which is not built yet.
+
+## Plots
+
+The tuning curves come from the ring bench at tt, the lock transient from the settling run of the loop bench at tt (transistor PFD, pump, filter and bias, with a ring fitted to the ring bench), and the phase noise from the noise bench at tt (estimate), all of the sign-off run of commit ccec9d2.
+
+![Ring tuning at tt](plots/tuning_tt.png)
+
+![Lock transient at tt](plots/lock_tt.png)
+
+![Phase noise by source at tt, estimate](plots/noise_tt.png)
+
+## Changes from the DECT design
+
+BOGLE takes its loop-gain calibration from a DECT transmit loop, which measured the gain of its loop by subsampling an LC oscillator at the reference and trimmed it by the pump current (Sappok, doctoral thesis, RWTH Aachen, 2008, abstract). Four things differ.
+
+ASAP7 has no inductor, so a ring replaces the LC oscillator. The free-running ring reads about -90 dBc/Hz at 1 MHz from 4.0 GHz (noise bench at tt, estimate), far noisier than a tank, so the loop bandwidth of 10 MHz does the work of suppressing it. In lock the ring still gives four fifths of the 0.91 ps of integrated jitter.
+
+The ring's gain spreads far more over process and temperature than an LC tank's. Its range is set by 32 capacitor bands chosen by band search at start-up, so that the ring works over a narrow stretch of vctrl at every corner, and the calibration trims the remaining spread of Kv.
+
+A PHY clock carries no transmit data. The predistortion filter instead shapes set-point hops within a band, from 4.00 to 4.05 GHz for example, which a PHY uses to move between data rates without relocking.
+
+Fractional mode costs jitter. The MASH 1-1-1 moves the modulus every reference cycle, and its shaped quantization noise rises towards half the reference frequency, where the loop filters it only by its upper poles. At N = 10.125 the jitter rises from 0.91 to 1.23 ps at tt (estimate), and the MASH gives 46% of it.
+
+## Later work
+
+Spread-spectrum clocking through the predistorted path is later work: a triangular set-point profile through the same filter would give a spread whose shape does not depend on the loop's bandwidth.
