@@ -68,7 +68,7 @@ The noise bench reads the ring's impulse sensitivity from 28 charge kicks of 1 f
 
 The spur bench runs the PFD, pump, filter and bias on transistors at the loop's trim, with the varactors' capacitance and DC current on vctrl, and finds the static PFD offset at which the net current into the filter is zero. The ripple left there is 0.8 to 3 uV, far below the 12 mV at 400 MHz that -35 dBc would take. It leaves out the ring's own pull on vctrl at the ring frequency and the divider and subsampler loading (`spur-ring-load` in `signoff/pending`). The skew bench gives every device of the ring and the buffer its own threshold offset, 15 mV over the square root of its fins, for 30 fixed seeds.
 
-Known misses are in `signoff/pending` with their reasons. The hop misses 120 ns at ss_hot and ff_cold, and its figure at tt moves between 107.5 and 167.5 ns with changes of 0.03% in the ring table (`model-table-sensitivity`). At N = 8 band search ends in a band where the loop locks high on its tuning curve, with a Kv of 0.27 to 0.59 GHz/V, and the calibration reaches the top trim and reports failure at every corner. The logic bench lists 4 of its 33 cases as misses: the hop there takes about 170 ns, and the fitted zero is 2.0 to 2.6% off at three of the nine fdiv offsets. The planted ring and loop-filter faults are caught at every corner. The whole `.ci/run` of commit d7ca780 took 38.8 minutes on 8 cores and about 230 CPU-minutes, faults included, against the plan's 30 minutes and 200 CPU-minutes (`cpu-budget` in `signoff/pending`).
+Known misses are in `signoff/pending` with their reasons. The hop misses 120 ns at ss_hot and ff_cold, and its figure at tt moves between 107.5 and 167.5 ns with changes of 0.03% in the ring table (`model-table-sensitivity`). At N = 8 band search ends in a band where the loop locks high on its tuning curve, with a Kv of 0.27 to 0.59 GHz/V, and the calibration reaches the top trim and reports failure at every corner. The logic bench lists 4 of its 33 cases as misses: the hop there takes about 170 ns, and the fitted zero is 2.0 to 2.6% off at three of the nine fdiv offsets. The planted ring and loop-filter faults are caught at every corner. The whole `.ci/run` of commit 1f45c1a took 33.3 minutes on 8 cores and about 211 CPU-minutes, faults included, against the plan's 30 minutes and 200 CPU-minutes (`cpu-budget` in `signoff/pending`).
 
 The tuning curves below are from the ring bench at tt, the transient from the settling run of the loop bench at tt (transistor PFD, pump, filter and bias, with the d_osc ring), and the phase noise by source from the noise bench at tt (estimate), all of the same sign-off run. The ring bench reads every band that reaches 3.2 to 4.8 GHz at both ends of vctrl and the 4.0 GHz band finely, and the bands beyond once. `make plots` draws them again from the last runs.
 
