@@ -79,7 +79,7 @@ def test_each_kick_carries_its_charge():
 
 
 def test_transient_deck_loads_the_phases_and_runs_to_its_stop():
-    text = run.transient_deck(ENV, RING, [], 2e-9, 0.0, "lead")
+    text = run.transient_deck(ENV, RING, [], 2e-9, 0.0, "warmup")
     assert "xbuf ph0 ph2 ph4 ph6 clk_i clk_q vload 0 outbuf" in text
     assert sum(line.startswith("xiso") for line in text.splitlines()) == 8
     assert "vcontrol vctrl 0 dc 0.29260" in text
@@ -121,7 +121,7 @@ def test_pump_deck_reads_both_currents_then_noise_on_and_off():
 def test_bias_noise_splits_white_and_flicker(tmp_path, monkeypatch):
     monkeypatch.setattr(run, "BIAS_POINTS", 2)
     for index in range(2):
-        shutil.copy(CASES / "spectrum.raw", tmp_path / f"bias{index}.raw")
+        shutil.copy(CASES / "spectrum_raw.txt", tmp_path / f"bias{index}.raw")
     frequencies, white, flicker = run.read_bias_noise(tmp_path, ["n3"])
     # The case holds 3e-10 total and 2e-10 flicker at 10 kHz, falling as 1/f in power
     assert list(frequencies) == [1e4, 1e5, 1e6]
@@ -131,13 +131,13 @@ def test_bias_noise_splits_white_and_flicker(tmp_path, monkeypatch):
 
 def test_missing_bias_point_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(run, "BIAS_POINTS", 2)
-    shutil.copy(CASES / "spectrum.raw", tmp_path / "bias0.raw")
+    shutil.copy(CASES / "spectrum_raw.txt", tmp_path / "bias0.raw")
     with pytest.raises(run.noise.NoiseError, match="bias1.raw"):
         run.read_bias_noise(tmp_path, ["n3"])
 
 
 def test_bias_point_without_the_device_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(run, "BIAS_POINTS", 1)
-    shutil.copy(CASES / "spectrum.raw", tmp_path / "bias0.raw")
+    shutil.copy(CASES / "spectrum_raw.txt", tmp_path / "bias0.raw")
     with pytest.raises(run.BenchError, match="n4"):
         run.read_bias_noise(tmp_path, ["n3", "n4"])

@@ -167,12 +167,12 @@ def test_noise_of_the_wrong_shape_fails():
 # Records
 
 def test_raw_file_reads_its_vectors():
-    vectors = noise.read_raw(CASES / "spectrum.raw")
+    vectors = noise.read_raw(CASES / "spectrum_raw.txt")
     assert list(vectors["frequency"]) == [1e4, 1e5, 1e6]
     assert vectors["onoise_n.xring.x0.n3_1overf"][1] == pytest.approx(6.324555320336759e-11)
 
 
-@pytest.mark.parametrize("name, message", [("short.raw", "values"), ("garbled.raw", "number"),
+@pytest.mark.parametrize("name, message", [("short_raw.txt", "values"), ("garbled_raw.txt", "number"),
                                            ("missing.raw", "No such file")])
 def test_short_garbled_or_missing_raw_file_fails(name, message):
     with pytest.raises(noise.NoiseError, match=message):

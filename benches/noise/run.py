@@ -39,7 +39,7 @@ PHASES = tuple(f"ph{index}" for index in range(8))
 CHARGE = 1e-15
 DOUBLE = 2
 KICK_WIDTH = 4e-12
-LEAD_CYCLES = 5
+WARMUP_CYCLES = 5
 # A kick's disturbance of the swing dies out within one cycle, so the shift is read from one cycle
 # after it to a tenth of a cycle before the next, which may fall on an edge, and kicks lie at least
 # 1.75 cycles apart.
@@ -256,18 +256,18 @@ def ring_noise(env, folder, ring):
     say(f"ring at band {ring['band']}, vctrl {ring['vctrl']:.4f} V")
     period = 1 / ring["frequency"]
 
-    # Lead-in alone, to place the kicks on the phase of the ring's own edges
-    lead_stop = (LEAD_CYCLES + 1) * period
-    simulate([(folder / "lead", "lead", transient_deck(env, ring, [], lead_stop, 0.0, "lead"), lead_stop)])
-    time, waves = read_phases(folder / "lead" / "lead.txt")
-    lead_edges = noise.phase_edges(time, waves, float(env["SIGNOFF_VDD"]) / 2)
-    rises = lead_edges[("ph0", True)]
+    # Warm-up alone, to place the kicks on the phase of the ring's own edges
+    warmup_stop = (WARMUP_CYCLES + 1) * period
+    simulate([(folder / "warmup", "warmup", transient_deck(env, ring, [], warmup_stop, 0.0, "warmup"), warmup_stop)])
+    time, waves = read_phases(folder / "warmup" / "warmup.txt")
+    warmup_edges = noise.phase_edges(time, waves, float(env["SIGNOFF_VDD"]) / 2)
+    rises = warmup_edges[("ph0", True)]
     if len(rises) < 3:
-        raise BenchError("the ring does not oscillate in the lead-in")
-    lead_period = float(np.mean(np.diff(rises[-3:])))
-    kicks = kick_plan(rises, lead_period)
+        raise BenchError("the ring does not oscillate in the warm-up")
+    warmup_period = float(np.mean(np.diff(rises[-3:])))
+    kicks = kick_plan(rises, warmup_period)
     # Round the stop time as the deck prints it, so that the log's last time point can be checked
-    stop = float(f"{kicks[-1][0] + TAIL_CYCLES * lead_period:.5e}")
+    stop = float(f"{kicks[-1][0] + TAIL_CYCLES * warmup_period:.5e}")
     say(f"{len(kicks)} kicks over {stop * 1e9:.2f} ns")
 
     # Reference and kicked runs with the same breakpoints
@@ -276,8 +276,8 @@ def ring_noise(env, folder, ring):
     time, waves = read_phases(folder / "reference" / "reference.txt")
     reference = noise.phase_edges(time, waves, float(env["SIGNOFF_VDD"]) / 2)
     kicked = noise.phase_edges(*read_phases(folder / "kicked" / "kicked.txt"), float(env["SIGNOFF_VDD"]) / 2)
-    samples, period = noise.read_isf(reference, kicked, kicks, SETTLE_CYCLES * lead_period, stop,
-                                     GUARD_CYCLES * lead_period)
+    samples, period = noise.read_isf(reference, kicked, kicks, SETTLE_CYCLES * warmup_period, stop,
+                                     GUARD_CYCLES * warmup_period)
     frequency = 1 / period
     if abs(frequency / ring["frequency"] - 1) > FREQUENCY_LIMIT:
         raise BenchError(f"the ring runs at {frequency / 1e9:.4f} GHz, not near {ring['frequency'] / 1e9:.4f} GHz")

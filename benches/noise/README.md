@@ -10,7 +10,7 @@ The bench first runs the ring bench's lock form and the pump bench's short form 
 
 The ring runs free at the band and vctrl of 4.0 GHz, with vctrl held by a source, and carries the loads of its phase nodes: the output buffer and the subsampler's eight isolation inverters. The flops behind those inverters and the first divider cell are left out, because they load no phase node and would double the cost of every cycle. Without them the ring's frequency moves by about 0.01% at tt.
 
-A lead-in of six cycles gives the edges of ph0. The bench then places 28 triangular charge kicks of 1 fC, 4 ps wide, seven on the positive output of each stage (ph0 to ph3), at 28 phases spread evenly over the node's own cycle, and one kick of 2 fC on ph0 at the phase of the first. Kicks lie at least 1.75 cycles apart. Two transients of about 60 cycles run at the same time with 100 steps a cycle: the kicked run and a reference run whose kick sources have the same breakpoints at zero current. The edges of the two runs are then identical up to the first kick. Breakpoints that differ between the runs moved the edges by 13 fs, 7% of a kick's effect, so they must not differ.
+A warm-up run of six cycles gives the edges of ph0. The bench then places 28 triangular charge kicks of 1 fC, 4 ps wide, seven on the positive output of each stage (ph0 to ph3), at 28 phases spread evenly over the node's own cycle, and one kick of 2 fC on ph0 at the phase of the first. Kicks lie at least 1.75 cycles apart. Two transients of about 60 cycles run at the same time with 100 steps a cycle: the kicked run and a reference run whose kick sources have the same breakpoints at zero current. The edges of the two runs are then identical up to the first kick. Breakpoints that differ between the runs moved the edges by 13 fs, 7% of a kick's effect, so they must not differ.
 
 Every rising and falling crossing of half the supply on all eight phases is compared between the runs. A kick's shift is the mean shift of the edges from one cycle after it to a tenth of a cycle before the next kick, less the shift before it. The guard keeps out an edge that the next kick has already moved in part. The ISF at the kick's phase is -2 pi times that shift over the period and the kick's charge, in rad/C, so a kick that brings the later edges forward is a positive phase. The phase is counted from the kicked node's own rising crossing in the reference run. All four stages are taken as one node function, interpolated onto 32 equal phase steps.
 
@@ -56,7 +56,7 @@ The bench is a signoff command bench. You run it from the project root, for exam
 signoff sim signoff/bogle.toml noise --corner tt --out /tmp/noise-tt
 ```
 
-The netlist must hold the cells of the ring's lock form and the pump's short form. The rows are at tt, and the bench runs at any corner it is given. Every ngspice log is checked for aborted runs, errors and a transient that stopped short, and a missing or garbled record fails the bench. The work folder holds `ring/` and `pump/` with the block benches, `lead/`, `reference/` and `kicked/` with the ring transients, `device/` with one raw file of noise a bias point, `pump/pump.*` and `filter/` with the pump and filter noise runs, and `noise_spectrum.csv` with every spectrum as L (dBc/Hz).
+The netlist must hold the cells of the ring's lock form and the pump's short form. The rows are at tt, and the bench runs at any corner it is given. Every ngspice log is checked for aborted runs, errors and a transient that stopped short, and a missing or garbled record fails the bench. The work folder holds `ring/` and `pump/` with the block benches, `warmup/`, `reference/` and `kicked/` with the ring transients, `device/` with one raw file of noise a bias point, `pump/pump.*` and `filter/` with the pump and filter noise runs, and `noise_spectrum.csv` with every spectrum as L (dBc/Hz).
 
 You draw the plot of phase noise by source from that file:
 
