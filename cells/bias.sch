@@ -222,11 +222,12 @@ C {devices/asap7_pfet.sym} 660 740 0 0 {name=NV3 model=pmos_lvt nfin=8}
 T {8 fins, header, matches
 the footer drop} 760 730 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 740 0 1 {name=l42 lab=vdd}
-C {res.sym} 680 860 0 0 {name=R2 value="\{10k*rscale\}" m=1}
-T {upper half of the
-preset divider} 780 850 0 0 0.2 0.2 {}
+C {res.sym} 680 860 0 0 {name=R2 value="\{18k*rscale\}" m=1}
+T {18k over 10k puts the preset
+near 0.36 vdd, the band search
+voltage on the straight part} 780 850 0 0 0.2 0.2 {}
 C {res.sym} 680 980 0 0 {name=R3 value="\{10k*rscale\}" m=1}
-T {lower half of the
+T {lower leg of the
 preset divider} 780 970 0 0 0.2 0.2 {}
 C {devices/asap7_nfet.sym} 660 1100 0 0 {name=NV4 model=nmos_lvt nfin=8}
 T {8 fins, footer, divider

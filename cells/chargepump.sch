@@ -15,7 +15,6 @@ C {ipin.sym} -1000 -220 0 0 {name=p8 lab=trim2}
 C {ipin.sym} -1000 -140 0 0 {name=p9 lab=trim1}
 C {ipin.sym} -1000 -60 0 0 {name=p10 lab=trim0}
 C {ipin.sym} -1000 20 0 0 {name=p11 lab=ibias}
-C {opin.sym} 9160 -10 0 0 {name=p12 lab=vcp}
 C {iopin.sym} -600 -300 0 1 {name=p13 lab=vdd}
 C {iopin.sym} -600 280 0 1 {name=p14 lab=vss}
 T {Inputs and their wire loads} -1040 -860 0 0 0.3 0.3 {}
@@ -56,8 +55,7 @@ C {lab_pin.sym} -860 80 0 1 {name=l11 lab=vss}
 N -600 -300 520 -300 {lab=vdd}
 N 520 -300 3720 -300 {lab=vdd}
 N 3720 -300 4280 -300 {lab=vdd}
-N 4280 -300 7520 -300 {lab=vdd}
-N 7520 -300 8320 -300 {lab=vdd}
+N 4280 -300 8120 -300 {lab=vdd}
 N -600 280 0 280 {lab=vss}
 N 0 280 520 280 {lab=vss}
 N 520 280 1040 280 {lab=vss}
@@ -66,10 +64,9 @@ N 1560 280 2080 280 {lab=vss}
 N 2080 280 2600 280 {lab=vss}
 N 2600 280 3120 280 {lab=vss}
 N 3120 280 4480 280 {lab=vss}
-N 4480 280 6360 280 {lab=vss}
-N 6360 280 6640 280 {lab=vss}
-N 6640 280 7520 280 {lab=vss}
-N 7520 280 8320 280 {lab=vss}
+N 4480 280 6960 280 {lab=vss}
+N 6960 280 7240 280 {lab=vss}
+N 7240 280 8120 280 {lab=vss}
 T {Input diode} -60 -60 0 0 0.3 0.3 {}
 C {devices/asap7_nfet.sym} -20 80 0 0 {name=NB1 model=nmos_lvt nfin=4}
 T {4 fins, takes ibias as
@@ -94,8 +91,8 @@ C {lab_pin.sym} 300 180 0 1 {name=l14 lab=vss}
 N 0 190 0 280 {lab=vss}
 T {DAC diode and fixed current} 420 -380 0 0 0.3 0.3 {}
 C {devices/asap7_pfet.sym} 500 -220 0 0 {name=NP1 model=pmos_lvt nfin=8}
-T {8 fins, DAC diode, a
-quarter of the up source} 630 -235 0 0 0.2 0.2 {}
+T {8 fins, DAC diode, the
+up source is 3 or 8 times} 630 -235 0 0 0.2 0.2 {}
 C {devices/asap7_pfet.sym} 500 -140 0 0 {name=NP2 model=pmos_lvt nfin=8}
 T {second gate of the
 DAC diode} 630 -155 0 0 0.2 0.2 {}
@@ -403,7 +400,7 @@ N 4280 -90 4280 -70 {lab=amp_out}
 N 4280 -90 4720 -90 {lab=amp_out}
 N 4720 -90 5040 -90 {lab=amp_out}
 N 4720 -90 4720 -280 {lab=amp_out}
-N 4720 -280 6560 -280 {lab=amp_out}
+N 4720 -280 7160 -280 {lab=amp_out}
 C {lab_wire.sym} 4680 -90 0 0 {name=lw21 lab=amp_out}
 T {Replica amplifier, PMOS input} 4780 -380 0 0 0.3 0.3 {}
 C {devices/asap7_pfet.sym} 5020 -140 0 0 {name=NA7 model=pmos_rvt nfin=4}
@@ -480,256 +477,403 @@ C {lab_pin.sym} 5740 60 0 1 {name=l90 lab=vss}
 N 5480 -140 5880 -140 {lab=replica}
 N 5880 -140 5880 -10 {lab=replica}
 N 5880 -10 5880 220 {lab=replica}
-N 5880 -10 6360 -10 {lab=replica}
-T {Replica branch} 6080 -380 0 0 0.3 0.3 {}
-C {devices/asap7_pfet.sym} 6380 -220 0 1 {name=NQ1 model=pmos_lvt nfin=8}
-T {8 fins, replica up
-source, quarter scale} 6250 -235 0 1 0.2 0.2 {}
-C {devices/asap7_pfet.sym} 6380 -140 0 1 {name=NQ2 model=pmos_lvt nfin=8}
+N 5880 -10 6460 -10 {lab=replica}
+N 6460 -10 6960 -10 {lab=replica}
+T {Replica branch} 6680 -380 0 0 0.3 0.3 {}
+C {devices/asap7_pfet.sym} 6980 -220 0 1 {name=NQ1 model=pmos_lvt nfin=8}
+T {8 fins, replica up source,
+1/3 or 1/8 of the output} 6850 -235 0 1 0.2 0.2 {}
+C {devices/asap7_pfet.sym} 6980 -140 0 1 {name=NQ2 model=pmos_lvt nfin=8}
 T {second gate of the
-replica up source} 6250 -155 0 1 0.2 0.2 {}
-C {devices/asap7_pfet.sym} 6380 -60 0 1 {name=NQ3 model=pmos_lvt nfin=4}
-T {4 fins, always on,
-copies the up switch} 6250 -75 0 1 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 6380 40 0 1 {name=NQ4 model=nmos_lvt nfin=8}
-T {8 fins, always on,
-copies the down switch} 6250 25 0 1 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 6380 120 0 1 {name=NQ5 model=nmos_lvt nfin=12}
-T {12 fins, replica sink
-at a quarter scale} 6250 105 0 1 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 6380 200 0 1 {name=NQ6 model=nmos_lvt nfin=12}
+replica up source} 6850 -155 0 1 0.2 0.2 {}
+C {devices/asap7_pfet.sym} 6980 -60 0 1 {name=NQ3 model=pmos_lvt nfin=6}
+T {6 fins, always on, the up
+switch at 1/8 in range high} 6850 -75 0 1 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 6980 40 0 1 {name=NQ4 model=nmos_lvt nfin=12}
+T {12 fins, always on, the down
+switch at 1/8 in range high} 6850 25 0 1 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 6980 120 0 1 {name=NQ5 model=nmos_lvt nfin=12}
+T {12 fins, replica sink,
+1/3 or 1/8 of the output} 6850 105 0 1 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 6980 200 0 1 {name=NQ6 model=nmos_lvt nfin=12}
 T {second gate of the
-replica sink} 6250 185 0 1 0.2 0.2 {}
-C {lab_pin.sym} 6360 -250 0 0 {name=l91 lab=vdd}
-C {lab_pin.sym} 6360 -220 0 0 {name=l92 lab=vdd}
-C {lab_pin.sym} 6360 -140 0 0 {name=l93 lab=vdd}
-C {lab_pin.sym} 6360 -60 0 0 {name=l94 lab=vdd}
-C {lab_pin.sym} 6360 40 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 6360 120 0 0 {name=l96 lab=vss}
-C {lab_pin.sym} 6360 200 0 0 {name=l97 lab=vss}
-C {lab_pin.sym} 6400 -60 0 1 {name=l98 lab=vss}
-C {lab_pin.sym} 6400 40 0 1 {name=l99 lab=vdd}
-N 6400 -220 6420 -220 {lab=source_gate}
-N 6420 -220 6420 -140 {lab=source_gate}
-N 6400 -140 6420 -140 {lab=source_gate}
-C {lab_pin.sym} 6420 -220 0 1 {name=l100 lab=source_gate}
-N 6360 -190 6360 -180 {lab=replica_up_mid}
-N 6360 -180 6360 -170 {lab=replica_up_mid}
-N 6360 -180 6000 -180 {lab=replica_up_mid}
-C {lab_wire.sym} 6200 -180 0 0 {name=lw26 lab=replica_up_mid}
-C {capa.sym} 6000 -150 0 0 {name=CW33 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 6000 -120 0 1 {name=l101 lab=vss}
-N 6360 -110 6360 -100 {lab=replica_up}
-N 6360 -100 6360 -90 {lab=replica_up}
-N 6360 -100 6000 -100 {lab=replica_up}
-C {lab_wire.sym} 6200 -100 0 0 {name=lw27 lab=replica_up}
-C {capa.sym} 6000 -70 0 0 {name=CW34 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 6000 -40 0 1 {name=l102 lab=vss}
-N 6360 -30 6360 -10 {lab=replica}
-N 6360 -10 6360 10 {lab=replica}
-N 6360 70 6360 80 {lab=replica_down}
-N 6360 80 6360 90 {lab=replica_down}
-N 6360 80 6000 80 {lab=replica_down}
-C {lab_wire.sym} 6200 80 0 0 {name=lw28 lab=replica_down}
-C {capa.sym} 6000 110 0 0 {name=CW36 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 6000 140 0 1 {name=l103 lab=vss}
-N 6360 150 6360 160 {lab=replica_down_mid}
-N 6360 160 6360 170 {lab=replica_down_mid}
-N 6360 160 6000 160 {lab=replica_down_mid}
-C {lab_wire.sym} 6200 160 0 0 {name=lw29 lab=replica_down_mid}
-C {capa.sym} 6000 190 0 0 {name=CW38 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 6000 220 0 1 {name=l104 lab=vss}
-N 6360 230 6360 280 {lab=vss}
-N 6560 -280 6560 60 {lab=amp_out}
-N 6560 60 6560 120 {lab=amp_out}
-N 6560 120 6560 200 {lab=amp_out}
-N 6400 120 6560 120 {lab=amp_out}
-N 6400 200 6560 200 {lab=amp_out}
-N 6560 60 6640 60 {lab=amp_out}
-N 6640 60 6800 60 {lab=amp_out}
-C {capa.sym} 6640 90 0 0 {name=C1 value="\{1p*cscale\}" m=1}
+replica sink} 6850 185 0 1 0.2 0.2 {}
+C {lab_pin.sym} 6960 -250 0 0 {name=l91 lab=vdd}
+C {lab_pin.sym} 6960 -220 0 0 {name=l92 lab=vdd}
+C {lab_pin.sym} 6960 -140 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 6960 -60 0 0 {name=l94 lab=vdd}
+C {lab_pin.sym} 6960 40 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 6960 120 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 6960 200 0 0 {name=l97 lab=vss}
+C {lab_pin.sym} 7000 -60 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 7000 40 0 1 {name=l99 lab=vdd}
+N 7000 -220 7020 -220 {lab=source_gate}
+N 7020 -220 7020 -140 {lab=source_gate}
+N 7000 -140 7020 -140 {lab=source_gate}
+C {lab_pin.sym} 7020 -220 0 1 {name=l100 lab=source_gate}
+N 6960 -190 6960 -180 {lab=replica_up_mid}
+N 6960 -180 6960 -170 {lab=replica_up_mid}
+N 6960 -180 6600 -180 {lab=replica_up_mid}
+C {lab_wire.sym} 6800 -180 0 0 {name=lw26 lab=replica_up_mid}
+C {capa.sym} 6600 -150 0 0 {name=CW33 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 6600 -120 0 1 {name=l101 lab=vss}
+N 6960 -110 6960 -100 {lab=replica_up}
+N 6960 -100 6960 -90 {lab=replica_up}
+N 6960 -100 6600 -100 {lab=replica_up}
+C {lab_wire.sym} 6800 -100 0 0 {name=lw27 lab=replica_up}
+C {capa.sym} 6600 -70 0 0 {name=CW34 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 6600 -40 0 1 {name=l102 lab=vss}
+N 6960 -30 6960 -10 {lab=replica}
+N 6960 -10 6960 10 {lab=replica}
+N 6960 70 6960 80 {lab=replica_down}
+N 6960 80 6960 90 {lab=replica_down}
+N 6960 80 6600 80 {lab=replica_down}
+C {lab_wire.sym} 6800 80 0 0 {name=lw28 lab=replica_down}
+C {capa.sym} 6600 110 0 0 {name=CW36 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 6600 140 0 1 {name=l103 lab=vss}
+N 6960 150 6960 160 {lab=replica_down_mid}
+N 6960 160 6960 170 {lab=replica_down_mid}
+N 6960 160 6600 160 {lab=replica_down_mid}
+C {lab_wire.sym} 6800 160 0 0 {name=lw29 lab=replica_down_mid}
+C {capa.sym} 6600 190 0 0 {name=CW38 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 6600 220 0 1 {name=l104 lab=vss}
+N 6960 230 6960 280 {lab=vss}
+N 7160 -280 7160 60 {lab=amp_out}
+N 7160 60 7160 120 {lab=amp_out}
+N 7160 120 7160 200 {lab=amp_out}
+N 7000 120 7160 120 {lab=amp_out}
+N 7000 200 7160 200 {lab=amp_out}
+N 7160 60 7240 60 {lab=amp_out}
+N 7240 60 7400 60 {lab=amp_out}
+C {capa.sym} 7240 90 0 0 {name=C1 value="\{1p*cscale\}" m=1}
 T {dominant pole of the
-replica loop} 6655 130 0 0 0.2 0.2 {}
-N 6640 120 6640 280 {lab=vss}
-C {capa.sym} 6800 90 0 0 {name=CW37 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 6800 120 0 1 {name=l105 lab=vss}
-T {Hold switches} 6960 -380 0 0 0.3 0.3 {}
-N 6800 60 7040 60 {lab=amp_out}
-N 7040 60 7040 80 {lab=amp_out}
-N 7040 60 7280 60 {lab=amp_out}
-N 7280 60 7280 80 {lab=amp_out}
-C {lab_wire.sym} 6920 60 0 0 {name=lw30 lab=amp_out}
-C {devices/asap7_pfet.sym} 7020 -220 0 0 {name=NH4 model=pmos_lvt nfin=2}
+replica loop} 7255 130 0 0 0.2 0.2 {}
+N 7240 120 7240 280 {lab=vss}
+C {capa.sym} 7400 90 0 0 {name=CW37 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 7400 120 0 1 {name=l105 lab=vss}
+T {Hold switches} 7560 -380 0 0 0.3 0.3 {}
+N 7400 60 7640 60 {lab=amp_out}
+N 7640 60 7640 80 {lab=amp_out}
+N 7640 60 7880 60 {lab=amp_out}
+N 7880 60 7880 80 {lab=amp_out}
+C {lab_wire.sym} 7520 60 0 0 {name=lw30 lab=amp_out}
+C {devices/asap7_pfet.sym} 7620 -220 0 0 {name=NH4 model=pmos_lvt nfin=2}
 T {2 fins, passes the up
-source bias} 6960 -150 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 7260 -220 2 1 {name=NH3 model=nmos_lvt nfin=2}
+source bias} 7560 -150 0 0 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 7860 -220 2 1 {name=NH3 model=nmos_lvt nfin=2}
 T {2 fins, passes the up
-source bias} 7200 -150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 7040 -220 0 1 {name=l106 lab=vdd}
-C {lab_pin.sym} 7280 -220 0 1 {name=l107 lab=vss}
-N 7000 -220 6980 -220 {lab=hold}
-C {lab_pin.sym} 6980 -220 0 0 {name=l108 lab=hold}
-N 7240 -220 7220 -220 {lab=hold_n}
-C {lab_pin.sym} 7220 -220 0 0 {name=l109 lab=hold_n}
-N 6960 -260 7040 -260 {lab=source_gate}
-N 7040 -260 7040 -250 {lab=source_gate}
-N 7040 -260 7280 -260 {lab=source_gate}
-N 7280 -260 7280 -250 {lab=source_gate}
-C {lab_pin.sym} 6960 -260 0 0 {name=l110 lab=source_gate}
-N 7040 -190 7040 -170 {lab=up_gate}
-N 7040 -170 7280 -170 {lab=up_gate}
-N 7280 -190 7280 -170 {lab=up_gate}
-N 7280 -170 7520 -170 {lab=up_gate}
-C {devices/asap7_pfet.sym} 7500 -220 0 0 {name=NH5 model=pmos_lvt nfin=2}
+source bias} 7800 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 7640 -220 0 1 {name=l106 lab=vdd}
+C {lab_pin.sym} 7880 -220 0 1 {name=l107 lab=vss}
+N 7600 -220 7580 -220 {lab=hold}
+C {lab_pin.sym} 7580 -220 0 0 {name=l108 lab=hold}
+N 7840 -220 7820 -220 {lab=hold_n}
+C {lab_pin.sym} 7820 -220 0 0 {name=l109 lab=hold_n}
+N 7560 -260 7640 -260 {lab=source_gate}
+N 7640 -260 7640 -250 {lab=source_gate}
+N 7640 -260 7880 -260 {lab=source_gate}
+N 7880 -260 7880 -250 {lab=source_gate}
+C {lab_pin.sym} 7560 -260 0 0 {name=l110 lab=source_gate}
+N 7640 -190 7640 -170 {lab=up_gate}
+N 7640 -170 7880 -170 {lab=up_gate}
+N 7880 -190 7880 -170 {lab=up_gate}
+N 7880 -170 8120 -170 {lab=up_gate}
+C {devices/asap7_pfet.sym} 8100 -220 0 0 {name=NH5 model=pmos_lvt nfin=2}
 T {2 fins, turns the up
-source off in hold} 7630 -235 0 0 0.2 0.2 {}
-C {lab_pin.sym} 7520 -220 0 1 {name=l111 lab=vdd}
-N 7480 -220 7460 -220 {lab=hold_n}
-C {lab_pin.sym} 7460 -220 0 0 {name=l112 lab=hold_n}
-N 7520 -300 7520 -250 {lab=vdd}
-N 7520 -190 7520 -170 {lab=up_gate}
-N 7520 -170 7880 -170 {lab=up_gate}
-N 7880 -170 8260 -170 {lab=up_gate}
-C {lab_wire.sym} 7780 -170 0 0 {name=lw31 lab=up_gate}
-C {capa.sym} 7880 -140 0 0 {name=CW23 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 7880 -110 0 1 {name=l113 lab=vss}
-C {devices/asap7_pfet.sym} 7500 -60 0 0 {name=NH1 model=pmos_rvt nfin=2}
-T {2 fins, hold inverter} 7630 -75 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 7500 40 0 0 {name=NH2 model=nmos_rvt nfin=2}
-T {2 fins, hold inverter} 7630 25 0 0 0.2 0.2 {}
-C {lab_pin.sym} 7520 -90 0 1 {name=l114 lab=vdd}
-C {lab_pin.sym} 7520 -60 0 1 {name=l115 lab=vdd}
-C {lab_pin.sym} 7520 40 0 1 {name=l116 lab=vss}
-C {lab_pin.sym} 7520 70 0 1 {name=l117 lab=vss}
-N 7480 -60 7460 -60 {lab=hold}
-N 7460 -60 7460 -10 {lab=hold}
-N 7460 -10 7460 40 {lab=hold}
-N 7460 40 7480 40 {lab=hold}
-N 7380 -10 7460 -10 {lab=hold}
-C {lab_pin.sym} 7380 -10 0 0 {name=l118 lab=hold}
-N 7520 -30 7520 -10 {lab=hold_n}
-N 7520 -10 7520 10 {lab=hold_n}
-N 7520 -10 7820 -10 {lab=hold_n}
-C {lab_pin.sym} 7820 -10 0 1 {name=l119 lab=hold_n}
-C {capa.sym} 7820 20 0 0 {name=CW47 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 7820 50 0 1 {name=l120 lab=vss}
-C {devices/asap7_pfet.sym} 7020 110 0 0 {name=NH7 model=pmos_lvt nfin=2}
+source off in hold} 8230 -235 0 0 0.2 0.2 {}
+C {lab_pin.sym} 8120 -220 0 1 {name=l111 lab=vdd}
+N 8080 -220 8060 -220 {lab=hold_n}
+C {lab_pin.sym} 8060 -220 0 0 {name=l112 lab=hold_n}
+N 8120 -300 8120 -250 {lab=vdd}
+N 8120 -190 8120 -170 {lab=up_gate}
+N 8120 -170 8480 -170 {lab=up_gate}
+C {lab_wire.sym} 8380 -170 0 0 {name=lw31 lab=up_gate}
+C {capa.sym} 8480 -140 0 0 {name=CW23 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 8480 -110 0 1 {name=l113 lab=vss}
+C {devices/asap7_pfet.sym} 8100 -60 0 0 {name=NH1 model=pmos_rvt nfin=2}
+T {2 fins, hold inverter} 8230 -75 0 0 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 8100 40 0 0 {name=NH2 model=nmos_rvt nfin=2}
+T {2 fins, hold inverter} 8230 25 0 0 0.2 0.2 {}
+C {lab_pin.sym} 8120 -90 0 1 {name=l114 lab=vdd}
+C {lab_pin.sym} 8120 -60 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 8120 40 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 8120 70 0 1 {name=l117 lab=vss}
+N 8080 -60 8060 -60 {lab=hold}
+N 8060 -60 8060 -10 {lab=hold}
+N 8060 -10 8060 40 {lab=hold}
+N 8060 40 8080 40 {lab=hold}
+N 7980 -10 8060 -10 {lab=hold}
+C {lab_pin.sym} 7980 -10 0 0 {name=l118 lab=hold}
+N 8120 -30 8120 -10 {lab=hold_n}
+N 8120 -10 8120 10 {lab=hold_n}
+N 8120 -10 8420 -10 {lab=hold_n}
+C {lab_pin.sym} 8420 -10 0 1 {name=l119 lab=hold_n}
+C {capa.sym} 8420 20 0 0 {name=CW47 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 8420 50 0 1 {name=l120 lab=vss}
+C {devices/asap7_pfet.sym} 7620 110 0 0 {name=NH7 model=pmos_lvt nfin=2}
 T {2 fins, passes the
-sink bias} 6960 175 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 7260 110 2 1 {name=NH6 model=nmos_lvt nfin=2}
+sink bias} 7560 175 0 0 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 7860 110 2 1 {name=NH6 model=nmos_lvt nfin=2}
 T {2 fins, passes the
-sink bias} 7200 175 0 0 0.2 0.2 {}
-C {lab_pin.sym} 7040 110 0 1 {name=l121 lab=vdd}
-C {lab_pin.sym} 7280 110 0 1 {name=l122 lab=vss}
-N 7000 110 6980 110 {lab=hold}
-C {lab_pin.sym} 6980 110 0 0 {name=l123 lab=hold}
-N 7240 110 7220 110 {lab=hold_n}
-C {lab_pin.sym} 7220 110 0 0 {name=l124 lab=hold_n}
-N 7040 140 7040 160 {lab=sink_gate}
-N 7040 160 7280 160 {lab=sink_gate}
-N 7280 140 7280 160 {lab=sink_gate}
-N 7280 160 7520 160 {lab=sink_gate}
-N 7520 160 7520 180 {lab=sink_gate}
-N 7520 160 7880 160 {lab=sink_gate}
-N 7880 160 8260 160 {lab=sink_gate}
-C {lab_wire.sym} 7780 160 0 0 {name=lw32 lab=sink_gate}
-C {capa.sym} 7880 190 0 0 {name=CW31 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 7880 220 0 1 {name=l125 lab=vss}
-C {devices/asap7_nfet.sym} 7500 210 0 0 {name=NH8 model=nmos_lvt nfin=2}
+sink bias} 7800 175 0 0 0.2 0.2 {}
+C {lab_pin.sym} 7640 110 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 7880 110 0 1 {name=l122 lab=vss}
+N 7600 110 7580 110 {lab=hold}
+C {lab_pin.sym} 7580 110 0 0 {name=l123 lab=hold}
+N 7840 110 7820 110 {lab=hold_n}
+C {lab_pin.sym} 7820 110 0 0 {name=l124 lab=hold_n}
+N 7640 140 7640 160 {lab=sink_gate}
+N 7640 160 7880 160 {lab=sink_gate}
+N 7880 140 7880 160 {lab=sink_gate}
+N 7880 160 8120 160 {lab=sink_gate}
+N 8120 160 8120 180 {lab=sink_gate}
+N 8120 160 8480 160 {lab=sink_gate}
+C {lab_wire.sym} 8380 160 0 0 {name=lw32 lab=sink_gate}
+C {capa.sym} 8480 190 0 0 {name=CW31 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 8480 220 0 1 {name=l125 lab=vss}
+C {devices/asap7_nfet.sym} 8100 210 0 0 {name=NH8 model=nmos_lvt nfin=2}
 T {2 fins, turns the down
-sink off in hold} 7630 195 0 0 0.2 0.2 {}
-C {lab_pin.sym} 7520 210 0 1 {name=l126 lab=vss}
-N 7480 210 7460 210 {lab=hold}
-C {lab_pin.sym} 7460 210 0 0 {name=l127 lab=hold}
-N 7520 240 7520 280 {lab=vss}
-T {Up source, steering switches and down sink} 8020 -380 0 0 0.3 0.3 {}
-C {devices/asap7_pfet.sym} 8300 -220 0 0 {name=NP3 model=pmos_lvt nfin=32}
-T {32 fins, up source, four
-times the DAC diode} 8430 -235 0 0 0.2 0.2 {}
-C {devices/asap7_pfet.sym} 8300 -140 0 0 {name=NP4 model=pmos_lvt nfin=32}
+sink off in hold} 8230 195 0 0 0.2 0.2 {}
+C {lab_pin.sym} 8120 210 0 1 {name=l126 lab=vss}
+N 8080 210 8060 210 {lab=hold}
+C {lab_pin.sym} 8060 210 0 0 {name=l127 lab=hold}
+N 8120 240 8120 280 {lab=vss}
+C {ipin.sym} -1000 100 0 0 {name=p15 lab=range}
+N -1000 100 -860 100 {lab=range}
+C {capa.sym} -860 130 0 0 {name=CW49 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} -860 160 0 1 {name=l147 lab=vss}
+C {devices/asap7_pfet.sym} 6440 -60 0 0 {name=NQ7 model=pmos_lvt nfin=10}
+T {10 fins, on in range low,
+with NQ3 the up switch at 1/3} 6290 -75 0 1 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 6440 40 0 0 {name=NQ8 model=nmos_lvt nfin=20}
+T {20 fins, on in range low,
+with NQ4 the down switch at 1/3} 6290 25 0 1 0.2 0.2 {}
+C {lab_pin.sym} 6420 -60 0 0 {name=l148 lab=range}
+C {lab_pin.sym} 6420 40 0 0 {name=l149 lab=range_n}
+C {lab_pin.sym} 6460 -60 0 1 {name=l150 lab=vdd}
+C {lab_pin.sym} 6460 40 0 1 {name=l151 lab=vss}
+N 6600 -100 6460 -100 {lab=replica_up}
+N 6460 -100 6460 -90 {lab=replica_up}
+N 6460 -30 6460 -10 {lab=replica}
+N 6460 10 6460 -10 {lab=replica}
+N 6600 80 6460 80 {lab=replica_down}
+N 6460 80 6460 70 {lab=replica_down}
+N 8120 -300 10660 -300 {lab=vdd}
+N 10660 -300 11380 -300 {lab=vdd}
+N 8120 280 10660 280 {lab=vss}
+N 10660 280 11380 280 {lab=vss}
+T {Range select} 8660 -380 0 0 0.3 0.3 {}
+C {devices/asap7_pfet.sym} 8700 -40 0 0 {name=NR1 model=pmos_rvt nfin=2}
+T {2 fins, range inverter} 8830 -75 0 0 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 8700 40 0 0 {name=NR2 model=nmos_rvt nfin=2}
+T {2 fins, range inverter} 8830 25 0 0 0.2 0.2 {}
+C {lab_pin.sym} 8720 -70 0 1 {name=l152 lab=vdd}
+C {lab_pin.sym} 8720 -40 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 8720 40 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 8720 70 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 8620 0 0 0 {name=l156 lab=range}
+N 8620 0 8660 0 {lab=range}
+N 8660 -40 8660 0 {lab=range}
+N 8660 0 8660 40 {lab=range}
+N 8660 -40 8680 -40 {lab=range}
+N 8660 40 8680 40 {lab=range}
+N 8720 -10 8720 0 {lab=range_n}
+N 8720 0 8720 10 {lab=range_n}
+N 8720 0 9000 0 {lab=range_n}
+C {lab_pin.sym} 9000 0 0 1 {name=l157 lab=range_n}
+C {capa.sym} 9000 30 0 0 {name=CW50 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 9000 60 0 1 {name=l158 lab=vss}
+N 8480 -170 9140 -170 {lab=up_gate}
+N 9140 -170 9380 -170 {lab=up_gate}
+N 9380 -170 10600 -170 {lab=up_gate}
+N 8480 160 9140 160 {lab=sink_gate}
+N 9140 160 9380 160 {lab=sink_gate}
+N 9380 160 10600 160 {lab=sink_gate}
+C {devices/asap7_pfet.sym} 9120 -140 0 0 {name=NG1 model=pmos_lvt nfin=2}
+T {2 fins, passes up_gate
+in range high} 9110 -250 0 0 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 9360 -140 2 1 {name=NG2 model=nmos_lvt nfin=2}
+T {2 fins, passes up_gate
+in range high} 9350 -250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 9100 -140 0 0 {name=l159 lab=range_n}
+C {lab_pin.sym} 9340 -140 0 0 {name=l160 lab=range}
+C {lab_pin.sym} 9140 -140 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} 9380 -140 0 1 {name=l162 lab=vss}
+N 9140 -110 9140 -100 {lab=up_gate_high}
+N 9380 -110 9380 -100 {lab=up_gate_high}
+N 9140 -100 9380 -100 {lab=up_gate_high}
+N 9380 -100 9620 -100 {lab=up_gate_high}
+N 9620 -100 10020 -100 {lab=up_gate_high}
+C {devices/asap7_pfet.sym} 9600 -70 2 1 {name=NG3 model=pmos_lvt nfin=2}
+T {2 fins, holds the
+segment off in
+range low} 9730 -85 0 0 0.2 0.2 {}
+C {lab_pin.sym} 9580 -70 0 0 {name=l163 lab=range}
+C {lab_pin.sym} 9620 -70 0 1 {name=l164 lab=vdd}
+C {lab_pin.sym} 9620 -40 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 10020 -100 0 1 {name=l166 lab=up_gate_high}
+C {capa.sym} 10020 -70 0 0 {name=CW51 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 10020 -40 0 1 {name=l167 lab=vss}
+C {devices/asap7_pfet.sym} 9120 130 0 0 {name=NG4 model=pmos_lvt nfin=2}
+T {2 fins, passes sink_gate
+in range high} 9110 195 0 0 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 9360 130 2 1 {name=NG5 model=nmos_lvt nfin=2}
+T {2 fins, passes sink_gate
+in range high} 9350 195 0 0 0.2 0.2 {}
+C {lab_pin.sym} 9100 130 0 0 {name=l168 lab=range_n}
+C {lab_pin.sym} 9340 130 0 0 {name=l169 lab=range}
+C {lab_pin.sym} 9140 130 0 1 {name=l170 lab=vdd}
+C {lab_pin.sym} 9380 130 0 1 {name=l171 lab=vss}
+N 9140 100 9380 100 {lab=sink_gate_high}
+N 9380 100 9620 100 {lab=sink_gate_high}
+N 9620 100 10020 100 {lab=sink_gate_high}
+C {devices/asap7_nfet.sym} 9600 70 2 1 {name=NG6 model=nmos_lvt nfin=2}
+T {2 fins, holds the
+segment off in
+range low} 9730 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 9580 70 0 0 {name=l172 lab=range_n}
+C {lab_pin.sym} 9620 70 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 9620 40 0 1 {name=l174 lab=vss}
+C {lab_pin.sym} 10020 100 0 1 {name=l175 lab=sink_gate_high}
+C {capa.sym} 10020 70 2 0 {name=CW52 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 10020 40 0 1 {name=l176 lab=vss}
+T {Up source, steering switches and down sink} 10380 -380 0 0 0.3 0.3 {}
+C {devices/asap7_pfet.sym} 10640 -220 0 0 {name=NP3 model=pmos_lvt nfin=24}
+T {24 fins, up source, three
+times the DAC diode} 10580 -235 0 1 0.2 0.2 {}
+C {devices/asap7_pfet.sym} 10640 -140 0 0 {name=NP4 model=pmos_lvt nfin=24}
 T {second gate of the
-up source} 8430 -155 0 0 0.2 0.2 {}
-C {lab_pin.sym} 8320 -220 0 1 {name=l128 lab=vdd}
-C {lab_pin.sym} 8320 -140 0 1 {name=l129 lab=vdd}
-N 8320 -300 8320 -250 {lab=vdd}
-N 8280 -220 8260 -220 {lab=up_gate}
-N 8260 -220 8260 -170 {lab=up_gate}
-N 8260 -170 8260 -140 {lab=up_gate}
-N 8280 -140 8260 -140 {lab=up_gate}
-N 8320 -190 8320 -180 {lab=up_mid}
-N 8320 -180 8320 -170 {lab=up_mid}
-N 8320 -180 8620 -180 {lab=up_mid}
-C {lab_wire.sym} 8570 -180 0 0 {name=lw33 lab=up_mid}
-C {capa.sym} 8620 -150 0 0 {name=CW22 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 8620 -120 0 1 {name=l130 lab=vss}
-N 8320 -110 8320 -100 {lab=up_node}
-N 8080 -100 8320 -100 {lab=up_node}
-N 8320 -100 8560 -100 {lab=up_node}
-N 8560 -100 8940 -100 {lab=up_node}
-N 8080 -100 8080 -90 {lab=up_node}
-N 8560 -100 8560 -90 {lab=up_node}
-C {lab_wire.sym} 8900 -100 0 0 {name=lw34 lab=up_node}
-C {capa.sym} 8940 -70 0 0 {name=CW24 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 8940 -40 0 1 {name=l131 lab=vss}
-C {devices/asap7_pfet.sym} 8060 -60 0 0 {name=NP6 model=pmos_lvt nfin=16}
-T {16 fins, dumps the up
-current while idle} 8190 -75 0 0 0.2 0.2 {}
-C {lab_pin.sym} 8080 -60 0 1 {name=l132 lab=vdd}
-C {lab_pin.sym} 8080 -30 0 0 {name=l133 lab=vss}
-N 8040 -60 8020 -60 {lab=up}
-C {lab_pin.sym} 8020 -60 0 0 {name=l134 lab=up}
-C {devices/asap7_pfet.sym} 8540 -60 0 0 {name=NP5 model=pmos_lvt nfin=16}
-T {16 fins, up steering
-switch, small drop
-at 148 uA} 8670 -75 0 0 0.2 0.2 {}
-C {lab_pin.sym} 8560 -60 0 1 {name=l135 lab=vdd}
-N 8520 -60 8500 -60 {lab=upb}
-C {lab_pin.sym} 8500 -60 0 0 {name=l136 lab=upb}
-N 8560 -30 8560 -10 {lab=vcp}
-N 8560 -10 8560 10 {lab=vcp}
-N 8560 -10 9040 -10 {lab=vcp}
-N 9040 -10 9160 -10 {lab=vcp}
-C {capa.sym} 9040 20 0 0 {name=CW25 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 9040 50 0 1 {name=l137 lab=vss}
-C {devices/asap7_nfet.sym} 8540 40 0 0 {name=NN1 model=nmos_lvt nfin=32}
-T {32 fins, down steering
-switch, 34 mV drop
-at 125 uA} 8670 25 0 0 0.2 0.2 {}
-C {lab_pin.sym} 8560 40 0 1 {name=l138 lab=vss}
-N 8520 40 8500 40 {lab=dn}
-C {lab_pin.sym} 8500 40 0 0 {name=l139 lab=dn}
-C {devices/asap7_nfet.sym} 8060 40 0 0 {name=NN2 model=nmos_lvt nfin=32}
-T {32 fins like NN1, feeds
-the down sink while idle} 8190 25 0 0 0.2 0.2 {}
-C {lab_pin.sym} 8080 40 0 1 {name=l140 lab=vss}
-C {lab_pin.sym} 8080 10 0 0 {name=l141 lab=vdd}
-N 8040 40 8020 40 {lab=dnb}
-C {lab_pin.sym} 8020 40 0 0 {name=l142 lab=dnb}
-N 8080 70 8080 80 {lab=down_node}
-N 8080 80 8320 80 {lab=down_node}
-N 8320 80 8560 80 {lab=down_node}
-N 8560 70 8560 80 {lab=down_node}
-N 8560 80 8940 80 {lab=down_node}
-N 8320 80 8320 90 {lab=down_node}
-C {lab_wire.sym} 8900 80 0 0 {name=lw35 lab=down_node}
-C {capa.sym} 8940 110 0 0 {name=CW29 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 8940 140 0 1 {name=l143 lab=vss}
-C {devices/asap7_nfet.sym} 8300 120 0 0 {name=NN3 model=nmos_lvt nfin=48}
-T {48 fins, down sink, four
-times the replica} 8430 105 0 0 0.2 0.2 {}
-C {devices/asap7_nfet.sym} 8300 200 0 0 {name=NN4 model=nmos_lvt nfin=48}
+up source} 10580 -155 0 1 0.2 0.2 {}
+C {lab_pin.sym} 10660 -220 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 10660 -140 0 1 {name=l178 lab=vdd}
+N 10660 -300 10660 -250 {lab=vdd}
+N 10600 -220 10600 -170 {lab=up_gate}
+N 10600 -170 10600 -140 {lab=up_gate}
+N 10600 -220 10620 -220 {lab=up_gate}
+N 10600 -140 10620 -140 {lab=up_gate}
+N 10660 -190 10660 -180 {lab=up_mid}
+N 10660 -180 10660 -170 {lab=up_mid}
+C {devices/asap7_pfet.sym} 11400 -220 0 1 {name=NP7 model=pmos_lvt nfin=40}
+T {40 fins, joins the up
+source in range high} 11580 -235 0 0 0.2 0.2 {}
+C {devices/asap7_pfet.sym} 11400 -140 0 1 {name=NP8 model=pmos_lvt nfin=40}
 T {second gate of the
-down sink} 8430 185 0 0 0.2 0.2 {}
-C {lab_pin.sym} 8320 120 0 1 {name=l144 lab=vss}
-C {lab_pin.sym} 8320 200 0 1 {name=l145 lab=vss}
-N 8280 120 8260 120 {lab=sink_gate}
-N 8260 120 8260 160 {lab=sink_gate}
-N 8260 160 8260 200 {lab=sink_gate}
-N 8280 200 8260 200 {lab=sink_gate}
-N 8320 150 8320 160 {lab=down_mid}
-N 8320 160 8320 170 {lab=down_mid}
-N 8320 160 8620 160 {lab=down_mid}
-C {lab_wire.sym} 8570 160 0 0 {name=lw36 lab=down_mid}
-C {capa.sym} 8620 190 0 0 {name=CW32 value="\{0.15f*wires\}" m=1}
-C {lab_pin.sym} 8620 220 0 1 {name=l146 lab=vss}
-N 8320 230 8320 280 {lab=vss}
+range segment} 11580 -155 0 0 0.2 0.2 {}
+C {lab_pin.sym} 11380 -220 0 0 {name=l179 lab=vdd}
+C {lab_pin.sym} 11380 -140 0 0 {name=l180 lab=vdd}
+N 11380 -300 11380 -250 {lab=vdd}
+N 11420 -220 11440 -220 {lab=up_gate_high}
+N 11440 -220 11440 -180 {lab=up_gate_high}
+N 11440 -180 11440 -140 {lab=up_gate_high}
+N 11420 -140 11440 -140 {lab=up_gate_high}
+C {lab_pin.sym} 11440 -180 0 1 {name=l181 lab=up_gate_high}
+N 11380 -190 11380 -180 {lab=up_mid}
+N 11380 -180 11380 -170 {lab=up_mid}
+N 10660 -180 10780 -180 {lab=up_mid}
+N 10780 -180 11140 -180 {lab=up_mid}
+N 11140 -180 11380 -180 {lab=up_mid}
+C {lab_wire.sym} 10740 -180 0 0 {name=lw33 lab=up_mid}
+C {capa.sym} 10780 -150 0 0 {name=CW22 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 10780 -120 0 1 {name=l182 lab=vss}
+C {devices/asap7_nfet.sym} 11120 -150 0 0 {name=NC1 model=nmos_lvt nfin=2}
+T {2 fins, pulls up_mid low
+in hold, cuts the leak} 11080 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 11100 -150 0 0 {name=l183 lab=hold}
+C {lab_pin.sym} 11140 -150 0 1 {name=l184 lab=vss}
+C {lab_pin.sym} 11140 -120 0 1 {name=l185 lab=vss}
+N 10660 -110 10660 -100 {lab=up_node}
+N 11380 -110 11380 -100 {lab=up_node}
+N 10420 -100 10660 -100 {lab=up_node}
+N 10660 -100 10900 -100 {lab=up_node}
+N 10900 -100 11380 -100 {lab=up_node}
+N 11380 -100 11900 -100 {lab=up_node}
+N 10420 -100 10420 -90 {lab=up_node}
+N 10900 -100 10900 -90 {lab=up_node}
+C {lab_wire.sym} 11860 -100 0 0 {name=lw34 lab=up_node}
+C {capa.sym} 11900 -70 0 0 {name=CW24 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 11900 -40 0 1 {name=l186 lab=vss}
+C {devices/asap7_pfet.sym} 10400 -60 0 0 {name=NP6 model=pmos_lvt nfin=48}
+T {48 fins like NP5, dumps
+the up current while idle} 10530 -75 0 0 0.2 0.2 {}
+C {lab_pin.sym} 10420 -60 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 10420 -30 0 0 {name=l188 lab=vss}
+C {lab_pin.sym} 10380 -60 0 0 {name=l189 lab=up}
+C {devices/asap7_pfet.sym} 10880 -60 0 0 {name=NP5 model=pmos_lvt nfin=48}
+T {48 fins, up steering
+switch, 48 mV drop at
+240 uA and vcp 0.5 V} 11010 -75 0 0 0.2 0.2 {}
+C {lab_pin.sym} 10900 -60 0 1 {name=l190 lab=vdd}
+C {lab_pin.sym} 10860 -60 0 0 {name=l191 lab=upb}
+N 10900 -30 10900 -10 {lab=vcp}
+N 10900 -10 10900 10 {lab=vcp}
+N 10900 -10 12050 -10 {lab=vcp}
+N 12050 -10 12170 -10 {lab=vcp}
+C {opin.sym} 12170 -10 0 0 {name=p12 lab=vcp}
+C {capa.sym} 12050 20 0 0 {name=CW25 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 12050 50 0 1 {name=l192 lab=vss}
+C {devices/asap7_nfet.sym} 10880 40 0 0 {name=NN1 model=nmos_lvt nfin=96}
+T {96 fins, down steering
+switch, 18 mV drop at
+290 uA and vcp 0.15 V} 11010 25 0 0 0.2 0.2 {}
+C {lab_pin.sym} 10900 40 0 1 {name=l193 lab=vss}
+C {lab_pin.sym} 10860 40 0 0 {name=l194 lab=dn}
+C {devices/asap7_nfet.sym} 10400 40 0 0 {name=NN2 model=nmos_lvt nfin=96}
+T {96 fins like NN1, feeds
+the down sink while idle} 10530 25 0 0 0.2 0.2 {}
+C {lab_pin.sym} 10420 40 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 10420 10 0 0 {name=l196 lab=vdd}
+C {lab_pin.sym} 10380 40 0 0 {name=l197 lab=dnb}
+N 10420 70 10420 80 {lab=down_node}
+N 10900 70 10900 80 {lab=down_node}
+N 10660 80 10660 90 {lab=down_node}
+N 11380 80 11380 90 {lab=down_node}
+N 10420 80 10660 80 {lab=down_node}
+N 10660 80 10900 80 {lab=down_node}
+N 10900 80 11380 80 {lab=down_node}
+N 11380 80 11900 80 {lab=down_node}
+C {lab_wire.sym} 11860 80 0 0 {name=lw35 lab=down_node}
+C {capa.sym} 11900 110 0 0 {name=CW29 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 11900 140 0 1 {name=l198 lab=vss}
+C {devices/asap7_nfet.sym} 10640 120 0 0 {name=NN3 model=nmos_lvt nfin=36}
+T {36 fins, down sink, three
+times the replica sink} 10580 105 0 1 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 10640 200 0 0 {name=NN4 model=nmos_lvt nfin=36}
+T {second gate of the
+down sink} 10580 185 0 1 0.2 0.2 {}
+C {lab_pin.sym} 10660 120 0 1 {name=l199 lab=vss}
+C {lab_pin.sym} 10660 200 0 1 {name=l200 lab=vss}
+N 10600 120 10600 160 {lab=sink_gate}
+N 10600 160 10600 200 {lab=sink_gate}
+N 10600 120 10620 120 {lab=sink_gate}
+N 10600 200 10620 200 {lab=sink_gate}
+N 10660 150 10660 160 {lab=down_mid}
+N 10660 160 10660 170 {lab=down_mid}
+N 10660 230 10660 280 {lab=vss}
+C {devices/asap7_nfet.sym} 11400 120 0 1 {name=NN5 model=nmos_lvt nfin=60}
+T {60 fins, joins the sink
+in range high} 11580 105 0 0 0.2 0.2 {}
+C {devices/asap7_nfet.sym} 11400 200 0 1 {name=NN6 model=nmos_lvt nfin=60}
+T {second gate of the
+sink segment} 11580 185 0 0 0.2 0.2 {}
+C {lab_pin.sym} 11380 120 0 0 {name=l201 lab=vss}
+C {lab_pin.sym} 11380 200 0 0 {name=l202 lab=vss}
+N 11420 120 11440 120 {lab=sink_gate_high}
+N 11440 120 11440 160 {lab=sink_gate_high}
+N 11440 160 11440 200 {lab=sink_gate_high}
+N 11420 200 11440 200 {lab=sink_gate_high}
+C {lab_pin.sym} 11440 160 0 1 {name=l203 lab=sink_gate_high}
+N 11380 150 11380 160 {lab=down_mid}
+N 11380 160 11380 170 {lab=down_mid}
+N 11380 230 11380 280 {lab=vss}
+N 10660 160 10780 160 {lab=down_mid}
+N 10780 160 11140 160 {lab=down_mid}
+N 11140 160 11380 160 {lab=down_mid}
+C {lab_wire.sym} 10740 160 0 0 {name=lw36 lab=down_mid}
+C {capa.sym} 10780 190 0 0 {name=CW32 value="\{0.15f*wires\}" m=1}
+C {lab_pin.sym} 10780 220 0 1 {name=l204 lab=vss}
+C {devices/asap7_pfet.sym} 11120 130 0 0 {name=NC2 model=pmos_lvt nfin=2}
+T {2 fins, pulls down_mid
+high in hold, cuts the leak} 11080 230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 11100 130 0 0 {name=l205 lab=hold_n}
+C {lab_pin.sym} 11140 130 0 1 {name=l206 lab=vdd}
+C {lab_pin.sym} 11140 100 0 1 {name=l207 lab=vdd}

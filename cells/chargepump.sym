@@ -6,7 +6,7 @@ template="name=x1"}
 V {}
 S {}
 E {}
-B 4 -60 -20 60 220 {}
+B 4 -60 -20 60 240 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=up dir=in}
 L 4 -80 0 -60 0 {}
 T {up} -55 -5 0 0 0.15 0.15 {}
@@ -37,15 +37,18 @@ T {trim1} -55 155 0 0 0.15 0.15 {}
 B 5 -82.5 177.5 -77.5 182.5 {name=trim0 dir=in}
 L 4 -80 180 -60 180 {}
 T {trim0} -55 175 0 0 0.15 0.15 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=ibias dir=in}
+B 5 -82.5 197.5 -77.5 202.5 {name=range dir=in}
 L 4 -80 200 -60 200 {}
-T {ibias} -55 195 0 0 0.15 0.15 {}
+T {range} -55 195 0 0 0.15 0.15 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=ibias dir=in}
+L 4 -80 220 -60 220 {}
+T {ibias} -55 215 0 0 0.15 0.15 {}
 B 5 77.5 -2.5 82.5 2.5 {name=vcp dir=out}
 L 4 60 0 80 0 {}
 T {vcp} 55 -5 0 1 0.15 0.15 {}
 B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
 L 4 0 -40 0 -20 {}
-B 5 -2.5 237.5 2.5 242.5 {name=vss dir=inout}
-L 4 0 220 0 240 {}
-T {@symname} -40 200 0 0 0.2 0.2 {}
+B 5 -2.5 257.5 2.5 262.5 {name=vss dir=inout}
+L 4 0 240 0 260 {}
+T {@symname} -40 220 0 0 0.2 0.2 {}
 T {@name} -40 -35 0 0 0.2 0.2 {}

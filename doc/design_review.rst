@@ -181,8 +181,8 @@ The fitted model, the whole sign-off and its CPU time were read as a review once
    * - 25
      - Band search ends with the band nearest 3.2 GHz at the vctrl preset, where the tuning curves bend over, so at N = 8 the loop locks at 0.37 to 0.46 V with a Kv of 0.27 to 0.59 GHz/V and needs trim 31 or more.
      - serious
-     - Not mended. A search that ends in the slowest band still faster than the target at the preset would lock on the steep part of the curve; at ff_cold even that band needs more than the pump gives.
-     - ``bogle:spec:trim_range_n8`` in ``signoff/pending``.
+     - Mended by finding 33 below: band search now decides at a preset of about 0.25 V, on the straight part of the curves.
+     - Rows ``trim_range_n8``, ``trim_range_n10`` and ``trim_range_n12`` of the ``model`` bench at every corner.
    * - 26
      - With a one-sided varactor the ring bench froze the vctrl ripple of the moment its hold opened as an offset of 17 to 40 mV, reran the points without end and never printed the overlap, so the planted fault was not counted as caught.
      - moderate
@@ -233,3 +233,44 @@ The noise bench, the redrawn leaf schematics and the wire loads were read as a r
      - serious
      - Not mended. The fastest band needs more speed or band search must accept a lock point above the preset, the calibration's step needs headroom below 0.5 V, and the reset delay chain needs about 2 ps less delay.
      - ``wires2`` in ``signoff/pending`` and the wire-load table of the datasheet.
+
+Review after the logic, model and lock at every corner
+-------------------------------------------------------
+
+The landed design was read as a review once the loop had locked at every corner, and the changed plan was checked again with hand models of the sampled loop. The findings keep the review's numbers. Those below are built into the design; findings 34 to 36, 38 to 45 and 49 to 53 of the same review are not built yet and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - Band search keeps the nearer band at the preset of 0.33 to 0.36 V, where the tuning curves bend over. At ss_hot and ff_cold Kv falls by 23 to 24% over the 4.00 to 4.05 GHz hop, so the hop took 200 and 305 ns, and at N = 8 the loop locked at 0.37 to 0.44 V with a Kv of 0.3 to 0.5 GHz/V and needed trim 31 or more.
+     - serious
+     - The bias cell's preset divider is 18 kOhm over 10 kOhm, which puts the search voltage at 0.24 to 0.27 V over the corners, with the nearer-band rule kept. The ring, skew and model benches choose their bands by the same rule at 0.25 V.
+     - Rows ``trim_range_n8``, ``trim_range_n10``, ``trim_range_n12``, ``hop`` and ``peaking`` of the ``model`` bench and ``vctrl_preset`` of the ``pump`` bench at every corner; the model bench prints the band and lock vctrl at N = 8, 10 and 12 (``band_n8``, ``vctrl_lock_n8`` and so on).
+   * - 37
+     - The predistorted step peaks at 3.1 times the step, so a 50 MHz hop that ends at 11.99 or 8.0 clips at the clamp and settles in about 155 ns where 52.5 ns would do unclipped, while the model's range check reads the value after the clamp and never fires.
+     - moderate
+     - The model checks the predistorted value ahead of the clamp. The logic takes a hop whose shaped path, reckoned as 4.5 times the hop beyond its start and 0.75 times it behind, could leave 8.0 to 11.99 with gentle shaping, which leaves out the shaping pair and never passes the end of the hop.
+     - Logic-bench cases ``hop_to_11_99`` and ``hop_to_8_0`` with the modulator-input check compiled in; ``predistortion_gentle_up`` and ``_down`` of ``tb_predistortion``; the check in every model scenario.
+   * - 46
+     - The DAC's codes 2 to 29 span 2.5 to 3 times in current, while an extracted ring runs at 0.45 to 0.8 of its schematic. In the model fitted at tt a ring gain of 0.6 times left calibration at trim 30 at N = 10 and broke its range checks at N = 8, and a pump unit of 0.7 times ended at trim 31.
+     - moderate
+     - The pump's range bit (finding 47), which the calibration switches when its search ends outside 2 to 29.
+     - Rows ``robust_calibration``, ``robust_bandwidth_low``, ``robust_bandwidth_high`` and ``robust_peaking`` of the ``model`` bench at tt: calibration with the ring gain at 0.6 and 1.6 times and the pump unit at 0.7 and 1.3 times the fitted values, one at a time.
+   * - 47
+     - Over the corners, N = 8 to 12 and one factor of the robustness cases at a time, the loop needs about 6:1 of pump current against the DAC's 4.1:1.
+     - serious
+     - A range bit switches a segment of the pump's output devices, so the current is (10 + trim) times 0.75 or 2 unit currents, 28 to 300 uA over the corners with steps of 9.6% or less. The calibration starts in the range of the TRIM register and moves to the other once when its code falls outside 2 to 29.
+     - Row ``pump_mismatch`` of the ``pump`` bench over both ranges at every corner; the trim and robustness rows of the ``model`` bench; ``tb_calibration`` cases ``low_gain_high_range`` and ``saturated_low_gain``.
+   * - 48
+     - Lock falls within half a band step of the search voltage, not at it. With a 5.5% step a hop up could end at 0.38 V on the bent part, and a calibration step down could reach 0.14 V, under the pump's floor.
+     - serious
+     - The measured band steps of 2.2 to 3.6% keep the lock point within about 0.06 V of the search voltage. The model bench reads the lowest and highest vctrl of lock, calibration and a 1.25% hop at N = 8, 10 and 12.
+     - Rows ``vctrl_excursion_low`` and ``vctrl_excursion_high`` of the ``model`` bench at every corner (0.15 and 0.5 V, the pump's compliance).
+

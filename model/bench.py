@@ -35,7 +35,14 @@ READY_TIMEOUT = 1100000
 SPUR_FRACTIONS = (0x0100, 0x0400, 0x1000, 0x2000)
 SPUR_CYCLES = 4096
 SPUR_SETTLE = 1024
-FAIL_IU_SCALE = 0.25
+# The pump unit at 0.15 leaves the high range's top code well short of 10 MHz at every corner
+FAIL_IU_SCALE = 0.15
+# A good part calibrates with its ring gain or its pump unit moved this far from the fitted value
+ROBUSTNESS = {"ring_low": {"ring_gain": 0.6}, "ring_high": {"ring_gain": 1.6},
+              "pump_low": {"iu_scale": 0.7}, "pump_high": {"iu_scale": 1.3}}
+LOCK_CYCLES = 256
+# A 1.25% hop toward the middle of the range at N = 8 and 12, and downward at N = 10
+EXCURSION_HOPS = {8: (8, 0x199A), 10: (9, 0xE000), 12: (11, 0xD99A)}
 UNREAD_SUBSAMPLER = {"offset_ps": 0.0, "decision_delay_ps": 1.0}
 MODEL_SOURCES = ("bogle_model_config.sv", "bogle_model_filter.sv", "bogle_model_ring.sv",
                  "bogle_model_pump.sv", "bogle_model_divider.sv", "bogle_model_subsampler.sv",
@@ -131,26 +138,40 @@ def band_curves(params):
     return curves
 
 
-def pump_ua(params, trim, vcp, scale=1.0):
-    up = (params["pump_up_a0_ua"] + params["pump_up_a1_ua"] * trim) * \
+def pump_ua(params, trim, vcp, scale=1.0, high_range=0):
+    """Up and down currents (uA) at a trim code, pump range and vcp."""
+    prefix = "_high" if high_range else ""
+    up = (params[f"pump_up{prefix}_a0_ua"] + params[f"pump_up{prefix}_a1_ua"] * trim) * \
         (1 + params["pump_up_slope_per_v"] * (vcp - params["pump_vcp_reference_v"]))
-    down = (params["pump_down_a0_ua"] + params["pump_down_a1_ua"] * trim) * \
+    down = (params[f"pump_down{prefix}_a0_ua"] + params[f"pump_down{prefix}_a1_ua"] * trim) * \
         (1 + params["pump_down_slope_per_v"] * (vcp - params["pump_vcp_reference_v"]))
     return up * scale, down * scale
 
 
-def model_config(params, **settings):
+def scaled_gain(coefficients, gain, at):
+    """Tuning curve whose slope is gain times the given one, with the frequency at vctrl
+    at (about the curve's centre) unchanged."""
+    fixed = float(np.polyval(coefficients[::-1], at))
+    scaled = [gain * value for value in coefficients]
+    scaled[0] += (1 - gain) * fixed
+    return scaled
+
+
+def model_config(params, ring_gain=1.0, **settings):
+    """Model settings from the fitted parameters. ring_gain scales every band's slope about
+    the search vctrl, so band search keeps its band and the lock point moves."""
     config = {name: params[name] for name in ("reset_ps", "decision_delay_ps", "offset_ps", "vpreset_v", "fref_mhz",
                                                "ring_center_v", "pump_vcp_reference_v")}
 
     # The ring bench prints the current drawn out of vctrl; the model takes the current into it
     config["vctrl_inflow_na"] = -params["vctrl_leak_na"]
     for side in ("up", "down"):
-        for name in ("a0_ua", "a1_ua", "slope_per_v"):
+        for name in ("a0_ua", "a1_ua", "high_a0_ua", "high_a1_ua", "slope_per_v"):
             config[f"pump_{side}_{name}"] = params[f"pump_{side}_{name}"]
     config.update(filter_modes(params))
+    search = params["vpreset_v"] - params["ring_center_v"]
     for code, coefficients in band_curves(params).items():
-        for power, value in enumerate(coefficients):
+        for power, value in enumerate(scaled_gain(coefficients, ring_gain, search)):
             config[f"ring_band{code}_c{power}"] = value
     config.update(settings)
     return config
@@ -444,9 +465,57 @@ def model_error_pct(measured, modelled):
     return float(np.max(np.abs(measured_change - modelled_change)) / abs(correction) * 100)
 
 
+def vctrl_span(run, first, last):
+    """Lowest and highest vctrl at the reference edges with first <= cycle < last."""
+    vctrl = run.rows(first, last)[:, 3]
+    return float(vctrl.min()), float(vctrl.max())
+
+
+def excursion_commands(modulus, control):
+    """Lock at the target, then the 1.25% hop of that modulus with predistortion on.
+
+    Fractional mode goes on first with predistortion off, so that at N = 12 the set-point
+    moves to 11.99 without passing through the filter, and predistortion follows."""
+    nint, nfrac = EXCURSION_HOPS[modulus]
+    fractional = (control | CTRL_FRACTIONAL) & ~CTRL_PREDISTORTION
+    return [f"wait {LOCK_CYCLES}", "mark lock", f"wait {LOCK_CYCLES}", f"write {CTRL} {fractional}",
+            f"wait {LOCK_CYCLES}", f"write {CTRL} {fractional | CTRL_PREDISTORTION}", "wait 16", "mark excursion"] \
+        + setpoint_commands(nint, nfrac) + [f"wait {HOP_SETTLE}", "mark excursion_end"]
+
+
+def excursion_figures(run, modulus, hop_windows=()):
+    """Band, lock vctrl and the vctrl extremes of calibration and hops at one modulus.
+
+    The lock vctrl is the mean over LOCK_CYCLES from the lock mark; each hop window is a pair of
+    cycles (request, end). The calibration extremes come from the model's own tracking while the
+    subsampler runs, since the log is off during calibration."""
+    for name in ("lock", "excursion", "excursion_end"):
+        if name not in run.marks:
+            raise BenchError(f"{run.name}: no {name} mark in the log")
+    lock = run.marks["lock"][-1][0]
+    windows = [(run.marks["excursion"][-1][0], run.marks["excursion_end"][-1][0])] + list(hop_windows)
+    spans = [vctrl_span(run, first, last) for first, last in windows]
+    for name in ("calibration_low_v", "calibration_high_v"):
+        if name not in run.info:
+            raise BenchError(f"{run.name}: the model wrote no {name}")
+    if run.info["calibration_low_v"] > run.info["calibration_high_v"]:
+        raise BenchError(f"{run.name}: the model saw no calibration step after acquisition")
+    suffix = f"n{modulus}"
+    found = {f"band_{suffix}": status_of(run)["band"],
+             f"vctrl_lock_{suffix}": float(np.mean(run.rows(lock, lock + LOCK_CYCLES)[:, 3])),
+             f"vctrl_cal_low_{suffix}": run.info["calibration_low_v"],
+             f"vctrl_cal_high_{suffix}": run.info["calibration_high_v"],
+             f"vctrl_hop_low_{suffix}": min(low for low, _ in spans),
+             f"vctrl_hop_high_{suffix}": max(high for _, high in spans)}
+    say(f"N = {modulus}: band {found['band_' + suffix]}, lock at {found['vctrl_lock_' + suffix]:.4f} V, "
+        f"calibration {found['vctrl_cal_low_' + suffix]:.4f} to {found['vctrl_cal_high_' + suffix]:.4f} V, "
+        f"hops {found['vctrl_hop_low_' + suffix]:.4f} to {found['vctrl_hop_high_' + suffix]:.4f} V")
+    return found
+
+
 # Scenarios
 
-def true_loop(params, trim, modulus=10.0, secant=None):
+def true_loop(params, trim, modulus=10.0, secant=None, high_range=0):
     """K = Icp Kv R1 / N (Hz) and fz (Hz) of the fitted blocks at a trim, with Kv the slope at
     the lock point, or the mean slope between the lock points of the two moduli in secant."""
     band = int(params["band_4g"])
@@ -456,7 +525,7 @@ def true_loop(params, trim, modulus=10.0, secant=None):
     if secant is not None:
         low, high = (fit.lock_vctrl(coefficients, n * FREF_HZ / 1e9) for n in secant)
         kv = (secant[1] - secant[0]) * FREF_HZ / (high - low)
-    up, down = pump_ua(params, trim, vctrl)
+    up, down = pump_ua(params, trim, vctrl, high_range=high_range)
     icp = 0.5 * (up + down) * 1e-6
     return icp * kv * params["r1_ohm"] / modulus, 1 / (2 * math.pi * params["r1_ohm"] * params["c1_f"]), vctrl
 
@@ -560,8 +629,10 @@ def measure_spurs(run):
 
 
 def status_of(run):
-    """Register fields at the end of a run; BAND and TRIM read the code in use in [12:8]."""
+    """Register fields at the end of a run; BAND and TRIM read the code in use in [12:8], and
+    TRIM the pump range in use in [13]."""
     return {"status": run.read(STATUS), "band": run.read(BAND) >> 8 & 31, "trim": run.read(TRIM) >> 8 & 31,
+            "high_range": run.read(TRIM) >> 13 & 1,
             "gain": run.read(CAL_GAIN), "zero": run.read(CAL_ZERO)}
 
 
@@ -583,7 +654,7 @@ def built(folder):
     return logic_sources()[0], binary
 
 
-def model_bench(params_path, folder, prebuilt=False):
+def model_bench(params_path, folder, prebuilt=False, robustness=False):
     """Run every scenario and return the model bench's figures and the problems met. A
     scenario that fails leaves its figures out and adds its problem."""
     params = fit.read_params(params_path)
@@ -614,14 +685,19 @@ def model_bench(params_path, folder, prebuilt=False):
     def main_run():
         run = ready_run("main", start_commands(kind, params, control) + ready + status_commands()
                         + response_commands() + hop_commands(True, control) + hop_commands(False, control)
-                        + spur_commands(control))
+                        + spur_commands(control) + setpoint_commands(10, 0) + excursion_commands(10, control))
         status = status_of(run)
+        requests = [cycle for cycle, address, value in run.writes if address == NFRAC and value == HOP_FRACTION]
+        figures.update(excursion_figures(run, 10, [(request, request + HOP_RECORD)
+                                                   for request in requests[:HOP_RUNS]]))
 
         # Take Kv in the band that band search chose, which can be a neighbour of band_4g
         in_use = dict(params, band_4g=status["band"])
-        gain, zero, _ = true_loop(in_use, status["trim"])
-        step_gain, _, _ = true_loop(in_use, status["trim"], secant=(10 - 1 / 32, 10 + 1 / 32))
-        figures.update({"trim": status["trim"], "trim_n10": status["trim"], "gain_true_mhz": gain / 1e6,
+        gain, zero, _ = true_loop(in_use, status["trim"], high_range=status["high_range"])
+        step_gain, _, _ = true_loop(in_use, status["trim"], secant=(10 - 1 / 32, 10 + 1 / 32),
+                                    high_range=status["high_range"])
+        figures.update({"trim": status["trim"], "trim_n10": status["trim"], "range_n10": status["high_range"],
+                        "gain_true_mhz": gain / 1e6,
                         "gain_true_step_mhz": step_gain / 1e6, "zero_true_khz": zero / 1e3,
                         "gain_fitted_mhz": status["gain"] / 256, "zero_fitted_khz": status["zero"] / 16})
         figures["bw_mhz"], figures["peaking_db"] = measure_response(run)
@@ -640,8 +716,11 @@ def model_bench(params_path, folder, prebuilt=False):
     # Trim chosen at N = 8 and 12
     def trim_run(modulus):
         run = ready_run(f"n{modulus}", start_commands(kind, params, control, modulus=modulus)
-                        + setpoint_commands(modulus, 0) + ready + status_commands())
+                        + setpoint_commands(modulus, 0) + ready + status_commands()
+                        + excursion_commands(modulus, control))
         figures[f"trim_n{modulus}"] = status_of(run)["trim"]
+        figures[f"range_n{modulus}"] = status_of(run)["high_range"]
+        figures.update(excursion_figures(run, modulus))
 
     def trim_run_8():
         trim_run(8)
@@ -658,7 +737,7 @@ def model_bench(params_path, folder, prebuilt=False):
         figures["cal_fail_flagged"] = 1 if status_of(run)["status"] & STATUS_CAL_FAIL else 0
 
     def creep():
-        figures.update(creep_run(binary, params, folder, figures.get("trim")))
+        figures.update(creep_run(binary, params, folder, figures.get("trim"), high_range=figures.get("range_n10", 0)))
 
     # Run the scenarios a few at a time; creep takes its trim from the main run, so it follows it
     def chain(*steps):
@@ -671,11 +750,53 @@ def model_bench(params_path, folder, prebuilt=False):
                 say(f"FAILED {error}")
                 problems.append(str(error))
 
+    # A good part with its ring gain or pump unit moved, at N = 10
+    def robustness_run(name):
+        run = ready_run(name, start_commands(kind, params, control) + ready + status_commands() + response_commands(),
+                        model_config(params, **ROBUSTNESS[name]))
+        status = status_of(run)
+        bandwidth, peaking = measure_response(run)
+        figures.update({f"{name}_bw_mhz": bandwidth, f"{name}_peaking_db": peaking, f"{name}_trim": status["trim"],
+                        f"{name}_range": status["high_range"]})
+        say(f"{name}: trim {status['trim']} in range {status['high_range']}, {bandwidth:.2f} MHz, {peaking:.2f} dB")
+
     chains = [(main_run, creep), (trim_run_8,), (trim_run_12,), (failure_run, untrimmed_run)]
+    if robustness:
+        chains += [(lambda name=name: robustness_run(name),) for name in ROBUSTNESS]
     with ThreadPoolExecutor(max_workers=SCENARIO_JOBS) as pool:
         for done in [pool.submit(chain, *steps) for steps in chains]:
             done.result()
+    summaries = [excursion_extremes] + ([robustness_figures] if robustness else [])
+    for summary in summaries:
+        try:
+            figures.update(summary(figures))
+        except BenchError as error:
+            say(f"FAILED {error}")
+            problems.append(str(error))
     return figures, problems
+
+
+def excursion_extremes(figures):
+    """Lowest and highest vctrl of lock, calibration and hops over N = 8, 10 and 12."""
+    names = [f"vctrl_{kind}_n{modulus}" for modulus in EXCURSION_HOPS
+             for kind in ("lock", "cal_low", "cal_high", "hop_low", "hop_high")]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)}, so the vctrl extremes are not printed")
+    values = [figures[name] for name in names]
+    return {"vctrl_low_v": min(values), "vctrl_high_v": max(values)}
+
+
+def robustness_figures(figures):
+    """Worst bandwidth and peaking of the robustness cases and how many reported failure; a
+    case without figures fails them all."""
+    missing = [name for name in ROBUSTNESS if f"{name}_bw_mhz" not in figures]
+    if missing:
+        raise BenchError(f"robustness cases {', '.join(missing)} have no figures")
+    bandwidths = [figures[f"{name}_bw_mhz"] for name in ROBUSTNESS]
+    return {"robust_bw_low_mhz": min(bandwidths), "robust_bw_high_mhz": max(bandwidths),
+            "robust_peaking_db": max(figures[f"{name}_peaking_db"] for name in ROBUSTNESS),
+            "robust_cal_failures": sum(figures[f"cal_failed_{name}"] for name in ROBUSTNESS)}
 
 
 def measure_hops_slice(run, index, label):
@@ -690,19 +811,20 @@ def measure_hops_slice(run, index, label):
 
 # Runs without the logic
 
-def bypass_config(params, band, trim, modulus, vctrl, error_ps=0.0, hold=0, steady=True, **settings):
+def bypass_config(params, band, trim, modulus, vctrl, error_ps=0.0, hold=0, steady=True, high_range=0, **settings):
     """A run without the logic. With the pump held, or steady false, every node starts at
     vctrl. Otherwise the filter starts in its periodic steady state for the given PFD error,
     with the mean vctrl at the given value."""
     config = model_config(params, bypass_logic=1, bypass_band=band, bypass_trim=trim, bypass_modulus=modulus,
-                          bypass_hold=hold, initial_vctrl=vctrl, initial_error_ps=error_ps, **settings)
+                          bypass_high_range=high_range, bypass_hold=hold, initial_vctrl=vctrl,
+                          initial_error_ps=error_ps, **settings)
     if steady and not hold:
-        nodes = periodic_state(params, config, trim, vctrl, error_ps)
+        nodes = periodic_state(params, config, trim, vctrl, error_ps, high_range=high_range)
         config["initial_c1"], config["initial_vcp"], config["initial_vctrl"] = nodes
     return config
 
 
-def periodic_state(params, config, trim, mean_vctrl, error_ps, samples=2500):
+def periodic_state(params, config, trim, mean_vctrl, error_ps, samples=2500, high_range=0):
     """Node voltages at a reference edge in the periodic steady state of a locked loop.
 
     The pump pulses of one cycle and the DC current into vctrl must carry no net charge. The
@@ -711,7 +833,7 @@ def periodic_state(params, config, trim, mean_vctrl, error_ps, samples=2500):
     pump_gain = np.array([config[f"filter_pump_gain{mode}"] for mode in range(3)])
     leak_gain = np.array([config[f"filter_leak_gain{mode}"] for mode in range(3)])
     to_node = np.array([[config[f"filter_to_node{node}_{mode}"] for mode in range(3)] for node in range(3)])
-    up, down = pump_ua(params, trim, mean_vctrl, config.get("iu_scale", 1.0))
+    up, down = pump_ua(params, trim, mean_vctrl, config.get("iu_scale", 1.0), high_range)
     reset = params["reset_ps"]
     inflow = config["vctrl_inflow_na"]
 
@@ -762,16 +884,16 @@ def periodic_state(params, config, trim, mean_vctrl, error_ps, samples=2500):
     return tuple(float(value) for value in to_node @ start)
 
 
-def static_leak_na(params, trim, vcp, error_ps):
+def static_leak_na(params, trim, vcp, error_ps, high_range=0):
     """DC current into vctrl that holds a static PFD error: it cancels the pump's net charge."""
-    up, down = pump_ua(params, trim, vcp)
+    up, down = pump_ua(params, trim, vcp, high_range=high_range)
     reset = params["reset_ps"]
     charge = up * (max(error_ps, 0) + reset) - down * (max(-error_ps, 0) + reset)
     return -charge / PERIOD_PS * 1e3
 
 
 def step_response(params, trim, pre_error_ps, offset_ppm, step_ps, cycles, folder, band=None, modulus=10,
-                  binary=None):
+                  binary=None, high_range=0):
     """PFD phase error (ps) at each reference cycle around a reference phase step.
 
     The loop starts without the logic, at the transistor run's own pre-step phase error and
@@ -789,8 +911,9 @@ def step_response(params, trim, pre_error_ps, offset_ppm, step_ps, cycles, folde
     band = int(params["band_4g"]) if band is None else band
     coefficients = band_curves(params)[band]
     vctrl = fit.lock_vctrl(coefficients, modulus * FREF_HZ / 1e9 * (1 + offset_ppm * 1e-6))
-    leak = static_leak_na(params, trim, vctrl, pre_error_ps)
-    config = bypass_config(params, band, trim, modulus, vctrl, pre_error_ps, vctrl_inflow_na=leak)
+    leak = static_leak_na(params, trim, vctrl, pre_error_ps, high_range)
+    config = bypass_config(params, band, trim, modulus, vctrl, pre_error_ps, vctrl_inflow_na=leak,
+                           high_range=high_range)
     lead = 4
     run = run_model(binary, config, [f"wait {lead - 1}", f"step {step_ps}", f"wait {cycles + 2}"], folder,
                     f"step_{trim}")
@@ -801,13 +924,14 @@ def step_response(params, trim, pre_error_ps, offset_ppm, step_ps, cycles, folde
     return errors
 
 
-def creep_run(binary, params, folder, trim=None, error_ps=50.0):
+def creep_run(binary, params, folder, trim=None, error_ps=50.0, high_range=0):
     """The first transistor loop's start: 4.0 GHz, 50 ps of phase error, the measured current
     into vctrl, at the calibrated trim (trim 6, the first loop's, when there is none)."""
     trim = 6 if trim is None else trim
     band = int(params["band_4g"])
     vctrl = fit.lock_vctrl(band_curves(params)[band], 4.0)
-    run = run_model(binary, bypass_config(params, band, trim, 10, vctrl, error_ps, steady=False),
+    run = run_model(binary, bypass_config(params, band, trim, 10, vctrl, error_ps, steady=False,
+                                          high_range=high_range),
                     ["wait 400"], folder, "creep")
     errors = np.array([run.errors[cycle] for cycle in range(1, 400)])
     rows = run.rows(1, 400)
@@ -826,6 +950,8 @@ def main():
     parser.add_argument("folder", help="work folder")
     parser.add_argument("--build-only", action="store_true", help="build the model in folder and stop")
     parser.add_argument("--prebuilt", action="store_true", help="take the model that --build-only left in folder")
+    parser.add_argument("--robustness", action="store_true",
+                        help="also calibrate with the ring gain and the pump unit moved from their fitted values")
     args = parser.parse_args()
     start = time.process_time()
     if args.build_only:
@@ -837,7 +963,7 @@ def main():
     if not args.params:
         parser.error("the parameter file is needed unless --build-only is given")
     try:
-        figures, problems = model_bench(args.params, args.folder, args.prebuilt)
+        figures, problems = model_bench(args.params, args.folder, args.prebuilt, args.robustness)
     except (BenchError, fit.FitError) as error:
         sys.exit(f"model bench: {error}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -850,7 +976,7 @@ def main():
     # measured, while the other scenarios' figures stand; the bench fails only when none ran.
     for problem in problems:
         say(f"scenario failed: {problem}")
-    if len(problems) == len(SCENARIO_NAMES):
+    if len(problems) >= len(SCENARIO_NAMES) + (len(ROBUSTNESS) if args.robustness else 0):
         sys.exit("model bench: every scenario failed")
 
 

@@ -4,7 +4,7 @@
 //   CTRL    [0] enable, [1] fractional, [2] predistortion, [3] calibrate,
 //           [4] band_override, [5] trim_override
 //   BAND    [12:8] band in use, [4:0] override value
-//   TRIM    [12:8] trim in use, [4:0] override value
+//   TRIM    [13] range in use, [12:8] trim in use, [5] range, [4:0] override value
 //   STATUS  [0] locked, [1] loss_of_lock, [2] band_done, [3] cal_done, [4] cal_fail,
 //           [11:8] sequencer state
 // The stand-in keeps vctrl at the preset with hold high for a fixed time, then closes the
@@ -22,6 +22,7 @@ module bogle_digital (
   output logic [3:0]  mod,
   output logic [4:0]  band,
   output logic [4:0]  trim,
+  output logic        high_range,
   output logic        hold,
   output logic        bias_en,
   output logic        preset,
@@ -32,7 +33,7 @@ module bogle_digital (
   localparam int PRESET_CYCLES = 512;
   localparam int LOCK_CYCLES = 2048;
   localparam logic [4:0] BAND_RESET = 5'd0;
-  localparam logic [4:0] TRIM_RESET = 5'd13;
+  localparam logic [4:0] TRIM_RESET = 5'd21;
 
   logic [1:0]  reset_sync;
   logic        fref_rst_n;
@@ -40,6 +41,7 @@ module bogle_digital (
   logic [3:0]  nint, staged_nint;
   logic [15:0] nfrac;
   logic [4:0]  band_register, trim_register;
+  logic        range_register;
   logic [12:0] counter;
   logic [2:0]  state;
   logic        request_toggle;
@@ -63,6 +65,7 @@ module bogle_digital (
       nfrac          <= 16'h0000;
       band_register  <= BAND_RESET;
       trim_register  <= TRIM_RESET;
+      range_register <= 1'b0;
       request_toggle <= 1'b0;
     end else if (reg_write) begin
       case (reg_address)
@@ -74,7 +77,10 @@ module bogle_digital (
           request_toggle <= !request_toggle;
         end
         3'd3: band_register <= reg_write_data[4:0];
-        3'd4: trim_register <= reg_write_data[4:0];
+        3'd4: begin
+          trim_register <= reg_write_data[4:0];
+          range_register <= reg_write_data[5];
+        end
         default: ;
       endcase
     end
@@ -116,6 +122,7 @@ module bogle_digital (
     end
 
   assign trim = trim_register;
+  assign high_range = range_register;
   assign sub_en = 1'b0;
 
   // Pass the set-point to fdiv by a toggle through two flops
@@ -144,7 +151,7 @@ module bogle_digital (
       3'd1: reg_read_data = {12'd0, staged_nint};
       3'd2: reg_read_data = nfrac;
       3'd3: reg_read_data = {3'd0, band, 3'd0, band_register};
-      3'd4: reg_read_data = {3'd0, trim, 3'd0, trim_register};
+      3'd4: reg_read_data = {2'd0, high_range, trim, 2'd0, range_register, trim_register};
       3'd5: reg_read_data = {5'd0, state, 5'd0, !hold, 1'b0, ready};
       default: reg_read_data = 16'h0000;
     endcase

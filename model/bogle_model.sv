@@ -30,6 +30,7 @@ module bogle_model;
   logic [3:0]  mod;
   logic [4:0]  band;
   logic [4:0]  trim;
+  logic        high_range;
   logic        hold, bias_en, preset, sub_en, ready;
 
   // Divider output as the logic sees it, forced to a fixed clock by the force_fdiv command
@@ -42,7 +43,7 @@ module bogle_model;
   bogle_digital digital (
     .fref(fref), .fdiv(fdiv_logic), .rst_n(rst_n), .q(q),
     .reg_write(reg_write), .reg_address(reg_address), .reg_write_data(reg_write_data),
-    .reg_read_data(reg_read_data), .mod(mod), .band(band), .trim(trim), .hold(hold),
+    .reg_read_data(reg_read_data), .mod(mod), .band(band), .trim(trim), .high_range(high_range), .hold(hold),
     .bias_en(bias_en), .preset(preset), .sub_en(sub_en), .ready(ready)
   );
 
@@ -57,6 +58,7 @@ module bogle_model;
   bit  configured = 0;
   bit  bypass;
   int  band_in_use, trim_in_use;
+  bit  high_range_in_use;
   bit  hold_in_use, preset_in_use, sample_enabled;
   real preset_v;
   real period_ps;
@@ -80,6 +82,8 @@ module bogle_model;
   longint closed_at = 0;
   real    acquisition_low = 1.0;
   real    acquisition_high = 0.0;
+  real    calibration_low = 1.0;
+  real    calibration_high = 0.0;
 
   function automatic void violation(string text);
     violations++;
@@ -93,6 +97,7 @@ module bogle_model;
     bit  new_hold, new_preset;
     new_band = bypass ? int'(settings.get("bypass_band")) : int'(band);
     new_trim = bypass ? int'(settings.get("bypass_trim")) : int'(trim);
+    high_range_in_use = bypass ? settings.get_or("bypass_high_range", 0.0) != 0.0 : high_range;
     new_hold = bypass ? settings.get("bypass_hold") != 0.0 : hold;
     new_preset = bypass ? 1'b0 : preset;
     if (new_band != band_in_use) begin
@@ -106,7 +111,7 @@ module bogle_model;
     hold_in_use = new_hold;
     preset_in_use = new_preset;
     if (preset_in_use) filter.set_nodes(preset_v, preset_v, preset_v);
-    filter.pump_ua = pump.current(trim_in_use, filter.vcp(), hold_in_use);
+    filter.pump_ua = pump.current(trim_in_use, high_range_in_use, filter.vcp(), hold_in_use);
   endfunction
 
   // Check the modulus and its running mean
@@ -149,6 +154,10 @@ module bogle_model;
       acquisition_low = vctrl_now < acquisition_low ? vctrl_now : acquisition_low;
       acquisition_high = vctrl_now > acquisition_high ? vctrl_now : acquisition_high;
       return;
+    end
+    if (sample_enabled) begin
+      calibration_low = vctrl_now < calibration_low ? vctrl_now : calibration_low;
+      calibration_high = vctrl_now > calibration_high ? vctrl_now : calibration_high;
     end
     if (vctrl_now < VCTRL_LOW || vctrl_now > VCTRL_HIGH)
       violation($sformatf("vctrl %.4f V outside the pump's range of 0.15 to 0.5 V", vctrl_now));
@@ -196,6 +205,7 @@ module bogle_model;
     ring.band = band_in_use;
     hold_in_use = 1;
     trim_in_use = 0;
+    high_range_in_use = 0;
     if (bypass) begin
       error_ps = settings.get_or("initial_error_ps", 0.0);
       divider.start(int'(settings.get("bypass_modulus")), 0.0);
@@ -320,16 +330,22 @@ module bogle_model;
           endcase
         end
       endcase
-      filter.pump_ua = pump.current(trim_in_use, filter.vcp(), hold_in_use);
+      filter.pump_ua = pump.current(trim_in_use, high_range_in_use, filter.vcp(), hold_in_use);
     end
   end
 
 `ifdef BOGLE_MODULATOR_VISIBLE
-  // Check the modulator input of the logic itself while the MASH runs in a closed loop
+  // Check the modulator input of the logic itself while the MASH runs in a closed loop, and the
+  // predistorted value ahead of the clamp that holds it, so that a clipped hop is seen
   always @(posedge fdiv)
-    if (configured && !bypass && !hold_in_use && digital.mash_enable &&
-        (digital.modulator_input < 20'h80000 || digital.modulator_input > 20'hBFD70))
-      violation($sformatf("modulator input %.5f outside 8.0 to 11.99", digital.modulator_input / 65536.0));
+    if (configured && !bypass && !hold_in_use && digital.mash_enable) begin
+      if (digital.modulator_input < 20'h80000 || digital.modulator_input > 20'hBFD70)
+        violation($sformatf("modulator input %.5f outside 8.0 to 11.99", digital.modulator_input / 65536.0));
+      if (!digital.predistortion_filter.track &&
+          (digital.predistortion_filter.rounded < 36'sh80000 || digital.predistortion_filter.rounded > 36'shBFD70))
+        violation($sformatf("predistorted set-point %.5f outside 8.0 to 11.99 ahead of the clamp",
+                            real'(digital.predistortion_filter.rounded) / 65536.0));
+    end
 `endif
 
   // Run the forced divider output at forced_ratio times fref, or hold it low at ratio 0
@@ -443,6 +459,8 @@ module bogle_model;
           if (command != "end") $display("model: unknown scenario command %s", command);
           $fwrite(log_file, "I acquisition_low_v %.6f\nI acquisition_high_v %.6f\n", acquisition_low,
                   acquisition_high);
+          $fwrite(log_file, "I calibration_low_v %.6f\nI calibration_high_v %.6f\n", calibration_low,
+                  calibration_high);
           $fwrite(log_file, "E %0d %.6f %0d %0d\n", reference_cycle, $realtime, violations, pump.pairs);
           $display("model: end at %.3f ns, %0d reference cycles, %0d assertion failures",
                    $realtime / 1000.0, reference_cycle, violations);

@@ -5,10 +5,10 @@ package bogle_model_pump_pkg;
   import bogle_model_config_pkg::*;
 
   // Tri-state PFD with a reset pulse, and a pump whose current is (a0 + a1 trim) uA on each
-  // side, with a linear compliance slope in vcp
+  // side in each range, with a linear compliance slope in vcp
   class Pump;
-    real up_a0, up_a1, up_slope;
-    real down_a0, down_a1, down_slope;
+    real up_a0[2], up_a1[2], up_slope;
+    real down_a0[2], down_a1[2], down_slope;
     real vcp_reference;
     real reset_ps;
     real iu_scale;
@@ -19,11 +19,15 @@ package bogle_model_pump_pkg;
 
     function automatic void configure(Config settings);
       iu_scale = settings.get_or("iu_scale", 1.0);
-      up_a0 = settings.get("pump_up_a0_ua") * iu_scale;
-      up_a1 = settings.get("pump_up_a1_ua") * iu_scale;
+      up_a0[0] = settings.get("pump_up_a0_ua") * iu_scale;
+      up_a1[0] = settings.get("pump_up_a1_ua") * iu_scale;
+      up_a0[1] = settings.get("pump_up_high_a0_ua") * iu_scale;
+      up_a1[1] = settings.get("pump_up_high_a1_ua") * iu_scale;
       up_slope = settings.get("pump_up_slope_per_v");
-      down_a0 = settings.get("pump_down_a0_ua") * iu_scale;
-      down_a1 = settings.get("pump_down_a1_ua") * iu_scale;
+      down_a0[0] = settings.get("pump_down_a0_ua") * iu_scale;
+      down_a1[0] = settings.get("pump_down_a1_ua") * iu_scale;
+      down_a0[1] = settings.get("pump_down_high_a0_ua") * iu_scale;
+      down_a1[1] = settings.get("pump_down_high_a1_ua") * iu_scale;
       down_slope = settings.get("pump_down_slope_per_v");
       vcp_reference = settings.get("pump_vcp_reference_v");
       reset_ps = settings.get("reset_ps");
@@ -33,18 +37,18 @@ package bogle_model_pump_pkg;
       pairs = 0;
     endfunction
 
-    function automatic real up_ua(int trim, real vcp);
-      return (up_a0 + up_a1 * trim) * (1.0 + up_slope * (vcp - vcp_reference));
+    function automatic real up_ua(int trim, bit high, real vcp);
+      return (up_a0[high] + up_a1[high] * trim) * (1.0 + up_slope * (vcp - vcp_reference));
     endfunction
 
-    function automatic real down_ua(int trim, real vcp);
-      return (down_a0 + down_a1 * trim) * (1.0 + down_slope * (vcp - vcp_reference));
+    function automatic real down_ua(int trim, bit high, real vcp);
+      return (down_a0[high] + down_a1[high] * trim) * (1.0 + down_slope * (vcp - vcp_reference));
     endfunction
 
     // Net current into vcp, uA
-    function automatic real current(int trim, real vcp, bit hold);
+    function automatic real current(int trim, bit high, real vcp, bit hold);
       if (hold) return 0.0;
-      return (up ? up_ua(trim, vcp) : 0.0) - (down ? down_ua(trim, vcp) : 0.0);
+      return (up ? up_ua(trim, high, vcp) : 0.0) - (down ? down_ua(trim, high, vcp) : 0.0);
     endfunction
 
     function automatic void reference_edge(real time_ps);

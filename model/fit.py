@@ -15,8 +15,10 @@ CENTER_V = 0.325
 VCTRL_LOW, VCTRL_HIGH = 0.15, 0.5
 TARGET_GHZ = 4.0
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-PUMP_CODE = re.compile(r"^icp_(up|dn)_(?:code|ua_?)?(\d+)(?:_ua)?$")
+PUMP_CODE = re.compile(r"^icp_(up|dn)_code(\d+)_range([01])_ua$")
 PUMP_CODES = (4, 13, 22)
+# Pump current in units of iu_ua at each range: (10 + trim) times 0.75 or 2
+RANGE_UNITS = (0.75, 2.0)
 
 RING_FIGURES = ("band_4g", "vctrl_4g", "kv_ghz_per_v", "band_3g2", "kv_3g2_ghz_per_v", "band_4g8",
                 "kv_4g8_ghz_per_v", "vctrl_leak_na", "cvar_ff")
@@ -181,63 +183,72 @@ def lock_vctrl(coefficients, target):
 
 
 def pump_codes(figures):
-    found = {"up": {}, "dn": {}}
+    """Up and down currents (uA) by range and code, from icp_SIDE_codeC_rangeR_ua."""
+    found = {(side, high): {} for side in ("up", "dn") for high in (0, 1)}
     for name, value in figures.items():
         match = PUMP_CODE.match(name)
         if match:
             if isinstance(value, str):
                 raise FitError(f"the pump bench printed {name} = {value}, not a finite number")
-            found[match.group(1)][int(match.group(2))] = value
-    for side in ("up", "dn"):
-        missing = [code for code in PUMP_CODES if code not in found[side]]
+            found[match.group(1), int(match.group(3))][int(match.group(2))] = value
+    for (side, high), currents in found.items():
+        missing = [code for code in PUMP_CODES if code not in currents]
         if missing:
-            raise FitError(f"the pump bench printed no icp_{side}_ua at codes {missing}")
+            raise FitError(f"the pump bench printed no icp_{side} in range {high} at codes {missing}")
     return found
 
 
 def reference_vcp(figures, table, codes, fallback):
     """The vcp at which the per-code figures were read: the table row of code 13 nearest to them."""
-    rows = table[table[:, 0] == 13]
+    rows = table[(table[:, 0] == 13) & (table[:, 1] == 0)]
     if len(rows) == 0:
         return fallback
-    distance = np.abs(rows[:, 2] - codes["up"][13]) + np.abs(rows[:, 3] - codes["dn"][13])
-    return float(rows[int(np.argmin(distance)), 1])
+    distance = np.abs(rows[:, 3] - codes["up", 0][13]) + np.abs(rows[:, 4] - codes["dn", 0][13])
+    return float(rows[int(np.argmin(distance)), 2])
 
 
 def fit_pump(figures, table):
-    """Pump current as (a0 + a1 trim) (1 + slope (vcp - vref)) on each side."""
+    """Pump current as (a0 + a1 trim) (1 + slope (vcp - vref)) on each side and in each range.
+
+    The table's columns are code, range, vcp, up and down current."""
     require(figures, PUMP_FIGURES, "the pump bench")
     codes = pump_codes(figures)
     params = {}
-    reference = 0.5 * (table[:, 1].min() + table[:, 1].max())
-    if np.any(table[:, 2:4] <= 0):
+    reference = 0.5 * (table[:, 2].min() + table[:, 2].max())
+    if np.any(table[:, 3:5] <= 0):
         raise FitError("pump table: a current is not positive")
+    if not set(table[:, 1]) <= {0.0, 1.0}:
+        raise FitError("pump table: a range is neither 0 nor 1")
 
-    # Take the slope in vcp from every code swept in vcp; the short form reads one vcp alone
-    for side, column, name in (("up", 2, "up"), ("dn", 3, "down")):
+    # Take the slope in vcp from every code and range swept in vcp; the short form reads one vcp alone
+    for side, column, name in (("up", 3, "up"), ("dn", 4, "down")):
         slopes = []
-        for code in sorted(set(table[:, 0])):
-            points = table[table[:, 0] == code]
-            if len(set(points[:, 1])) < 2:
+        for code, high in sorted(set(map(tuple, table[:, 0:2]))):
+            points = table[(table[:, 0] == code) & (table[:, 1] == high)]
+            if len(set(points[:, 2])) < 2:
                 continue
-            gradient, offset = np.polyfit(points[:, 1], points[:, column], 1)
+            gradient, offset = np.polyfit(points[:, 2], points[:, column], 1)
             slopes.append(gradient / (offset + gradient * reference))
-        trims = np.array(PUMP_CODES, dtype=float)
-        currents = np.array([codes[side][code] for code in PUMP_CODES])
-        if np.any(currents <= 0):
-            raise FitError(f"icp_{side}_ua is not positive at every code")
-        a1, a0 = np.polyfit(trims, currents, 1)
-        params[f"pump_{name}_a0_ua"] = a0
-        params[f"pump_{name}_a1_ua"] = a1
+        for high, prefix in ((0, ""), (1, "_high")):
+            trims = np.array(PUMP_CODES, dtype=float)
+            currents = np.array([codes[side, high][code] for code in PUMP_CODES])
+            if np.any(currents <= 0):
+                raise FitError(f"icp_{side} in range {high} is not positive at every code")
+            a1, a0 = np.polyfit(trims, currents, 1)
+            params[f"pump_{name}{prefix}_a0_ua"] = a0
+            params[f"pump_{name}{prefix}_a1_ua"] = a1
+            say(f"pump {side}, range {high}: {a0:.3f} + {a1:.4f} x trim uA")
         params[f"pump_{name}_slope_per_v"] = float(np.mean(slopes)) if slopes else 0.0
-        say(f"pump {side}: {a0:.3f} + {a1:.4f} x trim uA, "
-            + (f"{100 * np.mean(slopes):+.2f} %/V in vcp" if slopes else "no vcp sweep, so no slope in vcp"))
+        say(f"pump {side}: " + (f"{100 * np.mean(slopes):+.2f} %/V in vcp" if slopes
+                                else "no vcp sweep, so no slope in vcp"))
     params["pump_vcp_reference_v"] = reference_vcp(figures, table, codes, reference)
 
-    # Check the unit current against the code steps
-    unit = 0.5 * (params["pump_up_a1_ua"] + params["pump_down_a1_ua"])
-    if abs(unit / figures["iu_ua"] - 1) > 0.2:
-        raise FitError(f"code step {unit:.3f} uA against iu_ua {figures['iu_ua']:.3f} uA")
+    # Check the code steps of each range against the unit current
+    for high, prefix in ((0, ""), (1, "_high")):
+        unit = 0.5 * (params[f"pump_up{prefix}_a1_ua"] + params[f"pump_down{prefix}_a1_ua"])
+        expected = RANGE_UNITS[high] * figures["iu_ua"]
+        if abs(unit / expected - 1) > 0.2:
+            raise FitError(f"code step {unit:.3f} uA in range {high} against {expected:.3f} uA from iu_ua")
     if figures["reset_ps"] <= 0:
         raise FitError(f"reset_ps = {figures['reset_ps']} is not positive")
     params.update({"iu_ua": figures["iu_ua"], "mismatch_pct": figures["mismatch_pct"],
@@ -317,7 +328,7 @@ def fit(ring_folder, pump_folder, subsampler_folder, rscale, cscale, netlist=Non
     ring_figures = read_figures(Path(ring_folder) / "bench.log")
     ring_table = read_csv(Path(ring_folder) / "ring_tuning.csv", ("band", "vctrl", "f_ghz"))
     pump_figures = read_figures(Path(pump_folder) / "bench.log")
-    pump_table = read_csv(Path(pump_folder) / "pump_table.csv", ("code", "vcp", "i_up_ua", "i_dn_ua"))
+    pump_table = read_csv(Path(pump_folder) / "pump_table.csv", ("code", "range", "vcp", "i_up_ua", "i_dn_ua"))
     params = passives(rscale, cscale)
     if netlist is not None:
         params.update(filter_passives(netlist, rscale, cscale))

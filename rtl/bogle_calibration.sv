@@ -10,6 +10,7 @@ module bogle_calibration
   input  logic [3:0]                  nint,
   input  logic [15:0]                 nfrac,
   input  logic [4:0]                  trim_start,
+  input  logic                        high_range_start,
   input  logic signed [15:0]          phase,
   input  logic                        phase_valid,
   output logic                        busy,
@@ -17,6 +18,7 @@ module bogle_calibration
   output logic [3:0]                  setpoint_int,
   output logic [15:0]                 setpoint_frac,
   output logic [4:0]                  trim,
+  output logic                        high_range,
   output logic                        done,
   output logic                        fail,
   output logic [15:0]                 fitted_gain,
@@ -49,6 +51,12 @@ module bogle_calibration
   localparam int GAIN_MAXIMUM = NOMINAL_GAIN * 8;
   localparam int ZERO_HIGH = ZERO_LOW + SEGMENTS * ZERO_STEP - 1;
   localparam int ZERO_STEP_BITS = $clog2(ZERO_STEP);
+
+  // Pump current in quarters of the unit: (10 + trim) times 0.75 or 2
+  localparam int LOW_RANGE_QUARTERS = 3;
+  localparam int HIGH_RANGE_QUARTERS = 8;
+  localparam logic [4:0] LOWEST_CODE = 5'd2;
+  localparam logic [4:0] HIGHEST_CODE = 5'd29;
 
   typedef enum logic [4:0] {
     IDLE, SETTLING, MEASURING, SETUP, SIMULATING, SOLVING, DIVIDE_GAIN, DIVIDE_ZERO, UPDATE,
@@ -106,6 +114,7 @@ module bogle_calibration
   // Results
   logic [31:0] gain_target, gain_out;
   logic [4:0]  trim_code, trim_reference;
+  logic        range_code, range_reference, range_switched;
   logic        second_pass;
   logic [2:0]  bit_index;
   logic [31:0] table_low, table_target, table_high;
@@ -123,6 +132,11 @@ module bogle_calibration
   );
 
   assign divide_done = waiting && !divide_start && !divide_busy;
+
+  // Pump current of a code in quarters of the unit
+  function automatic logic [8:0] weight(input logic [4:0] code, input logic high);
+    return 9'(10 + code) * 9'(high ? HIGH_RANGE_QUARTERS : LOW_RANGE_QUARTERS);
+  endfunction
 
   // Limit a fitted step to half the parameter, 32 sixty-fourths
   function automatic logic signed [31:0] limit_step(input logic [95:0] magnitude, input logic negative);
@@ -412,6 +426,10 @@ module bogle_calibration
       trim <= '0;
       trim_code <= '0;
       trim_reference <= '0;
+      high_range <= 1'b0;
+      range_code <= 1'b0;
+      range_reference <= 1'b0;
+      range_switched <= 1'b0;
       second_pass <= 1'b0;
       bit_index <= '0;
       done <= 1'b0;
@@ -447,6 +465,10 @@ module bogle_calibration
             direction_down <= nint >= 4'd10;
             trim <= trim_start;
             trim_reference <= trim_start;
+            high_range <= high_range_start;
+            range_code <= high_range_start;
+            range_reference <= high_range_start;
+            range_switched <= 1'b0;
             second_pass <= 1'b0;
             done <= 1'b0;
             fail <= 1'b0;
@@ -757,14 +779,10 @@ module bogle_calibration
               table_high <= lookup_value;
               setup_step <= '0;
               trim_code <= '0;
+              range_code <= range_reference;
+              range_switched <= 1'b0;
               bit_index <= 3'd4;
               state <= TRIM_SEARCH;
-
-              // Keep the trim of the second pass while its bandwidth is within 10 MHz +/-5%
-              if (second_pass && gain_target >= table_low && gain_target <= lookup_value) begin
-                trim_code <= trim_reference;
-                state <= OUTPUT_GAIN;
-              end
             end
           endcase
         end
@@ -773,24 +791,34 @@ module bogle_calibration
         TRIM_SEARCH: begin
           logic [4:0] trial;
           trial = trim_code | (5'd1 << bit_index);
-          if (64'(gain_target) * 64'(10 + trial) <= 64'(table_target) * 64'(10 + trim_reference))
+          if (64'(gain_target) * 64'(weight(trial, range_code))
+              <= 64'(table_target) * 64'(weight(trim_reference, range_reference)))
             trim_code <= trial;
           bit_index <= bit_index - 1'b1;
           if (bit_index == 3'd0) state <= TRIM_NEAREST;
         end
 
+        // Nearest code, and the other range once when the code falls outside 2 to 29
         TRIM_NEAREST: begin
           logic [63:0] below, above, reference;
           logic [4:0]  chosen;
-          reference = 64'(table_target) * 64'(10 + trim_reference);
-          below = 64'(gain_target) * 64'(10 + trim_code);
-          above = 64'(gain_target) * 64'(11 + trim_code);
+          reference = 64'(table_target) * 64'(weight(trim_reference, range_reference));
+          below = 64'(gain_target) * 64'(weight(trim_code, range_code));
+          above = 64'(gain_target) * 64'(weight(trim_code + 5'd1, range_code));
           chosen = trim_code;
           if (trim_code != 5'd31 && below < reference && above - reference < reference - below)
             chosen = trim_code + 1'b1;
           trim_code <= chosen;
-          if (second_pass || chosen == trim_reference) state <= OUTPUT_GAIN;
-          else state <= RESTART;
+          if (!range_switched && ((!range_code && chosen > HIGHEST_CODE) || (range_code && chosen < LOWEST_CODE))) begin
+            range_code <= !range_code;
+            range_switched <= 1'b1;
+            trim_code <= '0;
+            bit_index <= 3'd4;
+            state <= TRIM_SEARCH;
+          end else if (second_pass || (chosen == trim_reference && range_code == range_reference))
+            state <= OUTPUT_GAIN;
+          else
+            state <= RESTART;
         end
 
         // Measure and fit again at the chosen trim, because the pump current is not
@@ -801,6 +829,8 @@ module bogle_calibration
             gain <= clamp_gain($signed({1'b0, quotient[31:0]}));
             trim <= trim_code;
             trim_reference <= trim_code;
+            high_range <= range_code;
+            range_reference <= range_code;
             second_pass <= 1'b1;
             cycle <= '0;
             pair <= '0;
@@ -811,8 +841,8 @@ module bogle_calibration
             state <= SETTLING;
           end else if (!waiting) begin
             waiting <= 1'b1;
-            dividend <= 96'(gain) * 96'(10 + trim_code);
-            divisor <= 96'(10 + trim_reference);
+            dividend <= 96'(gain) * 96'(weight(trim_code, range_code));
+            divisor <= 96'(weight(trim_reference, range_reference));
             divide_start <= 1'b1;
           end
 
@@ -821,6 +851,7 @@ module bogle_calibration
             waiting <= 1'b0;
             gain_out <= 32'(quotient);
             trim <= trim_code;
+            high_range <= range_code;
             fitted_gain <= saturate16((64'(quotient) * 64'd102400) >> FRACTION_BITS);
             fitted_zero <= 16'((64'(zero) * 64'd1018592) >> ZERO_FRACTION_BITS);
             fail <= (trim_code == 5'd0 || trim_code == 5'd31)
@@ -830,8 +861,8 @@ module bogle_calibration
             state <= COEFFICIENTS;
           end else if (!waiting) begin
             waiting <= 1'b1;
-            dividend <= 96'(gain_target) * 96'(10 + trim_code);
-            divisor <= 96'(10 + trim_reference);
+            dividend <= 96'(gain_target) * 96'(weight(trim_code, range_code));
+            divisor <= 96'(weight(trim_reference, range_reference));
             divide_start <= 1'b1;
           end
 

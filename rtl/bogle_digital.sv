@@ -12,6 +12,7 @@ module bogle_digital (
   output logic [3:0]  mod,
   output logic [4:0]  band,
   output logic [4:0]  trim,
+  output logic        high_range,
   output logic        hold,
   output logic        bias_en,
   output logic        preset,
@@ -21,18 +22,19 @@ module bogle_digital (
 
   import bogle_calibration_pkg::COEFFICIENT_BITS;
 
-  // Set-point bundle: MASH on, predistortion on, fitted coefficients, N as 4.16
-  localparam int BUNDLE_BITS = 23;
+  // Set-point bundle: gentle shaping, MASH on, predistortion on, fitted coefficients, N as 4.16
+  localparam int BUNDLE_BITS = 24;
+  localparam int GENTLE_BIT = 23;
   localparam int MASH_BIT = 22;
   localparam int SHAPED_BIT = 21;
   localparam int FITTED_BIT = 20;
   localparam logic [19:0] SEARCH_N = 20'hF0000;
-  localparam logic [BUNDLE_BITS-1:0] SEARCH_BUNDLE = {3'b000, SEARCH_N};
+  localparam logic [BUNDLE_BITS-1:0] SEARCH_BUNDLE = {4'b0000, SEARCH_N};
   localparam logic [19:0] LOWEST_N = 20'h80000;
   localparam logic [19:0] HIGHEST_N = 20'hBFD70;
   localparam logic [19:0] RESET_N = 20'hA0000;
   localparam logic [4:0] RESET_BAND = 5'd16;
-  localparam logic [4:0] RESET_TRIM = 5'd10;
+  localparam logic [4:0] RESET_TRIM = 5'd21;
 
   // fref domain
   logic [1:0]  fref_reset_sync;
@@ -40,6 +42,7 @@ module bogle_digital (
 
   logic        enable, fractional, predistortion, calibrate, band_override, trim_override;
   logic [4:0]  band_value, trim_value;
+  logic        high_range_value;
   logic [3:0]  nint;
   logic [15:0] nfrac;
   logic [19:0] target_n;
@@ -69,10 +72,14 @@ module bogle_digital (
   logic [3:0]  cal_setpoint_int;
   logic [15:0] cal_setpoint_frac;
   logic [4:0]  cal_trim;
+  logic        cal_high_range;
   logic [15:0] fitted_gain, fitted_zero;
   logic [COEFFICIENT_BITS-1:0] coefficients;
 
-  logic [BUNDLE_BITS-1:0] desired, sent;
+  logic [BUNDLE_BITS-2:0] desired;
+  logic [BUNDLE_BITS-1:0] sent;
+  logic signed [22:0] hop, hop_size, far_end, near_end;
+  logic        gentle;
   logic        request;
   logic [1:0]  acknowledge_sync;
 
@@ -125,6 +132,7 @@ module bogle_digital (
     .trim_override(trim_override),
     .band_value(band_value),
     .trim_value(trim_value),
+    .high_range_value(high_range_value),
     .nint(nint),
     .nfrac(nfrac),
     .locked(locked),
@@ -137,6 +145,7 @@ module bogle_digital (
     .state(state),
     .band_in_use(band),
     .trim_in_use(trim),
+    .high_range_in_use(high_range),
     .fitted_gain(fitted_gain),
     .fitted_zero(fitted_zero)
   );
@@ -210,14 +219,18 @@ module bogle_digital (
     if (!fref_rst_n)   band <= RESET_BAND;
     else if (band_load) band <= band_override ? band_value : search_band;
 
-  // Apply the trim just after a rising fref edge
+  // Apply the trim and the pump range just after a rising fref edge
   always_ff @(posedge fref or negedge fref_rst_n)
-    if (!fref_rst_n)
-      trim <= RESET_TRIM;
-    else if (trim_override || !(cal_busy || cal_done || cal_fail))
-      trim <= trim_value;
-    else
-      trim <= cal_trim;
+    if (!fref_rst_n) begin
+      trim       <= RESET_TRIM;
+      high_range <= 1'b0;
+    end else if (trim_override || !(cal_busy || cal_done || cal_fail)) begin
+      trim       <= trim_value;
+      high_range <= high_range_value;
+    end else begin
+      trim       <= cal_trim;
+      high_range <= cal_high_range;
+    end
 
   // Decode the subsampler word
   // The decoder's first two flops are the two-flop synchroniser for q.
@@ -250,6 +263,7 @@ module bogle_digital (
     .nint(target_n[19:16]),
     .nfrac(target_n[15:0]),
     .trim_start(trim),
+    .high_range_start(high_range),
     .phase(unwrapped),
     .phase_valid(phase_valid),
     .busy(cal_busy),
@@ -257,6 +271,7 @@ module bogle_digital (
     .setpoint_int(cal_setpoint_int),
     .setpoint_frac(cal_setpoint_frac),
     .trim(cal_trim),
+    .high_range(cal_high_range),
     .done(cal_done),
     .fail(cal_fail),
     .fitted_gain(fitted_gain),
@@ -266,16 +281,28 @@ module bogle_digital (
 
   // Choose the set-point for the fdiv domain
   always_comb
-    if (search_setpoint) desired = SEARCH_BUNDLE;
+    if (search_setpoint) desired = SEARCH_BUNDLE[BUNDLE_BITS-2:0];
     else                 desired = {fractional, predistortion && fractional, cal_done, target_n};
+
+  // Shape a hop gently when its shaped path could leave 8.0 to 11.99
+  // Over the fitted zeros of the corners the shaped step peaks at up to 4.4 times the hop and
+  // first dips by up to 0.7 of it the other way, so 4.5 and 0.75 are allowed for.
+  assign hop = 23'($signed({3'b000, desired[19:0]})) - 23'($signed({3'b000, sent[19:0]}));
+  assign hop_size = hop < 0 ? -hop : hop;
+  assign far_end = hop < 0 ? 23'($signed({3'b000, sent[19:0]})) - (hop_size <<< 2) - (hop_size >>> 1)
+                           : 23'($signed({3'b000, sent[19:0]})) + (hop_size <<< 2) + (hop_size >>> 1);
+  assign near_end = hop < 0 ? 23'($signed({3'b000, sent[19:0]})) + (hop_size >>> 1) + (hop_size >>> 2)
+                            : 23'($signed({3'b000, sent[19:0]})) - (hop_size >>> 1) - (hop_size >>> 2);
+  assign gentle = far_end < 23'($signed({3'b000, LOWEST_N})) || far_end > 23'($signed({3'b000, HIGHEST_N}))
+               || near_end < 23'($signed({3'b000, LOWEST_N})) || near_end > 23'($signed({3'b000, HIGHEST_N}));
 
   // Send a changed set-point by toggle handshake, holding the data until acknowledged
   always_ff @(posedge fref or negedge fref_rst_n)
     if (!fref_rst_n) begin
       sent    <= SEARCH_BUNDLE;
       request <= 1'b0;
-    end else if (request == acknowledge_sync[1] && desired != sent) begin
-      sent    <= desired;
+    end else if (request == acknowledge_sync[1] && desired != sent[BUNDLE_BITS-2:0]) begin
+      sent    <= {gentle, desired};
       request <= !request;
     end
 
@@ -283,7 +310,7 @@ module bogle_digital (
     if (!fref_rst_n) acknowledge_sync <= 2'b00;
     else             acknowledge_sync <= {acknowledge_sync[0], acknowledge};
 
-  assign settled = request == acknowledge_sync[1] && desired == sent;
+  assign settled = request == acknowledge_sync[1] && desired == sent[BUNDLE_BITS-2:0];
 
   // Route the calibration set-point only while it measures
   // Ending the route before the fit turns the MASH off in integer mode long before
@@ -342,6 +369,7 @@ module bogle_digital (
     .fdiv(fdiv),
     .rst_n(rst_n),
     .bypass(bypass),
+    .gentle(held[GENTLE_BIT]),
     .coefficients(coefficients),
     .load(held[FITTED_BIT]),
     .setpoint(setpoint),

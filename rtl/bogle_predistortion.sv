@@ -12,6 +12,9 @@ module bogle_predistortion
   input  logic                         fdiv,
   input  logic                         rst_n,
   input  logic                         bypass,
+  // Gentle leaves out the shaping pair, so a hop follows the loop's own fast poles and never
+  // overshoots its end
+  input  logic                         gentle = 1'b0,
   // An instance without a calibration may leave both unconnected and keeps the nominal set
   input  logic                         load = 1'b0,
   input  logic [LOADED_BITS-1:0]       coefficients = NOMINAL_SET,
@@ -27,7 +30,8 @@ module bogle_predistortion
   logic [1:0] reset_sync;
   logic       fdiv_rst_n;
   logic       primed;
-  logic       track;
+  logic [2:0] bypassed;
+  logic       track, pair_track;
   logic signed [WIDTH-1:0] filter_in, pair_out, filter_out;
   logic signed [WIDTH-1:0] rounded;
   logic [19:0] clamped, filtered;
@@ -47,6 +51,13 @@ module bogle_predistortion
     if (!fdiv_rst_n) primed <= 1'b0;
     else             primed <= 1'b1;
 
+  // Track for three more cycles after bypass, the depth of the two sections and the output
+  // register, so that a set-point that arrives with shaping turned on is taken as the filter's
+  // new rest and not shaped from the old one
+  always_ff @(posedge fdiv or negedge fdiv_rst_n)
+    if (!fdiv_rst_n) bypassed <= '1;
+    else             bypassed <= {bypassed[1:0], bypass};
+
   // Take the calibrated set on load
   always_ff @(posedge fdiv or negedge fdiv_rst_n)
     if (!fdiv_rst_n) loaded <= NOMINAL_SET;
@@ -61,14 +72,15 @@ module bogle_predistortion
   assign slow_a1 = loaded[FIELD_SLOW_A1 * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH];
   assign slow_a2 = loaded[FIELD_SLOW_A2 * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH];
 
-  assign track = bypass || !primed;
+  assign track = bypass || |bypassed || !primed;
+  assign pair_track = track || gentle;
   assign filter_in = WIDTH'({setpoint, {GUARD_BITS{1'b0}}});
 
   bogle_predistortion_section #(
     .WIDTH(WIDTH), .COEFFICIENT_WIDTH(COEFFICIENT_WIDTH),
     .FRACTION_BITS(COEFFICIENT_FRACTION_BITS)
   ) pair_section (
-    .clk(fdiv), .rst_n(fdiv_rst_n), .track(track),
+    .clk(fdiv), .rst_n(fdiv_rst_n), .track(pair_track),
     .c0(pair_c0), .c1(pair_c1), .c2(pair_c2),
     .a1(COEFFICIENT_WIDTH'(PAIR_A1)), .a2(COEFFICIENT_WIDTH'(PAIR_A2)),
     .x(filter_in), .y(pair_out)
@@ -84,6 +96,8 @@ module bogle_predistortion
   );
 
   // Round to the modulator format and clamp
+  // The clamp is a last guard. The logic chooses gentle for a hop whose shaped path would reach it,
+  // and the model asserts on the value before it.
   assign rounded = (filter_out + WIDTH'(1 << (GUARD_BITS - 1))) >>> GUARD_BITS;
 
   assign clamped = rounded < $signed(WIDTH'(LOWER_LIMIT)) ? LOWER_LIMIT

@@ -17,6 +17,7 @@ module bogle_registers (
   output logic        trim_override,
   output logic [4:0]  band_value,
   output logic [4:0]  trim_value,
+  output logic        high_range_value,
   output logic [3:0]  nint,
   output logic [15:0] nfrac,
 
@@ -30,6 +31,7 @@ module bogle_registers (
   input  logic [3:0]  state,
   input  logic [4:0]  band_in_use,
   input  logic [4:0]  trim_in_use,
+  input  logic        high_range_in_use,
   input  logic [15:0] fitted_gain,
   input  logic [15:0] fitted_zero
 );
@@ -41,7 +43,7 @@ module bogle_registers (
   // | 0x1 | NINT | 3:0 integer part of N, staged, writes held to 8 to 12 (reset 10) |
   // | 0x2 | NFRAC | 15:0 fraction (reset 0), whose write sends the staged NINT with it as one set-point |
   // | 0x3 | BAND | 4:0 override value (reset 16), 12:8 band in use, read only |
-  // | 0x4 | TRIM | 4:0 override value and trim before calibration (reset 10), 12:8 trim in use, read only |
+  // | 0x4 | TRIM | 4:0 override value and trim before calibration (reset 21), 5 pump range, 1 for twice the unit current and 0 for 0.75 of it (reset 0), 12:8 trim in use and 13 range in use, read only |
   // | 0x5 | STATUS | 0 locked, 1 loss_of_lock, 2 band_done, 3 cal_done, 4 cal_fail, 5 timed_out, 6 fitted coefficients in use, 11:8 sequencer state |
   // | 0x6 | CAL_GAIN | 15:0 fitted K / 1 MHz, 8.8 unsigned, read only |
   // | 0x7 | CAL_ZERO | 15:0 fitted fz / 1 kHz, 12.4 unsigned, read only |
@@ -80,7 +82,8 @@ module bogle_registers (
       nint          <= 4'd10;
       nfrac         <= 16'h0000;
       band_value    <= 5'd16;
-      trim_value    <= 5'd10;
+      trim_value    <= 5'd21;
+      high_range_value <= 1'b0;
     end else if (write) begin
       case (address)
         CTRL: begin
@@ -97,7 +100,10 @@ module bogle_registers (
           nfrac <= write_data;
         end
         BAND:  band_value <= write_data[4:0];
-        TRIM:  trim_value <= write_data[4:0];
+        TRIM: begin
+          trim_value       <= write_data[4:0];
+          high_range_value <= write_data[5];
+        end
         default: ;
       endcase
     end
@@ -125,7 +131,7 @@ module bogle_registers (
       NINT:     read_data = {12'd0, nint_staged};
       NFRAC:    read_data = nfrac;
       BAND:     read_data = {3'd0, band_in_use, 3'd0, band_value};
-      TRIM:     read_data = {3'd0, trim_in_use, 3'd0, trim_value};
+      TRIM:     read_data = {2'd0, high_range_in_use, trim_in_use, 2'd0, high_range_value, trim_value};
       STATUS:   read_data = {4'd0, state, 1'b0, fitted_in_use, timeout_sticky, cal_fail, cal_done,
                              band_done, loss_sticky, locked};
       CAL_GAIN: read_data = fitted_gain;

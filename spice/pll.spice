@@ -1,12 +1,12 @@
 * BOGLE analog top
 
 .subckt pll fref fdiv mod3 mod2 mod1 mod0 band4 band3 band2 band1 band0
-+ trim4 trim3 trim2 trim1 trim0 hold bias_en preset sub_en
++ trim4 trim3 trim2 trim1 trim0 range hold bias_en preset sub_en
 + q0 q1 q2 q3 q4 q5 q6 q7 clk_i clk_q vctrl vdd vss
 
 * phase detector and pump
 xpfd fref fdiv up upb dn dnb vdd vss pfd
-xcp up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 ibias vcp vdd vss chargepump
+xcp up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 range ibias vcp vdd vss chargepump
 xfilter vcp vctrl vss loopfilter
 xbias bias_en preset vctrl ibias vdd vss bias
 

@@ -17,6 +17,8 @@ C2_RATIO = 1.5 / 80
 TAU3_RATIO = 8e3 * (0.5e-12 + 250e-15) / (4e3 * 80e-12)
 # Pump current of 38.7 + 3.24 x trim uA, in codes
 PUMP_BASE = 11.94
+# The high pump range gives twice the unit current where the low gives 0.75 of it
+HIGH_RANGE = 2 / 0.75
 NOMINAL_GAIN_HZ = 84e-6 * KV_HZ_PER_V * R1_OHM / 10
 NOMINAL_ZERO_HZ = 1.0 / (2 * math.pi * R1_OHM * 80e-12)
 

@@ -27,7 +27,8 @@ def lock_vctrl(band, frequency):
 
 
 LOOP = cases.Loop(band_frequency, lambda band, vctrl: 0.4e9 / 0.35 * 0.96 ** (band - 12), lock_vctrl,
-                  lambda trim, vctrl, scale: (38.7 + 3.24 * trim) * 1e-6 * scale, 4e3, 80e-12)
+                  lambda trim, vctrl, scale, high: (38.7 + 3.24 * trim) * 1e-6 * scale * (8 / 3 if high else 1),
+                  4e3, 80e-12)
 
 
 class Record:
@@ -37,7 +38,7 @@ class Record:
         self.lines = []
         self.cycle = 0
         self.phase = 0.0
-        self.hold, self.band, self.trim, self.sampled, self.modulus = 1, 16, 10, 0, 15
+        self.hold, self.band, self.trim, self.sampled, self.modulus = 1, 16, 21, 0, 15
         self.n = 10.0
         self.violations = 0
 
@@ -209,24 +210,26 @@ def test_true_loop_known_answer():
     gain, zero = cases.true_loop(LOOP, 12, 10, 10)
     assert gain == pytest.approx(71.1e-6 * 0.4e9 / 0.35 * 4e3 / 10, rel=1e-9)
     assert zero == pytest.approx(1 / (2 * math.pi * 4e3 * 80e-12), rel=1e-9)
+    gain, _ = cases.true_loop(LOOP, 12, 10, 10, high_range=1)
+    assert gain == pytest.approx(71.1e-6 * 8 / 3 * 0.4e9 / 0.35 * 4e3 / 10, rel=1e-9)
 
 
 # Case 2: hop settling
 
-def hop_record(tau_ns):
+def hop_record(tau_ns, begin=(10, 0), end=(10, cases.HOP_FRACTION)):
     record = Record()
     record.run(100, hold=0, band=12)
     record.mark("ready")
     record.write(cases.CTRL, cases.RUN_CTRL)
-    target = 10 + cases.HOP_FRACTION / 65536
+    target = end[0] + end[1] / 65536
     for run in range(cases.HOP_RUNS):
-        start = 10 + (run + 1) / 65536
-        record.write(cases.NINT, 10)
-        record.write(cases.NFRAC, run + 1)
+        start = begin[0] + (begin[1] + run + 1) / 65536
+        record.write(cases.NINT, begin[0])
+        record.write(cases.NFRAC, begin[1] + run + 1)
         record.run(cases.HOP_SETTLE, rate=lambda cycle: start)
         record.mark(f"hop{run}")
-        record.write(cases.NINT, 10)
-        record.write(cases.NFRAC, cases.HOP_FRACTION)
+        record.write(cases.NINT, end[0])
+        record.write(cases.NFRAC, end[1])
         first = record.cycle
         record.run(cases.HOP_RECORD, rate=lambda cycle: target + (start - target) *
                    math.exp(-(cycle - first) * PERIOD / 1e3 / tau_ns))
@@ -238,6 +241,18 @@ def test_hop_passes_and_fails():
     assert judge(cases.hop(), hop_record(15.0)) == []
     problems = judge(cases.hop(), hop_record(30.0))
     assert any("settles in" in problem for problem in problems), problems
+
+
+@pytest.mark.parametrize("name", list(cases.EDGE_HOPS))
+def test_edge_hop_passes_and_fails(name):
+    # Down to 8.0 or up to 11.99 by 0.125: tau 25 ns reaches 100 ppm in about 120 ns, 50 ns in 240 ns
+    begin, end = cases.EDGE_HOPS[name]
+    case = cases.hop(name, begin, end, cases.EDGE_HOP_LIMIT_NS)
+    assert judge(case, hop_record(25.0, begin, end)) == []
+    problems = judge(case, hop_record(50.0, begin, end))
+    assert any("settles in" in problem for problem in problems), problems
+    problems = judge(case, hop_record(25.0, begin, end), {"modulator_check": False})
+    assert any("modulator-input check" in problem for problem in problems), problems
 
 
 # Case 3: hop across an integer
@@ -309,12 +324,12 @@ def test_forced_divider_passes_and_fails():
 
 # Case 8: calibration failure
 
-def failure_record(status, trim=31):
+def failure_record(status, trim=31, high_range=1):
     record = Record()
     record.run(300, hold=0, band=12)
     record.mark("status")
     record.read(cases.STATUS, status)
-    record.read(cases.TRIM_REGISTER, trim << 8 | 10)
+    record.read(cases.TRIM_REGISTER, high_range << 13 | trim << 8 | 21)
     return record
 
 
@@ -322,6 +337,8 @@ def test_calibration_failure_passes_and_fails():
     assert judge(cases.calibration_failure(), failure_record(0x0919)) == []
     assert any("cal_fail" in problem for problem in judge(cases.calibration_failure(), failure_record(0x080D)))
     assert any("trim 20" in problem for problem in judge(cases.calibration_failure(), failure_record(0x0919, 20)))
+    assert any("range 0" in problem
+               for problem in judge(cases.calibration_failure(), failure_record(0x0919, 31, high_range=0)))
 
 
 # Case 9: registers
@@ -336,7 +353,7 @@ def register_record(change=None):
         record.write(address, value)
         record.run(2)
         if address in (cases.BAND_REGISTER, cases.TRIM_REGISTER):
-            read |= (16 if address == cases.BAND_REGISTER else 10) << 8
+            read |= (16 if address == cases.BAND_REGISTER else 21) << 8
         record.read(address, read)
     record.run(2)
     if change:

@@ -145,7 +145,7 @@ def test_node_lines_split_and_round():
 def transistor_deck(tmp_path, **extra):
     env = {"SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice",
            "SIGNOFF_NETLIST": str(CASES / "state_cells.spice")}
-    settings = {"band": 14, "trim": 16}
+    settings = {"band": 14, "trim": 16, "range": 1}
     start = {"vctrl": 0.31, "vcp": 0.296, "zero": 0.2955, "state": {"xpll.xcp.sink": 0.25}}
     run_values = dict(start, kind="check", pulses=[], release=1e-9, stop=5e-9, **extra)
     return run.deck(env, tmp_path, "logic.so", settings, run_values).splitlines()
@@ -161,6 +161,16 @@ def test_transistor_run_starts_from_an_operating_point(tmp_path):
     assert "v(vctrl)=0.31 " in held and "v(xpll.vcp)=0.296 " in held and "v(xpll.ph0)=0.7" in held
     assert "v(xpll.xmmd.xext.rclk)=0" in held
     assert "vbias_en bias_en_src 0 0.7" in lines
+
+
+def test_deck_drives_trim_and_range_as_register_levels(tmp_path):
+    print("registers: trim 16 and range high behind 1 kOhm, range passed to the pll after trim0")
+    lines = transistor_deck(tmp_path)
+    assert "vrange range_src 0 0.7" in lines and "rrange range_src range 1k" in lines
+    assert "vtrim4 trim4_src 0 0.7" in lines and "vtrim0 trim0_src 0 0.0" in lines
+    assert "+ trim4 trim3 trim2 trim1 trim0 range hold bias_en preset sub_en" in lines
+    ports = (ROOT / "spice" / "pll.spice").read_text().split(".subckt pll", 1)[1].split("\n*")[0].split()
+    assert ports[ports.index("trim0") + 1] == "range"
 
 
 def test_transistor_run_from_uic_enables_the_bias_after_the_start(tmp_path):

@@ -22,65 +22,106 @@ spec.loader.exec_module(run)
 RANGES = {0: (4.60, 5.02), 1: (3.86, 4.21), 2: (3.06, 3.34)}
 
 
-def pump(unit=3.6, codes=(4, 13, 22), down_scale=1.0):
-    return [(code, (10 + code) * unit, (10 + code) * unit * down_scale) for code in codes]
+def pump(unit=3.6, codes=(4, 13, 22), down_scale=1.0, low=0.75, high=2.0):
+    return {select: [(code, scale * (10 + code) * unit, scale * (10 + code) * unit * down_scale) for code in codes]
+            for select, scale in ((0, low), (1, high))}
 
 
-def write_table(path, rows, header="code,vcp,i_up_ua,i_dn_ua"):
+def write_table(path, rows, header="code,range,vcp,i_up_ua,i_dn_ua"):
     path.write_text(header + "\n" + "\n".join(",".join(str(value) for value in row) for row in rows) + "\n")
     return path
 
 
 # trim from the pump table
 
-def test_nominal_loop_needs_code_13():
-    print("trim: 1.2 GHz/V, 4 kOhm and a 3.6 uA unit need 84 uA, code 13")
-    code, needed = run.trim_for(pump(), 1.2, 1.0)
+def test_nominal_loop_needs_code_21_of_range_low():
+    print("trim: 1.2 GHz/V, 4 kOhm and a 3.6 uA unit need 84 uA, code 21 of range low")
+    code, select, needed = run.trim_for(pump(), 1.2, 1.0)
     assert needed == pytest.approx(84e-6)
-    assert code == 13
+    assert (code, select) == (round(84 / (0.75 * 3.6) - 10), 0) == (21, 0)
 
 
 def test_trim_follows_r1_kv_and_modulus():
     print("trim: R1 up 20%, Kv 1.75 GHz/V, N = 12")
-    assert run.trim_for(pump(), 1.2, 1.2)[1] == pytest.approx(70e-6)
-    assert run.trim_for(pump(), 1.2, 1.2)[0] == round(70 / 3.6 - 10)
-    assert run.trim_for(pump(), 1.2, 0.8)[0] == round(105 / 3.6 - 10)
-    assert run.trim_for(pump(), 1.75, 1.0)[0] == round(84 * 1.2 / 1.75 / 3.6 - 10)
-    assert run.trim_for(pump(), 1.2, 1.0, modulus=12)[0] == round(84 * 1.2 / 3.6 - 10)
+    assert run.trim_for(pump(), 1.2, 1.2)[2] == pytest.approx(70e-6)
+    assert run.trim_for(pump(), 1.2, 1.2)[:2] == (round(70 / 2.7 - 10), 0)
+    assert run.trim_for(pump(), 1.75, 1.0)[:2] == (round(84 * 1.2 / 1.75 / 2.7 - 10), 0)
+    assert run.trim_for(pump(), 1.2, 1.0, modulus=8)[:2] == (round(84 * 0.8 / 2.7 - 10), 0)
+
+
+def test_code_above_29_of_range_low_takes_range_high():
+    print("trim: R1 down 20% needs 105 uA, code 29 of range low with a 3.55 uA unit, code 30 with 3.52 uA")
+    assert run.trim_for(pump(unit=3.55), 1.2, 0.8)[:2] == (29, 0)
+    code, select, needed = run.trim_for(pump(unit=3.52), 1.2, 0.8)
+    assert select == 1
+    assert code == round(needed * 1e6 / (2 * 3.52) - 10) == 5
+
+
+def test_range_high_is_read_from_its_own_rows():
+    print("trim: a range high twice as strong as its nominal halves its code offset")
+    _, select, needed = run.trim_for(pump(unit=3.0, high=4.0), 1.2, 0.8)
+    assert select == 1
+    assert run.trim_for(pump(unit=3.0, high=4.0), 1.2, 0.8)[0] == round(needed * 1e6 / (4 * 3.0) - 10)
+
+
+def test_swapped_ranges_give_another_choice():
+    print("trim: with range low the stronger one, 84 uA is code 2 of range low, not 21")
+    assert run.trim_for(pump(low=2.0, high=0.75), 1.2, 1.0)[:2] == (2, 0)
 
 
 def test_trim_uses_the_mean_of_up_and_down():
     print("trim: down 20% weaker than up")
-    code, _ = run.trim_for(pump(down_scale=0.8), 1.2, 1.0)
-    assert code == round(84 / (3.6 * 0.9) - 10)
+    code, select, _ = run.trim_for(pump(down_scale=0.8), 1.2, 1.0)
+    assert (code, select) == (round(84 / (0.75 * 3.6 * 0.9) - 10), 0)
 
 
 def test_trim_is_not_clamped():
-    print("trim: a weak pump needs a code above 31")
-    assert run.trim_for(pump(unit=1.0), 1.2, 1.0)[0] == 74
+    print("trim: a weak pump needs a code of range high above 31")
+    assert run.trim_for(pump(unit=1.0), 1.2, 1.0)[:2] == (32, 1)
 
 
-def test_trim_needs_a_rising_pump():
-    with pytest.raises(run.BenchError, match="rise"):
-        run.trim_for([(4, 50.0, 50.0), (22, 40.0, 40.0)], 1.2, 1.0)
+@pytest.mark.parametrize("select", [0, 1])
+def test_trim_needs_a_rising_pump(select):
+    table = pump()
+    table[select] = [(4, 50.0, 50.0), (22, 40.0, 40.0)]
+    with pytest.raises(run.BenchError, match=f"range {select} does not rise"):
+        run.trim_for(table, 0.2, 1.0)
 
 
 # pump table
 
 def test_pump_table_nearest_vcp(tmp_path):
-    print("pump table: two vcp points per code, the nearer one taken")
-    rows = [(4, 0.30, 50.0, 51.0), (4, 0.35, 49.0, 49.5), (13, 0.30, 83.0, 84.0), (13, 0.35, 82.0, 82.5)]
+    print("pump table: two vcp points per code and range, the nearer one taken")
+    rows = [(4, 0, 0.30, 37.0, 38.0), (4, 0, 0.35, 36.0, 36.5), (13, 0, 0.30, 62.0, 63.0), (13, 0, 0.35, 61.0, 61.5),
+            (4, 1, 0.30, 100.0, 101.0), (4, 1, 0.35, 98.0, 99.0), (13, 1, 0.30, 165.0, 166.0),
+            (13, 1, 0.35, 163.0, 164.0)]
     path = write_table(tmp_path / "pump_table.csv", rows)
-    assert run.read_pump_table(path, 0.31) == [(4, 50.0, 51.0), (13, 83.0, 84.0)]
-    assert run.read_pump_table(path, 0.34) == [(4, 49.0, 49.5), (13, 82.0, 82.5)]
+    assert run.read_pump_table(path, 0.31) == {0: [(4, 37.0, 38.0), (13, 62.0, 63.0)],
+                                               1: [(4, 100.0, 101.0), (13, 165.0, 166.0)]}
+    assert run.read_pump_table(path, 0.34) == {0: [(4, 36.0, 36.5), (13, 61.0, 61.5)],
+                                               1: [(4, 98.0, 99.0), (13, 163.0, 164.0)]}
+
+
+def test_pump_table_keeps_the_ranges_apart(tmp_path):
+    rows = [(13, 1, 0.35, 163.0, 164.0), (4, 0, 0.35, 36.0, 36.5), (4, 1, 0.35, 98.0, 99.0), (13, 0, 0.35, 61.0, 61.5)]
+    table = run.read_pump_table(write_table(tmp_path / "pump_table.csv", rows), 0.35)
+    assert table[0] == [(4, 36.0, 36.5), (13, 61.0, 61.5)]
+    assert table[1] == [(4, 98.0, 99.0), (13, 163.0, 164.0)]
+
+
+GOOD = [(4, 0, 0.35, 36.0, 36.0), (13, 0, 0.35, 61.0, 61.0), (4, 1, 0.35, 98.0, 98.0), (13, 1, 0.35, 163.0, 163.0)]
 
 
 @pytest.mark.parametrize("rows, header, message", [
-    ([(4, 0.35, 50.0, 50.0), (13, 0.35, 80.0, 80.0)], "code,vcp,up,down", "columns"),
-    ([(4, 0.35, 50.0, 50.0)], "code,vcp,i_up_ua,i_dn_ua", "two codes"),
-    ([(4, 0.35, "5O.0", 50.0), (13, 0.35, 80.0, 80.0)], "code,vcp,i_up_ua,i_dn_ua", "line 2"),
-    ([(4, 0.35, 50.0, -50.0), (13, 0.35, 80.0, 80.0)], "code,vcp,i_up_ua,i_dn_ua", "positive"),
-    ([(4, "nan", 50.0, 50.0), (13, 0.35, 80.0, 80.0)], "code,vcp,i_up_ua,i_dn_ua", "positive"),
+    ([(4, 0.35, 50.0, 50.0), (13, 0.35, 80.0, 80.0)], "code,vcp,i_up_ua,i_dn_ua", "columns"),
+    (GOOD, "code,range,vcp,up,down", "columns"),
+    (GOOD[:3], "code,range,vcp,i_up_ua,i_dn_ua", "range 1 of the pump table needs two codes"),
+    (GOOD[1:], "code,range,vcp,i_up_ua,i_dn_ua", "range 0 of the pump table needs two codes"),
+    ([(4, 2, 0.35, 50.0, 50.0)] + GOOD, "code,range,vcp,i_up_ua,i_dn_ua", "range 2 is neither"),
+    ([(4, "low", 0.35, 50.0, 50.0)] + GOOD, "code,range,vcp,i_up_ua,i_dn_ua", "line 2"),
+    ([(4, 0, 0.35, "5O.0", 50.0)] + GOOD, "code,range,vcp,i_up_ua,i_dn_ua", "line 2"),
+    ([(4, 0, 0.35, 50.0, -50.0)] + GOOD, "code,range,vcp,i_up_ua,i_dn_ua", "positive"),
+    ([(4, 0, "nan", 50.0, 50.0)] + GOOD, "code,range,vcp,i_up_ua,i_dn_ua", "positive"),
 ])
 def test_pump_table_rejects_bad_files(tmp_path, rows, header, message):
     path = write_table(tmp_path / "pump_table.csv", rows, header)

@@ -23,7 +23,9 @@ GARBLED = {
     "tuning_not_finite.csv": "ring/ring_tuning.csv",
     "pump_no_code_22.log": "pump/bench.log",
     "pump_wrong_unit.log": "pump/bench.log",
+    "pump_no_high_range.log": "pump/bench.log",
     "pump_table_text.csv": "pump/pump_table.csv",
+    "pump_table_bad_range.csv": "pump/pump_table.csv",
     "subsampler_no_delay.log": "subsampler/bench.log",
 }
 
@@ -39,8 +41,10 @@ def test_tt_case():
           f"unit {params['pump_up_a1_ua']:.4f} uA, reference {params['pump_vcp_reference_v']} V")
     assert params["kv_ghz_per_v"] == pytest.approx(1.75, rel=1e-3)
     assert params["vctrl_4g"] == pytest.approx(0.36, abs=1e-4)
-    assert params["pump_up_a1_ua"] == pytest.approx(3.55 * 1.0025, rel=1e-3)
-    assert params["pump_down_a0_ua"] == pytest.approx(35.5 * 0.9975, rel=1e-3)
+    assert params["pump_up_a1_ua"] == pytest.approx(0.75 * 3.55 * 1.0025, rel=1e-3)
+    assert params["pump_down_a0_ua"] == pytest.approx(0.75 * 35.5 * 0.9975, rel=1e-3)
+    assert params["pump_up_high_a1_ua"] == pytest.approx(2 * 3.55 * 1.0025, rel=1e-3)
+    assert params["pump_down_high_a0_ua"] == pytest.approx(2 * 35.5 * 0.9975, rel=1e-3)
     assert params["pump_up_slope_per_v"] == pytest.approx(-0.03, rel=0.01)
     assert params["pump_down_slope_per_v"] == pytest.approx(0.03, rel=0.01)
     assert params["pump_vcp_reference_v"] == pytest.approx(0.35)
@@ -152,7 +156,7 @@ def test_pump_table_of_the_short_form(tmp_path):
     assert params["pump_up_slope_per_v"] == 0.0
     assert params["pump_down_slope_per_v"] == 0.0
     assert params["pump_vcp_reference_v"] == pytest.approx(0.35)
-    assert params["pump_up_a1_ua"] == pytest.approx(3.55 * 1.0025, rel=1e-3)
+    assert params["pump_up_a1_ua"] == pytest.approx(0.75 * 3.55 * 1.0025, rel=1e-3)
 
 
 def test_tuning_curve_rises_over_the_whole_range():

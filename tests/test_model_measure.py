@@ -195,3 +195,103 @@ def test_model_error_garbled_fails():
         bench.model_error_pct([1.0, math.nan, 3.0], [1.0, 2.0, 3.0])
     with pytest.raises(bench.BenchError):
         bench.model_error_pct([1.0, 2.0, 3.0], [1.0, 5.0, 5.0])
+
+
+# Excursions of vctrl and the robustness cases
+def excursion_run(lows=(0.21, 0.19), highs=(0.31, 0.33), calibration=(0.22, 0.30)):
+    """A run locked at 0.25 V from cycle 100, with a hop window at 600 to 700 and one at 800 to 900.
+
+    Each window dips to its low at its start and peaks at its high at its end."""
+    vctrl = np.full(1000, 0.25)
+    vctrl[600], vctrl[699] = lows[0], highs[0]
+    vctrl[800], vctrl[899] = lows[1], highs[1]
+    cycles = np.zeros((1000, 11))
+    cycles[:, 0] = np.arange(1000)
+    cycles[:, 3] = vctrl
+    run = bench.ModelRun("case", cycles=cycles)
+    run.marks = {"lock": [(100, 0.0)], "excursion": [(600, 0.0)], "excursion_end": [(700, 0.0)]}
+    run.info = {"calibration_low_v": calibration[0], "calibration_high_v": calibration[1]}
+    run.reads = [(0, bench.STATUS, 0x0801), (0, bench.BAND, 14 << 8), (0, bench.TRIM, (1 << 13) | (5 << 8)),
+                 (0, bench.CAL_GAIN, 10240), (0, bench.CAL_ZERO, 8000)]
+    return run
+
+
+@pytest.mark.parametrize("lows, highs", [((0.21, 0.19), (0.31, 0.33)), ((0.19, 0.21), (0.33, 0.31))])
+def test_excursions_known_answer_in_both_orders(lows, highs):
+    found = bench.excursion_figures(excursion_run(lows, highs), 10, [(800, 900)])
+    print(found)
+    assert found["band_n10"] == 14
+    assert found["vctrl_lock_n10"] == pytest.approx(0.25)
+    assert found["vctrl_hop_low_n10"] == pytest.approx(0.19)
+    assert found["vctrl_hop_high_n10"] == pytest.approx(0.33)
+    assert (found["vctrl_cal_low_n10"], found["vctrl_cal_high_n10"]) == (0.22, 0.30)
+
+
+def test_excursions_read_only_their_windows():
+    # The second window is not given, so its 0.19 and 0.33 V stay out
+    found = bench.excursion_figures(excursion_run(), 8)
+    assert (found["vctrl_hop_low_n8"], found["vctrl_hop_high_n8"]) == (0.21, 0.31)
+
+
+def test_excursions_without_marks_or_calibration_fail():
+    run = excursion_run()
+    del run.marks["excursion_end"]
+    with pytest.raises(bench.BenchError):
+        bench.excursion_figures(run, 10)
+    run = excursion_run()
+    del run.info["calibration_high_v"]
+    with pytest.raises(bench.BenchError):
+        bench.excursion_figures(run, 10)
+    # The model's untouched extremes (1 V low, 0 V high) mean that no calibration step was seen
+    with pytest.raises(bench.BenchError):
+        bench.excursion_figures(excursion_run(calibration=(1.0, 0.0)), 10)
+
+
+def test_pump_range_is_read_from_trim():
+    status = bench.status_of(excursion_run())
+    assert (status["trim"], status["high_range"], status["band"]) == (5, 1, 14)
+
+
+def robust_figures(bandwidths, peakings, failures):
+    figures = {}
+    for name, bandwidth, peaking, failed in zip(bench.ROBUSTNESS, bandwidths, peakings, failures):
+        figures.update({f"{name}_bw_mhz": bandwidth, f"{name}_peaking_db": peaking, f"cal_failed_{name}": failed})
+    return figures
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_robustness_takes_the_worst_case_in_both_orders(order):
+    bandwidths, peakings, failures = [9.2, 10.1, 10.9, 9.6], [0.7, 1.4, 0.9, 0.8], [0, 1, 0, 1]
+    found = bench.robustness_figures(robust_figures(bandwidths[::order], peakings[::order], failures[::order]))
+    assert (found["robust_bw_low_mhz"], found["robust_bw_high_mhz"]) == (9.2, 10.9)
+    assert found["robust_peaking_db"] == 1.4
+    assert found["robust_cal_failures"] == 2
+
+
+def test_robustness_without_a_case_fails():
+    figures = robust_figures([9.2, 10.1, 10.9, 9.6], [0.7, 1.4, 0.9, 0.8], [0, 0, 0, 0])
+    del figures[f"{list(bench.ROBUSTNESS)[2]}_bw_mhz"]
+    with pytest.raises(bench.BenchError):
+        bench.robustness_figures(figures)
+
+
+def test_scaled_ring_gain_keeps_the_search_point():
+    # f = 4 + 1.2 x - 0.5 x^2 about the centre; at x = -0.075 the frequency stays and the slope scales
+    curve = [4.0, 1.2, -0.5, 0.0]
+    for gain in (0.6, 1.6):
+        scaled = bench.scaled_gain(curve, gain, -0.075)
+        value = np.polyval(curve[::-1], -0.075)
+        assert np.polyval(scaled[::-1], -0.075) == pytest.approx(value, rel=1e-12)
+        slope = np.polyval(np.polyder(np.array(curve[::-1])), 0.02)
+        assert np.polyval(np.polyder(np.array(scaled[::-1])), 0.02) == pytest.approx(gain * slope, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_vctrl_extremes_over_every_modulus_in_both_orders(order):
+    values = np.linspace(0.2, 0.3, 15)[::order]
+    names = [f"vctrl_{kind}_n{modulus}" for modulus in (8, 10, 12)
+             for kind in ("lock", "cal_low", "cal_high", "hop_low", "hop_high")]
+    found = bench.excursion_extremes(dict(zip(names, values)))
+    assert (found["vctrl_low_v"], found["vctrl_high_v"]) == (pytest.approx(0.2), pytest.approx(0.3))
+    with pytest.raises(bench.BenchError):
+        bench.excursion_extremes(dict(zip(names[1:], values[1:])))

@@ -107,13 +107,20 @@ def test_stage_devices_come_from_the_netlist():
 
 
 def test_pump_deck_reads_both_currents_then_noise_on_and_off():
-    text = run.pump_deck(ENV, 15, 0.2926)
+    text = run.pump_deck(ENV, 15, 0, 0.2926)
     assert "vforce vcp 0 dc 0.29260" in text
     assert text.count("noise v(sense)") == 2
     assert "write pump_on.raw" in text and "write pump_off.raw" in text
     # Trim 15 is 01111, trim4 first
     drivers = {line.split()[0]: line.split()[-1] for line in text.splitlines() if line.startswith("vtrim")}
     assert drivers == {"vtrim4_in": "0.0", "vtrim3_in": "0.7", "vtrim2_in": "0.7", "vtrim1_in": "0.7", "vtrim0_in": "0.7"}
+
+
+@pytest.mark.parametrize("pump_range, level", [(0, "0.0"), (1, "0.7")])
+def test_pump_deck_sets_the_range(pump_range, level):
+    lines = run.pump_deck(ENV, 15, pump_range, 0.2926).splitlines()
+    assert next(line for line in lines if line.startswith("vrange_in")).split()[-1] == level
+    assert " trim0 range ibias " in next(line for line in lines if line.startswith("xpump"))
 
 
 # Bias point records

@@ -57,6 +57,37 @@ def test_static_decks_choose_their_stepping():
     assert "reset" in fresh.splitlines() and "reset" not in source.splitlines()
 
 
+def test_static_deck_sweeps_both_ranges_in_each_case():
+    print("static: every case sweeps vcp in range low, then in range high, and records the range")
+    cases = run.static_cases((4, 13), False)
+    text = run.static_deck("header.spice", "cells.spice", 0.7, cases, "dc vforce 0.5 0.15 -0.05", "source")
+    lines = text.splitlines()
+    assert lines.count("dc vforce 0.5 0.15 -0.05 vrange_in 0 0.7 0.7") == len(cases)
+    assert "wrdata up13.txt i(vforce) v(range)" in lines
+    assert "vrange_in range_in 0 dc 0" in lines and "rrange_in range_in range 1k" in lines
+    pump = next(line for line in lines if line.startswith("xpump"))
+    ports = pump.split()[1:-1]
+    assert ports[ports.index("trim0") + 1] == "range"
+
+
+def test_static_deck_drives_the_pump_behind_1k_without_buffers():
+    cases = run.static_cases((13,), True)
+    lines = run.static_deck("header.spice", "cells.spice", 0.7, cases, "dc vforce 0.35 0.35 0.05", "gmin").splitlines()
+    assert not any("BUFx2" in line for line in lines)
+    assert "ven_in en_in 0 dc 0.7" in lines and "vtrim0_in trim0_in 0 dc 0" in lines
+    assert "rtrim0_in trim0_in trim0 1k" in lines
+    assert "alter vhold_in dc = 0.7" in lines
+
+
+def test_every_deck_gives_the_pump_its_range_after_trim0():
+    decks = [run.transient_deck("header.spice", "cells.spice", 0.7, run.SHORT_CYCLES),
+             run.startup_deck("header.spice", "cells.spice", 0.7)]
+    for text in decks:
+        pump = next(line for line in text.splitlines() if line.startswith("xpump"))
+        assert " trim0 range ibias " in pump
+        assert "vrange_in range_in 0 dc 0" in text
+
+
 # passes of the static sweeps
 
 SWEEP = (0.35, 0.35, 0.05)
@@ -72,7 +103,7 @@ def fake_simulator(solves):
         passes.append((stepping, names, cpu_limit))
         for case in names:
             if solves(stepping, case):
-                (folder / f"{case}.txt").write_text("v-sweep i(vforce)\n0.35 1e-05\n")
+                (folder / f"{case}.txt").write_text("v-sweep i(vforce) v(range)\n0.35 1e-05 0\n0.35 2.7e-05 0.7\n")
         return 0.0
 
     return simulate, passes
@@ -107,3 +138,19 @@ def test_case_left_unsolved_is_swept_upward_and_then_fails(tmp_path, monkeypatch
         run.static_sweeps(tmp_path, "h", "n", 0.7, run.static_cases((4, 13), False), SWEEP)
     assert [stepping for stepping, _, _ in passes] == ["source", "source", "gmin", "fresh"]
     assert passes[-1][1] == ["down13"]
+
+
+def test_case_with_one_range_missing_is_swept_again(tmp_path, monkeypatch):
+    print("static: a file that holds range low alone counts as unsolved")
+    simulate, passes = fake_simulator(lambda stepping, case: True)
+
+    def cut_short(folder, name, text, stop=None, checked=True, cpu_limit=None):
+        simulate(folder, name, text, stop, checked, cpu_limit)
+        if name == "static_probe":
+            (folder / "up4.txt").write_text("v-sweep i(vforce) v(range)\n0.35 1e-05 0\n")
+        return 0.0
+
+    monkeypatch.setattr(run, "simulate", cut_short)
+    run.static_sweeps(tmp_path, "h", "n", 0.7, run.static_cases((4, 13), False), SWEEP)
+    assert [stepping for stepping, _, _ in passes] == ["source", "gmin"]
+    assert passes[1][1] == ["up4", "down4", "up13", "down13"]

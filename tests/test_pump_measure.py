@@ -94,33 +94,41 @@ def test_mean_over_rejects_window_outside():
 
 # static sweep files
 
-def test_read_sweep_puts_a_downward_sweep_in_rising_vcp():
-    sweep = measure.read_sweep(CASES / "sweep_downward.txt")
-    assert sweep["v-sweep"] == pytest.approx([0.15, 0.3, 0.5])
-    assert sweep["i(vforce)"] == pytest.approx([88e-6, 86e-6, 80e-6])
+def test_range_sweeps_split_on_the_range_level_in_rising_vcp():
+    print("static file: range low and range high, each swept downward, come back apart and in rising vcp")
+    sweeps = measure.read_range_sweeps(CASES / "ranges_downward.txt", 0.35)
+    assert sweeps[0]["v-sweep"] == pytest.approx([0.15, 0.3, 0.5])
+    assert sweeps[0]["i(vforce)"] == pytest.approx([88e-6, 86e-6, 80e-6])
+    assert sweeps[1]["v-sweep"] == pytest.approx([0.15, 0.3, 0.5])
+    assert sweeps[1]["i(vforce)"] == pytest.approx([234e-6, 228e-6, 210e-6])
 
 
-def test_read_sweep_keeps_an_upward_sweep():
-    sweep = measure.read_sweep(CASES / "sweep_up.txt")
-    assert sweep["v-sweep"][:2] == pytest.approx([0.1, 0.15])
-    assert sweep["i(vforce)"][:2] == pytest.approx([88e-6, 86e-6])
+def test_range_sweeps_follow_the_level_not_the_row_order(tmp_path):
+    rows = (CASES / "ranges_downward.txt").read_text().splitlines()
+    swapped = tmp_path / "swapped.txt"
+    swapped.write_text("\n".join([rows[0]] + rows[4:] + rows[1:4]) + "\n")
+    sweeps = measure.read_range_sweeps(swapped, 0.35)
+    assert sweeps[1]["i(vforce)"][0] == pytest.approx(234e-6)
+    assert sweeps[0]["i(vforce)"][0] == pytest.approx(88e-6)
 
 
-@pytest.mark.parametrize("name", ["garbled.txt", "missing.txt", "pulses.txt"])
-def test_read_sweep_rejects_bad_input(name):
+@pytest.mark.parametrize("name", ["range_low_only.txt", "no_range_column.txt", "garbled.txt", "missing.txt",
+                                  "pulses.txt"])
+def test_range_sweeps_reject_bad_input(name):
     with pytest.raises(measure.MeasureError):
-        measure.read_sweep(CASES / name)
+        measure.read_range_sweeps(CASES / name, 0.35)
 
 
-def test_finished_sweep_counts_rows():
-    assert measure.finished_sweep(CASES / "sweep_downward.txt", 3)
-    assert not measure.finished_sweep(CASES / "sweep_downward.txt", 8)
-    assert not measure.finished_sweep(CASES / "sweep_up.txt", 3)
+def test_finished_sweep_counts_rows_in_each_range():
+    assert measure.finished_sweep(CASES / "ranges_downward.txt", 3, 0.35)
+    assert not measure.finished_sweep(CASES / "ranges_downward.txt", 6, 0.35)
+    assert not measure.finished_sweep(CASES / "range_high_short.txt", 3, 0.35)
 
 
-@pytest.mark.parametrize("name", ["garbled.txt", "short_row.txt", "missing.txt", "pulses.txt"])
+@pytest.mark.parametrize("name", ["range_low_only.txt", "no_range_column.txt", "garbled.txt", "short_row.txt",
+                                  "missing.txt", "pulses.txt"])
 def test_finished_sweep_is_false_for_bad_input(name):
-    assert not measure.finished_sweep(CASES / name, 3)
+    assert not measure.finished_sweep(CASES / name, 3, 0.35)
 
 
 # pump currents

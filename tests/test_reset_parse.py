@@ -39,7 +39,8 @@ def test_port_list_of_the_logic_top():
     assert inputs["reg_address"] == 3
     assert outputs["reg_read_data"] == 16
     assert outputs["mod"] == 4
-    assert sum(outputs.values()) == 35
+    assert outputs["high_range"] == 1
+    assert sum(outputs.values()) == 36
 
 
 def test_unknown_bits_summed_over_cases():

@@ -123,17 +123,17 @@ class FakeBench:
 
     curve = run_ring.Bench.curve
     setting = run_ring.Bench.setting
-    middle = run_ring.Bench.middle
+    at_search = run_ring.Bench.at_search
 
 
 def test_search_finds_the_bracketing_bands():
     bench = FakeBench()
-    bench.run([(0, run_ring.VCTRL_MIDDLE), (31, run_ring.VCTRL_MIDDLE)])
+    bench.run([(0, run_ring.VCTRL_SEARCH), (31, run_ring.VCTRL_SEARCH)])
     found = run_ring.locate(bench, (4.0, 3.2, 4.8))
     print("brackets", found, "after", bench.runs, "runs")
     for target, (fast, slow) in found.items():
         assert slow == fast + 1
-        assert model(fast, 0.298) >= target >= model(slow, 0.298)
+        assert model(fast, 0.248) >= target >= model(slow, 0.248)
     assert len(bench.points) <= 12
     assert bench.runs == 2
 
@@ -148,20 +148,28 @@ def test_band_estimate_from_one_band_follows_the_typical_bank():
 def test_search_from_one_band_finds_the_bracket():
     # The model bank steps 5% a code, not the typical 4.25%, so the first estimate lands off
     bench = FakeBench()
-    bench.run([(16, run_ring.VCTRL_MIDDLE)])
+    bench.run([(16, run_ring.VCTRL_SEARCH)])
     found = run_ring.locate(bench, (4.0,))
     print("bracket", found, "points", bench.points)
     fast, slow = found[4.0]
     assert slow == fast + 1
-    assert model(fast, 0.298) >= 4.0 >= model(slow, 0.298)
+    assert model(fast, 0.248) >= 4.0 >= model(slow, 0.248)
     assert len(bench.points) <= 4
 
 
-def test_search_without_a_band_for_the_target_fails():
+def test_search_beyond_the_fastest_band_ends_there():
+    # Band search keeps band 0 for a target above it at the search vctrl, and 31 below
     bench = FakeBench()
-    bench.run([(0, run_ring.VCTRL_MIDDLE), (31, run_ring.VCTRL_MIDDLE)])
+    bench.run([(0, run_ring.VCTRL_SEARCH), (31, run_ring.VCTRL_SEARCH)])
+    assert run_ring.locate(bench, (9.0, 1.0)) == {9.0: (0,), 1.0: (31,)}
+
+
+def test_target_that_no_band_reaches_fails_at_its_lock_point():
+    bench = FakeBench()
+    bench.run([(0, run_ring.VCTRL_SEARCH), (31, run_ring.VCTRL_SEARCH), (0, 0.15), (0, 0.5)])
+    band = run_ring.locate(bench, (9.0,))[9.0][0]
     with pytest.raises(tuning.TuningError):
-        run_ring.locate(bench, (9.0,))
+        run_ring.lock_points(bench, {9.0: band})
 
 
 def test_lock_points_land_within_the_window():
@@ -273,9 +281,10 @@ def test_full_form_on_a_known_ring(tmp_path, monkeypatch, capsys):
     print(printed)
     assert float(printed["fmax_ghz"]) == pytest.approx(model(0, 0.5), rel=1e-4)
     assert float(printed["fmin_ghz"]) == pytest.approx(model(31, 0.15), rel=1e-4)
-    assert int(printed["band_4g"]) == 10
-    assert float(printed["kv_ghz_per_v"]) == pytest.approx(1.5, rel=1e-3)
-    assert float(printed["vctrl_4g"]) == pytest.approx(0.3, abs=1e-4)
+    # At the search vctrl band 9 runs 59 MHz above 4.0 GHz and band 10 77 MHz below it
+    assert int(printed["band_4g"]) == 9
+    assert float(printed["kv_ghz_per_v"]) == pytest.approx(2.25 / 1.45, rel=1e-3)
+    assert float(printed["vctrl_4g"]) == pytest.approx(0.3 - 0.2 / 2.25, abs=1e-4)
     # Every band of the table has both ends, so the whole table gives ranges
     table = tuning.read_table(tmp_path / "ring_tuning.csv")
     assert len(tuning.band_ranges(table, 0.15, 0.5)) == len({band for band, _, _ in table})
@@ -288,14 +297,14 @@ def test_short_form_on_a_known_ring(tmp_path, monkeypatch, capsys):
     run_ring.short(bench, 0.7)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     print(printed, len(bench.points), "points")
-    # 6 (1 + 0.0075 (v - 0.3) / 0.02) / (1 + 0.05 n) crosses 4.0 GHz at n = 10, 3.2 GHz at 17.5 and 4.8 GHz at 5
-    assert (int(printed["band_4g"]), int(printed["band_3g2"]), int(printed["band_4g8"])) == (10, 17, 5)
-    assert float(printed["vctrl_4g"]) == pytest.approx(0.3, abs=1e-4)
-    assert float(printed["kv_ghz_per_v"]) == pytest.approx(1.5, rel=1e-3)
+    # At the search vctrl (0.249 V measured) the nearest bands run 4.059, 3.181 and 4.708 GHz
+    assert (int(printed["band_4g"]), int(printed["band_3g2"]), int(printed["band_4g8"])) == (9, 17, 5)
+    assert float(printed["vctrl_4g"]) == pytest.approx(0.3 - 0.2 / 2.25, abs=1e-4)
+    assert float(printed["kv_ghz_per_v"]) == pytest.approx(2.25 / 1.45, rel=1e-3)
     assert float(printed["kv_3g2_ghz_per_v"]) == pytest.approx(2.25 / 1.85, rel=1e-3)
     assert float(printed["kv_4g8_ghz_per_v"]) == pytest.approx(2.25 / 1.25, rel=1e-3)
     assert float(printed["vctrl_leak_na"]) == pytest.approx(2.5)
-    near = [v for band, v, _ in bench.points if band == 10 and abs(v - 0.3) <= 0.02]
+    near = [v for band, v, _ in bench.points if band == 9 and abs(v - 0.2111) <= 0.02]
     assert len(near) >= 3
     assert len(bench.points) <= 32
 
@@ -307,9 +316,9 @@ def test_lock_form_on_a_known_ring(tmp_path, monkeypatch, capsys):
     run_ring.lock(bench, 0.7)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     print(printed, sorted(bench.points))
-    assert int(printed["band_4g"]) == 10
-    assert float(printed["vctrl_4g"]) == pytest.approx(0.3, abs=1e-4)
-    assert float(printed["kv_ghz_per_v"]) == pytest.approx(1.5, rel=1e-3)
+    assert int(printed["band_4g"]) == 9
+    assert float(printed["vctrl_4g"]) == pytest.approx(0.3 - 0.2 / 2.25, abs=1e-4)
+    assert float(printed["kv_ghz_per_v"]) == pytest.approx(2.25 / 1.45, rel=1e-3)
     # Bands 0 and 31 serve only the 3.2 and 4.8 GHz estimates of the short form
     assert not {band for band, _, _ in bench.points} & {0, 31}
     assert len(bench.points) <= 12
@@ -466,14 +475,14 @@ def test_lock_form_on_a_known_ring(tmp_path, monkeypatch, capsys):
     print(printed, len(bench.points), "points")
     assert set(printed) == {"band_4g", "vctrl_4g", "kv_ghz_per_v", "reach_up_pct", "reach_down_pct",
                             "vctrl_leak_na", "cvar_ff", "ring_power_mw"}
-    assert int(printed["band_4g"]) == 10
-    assert float(printed["vctrl_4g"]) == pytest.approx(0.3, abs=1e-4)
-    assert float(printed["kv_ghz_per_v"]) == pytest.approx(1.5, rel=1e-3)
-    assert float(printed["reach_up_pct"]) == pytest.approx(100 * (model(10, 0.5) / 4.0 - 1), rel=1e-6)
+    assert int(printed["band_4g"]) == 9
+    assert float(printed["vctrl_4g"]) == pytest.approx(0.3 - 0.2 / 2.25, abs=1e-4)
+    assert float(printed["kv_ghz_per_v"]) == pytest.approx(2.25 / 1.45, rel=1e-3)
+    assert float(printed["reach_up_pct"]) == pytest.approx(100 * (model(9, 0.5) / 4.0 - 1), rel=1e-6)
     table = tuning.read_table(tmp_path / "ring_tuning.csv")
-    curve = [(vctrl, frequency) for band, vctrl, frequency in table if band == 10]
-    assert len([v for v, _ in curve if abs(v - 0.3) <= 0.02]) >= 3
-    assert tuning.band_ranges([(10, v, f) for v, f in curve], 0.15, 0.5)
+    curve = [(vctrl, frequency) for band, vctrl, frequency in table if band == 9]
+    assert len([v for v, _ in curve if abs(v - 0.2111) <= 0.02]) >= 3
+    assert tuning.band_ranges([(9, v, f) for v, f in curve], 0.15, 0.5)
     assert len(bench.points) <= 14
 
 

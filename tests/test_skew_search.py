@@ -20,7 +20,7 @@ class ModelRing:
 
     def frequency(self, band, vctrl):
         gain = self.gains.get(band, self.gain)
-        return self.fastest / (1 + self.per_code * band) + gain * (vctrl - run.VCTRL_MIDDLE)
+        return self.fastest / (1 + self.per_code * band) + gain * (vctrl - run.VCTRL_SEARCH)
 
     def point(self, name, band, vctrl, guess_ghz, margin, edges=run.SEARCH_EDGES, seed=None):
         self.runs.append((band, vctrl))
@@ -33,7 +33,7 @@ class ModelRing:
 def test_search_finds_target(fastest, per_code):
     ring = ModelRing(fastest, per_code)
     band, vctrl, found, points = run.search(ring)
-    middle = {code: ring.frequency(code, run.VCTRL_MIDDLE - ring.lag) for code in range(run.BANDS)}
+    middle = {code: ring.frequency(code, run.VCTRL_SEARCH - ring.lag) for code in range(run.BANDS)}
     pair = [code for code in range(run.BANDS - 1) if middle[code] >= run.TARGET_GHZ >= middle[code + 1]]
     nearer = min(pair[0], pair[0] + 1, key=lambda code: abs(middle[code] - run.TARGET_GHZ))
     print("band", band, "vctrl", vctrl, "found", found, "runs", ring.runs)
@@ -53,10 +53,21 @@ def test_search_takes_other_band_out_of_vctrl_range():
     assert run.VCTRL_LOW <= vctrl <= run.VCTRL_HIGH
 
 
-@pytest.mark.parametrize("fastest", [4.5, 30.0])
+@pytest.mark.parametrize("fastest", [4.2, 30.0])
 def test_search_out_of_reach_fails(fastest):
+    # Band 0 reaches 4.575 GHz at 0.5 V in the first, and band 31 runs above 4.8 GHz in the second
     with pytest.raises(run.BenchError):
         run.search(ModelRing(fastest=fastest))
+
+
+def test_search_ends_at_the_fastest_band_below_the_target():
+    # Band 0 runs 4.5 GHz at the search vctrl and reaches 4.8 GHz at 0.45 V, where band search leaves it
+    ring = ModelRing(fastest=4.5)
+    band, vctrl, found, _ = run.search(ring)
+    print("band", band, "vctrl", vctrl, "runs", ring.runs)
+    assert band == 0
+    assert vctrl == pytest.approx(run.VCTRL_SEARCH + 0.3 / 1.5 + ring.lag, abs=2e-3)
+    assert found["f_ghz"] == pytest.approx(run.TARGET_GHZ, rel=run.ACCURACY)
 
 
 def test_expected_band_known():

@@ -16,7 +16,7 @@ spec.loader.exec_module(run)
 ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": "work",
        "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_RSCALE": "1.0",
        "SIGNOFF_CSCALE": "1.0"}
-SETTINGS = {"vctrl": 0.2962, "trim": 22, "cvar": 125.68e-15, "draw": 0.399e-9}
+SETTINGS = {"vctrl": 0.2962, "trim": 22, "range": 1, "cvar": 125.68e-15, "draw": 0.399e-9}
 
 
 def rising_edges(line):
@@ -64,29 +64,38 @@ def test_ripple_deck_buffers_both_clocks_and_loads_vctrl():
     assert ".ic v(filter_in)=0.29620 v(xfilter.zero)=0.29620 v(vctrl)=0.29620" in text
 
 
-def test_ripple_deck_sets_the_trim_bits():
+def test_ripple_deck_sets_the_trim_bits_and_the_range():
     text = run.ripple_deck(ENV, SETTINGS, 0.0)
-    levels = {name: float(value) for name, value in re.findall(r"^v(trim\d)_src \S+ 0 (\S+)$", text, re.M)}
-    assert levels == {"trim4": 0.7, "trim3": 0.0, "trim2": 0.7, "trim1": 0.7, "trim0": 0.0}
+    levels = {name: float(value) for name, value in re.findall(r"^v(trim\d|range)_src \S+ 0 (\S+)$", text, re.M)}
+    assert levels == {"trim4": 0.7, "trim3": 0.0, "trim2": 0.7, "trim1": 0.7, "trim0": 0.0, "range": 0.7}
+    low = run.ripple_deck(ENV, dict(SETTINGS, range=0), 0.0)
+    assert re.search(r"^vrange_src range_src 0 0\.0$", low, re.M)
+    assert " trim0 range ibias " in next(line for line in text.splitlines() if line.startswith("xpump"))
 
 
-def test_current_deck_reads_up_and_down_of_every_code():
-    text = run.current_deck(ENV, (4, 13, 22), 0.35)
+def test_current_deck_reads_up_and_down_of_every_code_and_range():
+    points = [(code, select) for select in (0, 1) for code in (4, 13, 22)]
+    text = run.current_deck(ENV, points, 0.35)
     assert "vforce vcp 0 0.35000" in text
-    assert text.count("dc vforce 0.35000 0.35000 0.01") == 6
-    for code in (4, 13, 22):
-        assert f"wrdata up{code}.txt i(vforce)" in text and f"wrdata down{code}.txt i(vforce)" in text
+    assert text.count("dc vforce 0.35000 0.35000 0.01") == 12
+    for code, select in points:
+        assert f"wrdata up{code}_range{select}.txt i(vforce)" in text
+        assert f"wrdata down{code}_range{select}.txt i(vforce)" in text
 
 
-def test_current_deck_sets_each_code_before_its_sweep():
-    lines = run.current_deck(ENV, (4, 22), 0.29).splitlines()
-    sweep = lines.index("wrdata up22.txt i(vforce)")
-    levels = {}
-    for line in lines[:sweep]:
-        match = re.match(r"alter v(trim\d)_src dc = (\S+)", line)
-        if match:
-            levels[match.group(1)] = float(match.group(2))
-    assert levels == {"trim4": 0.7, "trim3": 0.0, "trim2": 0.7, "trim1": 0.7, "trim0": 0.0}
+def test_current_deck_sets_each_code_and_range_before_its_sweep():
+    lines = run.current_deck(ENV, [(4, 1), (22, 0), (13, 1)], 0.29).splitlines()
+    for name, expected in (("up22_range0", {"trim4": 0.7, "trim3": 0.0, "trim2": 0.7, "trim1": 0.7, "trim0": 0.0,
+                                             "range": 0.0}),
+                           ("down13_range1", {"trim4": 0.0, "trim3": 0.7, "trim2": 0.7, "trim1": 0.0, "trim0": 0.7,
+                                              "range": 0.7})):
+        sweep = lines.index(f"wrdata {name}.txt i(vforce)")
+        levels = {}
+        for line in lines[:sweep]:
+            match = re.match(r"alter v(trim\d|range)_src dc = (\S+)", line)
+            if match:
+                levels[match.group(1)] = float(match.group(2))
+        assert levels == expected
 
 
 # environment

@@ -26,6 +26,11 @@ HOP_FRACTION = 0x2000
 HOP_SETTLE = 1200
 HOP_RECORD = 800
 HOP_LIMIT_NS = 120.0
+# A hop that ends at 8.0 or 11.99 takes the gentle shaping, which follows the loop's own fast
+# poles without its slow tail and never overshoots its end. It settles in 130 to 155 ns in the
+# model, against about 800 ns with predistortion off, so 200 ns is allowed there.
+EDGE_HOPS = {"hop_to_11_99": ((11, 0xDD70), (11, 0xFD70)), "hop_to_8_0": ((8, 0x2000), (8, 0x0000))}
+EDGE_HOP_LIMIT_NS = 200.0
 CROSS_LOW, CROSS_HIGH = 62259, 3277
 CROSS_GAP = 200
 CROSS_SETTLE = 1500
@@ -34,7 +39,8 @@ FORCED_RATIOS = (0.67, 1.0, 1.05, 1.17, 0.0)
 FORCED_REACT = 3000
 FORCED_WATCH = 24000
 COUNT_WINDOW = 256
-FAIL_IU_SCALE = 0.25
+# The pump unit at 0.15 leaves the high range's top code well short of 10 MHz
+FAIL_IU_SCALE = 0.15
 PHASE_POSITIONS = 8
 FDIV_OFFSETS = 9
 VCTRL_LOW, VCTRL_HIGH = 0.15, 0.5
@@ -160,17 +166,18 @@ def check_order(log, problems):
         problems.append("the subsampler never ran between closing the loop and ready, no calibration")
 
 
-def true_loop(loop, band, trim, n, iu_scale=1.0):
+def true_loop(loop, band, trim, n, iu_scale=1.0, high_range=0):
     """K = Icp Kv R1 / N and fz = 1 / (2 pi R1 C1) at the lock point, from the parameters."""
     vctrl = loop.lock_vctrl(band, n * FREF_HZ)
-    gain = loop.icp_a(trim, vctrl, iu_scale) * loop.kv_hz_per_v(band, vctrl) * loop.r1_ohm / n
+    gain = loop.icp_a(trim, vctrl, iu_scale, high_range) * loop.kv_hz_per_v(band, vctrl) * loop.r1_ohm / n
     return gain, 1 / (2 * math.pi * loop.r1_ohm * loop.c1_f)
 
 
 def check_calibration(log, loop, n, problems, iu_scale=1.0):
     band = log.last_read(BAND_REGISTER) >> 8 & 31
     trim = log.last_read(TRIM_REGISTER) >> 8 & 31
-    gain_true, zero_true = true_loop(loop, band, trim, n, iu_scale)
+    high_range = log.last_read(TRIM_REGISTER) >> 13 & 1
+    gain_true, zero_true = true_loop(loop, band, trim, n, iu_scale, high_range)
     gain = log.last_read(CAL_GAIN) / 256 * 1e6
     zero = log.last_read(CAL_ZERO) / 16 * 1e3
     gain_error = (gain / gain_true - 1) * 100
@@ -181,7 +188,7 @@ def check_calibration(log, loop, n, problems, iu_scale=1.0):
     if abs(zero_error) > CAL_LIMIT_PCT:
         problems.append(f"fitted zero {zero / 1e3:.1f} kHz, {zero_error:+.2f}% from the true "
                         f"{zero_true / 1e3:.1f} kHz")
-    return (f"band {band}, trim {trim}, gain {gain / 1e6:.3f} MHz ({gain_error:+.2f}%), "
+    return (f"band {band}, trim {trim} in range {high_range}, gain {gain / 1e6:.3f} MHz ({gain_error:+.2f}%), "
             f"zero {zero / 1e3:.1f} kHz ({zero_error:+.2f}%)")
 
 
@@ -212,25 +219,33 @@ def cold_start(n):
 
 # Case 2: hop with predistortion over MASH start states
 
-def hop():
-    commands = ["release", "wait 8"] + ready_commands() + [f"write {CTRL} {RUN_CTRL}"]
+def hop(name="hop_predistortion", start=(10, 0), end=(10, HOP_FRACTION), limit_ns=HOP_LIMIT_NS):
+    """Hops from start + (run + 1)/65536 to end, each from its own MASH start state. The start
+    and the end are (NINT, NFRAC) pairs, and the logic calibrates at the start first, in
+    fractional mode where the start has a fraction."""
+    commands = ["release", "wait 8"] + ([f"write {CTRL} {RUN_CTRL}"] if start[1] else [])
+    commands += setpoint(*start) + ready_commands() + [f"write {CTRL} {RUN_CTRL}"]
     for run in range(HOP_RUNS):
-        commands += setpoint(10, run + 1) + [f"wait {HOP_SETTLE}", f"mark hop{run}"]
-        commands += setpoint(10, HOP_FRACTION) + [f"wait {HOP_RECORD}"]
+        commands += setpoint(start[0], start[1] + run + 1) + [f"wait {HOP_SETTLE}", f"mark hop{run}"]
+        commands += setpoint(*end) + [f"wait {HOP_RECORD}"]
+    end_n = end[0] + end[1] / 65536
 
     def judge(log, loop, context):
         problems = []
+        if not context.get("modulator_check"):
+            problems.append("the model was built without its modulator-input check")
         if not check_ready(log, problems):
             return problems, ""
         check_assertions(log, problems)
-        target = (10 + HOP_FRACTION / 65536) * FREF_HZ
-        requests = [cycle for cycle, address, value in log.writes if address == NFRAC and value == HOP_FRACTION]
+        target = end_n * FREF_HZ
+        requests = [cycle for cycle, address, value in log.writes if address == NFRAC and value == end[1]
+                    and cycle > log.mark("ready")]
         if len(requests) != HOP_RUNS:
             problems.append(f"{len(requests)} hop requests in the log, {HOP_RUNS} expected")
             return problems, ""
         readings = []
         for run, request in enumerate(requests):
-            start_n = 10 + (run + 1) / 65536
+            start_n = start[0] + (start[1] + run + 1) / 65536
             before = log.rows_between(request - 450, request - 50)
             offset = (logic_log.mean_frequency(before) / (start_n * FREF_HZ) - 1) * 1e6
             if abs(offset) > 10:
@@ -243,11 +258,13 @@ def hop():
         except LogError as error:
             problems.append(f"mean of {HOP_RUNS} hops: {error}")
             return problems, ""
-        if mean_ns > HOP_LIMIT_NS:
-            problems.append(f"mean of {HOP_RUNS} hops settles in {mean_ns:.1f} ns, limit {HOP_LIMIT_NS:.0f} ns")
+        if mean_ns > limit_ns:
+            problems.append(f"mean of {HOP_RUNS} hops settles in {mean_ns:.1f} ns, limit {limit_ns:.0f} ns")
         return problems, f"mean of {HOP_RUNS} hops settles in {mean_ns:.1f} ns, worst single {single_ns:.1f} ns"
 
-    return Case("hop_predistortion", "hop 10.0 to 10.125 with predistortion, 16 MASH start states", commands, judge)
+    start_n = start[0] + start[1] / 65536
+    return Case(name, f"hop {start_n:.4f} to {end_n:.4f} with predistortion, {HOP_RUNS} MASH start states", commands,
+                judge, needs_modulator_check=True)
 
 
 # Case 3: hop across an integer, NINT staged until NFRAC
@@ -478,10 +495,11 @@ def calibration_failure():
         if "ready" in log.marks:
             problems.append("ready reported after a failed calibration")
         trim = log.last_read(TRIM_REGISTER) >> 8 & 31
-        if trim != 31:
-            problems.append(f"trim {trim} in use, not the saturated 31")
+        high_range = log.last_read(TRIM_REGISTER) >> 13 & 1
+        if trim != 31 or not high_range:
+            problems.append(f"trim {trim} in range {high_range} in use, not the saturated 31 in the high range")
         check_assertions(log, problems)
-        return problems, f"cal_fail set, trim {trim}, state {state}"
+        return problems, f"cal_fail set, trim {trim} in range {high_range}, state {state}"
 
     return Case("cal_fail", f"calibration with the pump unit current scaled by {FAIL_IU_SCALE}", commands,
                 judge, settings={"iu_scale": FAIL_IU_SCALE})
@@ -490,7 +508,7 @@ def calibration_failure():
 # Case 9: register reset values and read-back
 
 # Reset values: the interface fixes CTRL, NINT and NFRAC, the register block's map the others
-RESET_VALUES = {CTRL: RESET_CTRL, NINT: 10, NFRAC: 0, BAND_REGISTER: 0x1010, TRIM_REGISTER: 0x0A0A,
+RESET_VALUES = {CTRL: RESET_CTRL, NINT: 10, NFRAC: 0, BAND_REGISTER: 0x1010, TRIM_REGISTER: 0x1515,
                 STATUS: 0x0000, CAL_GAIN: 0, CAL_ZERO: 0}
 
 # Writes and the value read back under a mask
@@ -500,7 +518,7 @@ READBACK = (
                                                        (0x000F, 12), (0xFFFA, 10))]
     + [(NFRAC, value, value, 0xFFFF) for value in (0xA5A5, 0x5A5A, 0xFFFF, 0x0001, 0x8000, 0x0000)]
     + [(BAND_REGISTER, value, value & 0x1F, 0x00FF) for value in (0x001F, 0xFFE0, 0x0015, 0x000A, 0x0010)]
-    + [(TRIM_REGISTER, value, value & 0x1F, 0x00FF) for value in (0x001F, 0xFFE0, 0x0015, 0x000A, 0x000A)]
+    + [(TRIM_REGISTER, value, value & 0x3F, 0x00FF) for value in (0x001F, 0xFFE0, 0x0035, 0x000A, 0x0015)]
     + [(CAL_GAIN, 0xFFFF, 0, 0xFFFF), (CAL_ZERO, 0xFFFF, 0, 0xFFFF), (STATUS, 0xFFFF, 0, LOSS_OF_LOCK | TIMED_OUT)]
 )
 
@@ -541,6 +559,7 @@ def registers():
 
 def all_cases():
     cases = [cold_start(n) for n in (8, 10, 12)] + [hop(), cross_integer()] + lock_phases() + fdiv_offsets()
+    cases += [hop(name, start, end, EDGE_HOP_LIMIT_NS) for name, (start, end) in EDGE_HOPS.items()]
     cases += [calibration_range("n8_0", 8, 0, True), calibration_range("n11_99", 11, 0xFD70, True),
               calibration_range("n12", 12, 0, False)]
     cases += [forced_divider(ratio) for ratio in FORCED_RATIOS]

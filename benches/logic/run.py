@@ -62,8 +62,8 @@ def loop_of(params):
     def lock_vctrl(band, frequency_hz):
         return fit.lock_vctrl(curves[band], frequency_hz / 1e9)
 
-    def icp_a(trim, vctrl, iu_scale):
-        up, down = model_bench.pump_ua(params, trim, vctrl, iu_scale)
+    def icp_a(trim, vctrl, iu_scale, high_range):
+        up, down = model_bench.pump_ua(params, trim, vctrl, iu_scale, high_range)
         return 0.5 * (up + down) * 1e-6
 
     return logic_cases.Loop(band_frequency, kv_hz_per_v, lock_vctrl, icp_a, params["r1_ohm"], params["c1_f"])

@@ -45,6 +45,10 @@ FULL_TIME_CONSTANTS = 3
 R1, C1 = 4e3, 80e-12
 NOMINAL_GAIN = 84e-6 * 1.2e9 * 4e3 / 10
 TRIM_CODES = range(32)
+# Range low serves every code up to this one; a loop that needs more takes range high
+HIGHEST_LOW_CODE = 29
+# The model's robustness cases (ring gain and pump unit moved) run at the typical corner
+ROBUSTNESS_CORNERS = ("tt",)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # Trapezoidal integration on transistors: at 5 ps steps gear slows the ring by about 0.5%.
@@ -151,46 +155,56 @@ def block_benches(work, commands, at_once=None):
 
 
 def read_pump_table(path, vcp):
-    """Pump current at each measured code, (code, up uA, down uA), at the table's vcp nearest to vcp."""
+    """Pump current at each measured code of each range, at the table's vcp nearest to vcp, as
+    {range: [(code, up uA, down uA), ...]} for range low (0) and range high (1)."""
     try:
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))
     except OSError as error:
         raise BenchError(f"{path}: {error.strerror}") from None
-    columns = ("code", "vcp", "i_up_ua", "i_dn_ua")
+    columns = ("code", "range", "vcp", "i_up_ua", "i_dn_ua")
     if not rows or any(column not in rows[0] for column in columns):
         raise BenchError(f"{path}: expected the columns {', '.join(columns)}")
-    nearest = {}
+    nearest = {0: {}, 1: {}}
     for number, row in enumerate(rows, start=2):
         try:
-            code, level, up, down = int(row["code"]), float(row["vcp"]), float(row["i_up_ua"]), float(row["i_dn_ua"])
+            code, select = int(row["code"]), int(row["range"])
+            level, up, down = float(row["vcp"]), float(row["i_up_ua"]), float(row["i_dn_ua"])
         except (TypeError, ValueError):
-            raise BenchError(f"{path}, line {number}: not a code, a voltage and two currents") from None
+            raise BenchError(f"{path}, line {number}: not a code, a range, a voltage and two currents") from None
+        if select not in nearest:
+            raise BenchError(f"{path}, line {number}: range {select} is neither 0 nor 1")
         if not all(math.isfinite(value) for value in (level, up, down)) or up <= 0 or down <= 0:
             raise BenchError(f"{path}, line {number}: currents must be positive numbers")
-        if code not in nearest or abs(level - vcp) < abs(nearest[code][0] - vcp):
-            nearest[code] = (level, up, down)
-    if len(nearest) < 2:
-        raise BenchError(f"{path}: the pump table needs two codes or more")
-    return [(code, up, down) for code, (_, up, down) in sorted(nearest.items())]
+        if code not in nearest[select] or abs(level - vcp) < abs(nearest[select][code][0] - vcp):
+            nearest[select][code] = (level, up, down)
+    for select, codes in nearest.items():
+        if len(codes) < 2:
+            raise BenchError(f"{path}: range {select} of the pump table needs two codes or more")
+    return {select: [(code, up, down) for code, (_, up, down) in sorted(codes.items())]
+            for select, codes in nearest.items()}
 
 
 def trim_for(pump_table, kv_ghz, rscale, modulus=NINT):
-    """Trim code that gives the nominal loop gain K = Icp Kv R1 / N, and the current it needs.
+    """Trim code and range that give the nominal loop gain K = Icp Kv R1 / N, and the current it needs.
 
     The nominal 10 MHz loop has 84 uA, 1.2 GHz/V, 4 kOhm and N = 10. The pump current is
     taken as the mean of up and down, and is interpolated along a line through the measured
-    codes. The code is not clamped, so that a code out of range shows.
+    codes of a range. Range low is taken unless its code would lie above HIGHEST_LOW_CODE.
+    The code is not clamped, so that a code out of range shows.
     """
     if kv_ghz <= 0 or rscale <= 0:
         raise BenchError(f"Kv {kv_ghz} GHz/V and rscale {rscale} must be positive")
     needed = NOMINAL_GAIN * modulus / (kv_ghz * 1e9 * R1 * rscale)
-    codes = np.array([code for code, _, _ in pump_table], dtype=float)
-    currents = np.array([(up + down) / 2 for _, up, down in pump_table]) * 1e-6
-    slope, offset = np.polyfit(codes, currents, 1)
-    if slope <= 0:
-        raise BenchError("the pump current does not rise with the trim code")
-    return int(round((needed - offset) / slope)), needed
+    for select in (0, 1):
+        codes = np.array([code for code, _, _ in pump_table[select]], dtype=float)
+        currents = np.array([(up + down) / 2 for _, up, down in pump_table[select]]) * 1e-6
+        slope, offset = np.polyfit(codes, currents, 1)
+        if slope <= 0:
+            raise BenchError(f"the pump current of range {select} does not rise with the trim code")
+        code = int(round((needed - offset) / slope))
+        if select == 1 or code <= HIGHEST_LOW_CODE:
+            return code, select, needed
 
 
 def band_slopes(ranges, band, kv_4g):
@@ -261,7 +275,9 @@ def measure_blocks(env, work, loop_only=False):
     except (OSError, tuning.TuningError) as error:
         raise BenchError(f"ring table: {error}") from None
     pump_table = read_pump_table(work / "pump" / "pump_table.csv", ring["vctrl_4g"])
-    say("pump table: " + ", ".join(f"code {code} up {up:.2f} uA down {down:.2f} uA" for code, up, down in pump_table))
+    for select, rows in pump_table.items():
+        say(f"pump table, range {select}: "
+            + ", ".join(f"code {code} up {up:.2f} uA down {down:.2f} uA" for code, up, down in rows))
     return {"band": int(ring["band_4g"]), "vctrl_4g": ring["vctrl_4g"], "kv": ring["kv_ghz_per_v"],
             "cvar": ring["cvar_ff"] * 1e-15, "leak": ring["vctrl_leak_na"] * 1e-9, "table": table, "pump": pump_table,
             "rscale": float(env["SIGNOFF_RSCALE"])}
@@ -269,8 +285,9 @@ def measure_blocks(env, work, loop_only=False):
 
 def preset(blocks):
     # Band, trim and a vctrl preset off 4.0 GHz on purpose, never retuned
-    trim, needed = trim_for(blocks["pump"], blocks["kv"], blocks["rscale"])
-    say(f"trim {trim} for {needed * 1e6:.1f} uA: K = {NOMINAL_GAIN / 1e6:.2f} MHz with Kv {blocks['kv']:.3f} GHz/V"
+    trim, pump_range, needed = trim_for(blocks["pump"], blocks["kv"], blocks["rscale"])
+    say(f"trim {trim} in range {pump_range} for {needed * 1e6:.1f} uA: K = {NOMINAL_GAIN / 1e6:.2f} MHz"
+        f" with Kv {blocks['kv']:.3f} GHz/V"
         f" and R1 {R1 * blocks['rscale'] / 1e3:.2f} kOhm")
     if trim not in TRIM_CODES:
         raise BenchError(f"trim code {trim} is out of range")
@@ -284,8 +301,8 @@ def preset(blocks):
     if abs(offset) < LEAST_START_PPM:
         raise BenchError(f"the preset is only {offset:+.0f} ppm from 4.0 GHz")
     say(f"varactor load on vctrl {blocks['cvar'] * 1e15:.0f} fF, DC current out of vctrl {blocks['leak'] * 1e9:.2f} nA")
-    return {"band": blocks["band"], "trim": trim, "vctrl": vctrl, "offset_ppm": offset, "fit": coefficients,
-            "kv": blocks["kv"],
+    return {"band": blocks["band"], "trim": trim, "range": pump_range, "vctrl": vctrl, "offset_ppm": offset,
+            "fit": coefficients, "kv": blocks["kv"],
             "vctrl_4g": blocks["vctrl_4g"], "cvar": blocks["cvar"], "leak": blocks["leak"]}
 
 
@@ -424,9 +441,10 @@ def deck(env, work, library, settings, run):
     # Reference through a kit buffer
     lines += [reference_source(vdd, run["pulses"]), "xbref 0 vddio fref_src fref BUFx2_ASAP7_75t_R"]
 
-    # Register outputs behind 1 kOhm: band, trim, enables
+    # Register outputs behind 1 kOhm: band, trim, range, enables
     static = {f"band{index}": bit for index, bit in zip(range(4, -1, -1), bits(settings["band"], 5))}
     static.update({f"trim{index}": bit for index, bit in zip(range(4, -1, -1), bits(settings["trim"], 5))})
+    static["range"] = settings["range"]
     static["preset"] = 0
     for name, bit in static.items():
         lines += [f"v{name} {name}_src 0 {vdd * bit}", f"r{name} {name}_src {name} 1k"]
@@ -474,7 +492,7 @@ def deck(env, work, library, settings, run):
 
     # Loop
     lines += ["xpll fref fdiv mod3 mod2 mod1 mod0 band4 band3 band2 band1 band0",
-              "+ trim4 trim3 trim2 trim1 trim0 hold bias_en preset sub_en",
+              "+ trim4 trim3 trim2 trim1 trim0 range hold bias_en preset sub_en",
               "+ q0 q1 q2 q3 q4 q5 q6 q7 clk_i clk_q vctrl vdd 0 pll",
               "cload_q clk_q 0 1f"]
     if stand_in:
@@ -927,7 +945,7 @@ def model_error(env, work, settings, step):
         params = model.fit.read_params(params_path)
         response = model.step_response(params, settings["trim"], step.pre_error_ps, step.freq_offset_ppm,
                                        STEP * 1e12, STEP_CYCLES + 1, work / "model", band=settings["band"],
-                                       modulus=NINT)
+                                       modulus=NINT, high_range=settings["range"])
     except Exception as error:
         raise BenchError(f"the model's step response failed: {error}") from None
     response = np.asarray(response, dtype=float)
@@ -987,9 +1005,10 @@ def run_trim(env, work):
     slopes = band_slopes(ranges, int(ring["band_4g"]), ring["kv_ghz_per_v"])
     rscale = float(env["SIGNOFF_RSCALE"])
     for modulus, kv in slopes.items():
-        code, needed = trim_for(pump, kv, rscale, modulus)
-        say(f"N = {modulus}: Kv {kv:.3f} GHz/V, {needed * 1e6:.1f} uA, code {code}")
+        code, select, needed = trim_for(pump, kv, rscale, modulus)
+        say(f"N = {modulus}: Kv {kv:.3f} GHz/V, {needed * 1e6:.1f} uA, code {code} in range {select}")
         print(f"trim_n{modulus} = {code}")
+        print(f"range_n{modulus} = {select}")
     print(f"kv_ghz_per_v = {ring['kv_ghz_per_v']:.4f}")
 
 
@@ -1011,8 +1030,9 @@ def run_model(env, work):
 
     # Fit, then the model figures
     params = fit_model(env, work)
-    result = subprocess.run([sys.executable, str(script), "--prebuilt", str(params), str(work / "model")], cwd=ROOT,
-                            capture_output=True, text=True)
+    extra = ["--robustness"] if env["SIGNOFF_CORNER"] in ROBUSTNESS_CORNERS else []
+    result = subprocess.run([sys.executable, str(script), "--prebuilt", str(params), str(work / "model")] + extra,
+                            cwd=ROOT, capture_output=True, text=True)
     (work / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"model/bench.py failed (exit {result.returncode}), see {work / 'model.log'}")
@@ -1045,6 +1065,7 @@ def run_loop(env, work, settings, library):
     print(f"start_offset_ppm = {settings['offset_ppm']:.0f}")
     print(f"band = {settings['band']}")
     print(f"trim = {settings['trim']}")
+    print(f"pump_range = {settings['range']}")
     print(f"check_count_ok = {step.count_ok}")
     print(f"check_sign_ok = {step.sign_ok}")
     print(f"check_pre_error_ps = {step.pre_error_ps:.3f}")
@@ -1074,6 +1095,7 @@ def run_full(env, work, settings, library):
     print(f"start_offset_ppm = {settings['offset_ppm']:.0f}")
     print(f"band = {settings['band']}")
     print(f"trim = {settings['trim']}")
+    print(f"pump_range = {settings['range']}")
     print(f"locked = {lock.locked}")
     print(f"freq_error_ppm = {lock.freq_error_ppm:.2f}")
     print(f"phase_wander_ps = {lock.phase_wander_ps:.3f}")

@@ -318,7 +318,7 @@ def ring_noise(env, folder, ring):
 
 # Pump and filter decks
 
-def pump_deck(env, trim, vcp):
+def pump_deck(env, trim, pump_range, vcp):
     """Pump and bias with vcp held: static currents, then .noise with both currents on and both off."""
     vdd = float(env["SIGNOFF_VDD"])
     lines = pump_run.deck_head("noise bench, pump and bias noise", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd)
@@ -328,7 +328,8 @@ def pump_deck(env, trim, vcp):
     lines += pump_run.driver("en", f"dc {vdd}")
     for index, bit in enumerate(TRIMS):
         lines += pump_run.driver(bit, f"dc {((trim >> (4 - index)) & 1) * vdd}")
-    lines += ["xpump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 ibias vcp vdda 0 chargepump",
+    lines += pump_run.driver("range", f"dc {pump_range * vdd}")
+    lines += ["xpump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 range ibias vcp vdda 0 chargepump",
               "xbias en preset vcp ibias vdda 0 bias",
               f"vforce vcp 0 dc {vcp:.5f}", "hsense sense 0 vforce 1",
               "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k",
@@ -362,10 +363,10 @@ def filter_deck(env, cvar):
 PRINTED = re.compile(r"(?m)^\s*current_(up|down)\s*=\s*(\S+)\s*$")
 
 
-def pump_noise(env, folder, trim, vcp, duty, cvar):
+def pump_noise(env, folder, trim, pump_range, vcp, duty, cvar):
     """Pump current at the trim, its noise current weighted by the share of the cycle that it conducts,
     and the filter's open-loop noise voltage on vctrl."""
-    simulate([(folder / "pump", "pump", pump_deck(env, trim, vcp), None),
+    simulate([(folder / "pump", "pump", pump_deck(env, trim, pump_range, vcp), None),
               (folder / "filter", "filter", filter_deck(env, cvar), None)])
     found = dict(PRINTED.findall((folder / "pump" / "pump.log").read_text()))
     if set(found) != {"up", "down"}:
@@ -380,7 +381,8 @@ def pump_noise(env, folder, trim, vcp, duty, cvar):
         if not np.allclose(other["frequency"], frequencies):
             raise BenchError("the pump and filter runs have other frequency grids")
     current = duty * on["onoise_spectrum"] ** 2 + (1 - duty) * off["onoise_spectrum"] ** 2
-    say(f"at trim {trim} and {vcp:.4f} V the pump gives {up * 1e6:.2f} uA up and {down * 1e6:.2f} uA down;"
+    say(f"at trim {trim} in range {pump_range} and {vcp:.4f} V the pump gives {up * 1e6:.2f} uA up and"
+        f" {down * 1e6:.2f} uA down;"
         f" noise current {noise.value_at(frequencies, on['onoise_spectrum'] ** 2, OFFSET):.3g} A^2/Hz at 1 MHz"
         f" while on, {duty * 100:.2f}% of the cycle")
     return frequencies, (up + down) / 2, current, voltage["onoise_spectrum"] ** 2
@@ -428,17 +430,17 @@ def main():
     pump_figures = loop.figures((folder / "pump" / "bench.log").read_text())
     if "reset_ps" not in pump_figures:
         raise BenchError("the pump bench printed no reset_ps")
-    trim, needed = loop.trim_for(blocks["pump"], blocks["kv"], blocks["rscale"])
+    trim, pump_range, needed = loop.trim_for(blocks["pump"], blocks["kv"], blocks["rscale"])
     if trim not in loop.TRIM_CODES:
         raise BenchError(f"trim code {trim} is out of range")
-    say(f"trim {trim} for {needed * 1e6:.1f} uA with Kv {blocks['kv']:.4f} GHz/V")
+    say(f"trim {trim} in range {pump_range} for {needed * 1e6:.1f} uA with Kv {blocks['kv']:.4f} GHz/V")
     passives = fit.filter_passives(env["SIGNOFF_NETLIST"], float(env["SIGNOFF_RSCALE"]), float(env["SIGNOFF_CSCALE"]))
     duty = pump_figures["reset_ps"] * 1e-12 * FREF
 
     # Ring, pump and filter noise
     ring = {"band": blocks["band"], "vctrl": blocks["vctrl_4g"], "frequency": loop.TARGET_GHZ * 1e9}
     frequencies, free_ring, figures = ring_noise(env, folder, ring)
-    pump_frequencies, icp, pump, filter_voltage = pump_noise(env, folder, trim, blocks["vctrl_4g"], duty,
+    pump_frequencies, icp, pump, filter_voltage = pump_noise(env, folder, trim, pump_range, blocks["vctrl_4g"], duty,
                                                              blocks["cvar"])
     if not np.allclose(frequencies, pump_frequencies):
         raise BenchError("the ring and pump runs have other frequency grids")
@@ -459,7 +461,8 @@ def main():
     figures["pn_1mhz_dbc"] = float(noise.ssb_dbc(noise.value_at(frequencies, integer["total"], OFFSET)))
     figures["jitter_free_ring_ps"] = noise.jitter_ps(frequencies, free_ring, integer["carrier"], *BAND)
     figures["loop_bw_mhz"] = noise.closed_loop_bandwidth(frequencies, integer["gain"]) / 1e6
-    figures.update({"trim": trim, "icp_ua": icp * 1e6, "kv_ghz_per_v": blocks["kv"], "pump_duty_pct": duty * 100})
+    figures.update({"trim": trim, "pump_range": pump_range, "icp_ua": icp * 1e6, "kv_ghz_per_v": blocks["kv"],
+                    "pump_duty_pct": duty * 100})
     figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -33,20 +33,27 @@ def read_table(path):
     return columns
 
 
-def read_sweep(path):
-    """Static sweep of i(vforce) with its rows in rising vcp, whichever way it was swept."""
+def read_range_sweeps(path, level):
+    """Static sweeps of i(vforce) for range low (0) and range high (1), each in rising vcp whichever
+    way it was swept. A row's range is its v(range) column against level, half the supply."""
     table = read_table(path)
-    if "v-sweep" not in table or "i(vforce)" not in table:
-        raise MeasureError(f"{path} holds no v-sweep and i(vforce) columns")
-    rows = sorted(zip(table["v-sweep"], table["i(vforce)"]))
-    return {"v-sweep": [vcp for vcp, _ in rows], "i(vforce)": [current for _, current in rows]}
+    if any(name not in table for name in ("v-sweep", "i(vforce)", "v(range)")):
+        raise MeasureError(f"{path} holds no v-sweep, i(vforce) and v(range) columns")
+    found = {}
+    for select in (0, 1):
+        rows = sorted((vcp, current) for vcp, current, setting in
+                      zip(table["v-sweep"], table["i(vforce)"], table["v(range)"]) if (setting > level) == select)
+        if not rows:
+            raise MeasureError(f"{path} holds no row of range {select}")
+        found[select] = {"v-sweep": [vcp for vcp, _ in rows], "i(vforce)": [current for _, current in rows]}
+    return found
 
 
-def finished_sweep(path, points):
-    """True if path holds a readable sweep of exactly points rows."""
+def finished_sweep(path, points, level):
+    """True if path holds a readable sweep of exactly points rows in each range."""
     try:
-        return len(read_table(path)["v-sweep"]) == points
-    except (MeasureError, KeyError):
+        return all(len(sweep["v-sweep"]) == points for sweep in read_range_sweeps(path, level).values())
+    except MeasureError:
         return False
 
 
@@ -141,6 +148,15 @@ def largest_step(currents):
     return max(steps)
 
 
+def largest_step_of(tables):
+    """Largest step over the DAC tables of {name: currents}, as (percent, name, code)."""
+    if not tables:
+        raise MeasureError("no DAC tables to compare")
+    found = [(*largest_step(currents), name) for name, currents in tables.items()]
+    percent, code, name = max(found)
+    return percent, name, code
+
+
 def unit_current(currents):
     """Least-squares slope of current against code."""
     count = len(currents)
@@ -166,19 +182,32 @@ def phase_gain(current_lead, current_lag, error, period):
     return (current_lead - current_lag) / (2 * 2 * math.pi * error / period)
 
 
-def proportional_unit(codes, currents, offset=10):
-    """Unit current of Icp = (offset + code) x Iu by least squares through the origin.
+def proportional_unit(codes, currents, offset=10, scales=None):
+    """Unit current of Icp = scale x (offset + code) x Iu by least squares through the origin.
 
-    Returns the unit current and the largest deviation of a code from the fitted line, in percent.
+    scales gives each current's range factor (1 for all where it is None). Returns the unit
+    current and the largest deviation of a code from the fitted line, in percent.
     """
-    if len(codes) != len(currents) or len(codes) < 2:
-        raise MeasureError("a unit-current fit needs two or more codes with one current each")
-    steps = [offset + code for code in codes]
+    scales = [1.0] * len(codes) if scales is None else scales
+    if not len(codes) == len(currents) == len(scales) or len(codes) < 2:
+        raise MeasureError("a unit-current fit needs two or more codes with one current and one scale each")
+    steps = [scale * (offset + code) for code, scale in zip(codes, scales)]
     if any(step <= 0 for step in steps) or any(current <= 0 for current in currents):
         raise MeasureError("unit-current fit needs positive steps and currents")
     unit = sum(step * current for step, current in zip(steps, currents)) / sum(step * step for step in steps)
     worst = max(abs(current - step * unit) / (step * unit) * 100 for step, current in zip(steps, currents))
     return unit, worst
+
+
+def range_ratio(low, high, offset=10):
+    """Unit current of range high over that of range low, each fitted through the origin to
+    Icp = (offset + code) x unit; low and high map code to current and need the same codes."""
+    if set(low) != set(high):
+        raise MeasureError("range low and range high were measured at other codes")
+    codes = sorted(low)
+    unit_low, _ = proportional_unit(codes, [low[code] for code in codes], offset)
+    unit_high, _ = proportional_unit(codes, [high[code] for code in codes], offset)
+    return unit_high / unit_low
 
 
 def worst_of(results):
@@ -190,13 +219,15 @@ def worst_of(results):
 
 
 def write_pump_table(path, rows):
-    """Pump table of (code, vcp, up current, down current) rows, currents in A, written in uA."""
+    """Pump table of (code, range, vcp, up current, down current) rows, currents in A, written in uA."""
     if not rows:
         raise MeasureError("no rows for the pump table")
-    lines = ["code,vcp,i_up_ua,i_dn_ua"]
-    for code, vcp, source, sink in sorted(rows):
+    lines = ["code,range,vcp,i_up_ua,i_dn_ua"]
+    for code, select, vcp, source, sink in sorted(rows):
+        if select not in (0, 1):
+            raise MeasureError(f"code {code} has range {select}, not 0 or 1")
         if not all(math.isfinite(value) for value in (vcp, source, sink)):
-            raise MeasureError(f"code {code} at {vcp} V is not finite")
-        lines.append(f"{code},{vcp:.4f},{source * 1e6:.5f},{sink * 1e6:.5f}")
+            raise MeasureError(f"code {code} of range {select} at {vcp} V is not finite")
+        lines.append(f"{code},{select},{vcp:.4f},{source * 1e6:.5f},{sink * 1e6:.5f}")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")

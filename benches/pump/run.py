@@ -22,6 +22,9 @@ START = 1e-9
 START_STOP = 10e-9
 BUFFER = "BUFx2_ASAP7_75t_R"
 TRIMS = ("trim4", "trim3", "trim2", "trim1", "trim0")
+# Range low and range high, and their nominal Icp in units of (10 + trim) x Iu
+RANGES = (0, 1)
+RANGE_SCALES = {0: 0.75, 1: 2.0}
 ALLOWED_CODES = range(2, 30)
 SHORT_CODES = (4, 13, 22)
 SHORT_CYCLES = 5
@@ -77,24 +80,28 @@ def static_cases(codes, full):
 
 
 def static_deck(header, netlist, vdd, cases, vcp_sweep, stepping):
-    """Static sweeps of the cases. stepping is "source" or "gmin", or "fresh" for gmin stepping
-    with plain Newton first and every case started from nothing."""
+    """Static sweeps of the cases in range low and range high. stepping is "source" or "gmin", or
+    "fresh" for gmin stepping with plain Newton first and every case started from nothing."""
     fresh = stepping == "fresh"
     lines = deck_head("pump static currents", header, netlist, vdd)
-    # Raise the DC iteration limits and shunt every node with 1 TOhm, because the kit buffers'
-    # operating point fails to converge at ff_cold otherwise. The shunts leak 0.7 pA a node.
+    # Raise the DC iteration limits and shunt every node with 1 TOhm, because the operating point
+    # fails to converge at ff_cold otherwise. The shunts leak 0.7 pA a node.
     lines += [".options itl1=500 itl2=500 rshunt=1e12"]
     # Plain Newton fails on these cases, so the first passes skip it.
     if stepping == "source":
         lines += [".options noopiter gminsteps=-1"]
     elif stepping == "gmin":
         lines += [".options noopiter"]
-    for net in ("up", "upb", "dn", "dnb", "hold", *TRIMS):
-        lines += driver(net, "dc 0")
-    lines += driver("en", f"dc {vdd}")
-    lines += driver("preset", "dc 0")
+
+    # Drive the inputs from static levels behind 1 kOhm, about a kit buffer's output resistance.
+    # A static current needs only their levels, and kit buffers as drivers took a third of the
+    # device evaluations of every operating point.
+    levels = {net: 0 for net in ("up", "upb", "dn", "dnb", "hold", *TRIMS, "range", "preset")}
+    levels["en"] = vdd
+    for net, level in levels.items():
+        lines += [f"v{net}_in {net}_in 0 dc {level}", f"r{net}_in {net}_in {net} 1k"]
     lines += [
-        "xpump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 ibias vcp vdda 0 chargepump",
+        "xpump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 range ibias vcp vdda 0 chargepump",
         "xbias en preset vctrl ibias vdda 0 bias",
         "xfilter vcp vctrl 0 loopfilter",
         f"vforce vcp 0 {VCP_NOMINAL}",
@@ -102,12 +109,13 @@ def static_deck(header, netlist, vdd, cases, vcp_sweep, stepping):
         "set wr_vecnames",
         "set wr_singlescale",
     ]
-    for name, levels in cases:
+    for name, settings in cases:
         # Start every case of a second pass from nothing, so that none depends on the case before.
         if fresh:
             lines.append("reset")
-        lines += [f"alter v{net}_in dc = {level * vdd}" for net, level in levels.items()]
-        lines += [vcp_sweep, f"wrdata {name}.txt i(vforce)", "destroy all"]
+        lines += [f"alter v{net}_in dc = {level * vdd}" for net, level in settings.items()]
+        # Sweep range as the outer source, so that each case writes one file with both ranges
+        lines += [f"{vcp_sweep} vrange_in 0 {vdd} {vdd}", f"wrdata {name}.txt i(vforce) v(range)", "destroy all"]
     lines += ["echo static sweeps done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -115,7 +123,7 @@ def static_deck(header, netlist, vdd, cases, vcp_sweep, stepping):
 def startup_deck(header, netlist, vdd):
     lines = deck_head("bias start-up", header, netlist, vdd)
     lines += driver("en", pwl([(0, 0), (START, 0), (START + EDGE, vdd)]))
-    for net in ("up", "dn", "hold", "preset"):
+    for net in ("up", "dn", "hold", "preset", "range"):
         lines += driver(net, "dc 0")
     for net in ("upb", "dnb"):
         lines += driver(net, f"dc {vdd}")
@@ -124,7 +132,7 @@ def startup_deck(header, netlist, vdd):
     lines += [
         "xbias en preset vctrl bias_out vdda 0 bias",
         "vbias bias_out ibias 0",
-        "xpump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 ibias vcp vdda 0 chargepump",
+        "xpump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 range ibias vcp vdda 0 chargepump",
         "xfilter vcp vctrl 0 loopfilter",
         "vforce vcp 0 0.35",
         ".control",
@@ -157,11 +165,12 @@ def transient_deck(header, netlist, vdd, cycles):
     lines += driver("en", f"dc {vdd}")
     lines += driver("preset", pwl([(0, vdd), (0.3e-9, vdd), (0.3e-9 + EDGE, 0)]))
     lines += driver("hold", "dc 0")
+    lines += driver("range", "dc 0")
     for index, bit in enumerate(TRIMS):
         lines += driver(bit, f"dc {((13 >> (4 - index)) & 1) * vdd}")
     lines += [
         "xpfd ref fdiv up upb dn dnb vdda 0 pfd",
-        "xpump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 ibias vcp vdda 0 chargepump",
+        "xpump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 range ibias vcp vdda 0 chargepump",
         "vmeter vcp filter_in 0",
         "xfilter filter_in vctrl 0 loopfilter",
         "xbias en preset vctrl ibias vdda 0 bias",
@@ -197,10 +206,11 @@ def simulate(folder, name, text, stop=None, checked=True, cpu_limit=None):
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
 
-def unfinished(folder, cases, sweep):
-    """Cases whose sweep file is missing, garbled or short."""
+def unfinished(folder, cases, sweep, vdd):
+    """Cases whose sweep file is missing, garbled or short in either range."""
     points = round((sweep[1] - sweep[0]) / sweep[2]) + 1
-    return [(name, levels) for name, levels in cases if not measure.finished_sweep(folder / f"{name}.txt", points)]
+    return [(name, levels) for name, levels in cases
+            if not measure.finished_sweep(folder / f"{name}.txt", points, vdd / 2)]
 
 
 def static_sweeps(folder, header, netlist, vdd, cases, sweep):
@@ -222,7 +232,7 @@ def static_sweeps(folder, header, netlist, vdd, cases, sweep):
                      cpu_limit=cpu_limit)
         except measure.MeasureError as error:
             say(f"{name}: {error}")
-        return unfinished(folder, subset, sweep)
+        return unfinished(folder, subset, sweep, vdd)
 
     failed = attempt("static_probe", cases[:1], "source", SOURCE_PROBE_CPU) + cases[1:]
     if len(failed) < len(cases) and failed:
@@ -234,7 +244,7 @@ def static_sweeps(folder, header, netlist, vdd, cases, sweep):
         say(f"no operating point for {', '.join(name for name, _ in failed)}; sweeping them again upward")
         upward = f"dc vforce {sweep[0]} {sweep[1]} {sweep[2]}"
         simulate(folder, "static_again", static_deck(header, netlist, vdd, failed, upward, "fresh"))
-        failed = unfinished(folder, failed, sweep)
+        failed = unfinished(folder, failed, sweep, vdd)
         if failed:
             raise measure.MeasureError(f"no static sweep for {', '.join(name for name, _ in failed)}")
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
@@ -245,65 +255,85 @@ def cycle_window(first, last):
 
 
 def static_currents(folder, header, netlist, vdd, short):
-    """Pump currents over the trim codes, written to pump_table.csv, with their figures."""
+    """Pump currents over the trim codes of both ranges, written to pump_table.csv, with their figures."""
     codes = SHORT_CODES if short else range(32)
     sweep = (VCP_NOMINAL, VCP_NOMINAL, 0.05) if short else SWEEP
-    say(f"static sweeps at {os.environ['SIGNOFF_CORNER']}, {len(codes)} codes")
+    say(f"static sweeps at {os.environ['SIGNOFF_CORNER']}, {len(codes)} codes in both ranges")
     cpu = static_sweeps(folder, header, netlist, vdd, static_cases(codes, not short), sweep)
     figures, rows, mismatch, nominal = {}, [], {}, {}
 
-    # up and down currents of each code over vcp
+    # up and down currents of each code and range over vcp
     for code in codes:
-        sweep_up = measure.read_sweep(folder / f"up{code}.txt")
-        sweep_down = measure.read_sweep(folder / f"down{code}.txt")
-        if sweep_up["v-sweep"] != sweep_down["v-sweep"]:
-            raise measure.MeasureError(f"up and down sweeps of code {code} differ in vcp")
-        sources = sweep_up["i(vforce)"]
-        sinks = [-value for value in sweep_down["i(vforce)"]]
-        rows += [(code, vcp, source, sink) for vcp, source, sink in zip(sweep_up["v-sweep"], sources, sinks)]
-        if short or code in ALLOWED_CODES:
-            mismatch[code] = measure.worst_mismatch(sweep_up["v-sweep"], sources, sinks, SWEEP[0], SWEEP[1])
-        at_nominal = [(source, sink) for vcp, source, sink in zip(sweep_up["v-sweep"], sources, sinks)
-                      if abs(vcp - VCP_NOMINAL) < 1e-6]
-        if len(at_nominal) != 1:
-            raise measure.MeasureError(f"code {code} has no point at vcp {VCP_NOMINAL} V")
-        nominal[code] = at_nominal[0]
-        if code in mismatch:
-            say(f"code {code}: {nominal[code][0] * 1e6:.2f} uA up, {nominal[code][1] * 1e6:.2f} uA down at "
-                f"{VCP_NOMINAL} V, worst mismatch {mismatch[code][0]:.2f}% at {mismatch[code][1]:.2f} V")
+        sweeps_up = measure.read_range_sweeps(folder / f"up{code}.txt", vdd / 2)
+        sweeps_down = measure.read_range_sweeps(folder / f"down{code}.txt", vdd / 2)
+        for select in RANGES:
+            sweep_up, sweep_down = sweeps_up[select], sweeps_down[select]
+            if sweep_up["v-sweep"] != sweep_down["v-sweep"]:
+                raise measure.MeasureError(f"up and down sweeps of code {code} in range {select} differ in vcp")
+            sources = sweep_up["i(vforce)"]
+            sinks = [-value for value in sweep_down["i(vforce)"]]
+            rows += [(code, select, vcp, source, sink)
+                     for vcp, source, sink in zip(sweep_up["v-sweep"], sources, sinks)]
+            key = (code, select)
+            if short or code in ALLOWED_CODES:
+                mismatch[key] = measure.worst_mismatch(sweep_up["v-sweep"], sources, sinks, SWEEP[0], SWEEP[1])
+            at_nominal = [(source, sink) for vcp, source, sink in zip(sweep_up["v-sweep"], sources, sinks)
+                          if abs(vcp - VCP_NOMINAL) < 1e-6]
+            if len(at_nominal) != 1:
+                raise measure.MeasureError(f"code {code} in range {select} has no point at vcp {VCP_NOMINAL} V")
+            nominal[key] = at_nominal[0]
+            if key in mismatch:
+                say(f"code {code} range {select}: {nominal[key][0] * 1e6:.2f} uA up, {nominal[key][1] * 1e6:.2f} uA"
+                    f" down at {VCP_NOMINAL} V, worst mismatch {mismatch[key][0]:.2f}% at {mismatch[key][1]:.2f} V")
     measure.write_pump_table(folder / "pump_table.csv", rows)
+    icp = {key: sum(currents) / 2 for key, currents in nominal.items()}
 
-    # unit current from Icp = (10 + code) x Iu over the codes judged
-    fitted = sorted(mismatch)
-    unit, residual = measure.proportional_unit(fitted, [sum(nominal[code]) / 2 for code in fitted])
+    # unit current from Icp = (10 + code) x Iu x the range's scale, over the codes judged
+    judged = sorted(mismatch)
+    unit, residual = measure.proportional_unit([code for code, _ in judged], [icp[key] for key in judged],
+                                               scales=[RANGE_SCALES[select] for _, select in judged])
     figures["iu_ua"] = unit * 1e6
     figures["iu_fit_error_pct"] = residual
-    worst_code, (worst, worst_vcp) = measure.worst_of(mismatch)
+    judged_icp = {select: {code: icp[(code, other)] for code, other in judged if other == select} for select in RANGES}
+    figures["range_high_over_low"] = measure.range_ratio(judged_icp[0], judged_icp[1])
+    (worst_code, worst_range), (worst, worst_vcp) = measure.worst_of(mismatch)
     figures["mismatch_pct"] = worst
     figures["mismatch_code"] = worst_code
+    figures["mismatch_range"] = worst_range
     figures["mismatch_vcp_v"] = worst_vcp
+
+    # Range low keeps the names from before the range bit
     for code in SHORT_CODES:
-        figures[f"icp_up_code{code}_ua"] = nominal[code][0] * 1e6
-        figures[f"icp_dn_code{code}_ua"] = nominal[code][1] * 1e6
+        figures[f"icp_up_code{code}_ua"] = nominal[(code, 0)][0] * 1e6
+        figures[f"icp_dn_code{code}_ua"] = nominal[(code, 0)][1] * 1e6
+    for select in RANGES:
+        for code in SHORT_CODES:
+            figures[f"icp_up_code{code}_range{select}_ua"] = nominal[(code, select)][0] * 1e6
+            figures[f"icp_dn_code{code}_range{select}_ua"] = nominal[(code, select)][1] * 1e6
     if short:
         return figures, cpu
 
-    # DAC figures at vcp 0.35 V over all 32 codes
-    icp = [sum(nominal[code]) / 2 for code in range(32)]
-    figures["icp_ua"] = icp[13] * 1e6
-    figures["dac_slope_ua"] = measure.unit_current(icp) * 1e6
-    figures["icp_min_ua"] = icp[0] * 1e6
-    figures["icp_max_ua"] = icp[31] * 1e6
-    figures["step_max_pct"] = measure.largest_step(icp)[0]
-    figures["trim_84"] = measure.nearest_code(icp, TARGET)
-    leak = [abs(value) for name in ("hold_up", "hold_down") for value in measure.read_sweep(folder / f"{name}.txt")["i(vforce)"]]
+    # DAC figures at vcp 0.35 V over all 32 codes, in range low where a figure names one range
+    tables = {select: [icp[(code, select)] for code in range(32)] for select in RANGES}
+    figures["icp_ua"] = tables[0][13] * 1e6
+    figures["dac_slope_ua"] = measure.unit_current(tables[0]) * 1e6
+    figures["icp_min_ua"] = tables[0][0] * 1e6
+    figures["icp_max_ua"] = tables[1][31] * 1e6
+    step, step_range, step_code = measure.largest_step_of(tables)
+    figures["step_max_pct"] = step
+    say(f"largest step {step:.2f}% from code {step_code} in range {step_range}")
+    figures["trim_84"] = measure.nearest_code(tables[0], TARGET)
+    leak = [abs(value) for name in ("hold_up", "hold_down")
+            for sweep in measure.read_range_sweeps(folder / f"{name}.txt", vdd / 2).values()
+            for value in sweep["i(vforce)"]]
     figures["hold_leak_na"] = max(leak) * 1e9
     return figures, cpu
 
 
 def main():
     parser = argparse.ArgumentParser(description="PFD, charge pump, loop filter and bias bench")
-    parser.add_argument("--short", action="store_true", help="codes 4, 13 and 22 at vcp 0.35 V and the reset pulse")
+    parser.add_argument("--short", action="store_true",
+                        help="codes 4, 13 and 22 of both ranges at vcp 0.35 V and the reset pulse")
     short = parser.parse_args().short
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]

@@ -18,6 +18,7 @@ module tb_reset_digital;
   wire  [3:0]  mod;
   wire  [4:0]  band;
   wire  [4:0]  trim;
+  wire         high_range;
   wire         hold;
   wire         bias_en;
   wire         preset;
@@ -39,6 +40,7 @@ module tb_reset_digital;
     .mod(mod),
     .band(band),
     .trim(trim),
+    .high_range(high_range),
     .hold(hold),
     .bias_en(bias_en),
     .preset(preset),
@@ -72,6 +74,7 @@ module tb_reset_digital;
     check_port(point, "mod", 16'(mod), $bits(mod));
     check_port(point, "band", 16'(band), $bits(band));
     check_port(point, "trim", 16'(trim), $bits(trim));
+    check_port(point, "high_range", 16'(high_range), $bits(high_range));
     check_port(point, "hold", 16'(hold), $bits(hold));
     check_port(point, "bias_en", 16'(bias_en), $bits(bias_en));
     check_port(point, "preset", 16'(preset), $bits(preset));

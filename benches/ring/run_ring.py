@@ -17,6 +17,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tuning  # noqa: E402
 
 VCTRL_LOW, VCTRL_HIGH, VCTRL_MIDDLE = 0.15, 0.5, 0.3
+
+# Band search holds vctrl at the bias cell's preset and keeps the nearer of the two bands that enclose
+# the target there, so the bench chooses its bands the same way
+VCTRL_SEARCH = 0.25
 TARGET_GHZ, LOW_GHZ, HIGH_GHZ = 4.0, 3.2, 4.8
 BANDS = 32
 PERIOD_PER_CODE = 0.0425
@@ -428,11 +432,11 @@ class Bench:
             return generic_guess(band, vctrl), MARGIN_LIMIT
         return 1 / period, min(MARGIN_LIMIT, uncertainty)
 
-    def middle(self):
-        """Frequency by band at the middle vctrl, from the points nearest it."""
+    def at_search(self):
+        """Frequency by band at the search vctrl, from the points nearest it."""
         found = {}
         for band in {point[0] for point in self.points}:
-            value = tuning.value_near(self.curve(band), VCTRL_MIDDLE, tuning.LAG_LIMIT)
+            value = tuning.value_near(self.curve(band), VCTRL_SEARCH, tuning.LAG_LIMIT)
             if value is not None:
                 found[band] = value
         return found
@@ -530,13 +534,14 @@ def full(bench, vdd):
 
     # Place the lock points in the band chosen for 4.0 GHz
     # A gap at 4.0 GHz leaves no lock point, and the overlap printed above already fails for it.
-    try:
-        band = tuning.choose_band(ranges, TARGET_GHZ)
-    except tuning.TuningError:
+    if not any(min(pair) <= TARGET_GHZ <= max(pair) for pair in ranges.values()):
         if overlap >= 0 and fmin <= TARGET_GHZ <= fmax:
-            raise
+            raise tuning.TuningError(f"no band reaches {TARGET_GHZ} GHz")
         say(f"no band reaches {TARGET_GHZ} GHz, so the figures of its lock point are not printed")
         return
+    holding = [code for code, pair in ranges.items() if min(pair) <= TARGET_GHZ <= max(pair)]
+    bench.run([(code, VCTRL_SEARCH) for code in holding])
+    band = tuning.nearer_band(locate(bench, (TARGET_GHZ,))[TARGET_GHZ], bench.at_search(), TARGET_GHZ)
     say(f"band {band} holds {TARGET_GHZ} GHz")
     lock_points(bench, {TARGET_GHZ: band})
     vctrl, slope = tuning.local_gain(bench.curve(band), TARGET_GHZ, WINDOW)
@@ -561,14 +566,15 @@ def edge_bands(bench):
 
 
 def locate(bench, targets):
-    """Adjacent bands whose points at the middle vctrl enclose each target.
+    """Adjacent bands whose points at the search vctrl enclose each target.
 
     The code is interpolated against the period between the points measured so far, or follows the
     typical bank from a single band, and the two bands either side of the estimate are simulated,
-    until every target is enclosed."""
+    until every target is enclosed. A target beyond band 0 or band 31 at the search vctrl gets that
+    band alone, as band search would end there."""
     brackets = {}
     for attempt in range(6):
-        samples = sorted(bench.middle().items())
+        samples = sorted(bench.at_search().items())
         wanted = set()
         for target in targets:
             found = tuning.bracket(samples, target)
@@ -579,34 +585,38 @@ def locate(bench, targets):
                 code = tuning.estimate_band(samples, target, BANDS)
             else:
                 code = shape_estimate(*samples[0], target)
-            if code in (0, BANDS - 1) and dict(samples).get(int(code)) is not None:
-                raise tuning.TuningError(f"no band reaches {target} GHz at vctrl {VCTRL_MIDDLE} V")
+            measured = dict(samples)
+            if code in (0, BANDS - 1) and measured.get(int(code)) is not None:
+                say(f"band {int(code)} is the nearest to {target} GHz at vctrl {VCTRL_SEARCH} V")
+                brackets[target] = (int(code),)
+                continue
             lower = max(0, min(BANDS - 2, math.floor(code)))
             wanted |= {lower, lower + 1} - {band for band, _ in samples}
         if len(brackets) == len(targets):
             return brackets
         if not wanted:
             break
-        bench.run([(code, VCTRL_MIDDLE) for code in wanted])
+        bench.run([(code, VCTRL_SEARCH) for code in wanted])
     raise tuning.TuningError(f"the band search did not enclose {sorted(set(targets) - set(brackets))} GHz")
 
 
 def search(bench, targets):
-    """Bands that enclose each target at the middle vctrl, and the 4.0 GHz band chosen from both ends of its pair.
+    """The band for each target, the nearer of the two that enclose it at the search vctrl, with both
+    ends of the 4.0 GHz band and the end of each other band beyond its target read.
 
     Bands 0 and 31 are read only for 3.2 and 4.8 GHz, because band 16 alone places 4.0 GHz within a code."""
-    bench.run([(BANDS // 2, VCTRL_MIDDLE)])
+    bench.run([(BANDS // 2, VCTRL_SEARCH)])
     if len(targets) > 1:
-        bench.run([(0, VCTRL_MIDDLE), (BANDS - 1, VCTRL_MIDDLE)])
+        bench.run([(0, VCTRL_SEARCH), (BANDS - 1, VCTRL_SEARCH)])
     brackets = locate(bench, targets)
     say("bands enclosing " + ", ".join(f"{target} GHz: {pair}" for target, pair in brackets.items()))
-    middle = bench.middle()
-    chosen = {target: tuning.nearer_band(brackets[target], middle, target) for target in targets[1:]}
-    ends = [(band, vctrl) for band in brackets[TARGET_GHZ] for vctrl in (VCTRL_LOW, VCTRL_HIGH)]
-    ends += [(chosen[target], VCTRL_LOW if middle[chosen[target]] > target else VCTRL_HIGH) for target in targets[1:]]
-    bench.run(ends)
-    candidates = {band: band_range(bench, band) for band in brackets[TARGET_GHZ]}
-    chosen[TARGET_GHZ] = tuning.choose_band(candidates, TARGET_GHZ)
+    at_search = bench.at_search()
+    chosen = {target: tuning.nearer_band(brackets[target], at_search, target) for target in targets}
+    ends = [(chosen[TARGET_GHZ], vctrl) for vctrl in (VCTRL_LOW, VCTRL_HIGH)]
+    ends += [(chosen[target], VCTRL_LOW if at_search[chosen[target]] > target else VCTRL_HIGH)
+             for target in targets[1:]]
+    bench.run([point for point in ends if tuning.end_value(bench.curve(point[0]), point[1], tuning.END_TOLERANCE)
+               is None])
     return chosen
 
 
@@ -645,12 +655,12 @@ def short(bench, vdd):
     chosen = search(bench, targets)
     band = chosen[TARGET_GHZ]
 
-    # Read both neighbours of the 4.0 GHz band at the middle vctrl and at the end that runs nearer 4.0 GHz,
+    # Read both neighbours of the 4.0 GHz band at the search vctrl and at the end that runs nearer 4.0 GHz,
     # then the lock points of every target
     extra = []
     for neighbour, near_end in ((band - 1, VCTRL_LOW), (band + 1, VCTRL_HIGH)):
         if 0 <= neighbour < BANDS:
-            extra += [(neighbour, vctrl) for vctrl in (VCTRL_MIDDLE, near_end)
+            extra += [(neighbour, vctrl) for vctrl in (VCTRL_SEARCH, near_end)
                       if tuning.value_near(bench.curve(neighbour), vctrl, AIM) is None]
     lock_points(bench, chosen, extra)
 

@@ -22,7 +22,10 @@ from run_ring import start_state  # noqa: E402
 TARGET_GHZ = 4.8
 SEEDS = tuple(range(1, 31))
 BANDS = 32
-VCTRL_LOW, VCTRL_HIGH, VCTRL_MIDDLE = 0.15, 0.5, 0.3
+VCTRL_LOW, VCTRL_HIGH = 0.15, 0.5
+
+# Bands are chosen as band search chooses them, the nearer one at the bias cell's preset
+VCTRL_SEARCH = 0.25
 OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 
 # Band and vctrl search
@@ -202,7 +205,7 @@ class Bench:
 
 # Band search
 def expected_band(samples):
-    """Band code (real) expected to run at the target at the middle vctrl, from the bands measured there."""
+    """Band code (real) expected to run at the target at the search vctrl, from the bands measured there."""
     target = 1 / TARGET_GHZ
     if len(samples) == 1:
         (band, frequency), = samples.items()
@@ -213,7 +216,7 @@ def expected_band(samples):
 
 
 def expected_frequency(samples, band):
-    """Frequency (GHz) expected of a band at the middle vctrl, from the bands measured there."""
+    """Frequency (GHz) expected of a band at the search vctrl, from the bands measured there."""
     if not samples:
         return TARGET_GHZ * (1 + PERIOD_PER_CODE * FIRST_BAND) / (1 + PERIOD_PER_CODE * band)
     if len(samples) == 1:
@@ -224,7 +227,7 @@ def expected_frequency(samples, band):
 
 
 def enclosing(samples):
-    """Adjacent bands (faster, slower) whose frequencies at the middle vctrl enclose the target, or None."""
+    """Adjacent bands (faster, slower) whose frequencies at the search vctrl enclose the target, or None."""
     for band in sorted(samples):
         if band + 1 in samples and samples[band] >= TARGET_GHZ >= samples[band + 1]:
             return band, band + 1
@@ -232,35 +235,39 @@ def enclosing(samples):
 
 
 def search_bands(bench, points):
-    """Frequencies at the middle vctrl by band, until two adjacent bands enclose the target."""
+    """Frequencies at the search vctrl by band, until two adjacent bands enclose the target."""
     samples, results = {}, {}
     wanted = {FIRST_BAND}
     for _ in range(SEARCH_ROUNDS):
         margin = 0.3 if not samples else 0.15
         for band in sorted(wanted):
             name = f"point{len(points) + 1}"
-            result = bench.point(name, band, VCTRL_MIDDLE, expected_frequency(samples, band), margin)
-            points.append((name, band, VCTRL_MIDDLE, result))
+            result = bench.point(name, band, VCTRL_SEARCH, expected_frequency(samples, band), margin)
+            points.append((name, band, VCTRL_SEARCH, result))
             samples[band], results[band] = result["f_ghz"], result
-            say(f"{name}: band {band} at vctrl {VCTRL_MIDDLE} V runs at {result['f_ghz']:.4f} GHz "
+            say(f"{name}: band {band} at vctrl {VCTRL_SEARCH} V runs at {result['f_ghz']:.4f} GHz "
                 f"({result['cpu_s']:.1f} CPU s)")
         pair = enclosing(samples)
         if pair:
             return samples, results, pair
-        if samples.get(0, math.inf) < TARGET_GHZ or samples.get(BANDS - 1, 0) > TARGET_GHZ:
-            break
+
+        # Band search ends at the fastest or the slowest band when the target lies beyond it
+        if samples.get(0, math.inf) < TARGET_GHZ:
+            return samples, results, (0,)
+        if samples.get(BANDS - 1, 0) > TARGET_GHZ:
+            return samples, results, (BANDS - 1,)
         lower = max(0, min(BANDS - 2, math.floor(expected_band(samples))))
         wanted = {lower, lower + 1} - set(samples)
         if not wanted:
             break
-    raise BenchError(f"no two adjacent bands enclose {TARGET_GHZ} GHz at vctrl {VCTRL_MIDDLE} V: {samples}")
+    raise BenchError(f"no two adjacent bands enclose {TARGET_GHZ} GHz at vctrl {VCTRL_SEARCH} V: {samples}")
 
 
 def search_vctrl(bench, points, band, middle):
     """Set value of vctrl at which the band runs within ACCURACY of the target and its run, or None out of reach.
 
-    middle is the band's run at the middle vctrl."""
-    tried = [(VCTRL_MIDDLE, middle["f_ghz"], middle)]
+    middle is the band's run at the search vctrl."""
+    tried = [(VCTRL_SEARCH, middle["f_ghz"], middle)]
     for _ in range(VCTRL_ROUNDS):
         vctrl, found, result = min(tried, key=lambda item: abs(item[1] - TARGET_GHZ))
         if abs(found / TARGET_GHZ - 1) <= ACCURACY:
@@ -286,7 +293,7 @@ def search_vctrl(bench, points, band, middle):
 
 
 def search(bench):
-    """Band and vctrl set value for the target, from the band that runs nearer it at the middle vctrl."""
+    """Band and vctrl set value for the target, from the band that runs nearer it at the search vctrl."""
     points = []
     samples, results, pair = search_bands(bench, points)
     for band in sorted(pair, key=lambda code: (abs(samples[code] - TARGET_GHZ), code)):

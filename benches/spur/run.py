@@ -23,9 +23,10 @@ EDGE = 20e-12
 BUFFER = "BUFx2_ASAP7_75t_R"
 TRIMS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 
-# Pump table: the codes and vcp of the pump bench's short form, read here by a static run
-# because the short form's transient costs 40 CPU seconds that this bench does not need
+# Pump table: the codes, ranges and vcp of the pump bench's short form, read here by a static
+# run because the short form's transient costs 40 CPU seconds that this bench does not need
 TABLE_CODES = (4, 13, 22)
+TABLE_RANGES = (0, 1)
 TABLE_VCP = 0.35
 
 # Reset pulse for the first estimate of the offset only; the probes correct it
@@ -123,24 +124,27 @@ def head(title, env):
             f"vdd vdd 0 {env['SIGNOFF_VDD']}"]
 
 
-def current_deck(env, codes, vcp):
-    """Static up and down currents at each trim code, with vcp held, written to up<code>.txt and down<code>.txt."""
+def current_deck(env, settings, vcp):
+    """Static up and down currents at each (trim code, range) of settings, with vcp held, written to
+    up<code>_range<range>.txt and down<code>_range<range>.txt."""
     vdd = float(env["SIGNOFF_VDD"])
     lines = head("spur bench pump currents", env)
     lines += [".options method=trap abstol=1e-11 itl1=500 itl2=500 rshunt=1e12"]
+    first, first_range = settings[0]
     lines += static_levels(vdd, {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "hold": 0, "en": 1, "preset": 0,
-                                 **trim_levels(codes[0])})
-    lines += ["xpump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 ibias vcp vdd 0 chargepump",
+                                 **trim_levels(first), "range": first_range})
+    lines += ["xpump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 range ibias vcp vdd 0 chargepump",
               "xbias en preset vctrl ibias vdd 0 bias",
               "xfilter vcp vctrl 0 loopfilter",
               f"vforce vcp 0 {vcp:.5f}",
               ".control", "set wr_vecnames", "set wr_singlescale"]
     cases = (("up", {"up": 1, "upb": 0, "dn": 0, "dnb": 1}), ("down", {"up": 0, "upb": 1, "dn": 1, "dnb": 0}))
-    for code in codes:
+    for code, select in settings:
         for name, levels in cases:
-            levels = {**levels, **trim_levels(code)}
+            levels = {**levels, **trim_levels(code), "range": select}
             lines += [f"alter v{net}_src dc = {level * vdd}" for net, level in levels.items()]
-            lines += [f"dc vforce {vcp:.5f} {vcp:.5f} 0.01", f"wrdata {name}{code}.txt i(vforce)", "destroy all"]
+            lines += [f"dc vforce {vcp:.5f} {vcp:.5f} 0.01", f"wrdata {name}{code}_range{select}.txt i(vforce)",
+                      "destroy all"]
     lines += ["echo pump currents done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -154,11 +158,12 @@ def ripple_deck(env, settings, delay, cycles=CYCLES):
     # Reference and divider edges through kit buffers
     lines += [f"vref_in ref_in 0 {clock(vdd, 0.0, cycles)}", f"xbref 0 vdd ref_in ref {BUFFER}",
               f"vfdiv_in fdiv_in 0 {clock(vdd, delay, cycles)}", f"xbfdiv 0 vdd fdiv_in fdiv {BUFFER}"]
-    lines += static_levels(vdd, {"hold": 0, "en": 1, "preset": 0, **trim_levels(settings["trim"])})
+    lines += static_levels(vdd, {"hold": 0, "en": 1, "preset": 0, **trim_levels(settings["trim"]),
+                                 "range": settings["range"]})
 
     # Blocks, with meters on the pump output and on the bias cell's preset switch
     lines += ["xpfd ref fdiv up upb dn dnb vdd 0 pfd",
-              "xpump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 ibias vcp vdd 0 chargepump",
+              "xpump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 range ibias vcp vdd 0 chargepump",
               "vmeter vcp filter_in 0",
               "xfilter filter_in vctrl 0 loopfilter",
               "vbiasmeter vctrl vctrl_bias 0",
@@ -206,17 +211,17 @@ def simulate(folder, name, text, stop=None):
     simulate_together([(folder, name, text, stop)])
 
 
-def pump_currents(env, folder, name, codes, vcp):
-    """Up and down currents of each code at vcp, as {code: (up, down)}."""
-    simulate(folder, name, current_deck(env, codes, vcp))
+def pump_currents(env, folder, name, settings, vcp):
+    """Up and down currents of each (code, range) of settings at vcp, as {(code, range): (up, down)}."""
+    simulate(folder, name, current_deck(env, settings, vcp))
     found = {}
-    for code in codes:
+    for code, select in settings:
         try:
-            up = pump_measure.read_table(folder / f"up{code}.txt")["i(vforce)"][0]
-            down = -pump_measure.read_table(folder / f"down{code}.txt")["i(vforce)"][0]
+            up = pump_measure.read_table(folder / f"up{code}_range{select}.txt")["i(vforce)"][0]
+            down = -pump_measure.read_table(folder / f"down{code}_range{select}.txt")["i(vforce)"][0]
         except (pump_measure.MeasureError, KeyError, IndexError) as error:
-            raise BenchError(f"static pump currents of code {code}: {error}") from None
-        found[code] = (up, down)
+            raise BenchError(f"static pump currents of code {code} in range {select}: {error}") from None
+        found[(code, select)] = (up, down)
     return found
 
 
@@ -288,18 +293,19 @@ def spur(env, folder, loop, ring):
     vctrl = ring["vctrl_4g"]
 
     # Pump table as the pump bench's short form reads it, and the trim the loop bench chooses from it
-    table = pump_currents(env, folder, "table", TABLE_CODES, TABLE_VCP)
+    points = [(code, select) for select in TABLE_RANGES for code in TABLE_CODES]
+    table = pump_currents(env, folder, "table", points, TABLE_VCP)
     pump_measure.write_pump_table(folder / "pump_table.csv",
-                                  [(code, TABLE_VCP, up, down) for code, (up, down) in table.items()])
-    trim, needed = loop.trim_for(loop.read_pump_table(folder / "pump_table.csv", vctrl), ring["kv_ghz_per_v"],
-                                 float(env["SIGNOFF_RSCALE"]))
-    say(f"trim {trim} for {needed * 1e6:.1f} uA with Kv {ring['kv_ghz_per_v']:.4f} GHz/V"
+                                  [(code, select, TABLE_VCP, up, down) for (code, select), (up, down) in table.items()])
+    trim, pump_range, needed = loop.trim_for(loop.read_pump_table(folder / "pump_table.csv", vctrl),
+                                             ring["kv_ghz_per_v"], float(env["SIGNOFF_RSCALE"]))
+    say(f"trim {trim} in range {pump_range} for {needed * 1e6:.1f} uA with Kv {ring['kv_ghz_per_v']:.4f} GHz/V"
         f" and rscale {env['SIGNOFF_RSCALE']}")
     if trim not in range(32):
         raise BenchError(f"trim code {trim} is out of range")
 
     # Static currents at the trim and the lock point, and the first estimate of the offset
-    up, down = pump_currents(env, folder, "currents", (trim,), vctrl)[trim]
+    up, down = pump_currents(env, folder, "currents", [(trim, pump_range)], vctrl)[(trim, pump_range)]
     mismatch, _ = pump_measure.worst_mismatch([vctrl], [up], [down], vctrl, vctrl)
     draw = ring["vctrl_leak_na"] * 1e-9
     estimate = first_offset(up, down, RESET_GUESS, draw)
@@ -307,7 +313,7 @@ def spur(env, folder, loop, ring):
         f" the ring draws {draw * 1e9:.3f} nA, so fdiv starts {estimate * 1e12:+.3f} ps after the reference")
 
     # Probes at the estimate and at the balance it gives, then one run either side of their balance
-    settings = {"vctrl": vctrl, "trim": trim, "cvar": ring["cvar_ff"] * 1e-15, "draw": draw}
+    settings = {"vctrl": vctrl, "trim": trim, "range": pump_range, "cvar": ring["cvar_ff"] * 1e-15, "draw": draw}
     first = (estimate, probe(env, folder / "probe", settings, estimate))
     second = balanced_offset(*first, up)
     probes = sorted([first, (second, probe(env, folder / "probe2", settings, second))])
@@ -350,6 +356,7 @@ def spur(env, folder, loop, ring):
     figures["cvar_ff"] = ring["cvar_ff"]
     figures["vctrl_v"] = vctrl
     figures["trim"] = trim
+    figures["pump_range"] = pump_range
     return figures
 
 

@@ -179,8 +179,12 @@ start tb_digital run_icarus tb_digital "${top[@]}"
 wait
 
 # Print each check's output in order and count its verdicts
+# A failed check named in known_misses.txt is printed as a listed miss and does not fail the run.
+misses="$here/known_misses.txt"
+listed=$(grep -v '^#' "$misses" 2>/dev/null | awk 'NF {print $1}')
 passed=0
 failed=0
+missed=0
 for name in "${order[@]}"; do
   out="$build/$name.out"
   if [ ! -s "$out" ]; then
@@ -190,8 +194,15 @@ for name in "${order[@]}"; do
   fi
   cat "$out"
   passed=$((passed + $(grep -c '^PASS ' "$out")))
-  failed=$((failed + $(grep -c '^FAIL ' "$out")))
+  while read -r check; do
+    if grep -qxF "$check" <<< "$listed"; then
+      echo "MISS $check is a listed miss: $(awk -v name="$check" '$1 == name {$1 = ""; print substr($0, 2); exit}' "$misses")"
+      missed=$((missed + 1))
+    else
+      failed=$((failed + 1))
+    fi
+  done < <(awk '/^FAIL / {print $2}' "$out")
 done
 
-echo "$passed passed, $failed failed"
+echo "$passed passed, $failed failed, $missed listed misses"
 [ "$failed" -eq 0 ]

@@ -9,6 +9,7 @@ module tb_calibration;
 
   // The pump measures 38.7 + 3.24 x trim uA, so its current goes as 11.94 + trim, not 10 + trim
   localparam real PUMP_BASE = 11.94;
+  localparam real HIGH_RANGE = 2.0 / 0.75;
 
   logic        fref = 1'b0;
   logic        rst_n = 1'b0;
@@ -22,14 +23,15 @@ module tb_calibration;
   logic [3:0]  setpoint_int;
   logic [15:0] setpoint_frac;
   logic [4:0]  trim;
+  logic        high_range;
   logic [15:0] fitted_gain, fitted_zero;
   logic [COEFFICIENT_BITS-1:0] coefficients;
 
   bogle_calibration dut (
     .fref(fref), .rst_n(rst_n), .start(start), .nint(nint), .nfrac(nfrac),
-    .trim_start(trim_start), .phase(phase), .phase_valid(phase_valid),
+    .trim_start(trim_start), .high_range_start(1'b0), .phase(phase), .phase_valid(phase_valid),
     .busy(busy), .sample_enable(sample_enable), .setpoint_int(setpoint_int),
-    .setpoint_frac(setpoint_frac), .trim(trim), .done(done), .fail(fail),
+    .setpoint_frac(setpoint_frac), .trim(trim), .high_range(high_range), .done(done), .fail(fail),
     .fitted_gain(fitted_gain), .fitted_zero(fitted_zero), .coefficients(coefficients)
   );
 
@@ -68,6 +70,11 @@ module tb_calibration;
     return real'(setpoint_int) + real'(setpoint_frac) / 65536.0;
   endfunction
 
+  // Pump current of the trim and range in use, the start code in the low range being the case's
+  function automatic real pump_current();
+    return (PUMP_BASE + real'(trim)) * (high_range ? HIGH_RANGE : 1.0);
+  endfunction
+
   // Divider modulus of one cycle, through a MASH 1-1-1 with +mash, or ideal
   function automatic real modulus(input real setpoint);
     int whole, fraction, sum [3], carry [3], value;
@@ -98,7 +105,7 @@ module tb_calibration;
     delayed[0] = setpoint_value();
     if (busy && (delayed[0] < 8.0 || delayed[0] > 11.99 + 1e-9)) level_errors++;
     divider_phase += real'(modulus(delayed[latency])) - nominal_n;
-    error = (divider_phase - loop_state[3]) * (PUMP_BASE + real'(trim)) / pump_scale;
+    error = (divider_phase - loop_state[3]) * pump_current() / pump_scale;
     for (int i = 0; i < 4; i++) begin
       next[i] = 0.0;
       for (int j = 0; j < 4; j++) next[i] += transition[i][j] * (loop_state[j] + charge[j] * error);
@@ -118,13 +125,13 @@ module tb_calibration;
   task automatic run_case(input int file);
     string name;
     logic [8*64-1:0] name_text;
-    int    fields, case_nint, case_nfrac, case_trim, low, high, expect_fail, cycles;
+    int    fields, case_nint, case_nfrac, case_trim, low, high, expect_fail, expect_range, cycles;
     real   measured_gain, zero, gain, value;
     real   fitted_k, fitted_z, true_k, gain_error, zero_error;
     bit    ok;
     // Read the name into a vector, which every simulator's $fscanf accepts
-    fields = $fscanf(file, "%s %d %d %d %d %f %f %f %f %d %d %d", name_text, case_nint, case_nfrac, case_trim,
-                     latency, lock_phase, measured_gain, zero, gain, low, high, expect_fail);
+    fields = $fscanf(file, "%s %d %d %d %d %f %f %f %f %d %d %d %d", name_text, case_nint, case_nfrac, case_trim,
+                     latency, lock_phase, measured_gain, zero, gain, low, high, expect_fail, expect_range);
     for (int i = 0; i < 20 + 3 * COEFFICIENT_FIELDS; i++) begin
       fields += $fscanf(file, "%f", value);
       if (i < 16) transition[i / 4][i % 4] = value;
@@ -133,8 +140,8 @@ module tb_calibration;
       else if (i < 20 + 2 * COEFFICIENT_FIELDS) expected_high[i - 20 - COEFFICIENT_FIELDS] = value;
       else tolerance[i - 20 - 2 * COEFFICIENT_FIELDS] = value;
     end
-    if (fields != 32 + 3 * COEFFICIENT_FIELDS) begin
-      report(1'b0, "calibration_case_file", $sformatf("%0d of %0d fields read", fields, 32 + 3 * COEFFICIENT_FIELDS));
+    if (fields != 33 + 3 * COEFFICIENT_FIELDS) begin
+      report(1'b0, "calibration_case_file", $sformatf("%0d of %0d fields read", fields, 33 + 3 * COEFFICIENT_FIELDS));
       return;
     end
 
@@ -185,16 +192,17 @@ module tb_calibration;
     // Compare with the case's loop after the chosen trim
     fitted_k = real'(fitted_gain) / 256.0 * 1e6;
     fitted_z = real'(fitted_zero) / 16.0 * 1e3;
-    true_k = gain * (PUMP_BASE + real'(trim)) / pump_scale;
+    true_k = gain * pump_current() / pump_scale;
     gain_error = true_k > 0.0 ? fitted_k / true_k - 1.0 : 1.0;
     zero_error = fitted_z / zero - 1.0;
-    $display("  %0d cycles, trim %0d (%0d to %0d), fail %0d, K %.3f against %.3f MHz (%.2f%%), fz %.2f against %.2f kHz (%.2f%%)",
-             cycles, trim, low, high, fail, fitted_k / 1e6, true_k / 1e6, 100.0 * gain_error,
+    $display("  %0d cycles, trim %0d (%0d to %0d), range %0d (%0d), fail %0d, K %.3f against %.3f MHz (%.2f%%), fz %.2f against %.2f kHz (%.2f%%)",
+             cycles, trim, low, high, high_range, expect_range, fail, fitted_k / 1e6, true_k / 1e6, 100.0 * gain_error,
              fitted_z / 1e3, zero / 1e3, 100.0 * zero_error);
     report(level_errors == 0, {"calibration_levels_", name},
            $sformatf("%0d cycles with the set-point outside 8.0 to 11.99", level_errors));
     if (expect_fail == 2) begin
-      report(fail && trim == 5'(case_trim) && coefficients == NOMINAL_COEFFICIENTS, {"calibration_failure_", name},
+      report(fail && trim == 5'(case_trim) && !high_range && coefficients == NOMINAL_COEFFICIENTS,
+             {"calibration_failure_", name},
              $sformatf("fail %0d, trim %0d kept, nominal coefficients %0d", fail, trim,
                        coefficients == NOMINAL_COEFFICIENTS));
       cases++;
@@ -208,7 +216,8 @@ module tb_calibration;
       ok = fail && (trim == 5'd0 || trim == 5'd31) && int'(trim) >= low && int'(trim) <= high;
     else
       ok = !fail && int'(trim) >= low && int'(trim) <= high;
-    report(ok, {"calibration_trim_", name}, $sformatf("trim %0d, fail %0d", trim, fail));
+    ok = ok && int'(high_range) == expect_range;
+    report(ok, {"calibration_trim_", name}, $sformatf("trim %0d in range %0d, fail %0d", trim, high_range, fail));
     check_coefficients(name, int'(trim) == high ? expected_high : expected_low, expect_fail != 0);
     cases++;
   endtask

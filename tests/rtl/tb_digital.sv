@@ -21,12 +21,13 @@ module tb_digital;
   logic [3:0]  mod;
   logic [4:0]  band;
   logic [4:0]  trim;
+  logic        high_range;
   logic        hold, bias_en, preset, sub_en, ready;
 
   bogle_digital dut (
     .fref(fref), .fdiv(fdiv), .rst_n(rst_n), .q(q),
     .reg_write(reg_write), .reg_address(reg_address), .reg_write_data(reg_write_data),
-    .reg_read_data(reg_read_data), .mod(mod), .band(band), .trim(trim), .hold(hold),
+    .reg_read_data(reg_read_data), .mod(mod), .band(band), .trim(trim), .high_range(high_range), .hold(hold),
     .bias_en(bias_en), .preset(preset), .sub_en(sub_en), .ready(ready)
   );
 

@@ -11,6 +11,7 @@ module tb_predistortion;
   logic        fdiv = 1'b0;
   logic        rst_n = 1'b1;
   logic        bypass = 1'b0;
+  logic        gentle = 1'b0;
   logic        load = 1'b0;
   logic [COEFFICIENT_BITS-1:0] coefficients = NOMINAL_COEFFICIENTS;
   logic [19:0] setpoint = 20'hA0000;
@@ -20,6 +21,7 @@ module tb_predistortion;
     .fdiv(fdiv),
     .rst_n(rst_n),
     .bypass(bypass),
+    .gentle(gentle),
     .load(load),
     .coefficients(coefficients),
     .setpoint(setpoint),
@@ -121,21 +123,21 @@ module tb_predistortion;
            $sformatf("%0d mismatches over %0d set-points", errors, $size(values)));
   endtask
 
-  // Leave bypass without a transient
-  task automatic check_bypass_exit();
+  // Leave bypass without a transient, with the set-point unchanged or arriving with the release
+  task automatic check_bypass_exit(input string name, input logic [19:0] rest, input logic [19:0] arriving);
     int changes;
     bypass = 1'b1;
-    settle(20'hA8000, 10);
+    settle(rest, 10);
     @(negedge fdiv);
     bypass = 1'b0;
+    setpoint = arriving;
     changes = 0;
     repeat (600) begin
       @(posedge fdiv);
       #10;
-      if (modulator_input !== 20'hA8000) changes++;
+      if (modulator_input !== arriving) changes++;
     end
-    report(changes == 0, "predistortion_bypass_exit",
-           $sformatf("%0d cycles away from the set-point after bypass was released", changes));
+    report(changes == 0, name, $sformatf("%0d cycles away from %05h after bypass was released", changes, arriving));
   endtask
 
   // Nominal set with its numerators set equal to its denominators
@@ -173,8 +175,14 @@ module tb_predistortion;
     check_step("predistortion_loaded_identity", 20'hA0000, 20'hA1000, 0.999, 1.001);
     load_set(NOMINAL_COEFFICIENTS);
     check_step("predistortion_reloaded_nominal", 20'hA0000, 20'hA1000);
+    // Gentle shaping never passes the end of the step, up or down
+    gentle = 1'b1;
+    check_step("predistortion_gentle_up", 20'hB7D70, 20'hBFD70, 0.9, 1.00001);
+    check_step("predistortion_gentle_down", 20'h88000, 20'h80000, 0.9, 1.00001);
+    gentle = 1'b0;
     check_bypass();
-    check_bypass_exit();
+    check_bypass_exit("predistortion_bypass_exit", 20'hA8000, 20'hA8000);
+    check_bypass_exit("predistortion_bypass_exit_new_setpoint", 20'hA0000, 20'hA2000);
     $finish;
   end
 

@@ -12,6 +12,7 @@ module tb_registers;
 
   logic        enable, fractional, predistortion, calibrate, band_override, trim_override;
   logic [4:0]  band_value, trim_value;
+  logic        high_range_value;
   logic [3:0]  nint;
   logic [15:0] nfrac;
 
@@ -25,6 +26,7 @@ module tb_registers;
   logic [3:0]  state = 4'd0;
   logic [4:0]  band_in_use = 5'd0;
   logic [4:0]  trim_in_use = 5'd0;
+  logic        high_range_in_use = 1'b0;
   logic [15:0] fitted_gain = 16'h0000;
   logic [15:0] fitted_zero = 16'h0000;
 
@@ -36,10 +38,11 @@ module tb_registers;
     .write(write), .address(address), .write_data(write_data), .read_data(read_data),
     .enable(enable), .fractional(fractional), .predistortion(predistortion), .calibrate(calibrate),
     .band_override(band_override), .trim_override(trim_override),
-    .band_value(band_value), .trim_value(trim_value), .nint(nint), .nfrac(nfrac),
+    .band_value(band_value), .trim_value(trim_value), .high_range_value(high_range_value),
+    .nint(nint), .nfrac(nfrac),
     .locked(locked), .loss_of_lock(loss_of_lock), .timed_out(timed_out), .band_done(band_done),
     .cal_done(cal_done), .cal_fail(cal_fail), .fitted_in_use(fitted_in_use), .state(state),
-    .band_in_use(band_in_use), .trim_in_use(trim_in_use),
+    .band_in_use(band_in_use), .trim_in_use(trim_in_use), .high_range_in_use(high_range_in_use),
     .fitted_gain(fitted_gain), .fitted_zero(fitted_zero)
   );
 
@@ -92,7 +95,7 @@ module tb_registers;
     expect_read("reset_nfrac", 3'h2, 16'h0000);
     report(nint == 4'd10 && nfrac == 16'h0000, "reset_setpoint", $sformatf("N %0d + %04h/65536", nint, nfrac));
     expect_read("reset_band", 3'h3, 16'h0010);
-    expect_read("reset_trim", 3'h4, 16'h000A);
+    expect_read("reset_trim", 3'h4, 16'h0015);
     expect_read("reset_status", 3'h5, 16'h0000);
 
     // Control fields
@@ -134,9 +137,15 @@ module tb_registers;
     write_register(3'h3, 16'hFFE5);
     expect_read("band_override_and_in_use", 3'h3, 16'h1505);
     report(band_value == 5'd5, "band_value_output", $sformatf("band_value %0d", band_value));
-    write_register(3'h4, 16'h001C);
+    write_register(3'h4, 16'hFFDC);
     expect_read("trim_override_and_in_use", 3'h4, 16'h071C);
-    report(trim_value == 5'd28, "trim_value_output", $sformatf("trim_value %0d", trim_value));
+    report(trim_value == 5'd28 && !high_range_value, "trim_value_output",
+           $sformatf("trim_value %0d, range %0d", trim_value, high_range_value));
+    high_range_in_use = 1'b1;
+    write_register(3'h4, 16'h0023);
+    expect_read("range_override_and_in_use", 3'h4, 16'h2723);
+    report(trim_value == 5'd3 && high_range_value, "range_value_output",
+           $sformatf("trim_value %0d, range %0d", trim_value, high_range_value));
     fitted_gain = 16'h0A3C;
     fitted_zero = 16'h1F16;
     expect_read("cal_gain_read", 3'h6, 16'h0A3C);

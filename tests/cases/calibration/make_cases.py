@@ -30,7 +30,8 @@ CASES = [
     ("latency_3", 10.0, 13, 3, 0.060, 1.0, 1.0),
     ("latency_9", 10.0, 13, 9, 0.070, 1.2, 0.8),
     ("low_trim_start", 10.5, 4, 5, 0.080, 0.7, 1.2),
-    ("saturated_low_gain", 10.0, 13, 5, 0.090, 0.3, 1.0),
+    ("low_gain_high_range", 10.0, 13, 5, 0.090, 0.3, 1.0),
+    ("saturated_low_gain", 10.0, 13, 5, 0.090, 0.1, 1.0),
     ("no_response", 10.0, 13, 5, 0.100, 0.0, 1.0),
 ]
 # The static lock phase at eight positions within one eighth of a ring cycle
@@ -43,17 +44,25 @@ GRID = [(f"grid_k{gain:g}_z{zero:g}_n{n:g}", n, 13, 5, 0.011, gain, zero)
         for n in (8.0, 10.0, 12.0)]
 
 
+def pump_scale(code, high_range, trim_start):
+    """Pump current against that of the start code in the low range."""
+    return (reference.PUMP_BASE + code) * (reference.HIGH_RANGE if high_range else 1.0) / \
+        (reference.PUMP_BASE + trim_start)
+
+
 def expected_trim(gain_hz, zero_hz, trim_start):
-    """Codes whose bandwidth is as near 10 MHz as the best code, within 0.25 MHz."""
-    errors = []
-    for code in range(32):
-        scale = (reference.PUMP_BASE + code) / (reference.PUMP_BASE + trim_start)
-        width = reference.bandwidth(gain_hz * scale, zero_hz)
-        errors.append(abs(width - 10e6))
-    best = min(range(32), key=lambda code: errors[code])
+    """Range and the codes whose bandwidth is as near 10 MHz as the best code, within 0.25 MHz.
+
+    The search starts in the low range and moves to the high range when its code lies above 29."""
+    for high_range in (0, 1):
+        errors = [abs(reference.bandwidth(gain_hz * pump_scale(code, high_range, trim_start), zero_hz) - 10e6)
+                  for code in range(32)]
+        best = min(range(32), key=lambda code: errors[code])
+        if high_range or best <= 29:
+            break
     allowed = [code for code in range(32) if errors[code] <= errors[best] + 0.25e6]
     fail = best in (0, 31) and errors[best] > 0.5e6
-    return min(allowed), max(allowed), fail
+    return min(allowed), max(allowed), fail, high_range
 
 
 def expected_fields(gain_hz, zero_hz):
@@ -99,26 +108,25 @@ def main():
         measured_gain = gain * target / middle
         if gain_scale == 0.0:
             # A ring that never follows the divider must fail and keep its trim
-            low, high, fail = trim_start, trim_start, 2
+            low, high, fail, high_range = trim_start, trim_start, 2, 0
             transition, charge = np.eye(4), np.zeros(4)
             sets = [np.zeros(6), np.zeros(6), np.ones(6)]
         else:
-            low, high, fail = expected_trim(gain, zero, trim_start)
+            low, high, fail, high_range = expected_trim(gain, zero, trim_start)
             transition, charge = reference.loop_matrices(measured_gain, zero)
             # Fields of the loop at the lowest and highest trim accepted
             sets = []
             for code in (low, high):
-                scale = (reference.PUMP_BASE + code) / (reference.PUMP_BASE + trim_start)
-                centre, tolerance = expected_fields(gain * scale, zero)
+                centre, tolerance = expected_fields(gain * pump_scale(code, high_range, trim_start), zero)
                 sets.append(centre)
             sets.append(tolerance)
         numbers = [f"{value:.17g}" for value in list(transition.flatten()) + list(charge)]
         numbers += [f"{value:.9g}" for value in np.concatenate(sets)]
         lines.append(" ".join([name, str(nint), str(nfrac), str(trim_start), str(latency),
                                f"{lock_phase:.6f}", f"{measured_gain:.6f}", f"{zero:.6f}",
-                               f"{gain:.6f}", str(low), str(high), str(int(fail))] + numbers))
-        print(f"{name}: K {gain / 1e6:.3f} MHz, fz {zero / 1e3:.2f} kHz, trim {low} to {high}, "
-              f"fail {int(fail)}")
+                               f"{gain:.6f}", str(low), str(high), str(int(fail)), str(high_range)] + numbers))
+        print(f"{name}: K {gain / 1e6:.3f} MHz, fz {zero / 1e3:.2f} kHz, trim {low} to {high} in range "
+              f"{high_range}, fail {int(fail)}")
     args.output.write_text("\n".join(lines) + "\n")
     print(f"wrote {args.output}")
 

@@ -6,7 +6,7 @@ N2 latch fdiv
 R1 vdd starve {504k*rscale} m=1
 C1 starve vss {20f*cscale} m=1
 .ends pfd
-.subckt chargepump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 ibias vcp vdd vss
+.subckt chargepump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 range ibias vcp vdd vss
 N1 vcp dn sink vss nmos_lvt l=20n nfin=16
 C1 sink 0 {1p*cscale} m=1
 .ends chargepump

@@ -36,23 +36,25 @@ def main():
     write(HERE / "tt" / "ring" / "bench.log",
           "ring bench: hand-made tt case\n" + "".join(f"{name} = {value}\n" for name, value in figures.items()))
 
-    # Pump short form
-    rows = ["code,vcp,i_up_ua,i_dn_ua"]
-    for code in (4, 13, 22):
-        for vcp in np.arange(0.15, 0.501, 0.05):
-            unit = (10 + code) * IU_UA
-            rows.append(f"{code},{vcp:.3f},{unit * 1.0025 * (1 - 0.03 * (vcp - 0.35)):.5f},"
-                        f"{unit * 0.9975 * (1 + 0.03 * (vcp - 0.35)):.5f}")
+    # Pump short form, (10 + code) times 0.75 or 2 units in the low and high range
+    rows = ["code,range,vcp,i_up_ua,i_dn_ua"]
+    for high, units in ((0, 0.75), (1, 2.0)):
+        for code in (4, 13, 22):
+            for vcp in np.arange(0.15, 0.501, 0.05):
+                unit = (10 + code) * units * IU_UA
+                rows.append(f"{code},{high},{vcp:.3f},{unit * 1.0025 * (1 - 0.03 * (vcp - 0.35)):.5f},"
+                            f"{unit * 0.9975 * (1 + 0.03 * (vcp - 0.35)):.5f}")
     write(HERE / "tt" / "pump" / "pump_table.csv", "\n".join(rows) + "\n")
     lines = ["pump bench: hand-made tt case", f"iu_ua = {IU_UA}"]
-    for code in (4, 13, 22):
-        lines += [f"icp_up_code{code}_ua = {(10 + code) * IU_UA * 1.0025:.4f}",
-                  f"icp_dn_code{code}_ua = {(10 + code) * IU_UA * 0.9975:.4f}"]
-    lines += ["mismatch_pct = 0.5", "reset_ps = 32.2", "vpreset_v = 0.346"]
+    for high, units in ((0, 0.75), (1, 2.0)):
+        for code in (4, 13, 22):
+            lines += [f"icp_up_code{code}_range{high}_ua = {(10 + code) * units * IU_UA * 1.0025:.4f}",
+                      f"icp_dn_code{code}_range{high}_ua = {(10 + code) * units * IU_UA * 0.9975:.4f}"]
+    lines += ["mismatch_pct = 0.5", "reset_ps = 32.2", "vpreset_v = 0.25"]
     write(HERE / "tt" / "pump" / "bench.log", "\n".join(lines) + "\n")
 
     # Pump table of the short form, one vcp a code
-    one_vcp = ["code,vcp,i_up_ua,i_dn_ua"] + [line for line in rows[1:] if line.split(",")[1] == "0.350"]
+    one_vcp = ["code,range,vcp,i_up_ua,i_dn_ua"] + [line for line in rows[1:] if line.split(",")[2] == "0.350"]
     write(HERE / "variants" / "pump_table_one_vcp.csv", "\n".join(one_vcp) + "\n")
 
     # Subsampler short form
@@ -75,8 +77,13 @@ def main():
     write(garbled / "pump_no_code_22.log", "".join(line + "\n" for line in pump_log.splitlines()
                                                    if "code22" not in line))
     write(garbled / "pump_wrong_unit.log", pump_log.replace("iu_ua = 3.55", "iu_ua = 7.1"))
+    write(garbled / "pump_no_high_range.log", "".join(line + "\n" for line in pump_log.splitlines()
+                                                      if "range1" not in line))
     pump_table = (HERE / "tt" / "pump" / "pump_table.csv").read_text().splitlines()
-    write(garbled / "pump_table_text.csv", "\n".join(pump_table[:4] + ["13,0.300,abc,40.1"] + pump_table[4:]) + "\n")
+    write(garbled / "pump_table_text.csv", "\n".join(pump_table[:4] + ["13,0,0.300,abc,40.1"] + pump_table[4:]) + "\n")
+    bad_range = pump_table[1].split(",")
+    bad_range[1] = "2"
+    write(garbled / "pump_table_bad_range.csv", "\n".join(pump_table[:1] + [",".join(bad_range)] + pump_table[2:]) + "\n")
     write(garbled / "subsampler_no_delay.log", "subsampler bench: hand-made tt case\noffset_ps = 0.5\n")
 
 

@@ -1,10 +1,10 @@
 # BOGLE
 
-BOGLE is a fractional-N clock PLL for the clock and strobe timing of an LPDDR-class DRAM PHY on ASAP7. It makes 3.2 to 4.8 GHz from a 400 MHz reference with a four-stage pseudo-differential ring, a charge pump with a 5-bit current trim and a third-order passive loop filter, at 0.7 V +/-5% and -40 to 105 C. A MASH 1-1-1 drives a multi-modulus divider, and a predistortion filter shapes set-point hops. Eight sense-amplifier flops sample the ring phases at every reference edge, so the logic can read the loop's phase response to a known modulus step and set the loop gain through the pump trim. The architecture follows a DECT transmit loop with loop-gain calibration by synchronous subsampling (Sappok, doctoral thesis, RWTH Aachen, 2008, abstract), carried to 7 nm with a ring in place of the LC oscillator.
+BOGLE is a fractional-N clock PLL for the clock and strobe timing of an LPDDR-class DRAM PHY on ASAP7. It makes 3.2 to 4.8 GHz from a 400 MHz reference with a four-stage pseudo-differential ring, a charge pump with a 5-bit current trim and a range bit, and a third-order passive loop filter, at 0.7 V +/-5% and -40 to 105 C. A MASH 1-1-1 drives a multi-modulus divider, and a predistortion filter shapes set-point hops. Eight sense-amplifier flops sample the ring phases at every reference edge, so the logic can read the loop's phase response to a known modulus step and set the loop gain through the pump trim. The architecture follows a DECT transmit loop with loop-gain calibration by synchronous subsampling (Sappok, doctoral thesis, RWTH Aachen, 2008, abstract), carried to 7 nm with a ring in place of the LC oscillator.
 
 ```
  fref ──┬────────► pfd ──up/dn──► chargepump ──► loopfilter ──vctrl──► ring ──ph[7:0]──┬──► outbuf ──► clk_i, clk_q
-        │           ▲              ▲ trim[4:0], hold                    ▲ band[4:0]     │
+        │           ▲              ▲ trim[4:0], range, hold             ▲ band[4:0]     │
         │           └── fdiv ◄── mmd ◄── mod[3:0] ◄── MASH ◄── predistortion ◄── set-point
         │                                                                              │
         └────────► subsampler (8 sense-amplifier flops) ◄── ph[7:0] through inverters ──┘

@@ -1,10 +1,10 @@
 # BOGLE datasheet
 
-BOGLE is a fractional-N clock PLL for the clock and strobe timing of an LPDDR-class PHY on ASAP7. It makes 3.2 to 4.8 GHz in quadrature (clk_i and clk_q) from a 400 MHz reference at 0.7 V +/-5% and -40 to 105 C. The oscillator is a four-stage pseudo-differential ring with 32 capacitor bands. A charge pump with a 5-bit current trim drives a third-order passive loop filter, and a MASH 1-1-1 drives a multi-modulus divider. The loop sets its own gain: eight sense-amplifier flops sample the ring phases at the reference edge, the logic reads the loop's phase response to a known modulus step, fits the loop gain and the filter zero and trims the pump current until the closed-loop bandwidth is 10 MHz. The same fit loads a predistortion filter that shapes set-point hops.
+BOGLE is a fractional-N clock PLL for the clock and strobe timing of an LPDDR-class PHY on ASAP7. It makes 3.2 to 4.8 GHz in quadrature (clk_i and clk_q) from a 400 MHz reference at 0.7 V +/-5% and -40 to 105 C. The oscillator is a four-stage pseudo-differential ring with 32 capacitor bands. A charge pump with a 5-bit current trim and a range bit drives a third-order passive loop filter, and a MASH 1-1-1 drives a multi-modulus divider. The loop sets its own gain: eight sense-amplifier flops sample the ring phases at the reference edge, the logic reads the loop's phase response to a known modulus step, fits the loop gain and the filter zero and trims the pump current until the closed-loop bandwidth is 10 MHz. The same fit loads a predistortion filter that shapes set-point hops.
 
 ```
  fref ──┬────────► pfd ──up/dn──► chargepump ──► loopfilter ──vctrl──► ring ──ph[7:0]──┬──► outbuf ──► clk_i, clk_q
-        │           ▲              ▲ trim[4:0], hold                    ▲ band[4:0]     │
+        │           ▲              ▲ trim[4:0], range, hold             ▲ band[4:0]     │
         │           └── fdiv ◄── mmd ◄── mod[3:0] ◄── MASH ◄── predistortion ◄── set-point
         │                                                                              │
         └────────► subsampler (8 sense-amplifier flops) ◄── ph[7:0] through inverters ──┘
@@ -16,7 +16,7 @@ BOGLE is a fractional-N clock PLL for the clock and strobe timing of an LPDDR-cl
 
 ## Pins
 
-The IP is the analog top `pll` (`spice/pll.spice`) and the logic `bogle_digital` (`rtl/bogle_digital.sv`). You connect the pins below. The nets between the two halves (mod, band, trim, hold, bias_en, preset, sub_en, q and fdiv) stay inside the IP.
+The IP is the analog top `pll` (`spice/pll.spice`) and the logic `bogle_digital` (`rtl/bogle_digital.sv`). You connect the pins below. The nets between the two halves (mod, band, trim, range, hold, bias_en, preset, sub_en, q and fdiv) stay inside the IP.
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
@@ -41,7 +41,7 @@ Every register is 16 bits wide and lives in the fref domain.
 | 0x1 | NINT | 3:0 integer part of N, held to 8 to 12, staged until the next NFRAC write | 10 |
 | 0x2 | NFRAC | 15:0 fraction of N; the write sends NINT and NFRAC as one set-point | 0 |
 | 0x3 | BAND | 4:0 override value, 12:8 band in use (read only) | 16 |
-| 0x4 | TRIM | 4:0 override value and trim before calibration, 12:8 trim in use (read only) | 10 |
+| 0x4 | TRIM | 4:0 override value and trim before calibration, 5 pump range (1 for twice the unit current, 0 for 0.75 of it), 12:8 trim in use and 13 range in use (read only) | 21, range 0 |
 | 0x5 | STATUS | 0 locked, 1 loss_of_lock, 2 band_done, 3 cal_done, 4 cal_fail, 5 timed_out, 6 fitted coefficients in use, 11:8 sequencer state | |
 | 0x6 | CAL_GAIN | 15:0 fitted loop gain K / 1 MHz, unsigned 8.8 (read only) | |
 | 0x7 | CAL_ZERO | 15:0 fitted filter zero / 1 kHz, unsigned 12.4 (read only) | |
@@ -63,11 +63,11 @@ STATUS bits 1 and 5 are sticky and are cleared by writing 1 to them. The loop ga
 
 ## Bring-up
 
-The loop comes up by itself after reset, with no register write, at N = 10 (4.0 GHz) in integer mode. You release rst_n with fref running. The sequencer enables the bias, holds the pump and connects vctrl to the preset, then searches the band. Each trial counts divider edges at modulus 15 over 1024 reference cycles, a 5-bit successive approximation picks the band, and the nearer of the two nearest bands is kept. The sequencer then loads the target modulus, releases the preset, enables the pump and waits for the lock detector, which needs four windows of 256 reference cycles within one count of the target.
+The loop comes up by itself after reset, with no register write, at N = 10 (4.0 GHz) in integer mode. You release rst_n with fref running. The sequencer enables the bias, holds the pump and connects vctrl to the preset of about 0.25 V, then searches the band. Each trial counts divider edges at modulus 15 over 1024 reference cycles, a 5-bit successive approximation picks the band, and the nearer of the two nearest bands is kept. The preset sits on the straight part of the ring's tuning curves, so the loop locks within half a band step of it, where Kv changes little over a hop. The sequencer then loads the target modulus, releases the preset, enables the pump and waits for the lock detector, which needs four windows of 256 reference cycles within one count of the target.
 
-With CTRL.calibrate set, calibration follows lock. It steps the set-point by a known amount in fractional mode, records the decoded subsampler phase for 512 reference cycles on each side of the step, and averages eight up and down pairs whose lock phase is moved by 1/64 of a cycle between repeats. It fits K and the zero by least squares to the model's response over the same window, sets the trim that brings K to its target, fits again and loads the predistortion coefficients. The fitted values are in CAL_GAIN and CAL_ZERO. From reset to ready takes 382,988 reference cycles (0.96 ms) in the logic bench at every N. When the trim reaches its limit the sequencer stops in CAL_FAILED with STATUS.cal_fail set; the loop stays locked at the last trim, but its bandwidth is not trimmed.
+With CTRL.calibrate set, calibration follows lock. It steps the set-point by a known amount in fractional mode, records the decoded subsampler phase for 512 reference cycles on each side of the step, and averages eight up and down pairs whose lock phase is moved by 1/64 of a cycle between repeats. It fits K and the zero by least squares to the model's response over the same window, sets the trim that brings K to its target, fits again and loads the predistortion coefficients. The pump current is (10 + trim) times 0.75 or 2 unit currents, set by the pump range. The search starts in the range of TRIM bit 5 and moves to the other range once when its code falls outside 2 to 29, so a ring whose gain is 0.6 to 1.6 times the schematic's still trims to 10 MHz. The fitted values are in CAL_GAIN and CAL_ZERO. From reset to ready takes 382,988 reference cycles (0.96 ms) in the logic bench at every N. When the trim reaches code 0 or 31 with the fitted bandwidth outside 10 MHz +/-5%, the sequencer stops in CAL_FAILED with STATUS.cal_fail set; the loop stays locked at the last trim, but its bandwidth is not trimmed.
 
-To change the frequency, you write NINT and then NFRAC. The NFRAC write sends both as one set-point. A hop within the band in use goes through the predistortion filter, which cancels the loop's own response so that the output settles faster than the loop bandwidth alone allows. A set-point outside the band makes the lock detector drop lock, and the sequencer searches the band again, waits for lock and calibrates again before `ready` returns. You can fix the band or the trim with CTRL.band_override and CTRL.trim_override and the BAND and TRIM registers.
+To change the frequency, you write NINT and then NFRAC. The NFRAC write sends both as one set-point. A hop within the band in use goes through the predistortion filter, which cancels the loop's own response so that the output settles faster than the loop bandwidth alone allows. The shaped set-point peaks at about 3.1 times the hop from its start (up to 4.4 times over the fitted zeros of the corners) and first dips the other way by up to 0.7 times it. A hop whose shaped path, reckoned as 4.5 times the hop beyond its start and 0.75 times it behind, could leave 8.0 to 11.99 is therefore taken with gentle shaping, which cancels only the loop's slow pole-zero tail and never passes the end of the hop. Such a hop, for example 4.746 to 4.796 GHz, settles more slowly than the binding 4.00 to 4.05 GHz hop. A set-point outside the band makes the lock detector drop lock, and the sequencer searches the band again, waits for lock and calibrates again before `ready` returns. You can fix the band or the trim with CTRL.band_override and CTRL.trim_override and the BAND and TRIM registers.
 
 ## Performance
 
@@ -177,14 +177,14 @@ Nothing analog is drawn, so the analog area below is an estimate from the netlis
 | Block | Devices | Fins | Capacitors (pF) | Resistors (kOhm) | Area, estimate (um2) |
 |---|---|---|---|---|---|
 | pfd | 35 | 149 | 0.02 | 700 | 1403 |
-| chargepump | 58 | 503 | 1.00 | | 104 |
+| chargepump | 74 | 911 | 1.00 | | 106 |
 | loopfilter | | | 82.0 | 12 | 8224 |
-| bias | 26 | 110 | | 45 | 91 |
+| bias | 26 | 110 | | 53 | 107 |
 | ring | 128 | 25,840 | | | 152 |
 | outbuf | 24 | 176 | | | 1 |
 | mmd | 269 | 505 | | | 6 |
 | subsampler | 174 | 318 | | | 4 |
-| analog in all | | | | | 9985 |
+| analog in all | | | | | 10004 |
 
 The loop filter's 80 pF takes four fifths of the analog area. The PFD's starve-bias divider (504 and 196 kOhm) is the next largest item and could be replaced by a stack of diode-connected devices of a few um2. The logic's area comes from the OpenROAD flow, which is not built yet.
 
@@ -204,7 +204,7 @@ BOGLE takes its loop-gain calibration from a DECT transmit loop, which measured 
 
 ASAP7 has no inductor, so a ring replaces the LC oscillator. The free-running ring reads about -90 dBc/Hz at 1 MHz from 4.0 GHz (noise bench at tt, estimate), far noisier than a tank, so the loop bandwidth of 10 MHz does the work of suppressing it. In lock the ring still gives four fifths of the 0.91 ps of integrated jitter.
 
-The ring's gain spreads far more over process and temperature than an LC tank's. Its range is set by 32 capacitor bands chosen by band search at start-up, so that the ring works over a narrow stretch of vctrl at every corner, and the calibration trims the remaining spread of Kv.
+The ring's gain spreads far more over process and temperature than an LC tank's. Its range is set by 32 capacitor bands chosen by band search at start-up, so that the ring works over a narrow stretch of vctrl on the straight part of its tuning curves at every corner, and the calibration trims the remaining spread of Kv with the pump's current, whose range bit lets it absorb a ring gain from 0.6 to 1.6 times the schematic's.
 
 A PHY clock carries no transmit data. The predistortion filter instead shapes set-point hops within a band, from 4.00 to 4.05 GHz for example, which a PHY uses to move between data rates without relocking.
 

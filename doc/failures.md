@@ -312,3 +312,26 @@ With doubled wire loads the model's calibration at N = 10 at ff_cold drove vctrl
 
 ### Reset pulse and subsampler at ss_hot
 The PFD's reset pulse grows by 4 ps to 41.2 ps at ss_hot with doubled wire loads, above the 40 ps limit, and one subsampler flop did not decide within -62 to 0 ps of its crossing. Not mended: the reset delay chain needs about 2 ps less delay, and the subsampler's decision window needs checking at the slower edges.
+
+## Band search, trim span and clamp
+
+### Band chosen on the bent part of the tuning curves
+Band search held vctrl at a preset of 0.33 to 0.36 V, where the varactor's curve bends over, and kept the nearer band there. At N = 8 the loop then locked at 0.37 to 0.46 V with a Kv of 0.27 to 0.59 GHz/V, so the calibration ran out of trim at every corner, and over the 4.00 to 4.05 GHz hop Kv fell by 23 to 24% at ss_hot and ff_cold, so the predistortion fitted at 4.0 GHz no longer matched the loop. The bias cell's preset divider is now 18 kOhm over 10 kOhm, which puts the search voltage near 0.25 V, and the ring, skew and model benches choose their bands the way band search does, the nearer of the two bands that enclose the target at that voltage.
+
+### Trim span too narrow for the ring's spread
+The DAC's codes 2 to 29 span 2.5 to 3 times in current, while an extracted ring runs at 0.45 to 0.8 of its schematic. In the model fitted at tt, a ring gain of 0.6 times left the calibration at trim 30 and a pump unit of 0.7 times at trim 31. The pump now has a range bit that sets the unit to 0.75 or 2 times, and the calibration moves to the other range when its search ends outside 2 to 29.
+
+### Wider output devices would have doubled the hold leak
+Carrying 295 uA at the old current per fin needs twice the pump's output fins, and scaled from the 38 nA that 32 off fins leaked into vcp at ss_hot that came to about 76 nA against the 50 nA row. Two 2-fin clamps now pull the mid nodes of the source and sink stacks to their rails while hold is high, which reverse-biases the lower device of each off stack, and the worst hold leak is 5.2 nA.
+
+### Range switched in the DAC's diode compressed the high range
+The first range bit switched the DAC's diode between 24 and 9 fins under a fixed 72-fin source. In the high range the diode and the source then ran at 8/3 the current per fin with unequal drain voltages, so the ratio of the ranges read 2.50 at tt and 2.30 at ss_hot at code 31. The range bit now switches in a segment of the output devices with the diode fixed, and the ratio reads 2.62 at tt.
+
+### Narrow steering switches starved the high range
+At ss_hot the 16-fin up switch dropped 0.2 V at 177 uA and vcp 0.35 V, which left 0.11 V for the source. The steering switches are now 48 fins up and 96 down, and the replica's copies of them are switched with the range, so that each copy carries the current per fin of its switch in both ranges.
+
+### Range swept inside one operating point failed to converge
+Ramping range within a case's DC sweep did not converge near the range inverter's threshold at tt, and ngspice recomputes the operating point at every step of an outer sweep source. The pump bench takes one operating point per case and range, and pays for the second range by driving the static inputs from levels behind 1 kOhm in place of kit buffers.
+
+### Range assertion behind the clamp
+The model checked the modulator input after the predistortion's clamp, so a hop that clipped at 8.0 or 11.99 could never fail it. The check now reads the predistorted value ahead of the clamp. A 50 MHz hop that ends at 11.99 or 8.0 clipped there and settled in about 155 ns instead of 52.5 ns in a sampled model of the nominal loop, so the logic now takes a hop whose shaped path could leave the range with the shaping pair left out, which never overshoots its end.

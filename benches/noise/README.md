@@ -4,7 +4,7 @@ The noise bench estimates the integrated jitter of the locked loop at 4.0 GHz fr
 
 ## How the bench works
 
-The bench first runs the ring bench's lock form and the pump bench's short form through `measure_blocks` of the loop bench, and chooses the trim with the loop bench's `trim_for`, so the noise bench and the loop bench describe the same loop. The ring's lock form gives the band and vctrl of 4.0 GHz, Kv there and the varactor capacitance on vctrl. The pump's short form gives the pump table and the PFD reset pulse. The filter's R1, C1, C2, R3 and C3 are read from the netlist at the corner's `rscale` and `cscale` (`filter_passives` of the model fit).
+The bench first runs the ring bench's lock form and the pump bench's short form through `measure_blocks` of the loop bench, and chooses the trim and the pump's range with the loop bench's `trim_for`, so the noise bench and the loop bench describe the same loop. The ring's lock form gives the band and vctrl of 4.0 GHz, Kv there and the varactor capacitance on vctrl. The pump's short form gives the pump table and the PFD reset pulse. The filter's R1, C1, C2, R3 and C3 are read from the netlist at the corner's `rscale` and `cscale` (`filter_passives` of the model fit).
 
 ### Impulse sensitivity
 
@@ -31,7 +31,7 @@ Gamma is the ISF in rad/C and the means run over the 32 phases. Every one of the
 
 ### Pump, bias and filter noise
 
-The pump and the bias cell are run with vcp held at the lock point, the trim set, and the register levels through kit buffers. An operating point with up alone and with down alone gives the pump current at the trim. `.noise` of the current into vcp is read once with up and down both asserted and once with both off. In lock both currents flow for about the PFD's reset pulse each reference cycle, so the noise current is weighted by that share of the cycle (the pump bench's `reset_ps` times 400 MHz, 1.3% at tt) and the off-state noise by the rest. For white noise gated that way the mean spectrum is exactly the weighted sum. Flicker is weighted the same way. The static phase offset of the loop, which keeps one current on for about 15 ps longer at tt, is not added. Doubling the weight would raise the pump's share from about 5% to about 10%.
+The pump and the bias cell are run with vcp held at the lock point, the trim and range set, and the register levels through kit buffers. An operating point with up alone and with down alone gives the pump current at the trim. `.noise` of the current into vcp is read once with up and down both asserted and once with both off. In lock both currents flow for about the PFD's reset pulse each reference cycle, so the noise current is weighted by that share of the cycle (the pump bench's `reset_ps` times 400 MHz, 1.3% at tt) and the off-state noise by the rest. For white noise gated that way the mean spectrum is exactly the weighted sum. Flicker is weighted the same way. The static phase offset of the loop, which keeps one current on for about 15 ps longer at tt, is not added. Doubling the weight would raise the pump's share from about 5% to about 10%.
 
 The loop filter is run with the varactor capacitance on vctrl and vcp left open, as the pump leaves it between pulses, and `.noise` gives the open-loop noise voltage of R1 and R3 on vctrl.
 
@@ -81,7 +81,7 @@ python3 benches/noise/plot_noise.py /tmp/noise-tt/spec/noise/tt/noise_spectrum.c
 | `isf_linearity_pct` | Shift of the 2 fC kick against twice that of the 1 fC kick, % |
 | `isf_ring_ghz` | Frequency of the free-running ring in the kick runs, GHz |
 | `loop_bw_mhz` | Closed-loop -3 dB frequency of the loop used, MHz |
-| `trim`, `icp_ua`, `kv_ghz_per_v` | Trim, pump current at it, and Kv at 4.0 GHz |
+| `trim`, `pump_range`, `icp_ua`, `kv_ghz_per_v` | Trim, pump range (0 low, 1 high), pump current at them, and Kv at 4.0 GHz |
 | `pump_duty_pct` | Share of the cycle in which the pump noise acts, % |
 | `cpu_s` | CPU seconds of the bench and every process it started |
 

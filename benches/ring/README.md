@@ -64,17 +64,17 @@ The end of a band at vctrl 0.15 or 0.5 V is read on the line through the two poi
 
 The full form is the signoff bench. It reads both ends of bands 16, 0 and 31, which give `fmax_ghz` and `fmin_ghz` and a first estimate of the code against the period. It then reads both ends of every band from the last one wholly above 4.8 GHz to the first one wholly below 3.2 GHz, and widens that set until its first and last bands lie wholly outside 3.2 to 4.8 GHz. The bands are monotonic in the code, so every band past those is outside as well.
 
-The band chosen for 4.0 GHz is the one with the largest reach on its closer side. Points are placed in it until three lie within 20 mV of the 4.0 GHz point, at the point and 8 mV either side of it. The first estimate follows the bow of the band between its ends, and each later round finds the point on the curve with the new points in it. Kv is the least-squares slope of the points within 20 mV of the 4.0 GHz point.
+The band chosen for 4.0 GHz is the one that band search would choose: of the two adjacent bands that enclose 4.0 GHz at the search voltage of 0.25 V (the bias cell's preset), the one that runs nearer to it there. The bench reads the bands that hold 4.0 GHz at 0.25 V for that choice. Points are placed in the chosen band until three lie within 20 mV of the 4.0 GHz point, at the point and 8 mV either side of it. The first estimate follows the bow of the band between its ends, and each later round finds the point on the curve with the new points in it. Kv is the least-squares slope of the points within 20 mV of the 4.0 GHz point.
 
 ### Short and lock forms
 
-Other benches measure the ring in their own run with `python3 benches/ring/run_ring.py --short` or `--lock` and the same `SIGNOFF_*` environment. The short form reads bands 16, 0 and 31 at vctrl 0.3 V, interpolates the code for 3.2, 4.0 and 4.8 GHz against the period and reads the two bands nearest each estimate until every target lies between two adjacent bands. It reads both ends of the two bands that enclose 4.0 GHz and chooses between them as the full form does. For 3.2 and 4.8 GHz it takes the band that runs nearer the target at 0.3 V and reads the end beyond the target. Each neighbour of the 4.0 GHz band is read at 0.3 V and at the end that runs nearer 4.0 GHz. Lock points are then placed for each target as in the full form, and Kv at each target is the least-squares slope of the points within 20 mV of its lock point. A last run holds vctrl at the 4.0 GHz point with an ideal source, which gives the DC current into vctrl at the operating point and the small-signal capacitance from a 20 mV ramp over six cycles. The control run stops shortly after the last of the four cycles that it times on the ramp.
+Other benches measure the ring in their own run with `python3 benches/ring/run_ring.py --short` or `--lock` and the same `SIGNOFF_*` environment. The short form reads bands 16, 0 and 31 at the search voltage of 0.25 V, interpolates the code for 3.2, 4.0 and 4.8 GHz against the period and reads the two bands nearest each estimate until every target lies between two adjacent bands. For each target it takes the band that runs nearer the target at 0.25 V, as band search does, or band 0 or 31 where the target lies beyond it. It reads both ends of the 4.0 GHz band, and the end beyond the target of the 3.2 and 4.8 GHz bands. Each neighbour of the 4.0 GHz band is read at 0.25 V and at the end that runs nearer 4.0 GHz. Lock points are then placed for each target as in the full form, and Kv at each target is the least-squares slope of the points within 20 mV of its lock point. A last run holds vctrl at the 4.0 GHz point with an ideal source, which gives the DC current into vctrl at the operating point and the small-signal capacitance from a 20 mV ramp over six cycles. The control run stops shortly after the last of the four cycles that it times on the ramp.
 
 The short form times two periods, from the second to the fourth rising edge of ph0, with the default convergence tolerances and the line between bands for its guesses, because the model bench fits its tuning curves to this table and its figures follow small changes in it. Read over one period, no ring figure moved by more than 0.05%, but the 4.8 GHz band at ss_hot changed from 1 to 0 (at 0.3 V the two bands lie equally near 4.8 GHz within 0.03%), and the model's hop at tt moved from 107.5 to 167.5 ns and its trim at N = 8 from 31 to 28.
 
 The lock form does the same for 4.0 GHz alone, without the neighbours, and prints the 4.0 GHz figures of the short form. It starts from band 16 alone and estimates the code for 4.0 GHz from the period growing by about 4.25% of band 0 a code, since bands 0 and 31 serve only the estimates for 3.2 and 4.8 GHz. The loop and spur benches use it.
 
-The band for 4.0 GHz can differ from the full form's where two bands hold 4.0 GHz with nearly equal reach.
+The forms choose the band for 4.0 GHz by the same rule, so they differ only where two bands run equally near 4.0 GHz at 0.25 V.
 
 ### Figures
 

@@ -38,7 +38,7 @@ The divider cell and the subsampler latches start from `.ic` values, because the
 
 ## Band and vctrl for 4.8 GHz
 
-Benches share no results, so the bench finds its own operating point at the corner before any seed runs, with the nominal cells and no mismatch. It measures the band code 8 at vctrl 0.3 V, estimates the code for 4.8 GHz from a period that grows by about 4.25% of band 0 a code, and measures the two bands either side of the estimate until two adjacent bands enclose 4.8 GHz at 0.3 V. As in the ring bench, the band that runs nearer 4.8 GHz at 0.3 V is taken. vctrl is then moved by the secant through the measured points, starting from a gain of 1.4 GHz/V, until the ring runs within 0.1% of 4.8 GHz. Where that band needs vctrl outside 0.15 to 0.5 V, the other band of the pair is taken. The band and the mean measured vctrl are printed as `band_4g8` and `vctrl_4g8`.
+Benches share no results, so the bench finds its own operating point at the corner before any seed runs, with the nominal cells and no mismatch. It measures the band code 8 at vctrl 0.25 V, the search voltage of band search, estimates the code for 4.8 GHz from a period that grows by about 4.25% of band 0 a code, and measures the two bands either side of the estimate until two adjacent bands enclose 4.8 GHz at 0.25 V. As in band search, the band that runs nearer 4.8 GHz at 0.25 V is taken, or band 0 where even band 0 runs below 4.8 GHz there. vctrl is then moved by the secant through the measured points, starting from a gain of 1.4 GHz/V, until the ring runs within 0.1% of 4.8 GHz. Where that band needs vctrl outside 0.15 to 0.5 V, the other band of the pair is taken. The band and the mean measured vctrl are printed as `band_4g8` and `vctrl_4g8`.
 
 A search run times the ring from the second to the fourth rising edge of `clk_i`, with a maximum step of 1/100 of the period expected from the runs before it.
 

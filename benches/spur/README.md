@@ -6,9 +6,9 @@ The reference spur comes from the ripple that the PFD and charge pump leave on v
 
 The bench first runs the ring bench's lock form in its own folder, `python3 benches/ring/run_ring.py --lock` with the same `SIGNOFF_*` environment. It gives vctrl and Kv at 4.0 GHz and the varactors' small-signal capacitance and DC current on vctrl there.
 
-The trim is chosen as the loop bench chooses it (`trim_for` in `benches/loop/run.py`). The loop gain Icp Kv R1 / N is set to the nominal loop's (84 uA, 1.2 GHz/V, 4 kOhm, N = 10) with the measured Kv, the corner's R1 and the pump current interpolated along the measured codes. The pump table is read by a static run at the codes and vcp of the pump bench's short form (codes 4, 13 and 22 at vcp 0.35 V), so the trim is the one that the loop bench takes from that form. A second static run reads the up and down currents at the trim with vcp held at the lock point, which gives `mismatch_pct`.
+The trim and the pump's range are chosen as the loop bench chooses them (`trim_for` in `benches/loop/run.py`). The loop gain Icp Kv R1 / N is set to the nominal loop's (84 uA, 1.2 GHz/V, 4 kOhm, N = 10) with the measured Kv, the corner's R1 and the pump current interpolated along the measured codes. Range low is used unless its code would lie above 29, and range high then. The pump table is read by a static run at the codes, ranges and vcp of the pump bench's short form (codes 4, 13 and 22 in both ranges at vcp 0.35 V), so the trim is the one that the loop bench takes from that form. A second static run reads the up and down currents at the trim with vcp held at the lock point, which gives `mismatch_pct`.
 
-The spur runs drive the reference and the divider output through kit buffers (BUFx2_ASAP7_75t_R) from 20 ps source edges, with the trim, hold, bias enable and preset at static levels behind 1 kOhm. The ring is represented on vctrl by a capacitor and a DC current source, set to the capacitance and current that the ring bench measured at the lock point. The filter starts charged to the lock point and runs for 14 reference cycles with trapezoidal integration and steps of at most 2 ps. Steps of at most 3 ps read the spur 1.8 dB higher at tt, so the 2 ps limit stays.
+The spur runs drive the reference and the divider output through kit buffers (BUFx2_ASAP7_75t_R) from 20 ps source edges, with the trim, range, hold, bias enable and preset at static levels behind 1 kOhm. The ring is represented on vctrl by a capacitor and a DC current source, set to the capacitance and current that the ring bench measured at the lock point. The filter starts charged to the lock point and runs for 14 reference cycles with trapezoidal integration and steps of at most 2 ps. Steps of at most 3 ps read the spur 1.8 dB higher at tt, so the 2 ps limit stays.
 
 In lock the divider edge sits at the static phase offset at which the pump's charge in each cycle exactly replaces what leaves vctrl, so the filter's charge does not drift. A first estimate of that offset comes from the static currents, a typical reset pulse of 32 ps and the ring's DC current. The switching charge of the pump is not in that estimate, and at tt it moves the balance by about 15 ps. A probe of four cycles at the estimate therefore measures the net current into the filter's capacitors (the pump's current, less the bias cell's and the ring's), and the up current gives the offset that would cancel it. A second probe at that offset, interpolated with the first, places the balance within a small fraction of a picosecond. Two runs of 14 cycles are then made with the divider edge 0.1 ps either side of it, and the ripple is interpolated between them to zero net current. The runs must stay that close, because a run 1 ps off the balance at tt had not settled after 14 cycles (its net current builds up a slow offset across R1). The net current must rise as the divider edge comes later, and the bench fails where it does not (a swapped edge or a pump that does not follow the phase). The balance may lie outside the two runs, but no further than ten times their spacing.
 
@@ -45,6 +45,7 @@ Every ngspice log is checked for aborted runs, errors and a transient that stopp
 | `cvar_ff` | Varactor capacitance on vctrl from the ring's lock form, fF |
 | `vctrl_v` | Lock point, V |
 | `trim` | Pump trim code used |
+| `pump_range` | Pump range used, 0 for range low and 1 for range high |
 | `cpu_s` | CPU seconds of the bench and every process it started |
 
 ## Results
