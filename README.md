@@ -16,59 +16,67 @@ BOGLE is a fractional-N clock PLL for the clock and strobe timing of an LPDDR-cl
 
 ## Results
 
-Every figure below comes from one whole `signoff run` in a clean clone of commit ccec9d2, and the last column names the bench and run inside it. The benches are deterministic, and the commits after it change no bench's figures. Figures marked schematic are ngspice runs of the transistor netlists, since nothing analog is drawn. Figures marked model come from the real-number model with the real logic, fitted in the same bench to the short block benches of the same corner. Figures marked estimate come from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The logic bench runs at tt only, on the tt short forms of one earlier model bench run. The datasheet (`doc/datasheet.md`) gives every row with its margin and its figure with all wire loads doubled.
+Every figure below comes from one whole `signoff run` of commit 1bbe692, and the last column names the bench and run inside it. The benches are deterministic, and the commits after it change no bench's figures. Figures marked schematic are ngspice runs of the transistor netlists, since nothing analog is drawn. Figures marked model come from the real-number model with the real logic, fitted in the same bench to the short block benches of the same corner. Figures marked estimate come from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The logic bench runs at tt only, on the tt short forms of one earlier model bench run. The datasheet (`doc/datasheet.md`) gives every row with its margin and its figure with all wire loads doubled.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Lowest frequency (GHz) | at most 3.2 | 2.56 | 2.09 | 3.02 | ring bench, schematic |
 | Highest frequency (GHz) | at least 4.8 | 6.39 | 5.08 | 7.77 | ring bench, schematic |
 | Smallest band overlap (%) | at least 3 | 4.38 | 4.75 | 4.35 | ring bench, schematic |
+| Band and vctrl for 4.0 GHz, nearer band at the 0.25 V search voltage (V) |  | 14, 0.293 | 6, 0.242 | 20, 0.241 | ring bench, schematic |
 | Kv at 4.0 GHz (GHz/V) |  | 1.14 | 1.40 | 1.28 | ring bench, schematic |
 | Reach above and below 4.0 GHz in its band (%) |  | 3.6, 4.6 | 5.7, 3.4 | 5.3, 3.1 | ring bench, schematic |
 | Ring power at 4.0 GHz (mW) |  | 1.98 | 1.25 | 3.10 | ring bench, schematic |
-| Jitter, 10 kHz to 200 MHz, integer mode at 4.0 GHz (ps rms) | at most 4 | 0.91 |  |  | noise bench, estimate |
-| Jitter in fractional mode, N = 10.125 (ps rms) | at most 15 (stretch) | 1.23 |  |  | noise bench, estimate |
-| Shares of ring, pump and bias, filter in integer mode (%) |  | 80, 5, 15 |  |  | noise bench, estimate |
-| Free-running ring and locked loop at 1 MHz offset (dBc/Hz) |  | -90.2, -105.9 |  |  | noise bench, estimate |
-| Bandwidth after trim (MHz) | 9 to 11 | 9.98 | 9.83 | 9.59 | model bench, model |
-| Peaking after trim (dB) | at most 1.5 | 0.73 | 1.29 | 0.93 | model bench, model |
-| Bandwidth and peaking before trim (MHz, dB) | printed | 8.06, 0.78 | 7.76, 0.74 | 4.91, 1.40 | model bench, model |
-| Trim chosen at N = 8, 10, 12 | 2 to 29 | 31, 15, 13 | 31, 18, 12 | 31, 28, 21 | model bench, model |
-| Fitted and true loop gain at N = 10 (MHz) | within 2% | 40.1, 39.9 | 41.1, 40.7 | 39.4, 39.3 | model bench, model |
-| Fitted and true zero (kHz) | within 2% | 498, 497 | 360, 345 | 774, 777 | model bench, model |
-| Calibration failure flagged with the pump DAC saturated | 1 | 1 | 1 | 1 | model bench, model |
-| Hop 4.00 to 4.05 GHz, predistortion on (ns) | at most 120 | 107.5 | 200.0 | 305.0 | model bench, model |
-| The same hop, worst single run and predistortion off (ns) | printed | 648, 795 | 468, 965 | 1910, 615 | model bench, model |
-| Worst fractional spur (dBc) | at most -40 (stretch) | -51.0 | -50.4 | -44.2 | model bench, model |
-| Reference spur at 4.0 GHz (dBc) | at most -35 | -132.2 | -136.6 | -116.7 | spur bench, schematic (varactor load only) |
-| Static PFD offset that balances the pump (ps) |  | -15.4 | -23.8 | -20.7 | spur bench, schematic |
-| Quadrature skew at 4.8 GHz, mean plus 3 sigma of 30 seeds (ps) | at most 3 | 1.71 | 1.80 | 1.58 | skew bench, schematic |
+| Jitter, 10 kHz to 200 MHz, integer mode at 4.0 GHz (ps rms) | at most 4 | 0.90 |  |  | noise bench, estimate |
+| Jitter in fractional mode, N = 10.125 (ps rms) | at most 15 (stretch) | 1.22 |  |  | noise bench, estimate |
+| Shares of ring, pump and bias, filter in integer mode (%) |  | 82, 4, 15 |  |  | noise bench, estimate |
+| Free-running ring and locked loop at 1 MHz offset (dBc/Hz) |  | -90.2, -105.8 |  |  | noise bench, estimate |
+| Bandwidth after trim (MHz) | 9 to 11 | 10.04 | 10.03 | 9.92 | model bench, model |
+| Peaking after trim (dB) | at most 1.5 | 0.73 | 1.36 | 0.91 | model bench, model |
+| Bandwidth and peaking before trim (MHz, dB) | printed | 9.45, 0.73 | 12.31, 2.45 | 8.70, 0.98 | model bench, model |
+| Trim chosen at N = 8, 10, 12, with H for the high pump range | 2 to 29 | 5 H, 23, 13 | 22, 13, 13 | 8 H, 25, 22 | model bench, model |
+| Band and lock vctrl at N = 8, 10, 12 (V) |  | 22 at 0.255, 14 at 0.293, 7 at 0.220 | 14 at 0.267, 6 at 0.242, 0 at 0.260 | 30 at 0.298, 20 at 0.240, 14 at 0.283 | model bench, model |
+| Lowest and highest vctrl in lock, calibration and a 1.25% hop at N = 8, 10, 12 (V) | 0.15 to 0.5 | 0.186, 0.344 | 0.203, 0.322 | 0.196, 0.361 | model bench, model |
+| Fitted and true loop gain at N = 10 (MHz) | within 2% | 40.3, 40.2 | 42.1, 41.7 | 40.6, 40.6 | model bench, model |
+| Fitted and true zero (kHz) | within 2% | 498, 497 | 362, 345 | 775, 777 | model bench, model |
+| Calibration failure flagged with the pump unit at 0.15 | 1 | 1 | 1 | 1 | model bench, model |
+| Ring gain 0.6 and 1.6 times, pump unit 0.7 and 1.3 times: bandwidth after trim (MHz) | 9 to 11 | 10.27, 9.87, 10.41, 10.00 |  |  | model bench, model |
+| The same cases: highest peaking (dB) and failures reported | at most 1.5, 0 | 0.74, 0 |  |  | model bench, model |
+| Hop 4.00 to 4.05 GHz, predistortion on (ns) | at most 120 | 105.0 | 112.5 | 87.5 | model bench, model |
+| The same hop, worst single run and predistortion off (ns) | printed | 383, 795 | 170, 923 | 1900, 600 | model bench, model |
+| Worst fractional spur (dBc) | at most -40 (stretch) | -49.4 | -50.3 | -47.3 | model bench, model |
+| Reference spur at 4.0 GHz (dBc) | at most -35 | -111.1 | -107.9 | -97.8 | spur bench, schematic (varactor load only) |
+| Static PFD offset that balances the pump (ps) |  | -27.2 | -46.2 | -35.7 | spur bench, schematic |
+| Quadrature skew at 4.8 GHz, mean plus 3 sigma of 30 seeds (ps) | at most 3 | 1.69 | 1.80 | 1.58 | skew bench, schematic |
 | Lock at 4.0 GHz | 1 | 1 | 1 | 1 | loop bench, both runs, schematic |
-| Frequency error over the lock window (ppm) | within 100 | 75.4 | 37.9 | 73.1 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
-| PFD phase wander over the lock window (ps) | at most 10 | 3.61 | 2.07 | 3.29 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
-| Settling run length and lock time (ns) |  | 177, 100 | 277, 200 | 227, 145 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
+| Frequency error over the lock window (ppm) | within 100 | 65.4 | 35.5 | 56.4 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
+| PFD phase wander over the lock window (ps) | at most 10 | 3.12 | 1.62 | 2.70 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
+| Settling run length and lock time (ns) |  | 202, 110 | 302, 215 | 227, 135 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
 | Divider count and correction sign after a 150 ps step | 1, 1 | 1, 1 | 1, 1 | 1, 1 | loop bench, transistor run, schematic |
-| Model against transistors on the step (%) | at most 20 | 7.7 | 11.1 | 5.2 | loop bench, transistor run (schematic) against the model |
-| Analog power in lock (mW) | at most 20 | 2.27 | 1.47 | 3.45 | loop bench, transistor run, schematic |
-| Up and down mismatch over codes 2 to 29 (%) | at most 5 | 0.55 | 1.84 | 0.23 | pump bench, schematic |
-| Pump unit current (uA) |  | 3.45 | 3.16 | 3.70 | pump bench, schematic |
-| PFD reset pulse (ps) | 25 to 40 | 31.5 | 37.1 | 27.6 | pump bench, schematic |
-| Pump current with hold high (nA) | at most 50 | 2.3 | 41.2 | 0.3 | pump bench, schematic |
-| vctrl preset (V) | 0.15 to 0.5 | 0.346 | 0.327 | 0.365 | pump bench, schematic |
+| Model against transistors on the step (%) | at most 20 | 8.0 | 21.4 | 3.5 | loop bench, transistor run (schematic) against the model |
+| Analog power in lock (mW) | at most 20 | 2.28 | 1.48 | 3.47 | loop bench, transistor run, schematic |
+| Up and down mismatch over codes 2 to 29 of both ranges (%) | at most 5 | 0.43 | 1.56 | 0.26 | pump bench, schematic |
+| Pump unit current (uA), and the high range over the low | | 3.52, 2.62 | 3.35, 2.53 | 3.73, 2.64 | pump bench, schematic |
+| Pump current, low range code 0 to high range code 31 (uA) |  | 28 to 278 | 29 to 249 | 30 to 300 | pump bench, schematic |
+| PFD reset pulse (ps) | 25 to 40 | 29.7 | 34.7 | 26.2 | pump bench, schematic |
+| Pump current with hold high (nA) | at most 50 | 0.4 | 5.2 | 0.5 | pump bench, schematic |
+| vctrl preset (V) | 0.15 to 0.5 | 0.252 | 0.239 | 0.266 | pump bench, schematic |
 | Divider moduli right, of 4 to 15, and toggle target (GHz) | 12 | 12, 7.66 | 12, 6.10 | 12, 9.32 | mmd bench, schematic |
 | Subsampler positions right, of 16 | 16 | 16 | 16 | 16 | subsampler bench, schematic |
-| Logic cases, unlisted failures, listed misses | at least 8, 0 | 33, 0, 4 |  |  | logic bench, model |
+| Logic cases, unlisted failures, listed misses | at least 8, 0 | 35, 0, 2 |  |  | logic bench, model |
 | Unknown output bits after reset, share checked (%) | 0, 100 | 0, 100 |  |  | reset bench, Icarus |
 
 The loop bench runs in two parts at every corner. It first measures the ring's lock form (the 4.0 GHz band alone) and the pump in its own run. The settling run has a d_osc ring fitted to that ring table and a digital divider, with the transistor PFD, pump, filter and bias and the logic in Verilator. It starts from the band, trim and vctrl preset that those block benches predict, with vctrl moved 1500 ppm slow on purpose and a 50 ps phase error, and runs until the lock criteria have held for 50 cycles (four checks in a row, 10 cycles apart), or for two R1 C1 at most. The second part runs every analog block on transistors from the settling run's state, steps the reference by 150 ps and checks the divider count and the sign of the correction, and the model is then started from that run's own pre-step error and frequency and compared cycle by cycle. `locked` needs both parts.
 
-The settling run ends as soon as the lock criteria have held for 50 cycles, so its lock window sits in the slow tail of the loop's pole-zero pair. From a start 1500 ppm off, that tail begins near 75 ppm (about the start offset times the ratio of the zero to the bandwidth, 0.05) and decays with R1 C1, which is why the frequency error over the window reads 38 to 75 ppm. The earlier form, which ran two R1 C1 at every corner, read 11 to 28 ppm at the same corners.
+The settling run ends as soon as the lock criteria have held for 50 cycles, so its lock window sits in the slow tail of the loop's pole-zero pair. From a start 1500 ppm off, that tail begins near 75 ppm (about the start offset times the ratio of the zero to the bandwidth, 0.05) and decays with R1 C1, which is why the frequency error over the window reads 35 to 65 ppm. The earlier form, which ran two R1 C1 at every corner, read 11 to 28 ppm at the same corners.
 
 The noise bench reads the ring's impulse sensitivity from 28 charge kicks of 1 fC in one transient at 4.0 GHz, against a reference run on the same time grid, and the device noise at 32 bias points of the cycle from `.noise`. The pump, bias and filter noise come from `.noise` as well, and every source goes through the loop at the corner's trim, with the MASH noise added in fractional mode. The reference is taken as noiseless, and the PFD, divider and output buffer are left out (`noise-left-out` in `signoff/pending`). The ring gives four fifths of the integrated phase noise in integer mode, mostly the flicker noise of its main inverters, and a loop with no feedback would give the free-running ring's 95 ps. The rows are judged at tt, and runs of the same bench at ss_hot and ff_cold gave 1.23 and 0.70 ps (`benches/noise/README.md`).
 
-The spur bench runs the PFD, pump, filter and bias on transistors at the loop's trim, with the varactors' capacitance and DC current on vctrl, and finds the static PFD offset at which the net current into the filter is zero. The ripple left there is 0.8 to 3 uV, far below the 12 mV at 400 MHz that -35 dBc would take. It leaves out the ring's own pull on vctrl at the ring frequency and the divider and subsampler loading (`spur-ring-load` in `signoff/pending`). The skew bench gives every device of the ring and the buffer its own threshold offset, 15 mV over the square root of its fins, for 30 fixed seeds.
+The spur bench runs the PFD, pump, filter and bias on transistors at the loop's trim, with the varactors' capacitance and DC current on vctrl, and finds the static PFD offset at which the net current into the filter is zero. The ripple left there is 6 to 25 uV, far below the 12 mV at 400 MHz that -35 dBc would take. The larger pump switches of the range bit raised the static PFD offset from about 20 to 27 to 46 ps and the ripple with it. It leaves out the ring's own pull on vctrl at the ring frequency and the divider and subsampler loading (`spur-ring-load` in `signoff/pending`). The skew bench gives every device of the ring and the buffer its own threshold offset, 15 mV over the square root of its fins, for 30 fixed seeds.
 
-Known misses are in `signoff/pending` with their reasons. The hop misses 120 ns at ss_hot and ff_cold, and its figure at tt moves between 107.5 and 167.5 ns with changes of 0.03% in the ring table (`model-table-sensitivity`). At N = 8 band search ends in a band where the loop locks high on its tuning curve, with a Kv of 0.27 to 0.59 GHz/V, and the calibration reaches the top trim and reports failure at every corner. The logic bench lists 4 of its 33 cases as misses: the hop there takes about 170 ns, and the fitted zero is 2.0 to 2.6% off at three of the nine fdiv offsets. The planted ring and loop-filter faults are caught at every corner. The whole `.ci/run` of commit 1f45c1a took 33.3 minutes on 8 cores and about 211 CPU-minutes, faults included, against the plan's 30 minutes and 200 CPU-minutes (`cpu-budget` in `signoff/pending`).
+Band search holds vctrl at the bias cell's preset of about 0.25 V, on the straight part of the ring's tuning curves, and keeps the nearer band there, so the loop locks at 0.22 to 0.30 V at N = 8, 10 and 12 and vctrl stays within 0.186 to 0.361 V through lock, calibration and a 1.25% hop at every corner. The pump's range bit sets its unit current to 0.75 or 2 times, and the calibration moves to the other range when its trim search ends outside codes 2 to 29. With the ring gain at 0.6 or 1.6 times or the pump unit at 0.7 or 1.3 times the fitted values at tt, one at a time, the loop still calibrates to 9.87 to 10.41 MHz. A hop whose predistorted set-point could reach the clamp at 8.0 or 11.99 is shaped gently, without the shaping pair, so that it never clips.
+
+Known misses are in `signoff/pending` with their reasons. The model's agreement with the transistors reads 21.4% at ss_hot against 20%, while the transistor response itself is within 1.4 ps of the run of 5163b1b, which scored 11.1%: the score keeps the drift of the transistor run's pre-step frequency offset, which moves the model's correction by 5 to 8% between the offsets of the two runs. The logic bench lists 2 of its 35 cases as misses: the fitted zero is 2.1% low at one of the nine fdiv offsets, and a hop from 3.25 to 3.20 GHz takes 212.5 ns and takes vcp 12 mV under the pump's 0.15 V, since that hop of 1.5% exceeds the 1.25% budgeted either side of the lock point. The RTL tests list the calibration's fit of a loop at a tenth of its nominal gain as a miss: it reports failure, as it must, but fits the zero 30 to 41% high. The planted ring, logic and loop-filter faults are caught. The cost of a whole `.ci/run` is in `cpu-budget` in `signoff/pending`.
 
 The tuning curves below are from the ring bench at tt, the transient from the settling run of the loop bench at tt (transistor PFD, pump, filter and bias, with the d_osc ring), and the phase noise by source from the noise bench at tt (estimate), all of the same sign-off run. The ring bench reads every band that reaches 3.2 to 4.8 GHz at both ends of vctrl and the 4.0 GHz band finely, and the bands beyond once. `make plots` draws them again from the last runs.
 
@@ -78,7 +86,7 @@ The tuning curves below are from the ring bench at tt, the transient from the se
 
 ![Phase noise by source at tt, estimate](doc/plots/noise_tt.png)
 
-The whole transistor loop was run with `make loop-full` at tt on commit cb8c9b3 and at ss_hot and ff_cold on commit 2e580aa. It locked at every corner, from 2346, 3240 and 3094 ppm slow, with +5.2, +6.7 and -1.8 ppm and 0.18, 0.29 and 0.79 ps over its last 20 cycles and static PFD errors of -10.4, -19.7 and -15.8 ps (schematic, two to three CPU-hours a corner). The runs and a plot are in `doc/loop_full.md`.
+The whole transistor loop was run with `make loop-full` at tt on commit cb8c9b3 and at ss_hot and ff_cold on commit 2e580aa, before the pump had its range bit and band search its 0.25 V preset, and has not been run since. It locked at every corner, from 2346, 3240 and 3094 ppm slow, with +5.2, +6.7 and -1.8 ppm and 0.18, 0.29 and 0.79 ps over its last 20 cycles and static PFD errors of -10.4, -19.7 and -15.8 ps (schematic, two to three CPU-hours a corner). The runs and a plot are in `doc/loop_full.md`.
 
 ## Set-up and use
 

@@ -42,3 +42,15 @@ No fourth attempt was made at the hop itself. The calibration's two levels now l
 
 The row stays unmet at every corner. The bend of the tuning curve between 4.0 and 4.05 GHz, which a calibration at 4.0 GHz cannot see, is still the likely limit.
 
+
+## Met after band search moved to 0.25 V
+
+The bend that the attempts above pointed to was removed at its source rather than calibrated around. Band search now decides at a preset of about 0.25 V, on the straight part of the tuning curves, and the pump has a range bit, so the calibration keeps its trim within 2 to 29 at every corner and N. The whole sign-off run of commit 1bbe692 (model bench, fitted to the block benches of that run) gave:
+
+| Corner | hop_ns | hop_single_ns | hop_nopd_ns |
+|---|---|---|---|
+| tt | 105 | 382.5 | 795 |
+| ss_hot | 112.5 | 170 | 922.5 |
+| ff_cold | 87.5 | 1900 | 600 |
+
+The row is met at every corner, with 7.5 ns of margin at ss_hot. The gain at the hop's midpoint and the varactor load of the tables are still those of the earlier calibration.
