@@ -90,7 +90,7 @@ The whole transistor loop was run with `make loop-full` at tt on commit cb8c9b3 
 
 ## Set-up and use
 
-You need the machine image of this project (ngspice 45 with OSDI, xschem, Verilator, Icarus, Yosys, OpenROAD and the ASAP7 kit under `$PDK_ROOT`) and the sign-off tool `signoff`, which judges every row. Python packages (numpy, pytest, matplotlib) are installed by the build when they are missing.
+You need the machine image of this project (ngspice 45 with OSDI, xschem, Verilator, Icarus, Yosys, OpenROAD and the ASAP7 kit under `$PDK_ROOT`) and the sign-off tool `signoff`, which judges every row. The Python packages (numpy, pytest and matplotlib) come from the distribution (`python3-numpy`, `python3-pytest`, `python3-matplotlib`), which `.ci/run` installs, and `make setup` tries pip only where the Python allows it.
 
 | Command | What it does |
 |---|---|
