@@ -120,8 +120,11 @@ def main():
                 centre, tolerance = expected_fields(gain * pump_scale(code, high_range, trim_start), zero)
                 sets.append(centre)
             sets.append(tolerance)
-        numbers = [f"{value:.17g}" for value in list(transition.flatten()) + list(charge)]
-        numbers += [f"{value:.9g}" for value in np.concatenate(sets)]
+        # Twelve digits for the loop, nine for the fields and six for their tolerances, which are
+        # differences of nearby fields, so that the file does not follow the last bits of one numpy build
+        numbers = [f"{value:.12g}" for value in list(transition.flatten()) + list(charge)]
+        numbers += [f"{value:.9g}" for value in np.concatenate(sets[:2])]
+        numbers += [f"{value:.6g}" for value in sets[2]]
         lines.append(" ".join([name, str(nint), str(nfrac), str(trim_start), str(latency),
                                f"{lock_phase:.6f}", f"{measured_gain:.6f}", f"{zero:.6f}",
                                f"{gain:.6f}", str(low), str(high), str(int(fail)), str(high_range)] + numbers))

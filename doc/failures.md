@@ -335,3 +335,11 @@ Ramping range within a case's DC sweep did not converge near the range inverter'
 
 ### Range assertion behind the clamp
 The model checked the modulator input after the predistortion's clamp, so a hop that clipped at 8.0 or 11.99 could never fail it. The check now reads the predistorted value ahead of the clamp. A 50 MHz hop that ends at 11.99 or 8.0 clipped there and settled in about 155 ns instead of 52.5 ns in a sampled model of the nominal loop, so the logic now takes a hop whose shaped path could leave the range with the shaping pair left out, which never overshoots its end.
+
+## Set-up
+
+### pip refused by the system's Python
+With the distribution's Python first on PATH, `make setup` fell back to `pip install`, which an externally managed Python refuses, so `.ci/run` stopped before any test. `.ci/run` now installs `python3-numpy`, `python3-pytest` and `python3-matplotlib` from the distribution, and `make setup` names them where pip is refused.
+
+### Generated test cases compared across numpy builds
+The calibration testbench's case file is checked byte for byte against a fresh run of its generator, which wrote 17 significant digits. Under the distribution's numpy 2.2.4 the last digits of the loop matrices and one tolerance differed from those under numpy 2.4.6. The generator now writes 12 digits for the loop, 9 for the predistortion fields and 6 for their tolerances, and both builds give the same file.
