@@ -302,10 +302,6 @@ def static_currents(folder, header, netlist, vdd, short):
     figures["mismatch_range"] = worst_range
     figures["mismatch_vcp_v"] = worst_vcp
 
-    # Range low keeps the names from before the range bit
-    for code in SHORT_CODES:
-        figures[f"icp_up_code{code}_ua"] = nominal[(code, 0)][0] * 1e6
-        figures[f"icp_dn_code{code}_ua"] = nominal[(code, 0)][1] * 1e6
     for select in RANGES:
         for code in SHORT_CODES:
             figures[f"icp_up_code{code}_range{select}_ua"] = nominal[(code, select)][0] * 1e6
