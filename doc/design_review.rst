@@ -18,17 +18,17 @@ First review
    * - 1
      - In lock the fdiv and fref edges coincide, so a step request handed from fref to fdiv lands in one of two cycles. One cycle of onset error turns the fref/40 bin by 9 degrees, and the trim lands at 7.5 or 13.3 MHz.
      - serious
-     - The step request is launched from a register on the falling edge of fref, so the fdiv register sees it 1.25 ns from its own edge. Calibration also takes the onset from the first cycle in which the decoded phase moves.
-     - Logic-bench cases ``cal_fdiv_offset_0`` to ``_8`` (fdiv against fref at nine offsets over one reference period, fitted gain and zero within 2%), and ``tb_calibration`` with set-point latencies of 3 and 9 cycles.
+     - The step request is launched from a register on the falling edge of fref, so the fdiv register sees it 1.25 ns from its own edge, and the calibration's windows are timed from that launch (finding 49).
+     - Logic-bench cases ``cal_fdiv_offset_0`` to ``_8`` (fdiv against fref at nine offsets over one reference period, fitted gain and zero within 2%). ``tb_calibration``'s cases with set-point latencies of 3 and 9 cycles fail, as they must for a path of another latency, and are listed misses.
    * - 2
      - A 128-cycle record cuts off the pole-zero tail at +20% R and C, so the gain reads 0.631 at ss_hot and the hop takes 128 ns.
      - serious
-     - 512 cycles a step, with gain and zero fitted by least squares against the model over the same window.
+     - 512 cycles a step. The windows' sums are read through tables made from the sampled loop over the whole schedule, tail and next step included.
      - Model bench: fitted and true gain and zero at every corner (``gain_fitted_mhz``, ``gain_true_mhz``, ``zero_fitted_khz``, ``zero_true_khz``), and the bandwidth and hop rows at ss_hot.
    * - 3
      - The 3-bit phase has no noise in simulation, so repeated steps repeat one quantisation error and averaging does not help.
      - serious
-     - The lock phase is moved by known sub-LSB offsets (a one-cycle modulus offset of 1/64) between eight up and down pairs.
+     - The lock phase is moved by known sub-LSB offsets (a one-cycle modulus offset of 1/128 toward the middle of the range) after every second pair, so each side's 16 up and down pairs see 16 positions, and the base level walks the decoded phase across the eighths.
      - Logic-bench cases ``cal_lock_phase_0`` to ``_7`` (static lock phase at eight positions within one phase step, fitted gain and zero within 2%).
    * - 4
      - With the pump at (16 + trim) x 3.6 uA the search ends at code 0 at ss_hot, and peaking after trim reaches 1.52 dB at ff_cold.
@@ -237,7 +237,7 @@ The noise bench, the redrawn leaf schematics and the wire loads were read as a r
 Review after the logic, model and lock at every corner
 -------------------------------------------------------
 
-The landed design was read as a review once the loop had locked at every corner, and the changed plan was checked again with hand models of the sampled loop. The findings keep the review's numbers. Those below are built into the design; findings 34 to 36, 38 to 45 and 49 to 53 of the same review are not built yet and are not listed here.
+The landed design was read as a review once the loop had locked at every corner, and the changed plan was checked again with hand models of the sampled loop. The findings keep the review's numbers. Those below are built into the design; findings 38 to 42, 44, 45 and 50 to 52 of the same review are not built yet and are not listed here.
 
 .. list-table::
    :header-rows: 1
@@ -253,11 +253,31 @@ The landed design was read as a review once the loop had locked at every corner,
      - serious
      - The bias cell's preset divider is 18 kOhm over 10 kOhm, which puts the search voltage at 0.24 to 0.27 V over the corners, with the nearer-band rule kept. The ring, skew and model benches choose their bands by the same rule at 0.25 V.
      - Rows ``trim_range_n8``, ``trim_range_n10``, ``trim_range_n12``, ``hop`` and ``peaking`` of the ``model`` bench and ``vctrl_preset`` of the ``pump`` bench at every corner; the model bench prints the band and lock vctrl at N = 8, 10 and 12 (``band_n8``, ``vctrl_lock_n8`` and so on).
+   * - 34
+     - The predistortion is loaded with the loop gain measured at 4.0 GHz, while over the hop to 4.05 GHz the mean gain is 3 to 7% lower. With finding 33 fixed the hop took 167.5, 162.5 and 90 ns at tt, ss_hot and ff_cold in a hand model, and 110, 122.5 and 90 ns with the gain at the hop's midpoint.
+     - serious
+     - The calibration measures one step pair below the lock point and one above it, which gives the gain at the lock point and its slope against N. Each hop's coefficients are computed at the request from the set at the calibrated N and its change per unit of N, for the gain at the hop's midpoint, and cross to the fdiv domain with the set-point. CAL_SLOPE reads the slope.
+     - Rows ``hop`` and ``calibration_midpoint_gain`` of the ``model`` bench at every corner (fitted against the blocks' gain at N = 10.0625); logic-bench case ``hop_predistortion``.
+   * - 35
+     - The calibration's tables take 250 fF of varactor on vctrl where the loop has 119 to 166 fF, so C3 over C1 in the tables is 6 to 20% off. A constant of 140 fF still leaves the fitted gain up to 1.6% off at the ends of the span.
+     - moderate
+     - The model and logic benches make the tables from the varactor and capacitor scale that the fit measures at the corner, through the table generator. The committed tables take 140 fF.
+     - Rows ``calibration_zero`` and ``calibration_gain`` of the ``model`` bench at every corner, and its ``hop`` row.
+   * - 36
+     - The calibration stores a 512-word record and simulates the loop in gates: about 14,600 flip-flops and 30 multipliers (16,310 flip-flops by the logic_size bench), which Yosys's generic synthesis did not map in 20 minutes, and an estimated idle clock power of 1.5 mW against 1.0 mW.
+     - serious
+     - Running sums over four fixed windows of each record (gain, two zero windows and the settled end), gain and zero from table columns by successive approximation over a grid of gain and zero, one shared multiplier and the serial divider, successive-approximation trim. The calibration's clock is gated off while it is idle. It holds 1707 flip-flops.
+     - Row ``calibration_size`` of the ``logic_size`` bench (Yosys, at most 2,000), rows ``calibration_gain`` and ``calibration_zero`` of the ``model`` bench at N = 8, 10 and 12 at every corner, ``tb_calibration``.
    * - 37
      - The predistorted step peaks at 3.1 times the step, so a 50 MHz hop that ends at 11.99 or 8.0 clips at the clamp and settles in about 155 ns where 52.5 ns would do unclipped, while the model's range check reads the value after the clamp and never fires.
      - moderate
      - The model checks the predistorted value ahead of the clamp. The logic takes a hop whose shaped path, reckoned as 4.5 times the hop beyond its start and 0.75 times it behind, could leave 8.0 to 11.99 with gentle shaping, which leaves out the shaping pair and never passes the end of the hop.
      - Logic-bench cases ``hop_to_11_99`` and ``hop_to_8_0`` with the modulator-input check compiled in; ``predistortion_gentle_up`` and ``_down`` of ``tb_predistortion``; the check in every model scenario.
+   * - 43
+     - Without dither the MASH at N = 10.125 repeats every 16 cycles, and through the fitted loop its tones reach -38.0 dBc at 50 MHz and -39.5 dBc at 25 MHz (-36.2 dBc at N = 10.0625), above the -40 dBc stretch row, where the model bench read -51 dBc.
+     - moderate
+     - The noise bench takes the bit-exact MASH sequence through the fitted loop. The model bench's figure was low because its records followed a history of hops, which seeds the accumulators; each record now starts from integer mode. The MASH dithers its least significant bit from a 9-bit LFSR while it runs fractional.
+     - Noise bench figures ``jitter_frac_ps``, ``mash_jitter_ps`` and ``frac_tone_dbc``; row ``fractional_spur`` of the ``model`` bench over fractions 1/256, 1/64, 1/16 and 1/8; ``tb_mash`` checks ``mash_dither_breaks_period_16`` and ``mash_dither_restarts``.
    * - 46
      - The DAC's codes 2 to 29 span 2.5 to 3 times in current, while an extracted ring runs at 0.45 to 0.8 of its schematic. In the model fitted at tt a ring gain of 0.6 times left calibration at trim 30 at N = 10 and broke its range checks at N = 8, and a pump unit of 0.7 times ended at trim 31.
      - moderate
@@ -273,4 +293,13 @@ The landed design was read as a review once the loop had locked at every corner,
      - serious
      - The measured band steps of 2.2 to 3.6% keep the lock point within about 0.06 V of the search voltage. The model bench reads the lowest and highest vctrl of lock, calibration and a 1.25% hop at N = 8, 10 and 12.
      - Rows ``vctrl_excursion_low`` and ``vctrl_excursion_high`` of the ``model`` bench at every corner (0.15 and 0.5 V, the pump's compliance).
-
+   * - 49
+     - Running-sum windows timed from the data onset slide with the lock phase: the onset moves 4 to 10 cycles within one LSB, and one cycle moves a 32-cycle gain sum by 3 to 10%.
+     - serious
+     - Windows and the expected ramp are timed from the falling-edge launch, seven cycles from the set-point to the decoded phase. The onset in the data is kept as a check that the ring follows the first step. Each window has the record's end window taken away in proportion to its length, which removes the constant error of a sampling instant off the PFD edge.
+     - Logic-bench cases ``cal_lock_phase_0`` to ``_7`` and ``cal_fdiv_offset_0`` to ``_8``, fitted gain and zero within 2%; ``tb_calibration`` case ``no_response``.
+   * - 53
+     - Two step pairs on one side of the lock point extrapolate the midpoint gain of a hop by 1.5 baselines, so two gains within 2% can put it 8% off.
+     - moderate
+     - The pairs alternate down and up about a base within 1/128 of the target, so they straddle the lock point away from the ends of the range, and the hop's midpoint lies one baseline from the base.
+     - Row ``calibration_midpoint_gain`` of the ``model`` bench at every corner.

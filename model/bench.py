@@ -49,7 +49,8 @@ MODEL_SOURCES = ("bogle_model_config.sv", "bogle_model_filter.sv", "bogle_model_
                  "bogle_model.sv")
 
 # Register map of the logic
-CTRL, NINT, NFRAC, BAND, TRIM, STATUS, CAL_GAIN, CAL_ZERO = range(8)
+CTRL, NINT, NFRAC, BAND, TRIM, STATUS, CAL_GAIN, CAL_ZERO, CAL_SLOPE = range(9)
+TABLES_PACKAGE = "bogle_calibration_tables_pkg.sv"
 CTRL_ENABLE, CTRL_FRACTIONAL, CTRL_PREDISTORTION, CTRL_CALIBRATE = 0x01, 0x02, 0x04, 0x08
 CTRL_BAND_OVERRIDE, CTRL_TRIM_OVERRIDE = 0x10, 0x20
 STATUS_LOCKED, STATUS_CAL_DONE, STATUS_CAL_FAIL = 0x01, 0x08, 0x10
@@ -209,9 +210,25 @@ def package_order(paths):
     return ordered
 
 
-def build(folder, logic=None):
+def corner_tables(params, folder):
+    """Calibration tables for the varactor load and capacitor scale fitted at the corner."""
+    sys.path.insert(0, str(ROOT / "rtl" / "gen"))
+    import calibration_tables
+    c3 = (params["c3_f"] + params["cvar_ff"] * 1e-15) / params["c1_f"]
+    cscale = params["c1_f"] / calibration_tables.C1_F
+    path = Path(folder).resolve() / "tables" / TABLES_PACKAGE
+    path.parent.mkdir(parents=True, exist_ok=True)
+    say(f"calibration tables for {params['cvar_ff']:.1f} fF of varactor and C1 of {params['c1_f'] * 1e12:.2f} pF, "
+        f"C3 over C1 {c3:.5f}")
+    calibration_tables.write_package(path, c3, params["cvar_ff"] * 1e-15, cscale)
+    return path
+
+
+def build(folder, logic=None, tables=None):
     folder = Path(folder).resolve()
     kind, sources = logic_sources(logic)
+    if tables is not None:
+        sources = [tables if path.name == TABLES_PACKAGE else path for path in sources]
     binary = folder / "obj" / "Vbogle_model"
     defines = []
     if kind == "real":
@@ -547,7 +564,7 @@ def setpoint_commands(nint, nfrac):
 
 
 def status_commands():
-    return [f"read {address}" for address in (STATUS, BAND, TRIM, CAL_GAIN, CAL_ZERO)]
+    return [f"read {address}" for address in (STATUS, BAND, TRIM, CAL_GAIN, CAL_ZERO, CAL_SLOPE)]
 
 
 def response_commands():
@@ -605,10 +622,14 @@ def measure_hops(run, label):
 
 
 def spur_commands(control):
-    commands = [f"write {CTRL} {control | CTRL_FRACTIONAL | CTRL_PREDISTORTION}"]
+    # Start each record from integer mode, which clears the modulator, as a part entering
+    # fractional mode does; a history of hops leaves the accumulators at an arbitrary seed that
+    # breaks up the pattern and hides its tones
+    commands = []
     for fraction in SPUR_FRACTIONS:
-        commands += setpoint_commands(10, fraction) + [f"wait {SPUR_SETTLE}", f"mark spur{fraction}",
-                                                       f"wait {SPUR_CYCLES}"]
+        commands += [f"write {CTRL} {control & ~CTRL_FRACTIONAL}"] + setpoint_commands(10, fraction)
+        commands += [f"wait {SPUR_SETTLE}", f"write {CTRL} {control | CTRL_FRACTIONAL | CTRL_PREDISTORTION}",
+                     f"wait {SPUR_SETTLE}", f"mark spur{fraction}", f"wait {SPUR_CYCLES}"]
     return commands
 
 
@@ -633,7 +654,8 @@ def status_of(run):
     TRIM the pump range in use in [13]."""
     return {"status": run.read(STATUS), "band": run.read(BAND) >> 8 & 31, "trim": run.read(TRIM) >> 8 & 31,
             "high_range": run.read(TRIM) >> 13 & 1,
-            "gain": run.read(CAL_GAIN), "zero": run.read(CAL_ZERO)}
+            "gain": run.read(CAL_GAIN), "zero": run.read(CAL_ZERO),
+            "slope": run.read(CAL_SLOPE) - (run.read(CAL_SLOPE) >> 15 << 16)}
 
 
 def check_assertions(run):
@@ -645,21 +667,12 @@ SCENARIO_NAMES = ("main", "untrimmed", "n8", "n12", "cal_fail", "creep")
 SCENARIO_JOBS = int(os.environ.get("BOGLE_SCENARIO_JOBS", "4"))
 
 
-def built(folder):
-    """The model that an earlier build-only run left in folder, with the kind of its logic."""
-    folder = Path(folder).resolve()
-    binary = folder / "obj" / "Vbogle_model"
-    if not binary.exists():
-        raise BenchError(f"no model was built in {folder}, see {folder / 'build.log'}")
-    return logic_sources()[0], binary
-
-
-def model_bench(params_path, folder, prebuilt=False, robustness=False):
+def model_bench(params_path, folder, robustness=False):
     """Run every scenario and return the model bench's figures and the problems met. A
     scenario that fails leaves its figures out and adds its problem."""
     params = fit.read_params(params_path)
     folder = Path(folder)
-    kind, binary = built(folder) if prebuilt else build(folder)
+    kind, binary = build(folder, tables=corner_tables(params, folder))
     control = CTRL_ENABLE | CTRL_PREDISTORTION | CTRL_CALIBRATE
     config = model_config(params)
     ready = [f"wait_ready {READY_TIMEOUT} {STATUS_CAL_FAIL}", "log 1"]
@@ -700,6 +713,18 @@ def model_bench(params_path, folder, prebuilt=False, robustness=False):
                         "gain_true_mhz": gain / 1e6,
                         "gain_true_step_mhz": step_gain / 1e6, "zero_true_khz": zero / 1e3,
                         "gain_fitted_mhz": status["gain"] / 256, "zero_fitted_khz": status["zero"] / 16})
+        figures.update(calibration_errors(status, gain, zero, 10))
+
+        # Gain at the hop's midpoint, from the fitted gain and slope and from the blocks
+        midpoint = HOP_FRACTION / 2 / 65536
+        true_midpoint, _, _ = true_loop(in_use, status["trim"], modulus=10 + midpoint, high_range=status["high_range"])
+        fitted_midpoint = (status["gain"] + status["slope"] * midpoint) / 256
+        figures.update({"gain_mid_true_mhz": true_midpoint / 1e6, "gain_mid_fitted_mhz": fitted_midpoint,
+                        "gain_mid_error_pct": (fitted_midpoint * 1e6 / true_midpoint - 1) * 100,
+                        "gain_slope_fitted_mhz": status["slope"] / 256})
+        say(f"midpoint gain at N = {10 + midpoint:.4f}: fitted {fitted_midpoint:.3f} MHz, true "
+            f"{true_midpoint / 1e6:.3f} MHz ({figures['gain_mid_error_pct']:+.2f}%), fitted slope "
+            f"{status['slope'] / 256:.2f} MHz per unit of N")
         figures["bw_mhz"], figures["peaking_db"] = measure_response(run)
         figures["hop_ns"], figures["hop_single_ns"] = measure_hops_slice(run, 0, "predistortion on")
         figures["hop_nopd_ns"], _ = measure_hops_slice(run, 1, "predistortion off")
@@ -718,9 +743,13 @@ def model_bench(params_path, folder, prebuilt=False, robustness=False):
         run = ready_run(f"n{modulus}", start_commands(kind, params, control, modulus=modulus)
                         + setpoint_commands(modulus, 0) + ready + status_commands()
                         + excursion_commands(modulus, control))
-        figures[f"trim_n{modulus}"] = status_of(run)["trim"]
-        figures[f"range_n{modulus}"] = status_of(run)["high_range"]
+        status = status_of(run)
+        figures[f"trim_n{modulus}"] = status["trim"]
+        figures[f"range_n{modulus}"] = status["high_range"]
         figures.update(excursion_figures(run, modulus))
+        gain, zero, _ = true_loop(dict(params, band_4g=status["band"]), status["trim"], modulus=modulus,
+                                  high_range=status["high_range"])
+        figures.update(calibration_errors(status, gain, zero, modulus))
 
     def trim_run_8():
         trim_run(8)
@@ -766,7 +795,7 @@ def model_bench(params_path, folder, prebuilt=False, robustness=False):
     with ThreadPoolExecutor(max_workers=SCENARIO_JOBS) as pool:
         for done in [pool.submit(chain, *steps) for steps in chains]:
             done.result()
-    summaries = [excursion_extremes] + ([robustness_figures] if robustness else [])
+    summaries = [excursion_extremes, calibration_worst] + ([robustness_figures] if robustness else [])
     for summary in summaries:
         try:
             figures.update(summary(figures))
@@ -774,6 +803,30 @@ def model_bench(params_path, folder, prebuilt=False, robustness=False):
             say(f"FAILED {error}")
             problems.append(str(error))
     return figures, problems
+
+
+def calibration_errors(status, gain_hz, zero_hz, modulus):
+    """Fitted against true gain and zero at one N, in percent."""
+    if gain_hz <= 0 or zero_hz <= 0:
+        raise BenchError(f"N = {modulus}: the true loop has gain {gain_hz} Hz and zero {zero_hz} Hz")
+    found = {f"gain_error_n{modulus}_pct": (status["gain"] / 256 * 1e6 / gain_hz - 1) * 100,
+             f"zero_error_n{modulus}_pct": (status["zero"] / 16 * 1e3 / zero_hz - 1) * 100}
+    say(f"N = {modulus}: fitted gain {status['gain'] / 256:.3f} MHz against {gain_hz / 1e6:.3f} MHz "
+        f"({found[f'gain_error_n{modulus}_pct']:+.2f}%), zero {status['zero'] / 16:.1f} kHz against "
+        f"{zero_hz / 1e3:.1f} kHz ({found[f'zero_error_n{modulus}_pct']:+.2f}%)")
+    return found
+
+
+def calibration_worst(figures):
+    """Largest fitted-against-true error of gain and of zero over N = 8, 10 and 12."""
+    worst = {}
+    for kind in ("gain", "zero"):
+        names = [f"{kind}_error_n{modulus}_pct" for modulus in EXCURSION_HOPS]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise BenchError(f"no {', '.join(missing)}, so the worst {kind} error is not printed")
+        worst[f"{kind}_error_pct"] = max(abs(figures[name]) for name in names)
+    return worst
 
 
 def excursion_extremes(figures):
@@ -948,22 +1001,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", nargs="?", help="parameter file written by model/fit.py")
     parser.add_argument("folder", help="work folder")
-    parser.add_argument("--build-only", action="store_true", help="build the model in folder and stop")
-    parser.add_argument("--prebuilt", action="store_true", help="take the model that --build-only left in folder")
     parser.add_argument("--robustness", action="store_true",
                         help="also calibrate with the ring gain and the pump unit moved from their fitted values")
     args = parser.parse_args()
     start = time.process_time()
-    if args.build_only:
-        try:
-            build(args.folder)
-        except BenchError as error:
-            sys.exit(f"model bench: {error}")
-        return
     if not args.params:
-        parser.error("the parameter file is needed unless --build-only is given")
+        parser.error("the parameter file is needed")
     try:
-        figures, problems = model_bench(args.params, args.folder, args.prebuilt, args.robustness)
+        figures, problems = model_bench(args.params, args.folder, args.robustness)
     except (BenchError, fit.FitError) as error:
         sys.exit(f"model bench: {error}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

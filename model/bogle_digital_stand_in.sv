@@ -16,7 +16,7 @@ module bogle_digital (
   input  logic        rst_n,
   input  logic [7:0]  q,
   input  logic        reg_write,
-  input  logic [2:0]  reg_address,
+  input  logic [3:0]  reg_address,
   input  logic [15:0] reg_write_data,
   output logic [15:0] reg_read_data,
   output logic [3:0]  mod,
@@ -69,15 +69,15 @@ module bogle_digital (
       request_toggle <= 1'b0;
     end else if (reg_write) begin
       case (reg_address)
-        3'd0: control <= reg_write_data[5:0];
-        3'd1: staged_nint <= reg_write_data[3:0];
-        3'd2: begin
+        4'd0: control <= reg_write_data[5:0];
+        4'd1: staged_nint <= reg_write_data[3:0];
+        4'd2: begin
           nint           <= staged_nint;
           nfrac          <= reg_write_data;
           request_toggle <= !request_toggle;
         end
-        3'd3: band_register <= reg_write_data[4:0];
-        3'd4: begin
+        4'd3: band_register <= reg_write_data[4:0];
+        4'd4: begin
           trim_register <= reg_write_data[4:0];
           range_register <= reg_write_data[5];
         end
@@ -98,13 +98,13 @@ module bogle_digital (
     end else begin
       counter <= counter + 1'b1;
       case (state)
-        3'd0: begin
+        4'd0: begin
           bias_en <= 1'b1;
           preset  <= 1'b1;
           state   <= 3'd1;
           counter <= '0;
         end
-        3'd1: begin
+        4'd1: begin
           band <= band_register;
           if (counter == 13'(PRESET_CYCLES)) begin
             preset  <= 1'b0;
@@ -113,7 +113,7 @@ module bogle_digital (
             counter <= '0;
           end
         end
-        3'd2: if (counter == 13'(LOCK_CYCLES)) begin
+        4'd2: if (counter == 13'(LOCK_CYCLES)) begin
           ready <= 1'b1;
           state <= 3'd3;
         end
@@ -147,12 +147,12 @@ module bogle_digital (
   // Register read
   always_comb
     case (reg_address)
-      3'd0: reg_read_data = {10'd0, control};
-      3'd1: reg_read_data = {12'd0, staged_nint};
-      3'd2: reg_read_data = nfrac;
-      3'd3: reg_read_data = {3'd0, band, 3'd0, band_register};
-      3'd4: reg_read_data = {2'd0, high_range, trim, 2'd0, range_register, trim_register};
-      3'd5: reg_read_data = {5'd0, state, 5'd0, !hold, 1'b0, ready};
+      4'd0: reg_read_data = {10'd0, control};
+      4'd1: reg_read_data = {12'd0, staged_nint};
+      4'd2: reg_read_data = nfrac;
+      4'd3: reg_read_data = {3'd0, band, 3'd0, band_register};
+      4'd4: reg_read_data = {2'd0, high_range, trim, 2'd0, range_register, trim_register};
+      4'd5: reg_read_data = {5'd0, state, 5'd0, !hold, 1'b0, ready};
       default: reg_read_data = 16'h0000;
     endcase
 

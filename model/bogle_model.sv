@@ -24,7 +24,7 @@ module bogle_model;
   logic        rst_n = 1'b0;
   logic [7:0]  q = 8'h0F;
   logic        reg_write = 1'b0;
-  logic [2:0]  reg_address = 3'd0;
+  logic [3:0]  reg_address = 4'd0;
   logic [15:0] reg_write_data = 16'h0000;
   logic [15:0] reg_read_data;
   logic [3:0]  mod;
@@ -390,7 +390,7 @@ module bogle_model;
         "wait_ready": begin
           count = $fscanf(handle, "%d %d", cycles, value);
           @(negedge fref);
-          reg_address = 3'd5;
+          reg_address = 4'd5;
           #(1.0);
           while (!ready && (reg_read_data & 16'(value)) == 16'h0000 && cycles > 0) begin
             @(posedge fref);
@@ -404,7 +404,7 @@ module bogle_model;
         "wait_status": begin
           count = $fscanf(handle, "%d %d", value, cycles);
           @(negedge fref);
-          reg_address = 3'd5;
+          reg_address = 4'd5;
           #(1.0);
           while ((reg_read_data & 16'(value)) == 16'h0000 && cycles > 0) begin
             @(posedge fref);
@@ -418,7 +418,7 @@ module bogle_model;
           count = $fscanf(handle, "%d %d", address, value);
           @(negedge fref);
           reg_write = 1'b1;
-          reg_address = 3'(address);
+          reg_address = 4'(address);
           reg_write_data = 16'(value);
           @(negedge fref);
           reg_write = 1'b0;
@@ -427,7 +427,7 @@ module bogle_model;
         "read": begin
           count = $fscanf(handle, "%d", address);
           @(negedge fref);
-          reg_address = 3'(address);
+          reg_address = 4'(address);
           #(1.0);
           $fwrite(log_file, "D %0d %0d %0d\n", reference_cycle, address, reg_read_data);
         end

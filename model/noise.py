@@ -241,6 +241,113 @@ def closed_loop_bandwidth(frequencies, gain):
     return float(frequencies[index] * (frequencies[index + 1] / frequencies[index]) ** share)
 
 
+# MASH sequence
+
+FRACTION_STEPS = 1 << 16
+DITHER_SEED = 0x1A5
+DITHER_BITS = 9
+DITHER_PERIOD = 511
+DITHER_ONES = 256
+MASH_RECORD = 1 << 17
+FLAT_TOP = (0.21557895, 0.41663158, 0.277263158, 0.083578947, 0.006947368)
+
+
+def dither_bits(count):
+    """Least significant bits that the MASH's nine-bit LFSR (x^9 + x^5 + 1) adds to its first accumulator."""
+    state, bits = DITHER_SEED, np.empty(count, dtype=int)
+    for index in range(count):
+        bits[index] = state & 1
+        state = (state << 1 | (state >> 8 ^ state >> 4) & 1) & ((1 << DITHER_BITS) - 1)
+    return bits
+
+
+def mash_sequence(fraction, count, dither=True):
+    """MASH 1-1-1 output, -3 to +4, bit for bit as the logic's bogle_mash gives it from cleared accumulators."""
+    if not isinstance(fraction, (int, np.integer)) or not 0 <= fraction < FRACTION_STEPS:
+        raise NoiseError(f"the fraction {fraction} is not a whole number of 0 to 65535")
+    if not isinstance(count, (int, np.integer)) or count < 1:
+        raise NoiseError(f"a sequence of {count} cycles cannot be made")
+    bits = dither_bits(count).tolist() if dither else [0] * count
+    first = second = third = 0
+    carry2_delayed = carry3_delayed = carry3_delayed2 = 0
+    output = np.empty(count, dtype=int)
+    for index in range(count):
+        sum1 = first + int(fraction) + bits[index]
+        sum2 = second + sum1 % FRACTION_STEPS
+        sum3 = third + sum2 % FRACTION_STEPS
+        carry1, carry2, carry3 = sum1 // FRACTION_STEPS, sum2 // FRACTION_STEPS, sum3 // FRACTION_STEPS
+        output[index] = carry1 + carry2 - carry2_delayed + carry3 - 2 * carry3_delayed + carry3_delayed2
+        first, second, third = sum1 % FRACTION_STEPS, sum2 % FRACTION_STEPS, sum3 % FRACTION_STEPS
+        carry2_delayed, carry3_delayed2, carry3_delayed = carry2, carry3_delayed, carry3
+    return output
+
+
+def mash_mean(fraction, dither=True):
+    """Long-run mean of the MASH output: the fraction, and with the dither 256 ones in every 511 cycles of
+    its LFSR on top of it."""
+    return (fraction + (DITHER_ONES / DITHER_PERIOD if dither else 0.0)) / FRACTION_STEPS
+
+
+def divider_phase(sequence, mean):
+    """Phase error of the divider (output cycles) at each reference edge, the running sum of the
+    modulus offset from its long-run mean, since the mean is a frequency and not noise."""
+    return np.cumsum(np.asarray(sequence, dtype=float) - mean)
+
+
+def phase_lines(phase, fref):
+    """Frequency (Hz) and peak amplitude of each bin of a phase record under a flat-top window, and
+    the window's noise bandwidth in bins."""
+    phase = np.asarray(phase, dtype=float)
+    if len(phase) < 256 or not np.all(np.isfinite(phase)):
+        raise NoiseError("a phase record needs 256 finite samples or more")
+    angle = 2 * math.pi * np.arange(len(phase)) / len(phase)
+    window = sum((-1) ** order * weight * np.cos(order * angle) for order, weight in enumerate(FLAT_TOP))
+    amplitude = 2 * np.abs(np.fft.rfft((phase - np.mean(phase)) * window)) / np.sum(window)
+    bandwidth = len(phase) * np.sum(window ** 2) / np.sum(window) ** 2
+    return np.fft.rfftfreq(len(phase), 1 / fref), amplitude, bandwidth
+
+
+def sequence_output(amplitude, gain):
+    """Output phase (rad) of each line of the divider's phase error (output cycles), low-passed by the loop."""
+    return 2 * math.pi * np.asarray(amplitude) * np.abs(np.asarray(gain) / (1 + np.asarray(gain)))
+
+
+def largest_tone(frequencies, tones, low, high):
+    """Largest sideband (dBc) of the output phase lines between low and high, and its frequency (Hz)."""
+    frequencies, tones = np.asarray(frequencies, dtype=float), np.asarray(tones, dtype=float)
+    chosen = np.nonzero((frequencies >= low) & (frequencies <= high))[0]
+    if not len(chosen):
+        raise NoiseError(f"no line lies between {low:.4g} and {high:.4g} Hz")
+    index = chosen[np.argmax(tones[chosen])]
+    return 20 * math.log10(max(tones[index] / 2, 1e-30)), float(frequencies[index])
+
+
+def tone_power(frequencies, tones, bandwidth, low, high):
+    """Power (rad^2) of the output phase lines between low and high, the window's noise bandwidth taken out."""
+    chosen = (np.asarray(frequencies) >= low) & (np.asarray(frequencies) <= high)
+    return float(np.sum(np.asarray(tones)[chosen] ** 2 / 2) / bandwidth)
+
+
+def mash_lines(fraction, fref, gain_at, dither=True, count=MASH_RECORD):
+    """Output phase lines (rad) of the bit-exact MASH through the loop, gain_at giving the open-loop
+    gain at the lines' frequencies, with their frequencies and the window's noise bandwidth."""
+    sequence = mash_sequence(fraction, count, dither)
+    frequencies, amplitude, bandwidth = phase_lines(divider_phase(sequence, mash_mean(fraction, dither)), fref)
+    lines = frequencies[1:]
+    return lines, sequence_output(amplitude[1:], gain_at(lines)), bandwidth
+
+
+def mash_figures(fraction, integer, fref, icp, kv, passives, varactor, low, high, dither=True):
+    """Largest tone (dBc) and its frequency (Hz), and the jitter (ps) of the bit-exact MASH at
+    N = integer + fraction / 2^16, through the continuous-time loop."""
+    modulus = integer + fraction / FRACTION_STEPS
+    frequencies, tones, bandwidth = mash_lines(
+        fraction, fref, lambda lines: open_loop(lines, icp, kv, modulus, passives, varactor), dither)
+    level, frequency = largest_tone(frequencies, tones, low, high)
+    jitter = math.sqrt(tone_power(frequencies, tones, bandwidth, low, high)) / (2 * math.pi * modulus * fref) * 1e12
+    return level, frequency, jitter
+
+
 # Integration
 
 def value_at(frequencies, spectrum, frequency):

@@ -23,34 +23,41 @@ module bogle_calibration
   output logic                        fail,
   output logic [15:0]                 fitted_gain,
   output logic [15:0]                 fitted_zero,
-  output logic [COEFFICIENT_BITS-1:0] coefficients
+  output logic signed [15:0]          fitted_slope,
+  output logic [19:0]                 calibrated_n,
+  output logic [COEFFICIENT_BITS-1:0] coefficients,
+  output logic [COEFFICIENT_BITS-1:0] coefficient_slopes
 );
 
-  // Timing of one pair of steps, in reference cycles
-  localparam int RECORD = 512;
-  localparam int PERIOD = 2 * RECORD + 128;
-  localparam int PAIRS = 8;
-  localparam int SETTLE = 1024;
-  localparam int ITERATIONS = 8;
-  localparam int REFIT_ITERATIONS = 4;
-  localparam int SECOND_ITERATIONS = 3;
-  localparam int SIMULATIONS = 10;
+  localparam int PERIOD = 2 * RECORD + GAP;
+  localparam int ITERATIONS = 4;
+  localparam int INDEX_FRACTION = 10;
+  localparam int ONSET_LIMIT = 60;
+  localparam int RELEASE_CYCLES = 4096;
+  localparam int COEFFICIENT_LIMIT = 2 ** (COEFFICIENT_WIDTH - 1) - 1;
 
-  // Fixed-point scales: phase in eighths with 16 (record) or 20 (model) fraction bits
-  localparam logic signed [31:0] HALF = 32'sd1 <<< 19;
-  localparam logic signed [31:0] EIGHTH = 32'sd1 <<< 17;
-  localparam logic signed [23:0] RECORD_HALF = 24'sd1 <<< 15;
-  localparam logic signed [23:0] ONE_EIGHTH = 24'sd1 <<< 16;
-  localparam logic [19:0] INTEGER_OFFSET = 20'h00200;
-  localparam logic [19:0] HALF_STEP = 20'h00800;
+  // Levels in units of 1/65536
+  localparam logic [19:0] STEP_SIZE = 20'h01000;
+  localparam logic [19:0] DITHER_SIZE = 20'h00200;
   localparam logic [19:0] LEVEL_LOW = 20'h80000;
   localparam logic [19:0] LEVEL_HIGH = 20'hBFD70;
-  localparam int ONSET_LIMIT = 60;
-  localparam int COEFFICIENT_LIMIT = 2 ** (COEFFICIENT_WIDTH - 1) - 1;
-  localparam int GAIN_MINIMUM = NOMINAL_GAIN / 8;
-  localparam int GAIN_MAXIMUM = NOMINAL_GAIN * 8;
-  localparam int ZERO_HIGH = ZERO_LOW + SEGMENTS * ZERO_STEP - 1;
-  localparam int ZERO_STEP_BITS = $clog2(ZERO_STEP);
+  localparam logic [19:0] LEVEL_MIDDLE = 20'hA0000;
+  localparam logic [19:0] INTEGER_TOP = 20'hC0000;
+  localparam logic [19:0] CENTRE_LOW = LEVEL_LOW + STEP_SIZE + 20'h00200;
+  localparam logic [19:0] CENTRE_HIGH = LEVEL_HIGH - STEP_SIZE - 20'h00200;
+  localparam logic [9:0]  WALK = 10'd384;
+
+  // Expected phase increments in eighths with 13 fraction bits
+  localparam logic [15:0] EXPECTED_STEP = 16'd4096;
+  localparam logic [15:0] EXPECTED_DITHER = 16'd512;
+  localparam logic signed [23:0] ONSET_THRESHOLD = 24'sd16384;
+  localparam logic signed [23:0] FOLLOW_LIMIT = 24'sd262144;
+  localparam int DRIFT_CYCLES = 64;
+
+  // Grid search limits, in node indices with 10 fraction bits
+  localparam logic [14:0] GAIN_TOP = 15'((GAIN_NODES - 1) << INDEX_FRACTION);
+  localparam logic [13:0] ZERO_TOP = 14'((ZERO_NODES - 1) << INDEX_FRACTION);
+  localparam logic [13:0] ZERO_START = 14'(7 << INDEX_FRACTION);
 
   // Pump current in quarters of the unit: (10 + trim) times 0.75 or 2
   localparam int LOW_RANGE_QUARTERS = 3;
@@ -58,329 +65,111 @@ module bogle_calibration
   localparam logic [4:0] LOWEST_CODE = 5'd2;
   localparam logic [4:0] HIGHEST_CODE = 5'd29;
 
-  typedef enum logic [4:0] {
-    IDLE, SETTLING, MEASURING, SETUP, SIMULATING, SOLVING, DIVIDE_GAIN, DIVIDE_ZERO, UPDATE,
-    SCALE, TABLES, TRIM_SEARCH, TRIM_NEAREST, RESTART, OUTPUT_GAIN, COEFFICIENTS,
-    FINISHED
+  typedef enum logic [3:0] {
+    IDLE, SETTLING, MEASURING, RATIO, SEARCH, CONVERT, COMBINE, TABLES, TRIM_SEARCH, TRIM_NEAREST,
+    OUTPUT_GAIN, COEFFICIENTS, RELEASE, FINISHED
   } state_t;
 
   state_t state;
 
   // Set-point of the run
-  logic [19:0] base;
-  logic [19:0] target_n;
-  logic        direction_down;
-  logic [15:0] base_fraction;
+  logic [19:0] requested, centre, base, target_n;
+  logic        dither_down;
 
   // Measurement
-  logic [3:0]  pair;
-  logic [10:0] cycle;
+  logic [11:0] count;
+  logic [4:0]  pair;
   logic signed [15:0] phase_previous;
-  logic signed [23:0] record_phase;
-  logic [9:0]  onset;
+  logic signed [23:0] residual, onset_phase, drift;
   logic        onset_found;
-  logic signed [15:0] record_sum [RECORD];
-  logic [8:0]  record_index;
-  logic        recording, record_down;
-  logic signed [31:0] settle_drift;
+  logic [2:0]  history [LATENCY];
+  logic signed [27:0] sums [2][4];
+  logic signed [27:0] gain_sum, first_sum, second_sum;
 
-  // Fit state
-  logic [31:0] gain, zero;
-  logic [5:0]  latency;
-  logic [3:0]  iteration;
-  logic [1:0]  fit_pass;
-  logic [31:0] best_gain, best_zero, centre_gain, centre_zero;
-  logic [5:0]  best_latency, centre_latency;
-  logic signed [63:0] best_error;
-  logic [1:0]  set_index;
-  logic signed [31:0] set_gain [3];
-  logic signed [31:0] set_input [3][3];
-  logic signed [31:0] set_output [3][2];
-  logic signed [31:0] set_decay [3][2];
-  logic signed [31:0] mode [SIMULATIONS][3];
-  logic signed [31:0] model_phase [SIMULATIONS];
-  logic signed [31:0] model_input [SIMULATIONS];
-  logic signed [31:0] model_start [SIMULATIONS];
-  logic signed [31:0] observed [SIMULATIONS];
-  logic [11:0] step_count;
-  logic [3:0]  slot;
-  logic signed [47:0] sum_11, sum_12, sum_22, sum_1r, sum_2r;
-  logic signed [31:0] sum_1, sum_2;
-  logic signed [39:0] sum_r [3];
-  logic signed [63:0] sum_rr [3];
-  logic signed [95:0] numerator_gain, numerator_zero, determinant;
-  logic signed [31:0] update_gain, update_zero;
+  // Search
+  logic        side, searching_zero;
+  logic [1:0]  micro;
+  logic [2:0]  iteration;
+  logic [3:0]  bit_index;
+  logic [14:0] gain_index, gain_trial;
+  logic [13:0] zero_index, zero_trial;
+  logic signed [31:0] measured_sum, measured_ratio, lower_value, upper_value;
+  logic [31:0] side_gain [2];
+  logic [31:0] side_zero [2];
+  logic [13:0] side_index [2];
 
   // Results
-  logic [31:0] gain_target, gain_out;
+  logic [31:0] zero, gain_target, gain_out, table_low, table_target, table_high;
+  logic signed [31:0] slope, slope_out;
+  logic [13:0] zero_mean;
   logic [4:0]  trim_code, trim_reference;
-  logic        range_code, range_reference, range_switched;
-  logic        second_pass;
-  logic [2:0]  bit_index;
-  logic [31:0] table_low, table_target, table_high;
+  logic [2:0]  trim_bit;
+  logic        range_code, range_reference, range_switched, second_pass;
   logic [2:0]  field_index;
-  logic signed [31:0] field_value;
-  logic signed [COEFFICIENT_WIDTH-1:0] field [COEFFICIENT_FIELDS];
+  logic        failed;
+  logic signed [31:0] field_value, field_slope;
+  logic [19:0] weight_ratio;
 
-  // Shared divider
+  // Shared divider and multiplier
   logic        divide_start, divide_busy, divide_done, waiting;
-  logic [95:0] dividend, divisor, quotient;
+  logic [47:0] dividend, divisor;
+  logic [47:0] quotient;
+  logic signed [31:0] quotient_limited;
+  logic signed [31:0] multiplier_a, multiplier_b;
+  logic signed [63:0] product;
 
-  bogle_calibration_divider #(.WIDTH(96)) divider (
+  bogle_calibration_divider #(.WIDTH(48)) divider (
     .clk(fref), .rst_n(rst_n), .start(divide_start),
     .dividend(dividend), .divisor(divisor), .busy(divide_busy), .quotient(quotient)
   );
 
   assign divide_done = waiting && !divide_start && !divide_busy;
+  assign quotient_limited = |quotient[47:31] ? 32'sh7FFFFFFF : $signed(quotient[31:0]);
+  assign product = 64'(multiplier_a) * 64'(multiplier_b);
 
   // Pump current of a code in quarters of the unit
   function automatic logic [8:0] weight(input logic [4:0] code, input logic high);
     return 9'(10 + code) * 9'(high ? HIGH_RANGE_QUARTERS : LOW_RANGE_QUARTERS);
   endfunction
 
-  // Limit a fitted step to half the parameter, 32 sixty-fourths
-  function automatic logic signed [31:0] limit_step(input logic [95:0] magnitude, input logic negative);
-    logic signed [31:0] limited;
-    limited = magnitude > 96'(32 * 256) ? 32'sd8192 : 32'(magnitude);
-    return negative ? -limited : limited;
-  endfunction
-
-  // Interpolate one table at the zero
-  function automatic logic signed [31:0] interpolate(input logic [4:0] column, input logic [31:0] at);
-    logic [31:0] offset;
-    logic [5:0]  index;
-    logic signed [31:0] lower, upper;
-    logic signed [63:0] slope;
-    offset = at - 32'(ZERO_LOW);
-    index = 6'(offset >> ZERO_STEP_BITS);
-    if (index >= 6'(SEGMENTS)) index = 6'(SEGMENTS - 1);
-    lower = table_entry(column, index);
-    upper = table_entry(column, index + 6'd1);
-    slope = 64'(upper - lower) * $signed({32'd0, offset - 32'(index) * 32'(ZERO_STEP)});
-    return lower + 32'(slope >>> ZERO_STEP_BITS);
-  endfunction
-
-  function automatic logic signed [31:0] scale24(input logic signed [31:0] x, input logic signed [31:0] y);
-    logic signed [63:0] product;
-    product = 64'(x) * 64'(y);
-    return 32'(product >>> FRACTION_BITS);
+  function automatic logic signed [31:0] grid_entry(input logic ratio, input logic [4:0] gain,
+                                                    input logic [3:0] zero_node_index);
+    return ratio ? ratio_entry(gain, zero_node_index) : sum_entry(gain, zero_node_index);
   endfunction
 
   function automatic logic [15:0] saturate16(input logic [63:0] value);
     return value > 64'hFFFF ? 16'hFFFF : value[15:0];
   endfunction
 
-  function automatic logic [31:0] clamp_zero(input logic signed [32:0] value);
-    if (value < 33'(ZERO_LOW)) return 32'(ZERO_LOW);
-    if (value > 33'(ZERO_HIGH)) return 32'(ZERO_HIGH);
-    return value[31:0];
+  function automatic logic signed [COEFFICIENT_WIDTH-1:0] coefficient(input logic signed [63:0] value);
+    if (value > 64'(COEFFICIENT_LIMIT)) return COEFFICIENT_WIDTH'(COEFFICIENT_LIMIT);
+    if (value < -64'(COEFFICIENT_LIMIT)) return COEFFICIENT_WIDTH'(-COEFFICIENT_LIMIT);
+    return COEFFICIENT_WIDTH'(value);
   endfunction
 
-  function automatic logic [31:0] clamp_gain(input logic signed [32:0] value);
-    if (value < 33'(GAIN_MINIMUM)) return 32'(GAIN_MINIMUM);
-    if (value > 33'(GAIN_MAXIMUM)) return 32'(GAIN_MAXIMUM);
-    return value[31:0];
-  endfunction
+  // Place the levels about the target, a step inside the range at its ends, with a fraction
+  // 3/512 past a multiple of 1/64. The decoded phase then walks across the eighths during a
+  // record, so that its rounding averages out, which a fraction of a whole eighth would not do.
+  assign requested = nint >= 4'd12 ? INTEGER_TOP : {nint, nfrac};
+  assign centre = requested < CENTRE_LOW ? CENTRE_LOW : requested > CENTRE_HIGH ? CENTRE_HIGH : requested;
 
-  // Step and dither schedule of the model, in eighths with 20 fraction bits
-  function automatic logic signed [31:0] schedule(input int count, input int delay);
-    int position;
-    position = count >= PERIOD ? count - PERIOD : count;
-    if (position >= delay && position < delay + RECORD) return HALF;
-    if (position == delay + 2 * RECORD) return EIGHTH;
-    return 32'sd0;
-  endfunction
-
-  // One table lookup a cycle, for the model sets and for the trim search
-  logic [2:0]  setup_step;
-  logic [4:0]  lookup_column;
-  logic [31:0] lookup_zero, set_zero, set_gain_value;
-  logic signed [31:0] lookup_value, held_mean;
-
-  always_comb begin
-    set_zero = set_index == 2'd2 ? zero + (zero >> 6) : zero;
-    set_gain_value = set_index == 2'd1 ? gain + (gain >> 6) : gain;
-    lookup_zero = state == SETUP ? set_zero : zero;
-    unique case ({state == SETUP, setup_step})
-      {1'b1, 3'd0}: lookup_column = DECAY1;
-      {1'b1, 3'd1}: lookup_column = DECAY2;
-      {1'b1, 3'd2}: lookup_column = MEAN1;
-      {1'b1, 3'd3}: lookup_column = MEAN2;
-      {1'b0, 3'd0}: lookup_column = GAIN_LOW;
-      {1'b0, 3'd1}: lookup_column = GAIN_TARGET;
-      default:      lookup_column = GAIN_HIGH;
-    endcase
-    if (state == COEFFICIENTS)
-      lookup_column = setup_step == 3'd1 ? PAIR_C0_SLOPE + 5'(field_index) : PAIR_C0 + 5'(field_index);
-    lookup_value = interpolate(lookup_column, lookup_zero);
-  end
-
-  // Set-point of the calibration
-  logic [19:0] requested, upper_level, lower_level, start_level, start_base;
-  logic [21:0] level_sum;
-  assign requested = {nint, nfrac};
-
-  // Place the two levels half a step either side of the target where the range allows, so the
-  // step reads the tuning slope at the target and not its mean over a whole step to one side.
-  // At the ends of the range the levels start at the end. Integer mode N = 12 runs at 11.99.
-  assign upper_level = requested > LEVEL_HIGH - HALF_STEP ? LEVEL_HIGH : requested + HALF_STEP;
-  assign lower_level = requested < LEVEL_LOW + HALF_STEP ? LEVEL_LOW : requested - HALF_STEP;
-  assign start_level = nint >= 4'd12 ? LEVEL_HIGH : nint >= 4'd10 ? upper_level : lower_level;
-
-  // Keep the modulator running at a level with a zero fraction, 1/128 toward the middle of the
-  // range. With a zero fraction the accumulators stand still, so the one-cycle dither would stay
-  // inside them and the lock phase would never move.
-  always_comb begin
-    start_base = start_level;
-    if (start_level[15:0] == 16'd0)
-      start_base = nint >= 4'd10 ? start_level - INTEGER_OFFSET : start_level + INTEGER_OFFSET;
-  end
-  assign level_sum = direction_down ? {1'b0, base, 1'b0} - 22'h01000 : {1'b0, base, 1'b0} + 22'h01000;
-
-  // Model step in two stages, so each cycle holds one multiplier level
-  // The first stage takes the pump charge of one simulation while the second integrates the
-  // one before it. A simulation is read again eleven cycles later, long after both writes.
-  logic [3:0]  simulation;
-  logic [2:0]  candidate;
-  logic [1:0]  set;
-  int          delay;
-  int          count;
-  logic signed [31:0] input_next, error, impulse [3], increment;
-  logic signed [31:0] mode_next [3];
-  logic signed [63:0] phase_step;
-  logic        stage_valid;
-  logic [3:0]  stage_simulation;
-  logic [1:0]  stage_set;
-  logic signed [31:0] stage_impulse [3];
-
-  always_comb begin
-    simulation = slot;
-    candidate = 3'(slot >> 1);
-    set = candidate == 3'd1 ? 2'd1 : candidate == 3'd2 ? 2'd2 : 2'd0;
-    delay = int'(latency) + (candidate == 3'd3 ? -1 : candidate == 3'd4 ? 1 : 0);
-    count = int'(step_count) + (slot[0] ? RECORD : 0);
-    input_next = model_input[simulation] + schedule(count, delay);
-    error = input_next - model_phase[simulation];
-    for (int i = 0; i < 3; i++)
-      impulse[i] = mode[simulation][i] + scale24(set_input[set][i], error);
-  end
-
-  always_comb begin
-    phase_step = 64'(set_gain[stage_set]) * 64'(stage_impulse[0])
-               + 64'(set_output[stage_set][0]) * 64'(stage_impulse[1])
-               + 64'(set_output[stage_set][1]) * 64'(stage_impulse[2]);
-    increment = 32'(phase_step >>> FRACTION_BITS);
-    mode_next[0] = stage_impulse[0];
-    mode_next[1] = scale24(set_decay[stage_set][0], stage_impulse[1]);
-    mode_next[2] = scale24(set_decay[stage_set][1], stage_impulse[2]);
-  end
-
-  // Residuals and differences of one record position, in eighths with 14 fraction bits
-  logic signed [31:0] model_value [5];
-  logic signed [31:0] data_value;
-  logic signed [31:0] residual [3];
-  logic signed [31:0] difference_gain, difference_zero;
-  logic [8:0] position;
-
-  always_comb begin
-    position = 9'(step_count - 12'(PERIOD));
-    for (int c = 0; c < 5; c++)
-      model_value[c] = ((observed[2*c] - model_start[2*c] - $signed({23'd0, position}) * HALF)
-                        - (observed[2*c+1] - model_start[2*c+1])) >>> 1;
-    data_value = 32'(record_sum[position]) <<< 4;
-    residual[0] = data_value - (model_value[0] >>> 6);
-    residual[1] = data_value - (model_value[3] >>> 6);
-    residual[2] = data_value - (model_value[4] >>> 6);
-    difference_gain = (model_value[1] - model_value[0]) >>> 6;
-    difference_zero = (model_value[2] - model_value[0]) >>> 6;
-  end
-
-  // One product of the normal equations a cycle
-  logic signed [31:0] held_gain_difference, held_zero_difference;
-  logic signed [31:0] held_residual [3];
-  logic               accumulate_pending;
-  logic signed [31:0] accumulate_a, accumulate_b;
-  logic signed [63:0] accumulate_product;
-
-  always_comb begin
-    unique case (slot)
-      4'd0:    begin accumulate_a = held_gain_difference; accumulate_b = held_gain_difference; end
-      4'd1:    begin accumulate_a = held_gain_difference; accumulate_b = held_zero_difference; end
-      4'd2:    begin accumulate_a = held_zero_difference; accumulate_b = held_zero_difference; end
-      4'd3:    begin accumulate_a = held_gain_difference; accumulate_b = held_residual[0];     end
-      4'd4:    begin accumulate_a = held_zero_difference; accumulate_b = held_residual[0];     end
-      4'd5:    begin accumulate_a = held_residual[0];     accumulate_b = held_residual[0];     end
-      4'd6:    begin accumulate_a = held_residual[1];     accumulate_b = held_residual[1];     end
-      default: begin accumulate_a = held_residual[2];     accumulate_b = held_residual[2];     end
-    endcase
-    accumulate_product = 64'(accumulate_a) * 64'(accumulate_b);
-  end
-
-  // Centred normal equations and their 2x2 solution, one product a cycle
-  logic [3:0]  solve_step;
-  logic signed [63:0] multiplier_a, multiplier_b;
-  logic signed [127:0] product;
-  logic signed [63:0] centred_11, centred_12, centred_22, centred_1r, centred_2r;
-  logic signed [63:0] centred_rr [3];
-  logic signed [95:0] partial;
-
-  always_comb begin
-    unique case (solve_step)
-      4'd0:    begin multiplier_a = 64'(sum_1);      multiplier_b = 64'(sum_1);      end
-      4'd1:    begin multiplier_a = 64'(sum_1);      multiplier_b = 64'(sum_2);      end
-      4'd2:    begin multiplier_a = 64'(sum_2);      multiplier_b = 64'(sum_2);      end
-      4'd3:    begin multiplier_a = 64'(sum_1);      multiplier_b = 64'(sum_r[0]);   end
-      4'd4:    begin multiplier_a = 64'(sum_2);      multiplier_b = 64'(sum_r[0]);   end
-      4'd5:    begin multiplier_a = 64'(sum_r[0]);   multiplier_b = 64'(sum_r[0]);   end
-      4'd6:    begin multiplier_a = 64'(sum_r[1]);   multiplier_b = 64'(sum_r[1]);   end
-      4'd7:    begin multiplier_a = 64'(sum_r[2]);   multiplier_b = 64'(sum_r[2]);   end
-      4'd8:    begin multiplier_a = 64'(centred_11); multiplier_b = 64'(centred_22); end
-      4'd9:    begin multiplier_a = 64'(centred_12); multiplier_b = 64'(centred_12); end
-      4'd10:   begin multiplier_a = 64'(centred_22); multiplier_b = 64'(centred_1r); end
-      4'd11:   begin multiplier_a = 64'(centred_12); multiplier_b = 64'(centred_2r); end
-      4'd12:   begin multiplier_a = 64'(centred_11); multiplier_b = 64'(centred_2r); end
-      default: begin multiplier_a = 64'(centred_12); multiplier_b = 64'(centred_1r); end
-    endcase
-    product = 128'(multiplier_a) * 128'(multiplier_b);
-  end
-
-  // Decoded phase increment with the expected ramp removed, wrapped to -4 to +4 eighths
-  logic signed [23:0] expected, phase_increment;
-  logic [18:0] wrapped;
-
-  always_comb begin
-    expected = 24'({base_fraction, 3'b000});
-    if (record_down) expected = direction_down ? expected - RECORD_HALF : expected + RECORD_HALF;
-    wrapped = 19'({phase - phase_previous, 16'd0} - {5'd0, expected[18:0]});
-    phase_increment = 24'($signed(wrapped));
-  end
-
-  logic signed [23:0] record_phase_next, record_value;
-  assign record_phase_next = record_phase + phase_increment;
-
-  // Remove the drift that the settling time saw from the phase that the onset is taken from
-  // A ring that does not follow the divider drifts by its frequency error, and a drift toward
-  // the step would pass for a response. The drift cancels between the records of a pair.
-  logic signed [31:0] drift_rate, drift_sum, onset_phase;
-  assign drift_rate = settle_drift >>> $clog2(SETTLE / 2);
-  assign drift_sum = drift_rate * $signed({23'd0, record_index + 9'd1});
-  assign onset_phase = 32'(record_phase_next) - drift_sum;
-  assign record_value = ((record_down == direction_down) ? record_phase_next : -record_phase_next)
-                        - 24'(record_index + 9'd1) * RECORD_HALF;
-
-  // Set-point while busy
+  // Set-point offset of a pair position: the step away, then the dither after each up pair
+  logic [2:0]  offset_code;
   logic [19:0] setpoint;
-  logic [19:0] step_size;
-  assign step_size = 20'h01000;
 
   always_comb begin
-    setpoint = base;
+    offset_code = 3'b000;
     if (state == MEASURING) begin
-      if (cycle < 11'(RECORD))
-        setpoint = direction_down ? base - step_size : base + step_size;
-      else if (cycle == 11'(2 * RECORD))
-        setpoint = direction_down ? base - 20'h00400 : base + 20'h00400;
+      if (count < 12'(RECORD)) offset_code = {1'b1, 1'b0, !pair[0]};
+      else if (count == 12'(2 * RECORD) && pair[0]) offset_code = {1'b1, 1'b1, dither_down};
     end
+    unique case (offset_code[1:0])
+      2'b00:   setpoint = base + STEP_SIZE;
+      2'b01:   setpoint = base - STEP_SIZE;
+      2'b10:   setpoint = base + DITHER_SIZE;
+      default: setpoint = base - DITHER_SIZE;
+    endcase
+    if (!offset_code[2]) setpoint = base;
   end
 
   assign setpoint_int = busy ? setpoint[19:16] : nint;
@@ -388,111 +177,259 @@ module bogle_calibration
   assign sample_enable = state == SETTLING || state == MEASURING;
   assign busy = state != IDLE && state != FINISHED;
 
+  // Residual phase: decoded increment less the expected one, wrapped to -4 to +4 eighths
+  logic [15:0] expected, expected_offset;
+  logic signed [15:0] increment, raw_increment;
+  logic signed [23:0] residual_next, onset_next;
+
+  always_comb begin
+    unique case (history[LATENCY-1])
+      3'b100:  expected_offset = EXPECTED_STEP;
+      3'b101:  expected_offset = -EXPECTED_STEP;
+      3'b110:  expected_offset = EXPECTED_DITHER;
+      3'b111:  expected_offset = -EXPECTED_DITHER;
+      default: expected_offset = '0;
+    endcase
+    expected = base[15:0] + expected_offset;
+    increment = $signed({16'(phase - phase_previous)} << 13) - $signed(expected);
+    raw_increment = $signed({16'(phase - phase_previous)} << 13) - $signed(base[15:0]);
+    residual_next = residual + 24'(increment);
+    onset_next = onset_phase + 24'(raw_increment) - (drift >>> $clog2(DRIFT_CYCLES));
+  end
+
+  // Window of the present position
+  logic [11:0] position;
+  logic        away, in_record, end_window;
+  logic [1:0]  window;
+
+  always_comb begin
+    away = count < 12'(RECORD + LATENCY);
+    position = away ? count - 12'(LATENCY) : count - 12'(RECORD + LATENCY);
+    in_record = count >= 12'(LATENCY) && count < 12'(2 * RECORD + LATENCY);
+    end_window = position >= 12'(WINDOW3_FIRST) && position < 12'(WINDOW3_LAST);
+    if (position >= 12'(WINDOW0_FIRST) && position < 12'(WINDOW0_LAST)) window = 2'd0;
+    else if (position >= 12'(WINDOW1_FIRST) && position < 12'(WINDOW1_LAST)) window = 2'd1;
+    else if (position >= 12'(WINDOW2_FIRST) && position < 12'(WINDOW2_LAST)) window = 2'd2;
+    else window = 2'd3;
+  end
+
+  // Window sums of a side less the end window's in proportion to their lengths of 32, 128, 256 and
+  // 64 cycles. A sampling instant that leads the PFD edge by part of a cycle reads the ring early by
+  // that part of its frequency step, an error that stays constant from the step on.
+  assign gain_sum = sums[side][0] - (sums[side][3] >>> 1);
+  assign first_sum = sums[side][1] - (sums[side][3] <<< 1);
+  assign second_sum = sums[side][2] - (sums[side][3] <<< 2);
+
+  // Bilinear point of the search: the trial on the axis searched, the kept index on the other
+  logic [14:0] point_gain;
+  logic [13:0] point_zero;
+  logic [4:0]  node_gain;
+  logic [3:0]  node_zero;
+  logic signed [31:0] gain_fraction, zero_fraction;
+
+  always_comb begin
+    point_gain = state == SEARCH && !searching_zero ? gain_trial : gain_index;
+    point_zero = state == SEARCH && searching_zero ? zero_trial : zero_index;
+    if (state == TABLES || state == COEFFICIENTS) point_zero = zero_mean;
+    node_gain = point_gain[14:10];
+    node_zero = point_zero[13:10];
+    gain_fraction = 32'(point_gain[9:0]);
+    zero_fraction = 32'(point_zero[9:0]);
+  end
+
+  // Table reads of the present step
+  logic [3:0]  column;
+  logic signed [31:0] column_low, column_high;
+  logic signed [31:0] grid_low, grid_high;
+  logic [4:0]  grid_row;
+
+  always_comb begin
+    grid_row = micro == 2'd0 ? node_gain : node_gain + 5'd1;
+    grid_low = grid_entry(searching_zero, grid_row, node_zero);
+    grid_high = grid_entry(searching_zero, grid_row, node_zero + 4'd1);
+    unique case (state)
+      TABLES:       column = micro == 2'd0 ? GAIN_LOW : micro == 2'd1 ? GAIN_TARGET : GAIN_HIGH;
+      COEFFICIENTS: column = micro == 2'd0 ? PAIR_C0 + 4'(field_index) : PAIR_C0_SLOPE + 4'(field_index);
+      default:      column = GAIN_LOW;
+    endcase
+    column_low = column_entry(column, node_zero);
+    column_high = column_entry(column, node_zero + 4'd1);
+  end
+
+  // Multiplier operands
+  logic signed [31:0] difference_gain, offset_from_base;
+  assign difference_gain = $signed(side_gain[1]) - $signed(side_gain[0]);
+  assign offset_from_base = $signed({12'd0, target_n}) - $signed({12'd0, base});
+
+  always_comb begin
+    multiplier_a = '0;
+    multiplier_b = '0;
+    unique case (state)
+      SEARCH:
+        if (micro == 2'd2) begin
+          multiplier_a = gain_fraction;
+          multiplier_b = upper_value - lower_value;
+        end else begin
+          multiplier_a = zero_fraction;
+          multiplier_b = grid_high - grid_low;
+        end
+      CONVERT:
+        if (micro == 2'd0) begin
+          multiplier_a = gain_fraction;
+          multiplier_b = gain_node(node_gain + 5'd1) - gain_node(node_gain);
+        end else begin
+          multiplier_a = zero_fraction;
+          multiplier_b = zero_node(node_zero + 4'd1) - zero_node(node_zero);
+        end
+      COMBINE: begin
+        multiplier_a = difference_gain;
+        multiplier_b = offset_from_base;
+      end
+      TABLES: begin
+        multiplier_a = zero_fraction;
+        multiplier_b = column_high - column_low;
+      end
+      OUTPUT_GAIN: begin
+        multiplier_a = micro == 2'd1 ? $signed(gain_target) : slope;
+        multiplier_b = 32'(weight_ratio);
+      end
+      COEFFICIENTS:
+        unique case (micro)
+          2'd0, 2'd1: begin
+            multiplier_a = zero_fraction;
+            multiplier_b = column_high - column_low;
+          end
+          2'd2: begin
+            multiplier_a = field_slope;
+            multiplier_b = $signed(gain_out) - $signed(table_target);
+          end
+          default: begin
+            multiplier_a = field_slope;
+            multiplier_b = slope_out;
+          end
+        endcase
+      default: ;
+    endcase
+  end
+
   // Sequence
   always_ff @(posedge fref or negedge rst_n)
     if (!rst_n) begin
       state <= IDLE;
-      base <= 20'hA0000;
-      target_n <= 20'hA0000;
-      direction_down <= 1'b1;
-      base_fraction <= '0;
+      base <= LEVEL_MIDDLE;
+      target_n <= LEVEL_MIDDLE;
+      dither_down <= 1'b1;
+      count <= '0;
       pair <= '0;
-      cycle <= '0;
       phase_previous <= '0;
-      record_phase <= '0;
-      onset <= '1;
+      residual <= '0;
+      onset_phase <= '0;
+      drift <= '0;
       onset_found <= 1'b0;
-      record_index <= '0;
-      recording <= 1'b0;
-      record_down <= 1'b0;
-      settle_drift <= '0;
-      gain <= 32'(NOMINAL_GAIN);
-      zero <= 32'(NOMINAL_ZERO);
-      latency <= '0;
+      for (int i = 0; i < LATENCY; i++) history[i] <= '0;
+      for (int s = 0; s < 2; s++)
+        for (int w = 0; w < 4; w++) sums[s][w] <= '0;
+      side <= 1'b0;
+      searching_zero <= 1'b0;
+      micro <= '0;
       iteration <= '0;
-      fit_pass <= '0;
-      setup_step <= '0;
-      held_mean <= '0;
-      best_gain <= '0;
-      best_zero <= '0;
-      best_latency <= '0;
-      best_error <= '0;
-      centre_gain <= '0;
-      centre_zero <= '0;
-      centre_latency <= '0;
-      set_index <= '0;
-      step_count <= '0;
-      slot <= '0;
+      bit_index <= '0;
+      gain_index <= '0;
+      gain_trial <= '0;
+      zero_index <= ZERO_START;
+      zero_trial <= '0;
+      measured_sum <= '0;
+      measured_ratio <= '0;
+      lower_value <= '0;
+      upper_value <= '0;
+      for (int s = 0; s < 2; s++) begin
+        side_gain[s] <= '0;
+        side_zero[s] <= '0;
+        side_index[s] <= '0;
+      end
+      zero <= '0;
+      zero_mean <= '0;
+      gain_target <= '0;
+      gain_out <= '0;
+      slope <= '0;
+      slope_out <= '0;
+      table_low <= '0;
+      table_target <= '0;
+      table_high <= '0;
       trim <= '0;
       trim_code <= '0;
       trim_reference <= '0;
+      trim_bit <= '0;
       high_range <= 1'b0;
       range_code <= 1'b0;
       range_reference <= 1'b0;
       range_switched <= 1'b0;
       second_pass <= 1'b0;
-      bit_index <= '0;
+      field_index <= '0;
+      field_value <= '0;
+      field_slope <= '0;
+      weight_ratio <= '0;
       done <= 1'b0;
       fail <= 1'b0;
+      failed <= 1'b0;
       fitted_gain <= '0;
       fitted_zero <= '0;
+      fitted_slope <= '0;
+      calibrated_n <= LEVEL_MIDDLE;
       coefficients <= NOMINAL_COEFFICIENTS;
+      coefficient_slopes <= '0;
       divide_start <= 1'b0;
       waiting <= 1'b0;
       dividend <= '0;
       divisor <= '1;
-      field_index <= '0;
-      field_value <= '0;
-      for (int f = 0; f < COEFFICIENT_FIELDS; f++) field[f] <= '0;
-      gain_target <= '0;
-      gain_out <= '0;
-      update_gain <= '0;
-      update_zero <= '0;
-      numerator_gain <= '0;
-      numerator_zero <= '0;
-      determinant <= '0;
-      table_low <= '0;
-      table_target <= '0;
-      table_high <= '0;
     end else begin
       divide_start <= 1'b0;
+
+      // Count the cycles since the last measurement
+      if (state != IDLE && state != FINISHED && state != SETTLING && state != MEASURING && count != '1)
+        count <= count + 1'b1;
+
       unique case (state)
         IDLE, FINISHED:
           if (start) begin
-            // Step down from N of 10 or more and up below, and report N = 12 at 12
-            base <= start_base;
-            target_n <= nint >= 4'd12 ? 20'hC0000 : requested;
-            direction_down <= nint >= 4'd10;
+            // Step down first, then up, and dither toward the middle of the range
+            base <= {centre[19:10] + 10'(centre[9:0] >= 10'd896), WALK};
+            target_n <= requested;
+            dither_down <= centre >= LEVEL_MIDDLE;
             trim <= trim_start;
             trim_reference <= trim_start;
             high_range <= high_range_start;
-            range_code <= high_range_start;
             range_reference <= high_range_start;
             range_switched <= 1'b0;
             second_pass <= 1'b0;
             done <= 1'b0;
             fail <= 1'b0;
+            failed <= 1'b0;
             fitted_gain <= '0;
             fitted_zero <= '0;
+            fitted_slope <= '0;
             coefficients <= NOMINAL_COEFFICIENTS;
-            cycle <= '0;
-            pair <= '0;
-            onset <= '1;
-            onset_found <= 1'b0;
-            record_down <= 1'b0;
-            settle_drift <= '0;
+            coefficient_slopes <= '0;
+            count <= '0;
             state <= SETTLING;
           end
 
         SETTLING: begin
-          base_fraction <= base[15:0];
           phase_previous <= phase;
-          cycle <= cycle + 1'b1;
+          count <= count + 1'b1;
 
-          // Sum the phase against the base level over the second half of the settling time
-          if (cycle >= 11'(SETTLE / 2)) settle_drift <= settle_drift + 32'(phase_increment);
-          if (cycle == 11'(SETTLE - 1)) begin
-            cycle <= '0;
+          // Take the drift of the decoded phase against the base over the last cycles
+          if (count == 12'(SETTLE - DRIFT_CYCLES - 1)) drift <= '0;
+          else if (count >= 12'(SETTLE - DRIFT_CYCLES)) drift <= drift + 24'(raw_increment);
+          if (count == 12'(SETTLE - 1)) begin
+            count <= '0;
+            pair <= '0;
+            residual <= '0;
+            onset_phase <= '0;
+            onset_found <= 1'b0;
+            for (int i = 0; i < LATENCY; i++) history[i] <= '0;
+            for (int s = 0; s < 2; s++)
+              for (int w = 0; w < 4; w++) sums[s][w] <= '0;
             state <= MEASURING;
 
             // Give up at once without a decoded phase
@@ -506,282 +443,157 @@ module bogle_calibration
 
         MEASURING: begin
           phase_previous <= phase;
-          cycle <= cycle == 11'(PERIOD - 1) ? '0 : cycle + 1'b1;
+          history[0] <= offset_code;
+          for (int i = 1; i < LATENCY; i++) history[i] <= history[i-1];
+          residual <= residual_next;
+          count <= count == 12'(PERIOD - 1) ? '0 : count + 1'b1;
 
-          // Open a record at each launch, after the first pair
-          if (cycle == 11'd0 || cycle == 11'(RECORD)) begin
-            recording <= pair != 4'd0;
-            record_down <= cycle != 11'd0;
-            record_index <= '0;
-            record_phase <= '0;
-            if (pair == 4'd1 && cycle == 11'd0)
-              for (int j = 0; j < RECORD; j++) record_sum[j] <= '0;
-          end else if (recording) begin
-            record_phase <= record_phase_next;
-            record_sum[record_index + 9'd1] <= record_sum[record_index + 9'd1] + 16'(record_value >>> 10);
-            record_index <= record_index + 1'b1;
-            if (record_index == 9'(RECORD - 2)) recording <= 1'b0;
-
-            // Onset: the first cycle that the decoded phase moves by a whole eighth
-            if (!record_down && !onset_found
-                && ((direction_down ? -onset_phase : onset_phase) >= 32'(ONE_EIGHTH))) begin
-              onset_found <= 1'b1;
-              if (10'(record_index) + 10'd1 < onset) onset <= 10'(record_index) + 10'd1;
-            end
+          // Add the residual into the window sum of its side, away from the step less back from it
+          if (in_record && end_window) begin
+            if (away == pair[0]) sums[pair[0]][3] <= sums[pair[0]][3] - 28'(residual_next >>> 5);
+            else                 sums[pair[0]][3] <= sums[pair[0]][3] + 28'(residual_next >>> 5);
+          end else if (in_record && window != 2'd3) begin
+            if (away == pair[0]) sums[pair[0]][window] <= sums[pair[0]][window] - 28'(residual_next >>> 5);
+            else                 sums[pair[0]][window] <= sums[pair[0]][window] + 28'(residual_next >>> 5);
           end
-          if (cycle == 11'(RECORD)) onset_found <= 1'b0;
 
-          if (cycle == 11'(PERIOD - 1)) begin
+          // Check that the ring starts to follow the first step within the gain window, net of its
+          // drift before the step, and that it has caught up by the end of the record
+          if (pair == 5'd0 && in_record && away && !onset_found) begin
+            onset_phase <= onset_next;
+            if (-onset_next >= ONSET_THRESHOLD) onset_found <= 1'b1;
+          end
+          if (pair == 5'd0 && count == 12'(RECORD + LATENCY - 1)
+              && (residual_next > FOLLOW_LIMIT || residual_next < -FOLLOW_LIMIT)) begin
+            failed <= 1'b1;
+            count <= '0;
+            state <= RELEASE;
+          end
+
+          if (count == 12'(PERIOD - 1)) begin
             pair <= pair + 1'b1;
-            if (pair == 4'(PAIRS)) begin
-              // The second pass starts from the first fit, its gain scaled to the new trim
-              if (!second_pass) begin
-                gain <= 32'(NOMINAL_GAIN);
-                zero <= 32'(NOMINAL_ZERO);
-                latency <= onset > 10'd4 ? 6'(onset - 10'd4) : 6'd0;
-              end
-              iteration <= '0;
-              set_index <= '0;
-              setup_step <= '0;
-              state <= SETUP;
-
-              // A loop that never moved within the fit's latency range cannot be fitted
-              if (onset > 10'(ONSET_LIMIT)) begin
-                fail <= 1'b1;
-                done <= 1'b1;
-                state <= FINISHED;
-              end
+            if (pair == 5'(PAIRS - 1)) begin
+              side <= 1'b0;
+              state <= RATIO;
             end
+          end
+          if (pair == 5'd0 && count == 12'(LATENCY + ONSET_LIMIT) && !onset_found) begin
+            failed <= 1'b1;
+            count <= '0;
+            state <= RELEASE;
           end
         end
 
-        // Coefficients of the three parameter sets: fitted, gain moved, zero moved
-        SETUP: begin
-          setup_step <= setup_step + 1'b1;
-          unique case (setup_step)
-            3'd0: begin
-              set_gain[set_index] <= set_gain_value;
-              set_input[set_index][0] <= 32'((64'(set_zero) * WEIGHT0) >>> ZERO_FRACTION_BITS);
-              set_input[set_index][1] <= 32'((64'(set_zero) * WEIGHT1) >>> ZERO_FRACTION_BITS);
-              set_input[set_index][2] <= 32'((64'(set_zero) * WEIGHT2) >>> ZERO_FRACTION_BITS);
-              set_decay[set_index][0] <= lookup_value;
-            end
-            3'd1: set_decay[set_index][1] <= lookup_value;
-            3'd2: held_mean <= lookup_value;
-            3'd3: begin
-              set_output[set_index][0] <= scale24(set_gain_value, held_mean);
-              held_mean <= lookup_value;
-            end
-            default: begin
-              set_output[set_index][1] <= scale24(set_gain_value, held_mean);
-              setup_step <= '0;
-              set_index <= set_index + 1'b1;
-            end
-          endcase
-          if (set_index == 2'd2 && setup_step == 3'd4) begin
-            for (int s = 0; s < SIMULATIONS; s++) begin
-              mode[s][0] <= '0;
-              mode[s][1] <= '0;
-              mode[s][2] <= '0;
-              model_phase[s] <= '0;
-              model_input[s] <= '0;
-            end
-            sum_11 <= '0; sum_12 <= '0; sum_22 <= '0; sum_1r <= '0; sum_2r <= '0;
-            sum_1 <= '0; sum_2 <= '0;
-            for (int c = 0; c < 3; c++) begin
-              sum_r[c] <= '0;
-              sum_rr[c] <= '0;
-            end
-            step_count <= '0;
-            slot <= '0;
-            stage_valid <= 1'b0;
-            accumulate_pending <= 1'b0;
-            solve_step <= '0;
-            state <= SIMULATING;
-          end
-        end
-
-        // Ten simulations in turn, then one slot to accumulate
-        SIMULATING: begin
-          stage_valid <= slot < 4'(SIMULATIONS);
-          if (stage_valid) begin
-            model_phase[stage_simulation] <= model_phase[stage_simulation] + increment;
-            for (int i = 0; i < 3; i++) mode[stage_simulation][i] <= mode_next[i];
-          end
-          if (slot < 4'(SIMULATIONS)) begin
-            observed[simulation] <= model_phase[simulation];
-            if (step_count == 12'(PERIOD)) model_start[simulation] <= model_phase[simulation];
-            model_input[simulation] <= input_next;
-            stage_simulation <= simulation;
-            stage_set <= set;
-            for (int i = 0; i < 3; i++) stage_impulse[i] <= impulse[i];
-            slot <= slot + 1'b1;
-          end else begin
-            if (step_count >= 12'(PERIOD) && step_count < 12'(PERIOD + RECORD)) begin
-              held_gain_difference <= difference_gain;
-              held_zero_difference <= difference_zero;
-              for (int c = 0; c < 3; c++) begin
-                held_residual[c] <= residual[c];
-                sum_r[c] <= sum_r[c] + 40'(residual[c]);
-              end
-              sum_1 <= sum_1 + difference_gain;
-              sum_2 <= sum_2 + difference_zero;
-              accumulate_pending <= 1'b1;
-            end
-            slot <= '0;
-            step_count <= step_count + 1'b1;
-          end
-
-          // Accumulate the products of the last position during the first slots of the next
-          if (accumulate_pending && slot < 4'd8) begin
-            unique case (slot)
-              4'd0:    sum_11 <= sum_11 + 48'(accumulate_product);
-              4'd1:    sum_12 <= sum_12 + 48'(accumulate_product);
-              4'd2:    sum_22 <= sum_22 + 48'(accumulate_product);
-              4'd3:    sum_1r <= sum_1r + 48'(accumulate_product);
-              4'd4:    sum_2r <= sum_2r + 48'(accumulate_product);
-              4'd5:    sum_rr[0] <= sum_rr[0] + accumulate_product;
-              4'd6:    sum_rr[1] <= sum_rr[1] + accumulate_product;
-              default: sum_rr[2] <= sum_rr[2] + accumulate_product;
-            endcase
-            if (slot == 4'd7) accumulate_pending <= 1'b0;
-          end
-          if (step_count == 12'(PERIOD + RECORD) && slot == 4'd7) state <= SOLVING;
-        end
-
-        SOLVING: begin
-          solve_step <= solve_step + 1'b1;
-          unique case (solve_step)
-            4'd0:  centred_11 <= 64'(sum_11) - 64'(product >>> 9);
-            4'd1:  centred_12 <= 64'(sum_12) - 64'(product >>> 9);
-            4'd2:  centred_22 <= 64'(sum_22) - 64'(product >>> 9);
-            4'd3:  centred_1r <= 64'(sum_1r) - 64'(product >>> 9);
-            4'd4:  centred_2r <= 64'(sum_2r) - 64'(product >>> 9);
-            4'd5:  centred_rr[0] <= 64'(sum_rr[0]) - 64'(product >>> 9);
-            4'd6:  centred_rr[1] <= 64'(sum_rr[1]) - 64'(product >>> 9);
-            4'd7:  centred_rr[2] <= 64'(sum_rr[2]) - 64'(product >>> 9);
-            4'd8:  partial <= 96'(product);
-            4'd9:  determinant <= partial - 96'(product);
-            4'd10: partial <= 96'(product);
-            4'd11: numerator_gain <= partial - 96'(product);
-            4'd12: partial <= 96'(product);
-            default: begin
-              numerator_zero <= partial - 96'(product);
-              solve_step <= '0;
-              state <= DIVIDE_GAIN;
-            end
-          endcase
-        end
-
-        // Step in units of one sixty-fourth of the parameter, with 8 fraction bits
-        DIVIDE_GAIN:
+        // Ratio of the second zero window to the first
+        RATIO:
           if (!waiting) begin
-            dividend <= 96'(numerator_gain < 0 ? -numerator_gain : numerator_gain) <<< 8;
-            divisor <= 96'(determinant);
-            divide_start <= 1'b1;
-            waiting <= 1'b1;
-          end else if (divide_done) begin
-            update_gain <= limit_step(quotient, numerator_gain < 0);
-            dividend <= 96'(numerator_zero < 0 ? -numerator_zero : numerator_zero) <<< 8;
-            divide_start <= 1'b1;
-            state <= DIVIDE_ZERO;
-          end
-
-        DIVIDE_ZERO:
-          if (divide_done) begin
-            update_zero <= limit_step(quotient, numerator_zero < 0);
-            waiting <= 1'b0;
-            state <= UPDATE;
-          end
-
-        UPDATE: begin
-          logic [31:0] gain_next, zero_next;
-          logic        last, better;
-          gain_next = clamp_gain($signed({1'b0, gain}) + 33'((64'(update_gain) * $signed({32'd0, gain >> 6})) >>> 8));
-          zero_next = clamp_zero($signed({1'b0, zero}) + 33'((64'(update_zero) * $signed({32'd0, zero >> 6})) >>> 8));
-          last = iteration == (second_pass ? 4'(SECOND_ITERATIONS - 1)
-                               : fit_pass == 2'd0 ? 4'(ITERATIONS - 1) : 4'(REFIT_ITERATIONS - 1));
-          better = fit_pass == 2'd0 || centred_rr[0] < best_error;
-          gain <= gain_next;
-          zero <= zero_next;
-          iteration <= iteration + 1'b1;
-          set_index <= '0;
-          setup_step <= '0;
-          state <= SETUP;
-
-          // Move the latency toward the smaller residual
-          if (fit_pass == 2'd0 && !last && !second_pass) begin
-            if (centred_rr[1] < centred_rr[0] && centred_rr[1] <= centred_rr[2] && latency != 0)
-              latency <= latency - 1'b1;
-            else if (centred_rr[2] < centred_rr[0])
-              latency <= latency + 1'b1;
-          end
-
-          // Refit one latency either side, because a residual is only comparable after its own fit
-          if (last) begin
-            iteration <= '0;
-            if (better) begin
-              best_gain <= gain_next;
-              best_zero <= zero_next;
-              best_latency <= latency;
-              best_error <= centred_rr[0];
+            if (first_sum <= 0 || gain_sum <= 0) begin
+              failed <= 1'b1;
+              state <= RELEASE;
+            end else begin
+              dividend <= 48'(second_sum < 0 ? 28'(-second_sum) : second_sum) << RATIO_FRACTION_BITS;
+              divisor <= 48'(first_sum);
+              divide_start <= 1'b1;
+              waiting <= 1'b1;
             end
-            unique case (fit_pass)
-              2'd0:
-                if (second_pass) begin
-                  state <= SCALE;
-                end else begin
-                  centre_gain <= gain_next;
-                  centre_zero <= zero_next;
-                  centre_latency <= latency;
-                  if (latency != 0) latency <= latency - 1'b1;
-                  fit_pass <= 2'd1;
+          end else if (divide_done) begin
+            waiting <= 1'b0;
+            measured_sum <= 32'(gain_sum);
+            measured_ratio <= second_sum < 0 ? -quotient_limited : quotient_limited;
+            gain_index <= '0;
+            zero_index <= ZERO_START;
+            gain_trial <= 15'd1 << 14;
+            searching_zero <= 1'b0;
+            bit_index <= 4'd14;
+            iteration <= '0;
+            micro <= '0;
+            state <= SEARCH;
+          end
+
+        // Successive approximation on the gain at the present zero, then on the zero at that gain.
+        // Both table values fall as their index rises.
+        SEARCH: begin
+          micro <= micro + 1'b1;
+          unique case (micro)
+            2'd0: lower_value <= grid_low + 32'(product >>> INDEX_FRACTION);
+            2'd1: upper_value <= grid_low + 32'(product >>> INDEX_FRACTION);
+            default: begin
+              logic signed [31:0] value;
+              logic [14:0] gain_next;
+              logic [13:0] zero_next;
+              logic        trial_kept;
+              value = lower_value + 32'(product >>> INDEX_FRACTION);
+              micro <= '0;
+              trial_kept = value >= (searching_zero ? measured_ratio : measured_sum);
+              gain_next = gain_index;
+              zero_next = zero_index;
+              if (!searching_zero && trial_kept && gain_trial < GAIN_TOP) gain_next = gain_trial;
+              if (searching_zero && trial_kept && zero_trial < ZERO_TOP) zero_next = zero_trial;
+              gain_index <= gain_next;
+              zero_index <= zero_next;
+              bit_index <= bit_index - 1'b1;
+              gain_trial <= gain_next | (15'd1 << (bit_index - 4'd1));
+              zero_trial <= zero_next | (14'd1 << (bit_index - 4'd1));
+              if (bit_index == 4'd0) begin
+                searching_zero <= !searching_zero;
+                bit_index <= searching_zero ? 4'd14 : 4'd13;
+                gain_trial <= 15'd1 << 14;
+                zero_trial <= 14'd1 << 13;
+                if (!searching_zero) zero_index <= '0;
+                else begin
+                  gain_index <= '0;
+                  iteration <= iteration + 1'b1;
+                  if (iteration == 3'(ITERATIONS - 1)) begin
+                    gain_index <= gain_next;
+                    state <= CONVERT;
+                  end
                 end
-              2'd1: begin
-                gain <= centre_gain;
-                zero <= centre_zero;
-                latency <= centre_latency + 1'b1;
-                fit_pass <= 2'd2;
               end
-              default: begin
-                gain <= better ? gain_next : best_gain;
-                zero <= better ? zero_next : best_zero;
-                latency <= better ? latency : best_latency;
-                fit_pass <= 2'd0;
-                state <= SCALE;
-              end
-            endcase
+            end
+          endcase
+        end
+
+        // Gain and zero of the side from the node values
+        CONVERT: begin
+          micro <= micro + 1'b1;
+          if (micro == 2'd0) begin
+            side_gain[side] <= 32'(gain_node(node_gain)) + 32'(product >>> INDEX_FRACTION);
+          end else begin
+            side_zero[side] <= 32'(zero_node(node_zero)) + 32'(product >>> INDEX_FRACTION);
+            side_index[side] <= zero_index;
+            micro <= '0;
+            side <= 1'b1;
+            if (side) state <= COMBINE;
+            else      state <= RATIO;
           end
         end
 
-        // Gain at the target N
-        SCALE:
-          if (divide_done) begin
-            waiting <= 1'b0;
-            gain_target <= 32'(quotient);
-            setup_step <= '0;
-            state <= TABLES;
-          end else if (!waiting) begin
-            waiting <= 1'b1;
-            // The loop ran at the base and the step level, half a step from the base on average
-            dividend <= 96'(gain) * 96'(level_sum);
-            divisor <= 96'(target_n) <<< 1;
-            divide_start <= 1'b1;
-          end
+        // Gain at the target from the two sides, which straddle the base, and its slope against N
+        COMBINE: begin
+          zero <= (side_zero[0] + side_zero[1]) >> 1;
+          zero_mean <= 14'((15'(side_index[0]) + 15'(side_index[1])) >> 1);
+          slope <= difference_gain <<< 4;
+          gain_target <= 32'(($signed({1'b0, side_gain[0]}) + $signed({1'b0, side_gain[1]})) >>> 1)
+                       + 32'(product >>> 12);
+          micro <= '0;
+          state <= TABLES;
+        end
 
         // Gains for 9.5, 10 and 10.5 MHz at the fitted zero
         TABLES: begin
-          setup_step <= setup_step + 1'b1;
-          unique case (setup_step)
-            3'd0: table_low <= lookup_value;
-            3'd1: table_target <= lookup_value;
+          logic [31:0] value;
+          value = 32'(column_low + 32'(product >>> INDEX_FRACTION));
+          micro <= micro + 1'b1;
+          unique case (micro)
+            2'd0: table_low <= value;
+            2'd1: table_target <= value;
             default: begin
-              table_high <= lookup_value;
-              setup_step <= '0;
+              table_high <= value;
+              micro <= '0;
               trim_code <= '0;
               range_code <= range_reference;
               range_switched <= 1'b0;
-              bit_index <= 3'd4;
+              trim_bit <= 3'd4;
               state <= TRIM_SEARCH;
             end
           endcase
@@ -790,12 +602,12 @@ module bogle_calibration
         // Largest code whose gain stays at or below the 10 MHz gain
         TRIM_SEARCH: begin
           logic [4:0] trial;
-          trial = trim_code | (5'd1 << bit_index);
+          trial = trim_code | (5'd1 << trim_bit);
           if (64'(gain_target) * 64'(weight(trial, range_code))
               <= 64'(table_target) * 64'(weight(trim_reference, range_reference)))
             trim_code <= trial;
-          bit_index <= bit_index - 1'b1;
-          if (bit_index == 3'd0) state <= TRIM_NEAREST;
+          trim_bit <= trim_bit - 1'b1;
+          if (trim_bit == 3'd0) state <= TRIM_NEAREST;
         end
 
         // Nearest code, and the other range once when the code falls outside 2 to 29
@@ -813,85 +625,81 @@ module bogle_calibration
             range_code <= !range_code;
             range_switched <= 1'b1;
             trim_code <= '0;
-            bit_index <= 3'd4;
+            trim_bit <= 3'd4;
             state <= TRIM_SEARCH;
-          end else if (second_pass || (chosen == trim_reference && range_code == range_reference))
+          end else if (second_pass || (chosen == trim_reference && range_code == range_reference)) begin
             state <= OUTPUT_GAIN;
-          else
-            state <= RESTART;
-        end
-
-        // Measure and fit again at the chosen trim, because the pump current is not
-        // proportional to 10 + trim and the scaled gain would be off by a few percent
-        RESTART:
-          if (divide_done) begin
-            waiting <= 1'b0;
-            gain <= clamp_gain($signed({1'b0, quotient[31:0]}));
-            trim <= trim_code;
-            trim_reference <= trim_code;
+          end else begin
+            // Measure again at the chosen trim, because the pump current is not exactly
+            // proportional to 10 + trim
+            trim <= chosen;
+            trim_reference <= chosen;
             high_range <= range_code;
             range_reference <= range_code;
             second_pass <= 1'b1;
-            cycle <= '0;
-            pair <= '0;
-            onset <= '1;
-            onset_found <= 1'b0;
-            record_down <= 1'b0;
-            settle_drift <= '0;
+            count <= '0;
             state <= SETTLING;
-          end else if (!waiting) begin
-            waiting <= 1'b1;
-            dividend <= 96'(gain) * 96'(weight(trim_code, range_code));
-            divisor <= 96'(weight(trim_reference, range_reference));
-            divide_start <= 1'b1;
-          end
-
-        OUTPUT_GAIN:
-          if (divide_done) begin
-            waiting <= 1'b0;
-            gain_out <= 32'(quotient);
-            trim <= trim_code;
-            high_range <= range_code;
-            fitted_gain <= saturate16((64'(quotient) * 64'd102400) >> FRACTION_BITS);
-            fitted_zero <= 16'((64'(zero) * 64'd1018592) >> ZERO_FRACTION_BITS);
-            fail <= (trim_code == 5'd0 || trim_code == 5'd31)
-                    && (quotient < 96'(table_low) || quotient > 96'(table_high));
-            setup_step <= '0;
-            field_index <= '0;
-            state <= COEFFICIENTS;
-          end else if (!waiting) begin
-            waiting <= 1'b1;
-            dividend <= 96'(gain_target) * 96'(weight(trim_code, range_code));
-            divisor <= 96'(weight(trim_reference, range_reference));
-            divide_start <= 1'b1;
-          end
-
-        // Predistortion fields at the fitted zero, moved along their slopes to the fitted gain
-        COEFFICIENTS: begin
-          logic signed [63:0] moved;
-          logic signed [31:0] rounded;
-          coefficient_t       coefficient;
-          moved = (64'(lookup_value) * (64'(gain_out) - 64'(table_target))) >>> SLOPE_FRACTION_BITS;
-          rounded = 32'((64'(field_value) + moved + 64'sd32) >>> (FRACTION_BITS - COEFFICIENT_FRACTION_BITS));
-          coefficient = rounded > 32'(COEFFICIENT_LIMIT) ? coefficient_t'(COEFFICIENT_LIMIT)
-                      : rounded < -32'(COEFFICIENT_LIMIT) ? coefficient_t'(-COEFFICIENT_LIMIT)
-                      : coefficient_t'(rounded);
-          setup_step <= setup_step ^ 3'd1;
-          if (setup_step == 3'd0) begin
-            field_value <= lookup_value;
-          end else begin
-            field[field_index] <= coefficient;
-            field_index <= field_index + 1'b1;
-            if (field_index == 3'(COEFFICIENT_FIELDS - 1)) begin
-              for (int f = 0; f < COEFFICIENT_FIELDS - 1; f++)
-                coefficients[f * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH] <= field[f];
-              coefficients[(COEFFICIENT_FIELDS - 1) * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH] <= coefficient;
-              setup_step <= '0;
-              done <= 1'b1;
-              state <= FINISHED;
-            end
           end
         end
+
+        // Gain and slope at the chosen trim, scaled by the ratio of the pump weights
+        OUTPUT_GAIN:
+          if (!waiting) begin
+            dividend <= 48'(weight(trim_code, range_code)) << 14;
+            divisor <= 48'(weight(trim_reference, range_reference));
+            divide_start <= 1'b1;
+            waiting <= 1'b1;
+            micro <= '0;
+          end else if (divide_done) begin
+            micro <= micro + 1'b1;
+            if (micro == 2'd0) begin
+              weight_ratio <= quotient[19:0];
+            end else if (micro == 2'd1) begin
+              gain_out <= 32'(product >>> 14);
+            end else begin
+              slope_out <= 32'(product >>> 14);
+              waiting <= 1'b0;
+              micro <= '0;
+              field_index <= '0;
+              trim <= trim_code;
+              high_range <= range_code;
+              calibrated_n <= target_n;
+              fitted_gain <= saturate16((64'(gain_out) * 64'd102400) >> FRACTION_BITS);
+              fitted_zero <= 16'((64'(zero) * 64'd1018592) >> ZERO_FRACTION_BITS);
+              fitted_slope <= 16'((product >>> 14) * 64'sd102400 >>> FRACTION_BITS);
+              failed <= (trim_code == 5'd0 || trim_code == 5'd31) && (gain_out < table_low || gain_out > table_high);
+              state <= COEFFICIENTS;
+            end
+          end
+
+        // Predistortion fields at the fitted zero, moved along their slopes to the fitted gain, and
+        // their change per unit of N at the hop's midpoint
+        COEFFICIENTS: begin
+          micro <= micro + 1'b1;
+          unique case (micro)
+            2'd0: field_value <= column_low + 32'(product >>> INDEX_FRACTION);
+            2'd1: field_slope <= column_low + 32'(product >>> INDEX_FRACTION);
+            2'd2: coefficients[field_index * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH]
+                    <= coefficient((64'(field_value) + (product >>> SLOPE_FRACTION_BITS) + 64'sd32)
+                                   >>> (FRACTION_BITS - COEFFICIENT_FRACTION_BITS));
+            default: begin
+              coefficient_slopes[field_index * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH]
+                <= coefficient(product >>> (SLOPE_FRACTION_BITS + FRACTION_BITS - COEFFICIENT_FRACTION_BITS));
+              field_index <= field_index + 1'b1;
+              if (field_index == 3'(COEFFICIENT_FIELDS - 1)) state <= RELEASE;
+            end
+          endcase
+        end
+
+        // Report only once the loop has had time to settle at the target after the last step
+        RELEASE:
+          if (count >= 12'(RELEASE_CYCLES - 1)) begin
+            fail <= failed;
+            done <= 1'b1;
+            state <= FINISHED;
+          end
+
+        default: state <= IDLE;
       endcase
     end
 

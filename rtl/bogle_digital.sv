@@ -6,7 +6,7 @@ module bogle_digital (
   input  logic        rst_n,
   input  logic [7:0]  q,
   input  logic        reg_write,
-  input  logic [2:0]  reg_address,
+  input  logic [3:0]  reg_address,
   input  logic [15:0] reg_write_data,
   output logic [15:0] reg_read_data,
   output logic [3:0]  mod,
@@ -20,7 +20,8 @@ module bogle_digital (
   output logic        ready
 );
 
-  import bogle_calibration_pkg::COEFFICIENT_BITS;
+  import bogle_calibration_pkg::COEFFICIENT_BITS, bogle_calibration_pkg::COEFFICIENT_WIDTH;
+  import bogle_calibration_pkg::COEFFICIENT_FIELDS;
 
   // Set-point bundle: gentle shaping, MASH on, predistortion on, fitted coefficients, N as 4.16
   localparam int BUNDLE_BITS = 24;
@@ -67,14 +68,18 @@ module bogle_digital (
   logic [3:0]  sampled;
   logic        phase_valid;
 
-  logic        cal_rst_n;
+  logic        cal_rst_n, cal_clock;
   logic        cal_busy, cal_sample_enable, cal_done, cal_fail;
   logic [3:0]  cal_setpoint_int;
   logic [15:0] cal_setpoint_frac;
   logic [4:0]  cal_trim;
   logic        cal_high_range;
   logic [15:0] fitted_gain, fitted_zero;
-  logic [COEFFICIENT_BITS-1:0] coefficients;
+  logic signed [15:0] fitted_slope;
+  logic [19:0] calibrated_n;
+  logic [COEFFICIENT_BITS-1:0] coefficients, coefficient_slopes;
+  logic signed [21:0] midpoint_offset;
+  logic [COEFFICIENT_BITS-1:0] hop_coefficients, sent_coefficients;
 
   logic [BUNDLE_BITS-2:0] desired;
   logic [BUNDLE_BITS-1:0] sent;
@@ -93,6 +98,7 @@ module bogle_digital (
   logic [1:0]  request_sync;
   logic        acknowledge;
   logic [BUNDLE_BITS-1:0] held;
+  logic [COEFFICIENT_BITS-1:0] held_coefficients;
   logic [1:0]  cal_route_sync;
   logic [19:0] cal_setpoint_fdiv;
   logic        route;
@@ -147,7 +153,8 @@ module bogle_digital (
     .trim_in_use(trim),
     .high_range_in_use(high_range),
     .fitted_gain(fitted_gain),
-    .fitted_zero(fitted_zero)
+    .fitted_zero(fitted_zero),
+    .fitted_slope(fitted_slope)
   );
 
   // Hold a fractional target within the modulator's input range
@@ -256,8 +263,15 @@ module bogle_digital (
     if (!fref_rst_n) cal_rst_n <= 1'b0;
     else             cal_rst_n <= !cal_abort;
 
+  // Run the calibration's clock only while it starts or works
+  bogle_clock_gate calibration_clock_gate (
+    .clk(fref),
+    .enable(cal_start || cal_busy),
+    .gated(cal_clock)
+  );
+
   bogle_calibration calibration (
-    .fref(fref),
+    .fref(cal_clock),
     .rst_n(cal_rst_n),
     .start(cal_start),
     .nint(target_n[19:16]),
@@ -276,7 +290,10 @@ module bogle_digital (
     .fail(cal_fail),
     .fitted_gain(fitted_gain),
     .fitted_zero(fitted_zero),
-    .coefficients(coefficients)
+    .fitted_slope(fitted_slope),
+    .calibrated_n(calibrated_n),
+    .coefficients(coefficients),
+    .coefficient_slopes(coefficient_slopes)
   );
 
   // Choose the set-point for the fdiv domain
@@ -296,14 +313,31 @@ module bogle_digital (
   assign gentle = far_end < 23'($signed({3'b000, LOWEST_N})) || far_end > 23'($signed({3'b000, HIGHEST_N}))
                || near_end < 23'($signed({3'b000, LOWEST_N})) || near_end > 23'($signed({3'b000, HIGHEST_N}));
 
+  // Load each hop's coefficients for the loop gain at its midpoint, within a quarter of N of the
+  // calibrated N, beyond which the gain's slope no longer holds
+  always_comb begin
+    logic signed [21:0] offset;
+    offset = 22'(({2'b00, desired[19:0]} + {2'b00, sent[19:0]}) >> 1) - 22'({2'b00, calibrated_n});
+    midpoint_offset = offset > 22'sd16384 ? 22'sd16384 : offset < -22'sd16384 ? -22'sd16384 : offset;
+    for (int f = 0; f < COEFFICIENT_FIELDS; f++) begin
+      logic signed [47:0] moved;
+      moved = 48'($signed(coefficients[f * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH]))
+            + ((48'($signed(coefficient_slopes[f * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH])) * 48'(midpoint_offset)) >>> 16);
+      hop_coefficients[f * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH] =
+        moved > 48'sd8388607 ? 24'sd8388607 : moved < -48'sd8388607 ? -24'sd8388607 : COEFFICIENT_WIDTH'(moved);
+    end
+  end
+
   // Send a changed set-point by toggle handshake, holding the data until acknowledged
   always_ff @(posedge fref or negedge fref_rst_n)
     if (!fref_rst_n) begin
-      sent    <= SEARCH_BUNDLE;
-      request <= 1'b0;
+      sent              <= SEARCH_BUNDLE;
+      sent_coefficients <= '0;
+      request           <= 1'b0;
     end else if (request == acknowledge_sync[1] && desired != sent[BUNDLE_BITS-2:0]) begin
-      sent    <= {gentle, desired};
-      request <= !request;
+      sent              <= {gentle, desired};
+      sent_coefficients <= hop_coefficients;
+      request           <= !request;
     end
 
   always_ff @(posedge fref or negedge fref_rst_n)
@@ -338,14 +372,16 @@ module bogle_digital (
   // Take the handshake set-point
   always_ff @(posedge fdiv or negedge fdiv_rst_n)
     if (!fdiv_rst_n) begin
-      request_sync <= 2'b00;
-      acknowledge  <= 1'b0;
-      held         <= SEARCH_BUNDLE;
+      request_sync      <= 2'b00;
+      acknowledge       <= 1'b0;
+      held              <= SEARCH_BUNDLE;
+      held_coefficients <= '0;
     end else begin
       request_sync <= {request_sync[0], request};
       if (request_sync[1] != acknowledge) begin
-        held        <= sent;
-        acknowledge <= request_sync[1];
+        held              <= sent;
+        held_coefficients <= sent_coefficients;
+        acknowledge       <= request_sync[1];
       end
     end
 
@@ -370,7 +406,7 @@ module bogle_digital (
     .rst_n(rst_n),
     .bypass(bypass),
     .gentle(held[GENTLE_BIT]),
-    .coefficients(coefficients),
+    .coefficients(held_coefficients),
     .load(held[FITTED_BIT]),
     .setpoint(setpoint),
     .modulator_input(modulator_input)

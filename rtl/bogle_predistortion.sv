@@ -58,10 +58,8 @@ module bogle_predistortion
     if (!fdiv_rst_n) bypassed <= '1;
     else             bypassed <= {bypassed[1:0], bypass};
 
-  // Take the calibrated set on load
-  always_ff @(posedge fdiv or negedge fdiv_rst_n)
-    if (!fdiv_rst_n) loaded <= NOMINAL_SET;
-    else if (load)   loaded <= coefficients;
+  // Take the calibrated set with the set-point that it came with
+  assign loaded = load ? coefficients : NOMINAL_SET;
 
   assign pair_c0 = loaded[FIELD_PAIR_C0 * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH];
   assign pair_c1 = loaded[FIELD_PAIR_C1 * COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH];

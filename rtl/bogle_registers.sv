@@ -5,7 +5,7 @@ module bogle_registers (
   input  logic        rst_n,
 
   input  logic        write,
-  input  logic [2:0]  address,
+  input  logic [3:0]  address,
   input  logic [15:0] write_data,
   output logic [15:0] read_data,
 
@@ -33,7 +33,8 @@ module bogle_registers (
   input  logic [4:0]  trim_in_use,
   input  logic        high_range_in_use,
   input  logic [15:0] fitted_gain,
-  input  logic [15:0] fitted_zero
+  input  logic [15:0] fitted_zero,
+  input  logic [15:0] fitted_slope
 );
 
   // Register map
@@ -47,17 +48,19 @@ module bogle_registers (
   // | 0x5 | STATUS | 0 locked, 1 loss_of_lock, 2 band_done, 3 cal_done, 4 cal_fail, 5 timed_out, 6 fitted coefficients in use, 11:8 sequencer state |
   // | 0x6 | CAL_GAIN | 15:0 fitted K / 1 MHz, 8.8 unsigned, read only |
   // | 0x7 | CAL_ZERO | 15:0 fitted fz / 1 kHz, 12.4 unsigned, read only |
+  // | 0x8 | CAL_SLOPE | 15:0 fitted change of K per unit of N / 1 MHz, 8.8 signed, read only |
   //
   // STATUS bits 1 and 5 are sticky and are cleared by writing 1 to them.
 
-  localparam logic [2:0] CTRL = 3'h0;
-  localparam logic [2:0] NINT = 3'h1;
-  localparam logic [2:0] NFRAC = 3'h2;
-  localparam logic [2:0] BAND = 3'h3;
-  localparam logic [2:0] TRIM = 3'h4;
-  localparam logic [2:0] STATUS = 3'h5;
-  localparam logic [2:0] CAL_GAIN = 3'h6;
-  localparam logic [2:0] CAL_ZERO = 3'h7;
+  localparam logic [3:0] CTRL = 4'h0;
+  localparam logic [3:0] NINT = 4'h1;
+  localparam logic [3:0] NFRAC = 4'h2;
+  localparam logic [3:0] BAND = 4'h3;
+  localparam logic [3:0] TRIM = 4'h4;
+  localparam logic [3:0] STATUS = 4'h5;
+  localparam logic [3:0] CAL_GAIN = 4'h6;
+  localparam logic [3:0] CAL_ZERO = 4'h7;
+  localparam logic [3:0] CAL_SLOPE = 4'h8;
 
   logic [3:0] nint_staged;
   logic [3:0] nint_written;
@@ -136,6 +139,8 @@ module bogle_registers (
                              band_done, loss_sticky, locked};
       CAL_GAIN: read_data = fitted_gain;
       CAL_ZERO: read_data = fitted_zero;
+      CAL_SLOPE: read_data = fitted_slope;
+      default:  read_data = 16'h0000;
     endcase
 
 endmodule

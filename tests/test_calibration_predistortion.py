@@ -75,7 +75,7 @@ def test_wrong_gain_or_zero_slows_the_hop():
 
 def test_varactor_is_in_the_loop_model():
     print("predistortion: the tables' C3 holds the varactor load")
-    assert calibration_tables.C3_OVER_C1 == pytest.approx((0.5e-12 + 250e-15) / 80e-12)
+    assert calibration_tables.C3_OVER_C1 == pytest.approx((0.5e-12 + 140e-15) / 80e-12)
     gain, zero = reference.NOMINAL_GAIN_HZ, reference.NOMINAL_ZERO_HZ
     assert hop_settling_ns(gain, zero, sections_for(gain, zero)) < 90.0
 

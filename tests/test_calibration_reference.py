@@ -13,8 +13,8 @@ PERIOD_S = 1.0 / REFERENCE_HZ
 R1_OHM = 4e3
 KV_HZ_PER_V = 1.2e9
 C2_RATIO = 1.5 / 80
-# R3 (C3 + 250 fF of varactor) over R1 C1
-TAU3_RATIO = 8e3 * (0.5e-12 + 250e-15) / (4e3 * 80e-12)
+# R3 (C3 + 140 fF of varactor) over R1 C1, the varactor load of the committed calibration tables
+TAU3_RATIO = 8e3 * (0.5e-12 + 140e-15) / (4e3 * 80e-12)
 # Pump current of 38.7 + 3.24 x trim uA, in codes
 PUMP_BASE = 11.94
 # The high pump range gives twice the unit current where the low gives 0.75 of it

@@ -346,7 +346,7 @@ def test_calibration_failure_passes_and_fails():
 def register_record(change=None):
     record = Record()
     record.run(4)
-    for address in range(8):
+    for address in cases.RESET_VALUES:
         record.read(address, cases.RESET_VALUES[address])
     record.run(10)
     for address, value, read, _ in cases.READBACK:
@@ -367,6 +367,10 @@ def test_registers_pass_and_fail():
     # NFRAC reads 0x5A5B after 0x5A5A was written
     problems = judge(cases.registers(), register_record((f" 2 {0x5A5A}", f" 2 {0x5A5B}")))
     assert any("NFRAC" in problem for problem in problems), problems
+
+    # CAL_SLOPE reads back the value written to it
+    problems = judge(cases.registers(), register_record((f" 8 0", f" 8 {0xFFFF}")))
+    assert any("CAL_SLOPE" in problem for problem in problems), problems
 
     # CTRL resets with calibrate clear
     problems = judge(cases.registers(), register_record((f" 0 {cases.RESET_CTRL}", " 0 5")))

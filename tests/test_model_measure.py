@@ -212,8 +212,43 @@ def excursion_run(lows=(0.21, 0.19), highs=(0.31, 0.33), calibration=(0.22, 0.30
     run.marks = {"lock": [(100, 0.0)], "excursion": [(600, 0.0)], "excursion_end": [(700, 0.0)]}
     run.info = {"calibration_low_v": calibration[0], "calibration_high_v": calibration[1]}
     run.reads = [(0, bench.STATUS, 0x0801), (0, bench.BAND, 14 << 8), (0, bench.TRIM, (1 << 13) | (5 << 8)),
-                 (0, bench.CAL_GAIN, 10240), (0, bench.CAL_ZERO, 8000)]
+                 (0, bench.CAL_GAIN, 10240), (0, bench.CAL_ZERO, 8000), (0, bench.CAL_SLOPE, 0xFC00)]
     return run
+
+
+def test_slope_register_is_signed():
+    print("model bench: CAL_SLOPE 0xFC00 reads as -4 MHz per unit of N, 0x0400 as +4")
+    run = excursion_run()
+    assert bench.status_of(run)["slope"] / 256 == pytest.approx(-4.0)
+    run.reads[-1] = (0, bench.CAL_SLOPE, 0x0400)
+    assert bench.status_of(run)["slope"] / 256 == pytest.approx(4.0)
+
+
+def test_calibration_errors_known_answer():
+    print("model bench: 10240/256 = 40 MHz against 39.2 MHz is +2.04%, 8000/16 = 500 kHz against 510 kHz is -1.96%")
+    status = {"gain": 10240, "zero": 8000}
+    found = bench.calibration_errors(status, 39.2e6, 510e3, 8)
+    assert found["gain_error_n8_pct"] == pytest.approx(100 * (40 / 39.2 - 1))
+    assert found["zero_error_n8_pct"] == pytest.approx(100 * (500 / 510 - 1))
+    with pytest.raises(bench.BenchError):
+        bench.calibration_errors(status, 0.0, 510e3, 8)
+
+
+@pytest.mark.parametrize("values", [(-2.5, 1.0, 0.5), (0.5, 1.0, -2.5), (1.0, -2.5, 0.5)])
+def test_calibration_worst_takes_the_largest_magnitude(values):
+    print(f"model bench: the worst of {values} is 2.5 whichever N holds it")
+    figures = {f"gain_error_n{n}_pct": value for n, value in zip((8, 10, 12), values)}
+    figures.update({f"zero_error_n{n}_pct": value / 5 for n, value in zip((8, 10, 12), values)})
+    worst = bench.calibration_worst(figures)
+    assert worst["gain_error_pct"] == pytest.approx(2.5)
+    assert worst["zero_error_pct"] == pytest.approx(0.5)
+
+
+def test_calibration_worst_without_one_corner_fails():
+    figures = {f"gain_error_n{n}_pct": 0.1 for n in (8, 10, 12)}
+    figures.update({f"zero_error_n{n}_pct": 0.1 for n in (8, 10)})
+    with pytest.raises(bench.BenchError):
+        bench.calibration_worst(figures)
 
 
 @pytest.mark.parametrize("lows, highs", [((0.21, 0.19), (0.31, 0.33)), ((0.19, 0.21), (0.33, 0.31))])

@@ -148,3 +148,31 @@ def test_bias_point_without_the_device_fails(tmp_path, monkeypatch):
     shutil.copy(CASES / "spectrum_raw.txt", tmp_path / "bias0.raw")
     with pytest.raises(run.BenchError, match="n4"):
         run.read_bias_noise(tmp_path, ["n3", "n4"])
+
+
+# Fractional budget
+
+def test_fractional_jitter_takes_the_bit_exact_mash_in_place_of_the_white_one():
+    frequencies = np.logspace(4, 9, 51)
+    flat = run.noise.from_ssb_dbc(np.full(51, -100.0))
+    fractional = {"carrier": 4.05e9, "spectra": {"ring": flat, "pump": flat, "filter": flat, "mash": 1e6 * flat}}
+    each = run.noise.jitter_ps(frequencies, flat, 4.05e9, *run.BAND)
+    found = run.fractional_figures(frequencies, fractional, 2 * each)
+    print(f"each source {each:.4f} ps, total {found['jitter_frac_ps']:.4f} ps")
+    assert found["jitter_frac_ps"] == pytest.approx(7 ** 0.5 * each, rel=1e-9)
+    assert found["frac_share_mash_pct"] == pytest.approx(400 / 7, rel=1e-9)
+    assert found["frac_share_ring_pct"] == pytest.approx(100 / 7, rel=1e-9)
+    assert sum(value for name, value in found.items() if name.startswith("frac_share")) == pytest.approx(100)
+
+
+@pytest.mark.parametrize("mash_ps", [float("nan"), -0.5])
+def test_garbled_mash_jitter_fails(mash_ps):
+    frequencies = np.logspace(4, 9, 51)
+    fractional = {"carrier": 4.05e9, "spectra": {"ring": run.noise.from_ssb_dbc(np.full(51, -100.0))}}
+    with pytest.raises(run.BenchError, match="MASH"):
+        run.fractional_figures(frequencies, fractional, mash_ps)
+
+
+def test_fractional_code_is_n_ten_and_an_eighth():
+    assert run.FRACTIONAL == 10.125
+    assert run.FRACTIONAL_CODE == 0x2000

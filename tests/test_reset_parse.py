@@ -36,7 +36,7 @@ def test_port_widths_from_the_header():
 
 def test_port_list_of_the_logic_top():
     inputs, outputs = reset_log.read_ports((ROOT / "rtl" / "bogle_digital.sv").read_text(), "bogle_digital")
-    assert inputs["reg_address"] == 3
+    assert inputs["reg_address"] == 4
     assert outputs["reg_read_data"] == 16
     assert outputs["mod"] == 4
     assert outputs["high_range"] == 1

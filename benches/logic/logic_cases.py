@@ -9,7 +9,7 @@ import logic_log
 from logic_log import BAND, CYCLE, FREF_HZ, HOLD, LogError, SAMPLED
 
 # Register map of the logic
-CTRL, NINT, NFRAC, BAND_REGISTER, TRIM_REGISTER, STATUS, CAL_GAIN, CAL_ZERO = range(8)
+CTRL, NINT, NFRAC, BAND_REGISTER, TRIM_REGISTER, STATUS, CAL_GAIN, CAL_ZERO, CAL_SLOPE = range(9)
 ENABLE, FRACTIONAL, PREDISTORTION, CALIBRATE = 0x01, 0x02, 0x04, 0x08
 LOCKED, LOSS_OF_LOCK, BAND_DONE, CAL_DONE, CAL_FAIL, TIMED_OUT = 0x01, 0x02, 0x04, 0x08, 0x10, 0x20
 STATE_READY, STATE_CAL_FAILED = 8, 9
@@ -509,7 +509,7 @@ def calibration_failure():
 
 # Reset values: the interface fixes CTRL, NINT and NFRAC, the register block's map the others
 RESET_VALUES = {CTRL: RESET_CTRL, NINT: 10, NFRAC: 0, BAND_REGISTER: 0x1010, TRIM_REGISTER: 0x1515,
-                STATUS: 0x0000, CAL_GAIN: 0, CAL_ZERO: 0}
+                STATUS: 0x0000, CAL_GAIN: 0, CAL_ZERO: 0, CAL_SLOPE: 0}
 
 # Writes and the value read back under a mask
 READBACK = (
@@ -519,25 +519,25 @@ READBACK = (
     + [(NFRAC, value, value, 0xFFFF) for value in (0xA5A5, 0x5A5A, 0xFFFF, 0x0001, 0x8000, 0x0000)]
     + [(BAND_REGISTER, value, value & 0x1F, 0x00FF) for value in (0x001F, 0xFFE0, 0x0015, 0x000A, 0x0010)]
     + [(TRIM_REGISTER, value, value & 0x3F, 0x00FF) for value in (0x001F, 0xFFE0, 0x0035, 0x000A, 0x0015)]
-    + [(CAL_GAIN, 0xFFFF, 0, 0xFFFF), (CAL_ZERO, 0xFFFF, 0, 0xFFFF), (STATUS, 0xFFFF, 0, LOSS_OF_LOCK | TIMED_OUT)]
+    + [(CAL_GAIN, 0xFFFF, 0, 0xFFFF), (CAL_ZERO, 0xFFFF, 0, 0xFFFF), (CAL_SLOPE, 0xFFFF, 0, 0xFFFF), (STATUS, 0xFFFF, 0, LOSS_OF_LOCK | TIMED_OUT)]
 )
 
 
 def registers():
-    commands = ["wait 4"] + [f"read {address}" for address in range(8)] + ["release", "wait 8"]
+    commands = ["wait 4"] + [f"read {address}" for address in RESET_VALUES] + ["release", "wait 8"]
     for address, value, _, _ in READBACK:
         commands += [f"write {address} {value}", f"read {address}"]
 
     def judge(log, loop, context):
         problems = []
-        expected = [(address, RESET_VALUES[address], 0xFFFF) for address in range(8)]
+        expected = [(address, RESET_VALUES[address], 0xFFFF) for address in RESET_VALUES]
         expected += [(address, read, mask) for address, _, read, mask in READBACK]
         if len(log.reads) != len(expected):
             problems.append(f"{len(log.reads)} reads in the log, {len(expected)} expected")
             return problems, ""
-        names = ("CTRL", "NINT", "NFRAC", "BAND", "TRIM", "STATUS", "CAL_GAIN", "CAL_ZERO")
+        names = ("CTRL", "NINT", "NFRAC", "BAND", "TRIM", "STATUS", "CAL_GAIN", "CAL_ZERO", "CAL_SLOPE")
         for index, ((cycle, address, value), (wanted_address, wanted, mask)) in enumerate(zip(log.reads, expected)):
-            label = "reset" if index < 8 else "read-back"
+            label = "reset" if index < len(RESET_VALUES) else "read-back"
             if address != wanted_address:
                 problems.append(f"read {index} of address {address}, expected {wanted_address}")
             elif value & mask != wanted & mask:

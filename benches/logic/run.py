@@ -71,13 +71,15 @@ def loop_of(params):
 
 # Build
 
-def build(folder):
+def build(folder, params):
     """Build the model around the real logic, with the modulator-input check where the top allows it."""
     top = ROOT / "rtl" / "bogle_digital.sv"
     if not top.exists():
         raise BenchError(f"{top} is missing, and the logic bench runs only on the real logic")
     os.environ["BOGLE_MODEL_LOGIC"] = "real"
     kind, sources = model_bench.logic_sources()
+    tables = model_bench.corner_tables(params, folder)
+    sources = [tables if path.name == model_bench.TABLES_PACKAGE else path for path in sources]
     missing = [str(path) for path in sources if not path.exists()]
     missing += [str(ROOT / "model" / name) for name in model_bench.MODEL_SOURCES if not (ROOT / "model" / name).exists()]
     if missing:
@@ -195,7 +197,7 @@ def main():
         say("model parameters fitted to the tt short forms of one model bench run (tests/cases/logic/typical), "
             "not to a fresh bench run")
         loop = loop_of(params)
-        binary, modulator_check = build(folder)
+        binary, modulator_check = build(folder, params)
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
             runs = [pool.submit(run_case, case, binary, params, loop, folder / "cases", modulator_check,
                                 args.keep_logs) for case in cases]

@@ -1013,25 +1013,18 @@ def run_trim(env, work):
 
 
 def run_model(env, work):
-    # Build the model while the block benches run, since the build needs no figure of theirs
+    # The model is built after the fit, because the calibration's tables take the varactor load
+    # that the fit measures at the corner
     script = ROOT / "model" / "bench.py"
     if not script.is_file():
         raise BenchError("model/bench.py is missing, so no model figure is printed")
     (work / "model").mkdir(parents=True, exist_ok=True)
-    with open(work / "model_build.log", "w") as log:
-        builder = subprocess.Popen([sys.executable, str(script), "--build-only", str(work / "model")], cwd=ROOT,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        try:
-            measure_blocks(env, work)
-        finally:
-            builder.wait()
-    if builder.returncode != 0:
-        raise BenchError(f"the model did not build (exit {builder.returncode}), see {work / 'model_build.log'}")
+    measure_blocks(env, work)
 
     # Fit, then the model figures
     params = fit_model(env, work)
     extra = ["--robustness"] if env["SIGNOFF_CORNER"] in ROBUSTNESS_CORNERS else []
-    result = subprocess.run([sys.executable, str(script), "--prebuilt", str(params), str(work / "model")] + extra,
+    result = subprocess.run([sys.executable, str(script), str(params), str(work / "model")] + extra,
                             cwd=ROOT, capture_output=True, text=True)
     (work / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:

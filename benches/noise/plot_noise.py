@@ -7,8 +7,9 @@ import sys
 from pathlib import Path
 
 LABELS = {"ring_free": "ring, free-running", "integer_ring": "ring in the loop", "integer_pump": "pump and bias",
-          "integer_filter": "loop filter", "integer_total": "total, integer mode", "fractional_mash": "MASH, N = 10.125",
-          "fractional_total": "total, N = 10.125"}
+          "integer_filter": "loop filter", "integer_total": "total, integer mode",
+          "fractional_mash": "MASH, white estimate, N = 10.125",
+          "fractional_total": "total with the white MASH, N = 10.125"}
 
 
 def read_spectra(path):

@@ -24,7 +24,8 @@ import run_ring  # noqa: E402
 
 FREF = 400e6
 MODULUS = 10
-FRACTIONAL = 10.125
+FRACTIONAL_INTEGER, FRACTIONAL_CODE = 10, 0x2000
+FRACTIONAL = FRACTIONAL_INTEGER + FRACTIONAL_CODE / 65536
 BAND = (1e4, 2e8)
 OFFSET = 1e6
 MASH_ORDER = 3
@@ -405,6 +406,19 @@ def budget(frequencies, ring, pump, filter_voltage, icp, kv, passives, cvar):
     return modes
 
 
+def fractional_figures(frequencies, fractional, mash_ps):
+    """Fractional-mode jitter and shares with the bit-exact MASH in place of the white one."""
+    if not math.isfinite(mash_ps) or mash_ps < 0:
+        raise BenchError(f"the MASH jitter {mash_ps} ps is not a finite, non-negative figure")
+    squares = {name: noise.jitter_ps(frequencies, spectrum, fractional["carrier"], *BAND) ** 2
+               for name, spectrum in fractional["spectra"].items() if name != "mash"}
+    squares["mash"] = mash_ps ** 2
+    total = sum(squares.values())
+    figures = {"jitter_frac_ps": math.sqrt(total)}
+    figures.update({f"frac_share_{name}_pct": 100 * square / total for name, square in squares.items()})
+    return figures
+
+
 def write_spectra(path, frequencies, free_ring, modes):
     columns = {"ring_free": free_ring}
     for mode, found in modes.items():
@@ -451,10 +465,19 @@ def main():
     write_spectra(folder / "noise_spectrum.csv", frequencies, free_ring, modes)
     integer, fractional = modes["integer"], modes["fractional"]
     figures["jitter_ps"] = noise.jitter_ps(frequencies, integer["total"], integer["carrier"], *BAND)
-    figures["jitter_frac_ps"] = noise.jitter_ps(frequencies, fractional["total"], fractional["carrier"], *BAND)
-    for mode, prefix in ((integer, "share"), (fractional, "frac_share")):
-        for name, share in noise.shares(frequencies, mode["spectra"], *BAND).items():
-            figures[f"{prefix}_{name}_pct"] = share
+    for name, share in noise.shares(frequencies, integer["spectra"], *BAND).items():
+        figures[f"share_{name}_pct"] = share
+
+    # Bit-exact MASH sequence of the logic, dither included, through the same loop
+    say(f"bit-exact MASH at N = {FRACTIONAL} through the loop, {noise.MASH_RECORD} cycles")
+    tone_dbc, tone_hz, mash_ps = noise.mash_figures(FRACTIONAL_CODE, FRACTIONAL_INTEGER, FREF, icp, kv, passives,
+                                                    blocks["cvar"], *BAND)
+    figures.update(fractional_figures(frequencies, fractional, mash_ps))
+    figures.update({"mash_jitter_ps": mash_ps, "frac_tone_dbc": tone_dbc, "frac_tone_mhz": tone_hz / 1e6,
+                    "jitter_frac_white_ps": noise.jitter_ps(frequencies, fractional["total"], fractional["carrier"],
+                                                            *BAND),
+                    "mash_white_jitter_ps": noise.jitter_ps(frequencies, fractional["spectra"]["mash"],
+                                                            fractional["carrier"], *BAND)})
     largest = noise.largest_share({name: figures[f"share_{name}_pct"] for name in SOURCES})
     say(f"the {largest} gives the largest share in integer mode")
     figures["ring_pn_1mhz_dbc"] = float(noise.ssb_dbc(noise.value_at(frequencies, free_ring, OFFSET)))

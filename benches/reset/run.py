@@ -23,6 +23,7 @@ SOURCES = [
     "rtl/bogle_calibration_pkg.sv",
     "rtl/bogle_predistortion.sv",
     "rtl/bogle_calibration_divider.sv",
+    "rtl/bogle_clock_gate.sv",
     "rtl/bogle_calibration.sv",
     "rtl/bogle_mash.sv",
     "rtl/bogle_phase_decoder.sv",

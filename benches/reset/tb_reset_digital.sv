@@ -11,7 +11,7 @@ module tb_reset_digital;
   logic        rst_n;
   logic [7:0]  q = 8'h0F;
   logic        reg_write = 1'b0;
-  logic [2:0]  reg_address = 3'd0;
+  logic [3:0]  reg_address = 4'd0;
   logic [15:0] reg_write_data = 16'h0000;
 
   wire  [15:0] reg_read_data;
@@ -81,12 +81,12 @@ module tb_reset_digital;
     check_port(point, "sub_en", 16'(sub_en), $bits(sub_en));
     check_port(point, "ready", 16'(ready), $bits(ready));
     for (int address = 0; address < 2 ** $bits(reg_address); address++) begin
-      reg_address = 3'(address);
+      reg_address = 4'(address);
       #1;
       $display("reset_check case=%s point=%s port=reg_read_data address=%0d width=%0d unknown=%0d",
                case_name, point, address, $bits(reg_read_data), unknown_bits(reg_read_data, $bits(reg_read_data)));
     end
-    reg_address = 3'd0;
+    reg_address = 4'd0;
   endtask
 
   initial begin

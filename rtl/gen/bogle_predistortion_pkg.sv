@@ -12,10 +12,10 @@ package bogle_predistortion_pkg;
   localparam int PAIR_A1 = -408190;
   localparam int PAIR_A2 = 178782;
 
-  // Loaded set for the nominal loop at 10 MHz, step peak 3.117
-  localparam int NOMINAL_PAIR_C0 = 1667747;
-  localparam int NOMINAL_PAIR_C1 = -3110025;
-  localparam int NOMINAL_SLOW_C0 = -223079;
+  // Loaded set for the nominal loop at 10 MHz, step peak 2.924
+  localparam int NOMINAL_PAIR_C0 = 1510614;
+  localparam int NOMINAL_PAIR_C1 = -2790267;
+  localparam int NOMINAL_SLOW_C0 = -223112;
   localparam int NOMINAL_SLOW_C1 = 437443;
   localparam int NOMINAL_SLOW_A1 = -437112;
   localparam int NOMINAL_SLOW_A2 = 175631;

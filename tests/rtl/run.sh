@@ -24,6 +24,7 @@ rtl=(
 top=(
   "$root/rtl/gen/bogle_calibration_tables_pkg.sv"
   "$root/rtl/bogle_calibration_divider.sv"
+  "$root/rtl/bogle_clock_gate.sv"
   "$root/rtl/bogle_calibration.sv"
   "$root/rtl/bogle_digital.sv"
 )

@@ -25,14 +25,17 @@ module tb_calibration;
   logic [4:0]  trim;
   logic        high_range;
   logic [15:0] fitted_gain, fitted_zero;
-  logic [COEFFICIENT_BITS-1:0] coefficients;
+  logic signed [15:0] fitted_slope;
+  logic [19:0] calibrated_n;
+  logic [COEFFICIENT_BITS-1:0] coefficients, coefficient_slopes;
 
   bogle_calibration dut (
     .fref(fref), .rst_n(rst_n), .start(start), .nint(nint), .nfrac(nfrac),
     .trim_start(trim_start), .high_range_start(1'b0), .phase(phase), .phase_valid(phase_valid),
     .busy(busy), .sample_enable(sample_enable), .setpoint_int(setpoint_int),
     .setpoint_frac(setpoint_frac), .trim(trim), .high_range(high_range), .done(done), .fail(fail),
-    .fitted_gain(fitted_gain), .fitted_zero(fitted_zero), .coefficients(coefficients)
+    .fitted_gain(fitted_gain), .fitted_zero(fitted_zero), .fitted_slope(fitted_slope),
+    .calibrated_n(calibrated_n), .coefficients(coefficients), .coefficient_slopes(coefficient_slopes)
   );
 
   always #1250 fref = ~fref;

@@ -15,7 +15,7 @@ module tb_digital;
   logic        rst_n = 1'b1;
   logic [7:0]  q = 8'h0F;
   logic        reg_write = 1'b0;
-  logic [2:0]  reg_address = 3'd0;
+  logic [3:0]  reg_address = 4'd0;
   logic [15:0] reg_write_data = 16'h0000;
   logic [15:0] reg_read_data;
   logic [3:0]  mod;
@@ -166,7 +166,7 @@ module tb_digital;
     $display("%s %s %s", ok ? "PASS" : "FAIL", name, detail);
   endtask
 
-  task automatic write_register(input logic [2:0] where, input logic [15:0] value);
+  task automatic write_register(input logic [3:0] where, input logic [15:0] value);
     @(negedge fref);
     reg_write = 1'b1;
     reg_address = where;
@@ -175,7 +175,7 @@ module tb_digital;
     reg_write = 1'b0;
   endtask
 
-  task automatic read_register(input logic [2:0] where, output logic [15:0] value);
+  task automatic read_register(input logic [3:0] where, output logic [15:0] value);
     @(negedge fref);
     reg_address = where;
     #1.0;
@@ -242,14 +242,14 @@ module tb_digital;
            $sformatf("mod %0d, hold %0d, %0d fdiv edges", mod, hold, fdiv_edges));
 
     // Start up at N = 10 in integer mode without calibration
-    write_register(3'h0, 16'h0005);
+    write_register(4'h0, 16'h0005);
     ring_running = 1'b1;
     wait_ready(40000, cycles);
     expected = nearest_band(10.0);
     report(ready && band == 5'(expected), "startup_n10_ready",
            $sformatf("ready after %0d reference cycles, band %0d (nearest %0d), vctrl %.3f V",
                      cycles, band, expected, vctrl));
-    read_register(3'h5, value);
+    read_register(4'h5, value);
     report(value[0] && value[2] && !value[1] && value[11:8] == 4'd8, "startup_status",
            $sformatf("STATUS %04h", value));
     mean_modulus(512, mean, lowest, highest);
@@ -257,18 +257,18 @@ module tb_digital;
            $sformatf("mod %0d to %0d in lock", lowest, highest));
 
     // Fractional set-point: NINT staged, sent with NFRAC
-    write_register(3'h0, 16'h0007);
-    write_register(3'h1, 16'h0009);
+    write_register(4'h0, 16'h0007);
+    write_register(4'h1, 16'h0009);
     repeat (300) @(posedge fref);
     report(ready, "nint_alone_keeps_lock", $sformatf("ready %0d", ready));
-    write_register(3'h2, 16'h8000);
+    write_register(4'h2, 16'h8000);
     repeat (3000) @(posedge fref);
     mean_modulus(4096, mean, lowest, highest);
     report(mean > 9.49 && mean < 9.51 && lowest >= 6 && highest <= 13 && ready, "fractional_9_5",
            $sformatf("mean mod %.4f, %0d to %0d, ready %0d", mean, lowest, highest, ready));
 
     // A set-point hop within the band, predistortion on
-    write_register(3'h2, 16'hC000);
+    write_register(4'h2, 16'hC000);
     repeat (3000) @(posedge fref);
     mean_modulus(4096, mean, lowest, highest);
     report(mean > 9.74 && mean < 9.76 && ready, "hop_9_75",
@@ -284,17 +284,17 @@ module tb_digital;
     report(!ready, "loss_of_lock_seen", $sformatf("ready fell %0d cycles after the ring moved", cycles));
     wait_ready(40000, cycles);
     expected = nearest_band(9.75);
-    read_register(3'h5, value);
+    read_register(4'h5, value);
     report(ready && value[1] && band == 5'(expected), "relock_new_band",
            $sformatf("ready after %0d cycles, band %0d (nearest %0d), STATUS %04h", cycles, band, expected, value));
-    write_register(3'h5, 16'h0002);
-    read_register(3'h5, value);
+    write_register(4'h5, 16'h0002);
+    read_register(4'h5, value);
     report(!value[1], "loss_of_lock_cleared", $sformatf("STATUS %04h", value));
 
     // Integer mode at N = 12
-    write_register(3'h0, 16'h0005);
-    write_register(3'h1, 16'h000C);
-    write_register(3'h2, 16'h0000);
+    write_register(4'h0, 16'h0005);
+    write_register(4'h1, 16'h000C);
+    write_register(4'h2, 16'h0000);
     repeat (2000) @(posedge fref);
     wait_ready(60000, cycles);
     mean_modulus(512, mean, lowest, highest);
@@ -303,19 +303,19 @@ module tb_digital;
 
     // Calibration through the top, back at N = 10 fractional from a fresh start
     fastest_hz = 6.9e9;
-    write_register(3'h1, 16'h000A);
-    write_register(3'h2, 16'h0000);
-    write_register(3'h0, 16'h000E);
+    write_register(4'h1, 16'h000A);
+    write_register(4'h2, 16'h0000);
+    write_register(4'h0, 16'h000E);
     repeat (20) @(posedge fref);
     report(dut.state == 4'd0 && !bias_en && hold && !ready, "disable_turns_off",
            $sformatf("state %0d, bias_en %0d, hold %0d", dut.state, bias_en, hold));
-    write_register(3'h0, 16'h000F);
+    write_register(4'h0, 16'h000F);
     cycles = 0;
     while (dut.state != 4'd8 && dut.state != 4'd9 && cycles < 600000) begin
       @(posedge fref);
       cycles++;
     end
-    read_register(3'h5, value);
+    read_register(4'h5, value);
     report((dut.state == 4'd8 || dut.state == 4'd9) && subsampler_edges > 0, "calibration_ends",
            $sformatf("state %0d after %0d cycles, STATUS %04h, %0d subsampler edges, trim %0d",
                      dut.state, cycles, value, subsampler_edges, trim));
@@ -324,12 +324,12 @@ module tb_digital;
            $sformatf("calibration set-point %05h to %05h in the fdiv domain", lowest_step, highest_step));
 
     // Calibration in integer mode at N = 12, which steps down from 11.99 with the MASH on
-    write_register(3'h0, 16'h000C);
-    write_register(3'h1, 16'h000C);
-    write_register(3'h2, 16'h0000);
+    write_register(4'h0, 16'h000C);
+    write_register(4'h1, 16'h000C);
+    write_register(4'h2, 16'h0000);
     repeat (20) @(posedge fref);
     violations_before = input_violations;
-    write_register(3'h0, 16'h000D);
+    write_register(4'h0, 16'h000D);
     cycles = 0;
     while (dut.state != 4'd8 && dut.state != 4'd9 && cycles < 600000) begin
       @(posedge fref);

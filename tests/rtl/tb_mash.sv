@@ -3,7 +3,17 @@
 
 module tb_mash;
 
-  localparam int CYCLES = 65536;
+  // Four accumulator periods, so that the dither's 256 ones in every 511 cycles add two to the sum
+  localparam int CYCLES = 262144;
+  localparam longint PERIODS = 64'(CYCLES) / 65536;
+  localparam longint DITHER_SHARE = 2;
+  localparam int RECORD = 4096;
+
+  // First 64 outputs at 1/8, as the budget's bit-exact model gives them
+  localparam int KNOWN = 64;
+  localparam int KNOWN_OUTPUT [KNOWN] = '{
+    0, 0, 1, -1, 1, 0, -1, 2, -2, 2, -1, 1, -1, 2, -2, 1, 0, 0, 1, -1, 1, 0, -1, 2, -2, 2, -1, 1, -1, 2, -2, 1,
+    0, 0, 1, -1, 1, 0, -1, 2, -2, 2, -1, 1, 0, -1, 1, 0, 0, 0, 1, -1, 1, 0, -1, 2, -2, 2, 0, -2, 3, -2, 1, 0};
 
   logic        fdiv = 1'b0;
   logic        rst_n = 1'b1;
@@ -35,9 +45,11 @@ module tb_mash;
     repeat (2) @(posedge fdiv);
   endtask
 
-  // Sum the MASH output over one full accumulator period
+  // Sum the MASH output over a long run
+  // The mean must lie within 2^-17 of the fraction plus the dither's share, about half of 2^-16.
   task automatic check_mean(input logic [3:0] integer_value, input logic [15:0] fraction_value);
     longint total;
+    longint expected;
     int     offset;
     int     lowest;
     int     highest;
@@ -63,11 +75,57 @@ module tb_mash;
       if (int'(mod) < lowest_mod) lowest_mod = int'(mod);
       if (int'(mod) > highest_mod) highest_mod = int'(mod);
     end
-    ok = (total - longint'(fraction_value) <= 2) && (longint'(fraction_value) - total <= 2)
+    expected = longint'(fraction_value) * PERIODS + DITHER_SHARE;
+    ok = (total - expected <= 2) && (expected - total <= 2)
          && lowest >= -3 && highest <= 4 && lowest_mod >= 5 && highest_mod <= 15;
     report(ok, $sformatf("mash_mean_%0d_%04h", integer_value, fraction_value),
            $sformatf("sum %0d over %0d cycles (expected %0d), output %0d to %0d, mod %0d to %0d",
-                     total, CYCLES, fraction_value, lowest, highest, lowest_mod, highest_mod));
+                     total, CYCLES, expected, lowest, highest, lowest_mod, highest_mod));
+  endtask
+
+  // Check that the dither runs at 1/8
+  // Undithered, 1/8 repeats every 16 cycles from cleared accumulators. Dithered, it follows the
+  // budget's bit-exact model, differs from itself 16 cycles earlier in most cycles, and starts
+  // again from the same seed after a spell in integer mode.
+  task automatic check_dither();
+    int record [RECORD];
+    int known_errors;
+    int repeats_broken;
+    int restart_errors;
+    integer_part = 4'd10;
+    fraction = 16'h2000;
+    enable = 1'b1;
+    apply_reset();
+    for (int index = 0; index < RECORD; index++) begin
+      @(posedge fdiv);
+      #10;
+      record[index] = int'(mod) - 10;
+    end
+    known_errors = 0;
+    for (int index = 0; index < KNOWN; index++)
+      if (record[index] != KNOWN_OUTPUT[index]) known_errors++;
+    repeats_broken = 0;
+    for (int index = 16; index < RECORD; index++)
+      if (record[index] != record[index - 16]) repeats_broken++;
+    report(known_errors == 0, "mash_dither_known_answer",
+           $sformatf("%0d of the first %0d outputs at 1/8 differ from the bit-exact model", known_errors, KNOWN));
+    report(repeats_broken >= RECORD / 2, "mash_dither_breaks_period_16",
+           $sformatf("%0d of %0d outputs at 1/8 differ from the one 16 cycles earlier", repeats_broken, RECORD - 16));
+
+    // Leave fractional mode for ten cycles and come back
+    enable = 1'b0;
+    repeat (10) @(posedge fdiv);
+    #10;
+    enable = 1'b1;
+    restart_errors = 0;
+    for (int index = 0; index < KNOWN; index++) begin
+      @(posedge fdiv);
+      #10;
+      if (int'(mod) - 10 != KNOWN_OUTPUT[index]) restart_errors++;
+    end
+    report(restart_errors == 0, "mash_dither_restarts",
+           $sformatf("%0d of the first %0d outputs after integer mode differ from the bit-exact model",
+                     restart_errors, KNOWN));
   endtask
 
   // Hold the integer part with the MASH bypassed
@@ -119,6 +177,7 @@ module tb_mash;
     check_mean(4'd11, 16'hC000);
     check_mean(4'd11, 16'hFD70);
     check_mean(4'd11, 16'hFFFF);
+    check_dither();
     check_bypass(4'd12);
     check_bypass(4'd8);
     check_reset_stopped();

@@ -150,14 +150,12 @@ module tb_predistortion;
   endfunction
 
   // Load a coefficient set while bypassed
+  // The set is taken while load is high, as the logic top holds it with its set-point
   task automatic load_set(input logic [COEFFICIENT_BITS-1:0] value);
     bypass = 1'b1;
     @(negedge fdiv);
     coefficients = value;
     load = 1'b1;
-    @(negedge fdiv);
-    load = 1'b0;
-    coefficients = '0;
   endtask
 
   initial begin

@@ -16,29 +16,29 @@ import calibration_tables  # noqa: E402
 
 NOMINAL_GAIN = reference.NOMINAL_GAIN_HZ
 NOMINAL_ZERO = reference.NOMINAL_ZERO_HZ
-# Ends of the modulator input, 8.0 and 11.99, in units of 1/65536
-LEVEL_LOW = 0x80000
-LEVEL_HIGH = 0xBFD70
+# Cycles from the calibration's set-point to the case's divider, one more than the calibration's
+# latency to its decoded phase because the testbench's phase reaches it a cycle later
+SET_LATENCY = calibration_tables.LATENCY + 1
 
 # Name, N, trim at start, set-point latency, lock phase (ring cycles), gain and zero scale
 CASES = [
-    ("nominal_n10", 10.0, 13, 5, 0.010, 1.0, 1.0),
-    ("low_gain_low_zero_n8", 8.0, 13, 5, 0.020, 0.5, 0.69),
-    ("high_gain_high_zero_n11p99", 11.0 + 0xFD70 / 65536, 13, 5, 0.030, 2.0, 1.56),
-    ("low_gain_high_zero_integer", 12.0, 13, 5, 0.040, 0.5, 1.56),
-    ("high_gain_low_zero_n9p3", 9.3, 13, 5, 0.050, 2.0, 0.69),
+    ("nominal_n10", 10.0, 13, SET_LATENCY, 0.010, 1.0, 1.0),
+    ("low_gain_low_zero_n8", 8.0, 13, SET_LATENCY, 0.020, 0.5, 0.69),
+    ("high_gain_high_zero_n11p99", 11.0 + 0xFD70 / 65536, 13, SET_LATENCY, 0.030, 2.0, 1.56),
+    ("low_gain_high_zero_integer", 12.0, 13, SET_LATENCY, 0.040, 0.5, 1.56),
+    ("high_gain_low_zero_n9p3", 9.3, 13, SET_LATENCY, 0.050, 2.0, 0.69),
     ("latency_3", 10.0, 13, 3, 0.060, 1.0, 1.0),
     ("latency_9", 10.0, 13, 9, 0.070, 1.2, 0.8),
-    ("low_trim_start", 10.5, 4, 5, 0.080, 0.7, 1.2),
-    ("low_gain_high_range", 10.0, 13, 5, 0.090, 0.3, 1.0),
-    ("saturated_low_gain", 10.0, 13, 5, 0.090, 0.1, 1.0),
-    ("no_response", 10.0, 13, 5, 0.100, 0.0, 1.0),
+    ("low_trim_start", 10.5, 4, SET_LATENCY, 0.080, 0.7, 1.2),
+    ("low_gain_high_range", 10.0, 13, SET_LATENCY, 0.090, 0.3, 1.0),
+    ("saturated_low_gain", 10.0, 13, SET_LATENCY, 0.090, 0.1, 1.0),
+    ("no_response", 10.0, 13, SET_LATENCY, 0.100, 0.0, 1.0),
 ]
 # The static lock phase at eight positions within one eighth of a ring cycle
-CASES += [(f"lock_phase_{i}", 10.0, 13, 5, i / 64.0 + 0.0017 * i, 1.0, 1.0) for i in range(8)]
+CASES += [(f"lock_phase_{i}", 10.0, 13, SET_LATENCY, i / 64.0 + 0.0017 * i, 1.0, 1.0) for i in range(8)]
 
 # Sweep of gain and zero over their range, run on request
-GRID = [(f"grid_k{gain:g}_z{zero:g}_n{n:g}", n, 13, 5, 0.011, gain, zero)
+GRID = [(f"grid_k{gain:g}_z{zero:g}_n{n:g}", n, 13, SET_LATENCY, 0.011, gain, zero)
         for gain in (0.5, 0.7, 1.0, 1.4, 2.0)
         for zero in (0.69, 0.85, 1.0, 1.25, 1.56)
         for n in (8.0, 10.0, 12.0)]
@@ -87,25 +87,10 @@ def main():
         integer_mode = n >= 12.0
         nint = 12 if integer_mode else int(n)
         nfrac = 0 if integer_mode else int(round((n - nint) * 65536))
-        target = float(nint) + nfrac / 65536
         gain = NOMINAL_GAIN * gain_scale
         zero = NOMINAL_ZERO * zero_scale
-        # The loop runs at the middle of the base and step levels while it is measured. The
-        # levels lie half a step either side of the target, or start at the end of the range
-        # (8.0, 11.99) where that would leave it, and a level with a zero fraction moves 1/128
-        # toward the middle, in units of 1/65536 as in the logic.
-        toward_middle = 1 if nint < 10 else -1
-        requested = nint * 65536 + nfrac
-        if integer_mode:
-            base = LEVEL_HIGH
-        elif toward_middle < 0:
-            base = LEVEL_HIGH if requested > LEVEL_HIGH - 2048 else requested + 2048
-        else:
-            base = LEVEL_LOW if requested < LEVEL_LOW + 2048 else requested - 2048
-        if base % 65536 == 0:
-            base += toward_middle * 512
-        middle = base / 65536 + toward_middle / 32
-        measured_gain = gain * target / middle
+        # The case's loop has one gain at every level, so the calibration must find it at the target
+        measured_gain = gain
         if gain_scale == 0.0:
             # A ring that never follows the divider must fail and keep its trim
             low, high, fail, high_range = trim_start, trim_start, 2, 0

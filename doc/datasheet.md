@@ -23,7 +23,7 @@ The IP is the analog top `pll` (`spice/pll.spice`) and the logic `bogle_digital`
 | fref | input | 400 MHz | Reference clock, to the PFD, the subsampler and the logic |
 | rst_n | input | asynchronous | Reset of the logic, active low |
 | reg_write | input | fref | Register write strobe, one fref cycle |
-| reg_address[2:0] | input | fref | Register address |
+| reg_address[3:0] | input | fref | Register address |
 | reg_write_data[15:0] | input | fref | Register write data |
 | reg_read_data[15:0] | output | fref | Read data of reg_address, combinational |
 | ready | output | fref | High once the loop is locked and calibrated |
@@ -45,6 +45,7 @@ Every register is 16 bits wide and lives in the fref domain.
 | 0x5 | STATUS | 0 locked, 1 loss_of_lock, 2 band_done, 3 cal_done, 4 cal_fail, 5 timed_out, 6 fitted coefficients in use, 11:8 sequencer state | |
 | 0x6 | CAL_GAIN | 15:0 fitted loop gain K / 1 MHz, unsigned 8.8 (read only) | |
 | 0x7 | CAL_ZERO | 15:0 fitted filter zero / 1 kHz, unsigned 12.4 (read only) | |
+| 0x8 | CAL_SLOPE | 15:0 fitted change of K per unit of N / 1 MHz, signed 8.8 (read only) | |
 
 STATUS bits 1 and 5 are sticky and are cleared by writing 1 to them. The loop gain is defined as K = Icp Kv R1 / N, about 40 MHz after trim, and the zero as 1 / (2 pi R1 C1), about 500 kHz at the typical corner.
 
@@ -65,7 +66,7 @@ STATUS bits 1 and 5 are sticky and are cleared by writing 1 to them. The loop ga
 
 The loop comes up by itself after reset, with no register write, at N = 10 (4.0 GHz) in integer mode. You release rst_n with fref running. The sequencer enables the bias, holds the pump and connects vctrl to the preset of about 0.25 V, then searches the band. Each trial counts divider edges at modulus 15 over 1024 reference cycles, a 5-bit successive approximation picks the band, and the nearer of the two nearest bands is kept. The preset sits on the straight part of the ring's tuning curves, so the loop locks within half a band step of it, where Kv changes little over a hop. The sequencer then loads the target modulus, releases the preset, enables the pump and waits for the lock detector, which needs four windows of 256 reference cycles within one count of the target.
 
-With CTRL.calibrate set, calibration follows lock. It steps the set-point by a known amount in fractional mode, records the decoded subsampler phase for 512 reference cycles on each side of the step, and averages eight up and down pairs whose lock phase is moved by 1/64 of a cycle between repeats. It fits K and the zero by least squares to the model's response over the same window, sets the trim that brings K to its target, fits again and loads the predistortion coefficients. The pump current is (10 + trim) times 0.75 or 2 unit currents, set by the pump range. The search starts in the range of TRIM bit 5 and moves to the other range once when its code falls outside 2 to 29, so a ring whose gain is 0.6 to 1.6 times the schematic's still trims to 10 MHz. The fitted values are in CAL_GAIN and CAL_ZERO. From reset to ready takes 382,994 to 383,000 reference cycles (0.96 ms) in the logic bench of the sign-off run of commit 1bbe692 at N = 8, 10 and 12. When the trim reaches code 0 or 31 with the fitted bandwidth outside 10 MHz +/-5%, the sequencer stops in CAL_FAILED with STATUS.cal_fail set; the loop stays locked at the last trim, but its bandwidth is not trimmed.
+With CTRL.calibrate set, calibration follows lock. It steps the set-point by 1/16 in fractional mode, down and up in turn about a base within 1/128 of the target, for 512 reference cycles away from the base and 512 back, 16 pairs a side, with the lock phase moved by 1/128 of a cycle after every second pair. It adds the decoded subsampler phase, less the expected ramp, into running sums over fixed windows of each record, reads K and the zero from tables of those sums, sets the trim that brings K to its target, measures again at that trim and loads the predistortion coefficients. The two sides give K at the target and its slope against N, and each later hop takes its coefficients for K at the hop's midpoint. The calibration's clock runs only while it works. The pump current is (10 + trim) times 0.75 or 2 unit currents, set by the pump range. The search starts in the range of TRIM bit 5 and moves to the other range once when its code falls outside 2 to 29, so a ring whose gain is 0.6 to 1.6 times the schematic's still trims to 10 MHz. The fitted values are in CAL_GAIN, CAL_ZERO and CAL_SLOPE. From reset to ready takes 84,131 reference cycles (0.21 ms) in the logic bench at N = 8, 10 and 12 when the calibration measures twice, 4096 cycles of them for the loop to settle at the target after the last step; a calibration that changes the pump range measures a third time. When the trim reaches code 0 or 31 with the fitted bandwidth outside 10 MHz +/-5%, the sequencer stops in CAL_FAILED with STATUS.cal_fail set; the loop stays locked at the last trim, but its bandwidth is not trimmed.
 
 To change the frequency, you write NINT and then NFRAC. The NFRAC write sends both as one set-point. A hop within the band in use goes through the predistortion filter, which cancels the loop's own response so that the output settles faster than the loop bandwidth alone allows. The shaped set-point peaks at about 3.1 times the hop from its start (up to 4.4 times over the fitted zeros of the corners) and first dips the other way by up to 0.7 times it. A hop whose shaped path, reckoned as 4.5 times the hop beyond its start and 0.75 times it behind, could leave 8.0 to 11.99 is therefore taken with gentle shaping, which cancels only the loop's slow pole-zero tail and never passes the end of the hop. Such a hop settles more slowly. In the logic bench of the sign-off run of commit 1bbe692 (model at tt) the mean of 16 hops from 4.746 to 4.796 GHz settles in 155 ns and from 3.25 to 3.20 GHz in 212.5 ns, against 105 ns from 4.00 to 4.05 GHz. The last of these also takes vcp 12 mV below the pump's 0.15 V, because the loop locks low in its band at 3.25 GHz and the hop is 1.5%. A set-point outside the band makes the lock detector drop lock, and the sequencer searches the band again, waits for lock and calibrates again before `ready` returns. You can fix the band or the trim with CTRL.band_override and CTRL.trim_override and the BAND and TRIM registers.
 

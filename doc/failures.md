@@ -343,3 +343,31 @@ With the distribution's Python first on PATH, `make setup` fell back to `pip ins
 
 ### Generated test cases compared across numpy builds
 The calibration testbench's case file is checked byte for byte against a fresh run of its generator, which wrote 17 significant digits. Under the distribution's numpy 2.2.4 the last digits of the loop matrices and one tolerance differed from those under numpy 2.4.6. The generator now writes 12 digits for the loop, 9 for the predistortion fields and 6 for their tolerances, and both builds give the same file.
+
+## Calibration as hardware
+
+### Stored record and a loop simulated in gates
+The first calibration kept a 512-word record of the decoded phase and fitted gain, zero and latency by least squares against ten copies of the loop simulated in gates. It held about 16,300 flip-flops, 13,460 of them in the record, and 30 multipliers, so Yosys's generic synthesis of the logic did not finish its gate mapping in 20 minutes and the calibration could not go through a flow in CI. Its idle clock power was estimated at 1.5 mW against the logic's 1.0 mW. The calibration now keeps running sums over four fixed windows of each record and reads gain and zero from table columns made offline by `rtl/gen/calibration_tables.py`, with one shared multiplier and the serial divider. It holds 1707 flip-flops (logic_size bench), and its clock is gated off while it is idle.
+
+### Windows timed from the data onset
+Taken from the first cycle in which the decoded phase moves, the windows would slide by 4 to 10 cycles with the lock phase, and one cycle moves a 32-cycle gain sum by 3 to 10%. The windows and the expected ramp are timed from the falling-edge launch instead. In the logic bench with the model a latency of 5 cycles read the zero 29% low and 8 cycles 34% high; 7 cycles, the latency of the set-point path in lock, read both within 0.6%.
+
+### Sampling instant off the PFD edge
+The subsampler reads the ring at the reference edge, and the PFD pairs it with the divider edge. When these differ by part of a cycle, the ring is read early by that part of its frequency step, a constant error in every record away from the base. With plain window sums the zero read -5.4 to +7.6% off at the logic bench's nine fdiv offsets. Each window now has the end window of its record taken away in proportion to its length, which removes the constant, and every offset reads within 1.5%.
+
+### Eight lock-phase positions
+With eight pairs a side, the dither moved the lock phase by an eighth of a phase step between pairs, and the gain of one side moved by up to 3% with the static lock phase in the model (cases `cal_lock_phase_6` and `_7` read 2.0 and 2.7% high). With 32 pairs and a dither of 1/128 each side sees 16 positions, and the eight lock phases read within 0.5%.
+
+### Onset check fooled by the walk of the base
+The base level sits 3/512 past a multiple of 1/64 so that the decoded phase walks across the eighths. A ring that did not follow the step still drifted by that walk, about 2.8 eighths in 60 cycles, and passed the onset check, and its window sums overflowed. The onset now counts net of the drift over the last 64 cycles before the step, and the residual must have come back within 32 eighths by the end of the first record.
+
+### Fixed varactor constant in the tables
+The tables took 250 fF of varactor on vctrl where the ring bench measures 119 to 166 fF over the corners. With a constant of 140 fF the fitted gain was still up to 1.6% off at the ends of that span and of the capacitor scale. The model bench and the logic bench now make the tables for the varactor and capacitor scale that the fit measures at the corner; the committed tables take 140 fF.
+
+### Coefficients a cycle behind their set-point
+The predistortion filter took a loaded set into a register, so the first sample of a new set-point was filtered with the old set. The set now crosses with its set-point in the handshake and is selected without a register.
+
+## Fractional spurs
+
+### MASH tones hidden by the bench's history
+Without dither the MASH at N = 10.125 repeats every 16 cycles, and the bit-exact sequence through the fitted loop at tt gives -38.0 dBc at 50 MHz and -39.5 dBc at 25 MHz, and -36.2 dBc at 25 MHz for N = 10.0625. The model bench read -51 dBc because its spur records followed 32 hops, whose history left the accumulators at an arbitrary seed that broke up the pattern. The MASH now adds a pseudo-random bit from a 9-bit LFSR to its first accumulator while it runs fractional, which brings the largest line below -63 dBc in the bit-exact budget, and each spur record starts from integer mode, as a part entering fractional mode does.

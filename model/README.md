@@ -46,7 +46,7 @@ Bands that the benches did not read are filled in by the bench script. Between t
 python3 model/bench.py params.txt WORK
 ```
 
-The script builds the model in `WORK/obj` against `rtl/bogle_digital.sv` when that file exists (set `BOGLE_MODEL_LOGIC=stand-in` to force the stand-in), runs the scenarios below, prints one `name = value` line per figure and exits non-zero if any scenario failed. Every scenario starts from reset, so the sequencer searches the band, closes the loop and calibrates before anything is measured. With the stand-in, the script writes the band and trim overrides in place of band search and calibration, so the trim and calibration figures are then those of the reset trim.
+The script first writes the calibration's tables for the varactor load and capacitor scale of the fitted parameters into `WORK/tables` with `rtl/gen/calibration_tables.py`, in place of the committed ones, then builds the model in `WORK/obj` against `rtl/bogle_digital.sv` when that file exists (set `BOGLE_MODEL_LOGIC=stand-in` to force the stand-in), runs the scenarios below, prints one `name = value` line per figure and exits non-zero if any scenario failed. Every scenario starts from reset, so the sequencer searches the band, closes the loop and calibrates before anything is measured. With the stand-in, the script writes the band and trim overrides in place of band search and calibration, so the trim and calibration figures are then those of the reset trim.
 
 | Figure | Scenario and measurement |
 |---|---|
@@ -59,11 +59,15 @@ The script builds the model in `WORK/obj` against `rtl/bogle_digital.sv` when th
 | `vctrl_hop_low_n<N>`, `vctrl_hop_high_n<N>` | Lowest and highest vctrl over a 1.25% hop with predistortion on (8 to 8.1, 10 to 9.875 and the sixteen hops to 10.125, 12 to 11.85) |
 | `vctrl_low_v`, `vctrl_high_v` | The extremes of all the vctrl figures above |
 | `gain_fitted_mhz`, `zero_fitted_khz` | CAL_GAIN / 256 and CAL_ZERO / 16 |
+| `gain_error_n<N>_pct`, `zero_error_n<N>_pct` | Fitted against true gain and zero after calibration at N = 8, 10 and 12, with the true K taken at the lock vctrl of N in the band in use |
+| `gain_error_pct`, `zero_error_pct` | The largest magnitudes of those over N = 8, 10 and 12 |
+| `gain_mid_fitted_mhz`, `gain_mid_true_mhz`, `gain_mid_error_pct` | K at N = 10.0625, the midpoint of the hop to 10.125, from CAL_GAIN and CAL_SLOPE and from the parameters at the lock vctrl of 10.0625 |
+| `gain_slope_fitted_mhz` | CAL_SLOPE / 256, the fitted change of K per unit of N |
 | `gain_true_mhz`, `zero_true_khz` | K = Icp Kv R1 / N at the chosen trim and the 4.0 GHz vctrl of the band in use, and 1 / (2 pi R1 C1), from the parameters |
 | `gain_true_step_mhz` | The same K with Kv the mean slope over the calibration step from N = 10 + 1/32 to 10 - 1/32, which the calibration sees on a curved tuning curve |
 | `hop_ns`, `hop_single_ns` | Sixteen hops from 10 + j/65536 (j = 1 to 16, so each starts from its own MASH state) to 10.125 through NINT and NFRAC writes, predistortion on. Frequency is read on sliding 16-cycle gates at their centres. `hop_ns` is the time from the request to the last reading of the mean over the 16 hops that lies outside 100 ppm of 4.05 GHz, and `hop_single_ns` the worst single hop. |
 | `hop_nopd_ns` | The same sixteen hops with predistortion off |
-| `frac_spur_dbc` | Largest sideband of the output phase over 4096 cycles at N = 10 + 1/256, 1/64, 1/16 and 1/8, with a flat-top window. Every line counts, so the figure is an upper bound on the worst spur. `frac_spur_n` and `frac_spur_offset_mhz` say where it was found. |
+| `frac_spur_dbc` | Largest sideband of the output phase over 4096 cycles at N = 10 + 1/256, 1/64, 1/16 and 1/8, with a flat-top window, each record entered from integer mode so that the modulator starts from its cleared state. With the MASH dithered the figure is the highest bin of the floor. `frac_spur_n` and `frac_spur_offset_mhz` say where it was found. |
 | `cal_fail_flagged` | 1 if STATUS.cal_fail is set in a run with the pump unit current scaled by 0.15, where trim 31 of the high range cannot reach 10 MHz |
 | `ring_low_*`, `ring_high_*`, `pump_low_*`, `pump_high_*` | With `--robustness` (the loop bench passes it at tt): calibration at N = 10 with every band's slope scaled by 0.6 or 1.6 about the search voltage, or the pump unit scaled by 0.7 or 1.3, then the bandwidth and peaking as above, and the trim and range chosen |
 | `robust_bw_low_mhz`, `robust_bw_high_mhz`, `robust_peaking_db`, `robust_cal_failures` | Lowest and highest bandwidth, highest peaking and the number of calibrations that reported failure over those four cases |

@@ -44,9 +44,11 @@ The open-loop gain is G(f) = Icp Z(f) Kv / (j 2 pi f N), continuous in time, wit
 | ring | S_ring / abs(1 + G)^2 |
 | pump and bias | S_i (2 pi N / Icp)^2 abs(G / (1 + G))^2 |
 | loop filter | S_v (Kv / f)^2 / abs(1 + G)^2 |
-| MASH 1-1-1 (fractional mode) | 2 (2 pi)^2 / (12 fref) (2 sin(pi f / fref))^4 abs(G / (1 + G))^2 |
+| MASH 1-1-1 (fractional mode), white estimate | 2 (2 pi)^2 / (12 fref) (2 sin(pi f / fref))^4 abs(G / (1 + G))^2 |
 
 The jitter is sqrt(integral of S_phi) / (2 pi f0) over 10 kHz to 200 MHz, with each segment between frequencies integrated as a power law. Integer mode is N = 10 at 4.0 GHz with the MASH off. Fractional mode is N = 10.125 at 4.05 GHz with the same trim and the ring's noise of 4.0 GHz. The reference, the PFD, the divider and the output buffer are left out of both.
+
+The white form is kept for comparison only. Fractional mode takes the MASH's bit-exact sequence instead, since a fraction such as 1/8 repeats every 16 cycles without dither and leaves lines where the white form assumes a smooth floor. The model's jitter estimate (`mash_figures`) runs the arithmetic of `bogle_mash` (16-bit accumulators, output -3 to +4, the dither LFSR of the first accumulator included) for 131,072 cycles from cleared accumulators, as the logic starts fractional mode. That record holds whole periods of every 16-bit fraction without dither. The divider's phase error is the running sum of the modulus offset from its long-run mean, in output cycles, and each line of its flat-top spectrum reaches the output as 2 pi abs(G / (1 + G)) times its amplitude. The line powers between 10 kHz and 200 MHz, less the window's noise bandwidth of 3.77 bins, give the MASH jitter, and it adds in power to the ring, pump and filter for `jitter_frac_ps`. The largest line in that band is printed as a single sideband in dBc of the 4.05 GHz carrier.
 
 ## Running the bench
 
@@ -70,7 +72,10 @@ python3 benches/noise/plot_noise.py /tmp/noise-tt/spec/noise/tt/noise_spectrum.c
 | Figure | Meaning |
 |---|---|
 | `jitter_ps` | Integrated jitter from 10 kHz to 200 MHz, integer mode at 4.0 GHz, ps rms |
-| `jitter_frac_ps` | The same in fractional mode at N = 10.125, ps rms |
+| `jitter_frac_ps` | The same in fractional mode at N = 10.125, with the bit-exact MASH, ps rms |
+| `jitter_frac_white_ps` | The same with the white MASH estimate in its place, ps rms |
+| `mash_jitter_ps`, `mash_white_jitter_ps` | The MASH's own jitter at N = 10.125, bit-exact and white, ps rms |
+| `frac_tone_dbc`, `frac_tone_mhz` | Largest line of the bit-exact MASH at the output between 10 kHz and 200 MHz, dBc, and its offset, MHz |
 | `share_ring_pct`, `share_pump_pct`, `share_filter_pct` | Each source's share of the integrated phase noise in integer mode, % |
 | `frac_share_ring_pct` to `frac_share_mash_pct` | The same in fractional mode, % |
 | `ring_pn_1mhz_dbc` | The free-running ring's L at 1 MHz, dBc/Hz |
@@ -105,6 +110,8 @@ The figures below come from one `signoff sim` run of the bench at each corner on
 | `trim`, `icp_ua`, `kv_ghz_per_v` | 15, 89.2, 1.146 | 7, 63.3, 1.403 | 16, 98.1, 1.285 |
 | `pump_duty_pct` | 1.26 | 1.49 | 1.10 |
 | `cpu_s` | 203 | 201 | 225 |
+
+At tt on the working tree after commit e30307d (schematic, estimate), with the MASH dithered, `jitter_frac_ps` reads 1.221 ps against 1.219 ps with the white MASH, `mash_jitter_ps` 0.827 ps against 0.822 ps, and the largest line is -63.6 dBc at 15.9 MHz, at 3 kHz resolution. The same loop without the dither gives 0.948 ps and lines of -38.0 dBc at 50 MHz and -39.5 dBc at 25 MHz at N = 10.125, and -36.2 dBc at 25 MHz at N = 10.0625. The dither's own bit reaches the modulus unshaped and adds 13 fs.
 
 The ring sets the jitter in integer mode, and flicker noise of its main inverters gives 47 to 68% of the free-running ring's phase noise at 1 MHz. Below about 50 kHz the pump's flicker noise takes over, and the loop filter comes closest to the ring between 1 and 5 MHz. In fractional mode the MASH adds its noise between about 10 and 100 MHz, where the loop filters it too little. A loop without feedback would give the free-running ring's 87 to 98 ps, far above the limit.
 
