@@ -60,10 +60,12 @@ module loop_logic (
     .modulator_input(modulator_input)
   );
 
+  // Run the modulator only for a step, as the logic top does in integer mode, because its dither
+  // moves the modulus at a zero fraction
   bogle_mash mash (
     .fdiv(fdiv),
     .rst_n(rst_n),
-    .enable(1'b1),
+    .enable(step_request),
     .integer_part(modulator_input[19:16]),
     .fraction(modulator_input[15:0]),
     .mod(mod)

@@ -16,7 +16,7 @@ BOGLE is a fractional-N clock PLL for the clock and strobe timing of an LPDDR-cl
 
 ## Results
 
-Every figure below comes from one whole `signoff run` of commit 1bbe692, and the last column names the bench and run inside it. The benches are deterministic, and the commits after it change no bench's figures. Figures marked schematic are ngspice runs of the transistor netlists, since nothing analog is drawn. Figures marked model come from the real-number model with the real logic, fitted in the same bench to the short block benches of the same corner. Figures marked estimate come from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The logic bench runs at tt only, on the tt short forms of one earlier model bench run. The datasheet (`doc/datasheet.md`) gives every row with its margin and its figure with all wire loads doubled.
+Every figure below comes from the whole `signoff run` of the clean-clone CI of commit 4cec6db, and the last column names the bench and run inside it, except the loop bench's rows at ss_hot and ff_cold. In that run the loop bench's logic ran the modulator at a zero fraction, where its new dither moves the modulus, and the settling runs at those two corners did not lock. Those rows come from the sign-off run of commit 1bbe692; with the modulator run only for a step, as in the commit after 4cec6db, the loop bench at ss_hot gave the same figures again. The benches are deterministic. Figures marked schematic are ngspice runs of the transistor netlists, since nothing analog is drawn. Figures marked model come from the real-number model with the real logic, fitted in the same bench to the short block benches of the same corner. Figures marked estimate come from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The logic bench runs at tt only, on the tt short forms of one earlier model bench run. The datasheet (`doc/datasheet.md`) gives every row with its margin and its figure with all wire loads doubled.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -34,17 +34,19 @@ Every figure below comes from one whole `signoff run` of commit 1bbe692, and the
 | Bandwidth after trim (MHz) | 9 to 11 | 10.04 | 10.03 | 9.92 | model bench, model |
 | Peaking after trim (dB) | at most 1.5 | 0.73 | 1.36 | 0.91 | model bench, model |
 | Bandwidth and peaking before trim (MHz, dB) | printed | 9.45, 0.73 | 12.31, 2.45 | 8.70, 0.98 | model bench, model |
-| Trim chosen at N = 8, 10, 12, with H for the high pump range | 2 to 29 | 5 H, 23, 13 | 22, 13, 13 | 8 H, 25, 22 | model bench, model |
+| Trim chosen at N = 8, 10, 12, with H for the high pump range | 2 to 29 | 27, 23, 13 | 20, 13, 13 | 8 H, 25, 23 | model bench, model |
 | Band and lock vctrl at N = 8, 10, 12 (V) |  | 22 at 0.255, 14 at 0.293, 7 at 0.220 | 14 at 0.267, 6 at 0.242, 0 at 0.260 | 30 at 0.298, 20 at 0.240, 14 at 0.283 | model bench, model |
-| Lowest and highest vctrl in lock, calibration and a 1.25% hop at N = 8, 10, 12 (V) | 0.15 to 0.5 | 0.186, 0.344 | 0.203, 0.322 | 0.196, 0.361 | model bench, model |
-| Fitted and true loop gain at N = 10 (MHz) | within 2% | 40.3, 40.2 | 42.1, 41.7 | 40.6, 40.6 | model bench, model |
-| Fitted and true zero (kHz) | within 2% | 498, 497 | 362, 345 | 775, 777 | model bench, model |
+| Lowest and highest vctrl in lock, calibration and a 1.25% hop at N = 8, 10, 12 (V) | 0.15 to 0.5 | 0.185, 0.344 | 0.205, 0.339 | 0.196, 0.381 | model bench, model |
+| Fitted and true loop gain at N = 10 (MHz) | within 2% | 40.3, 40.2 | 41.6, 41.7 | 40.8, 40.6 | model bench, model |
+| Fitted and true zero (kHz) | within 2% | 498, 497 | 344, 345 | 776, 777 | model bench, model |
+| Largest error of the fitted gain and zero over N = 8, 10, 12 (%) | at most 2 | 0.33, 0.39 | 0.56, 0.38 | 1.17, 0.80 | model bench, model |
+| Gain at the hop's midpoint, fitted against true (%) | within 2 | +0.28 | -0.75 | +1.35 | model bench, model |
 | Calibration failure flagged with the pump unit at 0.15 | 1 | 1 | 1 | 1 | model bench, model |
-| Ring gain 0.6 and 1.6 times, pump unit 0.7 and 1.3 times: bandwidth after trim (MHz) | 9 to 11 | 10.27, 9.87, 10.41, 10.00 |  |  | model bench, model |
-| The same cases: highest peaking (dB) and failures reported | at most 1.5, 0 | 0.74, 0 |  |  | model bench, model |
-| Hop 4.00 to 4.05 GHz, predistortion on (ns) | at most 120 | 105.0 | 112.5 | 87.5 | model bench, model |
-| The same hop, worst single run and predistortion off (ns) | printed | 383, 795 | 170, 923 | 1900, 600 | model bench, model |
-| Worst fractional spur (dBc) | at most -40 (stretch) | -49.4 | -50.3 | -47.3 | model bench, model |
+| Ring gain 0.6 and 1.6 times, pump unit 0.7 and 1.3 times: bandwidth after trim (MHz) | 9 to 11 | 10.27, 9.87, 9.89, 10.00 |  |  | model bench, model |
+| The same cases: highest peaking (dB) and failures reported | at most 1.5, 0 | 0.73, 0 |  |  | model bench, model |
+| Hop 4.00 to 4.05 GHz, predistortion on (ns) | at most 120 | 72.5 | 75.0 | 72.5 | model bench, model |
+| The same hop, worst single run and predistortion off (ns) | printed | 93, 795 | 105, 928 | 1913, 595 | model bench, model |
+| Worst fractional spur, records entered from integer mode (dBc) | at most -40 (stretch) | -49.7 | -50.8 | -46.7 | model bench, model |
 | Reference spur at 4.0 GHz (dBc) | at most -35 | -111.1 | -107.9 | -97.8 | spur bench, schematic (varactor load only) |
 | Static PFD offset that balances the pump (ps) |  | -27.2 | -46.2 | -35.7 | spur bench, schematic |
 | Quadrature skew at 4.8 GHz, mean plus 3 sigma of 30 seeds (ps) | at most 3 | 1.69 | 1.80 | 1.58 | skew bench, schematic |
@@ -63,7 +65,8 @@ Every figure below comes from one whole `signoff run` of commit 1bbe692, and the
 | vctrl preset (V) | 0.15 to 0.5 | 0.252 | 0.239 | 0.266 | pump bench, schematic |
 | Divider moduli right, of 4 to 15, and toggle target (GHz) | 12 | 12, 7.66 | 12, 6.10 | 12, 9.32 | mmd bench, schematic |
 | Subsampler positions right, of 16 | 16 | 16 | 16 | 16 | subsampler bench, schematic |
-| Logic cases, unlisted failures, listed misses | at least 8, 0 | 35, 0, 2 |  |  | logic bench, model |
+| Logic cases, unlisted failures, listed misses | at least 8, 0 | 35, 0, 1 |  |  | logic bench, model |
+| Flip-flops of the calibration and of the whole logic | at most 2,000 for the calibration | 1707, 2942 |  |  | logic_size bench, Yosys |
 | Unknown output bits after reset, share checked (%) | 0, 100 | 0, 100 |  |  | reset bench, Icarus |
 
 The loop bench runs in two parts at every corner. It first measures the ring's lock form (the 4.0 GHz band alone) and the pump in its own run. The settling run has a d_osc ring fitted to that ring table and a digital divider, with the transistor PFD, pump, filter and bias and the logic in Verilator. It starts from the band, trim and vctrl preset that those block benches predict, with vctrl moved 1500 ppm slow on purpose and a 50 ps phase error, and runs until the lock criteria have held for 50 cycles (four checks in a row, 10 cycles apart), or for two R1 C1 at most. The second part runs every analog block on transistors from the settling run's state, steps the reference by 150 ps and checks the divider count and the sign of the correction, and the model is then started from that run's own pre-step error and frequency and compared cycle by cycle. `locked` needs both parts.

@@ -68,7 +68,7 @@ The loop comes up by itself after reset, with no register write, at N = 10 (4.0 
 
 With CTRL.calibrate set, calibration follows lock. It steps the set-point by 1/16 in fractional mode, down and up in turn about a base within 1/128 of the target, for 512 reference cycles away from the base and 512 back, 16 pairs a side, with the lock phase moved by 1/128 of a cycle after every second pair. It adds the decoded subsampler phase, less the expected ramp, into running sums over fixed windows of each record, reads K and the zero from tables of those sums, sets the trim that brings K to its target, measures again at that trim and loads the predistortion coefficients. The two sides give K at the target and its slope against N, and each later hop takes its coefficients for K at the hop's midpoint. The calibration's clock runs only while it works. The pump current is (10 + trim) times 0.75 or 2 unit currents, set by the pump range. The search starts in the range of TRIM bit 5 and moves to the other range once when its code falls outside 2 to 29, so a ring whose gain is 0.6 to 1.6 times the schematic's still trims to 10 MHz. The fitted values are in CAL_GAIN, CAL_ZERO and CAL_SLOPE. From reset to ready takes 84,131 reference cycles (0.21 ms) in the logic bench at N = 8, 10 and 12 when the calibration measures twice, 4096 cycles of them for the loop to settle at the target after the last step; a calibration that changes the pump range measures a third time. When the trim reaches code 0 or 31 with the fitted bandwidth outside 10 MHz +/-5%, the sequencer stops in CAL_FAILED with STATUS.cal_fail set; the loop stays locked at the last trim, but its bandwidth is not trimmed.
 
-To change the frequency, you write NINT and then NFRAC. The NFRAC write sends both as one set-point. A hop within the band in use goes through the predistortion filter, which cancels the loop's own response so that the output settles faster than the loop bandwidth alone allows. The shaped set-point peaks at about 3.1 times the hop from its start (up to 4.4 times over the fitted zeros of the corners) and first dips the other way by up to 0.7 times it. A hop whose shaped path, reckoned as 4.5 times the hop beyond its start and 0.75 times it behind, could leave 8.0 to 11.99 is therefore taken with gentle shaping, which cancels only the loop's slow pole-zero tail and never passes the end of the hop. Such a hop settles more slowly. In the logic bench of the sign-off run of commit 1bbe692 (model at tt) the mean of 16 hops from 4.746 to 4.796 GHz settles in 155 ns and from 3.25 to 3.20 GHz in 212.5 ns, against 105 ns from 4.00 to 4.05 GHz. The last of these also takes vcp 12 mV below the pump's 0.15 V, because the loop locks low in its band at 3.25 GHz and the hop is 1.5%. A set-point outside the band makes the lock detector drop lock, and the sequencer searches the band again, waits for lock and calibrates again before `ready` returns. You can fix the band or the trim with CTRL.band_override and CTRL.trim_override and the BAND and TRIM registers.
+To change the frequency, you write NINT and then NFRAC. The NFRAC write sends both as one set-point. A hop within the band in use goes through the predistortion filter, which cancels the loop's own response so that the output settles faster than the loop bandwidth alone allows. The shaped set-point peaks at about 3.1 times the hop from its start (up to 4.4 times over the fitted zeros of the corners) and first dips the other way by up to 0.7 times it. A hop whose shaped path, reckoned as 4.5 times the hop beyond its start and 0.75 times it behind, could leave 8.0 to 11.99 is therefore taken with gentle shaping, which cancels only the loop's slow pole-zero tail and never passes the end of the hop. Such a hop settles more slowly. In the logic bench of the sign-off run of commit 4cec6db (model at tt) the mean of 16 hops from 4.746 to 4.796 GHz settles in 152.5 ns, against 72.5 ns from 4.00 to 4.05 GHz. A hop from 3.25 to 3.20 GHz takes vcp to 0.142 V, below the pump's 0.15 V, because the loop locks low in its band at 3.25 GHz and the hop is 1.5%. A set-point outside the band makes the lock detector drop lock, and the sequencer searches the band again, waits for lock and calibrates again before `ready` returns. You can fix the band or the trim with CTRL.band_override and CTRL.trim_override and the BAND and TRIM registers.
 
 ## Performance
 
@@ -180,6 +180,19 @@ Nominal figures from the sign-off run of commit 1bbe692, doubled wire loads from
 <!-- end of wire-load table -->
 
 With every wire load doubled, two things break, and both are listed in `signoff/pending`. At ss_hot one subsampler flop no longer switches within -62 to 0 ps of its crossing, so the subsampler bench fails there, and the model bench, which fits the model to the subsampler's short form of the same run, gives no model figure at ss_hot (`wires2`). The model's agreement with the transistors at ss_hot reads 24.1%, against 21.4% with the loads as estimated, and misses 20% either way (`bogle:spec:model_agreement`). Every other row holds at every corner. The PFD reset pulse stays at 38.8 ps at ss_hot, the calibration at ff_cold stays inside the pump's compliance, the skew bench finds 4.8 GHz at ss_hot in band 0, and the hop settles in 105 and 90 ns at tt and ff_cold.
+
+### Calibration
+
+The calibration's own figures from the model bench of the sign-off run of commit 4cec6db, which the wire-load table above does not hold yet. The errors are fitted against true values, with the true loop gain K = Icp Kv R1 / N taken at the lock vctrl of each N in the band in use. The flip-flop count comes from the logic_size bench of the same run (Yosys, before mapping).
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Gain error at N = 8, 10, 12 (%) | within 2 | +0.33, +0.18, +0.04 | +0.56, -0.45, +0.42 | -0.20, +0.52, +1.17 |
+| Zero error at N = 8, 10, 12 (%) | within 2 | -0.24, +0.22, -0.39 | -0.02, -0.38, +0.30 | +0.80, -0.21, -0.27 |
+| Gain at the midpoint of the 4.00 to 4.05 GHz hop, fitted and true (MHz) | within 2% | 37.46, 37.36 | 39.88, 40.18 | 39.45, 38.93 |
+| Fitted change of K per unit of N (MHz) | | -44.8 | -26.8 | -22.1 |
+| Hop 4.00 to 4.05 GHz (ns) | at most 120 | 72.5 | 75.0 | 72.5 |
+| Calibration flip-flops | at most 2,000 | 1707 | | |
 
 ## Area
 
