@@ -26,8 +26,6 @@ T {8 fins, second stage} 1870 20 0 0 0.2 0.2 {}
 T {16 fins, sized for about
 10 fF of clock load} 2310 -120 0 0 0.2 0.2 {}
 T {16 fins, final pull-down} 2310 20 0 0 0.2 0.2 {}
-T {local wire load} -190 0 0 0 0.2 0.2 {}
-T {local wire load} 280 0 0 0 0.2 0.2 {}
 T {local wire load} 160 0 0 0 0.2 0.2 {}
 T {local wire load} 630 0 0 0 0.2 0.2 {}
 T {local wire load} 2010 0 0 0 0.2 0.2 {}
@@ -54,8 +52,6 @@ T {8 fins, second stage} 1870 460 0 0 0.2 0.2 {}
 T {16 fins, sized for about
 10 fF of clock load} 2310 320 0 0 0.2 0.2 {}
 T {16 fins, final pull-down} 2310 460 0 0 0.2 0.2 {}
-T {local wire load} -190 440 0 0 0.2 0.2 {}
-T {local wire load} 280 440 0 0 0.2 0.2 {}
 T {local wire load} 160 440 0 0 0.2 0.2 {}
 T {local wire load} 630 440 0 0 0.2 0.2 {}
 T {local wire load} 2010 440 0 0 0.2 0.2 {}
@@ -80,7 +76,6 @@ N 2100 120 2220 120 {lab=vss}
 N 2220 120 2470 120 {lab=vss}
 N -160 -50 -100 -50 {lab=ph0}
 N -100 -50 -40 -50 {lab=ph0}
-N -100 10 -100 120 {lab=vss}
 N -20 -100 -40 -100 {lab=ph0}
 N -40 -100 -40 -50 {lab=ph0}
 N -40 -50 -40 0 {lab=ph0}
@@ -101,7 +96,6 @@ N 1200 -180 1200 -50 {lab=xi0}
 N 250 10 250 120 {lab=vss}
 N 340 -50 370 -50 {lab=ph4}
 N 370 -50 400 -50 {lab=ph4}
-N 370 10 370 120 {lab=vss}
 N 420 -100 400 -100 {lab=ph4}
 N 400 -100 400 -50 {lab=ph4}
 N 400 -50 400 0 {lab=ph4}
@@ -196,7 +190,6 @@ N 2100 560 2220 560 {lab=vss}
 N 2220 560 2470 560 {lab=vss}
 N -160 390 -100 390 {lab=ph2}
 N -100 390 -40 390 {lab=ph2}
-N -100 450 -100 560 {lab=vss}
 N -20 340 -40 340 {lab=ph2}
 N -40 340 -40 390 {lab=ph2}
 N -40 390 -40 440 {lab=ph2}
@@ -217,7 +210,6 @@ N 1200 260 1200 390 {lab=xq2}
 N 250 450 250 560 {lab=vss}
 N 340 390 370 390 {lab=ph6}
 N 370 390 400 390 {lab=ph6}
-N 370 450 370 560 {lab=vss}
 N 420 340 400 340 {lab=ph6}
 N 400 340 400 390 {lab=ph6}
 N 400 390 400 440 {lab=ph6}
@@ -344,10 +336,6 @@ C {devices/asap7_pfet.sym} 1760 340 0 0 {name=N19 model=pmos_slvt nfin=8}
 C {devices/asap7_nfet.sym} 1760 440 0 0 {name=N20 model=nmos_slvt nfin=8}
 C {devices/asap7_pfet.sym} 2200 340 0 0 {name=N31 model=pmos_slvt nfin=16}
 C {devices/asap7_nfet.sym} 2200 440 0 0 {name=N32 model=nmos_slvt nfin=16}
-C {capa.sym} -100 -20 0 1 {name=C1 value="\{0.15f*wires\}" m=1}
-C {capa.sym} -100 420 0 1 {name=C2 value="\{0.15f*wires\}" m=1}
-C {capa.sym} 370 -20 0 1 {name=C3 value="\{0.15f*wires\}" m=1}
-C {capa.sym} 370 420 0 1 {name=C4 value="\{0.15f*wires\}" m=1}
 C {capa.sym} 2470 -20 0 1 {name=C5 value="\{0.15f*wires\}" m=1}
 C {capa.sym} 2470 420 0 1 {name=C6 value="\{0.15f*wires\}" m=1}
 C {capa.sym} 250 -20 0 1 {name=C7 value="\{0.15f*wires\}" m=1}

@@ -12,33 +12,34 @@ pull-up, slvt for the
 least corner spread} 110 20 0 0 0.2 0.2 {}
 T {440 fins, varactor, inverts over
 the top of the swing as vctrl falls} 490 -20 0 0 0.2 0.2 {}
-T {640 fins, fixed MOS load,
-sets the fastest band} 760 -20 0 0 0.2 0.2 {}
-T {64 fins, band0 MOS capacitor,
-binary weight 1, slvt so it
-inverts over most of the swing} 920 -30 0 0 0.2 0.2 {}
+T {576 fins, fixed MOS load,
+puts the fastest band
+12% over 4.8 GHz at ss_hot} 760 -20 0 0 0.2 0.2 {}
+T {74 fins, band0 MOS capacitor,
+binary weight 1, puts band 31
+10% below 3.2 GHz at ff_cold} 920 -30 0 0 0.2 0.2 {}
 T {2 fins, scaled with its cap,
 rvt so the off node can swing
 below ground without conducting} 1190 120 0 0 0.2 0.2 {}
-T {128 fins, band1 MOS capacitor,
+T {148 fins, band1 MOS capacitor,
 binary weight 2, slvt so it
 inverts over most of the swing} 1380 -30 0 0 0.2 0.2 {}
 T {4 fins, scaled with its cap,
 rvt so the off node can swing
 below ground without conducting} 1650 120 0 0 0.2 0.2 {}
-T {256 fins, band2 MOS capacitor,
+T {296 fins, band2 MOS capacitor,
 binary weight 4, slvt so it
 inverts over most of the swing} 1840 -30 0 0 0.2 0.2 {}
 T {8 fins, scaled with its cap,
 rvt so the off node can swing
 below ground without conducting} 2110 120 0 0 0.2 0.2 {}
-T {512 fins, band3 MOS capacitor,
+T {592 fins, band3 MOS capacitor,
 binary weight 8, slvt so it
 inverts over most of the swing} 2300 -30 0 0 0.2 0.2 {}
 T {16 fins, scaled with its cap,
 rvt so the off node can swing
 below ground without conducting} 2570 120 0 0 0.2 0.2 {}
-T {1024 fins, band4 MOS capacitor,
+T {1184 fins, band4 MOS capacitor,
 binary weight 16, slvt so it
 inverts over most of the swing} 2760 -30 0 0 0.2 0.2 {}
 T {32 fins, scaled with its cap,
@@ -48,8 +49,6 @@ T {12 fins, about 0.3 of the main,
 holds the sides in antiphase} 3530 -140 0 0 0.2 0.2 {}
 T {12 fins, latch pull-down,
 weak against the main} 3530 20 0 0 0.2 0.2 {}
-T {local wire load} -190 0 0 0 0.2 0.2 {}
-T {local wire load} 160 0 0 0 0.2 0.2 {}
 T {local wire load} 270 130 0 0 0.2 0.2 {}
 T {local wire load} 930 190 0 0 0.2 0.2 {}
 T {local wire load} 1390 190 0 0 0.2 0.2 {}
@@ -67,33 +66,33 @@ T {40 fins, main pull-down
 of the outp side} 110 560 0 0 0.2 0.2 {}
 T {440 fins, varactor
 of the outp side} 490 520 0 0 0.2 0.2 {}
-T {640 fins, fixed MOS load
+T {576 fins, fixed MOS load
 of the outp side} 760 520 0 0 0.2 0.2 {}
-T {64 fins, band0 MOS capacitor,
+T {74 fins, band0 MOS capacitor,
 binary weight 1, slvt so it
 inverts over most of the swing} 920 510 0 0 0.2 0.2 {}
 T {2 fins, scaled with its cap,
 rvt so the off node can swing
 below ground without conducting} 1190 660 0 0 0.2 0.2 {}
-T {128 fins, band1 MOS capacitor,
+T {148 fins, band1 MOS capacitor,
 binary weight 2, slvt so it
 inverts over most of the swing} 1380 510 0 0 0.2 0.2 {}
 T {4 fins, scaled with its cap,
 rvt so the off node can swing
 below ground without conducting} 1650 660 0 0 0.2 0.2 {}
-T {256 fins, band2 MOS capacitor,
+T {296 fins, band2 MOS capacitor,
 binary weight 4, slvt so it
 inverts over most of the swing} 1840 510 0 0 0.2 0.2 {}
 T {8 fins, scaled with its cap,
 rvt so the off node can swing
 below ground without conducting} 2110 660 0 0 0.2 0.2 {}
-T {512 fins, band3 MOS capacitor,
+T {592 fins, band3 MOS capacitor,
 binary weight 8, slvt so it
 inverts over most of the swing} 2300 510 0 0 0.2 0.2 {}
 T {16 fins, scaled with its cap,
 rvt so the off node can swing
 below ground without conducting} 2570 660 0 0 0.2 0.2 {}
-T {1024 fins, band4 MOS capacitor,
+T {1184 fins, band4 MOS capacitor,
 binary weight 16, slvt so it
 inverts over most of the swing} 2760 510 0 0 0.2 0.2 {}
 T {32 fins, scaled with its cap,
@@ -103,8 +102,6 @@ T {12 fins, latch pull-up
 onto outn} 3530 400 0 0 0.2 0.2 {}
 T {12 fins, latch pull-down
 onto outn} 3530 560 0 0 0.2 0.2 {}
-T {local wire load} -190 540 0 0 0.2 0.2 {}
-T {local wire load} 160 540 0 0 0.2 0.2 {}
 T {local wire load} 1200 600 0 0 0.2 0.2 {}
 T {local wire load} 1660 600 0 0 0.2 0.2 {}
 T {local wire load} 2120 600 0 0 0.2 0.2 {}
@@ -112,10 +109,8 @@ T {local wire load} 2580 600 0 0 0.2 0.2 {}
 T {local wire load} 3040 600 0 0 0.2 0.2 {}
 N -200 -220 20 -220 {lab=vdd}
 N 20 -220 3440 -220 {lab=vdd}
-N -200 220 -100 220 {lab=vss}
-N -100 220 20 220 {lab=vss}
-N 20 220 250 220 {lab=vss}
-N 250 220 360 220 {lab=vss}
+N -200 220 20 220 {lab=vss}
+N 20 220 360 220 {lab=vss}
 N 360 220 690 220 {lab=vss}
 N 690 220 1010 220 {lab=vss}
 N 1010 220 1090 220 {lab=vss}
@@ -133,9 +128,7 @@ N 2560 220 2850 220 {lab=vss}
 N 2850 220 2930 220 {lab=vss}
 N 2930 220 3020 220 {lab=vss}
 N 3020 220 3440 220 {lab=vss}
-N -160 -50 -100 -50 {lab=inp}
-N -100 -50 -40 -50 {lab=inp}
-N -100 10 -100 220 {lab=vss}
+N -160 -50 -40 -50 {lab=inp}
 N -20 -100 -40 -100 {lab=inp}
 N -40 -100 -40 -50 {lab=inp}
 N -40 -50 -40 0 {lab=inp}
@@ -147,8 +140,7 @@ N 20 0 40 0 {lab=vss}
 N 40 0 40 30 {lab=vss}
 N 40 30 20 30 {lab=vss}
 N 20 30 20 220 {lab=vss}
-N 20 -50 250 -50 {lab=outn}
-N 250 -50 450 -50 {lab=outn}
+N 20 -50 450 -50 {lab=outn}
 N 450 -50 720 -50 {lab=outn}
 N 720 -50 1120 -50 {lab=outn}
 N 1120 -50 1580 -50 {lab=outn}
@@ -157,7 +149,6 @@ N 2040 -50 2500 -50 {lab=outn}
 N 2500 -50 2960 -50 {lab=outn}
 N 2960 -50 3260 -50 {lab=outn}
 N 3260 -50 3380 -50 {lab=outn}
-N 250 10 250 220 {lab=vss}
 N 450 -50 450 -30 {lab=outn}
 N 420 10 450 10 {lab=vctrl}
 N 450 10 480 10 {lab=vctrl}
@@ -255,10 +246,8 @@ N 3460 30 3440 30 {lab=vss}
 N 3440 30 3440 220 {lab=vss}
 N -200 320 20 320 {lab=vdd}
 N 20 320 3440 320 {lab=vdd}
-N -200 760 -100 760 {lab=vss}
-N -100 760 20 760 {lab=vss}
-N 20 760 250 760 {lab=vss}
-N 250 760 690 760 {lab=vss}
+N -200 760 20 760 {lab=vss}
+N 20 760 690 760 {lab=vss}
 N 690 760 1090 760 {lab=vss}
 N 1090 760 1180 760 {lab=vss}
 N 1180 760 1550 760 {lab=vss}
@@ -270,9 +259,7 @@ N 2470 760 2560 760 {lab=vss}
 N 2560 760 2930 760 {lab=vss}
 N 2930 760 3020 760 {lab=vss}
 N 3020 760 3440 760 {lab=vss}
-N -160 490 -100 490 {lab=inn}
-N -100 490 -40 490 {lab=inn}
-N -100 550 -100 760 {lab=vss}
+N -160 490 -40 490 {lab=inn}
 N -20 440 -40 440 {lab=inn}
 N -40 440 -40 490 {lab=inn}
 N -40 490 -40 540 {lab=inn}
@@ -284,8 +271,7 @@ N 20 540 40 540 {lab=vss}
 N 40 540 40 570 {lab=vss}
 N 40 570 20 570 {lab=vss}
 N 20 570 20 760 {lab=vss}
-N 20 490 250 490 {lab=outp}
-N 250 490 450 490 {lab=outp}
+N 20 490 450 490 {lab=outp}
 N 450 490 720 490 {lab=outp}
 N 720 490 1120 490 {lab=outp}
 N 1120 490 1580 490 {lab=outp}
@@ -294,7 +280,6 @@ N 2040 490 2500 490 {lab=outp}
 N 2500 490 2960 490 {lab=outp}
 N 2960 490 3260 490 {lab=outp}
 N 3260 490 3380 490 {lab=outp}
-N 250 550 250 760 {lab=vss}
 N 450 490 450 510 {lab=outp}
 N 420 550 450 550 {lab=vctrl}
 N 450 550 480 550 {lab=vctrl}
@@ -424,32 +409,28 @@ C {devices/asap7_pfet.sym} 3420 -100 0 0 {name=N7 model=pmos_slvt nfin=12}
 C {devices/asap7_nfet.sym} 3420 0 0 0 {name=N8 model=nmos_slvt nfin=12}
 C {devices/asap7_nfet.sym} 450 530 1 0 {name=N9 model=nmos_slvt nfin=440}
 C {devices/asap7_nfet.sym} 450 -10 1 0 {name=N10 model=nmos_slvt nfin=440}
-C {devices/asap7_nfet.sym} 1120 530 1 0 {name=N21 model=nmos_slvt nfin=64}
+C {devices/asap7_nfet.sym} 1120 530 1 0 {name=N21 model=nmos_slvt nfin=74}
 C {devices/asap7_nfet.sym} 1070 680 0 0 {name=N11 model=nmos_rvt nfin=2}
-C {devices/asap7_nfet.sym} 1120 -10 1 0 {name=N22 model=nmos_slvt nfin=64}
+C {devices/asap7_nfet.sym} 1120 -10 1 0 {name=N22 model=nmos_slvt nfin=74}
 C {devices/asap7_nfet.sym} 1070 140 0 0 {name=N12 model=nmos_rvt nfin=2}
-C {devices/asap7_nfet.sym} 1580 530 1 0 {name=N23 model=nmos_slvt nfin=128}
+C {devices/asap7_nfet.sym} 1580 530 1 0 {name=N23 model=nmos_slvt nfin=148}
 C {devices/asap7_nfet.sym} 1530 680 0 0 {name=N13 model=nmos_rvt nfin=4}
-C {devices/asap7_nfet.sym} 1580 -10 1 0 {name=N24 model=nmos_slvt nfin=128}
+C {devices/asap7_nfet.sym} 1580 -10 1 0 {name=N24 model=nmos_slvt nfin=148}
 C {devices/asap7_nfet.sym} 1530 140 0 0 {name=N14 model=nmos_rvt nfin=4}
-C {devices/asap7_nfet.sym} 2040 530 1 0 {name=N25 model=nmos_slvt nfin=256}
+C {devices/asap7_nfet.sym} 2040 530 1 0 {name=N25 model=nmos_slvt nfin=296}
 C {devices/asap7_nfet.sym} 1990 680 0 0 {name=N15 model=nmos_rvt nfin=8}
-C {devices/asap7_nfet.sym} 2040 -10 1 0 {name=N26 model=nmos_slvt nfin=256}
+C {devices/asap7_nfet.sym} 2040 -10 1 0 {name=N26 model=nmos_slvt nfin=296}
 C {devices/asap7_nfet.sym} 1990 140 0 0 {name=N16 model=nmos_rvt nfin=8}
-C {devices/asap7_nfet.sym} 2500 530 1 0 {name=N27 model=nmos_slvt nfin=512}
+C {devices/asap7_nfet.sym} 2500 530 1 0 {name=N27 model=nmos_slvt nfin=592}
 C {devices/asap7_nfet.sym} 2450 680 0 0 {name=N17 model=nmos_rvt nfin=16}
-C {devices/asap7_nfet.sym} 2500 -10 1 0 {name=N28 model=nmos_slvt nfin=512}
+C {devices/asap7_nfet.sym} 2500 -10 1 0 {name=N28 model=nmos_slvt nfin=592}
 C {devices/asap7_nfet.sym} 2450 140 0 0 {name=N18 model=nmos_rvt nfin=16}
-C {devices/asap7_nfet.sym} 2960 530 1 0 {name=N29 model=nmos_slvt nfin=1024}
+C {devices/asap7_nfet.sym} 2960 530 1 0 {name=N29 model=nmos_slvt nfin=1184}
 C {devices/asap7_nfet.sym} 2910 680 0 0 {name=N19 model=nmos_rvt nfin=32}
-C {devices/asap7_nfet.sym} 2960 -10 1 0 {name=N30 model=nmos_slvt nfin=1024}
+C {devices/asap7_nfet.sym} 2960 -10 1 0 {name=N30 model=nmos_slvt nfin=1184}
 C {devices/asap7_nfet.sym} 2910 140 0 0 {name=N20 model=nmos_rvt nfin=32}
-C {devices/asap7_nfet.sym} 720 530 1 0 {name=N31 model=nmos_slvt nfin=640}
-C {devices/asap7_nfet.sym} 720 -10 1 0 {name=N32 model=nmos_slvt nfin=640}
-C {capa.sym} -100 -20 0 1 {name=C100 value="\{0.15f*wires\}" m=1}
-C {capa.sym} -100 520 0 1 {name=C101 value="\{0.15f*wires\}" m=1}
-C {capa.sym} 250 520 0 1 {name=C102 value="\{0.15f*wires\}" m=1}
-C {capa.sym} 250 -20 0 1 {name=C103 value="\{0.15f*wires\}" m=1}
+C {devices/asap7_nfet.sym} 720 530 1 0 {name=N31 model=nmos_slvt nfin=576}
+C {devices/asap7_nfet.sym} 720 -10 1 0 {name=N32 model=nmos_slvt nfin=576}
 C {capa.sym} 360 110 0 1 {name=C104 value="\{0.15f*wires\}" m=1}
 C {capa.sym} 1010 170 0 1 {name=C105 value="\{0.15f*wires\}" m=1}
 C {capa.sym} 1470 170 0 1 {name=C106 value="\{0.15f*wires\}" m=1}

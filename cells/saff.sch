@@ -62,11 +62,11 @@ side back to vdd} -200 -190 0 0 0.15 0.15 {}
 N -80 -130 -80 -200 {lab=vdd}
 C {devices/asap7_nfet.sym} -60 0 0 1 {name=N4 model=nmos_rvt nfin=2}
 C {lab_pin.sym} -80 0 0 0 {name=l16 lab=vss}
-T {2 fins, regenerative pair
-as wide as the input pair} -240 10 0 0 0.15 0.15 {}
-C {devices/asap7_nfet.sym} -100 100 0 0 {name=N2 model=nmos_rvt nfin=2}
+T {2 fins, regenerative pair, twice
+the input pair for a quick decision} -240 10 0 0 0.15 0.15 {}
+C {devices/asap7_nfet.sym} -100 100 0 0 {name=N2 model=nmos_rvt nfin=1}
 C {lab_pin.sym} -80 100 0 1 {name=l8 lab=vss}
-T {2 fins, input pair small to keep
+T {1 fin, input pair small to keep
 kickback on the isolation
 inverter low} -230 140 0 0 0.15 0.15 {}
 N -80 -70 -80 -50 {lab=set_n}
@@ -101,10 +101,11 @@ N 0 160 0 180 {lab=tail}
 C {lab_wire.sym} -20 160 0 0 {name=l1 lab=tail}
 C {capa.sym} 60 190 0 0 {name=C6 value="\{0.15f*wires\}" m=1}
 C {lab_pin.sym} 60 220 0 1 {name=l87 lab=vss}
-C {devices/asap7_nfet.sym} -20 210 0 0 {name=N1 model=nmos_rvt nfin=3}
+C {devices/asap7_nfet.sym} -20 210 0 0 {name=N1 model=nmos_slvt nfin=3}
 C {lab_pin.sym} 0 210 0 1 {name=l4 lab=vss}
-T {3 fins, tail sets the decision time,
-clock to q under 150 ps at ss_hot} 10 240 0 0 0.15 0.15 {}
+T {3 fins slvt, conducts early on the
+clock edge, so the flop samples soon
+after fref at ss_hot} 10 240 0 0 0.15 0.15 {}
 N 0 240 0 400 {lab=vss}
 C {devices/asap7_pfet.sym} 60 -100 0 0 {name=N7 model=pmos_rvt nfin=2}
 C {lab_pin.sym} 80 -100 0 1 {name=l28 lab=vdd}
@@ -113,9 +114,9 @@ N 80 -130 80 -200 {lab=vdd}
 C {devices/asap7_nfet.sym} 60 0 0 0 {name=N5 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 80 0 0 1 {name=l20 lab=vss}
 T {2 fins, matches N4} 150 10 0 0 0.15 0.15 {}
-C {devices/asap7_nfet.sym} 100 100 0 1 {name=N3 model=nmos_rvt nfin=2}
+C {devices/asap7_nfet.sym} 100 100 0 1 {name=N3 model=nmos_rvt nfin=1}
 C {lab_pin.sym} 80 100 0 0 {name=l12 lab=vss}
-T {2 fins, matches N2} 140 140 0 0 0.15 0.15 {}
+T {1 fin, matches N2} 140 140 0 0 0.15 0.15 {}
 N 80 -70 80 -60 {lab=reset_n}
 N 80 -60 80 -50 {lab=reset_n}
 N 80 -50 80 -30 {lab=reset_n}

@@ -221,8 +221,8 @@ The noise bench, the redrawn leaf schematics and the wire loads were read as a r
    * - 30
      - Each ring phase net carries 0.5 fF of wire load from the ring level plus 0.15 fF on the driving stage's output, 0.15 fF on the next stage's input and, on ph0, ph2, ph4 and ph6, 0.15 fF in the output buffer, so the same wire is counted two to three times (0.8 to 0.95 fF against 0.5 fF).
      - minor
-     - Kept, because it errs on the slow side and the netlists had to stay unchanged while the schematics were redrawn. The doubled-wire run shows what the extra load costs.
-     - The wire-load table of the datasheet (``make wires2``).
+     - The ring's stages and the output buffer no longer carry wire on the phase nets, so each phase net carries its 0.5 fF once, plus the 0.15 fF that the kit-cell wrapper puts on the input pin of the subsampler's kit inverter.
+     - ``tests/test_ring_wires.py`` (one 0.5 fF wire on each phase net inside the ring); the wire-load table of the datasheet (``make wires2``).
    * - 31
      - The leaf netlists were made with ``xschem -q``, which writes no warning to the console, so a short, an undriven node or a net with two names in a drawing failed only by exit code, and milder warnings were lost.
      - moderate
@@ -237,7 +237,7 @@ The noise bench, the redrawn leaf schematics and the wire loads were read as a r
 Review after the logic, model and lock at every corner
 -------------------------------------------------------
 
-The landed design was read as a review once the loop had locked at every corner, and the changed plan was checked again with hand models of the sampled loop. The findings keep the review's numbers. Those below are built into the design; findings 38 to 42, 44, 45 and 50 to 52 of the same review are not built yet and are not listed here.
+The landed design was read as a review once the loop had locked at every corner, and the changed plan was checked again with hand models of the sampled loop. The findings keep the review's numbers, and all of them are built into the design.
 
 .. list-table::
    :header-rows: 1
@@ -273,11 +273,46 @@ The landed design was read as a review once the loop had locked at every corner,
      - moderate
      - The model checks the predistorted value ahead of the clamp. The logic takes a hop whose shaped path, reckoned as 4.5 times the hop beyond its start and 0.75 times it behind, could leave 8.0 to 11.99 with gentle shaping, which leaves out the shaping pair and never passes the end of the hop.
      - Logic-bench cases ``hop_to_11_99`` and ``hop_to_8_0`` with the modulator-input check compiled in; ``predistortion_gentle_up`` and ``_down`` of ``tb_predistortion``; the check in every model scenario.
+   * - 38
+     - The transistor run counted drift as correction. The correction used raw phase changes and ``locked`` ignored the run's frequency offset, so a ring that ignores vctrl and runs 150 to 1700 ppm slow showed the right count and sign and read locked.
+     - serious
+     - The correction is taken net of the pre-step slope carried over the ten cycles and must reach a tenth of the step, and ``locked`` needs the transistor run's frequency offset within 100 ppm.
+     - Loop-measurement tests ``test_ring_that_ignores_vctrl_is_not_locked`` (150 and 1700 ppm slow) and ``test_drift_inside_the_offset_limit_is_no_correction``; row ``lock`` of the ``loop`` bench.
+   * - 39
+     - The transistor run's start was retuned by a probe with no bound, which absorbed the 1700 ppm that the loop decks' 5 ps step costs and would absorb 10,000 ppm as well.
+     - serious
+     - The settling run's stand-in is fitted to a run of the ring in the loop deck itself, with the transistor decks' step and method, at three vctrl levels. The bench prints the ring's offset at constant vctrl from the ring bench and from that run (``ring_offset_bench_ppm``, ``ring_offset_decks_ppm``), and the probe only checks the start, failing beyond 300 ppm.
+     - Tests ``test_probe_check_fails_a_ring_far_from_the_stand_in`` (10,000 and 350 ppm fail, 200 ppm passes) and ``test_ring_run_takes_the_decks_step_and_method``.
+   * - 40
+     - The settling run's stop rule accepted a drift: with no feedback, a record ramping 4 ppm a cycle from -150 ppm read locked at +50 ppm and 2.5 ps.
+     - serious
+     - The last four checks, 20 cycles apart, must be locked, and their frequency errors must span less than 40 ppm or shrink with every change at most 0.9 of the one before (finding 51).
+     - Test ``test_ramp_with_no_feedback_never_ends_the_settling_run`` with ramps of 1, 1.5, 2 and 4 ppm a cycle; ``test_decaying_tail_ends_the_settling_run``.
+   * - 41
+     - The model-agreement score, normalised by the model's correction at the last cycle, passed a model whose loop gain is 1.3 times the transistors' (20.6, 21.7 and 18.8% at tt, ss_hot and ff_cold).
+     - serious
+     - The difference is normalised cycle by cycle by the model's correction at that cycle, from the third cycle after the stepped edge on, and the largest is kept (finding 52). A gain off by a factor g then reads about abs(1 - 1/g), 23% for 1.3 and 43% for 0.7 at every corner.
+     - Test ``test_model_error_of_a_loop_gain_moved_by_30_percent`` at each corner's passives, varactor and trim, both directions; row ``model_agreement`` of the ``loop`` bench.
+   * - 42
+     - The reference spur ignored the shared supply. The ring moves about 2.6 GHz/V with vdd, so 1 mV of 400 MHz ripple gives about -50 dBc, while the bench read the vctrl path alone.
+     - moderate
+     - The spur bench reads the ring's supply sensitivity at vdd +/-10 mV and the 400 MHz supply current of the PFD, pump and bias, with a bound for the divider, and prints ``supply_spur_dbc`` through 1 nF of on-chip decoupling beside 1 nH of package, with the ripple that -35 dBc would allow.
+     - Spur bench figures ``supply_spur_dbc``, ``kvdd_ghz_per_v`` and ``supply_ripple_limit_mv``; ``tests/test_spur_measure.py`` known answers.
    * - 43
      - Without dither the MASH at N = 10.125 repeats every 16 cycles, and through the fitted loop its tones reach -38.0 dBc at 50 MHz and -39.5 dBc at 25 MHz (-36.2 dBc at N = 10.0625), above the -40 dBc stretch row, where the model bench read -51 dBc.
      - moderate
      - The noise bench takes the bit-exact MASH sequence through the fitted loop. The model bench's figure was low because its records followed a history of hops, which seeds the accumulators; each record now starts from integer mode. The MASH dithers its least significant bit from a 9-bit LFSR while it runs fractional.
      - Noise bench figures ``jitter_frac_ps``, ``mash_jitter_ps`` and ``frac_tone_dbc``; row ``fractional_spur`` of the ``model`` bench over fractions 1/256, 1/64, 1/16 and 1/8; ``tb_mash`` checks ``mash_dither_breaks_period_16`` and ``mash_dither_restarts``.
+   * - 44
+     - With every wire load doubled, no band reached 4.8 GHz at ss_hot, the PFD reset pulse read 41.2 ps, a subsampler flop missed its decision window, and at ff_cold the calibration drove vctrl past the pump's 0.5 V.
+     - serious
+     - The ring's fixed loads went from 640 to 576 fins and its band unit from 64 to 74 fins, which puts the fastest band 12% above 4.8 GHz at ss_hot and band 31 10% below 3.2 GHz at ff_cold, and the phase wire is counted once (finding 30). Band search at 0.25 V keeps the calibration inside the compliance at ff_cold (finding 33).
+     - Rows ``range_high``, ``range_low`` and ``band_overlap`` of the ``ring`` bench at every corner; ``make wires2``, which is not yet run on these circuits (``wires2`` in ``signoff/pending``).
+   * - 45
+     - The set-up fell back to ``pip install``, which a system Python that is externally managed refuses, so ``.ci/run`` stopped before any test.
+     - moderate
+     - ``.ci/run`` installs numpy, pytest and matplotlib from the distribution's packages.
+     - ``.ci/run`` on a clean clone with an empty HOME and the system Python first on PATH.
    * - 46
      - The DAC's codes 2 to 29 span 2.5 to 3 times in current, while an extracted ring runs at 0.45 to 0.8 of its schematic. In the model fitted at tt a ring gain of 0.6 times left calibration at trim 30 at N = 10 and broke its range checks at N = 8, and a pump unit of 0.7 times ended at trim 31.
      - moderate
@@ -298,6 +333,21 @@ The landed design was read as a review once the loop had locked at every corner,
      - serious
      - Windows and the expected ramp are timed from the falling-edge launch, seven cycles from the set-point to the decoded phase. The onset in the data is kept as a check that the ring follows the first step. Each window has the record's end window taken away in proportion to its length, which removes the constant error of a sampling instant off the PFD edge.
      - Logic-bench cases ``cal_lock_phase_0`` to ``_7`` and ``cal_fdiv_offset_0`` to ``_8``, fitted gain and zero within 2%; ``tb_calibration`` case ``no_response``.
+   * - 50
+     - A time step of 2.5 ps would still leave the transistor ring about 500 ppm slow, since the trapezoidal error goes as the square of the step.
+     - serious
+     - As for finding 39, the stand-in is fitted to a ring run with exactly the transistor decks' step and method, so both carry the same error.
+     - Loop bench figures ``ring_offset_bench_ppm`` and ``ring_offset_decks_ppm``.
+   * - 51
+     - A rule that only asks the errors to shrink passes a ramp toward zero: checks of -95, -65, -35 and -5 ppm with no feedback.
+     - serious
+     - The changes between checks must shrink too, unless the errors span less than 40 ppm.
+     - Test ``test_ramp_with_no_feedback_never_ends_the_settling_run``.
+   * - 52
+     - Comparing over more cycles, normalised at the last cycle, weakens the agreement score.
+     - moderate
+     - The cycle-by-cycle normalisation of finding 41.
+     - Test ``test_model_error_of_a_loop_gain_moved_by_30_percent``.
    * - 53
      - Two step pairs on one side of the lock point extrapolate the midpoint gain of a hop by 1.5 baselines, so two gains within 2% can put it 8% off.
      - moderate

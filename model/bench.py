@@ -462,26 +462,6 @@ def worst_spur(delay_ps, carrier_hz, lowest_bin=6):
     return 20 * math.log10(max(amplitude[index], 1e-30) / 2), float(frequency[index])
 
 
-def model_error_pct(measured, modelled):
-    """Largest difference of the change from the pre-step value, in percent of the model's own
-    correction at the last cycle.
-
-    Each list holds the PFD error of the last cycle before the step, then one value a cycle
-    from the step's own cycle on. The correction is how far the loop has moved the error back
-    from that first cycle, where the step shows in full."""
-    measured, modelled = np.asarray(measured, dtype=float), np.asarray(modelled, dtype=float)
-    if len(measured) != len(modelled) or len(measured) < 3:
-        raise BenchError("the two responses need equal lengths of three or more")
-    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
-        raise BenchError("a response is not finite")
-    measured_change = measured[1:] - measured[0]
-    modelled_change = modelled[1:] - modelled[0]
-    correction = modelled_change[-1] - modelled_change[0]
-    if abs(correction) < 1e-9:
-        raise BenchError("the model made no correction")
-    return float(np.max(np.abs(measured_change - modelled_change)) / abs(correction) * 100)
-
-
 def vctrl_span(run, first, last):
     """Lowest and highest vctrl at the reference edges with first <= cycle < last."""
     vctrl = run.rows(first, last)[:, 3]

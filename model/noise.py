@@ -185,6 +185,31 @@ def ring_phase_noise(isf, white, flicker, frequencies, nodes):
     return nodes * rate / (2 * math.pi * frequencies) ** 2
 
 
+# Gated pump noise
+
+def gated_noise(frequencies, spectrum, share):
+    """Mean spectrum (A^2/Hz) of a noise current that flows for a share of every reference cycle.
+
+    The white floor folds from far above the reference and passes at the share. Slow noise keeps
+    its value through each pulse, so its low-frequency part scales with the share squared. The
+    floor is the spectrum's lowest level, and only the excess below that frequency counts as slow,
+    since the rise above it comes from fast coupling.
+    """
+    frequencies, spectrum = np.asarray(frequencies, dtype=float), np.asarray(spectrum, dtype=float)
+    if not 0 <= share <= 1:
+        raise NoiseError(f"a share of {share} of the cycle is not one of 0 to 1")
+    if frequencies.shape != spectrum.shape or len(spectrum) < 2 or np.any(np.diff(frequencies) <= 0):
+        raise NoiseError("the noise needs one value at each of two rising frequencies or more")
+    if not np.all(np.isfinite(spectrum)) or np.any(spectrum < 0):
+        raise NoiseError("the noise must be finite and not negative")
+    lowest = int(np.argmin(spectrum))
+    if lowest == len(spectrum) - 1 and spectrum[-2] > spectrum[-1]:
+        raise NoiseError(f"the noise still falls at {frequencies[-1]:.4g} Hz, so its white floor is not reached")
+    floor = spectrum[lowest]
+    slow = np.where(np.arange(len(spectrum)) < lowest, spectrum - floor, 0.0)
+    return share * (spectrum - slow) + share ** 2 * slow
+
+
 # Loop
 
 def filter_impedance(frequencies, passives, varactor):

@@ -9,6 +9,8 @@ x2 ph1 ph5 ph2 ph6 vctrl band4 band3 band2 band1 band0 vdd vss ring_stage
 x3 ph2 ph6 ph3 ph7 vctrl band4 band3 band2 band1 band0 vdd vss ring_stage
 
 * Phase wire loads
+* Each covers the whole route of its phase, from the driving stage to the next stage and the taps,
+* so the stage carries none on its inputs and outputs.
 C0 ph0 vss {0.5f*wires}
 C1 ph1 vss {0.5f*wires}
 C2 ph2 vss {0.5f*wires}

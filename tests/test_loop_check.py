@@ -64,21 +64,61 @@ def test_clean_step():
     print("check: 150 ps step, pulled back by 0.9 a cycle, vctrl falling")
     signals, step_time, errors = record()
     result = check(signals, step_time)
-    assert (result.count_ok, result.sign_ok) == (1, 1)
+    assert (result.count_ok, result.sign_ok, result.offset_ok, result.locked) == (1, 1, 1, 1)
     assert result.ring_counts == [10] * CYCLES
     assert result.pre_error_ps == pytest.approx(-20.0, abs=0.05)
     assert result.freq_offset_ppm == pytest.approx(0.0, abs=5)
     assert result.changes_ps == pytest.approx(-150.0 * 0.9 ** np.arange(CYCLES + 1), abs=0.05)
+    assert result.pulled_ps == pytest.approx(150.0 * (1 - 0.9 ** CYCLES), abs=0.05)
     assert result.vctrl_change_mv == pytest.approx(-(36.15 - 0.625 - 9.75), rel=0.001)
 
 
 def test_frequency_offset_before_the_step():
-    print("check: ring 2000 ppm fast before the step, divider drifting early")
+    print("check: ring 2000 ppm fast before the step, divider drifting early, a correcting loop all the same")
     signals, step_time, errors = record(ppm=2000.0)
     result = check(signals, step_time)
     assert result.freq_offset_ppm == pytest.approx(2000.0, rel=0.01)
     assert result.pre_slope_ps == pytest.approx(-5.0, abs=0.05)
-    assert result.sign_ok == 1
+    assert result.pulled_ps == pytest.approx(150.0 * (1 - 0.9 ** CYCLES), abs=0.1)
+    assert (result.sign_ok, result.offset_ok, result.locked) == (1, 0, 0)
+
+
+@pytest.mark.parametrize("ppm", [-150.0, -1700.0])
+def test_ring_that_ignores_vctrl_is_not_locked(ppm):
+    print(f"check: ring {ppm:+.0f} ppm off with no feedback, the pump pulling vctrl the right way")
+    signals, step_time, _ = record(pull=1.0, ppm=ppm)
+    result = check(signals, step_time)
+    drift = -ppm * 1e-6 * PERIOD * 1e12
+    assert result.changes_ps[-1] - result.changes_ps[0] == pytest.approx(drift * CYCLES, abs=0.05)
+    assert result.count_ok == 1 and result.vctrl_change_mv < 0
+    assert result.pre_slope_ps == pytest.approx(drift, abs=0.02)
+    assert result.pulled_ps == pytest.approx(0.0, abs=0.2)
+    assert result.freq_offset_ppm == pytest.approx(ppm, abs=3)
+    assert (result.sign_ok, result.offset_ok, result.locked) == (0, 0, 0)
+
+
+def test_drift_inside_the_offset_limit_is_no_correction():
+    print("check: ring 90 ppm slow with no feedback, within the offset limit, drift alone")
+    signals, step_time, _ = record(pull=1.0, ppm=-90.0)
+    result = check(signals, step_time)
+    assert result.offset_ok == 1
+    assert (result.sign_ok, result.locked) == (0, 0)
+
+
+@pytest.mark.parametrize("ppm", [-80.0, 80.0])
+def test_correcting_loop_with_a_drift_is_locked(ppm):
+    print(f"check: a loop pulling back by 0.9 a cycle with its ring {ppm:+.0f} ppm off")
+    signals, step_time, _ = record(ppm=ppm)
+    result = check(signals, step_time)
+    assert result.pulled_ps == pytest.approx(150.0 * (1 - 0.9 ** CYCLES), abs=0.1)
+    assert result.locked == 1
+
+
+@pytest.mark.parametrize("pull, sign_ok", [(0.99, 0), (0.985, 1)])
+def test_correction_of_a_tenth_of_the_step(pull, sign_ok):
+    print(f"check: pulled back by {pull} a cycle, {150 * (1 - pull ** CYCLES):.1f} ps against 15 ps")
+    signals, step_time, _ = record(pull=pull)
+    assert check(signals, step_time).sign_ok == sign_ok
 
 
 def test_uneven_ring_periods_leave_the_frequency_alone():

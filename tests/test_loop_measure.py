@@ -12,6 +12,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 TOOL = ROOT / "benches" / "loop" / "measure.py"
 CASES = ROOT / "tests" / "cases" / "loop"
+sys.path.insert(0, str(ROOT / "tests"))
+import test_calibration_reference as reference  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("measure", TOOL)
 measure = importlib.util.module_from_spec(spec)
@@ -323,50 +325,83 @@ def loop_step(gain=1.0, cycles=10, step=150e-12, dt=1e-12):
     return np.array(errors[1:cycles + 2]) * 1e12
 
 
+# Corners at the loop bench's trim: R and C scale, loop gain over the nominal, varactor load (fF)
+CORNERS = {"tt": (1.0, 1.0, 0.992, 126.0), "ss_hot": (1.2, 1.2, 1.024, 116.0), "ff_cold": (0.8, 0.8, 1.009, 167.0)}
+
+
+def corner_step(corner, gain=1.0, cycles=10, step_ps=150.0):
+    """Change of the PFD phase error (ps) from the stepped edge on, in the sampled loop of the corner."""
+    rscale, cscale, trim_gain, cvar_ff = CORNERS[corner]
+    zero = 1 / (2 * np.pi * 4e3 * rscale * 80e-12 * cscale)
+    tau3 = 8e3 * rscale * (0.5e-12 * cscale + cvar_ff * 1e-15) / (4e3 * rscale * 80e-12 * cscale)
+    target = np.concatenate(([0.0], np.full(cycles + 1, step_ps * 4e9 * 1e-12)))
+    phase = reference.ring_phase(reference.NOMINAL_GAIN_HZ * trim_gain * gain, zero, target, tau3_ratio=tau3)
+    errors = (phase - target) * 250.0
+    return errors[1:] - errors[0]
+
+
 def test_model_error_known_answer():
-    print("model: largest difference 2 ps against a correction of 50 ps")
-    transistor = [-150.0, -140.0, -120.0, -100.0]
-    model = [-150.0, -138.0, -121.0, -100.0]
-    assert measure.model_error_pct(transistor, model) == pytest.approx(4.0)
+    print("model: 2 ps off a correction of 12 ps at cycle 3, 1 ps off 25 ps at cycle 4, cycles 1 and 2 unscored")
+    transistor = [-150.0, -148.0, -140.0, -136.0, -124.0]
+    model = [-150.0, -149.0, -146.0, -138.0, -125.0]
+    assert measure.model_error_pct(transistor, model) == pytest.approx(2 / 12 * 100)
 
 
 def test_model_error_divides_by_the_model_correction():
     print("model: the same two responses in both orders")
-    first = [-150.0, -130.0, -110.0]
-    second = [-150.0, -140.0, -130.0]
-    assert measure.model_error_pct(first, second) == pytest.approx(20 / 20 * 100)
-    assert measure.model_error_pct(second, first) == pytest.approx(20 / 40 * 100)
+    first = [-150.0, -149.0, -146.0, -130.0, -110.0]
+    second = [-150.0, -149.0, -146.0, -140.0, -130.0]
+    assert measure.model_error_pct(first, second) == pytest.approx(100.0)
+    assert measure.model_error_pct(second, first) == pytest.approx(50.0)
 
 
-@pytest.mark.parametrize("where", [1, 3])
-def test_model_error_takes_the_worst_cycle(where):
-    print(f"model: the worst difference at cycle {where}")
-    model = np.array([-150.0, -120.0, -100.0, -90.0, -80.0])
+@pytest.mark.parametrize("where, other", [(3, 5), (5, 3)])
+def test_model_error_takes_the_worst_cycle(where, other):
+    print(f"model: 20% off at cycle {where}, 10% the other way at cycle {other}")
+    model = np.array([-150.0, -148.0, -144.0, -140.0, -130.0, -120.0])
+    correction = model - model[0]
     transistor = model.copy()
-    transistor[where] += 7.0
-    transistor[4 - where] -= 3.0
-    assert measure.model_error_pct(transistor, model) == pytest.approx(10.0)
+    transistor[where] -= 0.2 * correction[where]
+    transistor[other] += 0.1 * correction[other]
+    assert measure.model_error_pct(transistor, model) == pytest.approx(20.0)
 
 
-def test_model_error_of_a_loop_gain_moved_by_30_percent():
-    print("model: loop gain of 1.3 and 0.7 against 1.0 over ten cycles")
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_model_error_of_a_loop_gain_moved_by_30_percent(corner):
+    transistor = corner_step(corner)
+    assert transistor[0] == pytest.approx(-150.0, abs=1e-9)
+    assert 0.3 < transistor[-1] / transistor[0] < 0.7
+    assert measure.model_error_pct(transistor, transistor) == 0.0
+    for gain in (0.7, 1.3):
+        model = corner_step(corner, gain)
+        error = measure.model_error_pct(transistor, model)
+        moved = measure.model_error_pct(model, transistor)
+        print(f"model: {corner}, model gain {gain} times the transistors' {error:.1f}%, the other way {moved:.1f}%")
+        assert error == pytest.approx(abs(1 - 1 / gain) * 100, abs=1.0)
+        assert error > 20
+        assert moved > 20
+    assert measure.model_error_pct(transistor, corner_step(corner, 1.05)) < 10
+
+
+def test_model_error_of_a_charge_pump_loop_in_time():
+    print("model: a charge-pump loop in 1 ps steps, gain of 0.7 and 1.3 against 1.0")
     nominal = loop_step()
     assert nominal[0] == pytest.approx(-150.0, abs=1.0)
     assert 0.3 < nominal[-1] / nominal[0] < 0.6
-    assert measure.model_error_pct(loop_step(1.3), nominal) > 20
-    assert measure.model_error_pct(loop_step(0.7), nominal) > 20
-    assert measure.model_error_pct(loop_step(1.05), nominal) < 10
+    assert measure.model_error_pct(nominal, loop_step(1.3)) > 20
+    assert measure.model_error_pct(nominal, loop_step(0.7)) > 20
+    assert measure.model_error_pct(nominal, loop_step(1.05)) < 10
 
 
 @pytest.mark.parametrize("transistor, model, message", [
     ([], [], "cycles"),
-    ([-150.0], [-150.0], "cycles"),
-    ([-150.0, -100.0], [-150.0, -120.0, -100.0], "against"),
-    ([-150.0, float("nan")], [-150.0, -100.0], "finite"),
-    ([-150.0, -100.0], [-150.0, float("inf")], "finite"),
-    ([-150.0, "garbled"], [-150.0, -100.0], "not a number"),
-    ([[-150.0, -100.0]], [[-150.0, -100.0]], "flat"),
-    ([-150.0, -100.0], [-150.0, -150.0], "no correction"),
+    ([-150.0, -149.0, -146.0], [-150.0, -149.0, -146.0], "cycles"),
+    ([-150.0, -149.0, -146.0, -140.0], [-150.0, -149.0, -146.0, -140.0, -130.0], "against"),
+    ([-150.0, -149.0, float("nan"), -140.0], [-150.0, -149.0, -146.0, -140.0], "finite"),
+    ([-150.0, -149.0, -146.0, -140.0], [-150.0, -149.0, -146.0, float("inf")], "finite"),
+    ([-150.0, -149.0, "garbled", -140.0], [-150.0, -149.0, -146.0, -140.0], "not a number"),
+    ([[-150.0, -149.0, -146.0, -140.0]], [[-150.0, -149.0, -146.0, -140.0]], "flat"),
+    ([-150.0, -149.0, -146.0, -140.0, -130.0], [-150.0, -149.0, -146.0, -150.0, -130.0], "no correction by cycle 3"),
 ])
 def test_model_error_rejects_bad_responses(transistor, model, message):
     with pytest.raises(measure.MeasureError, match=message):

@@ -1,7 +1,8 @@
-# Tests of the transistor run's start: ring probe and start state
+# Tests of the loop bench's runs: ring run, probe, start state and stop rule
 
 import importlib.util
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -108,6 +109,106 @@ def test_probe_rejects_a_bad_slope(kv):
         measure.ring_probe(t, divider, ring, control, VDD, 0.5e-9, 0.3, kv)
 
 
+@pytest.mark.parametrize("ppm, within", [(10000.0, 0), (-10000.0, 0), (350.0, 0), (-350.0, 0), (200.0, 1),
+                                         (-200.0, 1)])
+def test_probe_check_fails_a_ring_far_from_the_stand_in(ppm, within):
+    print(f"probe check: transistor ring {ppm:+.0f} ppm from 4.0 GHz at the settling run's last vctrl")
+    result = probe(probe_record(ppm))
+    assert result.offset_ppm == pytest.approx(ppm, abs=2)
+    assert measure.probe_check(result) == within
+
+
+def test_probe_check_of_a_garbled_reading_fails():
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.probe_check(measure.RingProbe(4e9, 0.3, float("nan"), 0.0, 2))
+
+
+# ring run behind the stand-in
+
+def level_record(segments, lead=0.8e-9, divider_delay=30e-12):
+    """Ring held at (end time, ppm from 4.0 GHz, vctrl) in turn, divided by ten, with vctrl as a waveform."""
+    ring, moment, index = [lead], lead, 0
+    while moment < segments[-1][0]:
+        while segments[index][0] <= moment:
+            index += 1
+        moment += 1 / (10 * FREF * (1 + segments[index][1] * 1e-6))
+        ring.append(moment)
+    ring = np.array(ring)
+    divider = ring[::10] + divider_delay
+    t = np.arange(0, segments[-1][0] + 0.1e-9, 1e-12)
+    ends = np.array([end for end, _, _ in segments])
+    control = np.array([level for _, _, level in segments])[np.minimum(np.searchsorted(ends, t, side="right"),
+                                                                      len(segments) - 1)]
+    return t, clock(t, divider, 0.3 * PERIOD), clock(t, ring, 1 / (20 * FREF)), control
+
+
+@pytest.mark.parametrize("lead", [0.8e-9, 2.0e-9])
+def test_ring_levels_read_each_level(lead):
+    print("ring run: three levels 2000 ppm slow, 500 ppm slow and 1000 ppm fast")
+    bounds, windows = run.ring_schedule(run.RING_LEAD, 3)
+    segments = [(bounds[1], -2000.0, 0.295), (bounds[2], -500.0, 0.305), (bounds[3], 1000.0, 0.315)]
+    t, divider, ring, control = level_record(segments, lead)
+    found = measure.ring_levels(t, divider, ring, control, VDD, windows)
+    assert [level.vctrl for level in found] == pytest.approx([0.295, 0.305, 0.315], abs=1e-9)
+    assert [(level.frequency / 4e9 - 1) * 1e6 for level in found] == pytest.approx([-2000, -500, 1000], abs=3)
+    assert all(level.cycles >= 2 for level in found)
+
+
+@pytest.mark.parametrize("ppm", [-10000.0, 10000.0])
+def test_ring_schedule_holds_two_divider_cycles_a_level(ppm):
+    print(f"ring run: a ring {ppm:+.0f} ppm off still gives two whole divider cycles at every level and phase")
+    bounds, windows = run.ring_schedule(run.RING_LEAD, 3)
+    divider_period = PERIOD / (1 + ppm * 1e-6)
+    for phase in np.linspace(0, divider_period, 11)[:-1]:
+        edges = phase + np.arange(int(bounds[-1] / divider_period) + 2) * divider_period
+        for start, stop in windows:
+            assert np.sum((edges >= start) & (edges <= stop)) >= 3
+
+
+def test_ring_levels_fail_where_vctrl_moves():
+    print("ring run: vctrl ramps 3 mV within a level")
+    bounds, windows = run.ring_schedule(run.RING_LEAD, 1)
+    t, divider, ring, _ = level_record([(bounds[1], 0.0, 0.3)])
+    with pytest.raises(measure.MeasureError, match="hold still"):
+        measure.ring_levels(t, divider, ring, 0.3 + 3e-3 * t / t[-1], VDD, windows)
+
+
+def test_ring_levels_fail_on_a_short_level():
+    t, divider, ring, control = level_record([(5e-9, 0.0, 0.3)])
+    with pytest.raises(measure.MeasureError, match="whole divider cycles"):
+        measure.ring_levels(t, divider, ring, control, VDD, [(1e-9, 4e-9)])
+
+
+def levels_of(curve, points):
+    return [measure.RingLevel(vctrl, curve(vctrl) * 1e9, 2) for vctrl in points]
+
+
+def bent(vctrl):
+    return 4.0 + 1.2 * (vctrl - 0.30) - 2.0 * (vctrl - 0.30) ** 2
+
+
+def test_decks_curve_finds_4_ghz():
+    print("stand-in: quadratic through three levels, 4.0 GHz at 0.30 V with Kv 1.2 GHz/V")
+    coefficients, lock, slope = run.decks_curve(levels_of(bent, (0.292, 0.302, 0.312)), 1.2)
+    assert lock == pytest.approx(0.30, abs=1e-9)
+    assert slope == pytest.approx(1.2, rel=1e-6)
+    assert np.polyval(coefficients, 0.31) == pytest.approx(bent(0.31), rel=1e-9)
+
+
+@pytest.mark.parametrize("points, message", [
+    ((0.25, 0.26, 0.27), "more than 20 mV"),
+    ((0.29, 0.30), "needs 3"),
+])
+def test_decks_curve_fails_away_from_the_lock(points, message):
+    with pytest.raises(run.BenchError, match=message):
+        run.decks_curve(levels_of(bent, points), 1.2)
+
+
+def test_decks_curve_fails_on_a_falling_ring():
+    with pytest.raises(run.BenchError, match="does not rise"):
+        run.decks_curve(levels_of(lambda vctrl: 4.0 - 1.2 * (vctrl - 0.30), (0.29, 0.30, 0.31)), 1.2)
+
+
 # start state
 
 def test_internal_nodes_of_a_block():
@@ -147,7 +248,7 @@ def transistor_deck(tmp_path, **extra):
            "SIGNOFF_NETLIST": str(CASES / "state_cells.spice")}
     settings = {"band": 14, "trim": 16, "range": 1}
     start = {"vctrl": 0.31, "vcp": 0.296, "zero": 0.2955, "state": {"xpll.xcp.sink": 0.25}}
-    run_values = dict(start, kind="check", pulses=[], release=1e-9, stop=5e-9, **extra)
+    run_values = dict(dict(start, kind="check", pulses=[], release=1e-9, stop=5e-9), **extra)
     return run.deck(env, tmp_path, "logic.so", settings, run_values).splitlines()
 
 
@@ -171,6 +272,20 @@ def test_deck_drives_trim_and_range_as_register_levels(tmp_path):
     assert "+ trim4 trim3 trim2 trim1 trim0 range hold bias_en preset sub_en" in lines
     ports = (ROOT / "spice" / "pll.spice").read_text().split(".subckt pll", 1)[1].split("\n*")[0].split()
     assert ports[ports.index("trim0") + 1] == "range"
+
+
+def test_ring_run_takes_the_decks_step_and_method(tmp_path):
+    print("ring run: vctrl from a source, the .tran and .options of the transistor run")
+    force = [(0.0, 0.29), (9e-9, 0.29), (9.02e-9, 0.30)]
+    ring = transistor_deck(tmp_path, kind="ring", force=force, release=1.0)
+    check = transistor_deck(tmp_path)
+    for keyword in (".tran", ".options"):
+        found = [line for line in ring if line.startswith(keyword)]
+        assert len(found) == 1 and found == [line for line in check if line.startswith(keyword)]
+    assert "vforce vctrl 0 pwl(0.000000e+00 0.290000 9.000000e-09 0.290000 9.020000e-09 0.300000)" in ring
+    held = " ".join(line for line in ring if line.startswith(".ic"))
+    assert "v(vctrl)" not in held and "v(xpll.vcp)=0.296" in held
+    assert "vhold hold_src 0 0.7" in ring
 
 
 def test_transistor_run_from_uic_enables_the_bias_after_the_start(tmp_path):
@@ -278,17 +393,39 @@ def settling_record(folder, ppm, cycles=30):
     np.savetxt(folder / "loop.dat", np.column_stack([t, *columns]), fmt="%.12e", header=" ".join(names), comments="")
 
 
-@pytest.mark.parametrize("ppm, locked", [(-1500.0, False), (1500.0, False), (0.0, True), (60.0, True)])
-def test_settling_run_ends_only_in_lock(tmp_path, ppm, locked):
+@pytest.mark.parametrize("ppm, locked", [(-1500.0, 0), (1500.0, 0), (0.0, 1), (60.0, 1)])
+def test_settling_run_check_reads_the_lock_criteria(tmp_path, ppm, locked):
     print(f"settling run paused with its ring {ppm:+.0f} ppm off and no feedback")
     settling_record(tmp_path, ppm)
-    assert run.settled(tmp_path, VDD, 0.1e-9) is locked
+    result = run.settled(tmp_path, VDD, 0.1e-9)
+    assert result.freq_error_ppm == pytest.approx(ppm, abs=1)
+    assert result.locked == locked
 
 
 def test_settling_run_goes_on_while_the_record_is_short(tmp_path):
     print("settling run paused before its lock window is full")
     settling_record(tmp_path, 0.0, cycles=12)
-    assert run.settled(tmp_path, VDD, 0.1e-9) is False
+    assert run.settled(tmp_path, VDD, 0.1e-9) is None
+
+
+def test_phases_report_their_start_and_time(tmp_path, monkeypatch, capsys):
+    print("progress: a phase to the log and the terminal as it begins and ends")
+    monkeypatch.setattr(run, "TERMINAL", str(tmp_path / "terminal"))
+    (tmp_path / "terminal").write_text("")
+    with run.phase("settling run"):
+        pass
+    lines = capsys.readouterr().err.splitlines()
+    assert lines[0] == "loop: settling run begins"
+    assert re.fullmatch(r"loop: settling run took \d+ s, \d+ CPU s", lines[1])
+    assert (tmp_path / "terminal").read_text().splitlines() == lines
+
+
+def test_phase_that_fails_says_so(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(run, "TERMINAL", str(tmp_path / "missing" / "terminal"))
+    with pytest.raises(run.BenchError, match="no operating point"):
+        with run.phase("transistor run"):
+            raise run.BenchError("no operating point")
+    assert capsys.readouterr().err.splitlines()[-1].startswith("loop: transistor run failed after ")
 
 
 def test_block_benches_start_the_next_as_soon_as_one_ends(tmp_path, monkeypatch):
@@ -311,8 +448,98 @@ def test_block_bench_that_fails_stops_the_bench(tmp_path, monkeypatch):
         run.block_benches(tmp_path, {"broken": [run.sys.executable, "-c", "raise SystemExit(1)"]})
 
 
-def test_settling_run_ends_after_four_locked_checks_in_a_row():
-    print("settling run: checks not locked, locked twice, not locked, locked four times")
+def lock_checks(errors_ppm, locked=None):
+    locked = [1] * len(errors_ppm) if locked is None else locked
+    return [measure.Lock(flag, error, 2.0, np.zeros(20), 0.0, 50e-9) for error, flag in zip(errors_ppm, locked)]
+
+
+@pytest.mark.parametrize("errors, locked, ended", [
+    ([64.0, 78.0, 65.0, 60.0], None, True),
+    ([90.0, 65.0, 47.0, 34.0], None, True),
+    ([-90.0, -65.0, -47.0, -34.0], None, True),
+    ([34.0, 47.0, 65.0, 90.0], None, False),
+    ([-95.0, -65.0, -35.0, -5.0], None, False),
+    ([-95.0, -75.0, -55.0, -35.0], None, False),
+    ([60.0, 10.0, -20.0, -30.0], None, False),
+    ([90.0, 65.0, 47.0, 34.0], [1, 1, 0, 1], False),
+    ([64.0, 78.0, 65.0], None, False),
+])
+def test_settling_run_ends_on_a_shrinking_tail(errors, locked, ended):
+    print(f"settling run: checks at {errors} ppm")
+    assert measure.held(lock_checks(errors, locked), run.LOCKED_CHECKS) is ended
+
+
+def test_settling_run_goes_on_past_an_unread_check():
+    checks = lock_checks([90.0, 65.0, 47.0, 34.0])
+    checks[1] = None
+    assert measure.held(checks, run.LOCKED_CHECKS) is False
+
+
+def fast_clock(t, rises, width):
+    # Clock with 10 ps ramps, interpolated between its corners
+    rises = np.asarray(rises)
+    corners = np.stack([rises - 5e-12, rises + 5e-12, rises + width - 5e-12, rises + width + 5e-12], axis=1)
+    return np.interp(t, corners.ravel(), np.tile([0.0, VDD, VDD, 0.0], rises.size), left=0.0, right=0.0)
+
+
+def drifting_record(ppm_at, cycles, seed=7):
+    """Reference and a ring with no feedback whose offset follows ppm_at(t), divided by ten."""
+    fine = np.arange(0, (cycles + 1) * PERIOD, 0.5e-12)
+    phase = np.concatenate(([0.0], np.cumsum(10 * FREF * (1 + ppm_at(fine[:-1]) * 1e-6) * np.diff(fine))))
+    ring = np.interp(np.arange(1, int(phase[-1])), phase, fine) + 0.1e-9
+    references = 0.1e-9 + np.arange(cycles + 1) * PERIOD
+    steps = np.random.default_rng(seed).uniform(1e-12, 5e-12, int(cycles * PERIOD / 1e-12))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t <= ring[-1]]
+    return (t, fast_clock(t, references, PERIOD / 2), fast_clock(t, ring[9::10], 0.3 * PERIOD),
+            fast_clock(t, ring, 1 / (20 * FREF)))
+
+
+def first_ending(record, cycles):
+    # Pause where the settling run's stop rule would end it, or None, and the checks up to there
+    t, ref, div, out = record
+    first = 0.1e-9
     checks = []
-    assert [run.held(checks, locked) for locked in (False, True, True, False, True, True, True, True)] == \
-        [False, False, False, False, False, False, False, True]
+    for pause in run.check_times(first, 0.0, cycles, first + cycles * PERIOD + 0.6 * PERIOD):
+        keep = t <= pause
+        try:
+            checks.append(measure.lock(t[keep], ref[keep], div[keep], out[keep], VDD, FREF, 10, run.LOCK_CYCLES))
+        except measure.MeasureError:
+            checks.append(None)
+        if measure.held(checks, run.LOCKED_CHECKS):
+            return pause, checks
+    return None, checks
+
+
+def longest_locked(checks):
+    run_length = longest = 0
+    for check in checks:
+        run_length = run_length + 1 if check is not None and check.locked else 0
+        longest = max(longest, run_length)
+    return longest
+
+
+@pytest.mark.parametrize("rate", [1.0, 1.5, 2.0, 4.0])
+@pytest.mark.parametrize("offset", [-150.0, -130.0, -110.0])
+def test_ramp_with_no_feedback_never_ends_the_settling_run(rate, offset):
+    print(f"settling run: no feedback, ramping {rate} ppm a cycle from {offset:+.0f} ppm")
+    cycles = 256
+    record = drifting_record(lambda t: offset + rate * t / PERIOD, cycles)
+    ended, checks = first_ending(record, cycles)
+    print("  checks (ppm): " + " ".join(f"{check.freq_error_ppm:+.0f}" if check else "none" for check in checks))
+    assert ended is None
+    if rate <= 2.0:
+        assert longest_locked(checks) >= run.LOCKED_CHECKS
+
+
+@pytest.mark.parametrize("start, cycles_constant, wide", [(150.0, 50.0, True), (-150.0, 50.0, True),
+                                                          (75.0, 128.0, False)])
+def test_decaying_tail_ends_the_settling_run(start, cycles_constant, wide):
+    print(f"settling run: tail from {start:+.0f} ppm decaying over {cycles_constant:.0f} cycles")
+    cycles = 256
+    record = drifting_record(lambda t: start * np.exp(-t / (cycles_constant * PERIOD)), cycles)
+    ended, checks = first_ending(record, cycles)
+    print("  checks (ppm): " + " ".join(f"{check.freq_error_ppm:+.0f}" for check in checks))
+    assert ended is not None
+    assert bool(np.ptp([check.freq_error_ppm for check in checks[-run.LOCKED_CHECKS:]]) >= 40) is wide
+    assert (ended - 0.1e-9) / PERIOD == pytest.approx(run.LOCK_CYCLES + run.LOCKED_CHECKS * run.CHECK_CYCLES, abs=1)

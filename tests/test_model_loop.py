@@ -13,6 +13,9 @@ sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
 import fit  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+import measure as loop_measure  # noqa: E402
+
 CASES = ROOT / "tests" / "cases" / "model"
 
 
@@ -94,8 +97,11 @@ def test_moved_loop_gain_is_seen(model, tmp_path):
     for name in ("pump_up_a0_ua", "pump_up_a1_ua", "pump_down_a0_ua", "pump_down_a1_ua"):
         moved[name] = params[name] * 1.3
     stronger = bench.step_response(moved, 6, -3.0, 20.0, 150.0, 10, tmp_path / "moved", binary=binary)
-    same = bench.model_error_pct(reference, reference)
-    error = bench.model_error_pct(stronger, reference)
+    # Score as the loop bench does, on the changes from the pre-step value
+    same = loop_measure.model_error_pct(np.subtract(reference[1:], reference[0]),
+                                        np.subtract(reference[1:], reference[0]))
+    error = loop_measure.model_error_pct(np.subtract(stronger[1:], stronger[0]),
+                                         np.subtract(reference[1:], reference[0]))
     print("reference " + " ".join(f"{value:.2f}" for value in reference))
     print("moved     " + " ".join(f"{value:.2f}" for value in stronger))
     print(f"error {error:.1f}% with the gain moved, {same:.1f}% against itself")

@@ -176,27 +176,6 @@ def test_garbled_spectrum_fails():
         bench.worst_spur(samples[:100], 4.0e9)
 
 
-def test_model_error_against_the_own_correction():
-    print("a step of -150 ps, the measured correction 1.3 times the model's")
-    model = [50.0, -100.0, -80.0, -60.0, -45.0, -40.0]
-    measured = [44.0, -106.0] + [-106.0 + 1.3 * (value + 100.0) for value in model[2:]]
-    error = bench.model_error_pct(measured, model)
-    print(f"error {error:.2f}%, expected 30%")
-    assert error == pytest.approx(30.0)
-    assert bench.model_error_pct(model, model) == pytest.approx(0.0)
-    assert bench.model_error_pct(model, measured) == pytest.approx(0.3 * 60 / 78 * 100)
-
-
-def test_model_error_garbled_fails():
-    print("unequal lengths, a value that is not a number, no correction")
-    with pytest.raises(bench.BenchError):
-        bench.model_error_pct([1.0, 2.0, 3.0], [1.0, 2.0])
-    with pytest.raises(bench.BenchError):
-        bench.model_error_pct([1.0, math.nan, 3.0], [1.0, 2.0, 3.0])
-    with pytest.raises(bench.BenchError):
-        bench.model_error_pct([1.0, 2.0, 3.0], [1.0, 5.0, 5.0])
-
-
 # Excursions of vctrl and the robustness cases
 def excursion_run(lows=(0.21, 0.19), highs=(0.31, 0.33), calibration=(0.22, 0.30)):
     """A run locked at 0.25 V from cycle 100, with a hop window at 600 to 700 and one at 800 to 900.

@@ -1,6 +1,7 @@
 """Reference spur bench decks and offset tests"""
 
 import importlib.util
+import math
 import re
 import subprocess
 import sys
@@ -12,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("spur_run", ROOT / "benches" / "spur" / "run.py")
 run = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(run)
+measure = run.measure
 
 ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": "work",
        "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_RSCALE": "1.0",
@@ -58,10 +60,21 @@ def test_ripple_deck_buffers_both_clocks_and_loads_vctrl():
     text = run.ripple_deck(ENV, SETTINGS, 0.0)
     assert "xbref 0 vdd ref_in ref BUFx2_ASAP7_75t_R" in text
     assert "xbfdiv 0 vdd fdiv_in fdiv BUFx2_ASAP7_75t_R" in text
-    assert "xpfd ref fdiv up upb dn dnb vdd 0 pfd" in text
+    assert "xpfd ref fdiv up upb dn dnb supply 0 pfd" in text
     assert "cvaractor vctrl 0 1.25680e-13" in text
     assert "ivaractor vctrl 0 dc 3.99000e-10" in text
     assert ".ic v(filter_in)=0.29620 v(xfilter.zero)=0.29620 v(vctrl)=0.29620" in text
+
+
+def test_ripple_deck_meters_the_supply_of_the_pfd_pump_and_bias():
+    lines = run.ripple_deck(ENV, SETTINGS, 0.0).splitlines()
+    assert "vsupplymeter vdd supply 0" in lines
+    for cell in ("pfd", "chargepump", "bias"):
+        words = next(line for line in lines if line.endswith(f" {cell}")).split()
+        assert words[-3:] == ["supply", "0", cell]
+    buffers = [line for line in lines if line.endswith("BUFx2_ASAP7_75t_R")]
+    assert len(buffers) == 2 and all(line.split()[2] == "vdd" for line in buffers)
+    assert "i(vsupplymeter)" in next(line for line in lines if line.startswith("wrdata"))
 
 
 def test_ripple_deck_sets_the_trim_bits_and_the_range():
@@ -114,3 +127,44 @@ def test_net_up_current_moves_fdiv_earlier():
     print("balance: 100 nA net over 2.5 ns is 250 aC, 2.98 ps of 84 uA, so fdiv comes 2.98 ps earlier")
     assert run.balanced_offset(0.0, 100e-9, 84e-6) == pytest.approx(-250e-18 / 84e-6, rel=1e-9)
     assert run.balanced_offset(2e-12, -100e-9, 84e-6) == pytest.approx(2e-12 + 250e-18 / 84e-6, rel=1e-9)
+
+
+# supply path
+
+def test_moved_header_sets_only_the_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.include models.pm\n.temp 25\n.param vdd=0.7\n.param rscale=1.0\n")
+    moved = run.moved_header(dict(ENV, SIGNOFF_HEADER=str(header)), tmp_path / "moved.spice", 0.71)
+    assert moved.read_text() == "* tt\n.include models.pm\n.temp 25\n.param vdd=0.7100\n.param rscale=1.0\n"
+
+
+@pytest.mark.parametrize("text", ["* tt\n.param rscale=1.0\n", ".param vdd=0.7\n.param vdd=0.665\n"])
+def test_header_without_one_supply_line_fails(tmp_path, text):
+    print("supply: a header with no vdd line, or two, must fail")
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(run.BenchError, match="vdd"):
+        run.moved_header(dict(ENV, SIGNOFF_HEADER=str(header)), tmp_path / "moved.spice", 0.71)
+
+
+def test_supply_figures_known_answer():
+    print("supply: 100 uA at 400 MHz and the divider's bound of 89.1 uA into 0.473 ohm on 2.63 GHz/V")
+    found = run.supply_figures(2.63e9, 100e-6, 0.7)
+    divider = 2 * run.DIVIDER_POWER / 0.7
+    assert found["divider_supply_ua"] == pytest.approx(89.143, rel=1e-4)
+    assert found["supply_current_ua"] == pytest.approx(100 + divider * 1e6, rel=1e-9)
+    assert found["supply_ohm"] == pytest.approx(0.4727, rel=1e-3)
+    ripple = (100e-6 + divider) * found["supply_ohm"]
+    assert found["supply_ripple_uv"] == pytest.approx(ripple * 1e6, rel=1e-9)
+    assert found["supply_spur_dbc"] == pytest.approx(20 * math.log10(2.63e9 * ripple / 8e8), abs=1e-9)
+    assert found["supply_spur_dbc"] == pytest.approx(-70.63, abs=0.01)
+    assert found["supply_ripple_limit_mv"] == pytest.approx(5.409, rel=1e-3)
+    assert found["kvdd_ghz_per_v"] == pytest.approx(2.63)
+
+
+def test_garbled_supply_record_fails():
+    print("supply: a record whose supply current holds a word that is not a number must fail")
+    with pytest.raises(measure.SpurError, match="not numeric"):
+        measure.read_record(ROOT / "tests" / "cases" / "spur" / "garbled_supply.txt", run.RECORD)
+    with pytest.raises(measure.SpurError, match="no column"):
+        measure.read_record(ROOT / "tests" / "cases" / "spur" / "garbled.txt", run.RECORD)

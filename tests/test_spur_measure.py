@@ -200,3 +200,96 @@ def test_mean_between_known_ramp():
     with pytest.raises(measure.SpurError):
         measure.mean_between(time, values, 1.0, 5.0)
 
+
+
+# supply path
+
+KVDD = 2.63e9
+
+
+def test_supply_sideband_matches_the_design_figure():
+    print("supply: 1 mV of 400 MHz ripple on 2.63 GHz/V is -49.7 dBc, and -35 dBc takes 5.41 mV")
+    assert measure.sideband_dbc(1e-3, KVDD, FREF) == pytest.approx(-49.66, abs=0.01)
+    assert measure.ripple_limit(-35.0, KVDD, FREF) == pytest.approx(5.409e-3, rel=1e-3)
+    assert measure.sideband_dbc(measure.ripple_limit(-35.0, KVDD, FREF), KVDD, FREF) == pytest.approx(-35.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("level, gain, frequency", [(-35.0, 0.0, FREF), (-35.0, -KVDD, FREF),
+                                                    (float("nan"), KVDD, FREF), (-35.0, KVDD, 0.0)])
+def test_ripple_limit_rejects_meaningless_input(level, gain, frequency):
+    with pytest.raises(measure.SpurError):
+        measure.ripple_limit(level, gain, frequency)
+
+
+def supply_points(gain=KVDD, lag=(0.0, 0.0, 0.0), kv=KV):
+    # vdd 10 mV either side of 0.7 V, with vctrl a little off 0.2935 V at each point
+    return [(0.7 + step, 4.0e9 + gain * step + kv * offset, 0.2935 + offset)
+            for step, offset in zip((-0.01, 0.0, 0.01), lag)]
+
+
+def test_supply_gain_known_answer():
+    print("supply: 2.63 GHz/V over 0.69 to 0.71 V reads 2.63 GHz/V, not half, twice or negative")
+    found = measure.supply_gain(supply_points(), KV, 0.2935)
+    assert found == pytest.approx(KVDD, rel=1e-9)
+    assert measure.supply_gain(list(reversed(supply_points())), KV, 0.2935) == pytest.approx(KVDD, rel=1e-9)
+
+
+def test_supply_gain_takes_out_the_vctrl_lag():
+    print("supply: vctrl 3 mV low at the low supply and 2 mV high at the high one must not count")
+    found = measure.supply_gain(supply_points(lag=(-0.003, 0.001, 0.002)), KV, 0.2935)
+    assert found == pytest.approx(KVDD, rel=1e-9)
+
+
+def test_supply_gain_of_a_ring_that_slows_with_its_supply_fails():
+    with pytest.raises(measure.SpurError, match="does not speed up"):
+        measure.supply_gain(supply_points(gain=-KVDD), KV, 0.2935)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.69, 3.97e9, 0.2935)],
+    [(0.69, 3.97e9, 0.2935), (0.69, 4.03e9, 0.2935)],
+    [(0.69, 3.97e9, 0.2935), (0.71, float("nan"), 0.2935)],
+    [(0.69, 3.97e9, 0.2935), (0.71, 4.03e9)],
+])
+def test_garbled_supply_points_fail(points):
+    print("supply: a single point, two at one supply, a missing value or a short point must fail")
+    with pytest.raises(measure.SpurError):
+        measure.supply_gain(points, KV, 0.2935)
+
+
+def test_supply_impedance_known_answer():
+    print("supply: 1 nF beside 1 nH is 0.473 ohm at 400 MHz, capacitive, with its resonance at 159 MHz")
+    found = measure.supply_impedance(FREF, 1e-9, 1e-9)
+    omega = 2 * math.pi * FREF
+    assert found == pytest.approx(1j * omega * 1e-9 / (1 - omega ** 2 * 1e-18), rel=1e-12)
+    assert abs(found) == pytest.approx(0.4727, rel=1e-3)
+    assert found.imag < 0
+    assert abs(measure.supply_impedance(159.15e6, 1e-9, 1e-9)) > 1e3
+    assert abs(measure.supply_impedance(10e6, 1e-9, 1e-9)) == pytest.approx(2 * math.pi * 10e6 * 1e-9, rel=0.01)
+    with pytest.raises(measure.SpurError):
+        measure.supply_impedance(FREF, 0.0, 1e-9)
+
+
+def test_fourier_of_a_sine_on_ragged_steps():
+    time = ragged_time(6 * PERIOD)
+    current = 50e-6 + 20e-6 * np.sin(2 * math.pi * FREF * time + 0.7) + 5e-6 * np.sin(4 * math.pi * FREF * time)
+    assert abs(measure.fourier(time, current, 2 * PERIOD, PERIOD, 4, 1)) == pytest.approx(20e-6, rel=1e-3)
+    assert abs(measure.fourier(time, current, 2 * PERIOD, PERIOD, 4, 2)) == pytest.approx(5e-6, rel=1e-3)
+
+
+def test_fourier_of_narrow_current_pulses():
+    print("supply: 2.5 fC drawn in a 6 ps pulse each cycle is 1 uA mean and 2 uA at 400 MHz")
+    centres = np.arange(7) * PERIOD + 1e-9
+    corners = (centres[:, None] + np.array([-3e-12, 0.0, 3e-12])).ravel()
+    time = np.unique(np.concatenate([ragged_time(6 * PERIOD), corners]))
+    current = sum(np.clip(1 - np.abs(time - centre) / 3e-12, 0, None) * 2.5e-15 / 3e-12 for centre in centres)
+    found = abs(measure.fourier(time, current, 2 * PERIOD, PERIOD, 4, 1))
+    assert found == pytest.approx(2e-6, rel=0.01)
+
+
+def test_fourier_outside_the_record_fails():
+    time = ragged_time(5 * PERIOD)
+    with pytest.raises(measure.SpurError, match="does not cover"):
+        measure.fourier(time, np.zeros_like(time), 2 * PERIOD, PERIOD, 4, 1)
+    with pytest.raises(measure.SpurError):
+        measure.fourier(time, np.zeros_like(time), 0.0, PERIOD, 1, 0)

@@ -9,6 +9,15 @@ import numpy as np
 
 LOCK_PPM = 100.0
 LOCK_WANDER_PS = 10.0
+# A correction under a tenth of the step, net of the drift, is no proof that the loop pulls
+LEAST_PULL = 0.1
+PROBE_PPM = 300.0
+SETTLED_SPAN_PPM = 40.0
+# A ramp keeps its changes from one check to the next, while a tail whose errors span 40 ppm or
+# more inside the lock limit shrinks them to 0.84 or less a check
+SHRINK = 0.9
+# The first cycles after the step correct a few picoseconds, too little to divide by
+FIRST_SCORED_CYCLE = 3
 
 
 class MeasureError(ValueError):
@@ -198,25 +207,32 @@ def power(t, i_supply, vdd, t0, t1):
 class StepCheck:
     count_ok: int
     sign_ok: int
+    offset_ok: int
     ring_counts: list
     pre_error_ps: float
     pre_slope_ps: float
     freq_offset_ppm: float
     changes_ps: np.ndarray
+    pulled_ps: float
     vctrl_change_mv: float
     start: float
     stop: float
 
+    @property
+    def locked(self):
+        return int(self.count_ok and self.sign_ok and self.offset_ok)
+
 
 def step_check(t, ref, div, out, vctrl, vdd, step_time, step_ps, fref=400e6, n=10, cycles=10, before=3):
-    """Divider count and correction after a reference phase step.
+    """Divider count, frequency offset and correction after a reference phase step.
 
     The reference edges from step_time on are later by step_ps (earlier for a negative step).
-    Every divider cycle after the step must hold exactly n ring edges, the PFD phase error
-    must move back toward its pre-step value, and vctrl must move the way the step calls for
-    against its own trend over the `before` cycles ahead of the step, which is the pump's
-    correction. The error's own pre-step trend is reported, not removed, because a loop that
-    is still pulling in bends it.
+    Every divider cycle after the step must hold exactly n ring edges, and the ring must run
+    within LOCK_PPM over the `before` divider cycles ahead of the step. The PFD phase error
+    must move back toward its pre-step value by at least LEAST_PULL of the step, net of its own
+    pre-step trend carried on over the cycles after the step, and vctrl must move the way the
+    step calls for against its own trend, which is the pump's correction. A ring that ignores
+    vctrl and runs slow drifts the right way with no correction at all.
     """
     t = np.asarray(t, dtype=float)
     level = np.asarray(vdd, dtype=float) / 2
@@ -258,18 +274,44 @@ def step_check(t, ref, div, out, vctrl, vdd, step_time, step_ps, fref=400e6, n=1
         raise MeasureError(f"ring edges in the {before} divider cycles before the step: {counts}, not {n} each")
     frequency = n * before / (divided[-1] - divided[0])
     freq_offset_ppm = float((frequency / (n * fref) - 1) * 1e6)
+    offset_ok = int(abs(freq_offset_ppm) <= LOCK_PPM)
 
-    # correction after the step
+    # correction after the step, net of the pre-step trend
     changes_ps = nearest_errors(after, div_edges) * 1e12 - pre_error_ps
-    pulled = changes_ps[-1] - changes_ps[0]
+    pulled_ps = float(changes_ps[-1] - changes_ps[0] - pre_slope_ps * cycles)
     control = np.asarray(vctrl, dtype=float)
     samples = np.interp(np.concatenate((ahead, after)) - period / 4, t, control)
     drift = np.polyfit(np.arange(before + 1), samples[:before + 1], 1)[0]
     vctrl_change_mv = float((samples[-1] - samples[before] - drift * cycles) * 1e3)
     direction = math.copysign(1.0, step_ps)
-    sign_ok = int(direction * pulled > 0 and direction * vctrl_change_mv < 0)
-    return StepCheck(count_ok, sign_ok, ring_counts, pre_error_ps, pre_slope_ps, freq_offset_ppm, changes_ps,
-                     vctrl_change_mv, float(ahead[0]), float(after[-1]))
+    sign_ok = int(direction * pulled_ps >= LEAST_PULL * abs(step_ps) and direction * vctrl_change_mv < 0)
+    return StepCheck(count_ok, sign_ok, offset_ok, ring_counts, pre_error_ps, pre_slope_ps, freq_offset_ppm,
+                     changes_ps, pulled_ps, vctrl_change_mv, float(ahead[0]), float(after[-1]))
+
+
+def whole_cycles(t, div, out, vdd, start, stop, n=10, fref=400e6, least=3):
+    """Ring frequency over the whole divider cycles between start and stop, and how many there are.
+
+    The divider loads the ring unevenly within its cycle, so the ring edges are counted between
+    the first and the last divider edge inside the window.
+    """
+    t = np.asarray(t, dtype=float)
+    level = np.asarray(vdd, dtype=float) / 2
+    div_edges = crossings(t, div, level, "rise")
+    div_edges = div_edges[(div_edges >= start) & (div_edges <= stop)]
+    if div_edges.size < least + 1:
+        raise MeasureError(f"{max(div_edges.size - 1, 0)} whole divider cycles from {start * 1e9:.3f} to"
+                           f" {stop * 1e9:.3f} ns, need {least}")
+    first, last = div_edges[0], div_edges[-1]
+    check_edges("div", div_edges, first, last, 1 / fref)
+    out_edges = check_edges("out", crossings(t, out, level, "rise"), first, last, 1 / (n * fref))
+    counted = int(np.sum((out_edges >= first) & (out_edges < last)))
+    return counted / (last - first), first, last, int(div_edges.size - 1)
+
+
+def mean_between(t, values, first, last):
+    inside = (t >= first) & (t <= last)
+    return float(np.trapezoid(np.asarray(values, dtype=float)[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
 @dataclass
@@ -282,33 +324,52 @@ class RingProbe:
 
 
 def ring_probe(t, div, out, vctrl, vdd, start, target, kv, n=10, fref=400e6, least=3):
-    """Ring frequency over whole divider cycles from start on, and the vctrl shift that puts it on target.
+    """Ring frequency over whole divider cycles from start on, and its offset at a target vctrl.
 
-    The divider loads the ring unevenly within its cycle, so the ring edges are counted between
-    the first and the last divider edge after start. The offset is the ring's at target vctrl,
-    from the measured frequency moved by kv (Hz/V) over what separates the mean vctrl from
-    target, and the shift is what moves the ring from that offset onto n x fref.
+    The offset is the ring's at target vctrl, from the measured frequency moved by kv (Hz/V)
+    over what separates the mean vctrl from target, and the shift is the move of vctrl that
+    would put the ring on n x fref.
     """
     t = np.asarray(t, dtype=float)
-    level = np.asarray(vdd, dtype=float) / 2
     if not kv > 0:
         raise MeasureError(f"a tuning slope of {kv} Hz/V cannot place the ring")
-    div_edges = crossings(t, div, level, "rise")
-    div_edges = div_edges[div_edges >= start]
-    if div_edges.size < least + 1:
-        raise MeasureError(f"{max(div_edges.size - 1, 0)} whole divider cycles after {start * 1e9:.3f} ns,"
-                           f" need {least}")
-    first, last = div_edges[0], div_edges[-1]
-    check_edges("div", div_edges, first, last, 1 / fref)
-    out_edges = check_edges("out", crossings(t, out, level, "rise"), first, last, 1 / (n * fref))
-    counted = int(np.sum((out_edges >= first) & (out_edges < last)))
-    frequency = counted / (last - first)
-    inside = (t >= first) & (t <= last)
-    level_v = float(np.trapezoid(np.asarray(vctrl, dtype=float)[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    frequency, first, last, cycles = whole_cycles(t, div, out, vdd, start, t[-1], n, fref, least)
+    level_v = mean_between(t, vctrl, first, last)
     at_target = frequency + kv * (target - level_v)
     offset_ppm = (at_target / (n * fref) - 1) * 1e6
-    return RingProbe(float(frequency), level_v, float(offset_ppm), float((n * fref - at_target) / kv),
-                     int(div_edges.size - 1))
+    return RingProbe(float(frequency), level_v, float(offset_ppm), float((n * fref - at_target) / kv), cycles)
+
+
+def probe_check(probe, limit=PROBE_PPM):
+    """Whether the transistor ring starts within limit of 4.0 GHz at the vctrl where the settling run ended."""
+    if not math.isfinite(probe.offset_ppm):
+        raise MeasureError("the probe's offset is not a number")
+    return int(abs(probe.offset_ppm) <= limit)
+
+
+@dataclass
+class RingLevel:
+    vctrl: float
+    frequency: float
+    cycles: int
+
+
+def ring_levels(t, div, out, vctrl, vdd, windows, n=10, fref=400e6, least=2):
+    """Ring frequency over whole divider cycles in each window of a run that holds vctrl still.
+
+    A window whose vctrl moves by more than a millivolt does not hold it still and fails.
+    """
+    t = np.asarray(t, dtype=float)
+    control = np.asarray(vctrl, dtype=float)
+    levels = []
+    for start, stop in windows:
+        frequency, first, last, cycles = whole_cycles(t, div, out, vdd, start, stop, n, fref, least)
+        inside = (t >= first) & (t <= last)
+        if np.ptp(control[inside]) > 1e-3:
+            raise MeasureError(f"vctrl moves {np.ptp(control[inside]) * 1e3:.2f} mV from {first * 1e9:.3f} to"
+                               f" {last * 1e9:.3f} ns, where it should hold still")
+        levels.append(RingLevel(mean_between(t, control, first, last), float(frequency), cycles))
+    return levels
 
 
 @dataclass
@@ -349,12 +410,33 @@ def tail(t, ref, div, out, vdd, start, fref=400e6, n=10, cycles=20):
     return Tail(ref_edges, errors_ps, lock_time)
 
 
+def held(checks, count=4):
+    """Whether the last `count` lock checks of a settling run show a loop that has settled.
+
+    Each check is a Lock over the last cycles of the run so far, or None where it could not
+    be measured. All of them must meet the lock criteria. A true tail shrinks by a ratio from
+    one check to the next and a ramp by a constant amount, so the frequency errors must shrink
+    and so must the changes between them, each to SHRINK of the one before or less, unless the
+    errors span less than SETTLED_SPAN_PPM.
+    """
+    last = list(checks)[-count:]
+    if count < 3 or len(last) < count or not all(check is not None and check.locked for check in last):
+        return False
+    errors = np.array([check.freq_error_ppm for check in last])
+    if np.ptp(errors) < SETTLED_SPAN_PPM:
+        return True
+    changes = np.abs(np.diff(errors))
+    return bool(np.all(np.diff(np.abs(errors)) < 0) and np.all(changes[1:] <= SHRINK * changes[:-1]))
+
+
 def model_error_pct(transistor, model):
-    """Largest difference of two step responses, in percent of the model's correction at the last cycle.
+    """Largest difference of two step responses, each cycle's in percent of the model's correction by then.
 
     Each response is the change of the PFD phase error from its pre-step value, one value a
-    reference cycle from the stepped edge on. The correction is the model's change from the
-    stepped edge to the last cycle.
+    reference cycle from the stepped edge on. The model's correction at a cycle is its change
+    from the stepped edge to that cycle, and cycles from FIRST_SCORED_CYCLE on are scored.
+    Early in the response the correction is in proportion to the loop gain, so a gain off by
+    a factor g reads about |1 - 1/g| there, whatever the corner.
     """
     try:
         a = np.asarray(transistor, dtype=float)
@@ -365,14 +447,18 @@ def model_error_pct(transistor, model):
         raise MeasureError("step responses must be flat lists of numbers")
     if a.size != b.size:
         raise MeasureError(f"{a.size} transistor cycles against {b.size} model cycles")
-    if a.size < 2:
-        raise MeasureError(f"step responses of {a.size} cycles, need 2 or more")
+    if a.size <= FIRST_SCORED_CYCLE:
+        raise MeasureError(f"step responses of {a.size} cycles, need {FIRST_SCORED_CYCLE + 1} or more")
     if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
         raise MeasureError("a step response is not finite")
-    correction = b[-1] - b[0]
-    if abs(correction) < 1e-6 * max(np.max(np.abs(b)), 1e-12):
-        raise MeasureError("the model makes no correction by the last cycle")
-    return float(np.max(np.abs(a - b)) / abs(correction) * 100)
+
+    # score each cycle against the model's correction by then
+    correction = np.abs(b - b[0])[FIRST_SCORED_CYCLE:]
+    least = 1e-3 * max(float(np.max(np.abs(b))), 1e-12)
+    if np.any(correction < least):
+        cycle = FIRST_SCORED_CYCLE + int(np.argmax(correction < least))
+        raise MeasureError(f"the model makes no correction by cycle {cycle}")
+    return float(np.max(np.abs(a - b)[FIRST_SCORED_CYCLE:] / correction) * 100)
 
 
 def fixed(value, digits):

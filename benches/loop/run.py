@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Loop bench
 
+import contextlib
 import csv
 import importlib.util
 import math
@@ -36,10 +37,10 @@ FIT_POINTS = 3
 TABLE_SPAN = 0.060
 # Run lengths in R1 C1 of the corner; lock is judged over the last LOCK_CYCLES
 # The settling run is checked every CHECK_CYCLES and ends early once LOCKED_CHECKS checks in a row
-# meet the lock criteria. Two checks can pass just inside the frequency limit while the loop still
-# pulls in (84 ppm at ff_cold), so the lock must hold for 50 cycles.
+# meet the lock criteria and settle. Checks 20 cycles apart span 60 cycles, over which a drift of
+# 1 ppm a cycle moves 60 ppm, beyond the 40 ppm under which the checks need not shrink.
 SETTLE_TIME_CONSTANTS = 2
-CHECK_CYCLES = 10
+CHECK_CYCLES = 20
 LOCKED_CHECKS = 4
 FULL_TIME_CONSTANTS = 3
 R1, C1 = 4e3, 80e-12
@@ -49,6 +50,7 @@ TRIM_CODES = range(32)
 HIGHEST_LOW_CODE = 29
 # The model's robustness cases (ring gain and pump unit moved) run at the typical corner
 ROBUSTNESS_CORNERS = ("tt",)
+TERMINAL = "/dev/tty"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # Trapezoidal integration on transistors: at 5 ps steps gear slows the ring by about 0.5%.
@@ -65,12 +67,20 @@ EARLIEST_WITHOUT_PULSE = 2.0e-9
 SETTLED_RING = (0.25e-9, 0.75e-9)
 PROBE_MV = 1.0
 PROBES = 3
-TUNE_CYCLES = 2
+PROBE_CYCLES = 2
 PROBE_FROM = 0.5e-9
 # Lead-in of a run started with uic, after which the ring has settled
 UIC_LEAD_IN = 20e-9
 EDGE = 20e-12
 RING_STEP = 5e-12
+
+# Ring run behind the stand-in: vctrl held at each level from the ring bench's 4.0 GHz point
+# The levels bracket that point and the 0.2% that the decks' step takes off the ring. Each
+# level lasts long enough for two whole divider cycles after it settles.
+RING_LEVELS = (-0.005, 0.005, 0.015)
+RING_LEAD = 1e-9
+RING_SEGMENT = 8.2e-9
+RING_SETTLE = 0.4e-9
 # Maximum steps and options of the settling run, tried in turn where the step collapses
 # At 50 ps the stand-in ring's edges lie within 0.2 ps of a 20 ps run after 100 ns. The step
 # collapses at one setting and not at another, and merging breakpoints closer than 2 ps,
@@ -101,6 +111,31 @@ class NoOperatingPoint(BenchError):
 
 def say(text):
     print(f"loop: {text}", file=sys.stderr, flush=True)
+
+
+def tell(text):
+    # Phases go to the terminal too, because signoff keeps a bench's output in its log until it ends
+    say(text)
+    if sys.stderr.isatty():
+        return
+    try:
+        with open(TERMINAL, "a") as terminal:
+            terminal.write(f"loop: {text}\n")
+    except OSError:
+        pass
+
+
+@contextlib.contextmanager
+def phase(name):
+    # Report a phase as it starts, and its time as it ends
+    tell(f"{name} begins")
+    wall, cpu = time.time(), cpu_seconds()
+    try:
+        yield
+    except BaseException:
+        tell(f"{name} failed after {time.time() - wall:.0f} s")
+        raise
+    tell(f"{name} took {time.time() - wall:.0f} s, {cpu_seconds() - cpu:.0f} CPU s")
 
 
 def environment():
@@ -237,18 +272,43 @@ def lock_curve(table, band, vctrl_4g):
     return coefficients, worst, (float(vctrl.min()), float(vctrl.max()))
 
 
-def start_vctrl(coefficients, vctrl_4g, kv_ghz):
-    """vctrl that leaves the fitted ring START_PPM below 4.0 GHz, and the predicted offset in ppm."""
-    goal = TARGET_GHZ * (1 - START_PPM * 1e-6)
-    vctrl = vctrl_4g
+def solve_vctrl(coefficients, goal_ghz, guess, kv_ghz):
+    # Newton steps along the fitted curve toward the goal frequency
+    vctrl = guess
     for _ in range(20):
-        error = np.polyval(coefficients, vctrl) - goal
+        error = np.polyval(coefficients, vctrl) - goal_ghz
         slope = np.polyval(np.polyder(coefficients), vctrl) if len(coefficients) > 1 else kv_ghz
         if slope <= 0:
             raise BenchError("the fitted tuning curve does not rise with vctrl")
         vctrl -= error / slope
+    return float(vctrl)
+
+
+def start_vctrl(coefficients, vctrl_4g, kv_ghz):
+    """vctrl that leaves the fitted ring START_PPM below 4.0 GHz, and the predicted offset in ppm."""
+    vctrl = solve_vctrl(coefficients, TARGET_GHZ * (1 - START_PPM * 1e-6), vctrl_4g, kv_ghz)
     offset = (np.polyval(coefficients, vctrl) / TARGET_GHZ - 1) * 1e6
-    return float(vctrl), float(offset)
+    return vctrl, float(offset)
+
+
+def decks_curve(levels, kv_ghz):
+    """Quadratic through the ring run's levels, the vctrl at which it gives 4.0 GHz, and its slope there.
+
+    Every level must lie within FIT_SPAN of that vctrl, so that the stand-in is fitted where the
+    loop runs.
+    """
+    if len(levels) < FIT_POINTS:
+        raise BenchError(f"the ring run gave {len(levels)} levels, the settling run's ring needs {FIT_POINTS}")
+    vctrl = np.array([level.vctrl for level in levels])
+    frequency = np.array([level.frequency for level in levels]) / 1e9
+    coefficients = np.polyfit(vctrl, frequency, 2)
+    lock = solve_vctrl(coefficients, TARGET_GHZ, float(np.mean(vctrl)), kv_ghz)
+    far = [value for value in vctrl if abs(value - lock) > FIT_SPAN + 1e-9]
+    if far:
+        raise BenchError(f"the ring run puts 4.0 GHz at {lock:.4f} V, more than {FIT_SPAN * 1e3:.0f} mV from its"
+                         " levels at " + ", ".join(f"{value:.4f}" for value in far) + " V")
+    slope = float(np.polyval(np.polyder(coefficients), lock))
+    return coefficients, lock, slope
 
 
 def ring_form(loop_only):
@@ -283,27 +343,36 @@ def measure_blocks(env, work, loop_only=False):
             "rscale": float(env["SIGNOFF_RSCALE"])}
 
 
-def preset(blocks):
-    # Band, trim and a vctrl preset off 4.0 GHz on purpose, never retuned
+def preset(env, work, library, blocks):
+    # Band and trim for the nominal loop gain
     trim, pump_range, needed = trim_for(blocks["pump"], blocks["kv"], blocks["rscale"])
     say(f"trim {trim} in range {pump_range} for {needed * 1e6:.1f} uA: K = {NOMINAL_GAIN / 1e6:.2f} MHz"
         f" with Kv {blocks['kv']:.3f} GHz/V"
         f" and R1 {R1 * blocks['rscale'] / 1e3:.2f} kOhm")
     if trim not in TRIM_CODES:
         raise BenchError(f"trim code {trim} is out of range")
-    coefficients, worst, span = lock_curve(blocks["table"], blocks["band"], blocks["vctrl_4g"])
-    say(f"band {blocks['band']} fitted from {span[0]:.4f} to {span[1]:.4f} V, worst error {worst:.0f} ppm")
-    predicted = (np.polyval(coefficients, blocks["vctrl_4g"]) / TARGET_GHZ - 1) * 1e6
-    vctrl, offset = start_vctrl(coefficients, blocks["vctrl_4g"], blocks["kv"])
-    say(f"the ring bench puts 4.0 GHz at {blocks['vctrl_4g']:.4f} V ({predicted:+.0f} ppm on the fit),"
-        f" so the preset is moved to {vctrl:.4f} V")
-    say(f"predicted start offset {offset:+.0f} ppm")
+    settings = {"band": blocks["band"], "trim": trim, "range": pump_range, "cvar": blocks["cvar"],
+                "leak": blocks["leak"]}
+
+    # Ring bench's curve against the decks' own at constant vctrl
+    bench, worst, span = lock_curve(blocks["table"], blocks["band"], blocks["vctrl_4g"])
+    say(f"band {blocks['band']} in the ring bench fitted from {span[0]:.4f} to {span[1]:.4f} V,"
+        f" worst error {worst:.0f} ppm")
+    levels = ring_run(env, work, library, settings, blocks["vctrl_4g"])
+    fit, lock, slope = decks_curve(levels, blocks["kv"])
+    offsets = {name: float((np.polyval(curve, blocks["vctrl_4g"]) / TARGET_GHZ - 1) * 1e6)
+               for name, curve in (("bench", bench), ("decks", fit))}
+    say(f"at {blocks['vctrl_4g']:.4f} V the ring runs {offsets['bench']:+.0f} ppm from 4.0 GHz in the ring bench"
+        f" and {offsets['decks']:+.0f} ppm in the loop decks, which put 4.0 GHz at {lock:.4f} V"
+        f" with Kv {slope:.3f} GHz/V")
+
+    # Preset off 4.0 GHz on purpose, never retuned
+    vctrl, offset = start_vctrl(fit, lock, slope)
+    say(f"preset {vctrl:.4f} V, predicted start offset {offset:+.0f} ppm")
     if abs(offset) < LEAST_START_PPM:
         raise BenchError(f"the preset is only {offset:+.0f} ppm from 4.0 GHz")
     say(f"varactor load on vctrl {blocks['cvar'] * 1e15:.0f} fF, DC current out of vctrl {blocks['leak'] * 1e9:.2f} nA")
-    return {"band": blocks["band"], "trim": trim, "range": pump_range, "vctrl": vctrl, "offset_ppm": offset,
-            "fit": coefficients, "kv": blocks["kv"],
-            "vctrl_4g": blocks["vctrl_4g"], "cvar": blocks["cvar"], "leak": blocks["leak"]}
+    return dict(settings, vctrl=vctrl, offset_ppm=offset, fit=fit, kv=slope, vctrl_4g=lock, ring_offsets=offsets)
 
 
 # Decks
@@ -414,7 +483,7 @@ def reference_source(vdd, pulses):
 
 
 def deck(env, work, library, settings, run):
-    """Loop deck for one run: kind is settle, probe_settle, check, probe_check or full."""
+    """Loop deck for one run: kind is settle, probe_settle, ring, check, probe_check or full."""
     vdd = float(env["SIGNOFF_VDD"])
     stand_in = run["kind"] in ("settle", "probe_settle")
     netlist = work / "cells_kept.spice" if stand_in else env["SIGNOFF_NETLIST"]
@@ -495,6 +564,8 @@ def deck(env, work, library, settings, run):
               "+ trim4 trim3 trim2 trim1 trim0 range hold bias_en preset sub_en",
               "+ q0 q1 q2 q3 q4 q5 q6 q7 clk_i clk_q vctrl vdd 0 pll",
               "cload_q clk_q 0 1f"]
+    if run.get("force"):
+        lines.append("vforce vctrl 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in run["force"]) + ")")
     if stand_in:
         # The stand-in ring clock is digital, so a bridge copies it for the record
         lines += ["arecord [clk_i] [clk_record] from_logic", "rrecord clk_record 0 1meg"]
@@ -503,6 +574,8 @@ def deck(env, work, library, settings, run):
     # The filter nodes take .ic, not .nodeset, because with the pump held vcp has no DC path and
     # only a held value keeps the charge of C1 and C2.
     start = {"vctrl": run["vctrl"], "xpll.vcp": run["vcp"], "xpll.xfilter.zero": run["zero"]}
+    if run.get("force"):
+        del start["vctrl"]
     if uic:
         start["xpll.xpfd.starve_bias"] = 0.28 * vdd
     if not stand_in:
@@ -700,6 +773,47 @@ def lead_in(env, work, library, settings, kind, start, target, delay=None, cycle
     return float(later[0]), delay, float(np.mean(signals["vctrl"][window])), ring
 
 
+def ring_schedule(lead, count):
+    # Level changes after the lead and every RING_SEGMENT, and the windows read at each level
+    bounds = [lead + index * RING_SEGMENT for index in range(count + 1)]
+    windows = [(bounds[0], bounds[1])]
+    windows += [(first + RING_SETTLE, second) for first, second in zip(bounds[1:], bounds[2:])]
+    return bounds, windows
+
+
+def ring_run(env, work, library, settings, center):
+    """Transistor ring at constant vctrl levels around center, in the loop deck with its time step and method.
+
+    The pump is held, the reference idle and vctrl driven from a source. Where the operating
+    point fails, the run starts from uic with a longer lead.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    folder = work / "ring_levels"
+    levels = [center + offset for offset in RING_LEVELS]
+    for uic in (False, True):
+        bounds, windows = ring_schedule(RING_LEAD + (UIC_LEAD_IN if uic else 0.0), len(levels))
+        force = [(0.0, levels[0])]
+        for moment, before, after in zip(bounds[1:-1], levels, levels[1:]):
+            force += [(moment - EDGE / 2, before), (moment + EDGE / 2, after)]
+        run = {"kind": "ring", "vctrl": levels[0], "vcp": levels[0], "zero": levels[0], "pulses": [], "release": 1.0,
+               "stop": bounds[-1], "force": force, "uic": uic}
+        try:
+            simulate(folder, "loop", deck(env, work, library, settings, run))
+            break
+        except NoOperatingPoint as error:
+            if uic:
+                raise
+            say(f"{error}; the ring run starts from uic with a {UIC_LEAD_IN * 1e9:.0f} ns longer lead")
+
+    # Frequency over whole divider cycles at each level
+    t, signals = record_signals(folder, vdd)
+    found = measure.ring_levels(t, signals["fdiv"], signals["clock"], signals["vctrl"], vdd, windows, NINT, FREF)
+    for level in found:
+        say(f"ring run: {level.frequency / 1e9:.6f} GHz at {level.vctrl:.5f} V over {level.cycles} divider cycles,"
+            f" {(level.frequency / (NINT * FREF) - 1) * 1e6:+.0f} ppm from 4.0 GHz")
+    return found
+
+
 def running_start(env, work, library, settings, kind, start, target):
     """Start values that put vctrl at target once the transistor ring runs.
 
@@ -719,7 +833,7 @@ def running_start(env, work, library, settings, kind, start, target):
     return dict(start, vctrl=target - drop)
 
 
-def lined_up_start(env, work, library, settings, kind, start, target, delay=None, tune=False):
+def lined_up_start(env, work, library, settings, kind, start, target, delay=None, check=False):
     """Lead-in probes, with vctrl's start moved until it runs within PROBE_MV of target.
 
     The drop that running_start measures over the first cycles is not the whole of it, so each
@@ -727,23 +841,17 @@ def lined_up_start(env, work, library, settings, kind, start, target, delay=None
     left. Part of a move flows on into C2 through R3 within that lead-in, so a move of exactly
     what is left leaves a third to a half of it.
 
-    With tune, a single probe reads the ring frequency over TUNE_CYCLES divider cycles.
-    The transistor ring does not run exactly where the ring bench's table puts it, so the
-    filter's charge and vctrl's start then move together by the shift that puts the ring at
-    4.0 GHz, which starts the run in lock. The divider edges of the shifted ring come earlier
-    in proportion to the offset taken out, which places them within a picosecond, so no second
-    probe is run.
+    With check, a single probe also reads the ring frequency over PROBE_CYCLES divider cycles,
+    and the start is moved once. The probe retunes nothing: the settling run's stand-in was
+    fitted to the transistor ring in these decks, so the ring must start near 4.0 GHz, and
+    measure.probe_check judges how near.
     """
-    if tune:
+    if check:
         divider_edge, found_delay, running, ring = lead_in(env, work, library, settings, kind, start, target, delay,
-                                                           TUNE_CYCLES)
+                                                           PROBE_CYCLES)
         left = running - target
         say(f"{kind}: vctrl runs at {running:.5f} V in the probe's last cycle, {left * 1e3:+.2f} mV from {target:.5f} V")
-        start = dict(start, vctrl=start["vctrl"] - 1.5 * left + ring.shift, vcp=start["vcp"] + ring.shift,
-                     zero=start["zero"] + ring.shift)
-        say(f"{kind}: filter moved by {ring.shift * 1e3:+.2f} mV to put the ring at 4.0 GHz,"
-            f" vctrl at {target + ring.shift:.5f} V")
-        return divider_edge * (1 + ring.offset_ppm * 1e-6), found_delay, start, ring
+        return divider_edge, found_delay, dict(start, vctrl=start["vctrl"] - 1.5 * left), ring
     for attempt in range(PROBES):
         divider_edge, found_delay, running, _ = lead_in(env, work, library, settings, kind, start, target, delay)
         left = running - target
@@ -753,7 +861,7 @@ def lined_up_start(env, work, library, settings, kind, start, target, delay=None
         start = dict(start, vctrl=start["vctrl"] - 1.5 * left)
 
 
-def transistor_start(env, work, library, settings, kind, start, target, delay=None, tune=False):
+def transistor_start(env, work, library, settings, kind, start, target, delay=None, check=False):
     """Start values and lead-in of a transistor run, from an operating point where one is found.
 
     Where the operating point fails, the run starts from the .ic values with uic instead,
@@ -763,7 +871,7 @@ def transistor_start(env, work, library, settings, kind, start, target, delay=No
     for uic in (False, True):
         try:
             begun = running_start(env, work, library, settings, kind, dict(start, uic=uic), target)
-            return lined_up_start(env, work, library, settings, kind, begun, target, delay, tune)
+            return lined_up_start(env, work, library, settings, kind, begun, target, delay, check)
         except NoOperatingPoint as error:
             if uic:
                 raise
@@ -792,9 +900,10 @@ def settle(env, work, library, settings, transistors):
     """Loop from the preset with a 50 ps phase error until the lock window at the end.
 
     The run on transistors lasts FULL_TIME_CONSTANTS times R1 C1 of the corner, so that the
-    slow tail of the pole-zero pair is seen to its end. The settling run is judged every
-    CHECK_CYCLES reference cycles and ends once LOCKED_CHECKS checks in a row find the lock
-    criteria met over their last LOCK_CYCLES, or after SETTLE_TIME_CONSTANTS times R1 C1.
+    slow tail of the pole-zero pair is seen to its end, and is locked if its last LOCK_CYCLES
+    meet the lock criteria. The settling run is judged every CHECK_CYCLES reference cycles and
+    ends once the last LOCKED_CHECKS checks show it settled (measure.held), or after
+    SETTLE_TIME_CONSTANTS times R1 C1. It is locked only if it ended that way.
     """
     vdd = float(env["SIGNOFF_VDD"])
     kind = "full" if transistors else "settle"
@@ -812,17 +921,27 @@ def settle(env, work, library, settings, transistors):
         f" {span / tail_constant:.0f} x R1 C1)"
         f" from {first * 1e9:.3f} ns, to {stop * 1e9:.0f} ns")
     run = dict(start, kind=kind, pulses=pulses, release=first - PERIOD / 4, stop=stop)
+    checks = []
     if transistors:
         simulate(work / kind, "loop", deck(env, work, library, settings, run))
     else:
-        pauses = [first + cycle * PERIOD + delay + 0.6 * PERIOD
-                  for cycle in range(LOCK_CYCLES + CHECK_CYCLES, cycles, CHECK_CYCLES)] + [stop]
-        checks = []
-        stop = settling_simulate(env, work, library, settings, run, pauses=pauses,
-                                 done=lambda: held(checks, settled(work / kind, vdd, first)))
+        reached = []
+
+        def done():
+            # Start the checks again where a collapsed run starts again from the beginning
+            moment = last_time(work / kind / "loop.dat")
+            if reached and moment < reached[-1]:
+                checks.clear()
+            reached.append(moment)
+            checks.append(settled(work / kind, vdd, first))
+            return measure.held(checks, LOCKED_CHECKS)
+
+        stop = settling_simulate(env, work, library, settings, run, pauses=check_times(first, delay, cycles, stop),
+                                 done=done)
 
     t, signals = record_signals(work / kind, vdd)
     result = measure.lock(t, signals["fref"], signals["fdiv"], signals["clock"], vdd, FREF, NINT, LOCK_CYCLES)
+    verdict = result.locked if transistors else int(measure.held(checks, LOCKED_CHECKS))
     history = measure.tail(t, signals["fref"], signals["fdiv"], signals["clock"], vdd, first - PERIOD / 4, FREF,
                            NINT, LOCK_CYCLES)
     power = measure.power(t, signals["supply"], vdd, result.start, result.stop)
@@ -844,28 +963,28 @@ def settle(env, work, library, settings, transistors):
         end["state"] = {node: float(np.interp(moment, times, column)) for node, column in zip(nodes, columns)}
     say(f"{kind}: lock window {result.start * 1e9:.1f} to {result.stop * 1e9:.1f} ns, {result.freq_error_ppm:+.2f} ppm,"
         f" {result.phase_wander_ps:.3f} ps, mean PFD phase error {end['error'] * 1e12:+.2f} ps")
-    return {"lock": result, "history": history, "end": end, "power": power, "run_ns": (stop - first) * 1e9,
-            "first": first, "delay": delay}
+    return {"lock": result, "locked": verdict, "history": history, "end": end, "power": power,
+            "run_ns": (stop - first) * 1e9, "first": first, "delay": delay}
+
+
+def check_times(first, delay, cycles, stop):
+    # Pauses of the settling run, CHECK_CYCLES apart once a lock window fits, and its end
+    return [first + cycle * PERIOD + delay + 0.6 * PERIOD
+            for cycle in range(LOCK_CYCLES + CHECK_CYCLES, cycles, CHECK_CYCLES)] + [stop]
 
 
 def settled(folder, vdd, first):
-    # Lock criteria over the last LOCK_CYCLES of a paused settling run
+    # Lock criteria over the last LOCK_CYCLES of a paused settling run, None where they cannot be read
     t, signals = record_signals(folder, vdd)
     try:
         result = measure.lock(t, signals["fref"], signals["fdiv"], signals["clock"], vdd, FREF, NINT, LOCK_CYCLES)
     except measure.MeasureError as error:
         say(f"settle: at {t[-1] * 1e9:.1f} ns {error}")
-        return False
+        return None
     say(f"settle: at {t[-1] * 1e9:.1f} ns ({(t[-1] - first) / PERIOD:.0f} cycles) {result.freq_error_ppm:+.2f} ppm,"
         f" {result.phase_wander_ps:.3f} ps over the last {LOCK_CYCLES} cycles, "
         + ("locked" if result.locked else "not locked"))
-    return bool(result.locked)
-
-
-def held(checks, locked):
-    # Whether the last LOCKED_CHECKS checks, this one included, found lock
-    checks.append(locked)
-    return checks[-LOCKED_CHECKS:] == [True] * LOCKED_CHECKS
+    return result
 
 
 def check(env, work, library, settings, end, delay):
@@ -875,8 +994,11 @@ def check(env, work, library, settings, end, delay):
     """
     vdd = float(env["SIGNOFF_VDD"])
     start = {"vctrl": end["vctrl"], "vcp": end["vcp"], "zero": end["zero"], "state": end["state"]}
-    divider_edge, delay, start, tuned = transistor_start(env, work, library, settings, "check", start, end["vctrl"],
-                                                         delay, tune=True)
+    divider_edge, delay, start, probe = transistor_start(env, work, library, settings, "check", start, end["vctrl"],
+                                                         delay, check=True)
+    probe_ok = measure.probe_check(probe)
+    say(f"check probe: ring {probe.offset_ppm:+.0f} ppm from 4.0 GHz at the settling run's last vctrl,"
+        f" {'within' if probe_ok else 'beyond'} {measure.PROBE_PPM:.0f} ppm")
     pulses, first = aligned_pulses(divider_edge, delay, end["error"], BEFORE_STEP + STEP_CYCLES, BEFORE_STEP,
                                    lead_pulse=False)
     step_time = first + (BEFORE_STEP - 0.5) * PERIOD + delay
@@ -894,9 +1016,9 @@ def check(env, work, library, settings, end, delay):
         f" ring {result.freq_offset_ppm:+.0f} ppm from 4.0 GHz")
     say("check: change of PFD phase error from the step on (ps): "
         + " ".join(f"{value:+.2f}" for value in result.changes_ps))
-    say(f"check: ring edges per divider cycle {result.ring_counts}, vctrl moved {result.vctrl_change_mv:+.3f} mV"
-        " against its trend")
-    return result, power, tuned, bool(start.get("uic"))
+    say(f"check: pulled back {result.pulled_ps:+.2f} ps net of the trend, ring edges per divider cycle"
+        f" {result.ring_counts}, vctrl moved {result.vctrl_change_mv:+.3f} mV against its trend")
+    return result, power, probe, probe_ok, bool(start.get("uic"))
 
 
 # Model
@@ -1019,13 +1141,16 @@ def run_model(env, work):
     if not script.is_file():
         raise BenchError("model/bench.py is missing, so no model figure is printed")
     (work / "model").mkdir(parents=True, exist_ok=True)
-    measure_blocks(env, work)
+    with phase("block benches"):
+        measure_blocks(env, work)
 
     # Fit, then the model figures
-    params = fit_model(env, work)
+    with phase("fit"):
+        params = fit_model(env, work)
     extra = ["--robustness"] if env["SIGNOFF_CORNER"] in ROBUSTNESS_CORNERS else []
-    result = subprocess.run([sys.executable, str(script), str(params), str(work / "model")] + extra,
-                            cwd=ROOT, capture_output=True, text=True)
+    with phase("model runs"):
+        result = subprocess.run([sys.executable, str(script), str(params), str(work / "model")] + extra,
+                                cwd=ROOT, capture_output=True, text=True)
     (work / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"model/bench.py failed (exit {result.returncode}), see {work / 'model.log'}")
@@ -1037,35 +1162,43 @@ def run_model(env, work):
 
 def run_loop(env, work, settings, library):
     # Settling run on the stand-in ring and divider
-    stand_in_netlist(env, work)
-    settled = settle(env, work, library, settings, transistors=False)
+    with phase("settling run"):
+        stand_in_netlist(env, work)
+        settled = settle(env, work, library, settings, transistors=False)
     lock = settled["lock"]
     say(f"settling run: {settled['run_ns']:.0f} ns long, lock criteria met from"
         f" {settled['history'].lock_time * 1e9:.0f} ns to the end" if math.isfinite(settled["history"].lock_time)
         else f"settling run: {settled['run_ns']:.0f} ns long, not locked at the end")
 
     # Transistor run from the settled state
-    step, power, tuned, from_uic = check(env, work, library, settings, settled["end"], settled["delay"])
-    locked = int(lock.locked and step.count_ok and step.sign_ok)
+    with phase("transistor run"):
+        step, power, probe, probe_ok, from_uic = check(env, work, library, settings, settled["end"],
+                                                       settled["delay"])
+    locked = int(settled["locked"] and step.locked and probe_ok)
 
-    say("locked: settling run and transistor run together; freq_error_ppm and phase_wander_ps: settling run;"
-        " power_mw: transistor run")
-    print(f"settle_locked = {lock.locked}")
+    say("locked: settling run, transistor run and its probe together; freq_error_ppm and phase_wander_ps:"
+        " settling run; power_mw: transistor run")
+    print(f"settle_locked = {settled['locked']}")
     print(f"settle_run_ns = {settled['run_ns']:.1f}")
     if math.isfinite(settled["history"].lock_time):
         print(f"settle_lock_ns = {(settled['history'].lock_time - settled['first']) * 1e9:.1f}")
     print(f"settle_error_ps = {settled['end']['error'] * 1e12:.3f}")
+    print(f"ring_offset_bench_ppm = {settings['ring_offsets']['bench']:.0f}")
+    print(f"ring_offset_decks_ppm = {settings['ring_offsets']['decks']:.0f}")
     print(f"start_offset_ppm = {settings['offset_ppm']:.0f}")
     print(f"band = {settings['band']}")
     print(f"trim = {settings['trim']}")
     print(f"pump_range = {settings['range']}")
     print(f"check_count_ok = {step.count_ok}")
     print(f"check_sign_ok = {step.sign_ok}")
+    print(f"check_offset_ok = {step.offset_ok}")
     print(f"check_pre_error_ps = {step.pre_error_ps:.3f}")
+    print(f"check_pre_slope_ps = {step.pre_slope_ps:.3f}")
     print(f"check_from_uic = {int(from_uic)}")
-    print(f"check_probe_offset_ppm = {tuned.offset_ppm:.1f}")
-    print(f"check_vctrl_shift_mv = {tuned.shift * 1e3:.3f}")
+    print(f"check_probe_offset_ppm = {probe.offset_ppm:.1f}")
+    print(f"check_probe_ok = {probe_ok}")
     print(f"check_offset_ppm = {step.freq_offset_ppm:.1f}")
+    print(f"check_pulled_ps = {step.pulled_ps:.3f}")
     print(f"check_last_change_ps = {step.changes_ps[-1]:.3f}")
     print(f"locked = {locked}")
     print(f"freq_error_ppm = {lock.freq_error_ppm:.2f}")
@@ -1074,17 +1207,20 @@ def run_loop(env, work, settings, library):
     sys.stdout.flush()
 
     # Model against the transistor run
-    say("model_error_pct: transistor run against the model")
-    error = model_error(env, work, settings, step)
+    with phase("model comparison"):
+        error = model_error(env, work, settings, step)
     print(f"model_error_pct = {error:.2f}")
 
 
 def run_full(env, work, settings, library):
     # Every block on transistors from the preset to the end of the tail
-    full = settle(env, work, library, settings, transistors=True)
+    with phase("whole transistor run"):
+        full = settle(env, work, library, settings, transistors=True)
     lock = full["lock"]
     say("figures below come from the whole transistor run")
     print(f"full_run_ns = {full['run_ns']:.1f}")
+    print(f"ring_offset_bench_ppm = {settings['ring_offsets']['bench']:.0f}")
+    print(f"ring_offset_decks_ppm = {settings['ring_offsets']['decks']:.0f}")
     print(f"start_offset_ppm = {settings['offset_ppm']:.0f}")
     print(f"band = {settings['band']}")
     print(f"trim = {settings['trim']}")
@@ -1103,19 +1239,26 @@ def main():
     env = environment()
     work = pathlib.Path(env["SIGNOFF_DIR"])
     work.mkdir(parents=True, exist_ok=True)
-    say(f"{mode} at {env['SIGNOFF_CORNER']}")
+    tell(f"{mode} bench at {env['SIGNOFF_CORNER']} in {work}")
+    begun = time.time()
 
     if mode == "trim":
         run_trim(env, work)
     elif mode == "model":
         run_model(env, work)
     else:
-        settings = preset(measure_blocks(env, work, loop_only=mode == "loop"))
-        library = logic_library(work)
+        with phase("block benches"):
+            blocks = measure_blocks(env, work, loop_only=mode == "loop")
+        with phase("logic build"):
+            library = logic_library(work)
+        with phase("ring run and stand-in fit"):
+            settings = preset(env, work, library, blocks)
         if mode == "loop":
             run_loop(env, work, settings, library)
         else:
             run_full(env, work, settings, library)
+    tell(f"{mode} bench at {env['SIGNOFF_CORNER']} ended after {time.time() - begun:.0f} s,"
+         f" {cpu_seconds():.0f} CPU s")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

@@ -381,11 +381,14 @@ def pump_noise(env, folder, trim, pump_range, vcp, duty, cvar):
     for other in (off, voltage):
         if not np.allclose(other["frequency"], frequencies):
             raise BenchError("the pump and filter runs have other frequency grids")
-    current = duty * on["onoise_spectrum"] ** 2 + (1 - duty) * off["onoise_spectrum"] ** 2
+    on_noise, off_noise = on["onoise_spectrum"] ** 2, off["onoise_spectrum"] ** 2
+    current = noise.gated_noise(frequencies, on_noise, duty) + noise.gated_noise(frequencies, off_noise, 1 - duty)
     say(f"at trim {trim} in range {pump_range} and {vcp:.4f} V the pump gives {up * 1e6:.2f} uA up and"
         f" {down * 1e6:.2f} uA down;"
-        f" noise current {noise.value_at(frequencies, on['onoise_spectrum'] ** 2, OFFSET):.3g} A^2/Hz at 1 MHz"
+        f" noise current {noise.value_at(frequencies, on_noise, OFFSET):.3g} A^2/Hz at 1 MHz"
         f" while on, {duty * 100:.2f}% of the cycle")
+    say(f"on-state floor {on_noise.min():.3g} A^2/Hz passes at {duty * 100:.2f}%, its flicker at"
+        f" {duty ** 2 * 100:.4f}%; at {frequencies[0]:.0f} Hz the gated noise is {current[0]:.3g} A^2/Hz")
     return frequencies, (up + down) / 2, current, voltage["onoise_spectrum"] ** 2
 
 

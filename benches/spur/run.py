@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 # Reference spur bench
 
+from concurrent.futures import ThreadPoolExecutor
 import importlib.util
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -13,7 +15,9 @@ import numpy as np
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "pump"))
+sys.path.insert(0, str(HERE.parent / "ring"))
 import pump_measure  # noqa: E402
+import run_ring  # noqa: E402
 import spur_measure as measure  # noqa: E402
 
 FREF = 400e6
@@ -45,7 +49,7 @@ STEP = "1p"
 MAX_STEP = "2p"
 
 # Two short probes find the static offset, and two runs either side of it are interpolated to
-# zero net current. The switching charge of the pump moves the balance by about 15 ps from the
+# zero net current. The switching charge of the pump moves the balance by about 30 ps from the
 # static estimate at tt. A run 1 ps off the balance had not settled after 14 cycles, because
 # its net current sets up a slow offset across R1, so the runs stay within 0.1 ps of it.
 BRACKET = 0.2e-12
@@ -57,7 +61,23 @@ MOST_WEIGHT = 10
 STEADY_SHARE = 0.10
 STEADY_FLOOR = 5e-9
 
-RECORD = ("v(vctrl)", "v(up)", "v(dn)", "i(vmeter)", "i(vbiasmeter)")
+RECORD = ("v(vctrl)", "v(up)", "v(dn)", "i(vmeter)", "i(vbiasmeter)", "i(vsupplymeter)")
+
+# Supply path
+# The ring is timed at the lock vctrl with its supply and those of its loads moved 10 mV either
+# side of the corner's. The decoupling and the package inductance resonate at 159 MHz, so the
+# decoupling sets the impedance at 400 MHz. Any inductance above 0.5 nH keeps it within 0.40 to
+# 0.58 ohm, but 0.16 nH would resonate at 400 MHz.
+SUPPLY_STEP = 0.01
+SUPPLY_GUESS = (4.0, 0.05)
+DECOUPLING = 1e-9
+PACKAGE = 1e-9
+SPUR_LIMIT_DBC = -35.0
+
+# The spur netlist holds no mmd_ext, so the divider is bounded rather than run. A current that
+# never flows back into the supply has a 400 MHz amplitude of at most twice its mean, taken at the
+# highest power that the mmd bench reads over the corners at 4.0 GHz and modulus 10.
+DIVIDER_POWER = 31.2e-6
 
 
 class BenchError(RuntimeError):
@@ -161,13 +181,14 @@ def ripple_deck(env, settings, delay, cycles=CYCLES):
     lines += static_levels(vdd, {"hold": 0, "en": 1, "preset": 0, **trim_levels(settings["trim"]),
                                  "range": settings["range"]})
 
-    # Blocks, with meters on the pump output and on the bias cell's preset switch
-    lines += ["xpfd ref fdiv up upb dn dnb vdd 0 pfd",
-              "xpump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 range ibias vcp vdd 0 chargepump",
+    # Blocks, with meters on their supply, on the pump output and on the bias cell's preset switch
+    lines += ["vsupplymeter vdd supply 0",
+              "xpfd ref fdiv up upb dn dnb supply 0 pfd",
+              "xpump up upb dn dnb hold trim4 trim3 trim2 trim1 trim0 range ibias vcp supply 0 chargepump",
               "vmeter vcp filter_in 0",
               "xfilter filter_in vctrl 0 loopfilter",
               "vbiasmeter vctrl vctrl_bias 0",
-              "xbias en preset vctrl_bias ibias vdd 0 bias"]
+              "xbias en preset vctrl_bias ibias supply 0 bias"]
 
     # Ring load: varactor capacitance and DC current at the lock point, measured in this run
     lines += [f"cvaractor vctrl 0 {settings['cvar']:.5e}", f"ivaractor vctrl 0 dc {settings['draw']:.5e}"]
@@ -270,15 +291,17 @@ def read_run(folder, settings, vdd):
     resets = [width for width, moment in zip(widths, starts) if moment >= first]
     if len(resets) < READ_CYCLES:
         raise BenchError(f"{folder.name}: {len(resets)} reset pulses in the {READ_CYCLES} cycles read")
+    supply = measure.fourier(time, record["i(vsupplymeter)"], first, PERIOD, READ_CYCLES, 1)
     return {"slope": slope, "net": net, "cycle": cycles[-1], "change": change, "pump": pump, "bias": bias,
-            "reset": float(np.mean(resets)), "harmonics": measure.harmonics(cycles[-1], HARMONICS)}
+            "reset": float(np.mean(resets)), "harmonics": measure.harmonics(cycles[-1], HARMONICS),
+            "supply": abs(supply)}
 
 
 def block_figures(env, folder, loop):
     """Ring lock point of this corner, from the ring bench's lock form run here."""
     say(f"ring lock form at {env['SIGNOFF_CORNER']}")
     ring = loop.block_benches(folder, {"ring": [sys.executable, "benches/ring/run_ring.py", "--lock"]})["ring"]
-    for name in ("vctrl_4g", "kv_ghz_per_v", "cvar_ff", "vctrl_leak_na"):
+    for name in ("band_4g", "vctrl_4g", "kv_ghz_per_v", "cvar_ff", "vctrl_leak_na"):
         if name not in ring:
             raise BenchError(f"the ring bench printed no {name}")
     if not ring["kv_ghz_per_v"] > 0:
@@ -286,7 +309,58 @@ def block_figures(env, folder, loop):
     return ring
 
 
-def spur(env, folder, loop, ring):
+def moved_header(env, path, vdd):
+    """Copy of the corner's header with its supply parameter set to vdd."""
+    text = pathlib.Path(env["SIGNOFF_HEADER"]).read_text()
+    pattern = re.compile(r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$")
+    if len(pattern.findall(text)) != 1:
+        raise BenchError(f"the header {env['SIGNOFF_HEADER']} does not set vdd in one .param line")
+    path.write_text(pattern.sub(f".param vdd={vdd:.4f}", text))
+    return path
+
+
+def supply_sensitivity(env, folder, ring):
+    """Ring frequency against its supply at the lock band and vctrl, in Hz/V."""
+    vdd = float(env["SIGNOFF_VDD"])
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi {run_ring.OSDI}\nset num_threads=1\n")
+    point = (int(ring["band_4g"]), ring["vctrl_4g"])
+    supplies = (vdd - SUPPLY_STEP, vdd, vdd + SUPPLY_STEP)
+
+    # Time the ring at each supply, two runs at a time
+    def timed(index):
+        header = moved_header(env, folder / f"header{index}.spice", supplies[index])
+        found = run_ring.sweep(folder, f"supply{index}", str(header), env["SIGNOFF_NETLIST"], pathlib.Path.cwd(),
+                               supplies[index], [point], [SUPPLY_GUESS])
+        if 0 not in found:
+            raise BenchError(f"the ring gave no frequency at {supplies[index]:.3f} V")
+        frequency, _, _, vmean, _ = found[0]
+        say(f"ring at {supplies[index]:.3f} V, band {point[0]}: {frequency:.5f} GHz with vctrl {vmean:.4f} V")
+        return supplies[index], frequency * 1e9, vmean
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        points = list(pool.map(timed, range(len(supplies))))
+    return measure.supply_gain(points, ring["kv_ghz_per_v"] * 1e9, ring["vctrl_4g"])
+
+
+def supply_figures(kvdd, pump_supply, vdd):
+    """Reference spur through the shared supply, from the blocks' 400 MHz current and the supply impedance."""
+    divider = 2 * DIVIDER_POWER / vdd
+    current = pump_supply + divider
+    impedance = abs(measure.supply_impedance(FREF, DECOUPLING, PACKAGE))
+    ripple = current * impedance
+    level = measure.sideband_dbc(ripple, kvdd, FREF)
+    limit = measure.ripple_limit(SPUR_LIMIT_DBC, kvdd, FREF)
+    say(f"400 MHz supply current {pump_supply * 1e6:.2f} uA from the PFD, pump and bias and at most"
+        f" {divider * 1e6:.1f} uA from the divider, {impedance:.3f} ohm, {ripple * 1e6:.2f} uV of ripple:"
+        f" {level:.2f} dBc at {kvdd / 1e9:.3f} GHz/V, where {limit * 1e3:.2f} mV would reach {SPUR_LIMIT_DBC:.0f} dBc")
+    return {"supply_spur_dbc": level, "supply_ripple_limit_mv": limit * 1e3, "kvdd_ghz_per_v": kvdd / 1e9,
+            "supply_current_ua": current * 1e6, "pump_supply_ua": pump_supply * 1e6, "divider_supply_ua": divider * 1e6,
+            "supply_ohm": impedance, "supply_ripple_uv": ripple * 1e6}
+
+
+def spur(env, folder, loop, ring, kvdd):
     """Figures of the spur runs at the trim that the loop uses."""
     vdd = float(env["SIGNOFF_VDD"])
     kv = ring["kv_ghz_per_v"] * 1e9
@@ -343,6 +417,7 @@ def spur(env, folder, loop, ring):
         say(f"harmonic {index}: {abs(amplitudes[index - 1]) * 1e9:.3f} nV, sideband {value:.2f} dBc")
 
     figures = {"ref_spur_dbc": level, "ref_spur_harmonic": harmonic}
+    figures.update(supply_figures(kvdd, measure.blend(runs[0]["supply"], runs[1]["supply"], weight), vdd))
     figures.update({f"spur_h{index}_dbc": value for index, value in found.items()})
     figures["ripple_uv"] = float(np.ptp(ripple)) * 1e6
     figures["cycle_change_nv"] = max(run["change"] for run in runs) * 1e9
@@ -366,7 +441,10 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     loop = loop_bench()
     ring = block_figures(env, folder, loop)
-    figures = spur(env, folder, loop, ring)
+    say(f"ring at {env['SIGNOFF_VDD']} V and {SUPPLY_STEP * 1e3:.0f} mV either side")
+    kvdd = supply_sensitivity(env, folder / "supply", ring)
+    say(f"the ring moves {kvdd / 1e9:.4f} GHz/V with its supply, {kvdd / (ring['kv_ghz_per_v'] * 1e9):.2f} times Kv")
+    figures = spur(env, folder, loop, ring, kvdd)
     figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

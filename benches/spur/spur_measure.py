@@ -138,3 +138,62 @@ def balance(offsets, nets):
 def blend(first, second, weight):
     return first + weight * (second - first)
 
+
+
+def fourier(time, values, start, period, cycles, harmonic):
+    """Complex peak amplitude of one harmonic over whole cycles, integrated on the record's own points.
+
+    Narrow current spikes fall between the points of a uniform grid, so the record is not resampled.
+    """
+    if period <= 0 or cycles < 1 or harmonic < 1:
+        raise SpurError("a harmonic needs a positive period, a cycle and a harmonic number of 1 or more")
+    stop = start + cycles * period
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise SpurError(f"the record ends at {time[-1] * 1e9:.3f} ns and does not cover {start * 1e9:.3f}"
+                        f" to {stop * 1e9:.3f} ns")
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate(([start], time[inside], [stop]))
+    levels = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    product = levels * np.exp(-2j * math.pi * harmonic * (moments - start) / period)
+    return complex(np.sum(np.diff(moments) * (product[1:] + product[:-1]) / 2) * 2 / (stop - start))
+
+
+def supply_gain(points, kv_hz_per_v, vctrl):
+    """Ring frequency against its supply (Hz/V) from (vdd, frequency, measured vctrl) points.
+
+    Each point is first moved to the common vctrl along Kv, so a small lag of vctrl between the
+    points does not count as supply gain. The frequency must rise with the supply at every step.
+    """
+    if len(points) < 2:
+        raise SpurError("the supply gain needs two points or more")
+    try:
+        table = np.array(sorted(points), dtype=float)
+    except (TypeError, ValueError):
+        raise SpurError("every supply point needs a supply, a frequency and a vctrl") from None
+    if table.ndim != 2 or table.shape[1] != 3 or not np.all(np.isfinite(table)):
+        raise SpurError("every supply point needs a finite supply, frequency and vctrl")
+    if not kv_hz_per_v > 0:
+        raise SpurError(f"Kv {kv_hz_per_v} Hz/V must be positive")
+    supplies, frequencies = table[:, 0], table[:, 1] - kv_hz_per_v * (table[:, 2] - vctrl)
+    if np.any(np.diff(supplies) <= 0):
+        raise SpurError("the supply points must lie at distinct supplies")
+    if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise SpurError("the ring does not speed up at every step of its supply: "
+                        + ", ".join(f"{frequency / 1e9:.5f} GHz at {supply:.4f} V"
+                                    for supply, frequency in zip(supplies, frequencies)))
+    return float(np.polyfit(supplies, frequencies, 1)[0])
+
+
+def supply_impedance(frequency, capacitance, inductance):
+    """Impedance (ohm) of the on-chip decoupling capacitance in parallel with the package inductance."""
+    if not (frequency > 0 and capacitance > 0 and inductance > 0):
+        raise SpurError("the supply impedance needs a positive frequency, capacitance and inductance")
+    omega = 2 * math.pi * frequency
+    return 1j * omega * inductance / (1 - omega ** 2 * inductance * capacitance)
+
+
+def ripple_limit(level_dbc, gain_hz_per_v, modulation_hz):
+    """Ripple amplitude (V) at which the narrow-band FM sideband reaches level_dbc."""
+    if not (gain_hz_per_v > 0 and modulation_hz > 0 and math.isfinite(level_dbc)):
+        raise SpurError(f"a gain of {gain_hz_per_v} Hz/V at {modulation_hz} Hz gives no ripple limit")
+    return 2 * modulation_hz * 10 ** (level_dbc / 20) / gain_hz_per_v

@@ -149,14 +149,15 @@ def deck(name, band, vctrl, rises, enable_falls, stop, flops=True, clear=False, 
               f"venable enable_source 0 {pwl_enable(enable_falls)}",
               "xenablebuffer 0 vdd enable_source en BUFx2_ASAP7_75t_R",
               ""]
-    # The ring search leaves out the flops, which load only the isolation inverters.
+    # The ring search leaves out the flops, which load only the isolation inverters. The clock gates
+    # stay, so the reference buffer drives the same load in every run.
     if flops:
         lines.append("xdut " + " ".join(f"ph{bit}" for bit in range(8)) + " fref en "
                      + " ".join(f"q{bit}" for bit in range(8)) + " vdd_sub 0 subsampler")
         lines += [f"xload{bit} 0 vdd q{bit} load{bit} INVx1_ASAP7_75t_R" for bit in range(8)]
     else:
         lines += [f"xiso{bit} 0 vdd_sub ph{bit} iso{bit} INVx1_ASAP7_75t_R" for bit in range(8)]
-        lines.append("xgate 0 vdd_sub en fref clock AND2x2_ASAP7_75t_R")
+        lines += [f"xgate{pair} 0 vdd_sub en fref clock{pair} AND2x2_ASAP7_75t_R" for pair in range(4)]
 
     # Single-edge runs start with every q low, so the first decision moves the bits that read high.
     start = ["v(ph0)=0", f"v(ph4)={VDD}", f"v(vctrl)={vctrl}"]

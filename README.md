@@ -69,19 +69,19 @@ Every figure below comes from the whole `signoff run` of the clean-clone CI of c
 | Flip-flops of the calibration and of the whole logic | at most 2,000 for the calibration | 1707, 2942 |  |  | logic_size bench, Yosys |
 | Unknown output bits after reset, share checked (%) | 0, 100 | 0, 100 |  |  | reset bench, Icarus |
 
-The loop bench runs in two parts at every corner. It first measures the ring's lock form (the 4.0 GHz band alone) and the pump in its own run. The settling run has a d_osc ring fitted to that ring table and a digital divider, with the transistor PFD, pump, filter and bias and the logic in Verilator. It starts from the band, trim and vctrl preset that those block benches predict, with vctrl moved 1500 ppm slow on purpose and a 50 ps phase error, and runs until the lock criteria have held for 50 cycles (four checks in a row, 10 cycles apart), or for two R1 C1 at most. The second part runs every analog block on transistors from the settling run's state, steps the reference by 150 ps and checks the divider count and the sign of the correction, and the model is then started from that run's own pre-step error and frequency and compared cycle by cycle. `locked` needs both parts.
+The loop bench runs in two parts at every corner. It first measures the ring's lock form (the 4.0 GHz band alone) and the pump in its own run, then runs the ring in the loop deck itself, with every block on transistors and the pump held, at three vctrl levels around the 4.0 GHz point, with exactly the transistor decks' time step and method. The settling run has a d_osc ring fitted to those three levels and a digital divider, with the transistor PFD, pump, filter and bias and the logic in Verilator, so the stand-in carries the same numerical offset as the transistor ring, and the bench prints the ring's offset at constant vctrl from the ring bench and from the deck's own run. The settling run starts from the band, trim and vctrl preset that those runs predict, with vctrl moved 1500 ppm slow on purpose and a 50 ps phase error, and runs until its last four checks, 20 cycles apart, are locked and their frequency errors either span less than 40 ppm or shrink with every change smaller than the one before, as a decaying tail does and a drift does not, or for two R1 C1 at most. The second part runs every analog block on transistors from the settling run's state. A probe checks its start against the stand-in and fails beyond 300 ppm, and it never retunes it. It then steps the reference by 150 ps and checks the divider count, the sign of the correction net of the pre-step drift and a net correction of at least a tenth of the step, and a frequency offset within 100 ppm. `locked` needs both parts. The model is started from that run's own pre-step error and frequency and scored against the transistors on the change of PFD phase error after the step, taking the difference at each cycle from the third after the stepped edge on in percent of the model's own correction by that cycle and keeping the largest, so that a loop gain off by a factor g reads about abs(1 - 1/g) at every corner (23% for 1.3 times the transistors' gain, 43% for 0.7 times). While it runs, the bench prints each phase and its time on the terminal.
 
-The settling run ends as soon as the lock criteria have held for 50 cycles, so its lock window sits in the slow tail of the loop's pole-zero pair. From a start 1500 ppm off, that tail begins near 75 ppm (about the start offset times the ratio of the zero to the bandwidth, 0.05) and decays with R1 C1, which is why the frequency error over the window reads 35 to 65 ppm. The earlier form, which ran two R1 C1 at every corner, read 11 to 28 ppm at the same corners.
+The settling run ends as soon as its lock criteria hold, so its lock window sits in the slow tail of the loop's pole-zero pair. From a start 1500 ppm off, that tail begins near 75 ppm (about the start offset times the ratio of the zero to the bandwidth, 0.05) and decays with R1 C1, which is why the frequency error over the window reads 35 to 65 ppm.
 
-The noise bench reads the ring's impulse sensitivity from 28 charge kicks of 1 fC in one transient at 4.0 GHz, against a reference run on the same time grid, and the device noise at 32 bias points of the cycle from `.noise`. The pump, bias and filter noise come from `.noise` as well, and every source goes through the loop at the corner's trim, with the MASH noise added in fractional mode. The reference is taken as noiseless, and the PFD, divider and output buffer are left out (`noise-left-out` in `signoff/pending`). The ring gives four fifths of the integrated phase noise in integer mode, mostly the flicker noise of its main inverters, and a loop with no feedback would give the free-running ring's 95 ps. The rows are judged at tt, and runs of the same bench at ss_hot and ff_cold gave 1.23 and 0.70 ps (`benches/noise/README.md`).
+The noise bench reads the ring's impulse sensitivity from 28 charge kicks of 1 fC in one transient at 4.0 GHz, against a reference run on the same time grid, and the device noise at 32 bias points of the cycle from `.noise`. The pump, bias and filter noise come from `.noise` as well, and every source goes through the loop at the corner's trim, with the MASH noise added in fractional mode. The pump conducts for about 1.2% of each reference cycle, so its white floor is weighted by that share and its flicker, which holds its value through each short pulse, by the square of it. The reference is taken as noiseless, and the PFD, divider and output buffer are left out (`noise-left-out` in `signoff/pending`). The ring gives four fifths of the integrated phase noise in integer mode, mostly the flicker noise of its main inverters, and a loop with no feedback would give the free-running ring's 95 ps. The rows are judged at tt, and runs of the same bench at ss_hot and ff_cold gave 1.23 and 0.70 ps (`benches/noise/README.md`).
 
-The spur bench runs the PFD, pump, filter and bias on transistors at the loop's trim, with the varactors' capacitance and DC current on vctrl, and finds the static PFD offset at which the net current into the filter is zero. The ripple left there is 6 to 25 uV, far below the 12 mV at 400 MHz that -35 dBc would take. The larger pump switches of the range bit raised the static PFD offset from about 20 to 27 to 46 ps and the ripple with it. It leaves out the ring's own pull on vctrl at the ring frequency and the divider and subsampler loading (`spur-ring-load` in `signoff/pending`). The skew bench gives every device of the ring and the buffer its own threshold offset, 15 mV over the square root of its fins, for 30 fixed seeds.
+The spur bench runs the PFD, pump, filter and bias on transistors at the loop's trim, with the varactors' capacitance and DC current on vctrl, and finds the static PFD offset at which the net current into the filter is zero. The ripple left there is 6 to 25 uV, far below the 12 mV at 400 MHz that -35 dBc would take. The larger pump switches of the range bit raised the static PFD offset from about 20 to 27 to 46 ps and the ripple with it. The same blocks and the divider draw a 400 MHz current from the supply that they share with the ring, whose frequency moves about 2.6 GHz/V with it, and the bench prints that path as `supply_spur_dbc` through 1 nF of on-chip decoupling beside 1 nH of package (estimate), with the ripple that -35 dBc would allow. The ring's own pull on vctrl sits at 4 GHz and its multiples, and the subsampler is off in lock (`spur-ring-load` in `signoff/pending`). The skew bench gives every device of the ring and the buffer its own threshold offset, 15 mV over the square root of its fins, for 30 fixed seeds.
 
 Band search holds vctrl at the bias cell's preset of about 0.25 V, on the straight part of the ring's tuning curves, and keeps the nearer band there, so the loop locks at 0.22 to 0.30 V at N = 8, 10 and 12 and vctrl stays within 0.186 to 0.361 V through lock, calibration and a 1.25% hop at every corner. The pump's range bit sets its unit current to 0.75 or 2 times, and the calibration moves to the other range when its trim search ends outside codes 2 to 29. With the ring gain at 0.6 or 1.6 times or the pump unit at 0.7 or 1.3 times the fitted values at tt, one at a time, the loop still calibrates to 9.87 to 10.41 MHz. A hop whose predistorted set-point could reach the clamp at 8.0 or 11.99 is shaped gently, without the shaping pair, so that it never clips.
 
 The calibration is built as hardware and keeps no record of the phase. In lock it steps the set-point by 1/16 down and up in turn about a base within 1/128 of the target, 16 pairs a side, and adds the residual phase into running sums over four windows of each record, timed from the falling-edge launch of the step: an early window that reads the gain, two later windows whose ratio reads the zero, and the settled end, which is taken away from the others in proportion to their lengths so that a sampling instant off the PFD edge does not bias them. Gain and zero come from tables of those sums over a grid of gain and zero, which `rtl/gen/calibration_tables.py` makes from the sampled loop over the whole step schedule, by successive approximation with one shared multiplier and the serial divider. The two sides give the gain at the lock point and its slope against N, and each hop's predistortion coefficients are computed at the request for the gain at the hop's midpoint. The calibration holds 1707 flip-flops by the logic_size bench (Yosys), against its budget of 2,000, and its clock is gated off while it is idle. The model and logic benches make the tables for the varactor load and capacitor scale that the fit measures at the corner. The MASH dithers its least significant bit from a 9-bit LFSR while it runs fractional, which breaks up the tones of short repeating patterns and raises the mean output frequency by half a fraction LSB (0.76 ppm at N = 10).
 
-Known misses are in `signoff/pending` with their reasons. The model's agreement with the transistors reads 21.4% at ss_hot against 20%, while the transistor response itself is within 1.4 ps of the run of 5163b1b, which scored 11.1%: the score keeps the drift of the transistor run's pre-step frequency offset, which moves the model's correction by 5 to 8% between the offsets of the two runs. The logic bench lists 1 of its 35 cases as a miss: a hop from 3.25 to 3.20 GHz takes vcp to 0.142 V, under the pump's 0.15 V, since that hop of 1.5% exceeds the 1.25% budgeted either side of the lock point. The RTL tests list the calibration's cases whose set-point path is three cycles shorter or one cycle longer than the logic's: the calibration times its windows from its own path's fixed latency, so there the gain reads 8% low and 4% high. The planted ring, logic and loop-filter faults are caught. The whole `.ci/run` on a clean clone of commit b2b4e66 took 25.2 minutes on 8 cores and about 158 CPU-minutes, tests and faults included, within the plan's 30 minutes and 200 CPU-minutes; its only failure was the byte comparison of the calibration test cases under the distribution's numpy, which the commit after it mends.
+Known misses are in `signoff/pending` with their reasons. The model's agreement with the transistors misses 20%: scored cycle by cycle, the transistors correct 79% of the model's correction at the third cycle and 91% at the tenth at tt, as a loop with about 13% less early gain would, where the earlier score, normalised at the last cycle, read 9.6% on the same responses. The logic bench lists 1 of its 35 cases as a miss: a hop from 3.25 to 3.20 GHz takes vcp to 0.142 V, under the pump's 0.15 V, since that hop of 1.5% exceeds the 1.25% budgeted either side of the lock point. The RTL tests list the calibration's cases whose set-point path is three cycles shorter or one cycle longer than the logic's: the calibration times its windows from its own path's fixed latency, so there the gain reads 8% low and 4% high. The planted ring, logic and loop-filter faults are caught. The whole `.ci/run` on a clean clone of commit b2b4e66 took 25.2 minutes on 8 cores and about 158 CPU-minutes, tests and faults included, within the plan's 30 minutes and 200 CPU-minutes; its only failure was the byte comparison of the calibration test cases under the distribution's numpy, which the commit after it mends.
 
 The tuning curves below are from the ring bench at tt, the transient from the settling run of the loop bench at tt (transistor PFD, pump, filter and bias, with the d_osc ring), and the phase noise by source from the noise bench at tt (estimate), all of the same sign-off run. The ring bench reads every band that reaches 3.2 to 4.8 GHz at both ends of vctrl and the 4.0 GHz band finely, and the bands beyond once. `make plots` draws them again from the last runs.
 

@@ -371,3 +371,14 @@ The predistortion filter took a loaded set into a register, so the first sample 
 
 ### MASH tones hidden by the bench's history
 Without dither the MASH at N = 10.125 repeats every 16 cycles, and the bit-exact sequence through the fitted loop at tt gives -38.0 dBc at 50 MHz and -39.5 dBc at 25 MHz, and -36.2 dBc at 25 MHz for N = 10.0625. The model bench read -51 dBc because its spur records followed 32 hops, whose history left the accumulators at an arbitrary seed that broke up the pattern. The MASH now adds a pseudo-random bit from a 9-bit LFSR to its first accumulator while it runs fractional, which brings the largest line below -63 dBc in the bit-exact budget, and each spur record starts from integer mode, as a part entering fractional mode does.
+
+## Lock proof and doubled wire loads
+
+### Dither in the loop bench's modulator
+The loop bench's logic ran the modulator at a zero fraction, which gave a steady modulus until the modulator's least significant bit was dithered. With the dither its third accumulator carried within about 90 cycles, and the settling runs at ss_hot and ff_cold saw 500 ps of phase wander and never locked. The bench's logic now runs the modulator only for a step, as the logic top does in integer mode.
+
+### Phase wire counted two to three times
+Each ring phase net carried 0.5 fF of wire from the ring, 0.15 fF on the driving stage's output, 0.15 fF on the next stage's input and, on ph0, ph2, ph4 and ph6, 0.15 fF in the output buffer. With 640-fin fixed loads the fastest band ran only 5.8% above 4.8 GHz at ss_hot, and at 4.92 GHz with doubled wire loads. The stages and the output buffer no longer carry wire on the phase nets. The fixed loads are 576 fins, which puts the fastest band at 5.38 GHz at ss_hot (5.24 GHz doubled), and the band unit went from 64 to 74 fins so that band 31 still ends 10% below 3.2 GHz at ff_cold (2.86 GHz), which raises the band steps to at most 4.1%.
+
+### Agreement score that hid a gain difference
+Normalised by the model's correction at the last cycle, the score passed a model whose loop gain was 1.3 times the transistors'. Normalised cycle by cycle from the third cycle, the same tt responses that read 9.6% read 22.3%: the transistors correct 79% of the model's correction at the third cycle and 91% at the tenth, as a loop with about 13% less early gain would. The model's early gain is not yet matched to the transistors'.

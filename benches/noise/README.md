@@ -31,7 +31,7 @@ Gamma is the ISF in rad/C and the means run over the 32 phases. Every one of the
 
 ### Pump, bias and filter noise
 
-The pump and the bias cell are run with vcp held at the lock point, the trim and range set, and the register levels through kit buffers. An operating point with up alone and with down alone gives the pump current at the trim. `.noise` of the current into vcp is read once with up and down both asserted and once with both off. In lock both currents flow for about the PFD's reset pulse each reference cycle, so the noise current is weighted by that share of the cycle (the pump bench's `reset_ps` times 400 MHz, 1.3% at tt) and the off-state noise by the rest. For white noise gated that way the mean spectrum is exactly the weighted sum. Flicker is weighted the same way. The static phase offset of the loop, which keeps one current on for about 15 ps longer at tt, is not added. Doubling the weight would raise the pump's share from about 5% to about 10%.
+The pump and the bias cell are run with vcp held at the lock point, the trim and range set, and the register levels through kit buffers. An operating point with up alone and with down alone gives the pump current at the trim. `.noise` of the current into vcp is read once with up and down both asserted and once with both off. In lock both currents flow for about the PFD's reset pulse each reference cycle, a share d of the cycle (the pump bench's `reset_ps` times 400 MHz, 1.3% at tt), and the off-state noise flows for the rest. White noise gated that way folds down from far above the reference, so its mean spectrum is d times the on-state floor. Slow noise keeps its value through each short pulse, so the pump passes a charge of d times it each cycle and its spectrum at low offsets is d squared times the on-state level. The bench therefore takes the on-state spectrum's lowest level as its white floor and weights it by d, and weights the flicker above that floor, below the floor's frequency, by d squared. Above the floor's frequency the spectrum rises again from fast coupling, which is not slow noise, so it is weighted by d. The off-state noise is split the same way with 1 - d. The static phase offset of the loop, which keeps one current on for about 30 ps longer at tt, is not added. Doubling d would double the pump's white part and quadruple its flicker, which at tt takes the pump's share from 3.7 to 7.2%.
 
 The loop filter is run with the varactor capacitance on vctrl and vcp left open, as the pump leaves it between pulses, and `.noise` gives the open-loop noise voltage of R1 and R3 on vctrl.
 
@@ -111,8 +111,10 @@ The figures below come from one `signoff sim` run of the bench at each corner on
 | `pump_duty_pct` | 1.26 | 1.49 | 1.10 |
 | `cpu_s` | 203 | 201 | 225 |
 
-At tt on the working tree after commit e30307d (schematic, estimate), with the MASH dithered, `jitter_frac_ps` reads 1.221 ps against 1.219 ps with the white MASH, `mash_jitter_ps` 0.827 ps against 0.822 ps, and the largest line is -63.6 dBc at 15.9 MHz, at 3 kHz resolution. The same loop without the dither gives 0.948 ps and lines of -38.0 dBc at 50 MHz and -39.5 dBc at 25 MHz at N = 10.125, and -36.2 dBc at 25 MHz at N = 10.0625. The dither's own bit reaches the modulus unshaped and adds 13 fs.
+At tt in the sign-off run of commit 4cec6db (schematic, estimate), with the MASH dithered, `jitter_frac_ps` reads 1.221 ps against 1.219 ps with the white MASH, `mash_jitter_ps` 0.827 ps against 0.822 ps, and the largest line is -63.6 dBc at 15.9 MHz, at 3 kHz resolution. The same loop without the dither gives 0.948 ps and lines of -38.0 dBc at 50 MHz and -39.5 dBc at 25 MHz at N = 10.125, and -36.2 dBc at 25 MHz at N = 10.0625. The dither's own bit reaches the modulus unshaped and adds 13 fs.
 
-The ring sets the jitter in integer mode, and flicker noise of its main inverters gives 47 to 68% of the free-running ring's phase noise at 1 MHz. Below about 50 kHz the pump's flicker noise takes over, and the loop filter comes closest to the ring between 1 and 5 MHz. In fractional mode the MASH adds its noise between about 10 and 100 MHz, where the loop filters it too little. A loop without feedback would give the free-running ring's 87 to 98 ps, far above the limit.
+At tt on the working tree after commit 4cec6db (schematic, estimate, with a ring_stage that already lacked the local wire loads on its inputs and outputs), with the pump's flicker weighted by the square of its share of the cycle, `jitter_ps` reads 0.907 ps, against 0.908 ps with the flicker weighted by the share itself, and the pump's share falls from 3.9 to 3.7%. `jitter_frac_ps` reads 1.226 ps with either weighting. The loop there has trim 22 in range 0, 86.7 uA and `pump_duty_pct` 1.19, and the bench took 155 CPU seconds. At 10 kHz the on-state noise is 13.5 times its floor. Weighted by the share squared, its flicker there adds 15% to the gated floor, where weighted by the share it added 12.5 times the floor.
+
+The ring sets the jitter in integer mode, and flicker noise of its main inverters gives 47 to 68% of the free-running ring's phase noise at 1 MHz. Only below about 13 kHz does the pump's noise lie above the ring's, and there it is mostly the pump's white floor, since its flicker passes at the square of its share of the cycle. The loop filter comes closest to the ring between 1 and 5 MHz. In fractional mode the MASH adds its noise between about 10 and 100 MHz, where the loop filters it too little. A loop without feedback would give the free-running ring's 87 to 98 ps, far above the limit.
 
 ![Phase noise by source at tt](../../doc/plots/noise_tt.png)

@@ -4,6 +4,8 @@ The oscillator is a four-stage pseudo-differential ring (`ring` in `spice/ring.s
 
 Every capacitor of the stage is a MOS device except the wire loads. A MOS capacitor follows the process corner, and it moves against the drive of the inverters: at mid-swing an slvt nfet gives 0.057 fF a fin at tt, 15% less at ss_hot and 24% more at ff_cold. The slow corner therefore sees less load and the fast corner more, which narrows the spread of the ring frequency between ff_cold and ss_hot to about 1.5:1 at a fixed band. Each bank capacitor is an slvt nfet with its gate on the phase node and its channel on a switch node, and an rvt switch grounds the switch node when the band bit is high.
 
+The stage carries 0.15 fF of wire on each of its own nets (vctrl, the band bits and the switch nodes) and none on its inputs and outputs. The 0.5 fF on each phase net in `ring` stands for the whole route of that phase, from the driving stage to the next stage and the taps.
+
 The leaf `outbuf` turns the taps ph0, ph4 and ph2, ph6 into the in-phase clock `clk_i` (in phase with ph0) and the quadrature strobe `clk_q` (in phase with ph2). Every tap drives one 8-fin inverter, and a weak cross-coupled pair between the two first-stage outputs of each chain aligns their crossings.
 
 ## Ports
@@ -23,13 +25,15 @@ In `ring_stage`, outp is driven from inn and outn from inp, so outp follows inp 
 | `ring_stage` | main inverters N1 to N4 | pmos_slvt and nmos_slvt, 40 fins |
 | | cross-coupled pair N5 to N8 | pmos_slvt and nmos_slvt, 12 fins |
 | | varactors N9, N10 (gate on the output, channel on vctrl) | nmos_slvt, 440 fins |
-| | band capacitors N21 to N30 (gate on the output, channel on the switch node) | nmos_slvt, 64, 128, 256, 512 and 1024 fins for band0 to band4 |
+| | band capacitors N21 to N30 (gate on the output, channel on the switch node) | nmos_slvt, 74, 148, 296, 592 and 1184 fins for band0 to band4 |
 | | band switches N11 to N20 | nmos_rvt, 2, 4, 8, 16 and 32 fins |
-| | fixed loads N31, N32 (gate on the output, channel on vss) | nmos_slvt, 640 fins |
+| | fixed loads N31, N32 (gate on the output, channel on vss) | nmos_slvt, 576 fins |
 | `outbuf` | first stages | slvt, 8 fins |
 | | keepers | slvt, 2 fins |
 | | second stages | slvt, 8 fins |
 | | final stages | slvt, 16 fins |
+
+The fixed loads set the fastest band, about 12% above 4.8 GHz at ss_hot, and the bank sets the slowest, about 10% below 3.2 GHz at ff_cold. With every wire load doubled, the fastest band still runs 9% above 4.8 GHz at ss_hot. The bank's unit of 74 fins sets the band step, which reaches 4.1% in the bands used, and the smallest overlap is 4.0%.
 
 ## Running the bench
 
@@ -103,43 +107,54 @@ The plot needs matplotlib.
 
 ## Results
 
-The figures below come from the whole sign-off run of commit 2cb2aa7 on a clean clone: the full form from the ring bench, the short form from the model bench's own ring run, both on the schematics with the wire loads at 1. Power and the clk_i to clk_q phase are taken at the point nearest 4.0 GHz. The step is the rise of the fast end from one band to the next, and the range is the fast end over the slow end of one band, both over the bands that reach into 3.2 to 4.8 GHz.
+The figures below come from the ring bench run on its own at each corner, the full form through `signoff sim` and the short form from the same script with `--short`, both on the schematics with the wire loads at 1. Power and the clk_i to clk_q phase are taken at the point nearest 4.0 GHz. The step is the rise of the fast end from one band to the next, and the range is the fast end over the slow end of one band, both over the bands that reach into 3.2 to 4.8 GHz.
 
 | Full form | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `fmin_ghz` | 2.555 | 2.087 | 3.018 |
-| `fmax_ghz` | 6.386 | 5.077 | 7.771 |
-| `overlap_pct` | 4.38 | 4.74 | 4.35 |
-| `kv_ghz_per_v` | 1.14 | 1.40 | 1.28 |
-| `reach_up_pct` | 3.63 | 5.69 | 5.28 |
-| `reach_down_pct` | 4.64 | 3.40 | 3.08 |
-| `band_4g` | 14 | 6 | 20 |
-| `vctrl_4g` (V) | 0.293 | 0.242 | 0.241 |
-| Bands reaching 3.2 to 4.8 GHz | 6 to 23 | 0 to 15 | 13 to 31 |
-| Band step (%) | 2.44 to 3.63 | 2.72 to 3.61 | 2.16 to 3.49 |
-| Band range (%) | 6.75 to 10.79 | 7.41 to 10.53 | 6.46 to 10.66 |
-| Ring power (mW) | 1.98 | 1.25 | 3.10 |
-| Buffer power (mW) | 0.063 | 0.053 | 0.083 |
-| clk_q after clk_i (degrees) | 89.0 | 89.2 | 89.1 |
-| Points | 47 | 40 | 48 |
-| `cpu_s` | 356 | 288 | 386 |
+| `fmin_ghz` | 2.421 | 1.976 | 2.864 |
+| `fmax_ghz` | 6.786 | 5.382 | 8.278 |
+| `overlap_pct` | 4.03 | 4.56 | 4.07 |
+| `kv_ghz_per_v` | 1.22 | 1.49 | 1.11 |
+| `reach_up_pct` | 4.03 | 6.22 | 3.38 |
+| `reach_down_pct` | 4.60 | 3.30 | 4.97 |
+| `band_4g` | 14 | 7 | 20 |
+| `vctrl_4g` (V) | 0.283 | 0.234 | 0.301 |
+| Bands reaching 3.2 to 4.8 GHz | 8 to 22 | 1 to 15 | 13 to 28 |
+| Band step (%) | 2.92 to 3.92 | 3.18 to 4.13 | 2.68 to 4.03 |
+| Band range (%) | 6.91 to 10.99 | 7.64 to 11.10 | 6.79 to 11.33 |
+| Ring power (mW) | 2.02 | 1.28 | 3.18 |
+| Buffer power (mW) | 0.063 | 0.053 | 0.084 |
+| clk_q after clk_i (degrees) | 89.3 | 89.4 | 89.2 |
+| Points | 46 | 41 | 49 |
+| `cpu_s` | 155 | 150 | 209 |
 
-The specification's ring rows (range_low, range_high and band_overlap) are met at every corner, with 5.7% of margin on fmin at ff_cold and 5.8% on fmax at ss_hot. Every band used has a range of at least its step plus 4%, and the reach on each side of the 4.0 GHz point is at least 3%. Kv at the 4.0 GHz point spreads 1.23:1 over the corners.
+The specification's ring rows (range_low, range_high and band_overlap) are met at every corner, with 10.5% of margin on fmin at ff_cold and 12.1% on fmax at ss_hot. Every band used has a range of at least its step plus 4% (4.15% at the least), and the reach on each side of the 4.0 GHz point is at least 3%. Kv at the 4.0 GHz point spreads 1.35:1 over the corners. At ff_cold 4.0 GHz lies near the middle of two bands at the search voltage, so the nearer band locks at 0.301 V, half a step above it.
+
+| Full form, wire loads doubled | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `fmin_ghz` | 2.409 | 1.965 | 2.852 |
+| `fmax_ghz` | 6.624 | 5.240 | 8.107 |
+| `overlap_pct` | 4.02 | 4.50 | 3.95 |
+| `kv_ghz_per_v` | 1.44 | 1.31 | 1.39 |
+| `reach_up_pct`, `reach_down_pct` | 6.31, 2.66 | 4.36, 4.81 | 5.90, 2.84 |
+| `band_4g`, `vctrl_4g` (V) | 13, 0.221 | 7, 0.281 | 19, 0.228 |
+| Band step (%) | 2.75 to 4.47 | 2.89 to 4.48 | 2.56 to 4.41 |
+| `cpu_s` | 159 | 164 | 189 |
 
 | Short form | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `band_4g`, `vctrl_4g` (V) | 14, 0.293 | 6, 0.242 | 20, 0.241 |
-| `kv_ghz_per_v` | 1.14 | 1.40 | 1.28 |
-| `band_3g2`, `vctrl_3g2` (V), `kv_3g2_ghz_per_v` | 22, 0.255, 0.82 | 14, 0.267, 0.88 | 30, 0.302, 0.67 |
-| `band_4g8`, `vctrl_4g8` (V), `kv_4g8_ghz_per_v` | 8, 0.316, 1.49 | 1, 0.345, 1.35 | 14, 0.283, 1.62 |
-| `reach_up_pct`, `reach_down_pct` | 3.63, 4.64 | 5.69, 3.40 | 5.28, 3.08 |
-| `vctrl_leak_na` | 0.38 | 0.06 | 0.21 |
-| `cvar_ff` | 126.4 | 115.9 | 167.1 |
-| `ring_power_mw` | 1.98 | 1.25 | 3.10 |
-| Points | 24 | 26 | 25 |
-| `cpu_s` | 205 | 206 | 231 |
+| `band_4g`, `vctrl_4g` (V) | 14, 0.283 | 7, 0.234 | 20, 0.302 |
+| `kv_ghz_per_v` | 1.22 | 1.50 | 1.11 |
+| `band_3g2`, `vctrl_3g2` (V), `kv_3g2_ghz_per_v` | 21, 0.260, 0.83 | 14, 0.268, 0.92 | 27, 0.202, 0.92 |
+| `band_4g8`, `vctrl_4g8` (V), `kv_4g8_ghz_per_v` | 8, 0.231, 1.96 | 2, 0.279, 1.76 | 14, 0.259, 1.86 |
+| `reach_up_pct`, `reach_down_pct` | 4.03, 4.60 | 6.23, 3.28 | 3.38, 4.96 |
+| `vctrl_leak_na` | 0.34 | 0.01 | 0.43 |
+| `cvar_ff` | 129.3 | 120.0 | 150.9 |
+| `ring_power_mw` | 2.02 | 1.28 | 3.18 |
+| Points | 25 | 23 | 25 |
+| `cpu_s` | 142 | 126 | 156 |
 
-The short form chose the same band for 4.0 GHz as the full form at every corner, and its vctrl_4g and Kv agree with the full form's within 1 mV and 0.3%. The `cpu_s` figures come from a machine that ran eight simulations at once, which adds about a quarter against an idle one. Under the planted fault (one varactor a stage) the same run read an overlap of 0.24%, -0.01% and 0.59% at tt, ss_hot and ff_cold.
+The short form chose the same band for 4.0 GHz as the full form at every corner, and its vctrl_4g and Kv agree with the full form's within 1 mV and 0.5%. The `cpu_s` figures come from a machine that ran about ten other simulations beside the bench. Under the planted fault (one varactor a stage) the full form read an overlap of -0.04% at tt and 0.26% at ff_cold.
 
 ## Limitations
 
