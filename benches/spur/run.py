@@ -194,8 +194,10 @@ def ripple_deck(env, settings, delay, cycles=CYCLES):
     lines += [f"cvaractor vctrl 0 {settings['cvar']:.5e}", f"ivaractor vctrl 0 dc {settings['draw']:.5e}"]
 
     # Filter charged to the lock point; the .ic nodes are held in the operating point only
+    # A shunt of 10 GOhm on every node lets the run through a reference edge at ss_hot where it
+    # otherwise stops with its time step too small; it draws 23 pA from vctrl.
     lines += [f".ic v(filter_in)={vctrl:.5f} v(xfilter.zero)={vctrl:.5f} v(vctrl)={vctrl:.5f}",
-              ".options method=trap abstol=1e-11",
+              ".options method=trap abstol=1e-11 rshunt=1e10",
               ".control", "set wr_vecnames", "set wr_singlescale",
               f"tran {STEP} {stop_time(cycles):.5e} 0 {MAX_STEP}",
               "wrdata ripple.txt " + " ".join(RECORD),
