@@ -29,8 +29,8 @@ DECISION_EDGE = 0.6e-9
 RESOLUTION = 0.5e-12
 SHORT_RESOLUTION = 3e-12
 READ = 0.4e-9
-DECISION_SHARE = 0.51
-GUESS_SPAN = 2.5e-12
+DECISION_SHARE = 0.42
+GUESS_SPAN = 8e-12
 TIME_STEP = 4e-12
 VCTRL_LOW, VCTRL_MID, VCTRL_HIGH = 0.15, 0.325, 0.5
 BAND_ENDS = (0, 31)
@@ -352,10 +352,12 @@ def decision(ring, resolution, replica):
     if not moved:
         sys.exit("decision: no output moved after a bracketing edge")
 
-    # The sampling instant lies 0.50 to 0.52 of the output delay after the edge at every corner, so
+    # The sampling instant lies 0.40 to 0.45 of the output delay after the edge at every corner, so
     # the next two runs go either side of the offset that this gives. A guess that misses still
-    # narrows a bracket.
-    guess = -DECISION_SHARE * float(np.mean(moved))
+    # narrows a bracket. The median leaves out a flop that lands next to its own crossing in these
+    # runs and takes up to three times as long.
+    delay = float(np.median(moved))
+    guess = -DECISION_SHARE * delay
     guesses = [guess - GUESS_SPAN / 2, guess + GUESS_SPAN / 2]
     while runs < 10:
         try:
@@ -375,7 +377,7 @@ def decision(ring, resolution, replica):
     print("decision: " + ", ".join(f"flop {bit} between {low * 1e12:.2f} and {high * 1e12:.2f} ps"
                                    for bit, (low, high) in bounds.items()), flush=True)
     figures = {"offset_ps": offset * 1e12, "aperture_ps": aperture * 1e12,
-               "decision_delay_ps": float(np.mean(moved)) * 1e12}
+               "decision_delay_ps": delay * 1e12}
     if replica:
         figures["kickback_mv"] = max(kick[0] for kick in kicks) * 1e3
         figures["kickback_shift_fs"] = max(kick[1] for kick in kicks) * 1e15
@@ -386,7 +388,7 @@ def decision(ring, resolution, replica):
 def sweep(ring, offset, name="sweep"):
     # The sweep edges come SWEEP_CYCLES ring periods plus one sixteenth apart, about 3.3 times the
     # reference rate, which shortens the run and still leaves the flops 380 ps to decide and as long
-    # to precharge, 1.6 times the slowest decision next to a crossing. The held edges follow at the
+    # to precharge, 1.4 times the slowest decision next to a crossing. The held edges follow at the
     # reference period, so the power figures are those at 400 MHz.
     spacing = SWEEP_CYCLES * ring.period + ring.period / SWEEP
     reference = 10 * ring.period + ring.period / SWEEP
