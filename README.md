@@ -16,54 +16,56 @@ BOGLE is a fractional-N clock PLL for the clock and strobe timing of an LPDDR-cl
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of the clean-clone CI of commit 4cec6db, and the last column names the bench and run inside it, except the loop bench's rows at ss_hot and ff_cold. In that run the loop bench's logic ran the modulator at a zero fraction, where its new dither moves the modulus, and the settling runs at those two corners did not lock. Those rows come from the sign-off run of commit 1bbe692; with the modulator run only for a step, as in the commit after 4cec6db, the loop bench at ss_hot gave the same figures again. The benches are deterministic. Figures marked schematic are ngspice runs of the transistor netlists, since nothing analog is drawn. Figures marked model come from the real-number model with the real logic, fitted in the same bench to the short block benches of the same corner. Figures marked estimate come from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The logic bench runs at tt only, on the tt short forms of one earlier model bench run. The datasheet (`doc/datasheet.md`) gives every row with its margin and its figure with all wire loads doubled.
+Every figure below comes from the sign-off rows of the clean-clone CI run of commit 5033512, and the last column names the bench and run inside it. That run was stopped after its rows were read, before its planted faults, once it showed the fitted gain at N = 12 2.01% high at ff_cold, which is now listed in `signoff/pending`. The benches are deterministic. Figures marked schematic are ngspice runs of the transistor netlists, since nothing analog is drawn. Figures marked model come from the real-number model with the real logic, fitted in the same bench to the short block benches of the same corner. Figures marked estimate come from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The logic bench runs at tt only, on the tt short forms of one earlier model bench run. The datasheet (`doc/datasheet.md`) gives every row with its margin and its figure with all wire loads doubled.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 3.2 | 2.56 | 2.09 | 3.02 | ring bench, schematic |
-| Highest frequency (GHz) | at least 4.8 | 6.39 | 5.08 | 7.77 | ring bench, schematic |
-| Smallest band overlap (%) | at least 3 | 4.38 | 4.75 | 4.35 | ring bench, schematic |
-| Band and vctrl for 4.0 GHz, nearer band at the 0.25 V search voltage (V) |  | 14, 0.293 | 6, 0.242 | 20, 0.241 | ring bench, schematic |
-| Kv at 4.0 GHz (GHz/V) |  | 1.14 | 1.40 | 1.28 | ring bench, schematic |
-| Reach above and below 4.0 GHz in its band (%) |  | 3.6, 4.6 | 5.7, 3.4 | 5.3, 3.1 | ring bench, schematic |
-| Ring power at 4.0 GHz (mW) |  | 1.98 | 1.25 | 3.10 | ring bench, schematic |
-| Jitter, 10 kHz to 200 MHz, integer mode at 4.0 GHz (ps rms) | at most 4 | 0.90 |  |  | noise bench, estimate |
-| Jitter in fractional mode, N = 10.125 (ps rms) | at most 15 (stretch) | 1.22 |  |  | noise bench, estimate |
-| Shares of ring, pump and bias, filter in integer mode (%) |  | 82, 4, 15 |  |  | noise bench, estimate |
-| Free-running ring and locked loop at 1 MHz offset (dBc/Hz) |  | -90.2, -105.8 |  |  | noise bench, estimate |
-| Bandwidth after trim (MHz) | 9 to 11 | 10.04 | 10.03 | 9.92 | model bench, model |
-| Peaking after trim (dB) | at most 1.5 | 0.73 | 1.36 | 0.91 | model bench, model |
-| Bandwidth and peaking before trim (MHz, dB) | printed | 9.45, 0.73 | 12.31, 2.45 | 8.70, 0.98 | model bench, model |
-| Trim chosen at N = 8, 10, 12, with H for the high pump range | 2 to 29 | 27, 23, 13 | 20, 13, 13 | 8 H, 25, 23 | model bench, model |
-| Band and lock vctrl at N = 8, 10, 12 (V) |  | 22 at 0.255, 14 at 0.293, 7 at 0.220 | 14 at 0.267, 6 at 0.242, 0 at 0.260 | 30 at 0.298, 20 at 0.240, 14 at 0.283 | model bench, model |
-| Lowest and highest vctrl in lock, calibration and a 1.25% hop at N = 8, 10, 12 (V) | 0.15 to 0.5 | 0.185, 0.344 | 0.205, 0.339 | 0.196, 0.381 | model bench, model |
-| Fitted and true loop gain at N = 10 (MHz) | within 2% | 40.3, 40.2 | 41.6, 41.7 | 40.8, 40.6 | model bench, model |
-| Fitted and true zero (kHz) | within 2% | 498, 497 | 344, 345 | 776, 777 | model bench, model |
-| Largest error of the fitted gain and zero over N = 8, 10, 12 (%) | at most 2 | 0.33, 0.39 | 0.56, 0.38 | 1.17, 0.80 | model bench, model |
-| Gain at the hop's midpoint, fitted against true (%) | within 2 | +0.28 | -0.75 | +1.35 | model bench, model |
+| Lowest frequency (GHz) | at most 3.2 | 2.42 | 1.98 | 2.87 | ring bench, schematic |
+| Highest frequency (GHz) | at least 4.8 | 6.80 | 5.39 | 8.29 | ring bench, schematic |
+| Smallest band overlap (%) | at least 3 | 4.03 | 4.57 | 4.07 | ring bench, schematic |
+| Band and vctrl for 4.0 GHz, nearer band at the 0.25 V search voltage (V) |  | 14, 0.280 | 7, 0.231 | 20, 0.299 | ring bench, schematic |
+| Kv at 4.0 GHz (GHz/V) |  | 1.23 | 1.50 | 1.12 | ring bench, schematic |
+| Reach above and below 4.0 GHz in its band (%) |  | 4.1, 4.5 | 6.4, 3.2 | 3.5, 4.9 | ring bench, schematic |
+| Ring power at 4.0 GHz (mW) |  | 2.02 | 1.28 | 3.18 | ring bench, schematic |
+| Jitter, 10 kHz to 200 MHz, integer mode at 4.0 GHz (ps rms) | at most 4 | 0.94 |  |  | noise bench, estimate |
+| Jitter in fractional mode, N = 10.125, bit-exact dithered MASH (ps rms) | at most 15 (stretch) | 1.26 |  |  | noise bench, estimate |
+| Shares of ring, pump and bias, filter in integer mode (%) |  | 81, 4, 16 |  |  | noise bench, estimate |
+| Free-running ring and locked loop at 1 MHz offset (dBc/Hz) |  | -89.8, -105.6 |  |  | noise bench, estimate |
+| Bandwidth after trim (MHz) | 9 to 11 | 10.00 | 10.00 | 10.20 | model bench, model |
+| Peaking after trim (dB) | at most 1.5 | 0.73 | 1.37 | 0.89 | model bench, model |
+| Bandwidth and peaking before trim (MHz, dB) | printed | 10.32, 0.73 | 12.98, 2.87 | 7.44, 1.07 | model bench, model |
+| Trim chosen at N = 8, 10, 12, with H for the high pump range | 2 to 29 | 26, 20, 12 | 18, 11, 11 | 10 H, 5 H, 19 | model bench, model |
+| Band and lock vctrl at N = 8, 10, 12 (V) |  | 21 at 0.257, 14 at 0.280, 8 at 0.228 | 14 at 0.264, 7 at 0.230, 2 at 0.275 | 28 at 0.306, 20 at 0.299, 14 at 0.257 | model bench, model |
+| Lowest and highest vctrl in lock, calibration and a 1.25% hop at N = 8, 10, 12 (V) | 0.15 to 0.5 | 0.194, 0.336 | 0.196, 0.333 | 0.219, 0.415 | model bench, model |
+| Fitted and true loop gain at N = 10 (MHz) | within 2% | 40.0, 40.0 | 41.4, 41.7 | 41.8, 41.7 | model bench, model |
+| Fitted and true zero (kHz) | within 2% | 499, 497 | 346, 345 | 769, 777 | model bench, model |
+| Largest error of the fitted gain and zero over N = 8, 10, 12 (%) | at most 2 | 0.78, 0.34 | 0.59, 0.63 | 2.01, 1.46 | model bench, model |
+| Gain at the hop's midpoint, fitted against true (%) | within 2 | -0.00 | -0.13 | +0.72 | model bench, model |
 | Calibration failure flagged with the pump unit at 0.15 | 1 | 1 | 1 | 1 | model bench, model |
-| Ring gain 0.6 and 1.6 times, pump unit 0.7 and 1.3 times: bandwidth after trim (MHz) | 9 to 11 | 10.27, 9.87, 9.89, 10.00 |  |  | model bench, model |
+| Ring gain 0.6 and 1.6 times, pump unit 0.7 and 1.3 times: bandwidth after trim (MHz) | 9 to 11 | 10.20, 10.09, 10.20, 10.08 |  |  | model bench, model |
 | The same cases: highest peaking (dB) and failures reported | at most 1.5, 0 | 0.73, 0 |  |  | model bench, model |
-| Hop 4.00 to 4.05 GHz, predistortion on (ns) | at most 120 | 72.5 | 75.0 | 72.5 | model bench, model |
-| The same hop, worst single run and predistortion off (ns) | printed | 93, 795 | 105, 928 | 1913, 595 | model bench, model |
-| Worst fractional spur, records entered from integer mode (dBc) | at most -40 (stretch) | -49.7 | -50.8 | -46.7 | model bench, model |
-| Reference spur at 4.0 GHz (dBc) | at most -35 | -111.1 | -107.9 | -97.8 | spur bench, schematic (varactor load only) |
-| Static PFD offset that balances the pump (ps) |  | -27.2 | -46.2 | -35.7 | spur bench, schematic |
-| Quadrature skew at 4.8 GHz, mean plus 3 sigma of 30 seeds (ps) | at most 3 | 1.69 | 1.80 | 1.58 | skew bench, schematic |
-| Lock at 4.0 GHz | 1 | 1 | 1 | 1 | loop bench, both runs, schematic |
-| Frequency error over the lock window (ppm) | within 100 | 65.4 | 35.5 | 56.4 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
-| PFD phase wander over the lock window (ps) | at most 10 | 3.12 | 1.62 | 2.70 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
-| Settling run length and lock time (ns) |  | 202, 110 | 302, 215 | 227, 135 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
-| Divider count and correction sign after a 150 ps step | 1, 1 | 1, 1 | 1, 1 | 1, 1 | loop bench, transistor run, schematic |
-| Model against transistors on the step (%) | at most 20 | 8.0 | 21.4 | 3.5 | loop bench, transistor run (schematic) against the model |
-| Analog power in lock (mW) | at most 20 | 2.28 | 1.48 | 3.47 | loop bench, transistor run, schematic |
+| Hop 4.00 to 4.05 GHz, predistortion on (ns) | at most 120 | 72.5 | 77.5 | 70.0 | model bench, model |
+| The same hop, worst single run and predistortion off (ns) | printed | 1183, 790 | 90, 935 | 1925, 618 | model bench, model |
+| Worst fractional spur, records entered from integer mode (dBc) | at most -40 (stretch) | -49.6 | -50.6 | -46.4 | model bench, model |
+| Reference spur at 4.0 GHz (dBc) | at most -35 | -108.4 | -106.1 | -103.8 | spur bench, schematic (varactor load only) |
+| Reference spur through the supply, 1 nF beside 1 nH (dBc), and the ripple -35 dBc allows (mV) |  | -76.0, 5.3 | -74.2, 4.5 | -78.3, 6.8 | spur bench, estimate |
+| Static PFD offset that balances the pump (ps) |  | -31.1 | -51.0 | -30.6 | spur bench, schematic |
+| Quadrature skew at 4.8 GHz, mean plus 3 sigma of 30 seeds (ps) | at most 3 | 1.71 | 1.81 | 1.61 | skew bench, schematic |
+| Lock at 4.0 GHz | 1 | 1 | 0 | 1 | loop bench, both runs, schematic |
+| Frequency error over the lock window (ppm) | within 100 | 53.9 | 29.6 | 24.8 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
+| PFD phase wander over the lock window (ps) | at most 10 | 2.69 | 1.47 | 1.20 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
+| Settling run length and lock time (ns) |  | 302, 115 | 402, 203 | 402, 208 | loop bench, settling run (transistor PFD, pump, filter, bias; fitted ring) |
+| Divider count and correction sign after a 150 ps step, frequency offset before it (ppm) | 1, 1, within 100 | 1, 1, +20 | 1, 1, -146 | 1, 1, +84 | loop bench, transistor run, schematic |
+| Ring offset at constant vctrl, ring bench and loop deck (ppm), and the probe's start against the stand-in (ppm) | probe within 300 | +40, -1886, -57 | +48, -1625, -355 | +32, -1525, -131 | loop bench, schematic |
+| Model against transistors on the step, scored cycle by cycle (%) | at most 20 | 9.5 | 30.4 | 6.9 | loop bench, transistor run (schematic) against the model |
+| Analog power in lock (mW) | at most 20 | 2.32 | 1.51 | 3.54 | loop bench, transistor run, schematic |
 | Up and down mismatch over codes 2 to 29 of both ranges (%) | at most 5 | 0.43 | 1.56 | 0.26 | pump bench, schematic |
 | Pump unit current (uA), and the high range over the low | | 3.52, 2.62 | 3.35, 2.53 | 3.73, 2.64 | pump bench, schematic |
 | Pump current, low range code 0 to high range code 31 (uA) |  | 28 to 278 | 29 to 249 | 30 to 300 | pump bench, schematic |
 | PFD reset pulse (ps) | 25 to 40 | 29.7 | 34.7 | 26.2 | pump bench, schematic |
 | Pump current with hold high (nA) | at most 50 | 0.4 | 5.2 | 0.5 | pump bench, schematic |
 | vctrl preset (V) | 0.15 to 0.5 | 0.252 | 0.239 | 0.266 | pump bench, schematic |
-| Divider moduli right, of 4 to 15, and toggle target (GHz) | 12 | 12, 7.66 | 12, 6.10 | 12, 9.32 | mmd bench, schematic |
+| Divider moduli right, of 4 to 15, and toggle target (GHz) | 12 | 12, 8.15 | 12, 6.47 | 12, 9.94 | mmd bench, schematic |
 | Subsampler positions right, of 16 | 16 | 16 | 16 | 16 | subsampler bench, schematic |
 | Logic cases, unlisted failures, listed misses | at least 8, 0 | 35, 0, 1 |  |  | logic bench, model |
 | Flip-flops of the calibration and of the whole logic | at most 2,000 for the calibration | 1707, 2942 |  |  | logic_size bench, Yosys |
@@ -81,7 +83,7 @@ Band search holds vctrl at the bias cell's preset of about 0.25 V, on the straig
 
 The calibration is built as hardware and keeps no record of the phase. In lock it steps the set-point by 1/16 down and up in turn about a base within 1/128 of the target, 16 pairs a side, and adds the residual phase into running sums over four windows of each record, timed from the falling-edge launch of the step: an early window that reads the gain, two later windows whose ratio reads the zero, and the settled end, which is taken away from the others in proportion to their lengths so that a sampling instant off the PFD edge does not bias them. Gain and zero come from tables of those sums over a grid of gain and zero, which `rtl/gen/calibration_tables.py` makes from the sampled loop over the whole step schedule, by successive approximation with one shared multiplier and the serial divider. The two sides give the gain at the lock point and its slope against N, and each hop's predistortion coefficients are computed at the request for the gain at the hop's midpoint. The calibration holds 1707 flip-flops by the logic_size bench (Yosys), against its budget of 2,000, and its clock is gated off while it is idle. The model and logic benches make the tables for the varactor load and capacitor scale that the fit measures at the corner. The MASH dithers its least significant bit from a 9-bit LFSR while it runs fractional, which breaks up the tones of short repeating patterns and raises the mean output frequency by half a fraction LSB (0.76 ppm at N = 10).
 
-Known misses are in `signoff/pending` with their reasons. The model's agreement with the transistors misses 20%: scored cycle by cycle, the transistors correct 79% of the model's correction at the third cycle and 91% at the tenth at tt, as a loop with about 13% less early gain would, where the earlier score, normalised at the last cycle, read 9.6% on the same responses. The logic bench lists 1 of its 35 cases as a miss: a hop from 3.25 to 3.20 GHz takes vcp to 0.142 V, under the pump's 0.15 V, since that hop of 1.5% exceeds the 1.25% budgeted either side of the lock point. The RTL tests list the calibration's cases whose set-point path is three cycles shorter or one cycle longer than the logic's: the calibration times its windows from its own path's fixed latency, so there the gain reads 8% low and 4% high. The planted ring, logic and loop-filter faults are caught. The whole `.ci/run` on a clean clone of commit b2b4e66 took 25.2 minutes on 8 cores and about 158 CPU-minutes, tests and faults included, within the plan's 30 minutes and 200 CPU-minutes; its only failure was the byte comparison of the calibration test cases under the distribution's numpy, which the commit after it mends.
+Known misses are in `signoff/pending` with their reasons. The lock proof, now made to fail a ring that ignores vctrl or only drifts, reads locked at tt and ff_cold but not at ss_hot, where the transistor run starts 355 ppm from its stand-in and runs 146 ppm off before the step, although the settling run locks there. The fitted gain at N = 12 reads 2.01% high at ff_cold, where the calibration extrapolates from about 11.93 along its fitted slope. The model's agreement with the transistors misses 20%: scored cycle by cycle, the transistors correct 79% of the model's correction at the third cycle and 91% at the tenth at tt, as a loop with about 13% less early gain would, where the earlier score, normalised at the last cycle, read 9.6% on the same responses. The logic bench lists 1 of its 35 cases as a miss: a hop from 3.25 to 3.20 GHz takes vcp to 0.142 V, under the pump's 0.15 V, since that hop of 1.5% exceeds the 1.25% budgeted either side of the lock point. The RTL tests list the calibration's cases whose set-point path is three cycles shorter or one cycle longer than the logic's: the calibration times its windows from its own path's fixed latency, so there the gain reads 8% low and 4% high. The planted ring, logic and loop-filter faults are caught. The whole `.ci/run` on a clean clone of commit b2b4e66 took 25.2 minutes on 8 cores and about 158 CPU-minutes, tests and faults included, within the plan's 30 minutes and 200 CPU-minutes; its only failure was the byte comparison of the calibration test cases under the distribution's numpy, which the commit after it mends.
 
 The tuning curves below are from the ring bench at tt, the transient from the settling run of the loop bench at tt (transistor PFD, pump, filter and bias, with the d_osc ring), and the phase noise by source from the noise bench at tt (estimate), all of the same sign-off run. The ring bench reads every band that reaches 3.2 to 4.8 GHz at both ends of vctrl and the 4.0 GHz band finely, and the bands beyond once. `make plots` draws them again from the last runs.
 
