@@ -773,9 +773,9 @@ def lead_in(env, work, library, settings, kind, start, target, delay=None, cycle
     return float(later[0]), delay, float(np.mean(signals["vctrl"][window])), ring
 
 
-def ring_schedule(lead, count):
-    # Level changes after the lead and every RING_SEGMENT, and the windows read at each level
-    bounds = [lead + index * RING_SEGMENT for index in range(count + 1)]
+def ring_schedule(start, count):
+    # Level changes after the start and every RING_SEGMENT, and the windows read at each level
+    bounds = [start + index * RING_SEGMENT for index in range(count + 1)]
     windows = [(bounds[0], bounds[1])]
     windows += [(first + RING_SETTLE, second) for first, second in zip(bounds[1:], bounds[2:])]
     return bounds, windows
@@ -785,7 +785,7 @@ def ring_run(env, work, library, settings, center):
     """Transistor ring at constant vctrl levels around center, in the loop deck with its time step and method.
 
     The pump is held, the reference idle and vctrl driven from a source. Where the operating
-    point fails, the run starts from uic with a longer lead.
+    point fails, the run starts from uic with a longer lead-in.
     """
     vdd = float(env["SIGNOFF_VDD"])
     folder = work / "ring_levels"
@@ -803,7 +803,7 @@ def ring_run(env, work, library, settings, center):
         except NoOperatingPoint as error:
             if uic:
                 raise
-            say(f"{error}; the ring run starts from uic with a {UIC_LEAD_IN * 1e9:.0f} ns longer lead")
+            say(f"{error}; the ring run starts from uic with a {UIC_LEAD_IN * 1e9:.0f} ns longer lead-in")
 
     # Frequency over whole divider cycles at each level
     t, signals = record_signals(folder, vdd)
