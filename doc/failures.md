@@ -385,3 +385,6 @@ Normalised by the model's correction at the last cycle, the score passed a model
 
 ### Late subsampler decision at ss_hot with doubled wire loads
 With every wire load doubled, flop 0 at ss_hot still sampled after its crossing when the reference edge came two phase steps (62.4 ps) before it, so the subsampler bench found no decision point and the model bench had no short form to fit there. One AND2x2 clocked all eight flops, 56 fins and nine wire loads, and its edge took 28 ps from 20 to 80% and reached mid-rail 44 ps after fref, where the regular-threshold tail turned on late. Four gates now clock one pair of flops each, which brings the edge to 13 ps. The tail is super-low threshold, and the input pairs have 1 fin instead of 2, which halves the kickback that the faster edge had raised. The decision points lie at least 13.7 ps inside the bracket with doubled loads and 21.4 ps with nominal loads, in the subsampler bench at each corner on the resized flop.
+
+### Spur bench stalled at a reference edge at ss_hot
+With the resized ring the spur bench's pump run at ss_hot stopped 17 ns in with its time step too small at a reference edge. A shunt of 10 GOhm on every node of that run takes it through, and draws 23 pA from vctrl.
