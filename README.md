@@ -81,7 +81,7 @@ The spur bench runs the PFD, pump, filter and bias on transistors at the loop's 
 
 Band search holds vctrl at the bias cell's preset of about 0.25 V, on the straight part of the ring's tuning curves, and keeps the nearer band there, so the loop locks at 0.22 to 0.30 V at N = 8, 10 and 12 and vctrl stays within 0.186 to 0.361 V through lock, calibration and a 1.25% hop at every corner. The pump's range bit sets its unit current to 0.75 or 2 times, and the calibration moves to the other range when its trim search ends outside codes 2 to 29. With the ring gain at 0.6 or 1.6 times or the pump unit at 0.7 or 1.3 times the fitted values at tt, one at a time, the loop still calibrates to 9.87 to 10.41 MHz. A hop whose predistorted set-point could reach the clamp at 8.0 or 11.99 is shaped gently, without the shaping pair, so that it never clips.
 
-The calibration is built as hardware and keeps no record of the phase. In lock it steps the set-point by 1/16 down and up in turn about a base within 1/128 of the target, 16 pairs a side, and adds the residual phase into running sums over four windows of each record, timed from the falling-edge launch of the step: an early window that reads the gain, two later windows whose ratio reads the zero, and the settled end, which is taken away from the others in proportion to their lengths so that a sampling instant off the PFD edge does not bias them. Gain and zero come from tables of those sums over a grid of gain and zero, which `rtl/gen/calibration_tables.py` makes from the sampled loop over the whole step schedule, by successive approximation with one shared multiplier and the serial divider. The two sides give the gain at the lock point and its slope against N, and each hop's predistortion coefficients are computed at the request for the gain at the hop's midpoint. The calibration holds 1707 flip-flops by the logic_size bench (Yosys), against its budget of 2,000, and its clock is gated off while it is idle. The model and logic benches make the tables for the varactor load and capacitor scale that the fit measures at the corner. The MASH dithers its least significant bit from a 9-bit LFSR while it runs fractional, which breaks up the tones of short repeating patterns and raises the mean output frequency by half a fraction LSB (0.76 ppm at N = 10).
+The calibration is built as hardware and keeps no record of the phase. In lock it steps the set-point by 1/16 down and up in turn about a base within 1/128 of the target, 16 pairs a side, and adds the residual phase into running sums over four windows of each record, timed from the falling-edge launch of the step: an early window that reads the gain, two later windows whose ratio reads the zero, and the settled end, which is taken away from the others in proportion to their lengths so that a sampling instant off the PFD edge does not bias them. Gain and zero come from tables of those sums over a grid of gain and zero, which `rtl/gen/calibration_tables.py` makes from the sampled loop over the whole step schedule, by successive approximation with one shared multiplier and the serial divider. The two sides give the gain at the lock point and its slope against N, and each hop's predistortion coefficients are computed at the request for the gain at the hop's midpoint. The calibration holds 1707 flip-flops by the logic_size bench (Yosys), against its budget of 2,000, and its clock is gated off while it is idle. The model and logic benches make the tables for the varactor load and capacitor scale that the fit measures at the corner. A chip carries only the committed tables, made for 140 fF at nominal passives, so the calibration and hop figures given here are not those of the shipped logic at ss_hot and ff_cold. With the committed tables the fitted gain misses its 2% row at ss_hot, and the hop settles more slowly there. The MASH dithers its least significant bit from a 9-bit LFSR while it runs fractional, which breaks up the tones of short repeating patterns and raises the mean output frequency by half a fraction LSB (0.76 ppm at N = 10).
 
 Known misses are in `signoff/pending` with their reasons. The lock proof, now made to fail a ring that ignores vctrl or only drifts, reads locked at tt and ff_cold but not at ss_hot, where the transistor run starts 355 ppm from its stand-in and runs 146 ppm off before the step, although the settling run locks there. The fitted gain at N = 12 reads 2.01% high at ff_cold, where the calibration extrapolates from about 11.93 along its fitted slope. The model's agreement with the transistors misses 20%: scored cycle by cycle, the transistors correct 79% of the model's correction at the third cycle and 91% at the tenth at tt, as a loop with about 13% less early gain would, where the earlier score, normalised at the last cycle, read 9.6% on the same responses. The logic bench lists 1 of its 35 cases as a miss: a hop from 3.25 to 3.20 GHz takes vcp to 0.142 V, under the pump's 0.15 V, since that hop of 1.5% exceeds the 1.25% budgeted either side of the lock point. The RTL tests list the calibration's cases whose set-point path is three cycles shorter or one cycle longer than the logic's: the calibration times its windows from its own path's fixed latency, so there the gain reads 8% low and 4% high. The planted ring, logic and loop-filter faults are caught. The whole `.ci/run` on a clean clone of commit 831a349 took 38.4 minutes on 8 cores and about 194 CPU-minutes, tests and faults included: within the plan's 200 CPU-minutes but over its 30 minutes (`cpu-budget` in `signoff/pending`).
 

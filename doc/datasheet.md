@@ -39,7 +39,7 @@ Every register is 16 bits wide and lives in the fref domain.
 |---|---|---|---|
 | 0x0 | CTRL | 0 enable, 1 fractional, 2 predistortion, 3 calibrate, 4 band_override, 5 trim_override | 0x000D |
 | 0x1 | NINT | 3:0 integer part of N, held to 8 to 12, staged until the next NFRAC write | 10 |
-| 0x2 | NFRAC | 15:0 fraction of N; the write sends NINT and NFRAC as one set-point | 0 |
+| 0x2 | NFRAC | 15:0 fraction of N, used only with CTRL.fractional set; the write sends NINT and NFRAC as one set-point | 0 |
 | 0x3 | BAND | 4:0 override value, 12:8 band in use (read only) | 16 |
 | 0x4 | TRIM | 4:0 override value and trim before calibration, 5 pump range (1 for twice the unit current, 0 for 0.75 of it), 12:8 trim in use and 13 range in use (read only) | 21, range 0 |
 | 0x5 | STATUS | 0 locked, 1 loss_of_lock, 2 band_done, 3 cal_done, 4 cal_fail, 5 timed_out, 6 fitted coefficients in use, 11:8 sequencer state | |
@@ -68,7 +68,7 @@ The loop comes up by itself after reset, with no register write, at N = 10 (4.0 
 
 With CTRL.calibrate set, calibration follows lock. It steps the set-point by 1/16 in fractional mode, down and up in turn about a base within 1/128 of the target, for 512 reference cycles away from the base and 512 back, 16 pairs a side, with the lock phase moved by 1/128 of a cycle after every second pair. It adds the decoded subsampler phase, less the expected ramp, into running sums over fixed windows of each record, reads K and the zero from tables of those sums, sets the trim that brings K to its target, measures again at that trim and loads the predistortion coefficients. The two sides give K at the target and its slope against N, and each later hop takes its coefficients for K at the hop's midpoint. The calibration's clock runs only while it works. The pump current is (10 + trim) times 0.75 or 2 unit currents, set by the pump range. The search starts in the range of TRIM bit 5 and moves to the other range once when its code falls outside 2 to 29, so a ring whose gain is 0.6 to 1.6 times the schematic's still trims to 10 MHz. The fitted values are in CAL_GAIN, CAL_ZERO and CAL_SLOPE. From reset to ready takes 84,131 reference cycles (0.21 ms) in the logic bench at N = 8, 10 and 12 when the calibration measures twice, 4096 cycles of them for the loop to settle at the target after the last step; a calibration that changes the pump range measures a third time. When the trim reaches code 0 or 31 with the fitted bandwidth outside 10 MHz +/-5%, the sequencer stops in CAL_FAILED with STATUS.cal_fail set; the loop stays locked at the last trim, but its bandwidth is not trimmed.
 
-To change the frequency, you write NINT and then NFRAC. The NFRAC write sends both as one set-point. A hop within the band in use goes through the predistortion filter, which cancels the loop's own response so that the output settles faster than the loop bandwidth alone allows. The shaped set-point peaks at about 3.1 times the hop from its start (up to 4.4 times over the fitted zeros of the corners) and first dips the other way by up to 0.7 times it. A hop whose shaped path, reckoned as 4.5 times the hop beyond its start and 0.75 times it behind, could leave 8.0 to 11.99 is therefore taken with gentle shaping, which cancels only the loop's slow pole-zero tail and never passes the end of the hop. Such a hop settles more slowly. In the logic bench of the sign-off run of commit 4cec6db (model at tt) the mean of 16 hops from 4.746 to 4.796 GHz settles in 152.5 ns, against 72.5 ns from 4.00 to 4.05 GHz. A hop from 3.25 to 3.20 GHz takes vcp to 0.142 V, below the pump's 0.15 V, because the loop locks low in its band at 3.25 GHz and the hop is 1.5%. A set-point outside the band makes the lock detector drop lock, and the sequencer searches the band again, waits for lock and calibrates again before `ready` returns. You can fix the band or the trim with CTRL.band_override and CTRL.trim_override and the BAND and TRIM registers.
+To change the frequency, you write NINT and then NFRAC. The NFRAC write sends both as one set-point. A fraction takes effect only with CTRL.fractional set, which is clear after reset. With it clear, N is NINT alone and set-points bypass the predistortion filter. A hop within the band in use goes through the predistortion filter, which cancels the loop's own response so that the output settles faster than the loop bandwidth alone allows. The shaped set-point peaks at about 3.1 times the hop from its start (up to 4.4 times over the fitted zeros of the corners) and first dips the other way by up to 0.7 times it. A hop whose shaped path, reckoned as 4.5 times the hop beyond its start and 0.75 times it behind, could leave 8.0 to 11.99 is therefore taken with gentle shaping, which cancels only the loop's slow pole-zero tail and never passes the end of the hop. Such a hop settles more slowly. In the logic bench of the sign-off run of commit 4cec6db (model at tt) the mean of 16 hops from 4.746 to 4.796 GHz settles in 152.5 ns, against 72.5 ns from 4.00 to 4.05 GHz. A hop from 3.25 to 3.20 GHz takes vcp to 0.142 V, below the pump's 0.15 V, because the loop locks low in its band at 3.25 GHz and the hop is 1.5%. A set-point outside the band makes the lock detector drop lock, and the sequencer searches the band again, waits for lock and calibrates again before `ready` returns. The band is kept from lock on, and no band spans the whole temperature and supply range. A die that moves from one end of the range to the other after lock leaves its band, and the loop drops lock the same way and has no valid clock for about 0.21 ms while the sequencer searches, locks and calibrates again. You can fix the band or the trim with CTRL.band_override and CTRL.trim_override and the BAND and TRIM registers.
 
 ## Performance
 
@@ -183,7 +183,7 @@ With every wire load doubled, two things break, and both are listed in `signoff/
 
 ### Calibration
 
-The calibration's own figures from the model bench of the sign-off run of commit 4cec6db, which the wire-load table above does not hold yet. The errors are fitted against true values, with the true loop gain K = Icp Kv R1 / N taken at the lock vctrl of each N in the band in use. The flip-flop count comes from the logic_size bench of the same run (Yosys, before mapping).
+The calibration's own figures from the model bench of the sign-off run of commit 4cec6db, which the wire-load table above does not hold yet. The errors are fitted against true values, with the true loop gain K = Icp Kv R1 / N taken at the lock vctrl of each N in the band in use. The flip-flop count comes from the logic_size bench of the same run (Yosys, before mapping). The model and logic benches make the calibration tables for the varactor load and capacitor scale that the fit measures at the corner. A chip carries only the committed tables, made for 140 fF at nominal passives, so the calibration and hop figures given here are not those of the shipped logic at ss_hot and ff_cold. With the committed tables the fitted gain misses its 2% row at ss_hot, and the hop settles more slowly there.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
