@@ -354,7 +354,7 @@ The landed design was read as a review once the loop had locked at every corner,
      - The pairs alternate down and up about a base within 1/128 of the target, so they straddle the lock point away from the ends of the range, and the hop's midpoint lies one baseline from the base.
      - Row ``calibration_midpoint_gain`` of the ``model`` bench at every corner.
    * - 54
-     - With the committed tables the fitted gain misses 2% at ss_hot, a fraction needs CTRL.fractional, and the band is kept from lock on. The documents said none of this.
+     - With the committed tables the fitted gain misses 2% at ss_hot, a fraction needs CTRL.fractional, and the band is kept from lock on.
      - moderate
      - The README and the datasheet say it.
-     - ``doc/datasheet.md``
+     - ``committed-tables`` in ``signoff/pending``.
